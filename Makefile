@@ -1,0 +1,37 @@
+PYTHON ?= python3
+VENV := build/venv
+RUN := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := build/signoff/pll.sim
+
+.PHONY: all venv typical plots check test signoff clean
+
+all: typical plots
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+typical: venv
+	signoff sim signoff/pll.toml blocks --corner tt
+	signoff sim signoff/pll.toml pump --corner tt
+	signoff sim signoff/pll.toml loop --corner tt
+
+plots: venv
+	$(RUN) -m kazan.plots --from build/signoff
+
+test: venv
+	$(RUN) -m pytest -q
+
+signoff: venv
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+check: test
+	@echo "pending items (signoff/pending):"; cat signoff/pending
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+tune preset taps and hold buffer
+.subckt tune_preset vdd vss ibias hold sel1 sel0 tune
+
+* control complements
+* hold_b drives the pass pmos gate, so it is sized for about 1 ns
+xhold_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the buffer shuts down about 10 ns after the pass gate opens, so its sink cannot pull tune while the gate is still on
+xlate_n late_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_p late_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_c late_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xlate_bn late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_bp late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel1_n sel1_b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel1_p sel1_b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel0_n sel0_b sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel0_p sel0_b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* tap decode, 00 low, 01 and 11 middle, 10 high
+xlow_p1 low_x sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlow_p0 pick_low sel0 low_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlow_n1 pick_low sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_n0 pick_low sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhigh_p1 high_x sel1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhigh_p0 pick_high sel0 high_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhigh_n1 pick_high sel1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhigh_n0 pick_high sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_bn pick_low_b pick_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_bp pick_low_b pick_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhigh_bn pick_high_b pick_high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhigh_bp pick_high_b pick_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* tap string, six 20 kohm units of the loop filter's resistor width
+* the 10 uA enters at the high tap, so the taps sit at 1.2, 1.0 and 0.8 V
+xstring_0 ibias tap_mid vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+xstring_1 tap_mid tap_low vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+xstring_2 tap_low string_2 vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+xstring_3 string_2 string_3 vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+xstring_4 string_3 string_4 vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+xstring_5 string_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+
+* tap select onto the buffer input, gate loads only
+xpass_low_n tap_low pick_low target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_low_p tap_low pick_low_b target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_mid_n tap_mid sel0 target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_mid_p tap_mid sel0_b target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_high_n ibias pick_high target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_high_p ibias pick_high_b target vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* buffer bias from the string top, about 10 uA while held
+* the gate draws nothing from the string, and no ibias means no buffer current
+xbias_sense bias_p ibias bias_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_r bias_s bias_e vss sky130_fd_pr__res_high_po w=1.41 l=257
+xbias_switch bias_e late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_diode bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_copy bias_n bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* lvt pair for headroom at the 0.8 V tap, lvt loads keep it saturated at the 1.2 V tap
+xtail tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xinput_target first target tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xinput_tune mirror tune tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xload_mirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xload_first first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* output stage, 150 uA class a sink covers the 75 uA that the filter resistor draws at a rail start
+xdrive_p drive first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+xdrive_n drive bias_n vss vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6
+* miller compensation with a nulling resistor near 1/gm of the output pmos
+xcompensation first compensation_r sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xnull compensation_r drive vss sky130_fd_pr__res_high_po w=1.41 l=2
+
+* pass gate, lvt pmos for low resistance at mid rail and cold
+* feedback is taken on tune, so the gate resistance carries no error
+xhold_pass_n drive hold tune vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xhold_pass_p drive hold_b tune vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* off while released
+xoff_bias_p bias_p late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_bias_n bias_n late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_first first late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drive goes to vss so that the lvt pass device sees a reverse gate voltage
+xoff_drive drive late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tune_preset

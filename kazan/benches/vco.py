@@ -1,0 +1,195 @@
+import math
+
+import numpy
+
+from kazan.spice import ROOT, SimulationError
+from kazan.tank import harmonics
+
+DECK = ROOT / "benches" / "vco.sp"
+OFF_DECK = ROOT / "benches" / "vco_off.sp"
+BANDS = (0, 1, 2, 3)
+COMPLIANCE = 0.3
+POINTS = 13
+MIDDLE_TAP = 1.0
+SETTLED = 0.02
+LOCK_TOLERANCE = 0.5e-3
+LOCK_ITERATIONS = 5
+KVCO_STEP = 0.02
+
+
+def compliance(corner):
+    return COMPLIANCE, corner.vdd - COMPLIANCE
+
+
+def measure(sim, band, tune, name=None):
+    """One VCO run: frequency over 20 cycles after the amplitude has settled."""
+    name = name or f"vco_band{band}_tune{tune:.4f}".replace(".", "p")
+    result = sim.run(name, DECK.read_text(), params={"band": band, "tune": f"{tune:.6g}"}, top=False)
+    point = {key: result[key] for key in ("frequency_ghz", "frequency_early_ghz", "amplitude_v",
+                                          "amplitude_early_v", "common_mode_v", "current_ma")}
+    if not all(math.isfinite(value) for value in point.values()):
+        raise SimulationError(f"{result.log}: a figure is not a number")
+    if point["frequency_ghz"] <= 0 or point["amplitude_v"] <= 0:
+        raise SimulationError(f"{result.log}: no oscillation")
+    if abs(point["amplitude_v"] - point["amplitude_early_v"]) > SETTLED * point["amplitude_v"]:
+        raise SimulationError(f"{result.log}: amplitude had not settled "
+                              f"({point['amplitude_early_v']:.4g} V then {point['amplitude_v']:.4g} V)")
+    wave = result.table("wave.txt")
+    if wave.shape[1] != 2:
+        raise SimulationError(f"{result.folder / 'wave.txt'} is garbled: {wave.shape[1]} columns")
+    settled = (wave[:, 0] >= result["start"]) & (wave[:, 0] <= result["stop"])
+    return {"frequency": point["frequency_ghz"] * 1e9, "amplitude": point["amplitude_v"],
+            "common_mode": point["common_mode_v"], "current": point["current_ma"] * 1e-3,
+            "waveform": harmonics(wave[settled, 0], wave[settled, 1])}
+
+
+def sweep(sim, corner, bands=BANDS, points=POINTS):
+    low, high = compliance(corner)
+    curves = []
+    for band in bands:
+        tune = numpy.linspace(low, high, points)
+        runs = [measure(sim, band, value) for value in tune]
+        curves.append({"band": band, "tune": tune,
+                       "frequency": numpy.array([run["frequency"] for run in runs]),
+                       "amplitude": numpy.array([run["amplitude"] for run in runs]),
+                       "common_mode": numpy.array([run["common_mode"] for run in runs]),
+                       "current": numpy.array([run["current"] for run in runs]),
+                       "waveform": [run["waveform"] for run in runs]})
+    return curves
+
+
+def checked(curve):
+    frequency = numpy.asarray(curve.get("frequency"), dtype=float)
+    tune = numpy.asarray(curve.get("tune"), dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != tune.shape:
+        raise SimulationError(f"band {curve.get('band')}: tuning curve is missing or garbled")
+    if not numpy.all(numpy.isfinite(frequency)) or numpy.any(frequency <= 0):
+        raise SimulationError(f"band {curve.get('band')}: tuning curve holds a bad frequency")
+    return tune, frequency
+
+
+def edges(curve):
+    _, frequency = checked(curve)
+    return frequency.min(), frequency.max()
+
+
+def span_pct(curve):
+    low, high = edges(curve)
+    return 100 * (high - low) / (0.5 * (high + low))
+
+
+def steepest(curve):
+    """Tune at the middle of the curve's steepest segment."""
+    tune, frequency = checked(curve)
+    slope = numpy.abs(numpy.diff(frequency) / numpy.diff(tune))
+    index = int(numpy.argmax(slope))
+    return 0.5 * (tune[index] + tune[index + 1])
+
+
+def neighbours(curves):
+    ordered = sorted(curves, key=lambda curve: curve["band"])
+    bands = [curve["band"] for curve in ordered]
+    if len(set(bands)) != len(bands):
+        raise SimulationError(f"bands {bands} are repeated")
+    return list(zip(ordered, ordered[1:]))
+
+
+def overlap_pct(first, second):
+    """Shared range of two bands as a share of the narrower span, negative across a gap."""
+    low_first, high_first = edges(first)
+    low_second, high_second = edges(second)
+    shared = min(high_first, high_second) - max(low_first, low_second)
+    narrower = min(high_first - low_first, high_second - low_second)
+    if narrower <= 0:
+        raise SimulationError(f"band {first['band']} or {second['band']} does not tune")
+    return 100 * shared / narrower
+
+
+def union(curves):
+    """Lowest and highest frequency reached; the overlap figure shows any gap inside."""
+    if not curves:
+        raise SimulationError("no tuning curves")
+    bounds = [edges(curve) for curve in curves]
+    return min(low for low, _ in bounds), max(high for _, high in bounds)
+
+
+def crossing(curve, frequency):
+    """Tune at which the curve passes the frequency, or None outside the band."""
+    tune, measured = checked(curve)
+    for index in range(tune.size - 1):
+        first, second = measured[index], measured[index + 1]
+        if (first - frequency) * (second - frequency) <= 0 and first != second:
+            share = (frequency - first) / (second - first)
+            return tune[index] + share * (tune[index + 1] - tune[index])
+    return None
+
+
+def lock_band(curves, frequency):
+    """Band whose crossing of the frequency lies nearest the preset's middle tap."""
+    candidates = [(abs(tune - MIDDLE_TAP), curve["band"], tune)
+                  for curve in curves for tune in [crossing(curve, frequency)] if tune is not None]
+    if not candidates:
+        raise SimulationError(f"{frequency / 1e9:.4g} GHz lies outside every band")
+    _, band, tune = min(candidates)
+    return band, tune
+
+
+def lock_point(sim, corner, results, frequency=2.48e9):
+    curves = results.get("vco", {}).get("_curves") or sweep(sim, corner)
+    band, tune = lock_band(curves, frequency)
+    low, high = compliance(corner)
+
+    # newton steps on measured runs
+    below = measure(sim, band, tune - KVCO_STEP)
+    above = measure(sim, band, tune + KVCO_STEP)
+    kvco = (above["frequency"] - below["frequency"]) / (2 * KVCO_STEP)
+    if kvco >= 0:
+        raise SimulationError(f"band {band}: Kvco at {tune:.3f} V is {kvco / 1e6:.4g} MHz/V, not negative")
+    for _ in range(LOCK_ITERATIONS):
+        run = measure(sim, band, tune)
+        error = run["frequency"] - frequency
+        if abs(error) <= LOCK_TOLERANCE * frequency:
+            break
+        tune = min(max(tune - error / kvco, low), high)
+    else:
+        raise SimulationError(f"band {band}: no tune within {LOCK_TOLERANCE:.1%} of {frequency / 1e9:.4g} GHz "
+                              f"after {LOCK_ITERATIONS} runs")
+
+    # gain at the lock point
+    below = measure(sim, band, tune - KVCO_STEP)
+    above = measure(sim, band, tune + KVCO_STEP)
+    kvco = (above["frequency"] - below["frequency"]) / (2 * KVCO_STEP)
+    return {"band": band, "tune": tune, "frequency": run["frequency"], "kvco": kvco,
+            "amplitude": run["amplitude"], "common_mode": run["common_mode"], "current": run["current"]}
+
+
+def off_current(sim):
+    """Core current with the bias's mirror drain off, in A."""
+    result = sim.run("vco_off", OFF_DECK.read_text(), top=False)
+    current = result["vco_off_current_ua"] * 1e-6
+    if not math.isfinite(current):
+        raise SimulationError(f"{result.log}: the off current is not a number")
+    return current
+
+
+def figures(sim, corner, results):
+    curves = sweep(sim, corner)
+    low, high = union(curves)
+    lock = lock_point(sim, corner, {"vco": {"_curves": curves}})
+    return {
+        "band_low_ghz": low / 1e9,
+        "band_high_ghz": high / 1e9,
+        "band_overlap_pct": min(overlap_pct(first, second) for first, second in neighbours(curves)),
+        "band_span_min_pct": min(span_pct(curve) for curve in curves),
+        "steepest_tune_low_v": min(steepest(curve) for curve in curves),
+        "steepest_tune_high_v": max(steepest(curve) for curve in curves),
+        "kvco_lock_mhz_per_v": abs(lock["kvco"]) / 1e6,
+        "lock_band": float(lock["band"]),
+        "lock_tune_v": lock["tune"],
+        "vco_current_ma": lock["current"] * 1e3,
+        "tank_amplitude_v": lock["amplitude"],
+        "tank_common_mode_v": lock["common_mode"],
+        "vco_off_current_ua": off_current(sim) * 1e6,
+        "_curves": curves,
+        "_lock": lock,
+    }

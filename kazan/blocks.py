@@ -1,0 +1,54 @@
+import argparse
+import importlib
+import math
+import sys
+
+from kazan.spice import Corner, SimulationError, Simulator
+
+PARTS = ["vco", "prediction", "divider", "output", "preset", "bias", "pump"]
+
+
+def run_parts(names, sim, corner):
+    results, failures = {}, []
+    for name in names:
+        module = importlib.import_module(f"kazan.benches.{name}")
+        try:
+            results[name] = module.figures(sim, corner, results)
+        except SimulationError as error:
+            failures.append(f"{name}: {error}")
+    return results, failures
+
+
+def report(results):
+    for figures in results.values():
+        for figure, value in figures.items():
+            # keys that begin with an underscore carry data for later parts
+            if figure.startswith("_"):
+                continue
+            if not math.isfinite(value):
+                raise SimulationError(f"figure {figure} is not a number")
+            print(f"{figure} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kazan.blocks")
+    parser.add_argument("--parts", default=",".join(PARTS))
+    parser.add_argument("--loop", action="store_true", help="go on to the whole transistor deck")
+    arguments = parser.parse_args(argv)
+    try:
+        corner, sim = Corner.from_environment(), Simulator()
+        names = [name for name in arguments.parts.split(",") if name]
+        if arguments.loop:
+            names = [name for name in names if name in ("vco",)] + ["loop"]
+        results, failures = run_parts(names, sim, corner)
+        report(results)
+    except SimulationError as error:
+        print(f"failed: {error}", file=sys.stderr)
+        return 1
+    for failure in failures:
+        print(f"failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+import numpy
+
+from kazan.spice import SimulationError
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level in one direction, by linear interpolation."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    if time.shape != signal.shape or time.size < 2:
+        raise SimulationError("a waveform needs matching time and value columns of two points or more")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
+        raise SimulationError("a waveform holds a value that is not a number")
+    if numpy.any(numpy.diff(time) < 0):
+        raise SimulationError("a waveform's time column runs backwards")
+    above = signal >= level
+    index = numpy.flatnonzero(above[1:] & ~above[:-1]) if rising else numpy.flatnonzero(~above[1:] & above[:-1])
+    before, after = signal[index], signal[index + 1]
+    share = (level - before) / (after - before)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def phase_errors(reference_edges, divided_edges):
+    """For each reference edge, the nearest divided edge's time less the reference edge's."""
+    reference_edges, divided_edges = numpy.asarray(reference_edges, float), numpy.asarray(divided_edges, float)
+    if reference_edges.size == 0 or divided_edges.size == 0:
+        raise SimulationError("no edges to compare")
+    place = numpy.clip(numpy.searchsorted(divided_edges, reference_edges), 1, divided_edges.size - 1)
+    left, right = divided_edges[place - 1], divided_edges[place]
+    nearest = numpy.where(numpy.abs(left - reference_edges) <= numpy.abs(right - reference_edges), left, right)
+    if divided_edges.size == 1:
+        nearest = numpy.full_like(reference_edges, divided_edges[0])
+    return nearest - reference_edges
+
+
+def cycle_counts(fast_edges, slow_edges):
+    """Number of fast edges in each interval between successive slow edges."""
+    fast_edges, slow_edges = numpy.asarray(fast_edges, float), numpy.asarray(slow_edges, float)
+    if slow_edges.size < 2:
+        raise SimulationError("fewer than two divided edges")
+    return numpy.diff(numpy.searchsorted(fast_edges, slow_edges))
+
+
+def frequency(edges, start=None, stop=None):
+    """Mean frequency of the edges that fall inside the window."""
+    edges = numpy.asarray(edges, float)
+    chosen = edges[(edges >= (start if start is not None else -numpy.inf)) & (edges <= (stop if stop is not None else numpy.inf))]
+    if chosen.size < 3:
+        raise SimulationError("fewer than three edges in the window")
+    return (chosen.size - 1) / (chosen[-1] - chosen[0])
+
+
+def lock(reference_edges, divided_edges, fast_edges, ratio, cycles=40, window=20e-12):
+    """Phase error and count over the last cycles of reference: the loop is locked when both hold."""
+    reference_edges = numpy.asarray(reference_edges, float)
+    divided_edges = numpy.asarray(divided_edges, float)
+    if reference_edges.size < cycles + 1 or divided_edges.size < cycles + 1:
+        raise SimulationError(f"fewer than {cycles + 1} reference or divided edges")
+    # a reference edge after the run's last divided edge has no partner yet
+    period = numpy.median(numpy.diff(reference_edges))
+    reference_edges = reference_edges[reference_edges <= divided_edges[-1] + period / 2]
+    if reference_edges.size < cycles:
+        raise SimulationError(f"fewer than {cycles} reference edges with a divided edge beside them")
+    errors = phase_errors(reference_edges[-cycles:], divided_edges)
+    counts = cycle_counts(fast_edges, divided_edges[-cycles - 1:])
+    locked = bool(numpy.all(numpy.abs(errors) < window) and numpy.all(counts == ratio))
+    return {"locked": locked, "phase_error_max": float(numpy.max(numpy.abs(errors))),
+            "phase_error_mean": float(numpy.mean(errors)), "counts": counts, "errors": errors}

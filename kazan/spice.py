@@ -1,0 +1,157 @@
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+\w+=.*)?\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"unable to open|undefined parameter|could not find a valid modelname|"
+                   r"too (few|many) parameters|no such vector|is not a valid", re.I)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+).*failed!)", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str = ""
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       os.environ.get("SIGNOFF_SEED", ""))
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+
+
+@dataclass
+class Result:
+    values: dict
+    folder: Path
+    log: Path
+    seconds: float
+    points: int = 0
+    failed: list = field(default_factory=list)
+
+    def __getitem__(self, name):
+        try:
+            return self.values[name.lower()]
+        except KeyError:
+            raise SimulationError(f"{self.log}: no value '{name}' was printed") from None
+
+    def table(self, name):
+        return read_table(self.folder / name)
+
+
+class Simulator:
+    """Runs plain ngspice decks against the corner's models and the bench's cells."""
+
+    def __init__(self, folder=None, header=None, netlist=None):
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or "build/runs")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = Path(header or self._given("SIGNOFF_HEADER")).resolve()
+        self.netlist = Path(netlist or self._given("SIGNOFF_NETLIST")).resolve()
+
+    @staticmethod
+    def _given(name):
+        if name not in os.environ:
+            raise SimulationError(f"{name} is not set: run this bench through signoff")
+        return os.environ[name]
+
+    def deck(self, text, params=None, top=True, before=()):
+        text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
+        title, _, body = text.partition("\n")
+        lines = [title, f'.include "{self.header}"']
+        # ngspice keeps the first of two subcircuits of one name, so stand-ins go ahead of the cells
+        lines += [f'.include "{Path(path).resolve()}"' for path in before]
+        lines.append(f'.include "{self.netlist}"')
+        if top:
+            lines.append(f'.include "{ROOT / "analog" / "pll.sp"}"')
+        body = re.sub(r"(?im)^\.end\s*$", "", body).rstrip()
+        # the last .param wins in ngspice, so overrides follow the deck's own defaults
+        overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
+        control = re.search(r"(?im)^\.control\b", body)
+        if control:
+            body = body[:control.start()] + "\n".join(overrides + [""]) + body[control.start():]
+        else:
+            body = "\n".join([body] + overrides)
+        return "\n".join(lines + [body, ".end", ""])
+
+    def run(self, name, text, params=None, top=True, before=(), may_fail=(), minutes=30):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text(self.deck(text, params, top, before))
+        log = folder / f"{name}.log"
+        start = time.process_time()
+        with open(log, "w") as stream:
+            try:
+                subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                               stderr=subprocess.STDOUT, timeout=minutes * 60, check=False)
+            except subprocess.TimeoutExpired:
+                raise SimulationError(f"{deck} had not finished after {minutes} minutes") from None
+        seconds = time.process_time() - start + _children_seconds()
+        return parse(log, folder, seconds, may_fail)
+
+
+_seen_children = 0.0
+
+
+def _children_seconds():
+    """CPU time of finished child processes since the previous call."""
+    global _seen_children
+    total = os.times().children_user + os.times().children_system
+    spent, _seen_children = total - _seen_children, total
+    return spent
+
+
+def parse(log, folder, seconds, may_fail=()):
+    text = Path(log).read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED.match(line)]
+    if errors:
+        raise SimulationError(f"{log}: {errors[0]}")
+    failed = [(match[1] or match[2]).lower() for match in map(FAILED.match, text.splitlines()) if match]
+    unexpected = [name for name in failed if name not in may_fail]
+    if unexpected:
+        raise SimulationError(f"{log}: measure {', '.join(unexpected)} failed")
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    steps = [int(number) for number in re.findall(r"(?im)^\s*transient timepoints\s*=\s*(\d+)", text)]
+    if "Doing analysis" not in text and "No. of Data Rows" not in text and not values:
+        raise SimulationError(f"{log}: ngspice ran no analysis")
+    return Result(values, Path(folder), Path(log), seconds, sum(steps), failed)
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written under wr_singlescale: time, then one column a vector."""
+    import numpy
+
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as stream:
+        first = stream.readline().split()
+    if not first:
+        raise SimulationError(f"{path} is empty")
+    try:
+        data = numpy.fromfile(path, sep=" ")
+    except ValueError as error:
+        raise SimulationError(f"{path} is garbled: {error}") from None
+    if data.size == 0 or data.size % len(first) or not numpy.all(numpy.isfinite(data)):
+        raise SimulationError(f"{path} is garbled: {data.size} numbers in rows of {len(first)}")
+    return data.reshape(-1, len(first))

@@ -1,0 +1,59 @@
+import pytest
+
+from kazan.benches import bias, preset
+from kazan.spice import Corner, Result, SimulationError
+
+TT = Corner("tt", "tt", 1.8, 27)
+
+
+class FakeSimulator:
+    def __init__(self, values):
+        self.values = values
+
+    def run(self, name, text, params=None, top=True):
+        return Result({key.lower(): value for key, value in self.values.items()}, folder=".", log=name, seconds=0)
+
+
+PRESET = {"tap_low_v": 0.79, "tap_mid_v": 0.99, "tap_high_v": 1.19, "preset_settle_us": 0.68,
+          "preset_offset_mv": 0.2, "preset_leak_na": 0.002, "preset_release_mv": 1.7,
+          "preset_decode_mv": 0.3}
+
+
+def test_preset_passes_its_figures_and_taps():
+    values = preset.figures(FakeSimulator(PRESET), TT, {})
+    assert values["preset_settle_us"] == 0.68
+    assert values["_taps"] == {"low": 0.79, "middle": 0.99, "high": 1.19}
+
+
+def test_preset_taps_out_of_order_fail():
+    swapped = dict(PRESET, tap_low_v=1.19, tap_high_v=0.79)
+    with pytest.raises(SimulationError, match="out of order"):
+        preset.figures(FakeSimulator(swapped), TT, {})
+
+
+def test_preset_wrong_tap_for_select_01_fails():
+    with pytest.raises(SimulationError, match="select 01"):
+        preset.figures(FakeSimulator(dict(PRESET, preset_decode_mv=-198.0)), TT, {})
+
+
+def test_preset_missing_figure_fails():
+    missing = {key: value for key, value in PRESET.items() if key != "preset_settle_us"}
+    with pytest.raises(SimulationError, match="preset_settle_us"):
+        preset.figures(FakeSimulator(missing), TT, {})
+
+
+def bias_values():
+    values = {name: 1.0 for name in bias.FIGURES}
+    values.update({"off_pump_na": 0.1, "off_tap_na": -0.4, "off_vco_na": 0.2, "off_cml_na": 0.3, "off_conv_na": 0.0})
+    return values
+
+
+def test_bias_off_current_is_the_largest_magnitude():
+    assert bias.figures(FakeSimulator(bias_values()), TT, {})["bias_off_na"] == pytest.approx(0.4)
+
+
+def test_bias_missing_figure_fails():
+    values = bias_values()
+    del values["restart_us"]
+    with pytest.raises(SimulationError, match="restart_us"):
+        bias.figures(FakeSimulator(values), TT, {})

@@ -1,0 +1,90 @@
+import numpy
+import pytest
+
+from kazan import measure
+from kazan.spice import SimulationError, read_table
+
+REFERENCE_PERIOD = 12.5e-9
+
+
+def square(times, period, delay, low=0.0, high=1.8):
+    phase = numpy.mod(times - delay, period) / period
+    return numpy.where(phase < 0.5, high, low)
+
+
+def test_crossings_find_rising_and_falling_edges():
+    time = numpy.linspace(0, 10e-9, 10001)
+    wave = numpy.sin(2 * numpy.pi * 1e9 * time)
+    rising = measure.crossings(time, wave, 0.0)
+    falling = measure.crossings(time, wave, 0.0, rising=False)
+    assert rising[:3] == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-13)
+    assert falling[:3] == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9], abs=1e-13)
+
+
+def test_phase_error_sign_follows_which_edge_leads():
+    reference = numpy.arange(10) * REFERENCE_PERIOD + 1e-9
+    late = measure.phase_errors(reference, reference + 30e-12)
+    early = measure.phase_errors(reference, reference - 30e-12)
+    assert late == pytest.approx(numpy.full(10, 30e-12))
+    assert early == pytest.approx(numpy.full(10, -30e-12))
+
+
+def test_swapped_reference_and_divided_edges_flip_the_sign():
+    reference = numpy.arange(10) * REFERENCE_PERIOD
+    divided = reference + 15e-12
+    assert numpy.all(measure.phase_errors(divided, reference) < 0)
+    assert numpy.all(measure.phase_errors(reference, divided) > 0)
+
+
+def test_cycle_counts_catch_an_extra_cycle():
+    fast = numpy.arange(0, 31 * 5 + 1) * 1.0
+    slow = numpy.array([0.5, 31.5, 62.5, 93.5, 124.5])
+    assert list(measure.cycle_counts(fast, slow)) == [31, 31, 31, 31]
+    fast_extra = numpy.sort(numpy.append(fast, 40.25))
+    assert list(measure.cycle_counts(fast_extra, slow)) == [31, 32, 31, 31]
+
+
+def test_lock_of_a_clean_loop_and_of_a_slipping_one():
+    vco_period = REFERENCE_PERIOD / 31
+    fast = numpy.arange(0, 31 * 60) * vco_period + vco_period / 3
+    reference = numpy.arange(60) * REFERENCE_PERIOD
+    divided = reference + 5e-12
+    held = measure.lock(reference, divided, fast, 31)
+    assert held["locked"] and held["phase_error_max"] == pytest.approx(5e-12)
+    drifting = reference + numpy.arange(60) * 1e-12
+    slipped = measure.lock(reference, drifting, fast, 31)
+    assert not slipped["locked"] and slipped["phase_error_max"] > 20e-12
+    assert not measure.lock(reference, divided, fast, 30)["locked"]
+
+
+def test_lock_needs_enough_edges():
+    with pytest.raises(SimulationError):
+        measure.lock(numpy.arange(10.0), numpy.arange(10.0), numpy.arange(100.0), 31)
+
+
+def test_frequency_of_a_known_clock_and_half_of_it():
+    time = numpy.linspace(0, 100e-9, 200001)
+    edges = measure.crossings(time, square(time, 1 / 2.48e9, 0.1e-9), 0.9)
+    assert measure.frequency(edges) == pytest.approx(2.48e9, rel=1e-4)
+    half = measure.crossings(time, square(time, 2 / 2.48e9, 0.1e-9), 0.9)
+    assert measure.frequency(half) == pytest.approx(1.24e9, rel=1e-4)
+
+
+def test_waveform_that_is_not_a_number_fails():
+    with pytest.raises(SimulationError):
+        measure.crossings([0, 1, 2], [0, float("nan"), 1], 0.5)
+    with pytest.raises(SimulationError):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(SimulationError, match="not written"):
+        read_table(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 2\n1e-9 1.2\n")
+    with pytest.raises(SimulationError, match="garbled"):
+        read_table(garbled)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    with pytest.raises(SimulationError, match="empty"):
+        read_table(empty)

@@ -1,0 +1,45 @@
+from pathlib import Path
+
+import pytest
+
+from kazan.spice import SimulationError, Simulator, parse
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_values_with_and_without_a_window():
+    result = parse(CASES / "spice_good.log", CASES, 0.0)
+    assert result["supply_avg_ma"] == pytest.approx(0.27)
+    assert result["f_ghz"] == pytest.approx(2.48)
+    with pytest.raises(SimulationError, match="no value"):
+        result["power_mw"]
+
+
+def test_failed_measure_fails_unless_allowed():
+    with pytest.raises(SimulationError, match="t_edge"):
+        parse(CASES / "spice_failed_measure.log", CASES, 0.0)
+    assert parse(CASES / "spice_failed_measure.log", CASES, 0.0, may_fail=("t_edge",)).failed == ["t_edge"]
+
+
+def test_error_in_the_log_fails():
+    with pytest.raises(SimulationError, match="timestep too small"):
+        parse(CASES / "spice_error.log", CASES, 0.0)
+
+
+def test_overrides_follow_the_deck_defaults(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    deck = Simulator(tmp_path, header, netlist).deck(
+        "title\n.param stop=3u\nv1 a 0 1\n.control\ntran 1n $&stop\n.endc\n.end\n", {"stop": "40n"}, top=False)
+    lines = deck.splitlines()
+    assert lines[0] == "title"
+    assert lines.index(".param stop=40n") > lines.index(".param stop=3u")
+    assert lines.index(".param stop=40n") < lines.index(".control")
+    assert lines[-1] == ".end"
+
+
+def test_missing_header_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SimulationError, match="SIGNOFF_HEADER"):
+        Simulator(tmp_path)

@@ -1,0 +1,169 @@
+from pathlib import Path
+
+import numpy
+import pytest
+
+from kazan.benches import vco
+from kazan.spice import Corner, SimulationError, parse
+
+CASES = Path(__file__).parent / "cases"
+TT = Corner("tt", "tt", 1.8, 27)
+
+
+def line(band, low, high):
+    """A band that falls linearly from high at 0.3 V to low at 1.5 V."""
+    tune = numpy.linspace(0.3, 1.5, 13)
+    return {"band": band, "tune": tune, "frequency": numpy.linspace(high, low, 13)}
+
+
+# bands 2.60-2.70, 2.55-2.65, 2.52-2.60 and 2.40-2.50 GHz overlap by 50%, 62.5% and a 20 MHz gap
+BANDS = [line(0, 2.60e9, 2.70e9), line(1, 2.55e9, 2.65e9), line(2, 2.52e9, 2.60e9), line(3, 2.40e9, 2.50e9)]
+
+
+def test_union_and_spans_of_known_bands():
+    assert vco.union(BANDS) == (pytest.approx(2.40e9), pytest.approx(2.70e9))
+    assert vco.span_pct(BANDS[0]) == pytest.approx(100 * 0.10 / 2.65)
+    assert min(vco.span_pct(curve) for curve in BANDS) == pytest.approx(100 * 0.08 / 2.56)
+
+
+def test_overlap_is_a_share_of_the_narrower_span():
+    assert vco.overlap_pct(BANDS[0], BANDS[1]) == pytest.approx(50)
+    assert vco.overlap_pct(BANDS[1], BANDS[2]) == pytest.approx(62.5)
+    assert vco.overlap_pct(BANDS[2], BANDS[3]) == pytest.approx(-25)
+
+
+def test_neighbours_in_either_order_give_the_same_worst():
+    forward = [vco.overlap_pct(first, second) for first, second in vco.neighbours(BANDS)]
+    backward = [vco.overlap_pct(first, second) for first, second in vco.neighbours(BANDS[::-1])]
+    assert forward == backward == pytest.approx([50, 62.5, -25])
+    assert vco.overlap_pct(BANDS[1], BANDS[0]) == pytest.approx(vco.overlap_pct(BANDS[0], BANDS[1]))
+    worst_first = [BANDS[2], BANDS[3], BANDS[0], BANDS[1]]
+    assert min(vco.overlap_pct(a, b) for a, b in vco.neighbours(worst_first)) == pytest.approx(-25)
+
+
+def test_repeated_band_fails():
+    with pytest.raises(SimulationError, match="repeated"):
+        vco.neighbours([BANDS[0], BANDS[0]])
+
+
+@pytest.mark.parametrize("garbled", [
+    {"band": 0, "tune": numpy.linspace(0.3, 1.5, 13)},
+    {"band": 0, "tune": numpy.linspace(0.3, 1.5, 13), "frequency": numpy.linspace(2.6e9, 2.7e9, 12)},
+    {"band": 0, "tune": numpy.array([1.0]), "frequency": numpy.array([2.6e9])},
+    {"band": 0, "tune": numpy.linspace(0.3, 1.5, 3), "frequency": numpy.array([2.6e9, numpy.nan, 2.7e9])},
+    {"band": 0, "tune": numpy.linspace(0.3, 1.5, 3), "frequency": numpy.array([2.6e9, 0.0, 2.7e9])},
+])
+def test_missing_or_garbled_curve_fails(garbled):
+    with pytest.raises(SimulationError):
+        vco.union([BANDS[1], garbled])
+
+
+def test_band_that_does_not_tune_fails():
+    flat = {"band": 1, "tune": numpy.linspace(0.3, 1.5, 13), "frequency": numpy.full(13, 2.6e9)}
+    with pytest.raises(SimulationError, match="does not tune"):
+        vco.overlap_pct(BANDS[0], flat)
+
+
+def test_crossing_and_lock_band():
+    # 2.58 GHz crosses band 1 at 1.14 V and band 2 at 0.6 V, so band 1 lies nearer the middle tap
+    assert vco.crossing(BANDS[1], 2.58e9) == pytest.approx(1.14)
+    assert vco.crossing(BANDS[2], 2.58e9) == pytest.approx(0.6)
+    assert vco.crossing(BANDS[0], 2.58e9) is None
+    band, tune = vco.lock_band(BANDS[::-1], 2.58e9)
+    assert (band, tune) == (1, pytest.approx(1.14))
+    with pytest.raises(SimulationError, match="outside every band"):
+        vco.lock_band(BANDS, 2.80e9)
+
+
+class Tank:
+    """Stands in for the simulator with a VCO of known linear tuning, writing logs as ngspice prints them."""
+
+    def __init__(self, folder, kvco=-200e6, template="vco_settled.log", wave=True):
+        self.folder, self.kvco, self.runs, self.wave = Path(folder), kvco, [], wave
+        self.template = (CASES / template).read_text()
+
+    def frequency(self, band, tune):
+        return 2.58e9 + 0.08e9 * (1 - band) + self.kvco * (tune - 1.2)
+
+    def run(self, name, text, params=None, top=True):
+        band, tune = params["band"], float(params["tune"])
+        self.runs.append((band, tune))
+        log = self.folder / f"{name}.log"
+        frequency = self.frequency(band, tune)
+        log.write_text(self.template.replace("FREQUENCY", f"{frequency / 1e9:.10e}"))
+        if self.wave:
+            time = numpy.arange(0, 25e-9, 4e-12)
+            voltage = 0.63 + 0.627 * numpy.cos(2 * numpy.pi * frequency * time)
+            voltage += 0.06 * numpy.cos(4 * numpy.pi * frequency * time)
+            numpy.savetxt(self.folder / "wave.txt", numpy.column_stack((time, voltage)))
+        return parse(log, self.folder, 0.0)
+
+
+def test_measure_reads_a_settled_run(tmp_path):
+    point = vco.measure(Tank(tmp_path), 1, 1.2)
+    assert point["frequency"] == pytest.approx(2.58e9)
+    assert point["amplitude"] == pytest.approx(0.627)
+    assert point["common_mode"] == pytest.approx(0.630)
+    assert point["current"] == pytest.approx(4.05e-3)
+    common_mode, amplitude, terms = point["waveform"]
+    assert common_mode == pytest.approx(0.63, abs=1e-3)
+    assert amplitude == pytest.approx(0.627, rel=1e-3)
+    assert terms[0][:2] == (2, pytest.approx(0.06, rel=1e-2))
+
+
+def test_missing_or_garbled_waveform_fails(tmp_path):
+    with pytest.raises(SimulationError, match="was not written"):
+        vco.measure(Tank(tmp_path, wave=False), 1, 1.2)
+    tank = Tank(tmp_path)
+    tank.run("first", "", {"band": 1, "tune": 1.2})
+    numpy.savetxt(tmp_path / "wave.txt", numpy.arange(10.0))
+    tank.wave = False
+    with pytest.raises(SimulationError, match="garbled"):
+        vco.measure(tank, 1, 1.2)
+
+
+@pytest.mark.parametrize("template, message", [
+    ("vco_unsettled.log", "not settled"),
+    ("vco_missing.log", "no value 'amplitude_v'"),
+    ("vco_stopped.log", "measure stop failed"),
+])
+def test_unsettled_missing_or_stopped_run_fails(tmp_path, template, message):
+    with pytest.raises(SimulationError, match=message):
+        vco.measure(Tank(tmp_path, template=template), 1, 1.0)
+
+
+def test_lock_point_meets_the_target_with_a_signed_gain(tmp_path):
+    tank = Tank(tmp_path, kvco=-230e6)
+    lock = vco.lock_point(tank, TT, {"vco": {"_curves": BANDS}}, frequency=2.58e9)
+    assert lock["band"] == 1
+    assert lock["frequency"] == pytest.approx(2.58e9, rel=vco.LOCK_TOLERANCE)
+    assert lock["tune"] == pytest.approx(1.2, abs=2e-3)
+    assert lock["kvco"] == pytest.approx(-230e6, rel=1e-3)
+
+
+def test_lock_point_with_a_rising_curve_fails(tmp_path):
+    with pytest.raises(SimulationError, match="not negative"):
+        vco.lock_point(Tank(tmp_path, kvco=+230e6), TT, {"vco": {"_curves": BANDS}}, frequency=2.58e9)
+
+
+def test_steepest_segment_of_a_bent_curve():
+    tune = numpy.linspace(0.3, 1.5, 13)
+    frequency = 2.6e9 - 0.2e9 * numpy.clip(tune - 1.0, 0, None) ** 2 - 0.05e9 * tune
+    assert vco.steepest({"band": 0, "tune": tune, "frequency": frequency}) == pytest.approx(1.45)
+    assert vco.steepest({"band": 0, "tune": tune[::-1], "frequency": frequency[::-1]}) == pytest.approx(1.45)
+
+
+class Logs:
+    """Stands in for the simulator by returning a stored log."""
+
+    def __init__(self, log):
+        self.log = log
+
+    def run(self, name, text, params=None, top=True):
+        return parse(self.log, self.log.parent, 0.0)
+
+
+def test_off_current_is_read_and_a_missing_one_fails():
+    assert vco.off_current(Logs(CASES / "vco_off.log")) == pytest.approx(47.8e-9)
+    with pytest.raises(SimulationError, match="no value 'vco_off_current_ua'"):
+        vco.off_current(Logs(CASES / "vco_missing.log"))
