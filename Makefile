@@ -2,7 +2,8 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := build/signoff/pll.sim
+BLOCKS_RUN ?= build/signoff/pll.sim.blocks/spec/blocks/tt
+LOOP_RUN ?= build/signoff/pll.sim.loop/spec/loop/tt
 
 .PHONY: all venv typical plots check test signoff clean
 
@@ -21,7 +22,8 @@ typical: venv
 	signoff sim signoff/pll.toml loop --corner tt
 
 plots: venv
-	$(RUN) -m kazan.plots --from build/signoff
+	$(RUN) -m kazan.plots --from $(BLOCKS_RUN) doc/tuning_tt.png
+	$(RUN) -m kazan.benches.loop --plot $(LOOP_RUN)/loop/loop.dat doc/lock_tt.png
 
 test: venv
 	$(RUN) -m pytest -q

@@ -55,7 +55,7 @@ xsink_up tune up sink_hold vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.
 xsink_dump_on sink vdd sink_dump vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xsink_dump dump upb sink_dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* source steering, dn onto tune and dnb's complement into the dump node
+* source steering, dn onto tune and its complement into the dump node
 xsource_hold source hold source_hold vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xsource_dn tune dnb source_hold vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xsource_dump_on source vss source_dump vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -21,7 +21,6 @@ xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436
 * arm node, charged while the clock and reset are low, cleared by reset
 xup_pa1 up_arm_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xup_pa2 up_arm clock_ref up_arm_s vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* the reset pull-down is wide because it sets most of the overlap
 xup_na up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * evaluate node, discharged on the rising clock edge while armed
 xup_pb up_eval up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -35,6 +34,7 @@ xup_p1 up_state up_eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.
 
 * up and upb with matched delay
 * the always-on transmission gate stands in for one inverter of the true path
+* strong pull-up and weak pull-down, so that up and upb cross high and both NMOS steering switches conduct at the crossing
 xup_n2 up_middle up_state vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xup_p2 up_middle up_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xup_n3 up up_middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,7 +44,7 @@ xup_tp up_pass vss up_state vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.
 xup_n4 upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup_p4 upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* dn flip-flop, a copy of the up flip-flop
+* dn flip-flop, a copy of the up flip-flop with its drivers skewed the other way for the PMOS steering switches
 xdn_pa1 dn_arm_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xdn_pa2 dn_arm clock_div dn_arm_s vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xdn_na dn_arm reset vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,6 +1,6 @@
 whole pll at 2.48 ghz from the lock voltage
 * defaults for a run by hand, the loop part sets each of them
-.param tune_start=1.0 ref_delay=20n clear_delay=1 stop=3u step=8p
+.param tune_start=1.0 ref_delay=20n clear_delay=1 release=30n stop=3u step=8p
 .csparam stop={stop} step={step}
 .param band1=0 band0=0 code4=1 code3=0 code2=1 code1=0 code0=0 swallow=1
 
@@ -49,9 +49,14 @@ cload_n clk_out_n 0 250f
 cload_div div_clk 0 5f
 
 * preset tune and kick the tank
+* the preset source holds tune until the tank has started, which pumps charge into tune through the varactors
 .ic v(xpll.tune)={tune_start} v(xpll.xfilter.integrator)={tune_start} v(xpll.tank_p)=0.8 v(xpll.tank_n)=0.5
+vpreset preset 0 {tune_start}
+vrelease release_control 0 pulse({vdd} 0 {release} 100p 100p 1 2)
+spreset preset xpll.tune release_control 0 preset_switch
+.model preset_switch sw vt={vdd/2} vh=0.1 ron=1 roff=1e12
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

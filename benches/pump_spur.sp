@@ -12,9 +12,8 @@ vlo lo 0 0
 rhalf_top vdd half 100k
 rhalf_bottom half 0 100k
 
-* reference from the pad, 50 ohm source with 220 ps edges, 1 pF of pad and ESD, the top level's 20 fF of wire
-* both clocks are smooth functions of time because pulse breakpoints near 1 us stalled the time step
-breference reference_source 0 v = {vdd} / 2 * (1 + tanh(20 * sin(2 * pi * {reference} * (time - {first_edge}))))
+* reference from the pad, 50 ohm source, 1 pF of pad and ESD, the top level's 20 fF of wire
+vreference reference_source 0 pulse(0 {vdd} 2e-9 200p 200p 6.05n 12.5n)
 rreference reference_source ref 50
 cpad ref 0 1p
 cw_ref ref 0 20f

@@ -1,5 +1,5 @@
 vco tank with its wire loads and next stages, frequency, amplitude and current at one band and tune
-.param band=0 tune=1.0 bias_current=100u
+.param band=0 tune=1.0
 .option method=trap
 
 vsupply vdd 0 {vdd}
@@ -23,16 +23,16 @@ cw_clk_out_p clk_out_p vss 15f
 cw_clk_out_n clk_out_n vss 15f
 cadc_p clk_out_p vss 250f
 cadc_n clk_out_n vss 250f
-iibias_cml vdd ibias_cml 100u
 cw_ibias_cml ibias_cml vss 20f
 xconverter vdd vss tank_p tank_n vco_clk ibias_conv cml_to_cmos
 cw_vco_clk vco_clk vss 3f
 cprescaler vco_clk vss 15f
-iibias_conv vdd ibias_conv 50u
 cw_ibias_conv ibias_conv vss 20f
 
-* bias sink
-iibias ibias vss {bias_current}
+* the loop's own bias, its pump and tap outputs held at their consumers' input levels
+xbias vdd vss vdd ibias_pump ibias_tap ibias ibias_cml ibias_conv bias
+vpump_input ibias_pump vss 0.6
+vtap_input ibias_tap vss 1.2
 
 * tune through the loop filter's shunt capacitor
 vtune tune_source vss {tune}

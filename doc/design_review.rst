@@ -35,8 +35,8 @@ Findings on the plan
      - The PFD uses the project's own TSPC flip-flops, sized for a 150 to 250 ps overlap at
        ss_hot that still exceeds the pump's switching time at ff_cold.
      - ``pump`` bench, overlap and static phase error at every corner and with ten mismatch
-       samples. The run at ss and -40 °C is one of the crossings.
-     - bench exists, crossing run pending
+       samples. The run at ss and -40 °C gave 189 ps of overlap and 15.6 ps.
+     - exists, the mismatch row is still open
    * - 3
      - A two-window binary band search can return only three of the four bands, so a corner
        shift of 1.1% or more sends the lock point out of the lock window.
@@ -61,8 +61,8 @@ Findings on the plan
      - Band span of 5.5% or more within the pump's compliance, 45% overlap at tt, a union of
        15% or more, and no MIM on the tank beyond the bank.
      - VCO bench at every corner with tune limited to the pump's compliance at that supply.
-       The crossings are pending.
-     - exists at every corner
+       At the crossing of ss with -40 °C and 1.71 V the bands leave gaps, which stays open.
+     - exists, one crossing open
    * - 6
      - The preset taps drove ``tune`` through the string's own resistance into C1, a 4 to 8 µs
        time constant, so calibration windows saw a fraction of the tap spacing.

@@ -1,6 +1,7 @@
 import argparse
 import importlib
 import math
+import pickle
 import sys
 
 from kazan.spice import Corner, SimulationError, Simulator
@@ -30,6 +31,13 @@ def report(results):
             print(f"{figure} = {value:.6g}")
 
 
+def save_tuning(results, sim, corner):
+    """Curves and predictions for the tuning plot, kept in the run folder."""
+    if "_curves" in results.get("vco", {}) and "_predictions" in results.get("prediction", {}):
+        saved = {"curves": results["vco"]["_curves"], "predictions": results["prediction"]["_predictions"], "corner": corner.name}
+        (sim.folder / "tuning.pickle").write_bytes(pickle.dumps(saved))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kazan.blocks")
     parser.add_argument("--parts", default=",".join(PARTS))
@@ -41,6 +49,7 @@ def main(argv=None):
         if arguments.loop:
             names = [name for name in names if name in ("vco",)] + ["loop"]
         results, failures = run_parts(names, sim, corner)
+        save_tuning(results, sim, corner)
         report(results)
     except SimulationError as error:
         print(f"failed: {error}", file=sys.stderr)

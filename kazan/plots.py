@@ -1,5 +1,7 @@
 import argparse
+import pickle
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -43,7 +45,16 @@ def tuning(curves, predictions, path, corner="tt"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kazan.plots")
     parser.add_argument("path", nargs="?", default="doc/tuning_tt.png")
+    parser.add_argument("--from", dest="folder", help="a blocks run folder that holds tuning.pickle")
     arguments = parser.parse_args(argv)
+    if arguments.folder:
+        source = Path(arguments.folder) / "tuning.pickle"
+        if not source.exists():
+            print(f"failed: {source} was not written; run the blocks bench first", file=sys.stderr)
+            return 1
+        saved = pickle.loads(source.read_bytes())
+        tuning(saved["curves"], saved["predictions"], arguments.path, saved["corner"])
+        return 0
     try:
         corner, sim = Corner.from_environment(), Simulator()
     except SimulationError as error:

@@ -144,14 +144,19 @@ def read_table(path):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
-    with open(path) as stream:
-        first = stream.readline().split()
-    if not first:
+    lines = path.read_bytes().split(b"\n")
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
         raise SimulationError(f"{path} is empty")
+    width = len(lines[0].split())
+    ragged = next((number for number, line in enumerate(lines, 1) if len(line.split()) != width), None)
+    if ragged is not None:
+        raise SimulationError(f"{path} is garbled: line {ragged} does not hold {width} numbers")
     try:
-        data = numpy.fromfile(path, sep=" ")
+        data = numpy.array(b" ".join(lines).split(), dtype=float)
     except ValueError as error:
         raise SimulationError(f"{path} is garbled: {error}") from None
-    if data.size == 0 or data.size % len(first) or not numpy.all(numpy.isfinite(data)):
-        raise SimulationError(f"{path} is garbled: {data.size} numbers in rows of {len(first)}")
-    return data.reshape(-1, len(first))
+    if not numpy.all(numpy.isfinite(data)):
+        raise SimulationError(f"{path} is garbled: a value is not a number")
+    return data.reshape(len(lines), width)

@@ -88,3 +88,13 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     empty.write_text("")
     with pytest.raises(SimulationError, match="empty"):
         read_table(empty)
+
+
+def test_ragged_table_fails_even_when_the_count_divides(tmp_path):
+    ragged = tmp_path / "ragged.dat"
+    ragged.write_text("0 1 2\n1 2\n2 3 4 5\n")
+    with pytest.raises(SimulationError, match="line 2"):
+        read_table(ragged)
+    good = tmp_path / "good.dat"
+    good.write_text("0 1 2\n1 2 3\n")
+    assert read_table(good).shape == (2, 3)

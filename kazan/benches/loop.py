@@ -14,8 +14,9 @@ RATIO = 31
 PHASE_STEP = 100e-12
 STOP = 3e-6
 STEP = 8e-12
+# the preset holds tune until the tank's amplitude has settled
+RELEASE = 30e-9
 CLEAR_AT = 1e-9
-CLEAR_BY = CLEAR_AT + 1.2e-9
 # the loop filter is designed for 50 uA at 200 MHz/V, so the code keeps their product
 DESIGN_PRODUCT = 50e-6 * 200e6
 PUMP_STEP = 2.5e-6
@@ -25,7 +26,7 @@ def pump_code(kvco):
     return int(min(31, max(1, round(DESIGN_PRODUCT / abs(kvco) / PUMP_STEP))))
 
 
-def settings(lock, corner):
+def settings(lock):
     code = pump_code(lock["kvco"])
     params = {"tune_start": f"{lock['tune']:.6f}", "swallow": 1, "band1": lock["band"] >> 1, "band0": lock["band"] & 1}
     params |= {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
@@ -39,27 +40,27 @@ def edges(table, corner):
             measure.crossings(time, tank, 0.0))
 
 
-def start(sim, params, before):
+def start(sim, corner, params, before):
     """The first div_clk edge of the same deck with the reference held low, and whether dn came up before it.
 
     The pfd's dynamic flip-flops and the counters power up in any state, so dn can be set at once.
     A lone reference edge then clears it, well before the first divided edge.
     """
-    run = sim.run("loop_start", DECK.read_text(), params | {"ref_delay": "1", "stop": "40n"}, before=before)
+    run = sim.run("loop_start", DECK.read_text(), params | {"ref_delay": "1", "stop": f"{RELEASE:g}"}, before=before)
     table = run.table("loop.dat")
-    divided = edges(table, sim.corner)[1]
+    divided = edges(table, corner)[1]
     if divided.size == 0:
-        raise SimulationError(f"{run.log}: div_clk never rose in the first 40 ns")
-    if divided[0] < CLEAR_BY + 2e-9:
+        raise SimulationError(f"{run.log}: div_clk never rose before the release")
+    if divided[0] < CLEAR_AT + 3e-9:
         raise SimulationError(f"{run.log}: div_clk rose at {divided[0] * 1e9:.3g} ns, too early to clear the pfd")
     early = table[numpy.searchsorted(table[:, 0], CLEAR_AT), :]
-    return float(divided[0]), early[6] > sim.corner.vdd / 2 and early[5] < sim.corner.vdd / 2
+    return float(divided[0]), early[6] > corner.vdd / 2 and early[5] < corner.vdd / 2
 
 
 def run_loop(sim, corner, lock, before=(), stop=STOP):
-    sim.corner = corner
-    params, code = settings(lock, corner)
-    first, clear = start(sim, params, before)
+    params, code = settings(lock)
+    params["release"] = f"{RELEASE:g}"
+    first, clear = start(sim, corner, params, before)
     # the reference crosses mid-supply half its 100 ps edge after the pulse begins
     delay = first - PHASE_STEP - 50e-12
     params |= {"ref_delay": f"{delay:.6e}", "stop": f"{stop:g}", "step": f"{STEP:g}"}
@@ -82,7 +83,7 @@ def run_loop(sim, corner, lock, before=(), stop=STOP):
         "loop_time_steps": float(steps[-1]),
         "loop_cpu_s": run.seconds,
     }
-    return figures | {"_table": table, "_verdict": verdict, "_start": first}
+    return figures | {"_table": table, "_verdict": verdict}
 
 
 def figures(sim, corner, results):
@@ -107,18 +108,21 @@ def plot(table, path, vdd=1.8):
 
     time = table[:, 0]
     reference, divided = measure.crossings(time, table[:, 1], vdd / 2), measure.crossings(time, table[:, 2], vdd / 2)
-    reference = reference[reference <= divided[-1]]
+    reference = reference[(reference > RELEASE) & (reference <= divided[-1])]
     errors = measure.phase_errors(reference, divided)
     figure, axes = pyplot.subplots(4, 1, figsize=(6.4, 7.2), constrained_layout=True)
-    axes[0].plot(time * 1e6, table[:, 4], linewidth=0.6)
-    axes[0].set_ylabel("tune (V)")
+    # tune carries the tank's second harmonic through the varactors, so it is shown as its mean over each reference cycle
+    cumulative = numpy.concatenate([[0], numpy.cumsum(numpy.diff(time) * (table[1:, 4] + table[:-1, 4]) / 2)])
+    mean = numpy.diff(numpy.interp(reference, time, cumulative)) / numpy.diff(reference)
+    axes[0].plot(reference[1:] * 1e6, mean, linewidth=0.8)
+    axes[0].set_ylabel("tune, cycle mean (V)")
     axes[1].plot(reference * 1e6, errors * 1e12, ".", markersize=2)
     axes[1].axhspan(-20, 20, color="0.9")
     axes[1].set_ylabel("div - ref (ps)")
     for column, name in ((5, "up"), (6, "dn")):
         starts, widths = pulse_widths(time, table[:, column], vdd / 2)
         axes[2].semilogy(starts * 1e6, widths * 1e12, ".", markersize=2, label=name)
-    axes[2].set_ylabel("pulse width (ps)")
+    axes[2].set_ylabel("width at vdd/2 (ps)")
     axes[2].legend(loc="upper right")
     for axis in axes[:3]:
         axis.set_xlabel("time (us)")

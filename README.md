@@ -20,7 +20,33 @@ Kvco is negative, because the varactor capacitance rises with tune. The PFD's `u
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the schematic with estimated wire loads, run through `signoff sim` on the benches of `signoff/pll.toml`. The worst corner of tt, ss_hot and ff_cold is given. Nothing is from an extracted layout yet, and the rows of the model are not built.
+
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| band_low | at most 2.38 GHz | 2.346 GHz | ff_cold | blocks, schematic |
+| band_high | at least 2.50 GHz | 2.549 GHz | ss_hot | blocks, schematic |
+| band_overlap | at least 30% | 45.8% | ss_hot | blocks, schematic |
+| lock_tt | locked | locked, 4.1 ps | tt | loop, whole transistor deck |
+| lock_corners | locked | see the pending list | ss_hot | loop, whole transistor deck |
+| spur | at most -40 dBc | -95.9 dBc | ss_hot | blocks (PFD, pump and filter with the VCO bench's Kvco), schematic |
+| static_phase_error | at most 30 ps | 13.7 ps | ff_cold | pump, schematic |
+| static_phase_error_mismatch | at most 30 ps | 33.2 ps, unmet | tt, ten samples | pump, schematic |
+| power | at most 36 mW | 15.1 mW | tt | loop, whole transistor deck |
+| kvco_prediction | at most 20% | 1.23% | ss_hot | blocks, library against the VCO bench |
+| tuning_prediction (stretch) | at most 1% | 0.086% | tt | blocks, library against the VCO bench |
+| divider_margin | at least 2.75 GHz | 3.61 GHz | ss_hot | blocks, schematic |
+| output_swing | at least 0.6 V | 1.00 V | ss_hot | blocks, schematic |
+
+The rows bandwidth, phase margin, jitter, lock time, lock at 2.40 GHz and the model's agreement with the transistors wait for the z-domain model and the control logic, and the logic and flow rows for the logic itself. The project's own rows hold the divider to exactly 30 and 31, the bias's I·R to within 5% over temperature, and the pump to no charge while `tune_hold` is high. Every open item is in `signoff/pending`.
+
+The whole transistor deck at tt took 1722 s of CPU for 3 µs, 377,770 time steps, under the 30 minutes for which the specification's two-run form would replace it.
+
+![tuning curves at tt](doc/tuning_tt.png)
+
+![lock transient at tt](doc/lock_tt.png)
+
+The two plots are written by `make plots` from the typical-corner runs.
 
 ## Ports
 
