@@ -28,7 +28,7 @@ Figures are from the schematic with estimated wire loads, run through `signoff s
 | band_high | at least 2.50 GHz | 2.549 GHz | ss_hot | blocks, schematic |
 | band_overlap | at least 30% | 45.8% | ss_hot | blocks, schematic |
 | lock_tt | locked | locked, 4.1 ps | tt | loop, whole transistor deck |
-| lock_corners | locked | see the pending list | ss_hot | loop, whole transistor deck |
+| lock_corners | locked | 39 ps off after 3 µs, unmet | ss_hot | loop, whole transistor deck |
 | spur | at most -40 dBc | -95.9 dBc | ss_hot | blocks (PFD, pump and filter with the VCO bench's Kvco), schematic |
 | static_phase_error | at most 30 ps | 13.7 ps | ff_cold | pump, schematic |
 | static_phase_error_mismatch | at most 30 ps | 33.2 ps, unmet | tt, ten samples | pump, schematic |
