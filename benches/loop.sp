@@ -50,7 +50,8 @@ cload_div div_clk 0 5f
 
 * preset tune and kick the tank
 * the preset source holds tune until the tank has started, which pumps charge into tune through the varactors
-.ic v(xpll.tune)={tune_start} v(xpll.xfilter.integrator)={tune_start} v(xpll.tank_p)=0.8 v(xpll.tank_n)=0.5
+* an .ic on tune as well stalled the operating point at ff_cold, so the switch alone sets it
+.ic v(xpll.xfilter.integrator)={tune_start} v(xpll.tank_p)=0.8 v(xpll.tank_n)=0.5
 vpreset preset 0 {tune_start}
 vrelease release_control 0 pulse({vdd} 0 {release} 100p 100p 1 2)
 spreset preset xpll.tune release_control 0 preset_switch
