@@ -115,7 +115,7 @@ def plot(table, path, vdd=1.8):
     cumulative = numpy.concatenate([[0], numpy.cumsum(numpy.diff(time) * (table[1:, 4] + table[:-1, 4]) / 2)])
     mean = numpy.diff(numpy.interp(reference, time, cumulative)) / numpy.diff(reference)
     axes[0].plot(reference[1:] * 1e6, mean, linewidth=0.8)
-    axes[0].set_ylabel("tune, cycle mean (V)")
+    axes[0].set_ylabel("tune mean (V)")
     axes[1].plot(reference * 1e6, errors * 1e12, ".", markersize=2)
     axes[1].axhspan(-20, 20, color="0.9")
     axes[1].set_ylabel("div - ref (ps)")

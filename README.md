@@ -20,33 +20,36 @@ Kvco is negative, because the varactor capacitance rises with tune. The PFD's `u
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, run through `signoff sim` on the benches of `signoff/pll.toml`. The worst corner of tt, ss_hot and ff_cold is given. Nothing is from an extracted layout yet, and the rows of the model are not built.
+Figures are from the schematic with estimated wire loads, from the CI run of `signoff run signoff/pll.toml` on commit 5e6e70b (verdict SIGNOFF OPEN). The worst of tt, ss_hot and ff_cold is given. Nothing is from an extracted layout yet, and the rows of the model are not built.
 
-| row | limit | figure | corner | run |
+| row | limit | figure | corner | bench |
 |---|---|---|---|---|
-| band_low | at most 2.38 GHz | 2.346 GHz | ff_cold | blocks, schematic |
-| band_high | at least 2.50 GHz | 2.549 GHz | ss_hot | blocks, schematic |
-| band_overlap | at least 30% | 45.8% | ss_hot | blocks, schematic |
-| lock_tt | locked | locked, 4.1 ps | tt | loop, whole transistor deck |
-| lock_corners | locked | 39 ps off after 3 µs, unmet | ss_hot | loop, whole transistor deck |
-| spur | at most -40 dBc | -95.9 dBc | ss_hot | blocks (PFD, pump and filter with the VCO bench's Kvco), schematic |
-| static_phase_error | at most 30 ps | 13.7 ps | ff_cold | pump, schematic |
-| static_phase_error_mismatch | at most 30 ps | 33.2 ps, unmet | tt, ten samples | pump, schematic |
+| band_low | at most 2.38 GHz | 2.350 GHz | ff_cold | blocks (VCO bench) |
+| band_high | at least 2.50 GHz | 2.553 GHz | ss_hot | blocks (VCO bench) |
+| band_overlap | at least 30% | 47.0% | ss_hot | blocks (VCO bench) |
+| lock_tt | locked | locked, 2.7 ps over the last 40 cycles | tt | loop, whole transistor deck |
+| lock_corners | locked | 39.6 ps off after 3 µs, unmet | ss_hot | loop, whole transistor deck (ff_cold locked, 3.3 ps) |
+| spur | at most -40 dBc | -94.8 dBc | ss_hot | blocks (PFD, pump and filter with the VCO bench's Kvco) |
+| static_phase_error | at most 30 ps | 13.7 ps | ff_cold | pump |
+| static_phase_error_mismatch | at most 30 ps | 33.2 ps, unmet | tt, sample 1 of 10 | pump |
 | power | at most 36 mW | 15.1 mW | tt | loop, whole transistor deck |
-| kvco_prediction | at most 20% | 1.23% | ss_hot | blocks, library against the VCO bench |
-| tuning_prediction (stretch) | at most 1% | 0.086% | tt | blocks, library against the VCO bench |
-| divider_margin | at least 2.75 GHz | 3.61 GHz | ss_hot | blocks, schematic |
-| output_swing | at least 0.6 V | 1.00 V | ss_hot | blocks, schematic |
+| kvco_prediction | at most 20% | 1.14% | tt | blocks, varactor library against the VCO bench |
+| tuning_prediction (stretch) | at most 1% | 0.086% | tt | blocks, varactor library against the VCO bench |
+| divider_margin | at least 2.75 GHz | 3.61 GHz | ss_hot | blocks (divider bench) |
+| output_swing | at least 0.6 V | 0.976 V | ss_hot | blocks (output bench) |
+| bias_temperature_pump (own) | at most 5% | 2.14% | ff_cold | blocks (bias bench) |
+| divide_ratio_30, divide_ratio_31 (own) | exactly 30 and 31 | 30 and 31 | every corner | blocks (divider bench) |
+| hold_charge (own) | within ±1 fC a cycle | 0.042 fC | ff_cold | pump_hold |
 
-The rows bandwidth, phase margin, jitter, lock time, lock at 2.40 GHz and the model's agreement with the transistors wait for the z-domain model and the control logic, and the logic and flow rows for the logic itself. The project's own rows hold the divider to exactly 30 and 31, the bias's I·R to within 5% over temperature, and the pump to no charge while `tune_hold` is high. Every open item is in `signoff/pending`.
+The rows of bandwidth, phase margin, jitter, lock time, lock at 2.40 GHz and the model's agreement with the transistors wait for the z-domain model and the control logic, and the logic and flow rows for the logic itself. Every open item is in `signoff/pending`.
 
-The whole transistor deck at tt took 1722 s of CPU for 3 µs, 377,770 time steps, under the 30 minutes for which the specification's two-run form would replace it.
+The whole transistor deck at tt took 1518 s of CPU for 3 µs in 377,770 time steps (KLU solver), under the 30 minutes beyond which the specification's two-run form replaces it. The CI run took 1820 s of wall time on 8 cores.
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
 ![lock transient at tt](doc/lock_tt.png)
 
-The two plots are written by `make plots` from the typical-corner runs.
+The two plots are written by `make plots` from the typical-corner runs of the blocks and loop benches. Those shown are from the CI run above. The lock plot gives the cycle mean of `tune`, because the tank's second harmonic reaches `tune` through the varactors, and the up and dn widths at half supply, where the skew of the PFD's drivers makes up read longer than dn.
 
 ## Ports
 
