@@ -35,7 +35,8 @@ Findings on the plan
      - The PFD uses the project's own TSPC flip-flops, sized for a 150 to 250 ps overlap at
        ss_hot that still exceeds the pump's switching time at ff_cold.
      - ``pump`` bench, overlap and static phase error at every corner and with ten mismatch
-       samples. The run at ss and -40 °C gave 189 ps of overlap and 15.6 ps.
+       samples. The run at ss and -40 °C gave 189 ps of overlap and 15.6 ps (pump bench,
+       schematic).
      - exists, the mismatch row is still open
    * - 3
      - A two-window binary band search can return only three of the four bands, so a corner
