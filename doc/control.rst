@@ -28,7 +28,7 @@ Band choice
 -----------
 
 Each tuning curve is flat from 0.3 to about 0.7 V of ``tune`` and steepest between 1.2 and 1.55 V
-(VCO bench, schematic, tt to ff_cold).
+(VCO bench, schematic, at tt, ss_hot and ff_cold).
 A relock that ranks the bands by their middle-tap frequency alone can pick a band whose crossing of
 the target lies on the flat part, where Kvco is under 100 MHz/V. The band choice must take the band
 whose crossing of the target, interpolated from the stored tap counts, lies nearest the middle tap
