@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 
 import numpy
@@ -70,8 +69,7 @@ def run_loop(sim, corner, lock, before=(), stop=STOP):
     table = run.table("loop.dat")
     reference, divided, tank = edges(table, corner)
     verdict = measure.lock(reference, divided, tank, RATIO)
-    steps = re.findall(r"(?im)^\s*transient (?:time ?points|timepoints)\s*=\s*(\d+)", run.log.read_text())
-    if not steps:
+    if not run.points:
         raise SimulationError(f"{run.log}: ngspice gave no count of time steps")
     figures = {
         "locked": float(verdict["locked"]),
@@ -80,7 +78,7 @@ def run_loop(sim, corner, lock, before=(), stop=STOP):
         "power_mw": run["supply_avg_ma"] * corner.vdd,
         "loop_pump_code": float(code),
         "loop_tune_start_v": lock["tune"],
-        "loop_time_steps": float(steps[-1]),
+        "loop_time_steps": float(run.points),
         "loop_cpu_s": run.seconds,
     }
     return figures | {"_table": table, "_verdict": verdict}
