@@ -43,7 +43,7 @@ Figures are from the schematic with estimated wire loads, from the CI run of `si
 
 The rows of bandwidth, phase margin, jitter, lock time, lock at 2.40 GHz and the model's agreement with the transistors wait for the z-domain model and the control logic, and the logic and flow rows for the logic itself. Every open item is in `signoff/pending`.
 
-The whole transistor deck at tt took 1518 s of CPU for 3 µs in 377,770 time steps (KLU solver), under the 30 minutes beyond which the specification's two-run form replaces it. The CI run took 1820 s of wall time on 8 cores.
+The whole transistor deck at tt took 1518 s of CPU for 3 µs in 377,775 time steps (KLU solver), under the 30 minutes beyond which the specification's two-run form replaces it. The CI run took 1820 s of wall time on 8 cores.
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
