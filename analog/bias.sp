@@ -1,4 +1,4 @@
-beta multiplier bias with temperature compensation
+* beta multiplier bias with temperature compensation
 .subckt bias vdd vss pll_en ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv
 
 * enable

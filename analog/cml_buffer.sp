@@ -1,4 +1,4 @@
-cml clock buffer to the adc
+* cml clock buffer to the adc
 .subckt cml_buffer vdd vss in_p in_n out_p out_n ibias
 
 * tail mirror, 1:30 from the 100 uA reference

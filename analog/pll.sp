@@ -2,7 +2,7 @@
 * wire loads are estimates at 0.1 fF/um of met2 over field, from the block placement around the coil
 
 .subckt pll vdd vss ref_in clk_out_p clk_out_n div_clk pll_en band1 band0
-+ pump_code4 pump_code3 pump_code2 pump_code1 pump_code0 tune_hold tune_sel1 tune_sel0
++ pump_code5 pump_code4 pump_code3 pump_code2 pump_code1 pump_code0 tune_hold tune_sel1 tune_sel0
 + program3 program2 program1 program0 swallow
 
 * bias and reference currents
@@ -23,7 +23,7 @@ cw_up up vss 3f
 cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
-xpump vdd vss up upb dn dnb tune_hold ibias_pump pump_code4 pump_code3 pump_code2 pump_code1 pump_code0 tune charge_pump
+xpump vdd vss up upb dn dnb tune_hold ibias_pump pump_code5 pump_code4 pump_code3 pump_code2 pump_code1 pump_code0 tune charge_pump
 xpreset vdd vss ibias_tap tune_hold tune_sel1 tune_sel0 tune tune_preset
 xfilter tune vss loop_filter
 * tune runs 300 um from the pump past the filter to the varactors

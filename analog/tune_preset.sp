@@ -1,4 +1,4 @@
-tune preset taps and hold buffer
+* tune preset taps and hold buffer
 .subckt tune_preset vdd vss ibias hold sel1 sel0 tune
 
 * control complements

@@ -2,7 +2,7 @@ whole pll at 2.48 ghz from the lock voltage
 * defaults for a run by hand, the loop part sets each of them
 .param tune_start=1.0 ref_delay=20n clear_delay=1 release=30n stop=3u step=8p
 .csparam stop={stop} step={step}
-.param band1=0 band0=0 code4=1 code3=0 code2=1 code1=0 code0=0 swallow=1
+.param band1=0 band0=0 code5=1 code4=0 code3=1 code2=0 code1=0 code0=0 swallow=1
 
 * supply and enable
 vdd vdd 0 {vdd}
@@ -20,11 +20,13 @@ vband1 band1_source 0 {band1*vdd}
 vband0 band0_source 0 {band0*vdd}
 rband1 band1_source band1 1k
 rband0 band0_source band0 1k
+vcode5 code5_source 0 {code5*vdd}
 vcode4 code4_source 0 {code4*vdd}
 vcode3 code3_source 0 {code3*vdd}
 vcode2 code2_source 0 {code2*vdd}
 vcode1 code1_source 0 {code1*vdd}
 vcode0 code0_source 0 {code0*vdd}
+rcode5 code5_source code5 1k
 rcode4 code4_source code4 1k
 rcode3 code3_source code3 1k
 rcode2 code2_source code2 1k
@@ -40,7 +42,7 @@ vswallow swallow_source 0 {swallow*vdd}
 rswallow swallow_source swallow 1k
 
 xpll vdd 0 ref_in clk_out_p clk_out_n div_clk pll_en band1 band0
-+ code4 code3 code2 code1 code0 hold sel1 sel0
++ code5 code4 code3 code2 code1 code0 hold sel1 sel0
 + program program program program swallow pll
 
 * adc clock pins and the control logic's input

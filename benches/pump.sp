@@ -28,7 +28,7 @@ bdivider divider_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * ({referenc
 rdivider divider_source div 1k
 cw_div div 0 15f
 
-* pump bias and the code of 20
+* pump bias and the code of 40
 ibias vdd ibias 10u
 cw_ibias ibias 0 8f
 
@@ -37,7 +37,7 @@ cw_up up 0 3f
 cw_upb upb 0 3f
 cw_dn dn 0 3f
 cw_dnb dnb 0 3f
-xpump vdd 0 up upb dn dnb lo ibias hi lo hi lo lo tune charge_pump
+xpump vdd 0 up upb dn dnb lo ibias hi lo hi lo lo lo tune charge_pump
 xfilter tune 0 loop_filter
 cw_tune tune 0 30f
 

@@ -1,5 +1,5 @@
 charge pump current and matching against tune
-* one pump at code 20, swept first with up on (sink) and then with dn on (source)
+* one pump at code 40, swept first with up on (sink) and then with dn on (source)
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -9,7 +9,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 ibias vdd ibias 10u
 vtune tune 0 1.0
-xpump vdd 0 up upb dn dnb lo ibias hi lo hi lo lo tune charge_pump
+xpump vdd 0 up upb dn dnb lo ibias hi lo hi lo lo lo tune charge_pump
 .dc vtune 0.05 {vdd} 0.01
 
 .control

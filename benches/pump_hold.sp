@@ -25,7 +25,7 @@ cw_up up 0 3f
 cw_upb upb 0 3f
 cw_dn dn 0 3f
 cw_dnb dnb 0 3f
-xpump vdd 0 up upb dn dnb hold ibias hi lo hi lo lo tune charge_pump
+xpump vdd 0 up upb dn dnb hold ibias hi lo hi lo lo lo tune charge_pump
 * the preset buffer holds tune during hold, here an ideal source
 vtune tune 0 1.0
 

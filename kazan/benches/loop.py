@@ -18,17 +18,18 @@ RELEASE = 30e-9
 CLEAR_AT = 1e-9
 # the loop filter is designed for 50 uA at 200 MHz/V, so the code keeps their product
 DESIGN_PRODUCT = 50e-6 * 200e6
-PUMP_STEP = 2.5e-6
+PUMP_STEP = 1.25e-6
+PUMP_CODES = 63
 
 
 def pump_code(kvco):
-    return int(min(31, max(1, round(DESIGN_PRODUCT / abs(kvco) / PUMP_STEP))))
+    return int(min(PUMP_CODES, max(1, round(DESIGN_PRODUCT / abs(kvco) / PUMP_STEP))))
 
 
 def settings(lock):
     code = pump_code(lock["kvco"])
     params = {"tune_start": f"{lock['tune']:.6f}", "swallow": 1, "band1": lock["band"] >> 1, "band0": lock["band"] & 1}
-    params |= {f"code{bit}": (code >> bit) & 1 for bit in range(5)}
+    params |= {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
     return params | lock.get("stand_in", {}), code
 
 

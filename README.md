@@ -61,7 +61,7 @@ The two plots are written by `make plots` from the typical-corner runs of the bl
 | div_clk | out | divided clock to the control logic |
 | pll_en | in | enables the bias, and through it the VCO, buffers and dividers |
 | band1, band0 | in | MIM bank code, 0 is the highest band |
-| pump_code4 to pump_code0 | in | pump current, 2.5 µA a step |
+| pump_code5 to pump_code0 | in | pump current, 1.25 µA a step |
 | tune_hold | in | high: the preset buffer drives `tune` from the tap that `tune_sel` selects, both pump switches are off and the PFD is held in reset; both are released together when it falls |
 | tune_sel1, tune_sel0 | in | 00 low tap, 01 middle tap, 10 high tap, 11 middle tap |
 | program3 to program0, swallow | in | P and S, N = 2P + S |
