@@ -12,8 +12,8 @@ cw_ibias_tap ibias_tap 0 8f
 xpreset vdd 0 ibias_tap hold sel1 sel0 tune tune_preset
 xfilter tune 0 loop_filter
 xvaractor tank_p tank_n tune vdd varactor
-* pump held, code 20, its output paths open while hold is high
-xpump vdd 0 0 vdd 0 vdd hold ibias_pump vdd 0 vdd 0 0 tune charge_pump
+* pump held, code 40, its output paths open while hold is high
+xpump vdd 0 0 vdd 0 vdd hold ibias_pump vdd 0 vdd 0 0 0 tune charge_pump
 cw_ibias_pump ibias_pump 0 8f
 vtank_p tank_p 0 0.65
 vtank_n tank_n 0 0.65
