@@ -11,6 +11,12 @@ SWEEP = "cv.txt"
 SAMPLES = 4096
 
 
+def checked_amplitude(amplitude):
+    if not numpy.isfinite(amplitude) or amplitude <= 0:
+        raise SimulationError(f"gate amplitude {amplitude} V is not positive, so the tank does not swing")
+    return amplitude
+
+
 def read_sweep(path):
     """Gate grid, tune grid and small-signal gate capacitance C[tune, gate] from a varactor_cv sweep."""
     data = read_table(path)
@@ -42,6 +48,9 @@ class Waveform:
     common_mode: float
     harmonics: tuple = ()
 
+    def __post_init__(self):
+        checked_amplitude(self.amplitude)
+
     def voltage(self, theta):
         voltage = self.common_mode + self.amplitude * numpy.cos(theta)
         for order, amplitude, phase in self.harmonics:
@@ -56,7 +65,10 @@ class Waveform:
 
 
 class Varactor:
-    """One swept pfet_01v8_lvt in the varactor connection, capacitance in F per device."""
+    """One swept pfet_01v8_lvt in the varactor connection, capacitance in F per device.
+
+    cmin and cmax are the extremes of the whole table. The step approximation uses each row's own.
+    """
 
     def __init__(self, gate, tune, capacitance, width=None, length=None, fingers=None):
         self.gate = numpy.asarray(gate, float)
@@ -105,18 +117,24 @@ class Varactor:
         """Average of C(v(t)) over a cycle: Ceff = c0."""
         return self.fourier(tune, Waveform(amplitude, common_mode), samples)[0]
 
+    def plateaus(self, tune):
+        """Lowest and highest small-signal C of the row at one tune voltage."""
+        row = self.row(tune)
+        return float(row.min()), float(row.max())
+
     def step(self, tune, amplitude, common_mode):
-        """C(v) replaced by a step from cmax to cmin at its mid-point, fundamental of the charge current.
+        """C(v) replaced by a step from the row's cmax to its cmin at its mid-point, fundamental of the charge current.
 
         Ceff = cmin + (cmax - cmin) (1 - theta0 / pi + sin(2 theta0) / (2 pi)), cos(theta0) = (v_step - Vcm) / A.
         """
-        ratio = (self.step_voltage(tune) - common_mode) / amplitude
+        ratio = (self.step_voltage(tune) - common_mode) / checked_amplitude(amplitude)
         theta0 = numpy.arccos(numpy.clip(ratio, -1, 1))
-        return self.cmin + (self.cmax - self.cmin) * (1 - theta0 / numpy.pi + numpy.sin(2 * theta0) / (2 * numpy.pi))
+        low, high = self.plateaus(tune)
+        return low + (high - low) * (1 - theta0 / numpy.pi + numpy.sin(2 * theta0) / (2 * numpy.pi))
 
     def step_voltage(self, tune):
-        """Gate voltage at which the small-signal C crosses (cmin + cmax) / 2."""
-        middle = (self.cmin + self.cmax) / 2
+        """Gate voltage at which the row's small-signal C crosses the mean of its plateaus."""
+        middle = sum(self.plateaus(tune)) / 2
         row = self.row(tune) - middle
         crossings = numpy.nonzero(numpy.sign(row[:-1]) != numpy.sign(row[1:]))[0]
         if len(crossings) == 0:
@@ -127,9 +145,10 @@ class Varactor:
         return self.gate[index] + fraction * (self.gate[index + 1] - self.gate[index])
 
     def fundamental(self, tune, amplitude, common_mode, harmonics=(), samples=SAMPLES):
-        """Ceff = I1 / (j w V1), the fundamental of the charge current i = C(v) dv/dt against that of v.
+        """Ceff = Re(I1 / (j w V1)), from the fundamentals of the charge current i = C(v) dv/dt and of v.
 
-        With a pure cosine this is c0 - c2 / 2 in the cosine coefficients of C(t).
+        The ratio is real for a pure cosine, where it equals c0 - c2 / 2 in the cosine coefficients of C(t).
+        Harmonics out of phase with the fundamental give it an imaginary part, which is dropped.
         """
         waveform = Waveform(amplitude, common_mode, tuple(harmonics))
         if not waveform.harmonics:

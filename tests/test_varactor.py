@@ -43,6 +43,39 @@ def test_halved_capacitance_is_caught(method):
     assert value != pytest.approx(expected, rel=0.1)
 
 
+def unequal_device(reverse=False):
+    """Rows of the step case with their own plateaus, 10 to 2, 12 to 3 and 14 to 4 fF on tune 1.1 to 1.3 V."""
+    device = step_device()
+    high, low = numpy.array([10.0, 12.0, 14.0]), numpy.array([2.0, 3.0, 4.0])
+    if reverse:
+        high, low = high[::-1], low[::-1]
+    stepped = device.table > 5 * FEMTO
+    table = numpy.where(stepped, high[:, None], low[:, None]) * FEMTO
+    return Varactor(device.gate, device.tune, table)
+
+
+# step at 0.5 V on the 1.2 V row, so cos(theta0) = -0.5 and the factor is 1/3 - sin(60 deg) / (2 pi)
+UNEQUAL_MIDDLE_ROW = 3.0 + 9.0 * (1 / 3 - numpy.sqrt(3) / 4 / numpy.pi)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_step_takes_the_plateaus_of_its_own_row(reverse):
+    device = unequal_device(reverse)
+    assert device.step(1.2, 0.3, 0.65) / FEMTO == pytest.approx(UNEQUAL_MIDDLE_ROW, rel=1e-6)
+    for tune in (1.1, 1.2, 1.3):
+        assert device.step(tune, 0.3, 0.65) / FEMTO == pytest.approx(device.fundamental(tune, 0.3, 0.65) / FEMTO,
+                                                                    rel=2e-3)
+    lowest = 2.0 if not reverse else 4.0
+    assert device.step(1.1, 0.1, 0.65) / FEMTO == pytest.approx(lowest, rel=1e-9)
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("amplitude", [0.0, -0.3])
+def test_amplitude_that_is_not_positive_fails(method, amplitude):
+    with pytest.raises(SimulationError, match="amplitude"):
+        step_device().effective(method, 1.2, amplitude, 0.65)
+
+
 def test_swing_beyond_step_gives_plateau():
     device = step_device()
     assert device.fundamental(1.2, 0.1, 0.65) / FEMTO == pytest.approx(2.0, rel=1e-3)
