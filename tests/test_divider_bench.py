@@ -163,14 +163,16 @@ def test_bisection_stays_below_the_edge():
 class Divider:
     """Stands in for the simulator with a divider that holds its ratio up to a top frequency."""
 
-    def __init__(self, folder, top, ratio, gap=None):
-        self.folder, self.top, self.ratio, self.gap = Path(folder), top, ratio, gap
+    def __init__(self, folder, top, ratio, gap=None, periods=None):
+        self.folder, self.top, self.ratio, self.gap, self.periods = Path(folder), top, ratio, gap, periods
+        self.names = []
 
     def run(self, name, text, params=None, top=True):
+        self.names.append(name)
         frequency, swallow = float(params["frequency"]), int(params["swallow_level"])
         holds = frequency <= self.top and not (self.gap and self.gap[0] <= frequency <= self.gap[1])
         ratio = self.ratio(swallow) if holds else 2 * divider.PROGRAM - 1
-        periods = int(params["intervals"]) + 1
+        periods = self.periods or int(params["intervals"]) + 1
         table = waveform(frequency, [ratio] * periods, settle=int(divider.SETTLE * frequency) + 1)
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -180,20 +182,47 @@ class Divider:
 
 
 def test_figures_of_a_good_divider(tmp_path, monkeypatch):
-    monkeypatch.setattr(divider, "stop_time", lambda frequency: 0.0)
+    monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
     found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow), TT, {})
-    assert found["divide_ratio_s0"] == 30 and found["divide_ratio_s1"] == 31
+    assert "divide_ratio_s0" not in found and "divide_ratio_s1" not in found
     assert 3.2e9 < found["divider_max_ghz"] * 1e9 <= 3.3e9
     assert found["converter_current_ma"] == pytest.approx(0.7)
 
 
 def test_swallow_that_leaks_one_cycle_fails_at_s0(tmp_path, monkeypatch):
-    monkeypatch.setattr(divider, "stop_time", lambda frequency: 0.0)
+    monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
     with pytest.raises(SimulationError, match=r"\[31, 31"):
         divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 31), TT, {})
 
 
 def test_failure_below_the_edge_found_is_caught(tmp_path, monkeypatch):
-    monkeypatch.setattr(divider, "stop_time", lambda frequency: 0.0)
+    monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
     found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, gap=(2.7e9, 2.8e9)), TT, {})
     assert found["divider_max_ghz"] == pytest.approx(2.48)
+
+
+def test_ratios_of_a_good_divider_from_short_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
+    bench = Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow)
+    found = divider.ratios(bench, TT)
+    assert found["divide_ratio_s0"] == 30 and found["divide_ratio_s1"] == 31
+    assert found["mc_peak_s0_v"] == 0.0
+    assert sorted(bench.names) == ["divider_s0_2480mhz_2periods", "divider_s1_2480mhz_2periods"]
+
+
+@pytest.mark.parametrize("ratio, expected", [(lambda swallow: 31, (31, 31)), (lambda swallow: 30, (30, 30)),
+                                             (lambda swallow: 31 - swallow, (31, 30))])
+def test_wrong_ratio_is_printed_not_raised(tmp_path, monkeypatch, ratio, expected):
+    monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
+    found = divider.ratios(Divider(tmp_path, 3.3e9, ratio), TT)
+    assert (found["divide_ratio_s0"], found["divide_ratio_s1"]) == expected
+
+
+def test_one_long_period_decides_but_one_right_period_does_not(tmp_path, monkeypatch):
+    monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
+    found = divider.ratios(Divider(tmp_path, 3.3e9, lambda swallow: 45, periods=2), TT)
+    assert found["divide_ratio_s0"] == 45 and found["divide_ratio_s1"] == 45
+    with pytest.raises(SimulationError, match="fewer than"):
+        divider.ratios(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, periods=2), TT)
+    with pytest.raises(SimulationError, match="gave 0 whole periods"):
+        divider.ratios(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, periods=1), TT)

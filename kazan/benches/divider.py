@@ -13,6 +13,8 @@ COMMON = 0.65
 SETTLE = 5e-9
 INTERVALS = 4
 SKIPPED = 1
+# every period after the first reload starts from the same state, so two show the count and that it repeats
+RATIO_INTERVALS = 2
 SEARCH_LOW = 2.48e9
 SEARCH_HIGH = 5.5e9
 SEARCH_STEPS = 6
@@ -119,30 +121,49 @@ def highest(passes, low, high, steps):
     return low
 
 
-def stop_time(frequency):
-    return SETTLE + (INTERVALS + SKIPPED + 1.5) * ratio_expected(1) / frequency
+def stop_time(frequency, intervals=INTERVALS):
+    return SETTLE + (intervals + SKIPPED + 1.5) * ratio_expected(1) / frequency
 
 
-def run(sim, corner, frequency, swallow):
+def run(sim, corner, frequency, swallow, intervals=INTERVALS):
     name = f"divider_s{swallow}_{frequency / 1e6:.0f}mhz"
-    stop = stop_time(frequency)
+    if intervals != INTERVALS:
+        name += f"_{intervals}periods"
+    stop = stop_time(frequency, intervals)
     params = {"frequency": f"{frequency:.6g}", "swallow_level": swallow, "amplitude": AMPLITUDE,
               "common": COMMON, "source": SOURCE_RESISTANCE, "settle": f"{SETTLE:.6g}",
-              "intervals": INTERVALS + SKIPPED}
+              "intervals": intervals + SKIPPED}
     result = sim.run(name, DECK.read_text(), params=params, top=False)
     table = result.table("divider.txt")
     fast, slow = edges(table, frequency, corner.vdd, stop)
     return result, table, counts(fast, slow)
 
 
-def channel(sim, corner, swallow):
-    """Ratio at 2.48 GHz and the highest frequency that still divides exactly, for one swallow count."""
+def ratio(sim, corner, swallow):
+    """Worst count of the shortest run at 2.48 GHz, printed even when it is wrong so that the row judges it."""
     expected = ratio_expected(swallow)
-    result, table, periods = run(sim, corner, CHANNEL, swallow)
+    result, _, periods = run(sim, corner, CHANNEL, swallow, RATIO_INTERVALS)
+    # a run sized for 31 cycles holds fewer periods of a longer count, and one wrong period decides
+    if len(periods) < RATIO_INTERVALS and numpy.all(periods == expected):
+        raise SimulationError(f"div_clk gave {len(periods)} whole periods at {CHANNEL / 1e9:.2f} GHz with "
+                              f"s = {swallow}, fewer than the {RATIO_INTERVALS} that decide its ratio")
     found = {f"divide_ratio_s{swallow}": float(worst(periods, expected))}
     if swallow == 0:
         # mc must stay low with s = 0; a pulse that still meets the count is a timing accident
         found["mc_peak_s0_v"] = result["mc_peak_v"]
+    return found
+
+
+def ratios(sim, corner):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(ratio, sim, corner, swallow) for swallow in (0, 1)]
+        return {name: value for future in runs for name, value in future.result().items()}
+
+
+def channel(sim, corner, swallow):
+    """Highest frequency that still divides exactly for one swallow count, searched up from 2.48 GHz."""
+    expected = ratio_expected(swallow)
+    result, table, periods = run(sim, corner, CHANNEL, swallow)
     if not divides(periods, expected):
         raise SimulationError(f"divider gives {periods.tolist()} at {CHANNEL / 1e9:.2f} GHz "
                               f"with s = {swallow}, so it divides at no frequency of the search")
@@ -155,8 +176,7 @@ def channel(sim, corner, swallow):
     edge = highest(passes, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
     if edge > MARGIN and not passes(MARGIN):
         edge = SEARCH_LOW
-    found[f"divider_max_s{swallow}_ghz"] = edge / 1e9
-    return found, result, table
+    return {f"divider_max_s{swallow}_ghz": edge / 1e9}, result, table
 
 
 def figures(sim, corner, results):
