@@ -1,0 +1,427 @@
+import json
+import math
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+from scipy import optimize
+from scipy.interpolate import CubicSpline
+
+from kazan.benches import vco
+from kazan.loop import Loop, Parameters, settle_time
+from kazan.plant import BANDS, CODES, Plant
+from kazan.spice import ROOT, SimulationError, Simulator, parse
+
+PUMP_DECK = ROOT / "benches" / "pump_code.sp"
+FILTER_DECK = ROOT / "benches" / "loop_filter.sp"
+TAPS_DECK = ROOT / "benches" / "preset_taps.sp"
+REFERENCE = 80e6
+CHANNELS = {"2g40": 30, "2g48": 31}
+CASES = ("cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step")
+WINDOW = 8192
+CODE_CONSTANT = 4914
+BITS = 6
+COUNT_ERROR = 1.0
+CODE_ERROR = 0.5
+CROSSING = 0.85
+EXTREMES = (-40.0, 125.0)
+FIT_LIMIT = 0.02
+# the preset bench times settling to within 2 mV of the new tap
+SETTLED = 2e-3
+# a lock point may lie this far beyond the runs that fix the curve around it
+REACH_VOLTS = 0.05
+
+
+def bits(code):
+    return {f"bit{bit}": (code >> bit) & 1 for bit in range(BITS)}
+
+
+def per_code(legs):
+    """Current of every code as the sum of its bits' legs."""
+    return [sum(legs[bit] for bit in range(BITS) if code >> bit & 1) for code in range(CODES)]
+
+
+def finite(values, what):
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SimulationError(f"{what}: {name} is {value!r}, not a number")
+    return values
+
+
+def filter_elements(table):
+    """R, C1 and C2 of C2 across R in series with C1, fitted to the filter's admittance against frequency."""
+    table = numpy.asarray(table, float)
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 10:
+        raise SimulationError(f"loop filter table has shape {table.shape}, not frequency, real and imaginary")
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(table[:, 0] <= 0):
+        raise SimulationError("loop filter table holds a value that is not a number")
+    omega = 2 * math.pi * table[:, 0]
+    admittance = table[:, 1] + 1j * table[:, 2]
+    if admittance[0].imag <= 0 or admittance[-1].real <= 0 or admittance[-1].imag <= 0:
+        raise SimulationError("loop filter admittance is not that of a capacitive network with a series resistor")
+
+    def model(elements, omega):
+        resistance, c1, c2 = numpy.exp(elements)
+        return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * resistance * c1)
+
+    def residual(elements):
+        error = (model(elements, omega) - admittance) / numpy.abs(admittance)
+        return numpy.concatenate([error.real, error.imag])
+
+    total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    guess = numpy.log([1 / admittance[-1].real, max(total - c2, 0.1 * total), c2])
+    fit = optimize.least_squares(residual, guess, x_scale=1.0)
+    worst = float(numpy.max(numpy.abs(model(fit.x, omega) - admittance) / numpy.abs(admittance)))
+    if not fit.success or worst > FIT_LIMIT:
+        raise SimulationError(f"the loop filter does not fit R in series with C1 and C2 across ({worst:.1%} off)")
+    resistance, c1, c2 = (float(value) for value in numpy.exp(fit.x))
+    return {"resistance": resistance, "c1": c1, "c2": c2, "fit_error": worst}
+
+
+def loop_filter(sim, tune, name="loop_filter"):
+    result = sim.run(name, FILTER_DECK.read_text(), params={"tune_dc": f"{tune:.6g}"}, top=False)
+    return filter_elements(result.table("loop_filter.txt"))
+
+
+def pump(sim, code, tune, name):
+    """Sink (up) and source (down) current of the pump at a code and tune, and of each bit alone, in A."""
+    if code not in range(1, CODES):
+        raise SimulationError(f"pump code {code} is out of range")
+    result = sim.run(name, PUMP_DECK.read_text(), params={"tune_dc": f"{tune:.6g}"} | bits(code), top=False)
+    names = ["sink_ua", "source_ua"] + [f"{side}_bit{bit}" for side in ("sink", "source") for bit in range(BITS)]
+    values = finite({name: result[name] for name in names}, f"pump at code {code}")
+    if min(values.values()) <= 0:
+        raise SimulationError(f"{result.log}: a pump current is not positive")
+    return {"up": values["sink_ua"] * 1e-6, "down": values["source_ua"] * 1e-6,
+            "up_legs": [values[f"sink_bit{bit}"] * 1e-6 for bit in range(BITS)],
+            "down_legs": [values[f"source_bit{bit}"] * 1e-6 for bit in range(BITS)]}
+
+
+def taps_at(sim, name="preset_taps"):
+    result = sim.run(name, TAPS_DECK.read_text(), top=False)
+    taps = finite({key: result[key] for key in ("tap_low_v", "tap_mid_v", "tap_high_v")}, "preset taps")
+    if not taps["tap_low_v"] < taps["tap_mid_v"] < taps["tap_high_v"]:
+        raise SimulationError(f"{result.log}: the taps are out of order")
+    return [taps["tap_low_v"], taps["tap_mid_v"], taps["tap_high_v"]]
+
+
+def buffer_settling(sim, taps):
+    """First-order time constant of the preset buffer from the preset bench's two tap-to-tap steps."""
+    log = Path(sim.folder) / "preset" / "preset.log"
+    if not log.exists():
+        raise SimulationError(f"{log} was not written, so the preset buffer's settling is unknown")
+    result = parse(log, log.parent, 0.0)
+    # the step up goes from the low tap to the high one, the step down from the high tap to the middle
+    steps = {"settle_step_up_us": taps[2] - taps[0], "settle_step_down_us": taps[2] - taps[1]}
+    constants = []
+    for name, step in steps.items():
+        settle = result[name] * 1e-6
+        if not math.isfinite(settle) or settle <= 0 or step <= SETTLED:
+            raise SimulationError(f"{log}: {name} is {settle}")
+        constants.append(settle / math.log(step / SETTLED))
+    return max(constants)
+
+
+def temperature(sim, degrees):
+    """A simulator whose header sets another temperature, with its own run folder."""
+    text = Path(sim.header).read_text()
+    if not re.search(r"(?im)^\.temp\s+\S+", text):
+        raise SimulationError(f"{sim.header} sets no temperature")
+    name = f"model_{'m' if degrees < 0 else ''}{abs(degrees):g}c"
+    folder = Path(sim.folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(re.sub(r"(?im)^\.temp\s+\S+", f".temp {degrees:g}", text))
+    return Simulator(folder=folder, header=header, netlist=sim.netlist)
+
+
+class Curve:
+    """A tuning curve through measured points, for the tune and slope at a frequency."""
+
+    def __init__(self, tune, frequency, what):
+        order = numpy.argsort(tune)
+        self.tune = numpy.asarray(tune, float)[order]
+        self.measured = numpy.asarray(frequency, float)[order]
+        if self.tune.size < 4 or numpy.any(numpy.diff(self.tune) <= 0):
+            raise SimulationError(f"{what}: a curve needs four or more runs at distinct tunes")
+        self.spline = CubicSpline(self.tune, self.measured)
+        self.what = what
+
+    def frequency(self, tune):
+        return float(self.spline(tune))
+
+    def lock(self, frequency, reach=0.0):
+        """Tune at which the curve passes the frequency, and the slope there in Hz/V."""
+        low, high = self.tune[0] - reach, self.tune[-1] + reach
+        grid = numpy.linspace(low, high, 400)
+        values = self.spline(grid) - frequency
+        change = numpy.flatnonzero(numpy.sign(values[:-1]) != numpy.sign(values[1:]))
+        if change.size == 0:
+            raise SimulationError(f"{self.what}: {frequency / 1e9:.5g} GHz lies outside "
+                                  f"{low:.3f} to {high:.3f} V of tune")
+        # the crossing nearest the middle of the runs
+        middle = 0.5 * (self.tune[0] + self.tune[-1])
+        index = min(change, key=lambda place: abs(grid[place] - middle))
+        tune = optimize.brentq(lambda value: float(self.spline(value)) - frequency, grid[index], grid[index + 1])
+        return tune, float(self.spline(tune, 1))
+
+
+def curve_of(curves, band):
+    chosen = [curve for curve in curves if curve.get("band") == band]
+    if len(chosen) != 1:
+        raise SimulationError(f"the vco part gave {len(chosen)} curves of band {band}")
+    tune, frequency = vco.checked(chosen[0])
+    return Curve(tune, frequency, f"band {band}")
+
+
+def slope_weights(crossing):
+    """Weights of the low, middle and high tap counts in the parabola's slope at the crossing."""
+    return numpy.array([crossing - 0.5, -2 * crossing, crossing + 0.5])
+
+
+def parabola_crossing(counts, target):
+    """Crossing of the target by the parabola through the counts at -1, 0 and 1 tap steps."""
+    low, middle, high = counts
+    linear, square = (high - low) / 2, (high - 2 * middle + low) / 2
+    if abs(square) < 1e-12 * abs(linear):
+        return (target - middle) / linear
+    roots = numpy.roots([square, linear, middle - target])
+    real = [root.real for root in roots if abs(root.imag) < 1e-9]
+    if not real:
+        raise SimulationError(f"the parabola through counts {counts} never reaches {target:.1f}")
+    return min(real, key=abs)
+
+
+def code_rule(counts, target, calibration_ratio, ratio, crossing=None):
+    """The logic's pump code as a real number, from the parabola's slope at the crossing."""
+    crossing = parabola_crossing(counts, target) if crossing is None else crossing
+    slope = float(slope_weights(crossing) @ numpy.asarray(counts, float))
+    if slope == 0:
+        raise SimulationError(f"counts {counts} give no slope at the crossing")
+    return CODE_CONSTANT * ratio / (calibration_ratio * abs(slope)), crossing, slope
+
+
+def tune_at(taps, crossing):
+    low, middle, high = taps
+    return middle + crossing * ((high - middle) if crossing >= 0 else (middle - low))
+
+
+def parameters_at(kvco, up, down, elements, ratio, delay):
+    return Parameters(kvco=kvco, up_current=up, down_current=down, resistance=elements["resistance"],
+                      c1=elements["c1"], c2=elements["c2"], ratio=ratio, reference=REFERENCE, delay=delay)
+
+
+def dynamics(parameters):
+    loop = Loop(parameters)
+    return {"bandwidth": loop.bandwidth(), "margin": loop.phase_margin(), "crossover": loop.crossover()}
+
+
+def extreme(sim, corner, degrees, chosen, nominal):
+    """Taps, filter, pump legs and the chosen bands' curves at the taps and the lock points, at one temperature."""
+    if degrees == corner.temp:
+        # the corner is itself at this extreme, so its own curves, filter and pump serve
+        taps = taps_at(sim)
+        points = {channel["band"]: [(tap, nominal["curves"][channel["band"]].frequency(tap)) for tap in taps]
+                  for channel in chosen.values()}
+        return {"taps": taps, "elements": nominal["elements"], "curves": nominal["curves"], "points": points,
+                "up": nominal["up"], "down": nominal["down"]}
+    sim = temperature(sim, degrees)
+    taps = taps_at(sim)
+    elements = loop_filter(sim, taps[1])
+    points = {}
+    for label, channel in chosen.items():
+        band = channel["band"]
+        if band not in points:
+            points[band] = [(tap, vco.measure(sim, band, tap)["frequency"]) for tap in taps]
+        # one run where the parabola through the taps puts the channel's lock point
+        crossing = parabola_crossing([frequency for _, frequency in points[band][:3]], CHANNELS[label] * REFERENCE)
+        low, high = vco.compliance(corner)
+        tune = min(max(tune_at(taps, crossing), low), high)
+        if all(abs(tune - known) > 5e-3 for known, _ in points[band]):
+            points[band].append((tune, vco.measure(sim, band, tune)["frequency"]))
+    curves = {band: Curve([tune for tune, _ in runs], [frequency for _, frequency in runs], f"band {band} at {degrees:g} C")
+              for band, runs in points.items()}
+    code, tune = chosen["2g48"]["code"], chosen["2g48"]["tune"]
+    legs = pump(sim, code, tune, "pump_legs")
+    return {"taps": taps, "elements": elements, "curves": curves, "points": points,
+            "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"])}
+
+
+def temperature_cases(sim, corner, chosen, delay, nominal):
+    """Calibrated at one temperature extreme and run at the other, both ways, at each channel's lock point,
+    with each count one count off in the worst direction for the weights of the channel's own crossing and
+    of a crossing 0.85 of a tap step either side of the middle tap, and the code half a step off."""
+    with ThreadPoolExecutor(max_workers=2) as workers:
+        found = dict(zip(EXTREMES, workers.map(lambda degrees: extreme(sim, corner, degrees, chosen, nominal), EXTREMES)))
+    cases = []
+    for calibration, running in (EXTREMES, EXTREMES[::-1]):
+        before, after = found[calibration], found[running]
+        for label, channel in chosen.items():
+            ratio, band = CHANNELS[label], channel["band"]
+            counts = numpy.array([frequency * WINDOW / (ratio * REFERENCE)
+                                  for _, frequency in before["points"][band][:3]])
+            _, crossing, slope = code_rule(counts, WINDOW, ratio, ratio)
+            tune, kvco = after["curves"][band].lock(ratio * REFERENCE, REACH_VOLTS)
+            for place in (crossing, -CROSSING, CROSSING):
+                error = COUNT_ERROR * float(numpy.abs(slope_weights(place)).sum())
+                for sign in (1, -1):
+                    shifted = CODE_CONSTANT / (abs(slope) + sign * error)
+                    for rounding in (CODE_ERROR, -CODE_ERROR):
+                        real = min(max(shifted + rounding, 1), CODES - 1)
+                        up = float(numpy.interp(real, range(CODES), after["up"]))
+                        down = float(numpy.interp(real, range(CODES), after["down"]))
+                        case = dynamics(parameters_at(kvco, up, down, after["elements"], ratio, delay))
+                        cases.append(case | {"calibration": calibration, "channel": label, "crossing": crossing,
+                                             "place": place, "code": real, "kvco": kvco, "tune": tune})
+    return cases
+
+
+def inputs(results, corner):
+    try:
+        curves = results["vco"]["_curves"]
+        lock = results["vco"]["_lock"]
+        taps = results["preset"]["_taps"]
+        delay = results["divider"]["divider_delay_ps"] * 1e-12
+    except KeyError as missing:
+        raise SimulationError(f"the model needs {missing.args[0]} from the block parts at this corner") from None
+    taps = [taps.get("low"), taps.get("middle"), taps.get("high")]
+    finite({"delay": delay, "lock tune": lock.get("tune"), **{f"tap {index}": tap for index, tap in enumerate(taps)}},
+           "model inputs")
+    if len({curve.get("band") for curve in curves}) != BANDS:
+        raise SimulationError(f"the vco part gave {len(curves)} curves, not one for each of {BANDS} bands")
+    return curves, lock, taps, delay
+
+
+def corner_plant(curves, taps, settling, legs, elements, delay, corner):
+    given = [{"band": curve["band"], "tune": [float(value) for value in curve["tune"]],
+              "frequency": [float(value) for value in curve["frequency"]]}
+             for curve in sorted(curves, key=lambda curve: curve["band"])]
+    return Plant(given, taps, settling, per_code(legs["up_legs"]), per_code(legs["down_legs"]),
+                 elements["resistance"], elements["c1"], elements["c2"], delay, reference=REFERENCE, vdd=corner.vdd,
+                 corner=corner.name, source="blocks bench at the corner")
+
+
+def logic_outcomes(plant_path, folder):
+    try:
+        from kazan.logic import run_case
+    except ImportError as error:
+        raise SimulationError(f"the control logic's runner is missing ({error})") from None
+    outcomes = {}
+    for name in CASES:
+        outcome = run_case(name, str(plant_path), str(Path(folder) / name))
+        for key in ("registers", "passed", "trace", "events"):
+            if key not in outcome:
+                raise SimulationError(f"logic case {name} gave no {key}")
+        outcomes[name] = outcome
+    return outcomes
+
+
+def written(registers, case):
+    """Band and pump code that the logic wrote, from BAND and PUMP0 to PUMP3."""
+    try:
+        band = int(registers["BAND"]) & 3
+        code = int(registers[f"PUMP{band}"]) & (CODES - 1)
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"logic case {case} gave no band or pump code ({error})") from None
+    if code == 0:
+        raise SimulationError(f"logic case {case} wrote pump code 0 for band {band}")
+    return band, code
+
+
+def read_trace(path):
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    try:
+        trace = numpy.load(path) if path.suffix == ".npy" else numpy.array(json.loads(path.read_text()), float)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{path} is garbled: {error}") from None
+    if trace.ndim != 2 or trace.shape[1] != 4 or trace.shape[0] < 2:
+        raise SimulationError(f"{path} holds shape {trace.shape}, not time, frequency, phase error and tune")
+    return trace
+
+
+def event_time(events, names, case):
+    for moment, what in events:
+        if what in names:
+            return float(moment)
+    raise SimulationError(f"logic case {case} reports none of the events {', '.join(names)}")
+
+
+def lock_time(trace, start):
+    """Seconds from the start until the trace stays within 20 ps and 10 ppm of the channel it ends on."""
+    after = trace[trace[:, 0] >= start]
+    if after.shape[0] < 2:
+        raise SimulationError("the trace ends before the case starts")
+    ratio = round(after[-1, 1] / REFERENCE)
+    if ratio not in CHANNELS.values():
+        raise SimulationError(f"the trace ends at {after[-1, 1] / 1e9:.5g} GHz, on no channel")
+    relative = after[:, 1] / (ratio * REFERENCE) - 1
+    return settle_time(after[:, 0], relative, after[:, 2]) - start, ratio
+
+
+def figures(sim, corner, results):
+    started = time.process_time() + sum(os.times()[2:4])
+    curves, lock, taps, delay = inputs(results, corner)
+    settling = buffer_settling(sim, taps)
+    elements = loop_filter(sim, lock["tune"])
+    legs = pump(sim, 37, lock["tune"], "pump_legs")
+    plant = corner_plant(curves, taps, settling, legs, elements, delay, corner)
+    folder = Path(sim.folder) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    plant.to_json(folder / "plant.json")
+    outcomes = logic_outcomes(folder / "plant.json", folder)
+
+    # channels with the codes that the logic wrote
+    found, evaluated, chosen = {}, [], {}
+    for label, ratio in CHANNELS.items():
+        case = f"cold_start_{label}"
+        band, code = written(outcomes[case]["registers"], case)
+        tune, kvco = curve_of(curves, band).lock(ratio * REFERENCE)
+        currents = pump(sim, code, tune, f"pump_{label}")
+        figures_here = dynamics(parameters_at(kvco, currents["up"], currents["down"], elements, ratio, delay))
+        evaluated.append(figures_here)
+        chosen[label] = {"band": band, "code": code, "tune": tune, "kvco": kvco, "currents": currents}
+        found |= {f"bandwidth_{label}_mhz": figures_here["bandwidth"] / 1e6,
+                  f"phase_margin_{label}_deg": figures_here["margin"],
+                  f"crossover_{label}_mhz": figures_here["crossover"] / 1e6,
+                  f"pump_code_{label}": float(code), f"lock_band_{label}": float(band),
+                  f"kvco_{label}_mhz_per_v": abs(kvco) / 1e6, f"lock_tune_{label}_v": tune}
+
+    # a temperature change after calibration, with worst-sign counts, codes and crossings
+    nominal = {"elements": elements, "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"]),
+               "curves": {channel["band"]: curve_of(curves, channel["band"]) for channel in chosen.values()}}
+    drift = temperature_cases(sim, corner, chosen, delay, nominal)
+    evaluated += drift
+    found["bandwidth_drift_min_mhz"] = min(case["bandwidth"] for case in drift) / 1e6
+    found["bandwidth_drift_max_mhz"] = max(case["bandwidth"] for case in drift) / 1e6
+    found["phase_margin_drift_deg"] = min(case["margin"] for case in drift)
+
+    # lock from preset codes, from the plant's traces
+    times = {}
+    for case, outcome in outcomes.items():
+        trace = read_trace(outcome["trace"])
+        start = event_time(outcome["events"], ("relock start",) if case.startswith("relock") else ("calibration done",),
+                           case)
+        times[case], _ = lock_time(trace, start)
+        found[f"lock_time_{case}_us"] = times[case] * 1e6
+    cold = outcomes["cold_start_2g40"]
+    locked = cold["passed"] and lock_time(read_trace(cold["trace"]), 0.0)[1] == CHANNELS["2g40"]
+
+    found |= {
+        "bandwidth_min_mhz": min(case["bandwidth"] for case in evaluated) / 1e6,
+        "bandwidth_max_mhz": max(case["bandwidth"] for case in evaluated) / 1e6,
+        "phase_margin_deg": min(case["margin"] for case in evaluated),
+        "lock_time_us": max(times.values()) * 1e6,
+        "model_locked_2g40": float(bool(locked)),
+        "loop_filter_r_kohm": elements["resistance"] / 1e3,
+        "loop_filter_c1_pf": elements["c1"] * 1e12,
+        "loop_filter_c2_pf": elements["c2"] * 1e12,
+        "preset_time_constant_us": settling * 1e6,
+    }
+    found["model_cpu_s"] = time.process_time() + sum(os.times()[2:4]) - started
+    return found
