@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -393,31 +394,47 @@ def figures(sim, corner, results):
                   f"kvco_{label}_mhz_per_v": abs(kvco) / 1e6, f"lock_tune_{label}_v": tune}
 
     # a temperature change after calibration, with worst-sign counts, codes and crossings
+    # a case that cannot be judged leaves its rows unprinted, so that they fail as not measured
+    problems = []
     nominal = {"elements": elements, "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"]),
                "curves": {channel["band"]: curve_of(curves, channel["band"]) for channel in chosen.values()}}
-    drift = temperature_cases(sim, corner, chosen, delay, nominal)
-    evaluated += drift
-    found["bandwidth_drift_min_mhz"] = min(case["bandwidth"] for case in drift) / 1e6
-    found["bandwidth_drift_max_mhz"] = max(case["bandwidth"] for case in drift) / 1e6
-    found["phase_margin_drift_deg"] = min(case["margin"] for case in drift)
+    try:
+        drift = temperature_cases(sim, corner, chosen, delay, nominal)
+    except SimulationError as error:
+        problems.append(f"temperature cases: {error}")
+    else:
+        evaluated += drift
+        found |= {"bandwidth_drift_min_mhz": min(case["bandwidth"] for case in drift) / 1e6,
+                  "bandwidth_drift_max_mhz": max(case["bandwidth"] for case in drift) / 1e6,
+                  "phase_margin_drift_deg": min(case["margin"] for case in drift),
+                  "bandwidth_min_mhz": min(case["bandwidth"] for case in evaluated) / 1e6,
+                  "bandwidth_max_mhz": max(case["bandwidth"] for case in evaluated) / 1e6,
+                  "phase_margin_deg": min(case["margin"] for case in evaluated)}
 
     # lock from preset codes, from the plant's traces
     times = {}
     for case, outcome in outcomes.items():
-        trace = read_trace(outcome["trace"])
-        start = event_time(outcome["events"], ("relock start",) if case.startswith("relock") else ("calibration done",),
-                           case)
-        times[case], _ = lock_time(trace, start)
-        found[f"lock_time_{case}_us"] = times[case] * 1e6
-    cold = outcomes["cold_start_2g40"]
-    locked = cold["passed"] and lock_time(read_trace(cold["trace"]), 0.0)[1] == CHANNELS["2g40"]
+        names = ("relock start",) if case.startswith("relock") else ("calibration done",)
+        try:
+            trace, start = read_trace(outcome["trace"]), event_time(outcome["events"], names, case)
+        except SimulationError as error:
+            problems.append(f"{case}: {error}")
+            continue
+        try:
+            times[case], ratio = lock_time(trace, start)
+        except SimulationError as error:
+            problems.append(f"{case} did not lock: {error}")
+            ratio = None
+        else:
+            found[f"lock_time_{case}_us"] = times[case] * 1e6
+        if case == "cold_start_2g40":
+            found["model_locked_2g40"] = float(bool(outcome["passed"]) and ratio == CHANNELS["2g40"])
+    if len(times) == len(outcomes):
+        found["lock_time_us"] = max(times.values()) * 1e6
 
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
     found |= {
-        "bandwidth_min_mhz": min(case["bandwidth"] for case in evaluated) / 1e6,
-        "bandwidth_max_mhz": max(case["bandwidth"] for case in evaluated) / 1e6,
-        "phase_margin_deg": min(case["margin"] for case in evaluated),
-        "lock_time_us": max(times.values()) * 1e6,
-        "model_locked_2g40": float(bool(locked)),
         "loop_filter_r_kohm": elements["resistance"] / 1e3,
         "loop_filter_c1_pf": elements["c1"] * 1e12,
         "loop_filter_c2_pf": elements["c2"] * 1e12,
