@@ -24,7 +24,7 @@ cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
 xpump vdd vss up upb dn dnb tune_hold ibias_pump pump_code5 pump_code4 pump_code3 pump_code2 pump_code1 pump_code0 tune charge_pump
-xpreset vdd vss ibias_tap tune_hold tune_sel1 tune_sel0 tune tune_preset
+xpreset vdd vss ibias_tap ctap tune_hold tune_sel1 tune_sel0 tune tune_preset
 xfilter tune vss loop_filter
 * tune runs 300 um from the pump past the filter to the varactors
 cw_tune tune vss 30f

@@ -1,5 +1,5 @@
 * tune preset taps and hold buffer
-.subckt tune_preset vdd vss ibias hold sel1 sel0 tune
+.subckt tune_preset vdd vss ibias ctap hold sel1 sel0 tune
 
 * control complements
 * hold_b drives the pass pmos gate, so it is sized for about 1 ns
@@ -30,14 +30,22 @@ xlow_bp pick_low_b pick_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 a
 xhigh_bn pick_high_b pick_high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhigh_bp pick_high_b pick_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* tap string, six 20 kohm units of the loop filter's resistor width
-* the 10 uA enters at the high tap, so the taps sit at 1.2, 1.0 and 0.8 V
-xstring_0 ibias tap_mid vss sky130_fd_pr__res_high_po w=1.41 l=85.6
-xstring_1 tap_mid tap_low vss sky130_fd_pr__res_high_po w=1.41 l=85.6
-xstring_2 tap_low string_2 vss sky130_fd_pr__res_high_po w=1.41 l=85.6
-xstring_3 string_2 string_3 vss sky130_fd_pr__res_high_po w=1.41 l=85.6
-xstring_4 string_3 string_4 vss sky130_fd_pr__res_high_po w=1.41 l=85.6
-xstring_5 string_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+* tank common mode from the coil's centre tap
+* 100 kohm and 1 pF take the second harmonic down to about 0.1 mV and settle in 0.5 us
+xsense ctap common vss sky130_fd_pr__res_high_po_0p35 l=96
+xsense_c common vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* one varactor finger as a replica of its transition, the common mode plus its source-gate voltage
+* its drain current is copied 1:1 into the bottom of the string, so ibias splits in half at the replica's source
+xreplica replica_drain common replica vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica_diode replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica_copy tap_low replica_drain vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tap string of res_high_po at the loop filter's width, 20 kohm in 85.6 um
+* 10 uA through 20 and 2.5 kohm and 5 uA through 35 kohm give two 0.2 V steps, with the middle tap 25 mV above the replica
+xstring_high ibias tap_mid vss sky130_fd_pr__res_high_po w=1.41 l=85.6
+xstring_offset tap_mid replica vss sky130_fd_pr__res_high_po w=1.41 l=9.65
+xstring_low replica tap_low vss sky130_fd_pr__res_high_po w=1.41 l=150.7
 
 * tap select onto the buffer input, gate loads only
 xpass_low_n tap_low pick_low target vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,14 +9,18 @@ vvco ibias_vco 0 {vdd-0.8}
 vcml ibias_cml 0 0.65
 vconv ibias_conv 0 0.65
 cw_ibias_tap ibias_tap 0 8f
-xpreset vdd 0 ibias_tap hold sel1 sel0 tune tune_preset
+xpreset vdd 0 ibias_tap ctap hold sel1 sel0 tune tune_preset
 xfilter tune 0 loop_filter
 xvaractor tank_p tank_n tune vdd varactor
 * pump held, code 40, its output paths open while hold is high
 xpump vdd 0 0 vdd 0 vdd hold ibias_pump vdd 0 vdd 0 0 0 tune charge_pump
 cw_ibias_pump ibias_pump 0 8f
-vtank_p tank_p 0 0.65
-vtank_n tank_n 0 0.65
+vtank_p tank_p 0 {common}
+vtank_n tank_n 0 {common}
+* the coil's centre tap at the vco bench's common mode, through the coil and the pair's 1/gm
+vctap ctap_source 0 {common}
+rctap ctap_source ctap 50
+cw_ctap ctap 0 20f
 cw_tune tune 0 30f
 cw_tune_hold hold 0 10f
 
@@ -36,7 +40,7 @@ sforce force tune clamp 0 forcing
 
 * select 01, middle tap, held into a plain capacitor
 idecode vdd decode_tap 10u
-xdecode vdd 0 decode_tap vdd 0 vdd decode_tune tune_preset
+xdecode vdd 0 decode_tap ctap vdd 0 vdd decode_tune tune_preset
 cdecode decode_tune 0 10p
 
 * leakage case, released, tune held by an ideal source
@@ -45,16 +49,16 @@ vleak_pump leak_pump 0 0.6
 vleak_vco leak_vco 0 {vdd-0.8}
 vleak_cml leak_cml 0 0.65
 vleak_conv leak_conv 0 0.65
-xleak vdd 0 leak_tap 0 vdd 0 leak_tune tune_preset
+xleak vdd 0 leak_tap ctap 0 vdd 0 leak_tune tune_preset
 vleak leak_tune 0 1.0
 
 .control
 set num_threads=1
 
-* released leakage over the pump's compliance, 0.3 V to vdd - 0.3 V
-dc vleak 0.3 1.6 0.01
+* released leakage over the pump's compliance, 0.3 V to vdd - 0.2 V
+dc vleak 0.3 1.7 0.01
 let leak_na = i(vleak)*1e9
-let inside = v(leak_tune) le (v(vdd)-0.3)
+let inside = v(leak_tune) le (v(vdd)-0.2)
 let leak_inside = abs(leak_na)*inside
 meas dc preset_leak_na max leak_inside
 

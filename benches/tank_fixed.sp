@@ -33,7 +33,7 @@ cw_ibias_conv ibias_conv vss 20f
 * the loop's own bias, its pump and tap outputs held at their consumers' input levels
 xbias vdd vss vdd ibias_pump ibias_tap ibias ibias_cml ibias_conv bias
 vpump_input ibias_pump vss 0.6
-vtap_input ibias_tap vss 1.2
+vtap_input ibias_tap vss 1.4
 
 * band code
 vband1 band1 vss {vdd * floor(band / 2)}

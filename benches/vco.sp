@@ -28,11 +28,13 @@ xconverter vdd vss tank_p tank_n vco_clk ibias_conv cml_to_cmos
 cw_vco_clk vco_clk vss 3f
 cprescaler vco_clk vss 15f
 cw_ibias_conv ibias_conv vss 20f
+* the preset's sense input on ctap (100 kohm into 1 pF) is left out, because with the whole preset on the
+* tank the frequency moved by 12 ppm at tt and each run took 70% more cpu time
 
 * the loop's own bias, its pump and tap outputs held at their consumers' input levels
 xbias vdd vss vdd ibias_pump ibias_tap ibias ibias_cml ibias_conv bias
 vpump_input ibias_pump vss 0.6
-vtap_input ibias_tap vss 1.2
+vtap_input ibias_tap vss 1.4
 
 * tune through the loop filter's shunt capacitor
 vtune tune_source vss {tune}

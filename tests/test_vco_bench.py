@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from kazan.benches import vco
+from kazan.benches import preset, vco
 from kazan.spice import Corner, SimulationError, parse
 
 CASES = Path(__file__).parent / "cases"
@@ -64,15 +64,85 @@ def test_band_that_does_not_tune_fails():
         vco.overlap_pct(BANDS[0], flat)
 
 
+# taps of 0.8, 1.0 and 1.2 V for every band
+TAPS = {band: (0.8, 1.0, 1.2) for band in range(4)}
+
+
 def test_crossing_and_lock_band():
     # 2.58 GHz crosses band 1 at 1.14 V and band 2 at 0.6 V, so band 1 lies nearer the middle tap
     assert vco.crossing(BANDS[1], 2.58e9) == pytest.approx(1.14)
     assert vco.crossing(BANDS[2], 2.58e9) == pytest.approx(0.6)
     assert vco.crossing(BANDS[0], 2.58e9) is None
-    band, tune = vco.lock_band(BANDS[::-1], 2.58e9)
+    band, tune = vco.lock_band(BANDS[::-1], 2.58e9, TAPS)
     assert (band, tune) == (1, pytest.approx(1.14))
-    with pytest.raises(SimulationError, match="outside every band"):
-        vco.lock_band(BANDS, 2.80e9)
+    with pytest.raises(SimulationError, match="crosses no band"):
+        vco.lock_band(BANDS, 2.80e9, TAPS)
+
+
+def test_lock_band_takes_the_crossing_nearest_the_middle_tap_in_either_order():
+    # 2.62 GHz crosses band 0 at 1.26 V and band 1 at 0.66 V, 0.26 and 0.34 V from a 1.0 V middle tap,
+    # and 0.36 and 0.24 V from a 0.9 V one
+    taps = {0: (0.6, 1.0, 1.4), 1: (0.6, 1.0, 1.4)}
+    assert vco.lock_band(BANDS[:2], 2.62e9, taps) == (0, pytest.approx(1.26))
+    assert vco.lock_band(BANDS[1::-1], 2.62e9, taps) == (0, pytest.approx(1.26))
+    taps = {0: (0.5, 0.9, 1.3), 1: (0.5, 0.9, 1.3)}
+    assert vco.lock_band(BANDS[:2], 2.62e9, taps) == (1, pytest.approx(0.66))
+    assert vco.lock_band(BANDS[1::-1], 2.62e9, taps) == (1, pytest.approx(0.66))
+
+
+def test_lock_band_refuses_a_crossing_outside_the_outer_taps():
+    # 2.58 GHz crosses band 1 at 1.14 V and band 2 at 0.6 V
+    assert vco.lock_band(BANDS, 2.58e9, {**TAPS, 1: (0.8, 1.0, 1.1), 2: (0.5, 0.7, 0.9)}) == (2, pytest.approx(0.6))
+    assert vco.lock_band(BANDS, 2.58e9, {**TAPS, 2: (0.55, 0.75, 0.95)}) == (1, pytest.approx(1.14))
+    with pytest.raises(SimulationError, match="crosses no band"):
+        vco.lock_band(BANDS, 2.58e9, {**TAPS, 1: (0.8, 1.0, 1.1), 2: (0.65, 0.85, 1.05)})
+    with pytest.raises(SimulationError, match="no taps"):
+        vco.lock_band(BANDS, 2.58e9, {0: (0.8, 1.0, 1.2)})
+
+
+def bent(band=0):
+    """f = 2.6 GHz - 0.25 GHz/V^2 (tune - 0.3)^2, whose slope is -0.5 GHz/V (tune - 0.3)."""
+    tune = numpy.linspace(0.3, 1.6, 13)
+    return {"band": band, "tune": tune, "frequency": 2.6e9 - 0.25e9 * (tune - 0.3) ** 2,
+            "common_mode": 0.6 + 0.05 * (tune - 1.0)}
+
+
+def test_slope_of_a_known_curve():
+    assert vco.slope(bent(), 1.0) == pytest.approx(-350e6, rel=1e-3)
+    assert vco.slope(bent(), 1.37) == pytest.approx(-535e6, rel=1e-3)
+    backward = {key: value[::-1] if isinstance(value, numpy.ndarray) else value for key, value in bent().items()}
+    assert vco.slope(backward, 1.0) == pytest.approx(-350e6, rel=1e-3)
+    with pytest.raises(SimulationError, match="outside the curve"):
+        vco.slope(bent(), 1.7)
+
+
+def table():
+    """Taps 0.2 V apart with the middle tap 0.6 V above the common mode."""
+    common = numpy.linspace(0.45, 0.85, 21)
+    return preset.Taps(common, common + 0.4, common + 0.6, common + 0.8)
+
+
+def test_band_taps_agree_with_the_common_mode_they_give():
+    # middle = 0.6 + 0.05 (middle - 1) + 0.6, so middle = 1.15 / 0.95
+    low, middle, high = vco.band_taps([bent(2)], table())[2]
+    assert middle == pytest.approx(1.15 / 0.95, abs=2e-4)
+    assert low == pytest.approx(0.95 / 0.95, abs=2e-4)
+    assert high == pytest.approx(1.35 / 0.95, abs=2e-4)
+
+
+def test_taps_outside_the_compliance_fail():
+    vco.inside({0: (0.31, 0.5, 0.7), 1: (1.2, 1.4, 1.59)}, TT)
+    with pytest.raises(SimulationError, match="band 1: the taps at 1.200 to 1.610 V leave"):
+        vco.inside({0: (0.31, 0.5, 0.7), 1: (1.2, 1.4, 1.61)}, TT)
+    with pytest.raises(SimulationError, match="band 0"):
+        vco.inside({0: (0.29, 0.5, 0.7), 1: (1.2, 1.4, 1.59)}, TT)
+
+
+def test_band_taps_without_a_common_mode_fail():
+    curve = bent()
+    del curve["common_mode"]
+    with pytest.raises(SimulationError, match="common mode"):
+        vco.band_taps([curve], table())
 
 
 class Tank:
@@ -134,7 +204,7 @@ def test_unsettled_missing_or_stopped_run_fails(tmp_path, template, message):
 
 def test_lock_point_meets_the_target_with_a_signed_gain(tmp_path):
     tank = Tank(tmp_path, kvco=-230e6)
-    lock = vco.lock_point(tank, TT, {"vco": {"_curves": BANDS}}, frequency=2.58e9)
+    lock = vco.lock_point(tank, TT, {"vco": {"_curves": BANDS, "_taps": TAPS}}, frequency=2.58e9)
     assert lock["band"] == 1
     assert lock["frequency"] == pytest.approx(2.58e9, rel=vco.LOCK_TOLERANCE)
     assert lock["tune"] == pytest.approx(1.2, abs=2e-3)
@@ -143,7 +213,7 @@ def test_lock_point_meets_the_target_with_a_signed_gain(tmp_path):
 
 def test_lock_point_with_a_rising_curve_fails(tmp_path):
     with pytest.raises(SimulationError, match="not negative"):
-        vco.lock_point(Tank(tmp_path, kvco=+230e6), TT, {"vco": {"_curves": BANDS}}, frequency=2.58e9)
+        vco.lock_point(Tank(tmp_path, kvco=+230e6), TT, {"vco": {"_curves": BANDS, "_taps": TAPS}}, frequency=2.58e9)
 
 
 def test_steepest_segment_of_a_bent_curve():

@@ -1,16 +1,17 @@
 import math
 
 import numpy
+from scipy.interpolate import CubicSpline
 
+from kazan.benches import preset
 from kazan.spice import ROOT, SimulationError
 from kazan.tank import harmonics
 
 DECK = ROOT / "benches" / "vco.sp"
 OFF_DECK = ROOT / "benches" / "vco_off.sp"
 BANDS = (0, 1, 2, 3)
-COMPLIANCE = 0.3
+COMPLIANCE = (0.3, 0.2)
 POINTS = 13
-MIDDLE_TAP = 1.0
 SETTLED = 0.02
 LOCK_TOLERANCE = 0.5e-3
 LOCK_ITERATIONS = 5
@@ -18,7 +19,8 @@ KVCO_STEP = 0.02
 
 
 def compliance(corner):
-    return COMPLIANCE, corner.vdd - COMPLIANCE
+    low, headroom = COMPLIANCE
+    return low, corner.vdd - headroom
 
 
 def measure(sim, band, tune, name=None):
@@ -124,22 +126,66 @@ def crossing(curve, frequency):
     return None
 
 
-def lock_band(curves, frequency):
-    """Band whose crossing of the frequency lies nearest the preset's middle tap."""
-    candidates = [(abs(tune - MIDDLE_TAP), curve["band"], tune)
-                  for curve in curves for tune in [crossing(curve, frequency)] if tune is not None]
+def slope(curve, tune):
+    """df/dtune of the curve at one tune, Hz/V, from a cubic spline through its points."""
+    points, frequency = checked(curve)
+    order = numpy.argsort(points)
+    points, frequency = points[order], frequency[order]
+    if points.size < 4 or numpy.any(numpy.diff(points) <= 0):
+        raise SimulationError(f"band {curve.get('band')}: a slope needs four or more distinct tunes")
+    if not points[0] <= tune <= points[-1]:
+        raise SimulationError(f"band {curve.get('band')}: {tune:.3f} V lies outside the curve's "
+                              f"{points[0]:.3f} to {points[-1]:.3f} V")
+    return float(CubicSpline(points, frequency)(tune, 1))
+
+
+def band_taps(curves, table):
+    """Each band's low, middle and high tap, where the preset holds tune with that band's common mode."""
+    taps = {}
+    for curve in curves:
+        common_mode = numpy.asarray(curve.get("common_mode", []), dtype=float)
+        tune, _ = checked(curve)
+        if common_mode.shape != tune.shape:
+            raise SimulationError(f"band {curve.get('band')}: the common mode is missing or garbled")
+        taps[curve["band"]] = table.band(tune, common_mode)
+    return taps
+
+
+def inside(taps, corner):
+    """Fails when a band's outer taps leave the pump's compliance, where calibration would count the pump's rail."""
+    low, high = compliance(corner)
+    for band, levels in sorted(taps.items()):
+        if levels[0] < low or levels[2] > high:
+            raise SimulationError(f"band {band}: the taps at {levels[0]:.3f} to {levels[2]:.3f} V leave the pump's "
+                                  f"compliance of {low:.2f} to {high:.2f} V")
+
+
+def lock_band(curves, frequency, taps):
+    """Band whose crossing of the frequency lies nearest its middle tap, among those crossing between the outer taps."""
+    candidates = []
+    for curve in curves:
+        tune = crossing(curve, frequency)
+        if tune is None:
+            continue
+        if curve["band"] not in taps:
+            raise SimulationError(f"band {curve['band']} has no taps")
+        low, middle, high = taps[curve["band"]]
+        if low <= tune <= high:
+            candidates.append((abs(tune - middle), curve["band"], tune))
     if not candidates:
-        raise SimulationError(f"{frequency / 1e9:.4g} GHz lies outside every band")
+        raise SimulationError(f"{frequency / 1e9:.4g} GHz crosses no band between its outer taps")
     _, band, tune = min(candidates)
     return band, tune
 
 
 def lock_point(sim, corner, results, frequency=2.48e9):
-    curves = results.get("vco", {}).get("_curves") or sweep(sim, corner)
-    band, tune = lock_band(curves, frequency)
-    low, high = compliance(corner)
+    found = results.get("vco", {})
+    curves = found.get("_curves") or sweep(sim, corner)
+    taps = found.get("_taps") or band_taps(curves, preset.taps(sim))
+    band, tune = lock_band(curves, frequency, taps)
+    low, _, high = taps[band]
 
-    # newton steps on measured runs
+    # newton steps on measured runs, inside the outer taps
     below = measure(sim, band, tune - KVCO_STEP)
     above = measure(sim, band, tune + KVCO_STEP)
     kvco = (above["frequency"] - below["frequency"]) / (2 * KVCO_STEP)
@@ -175,14 +221,23 @@ def off_current(sim):
 def figures(sim, corner, results):
     curves = sweep(sim, corner)
     low, high = union(curves)
-    lock = lock_point(sim, corner, {"vco": {"_curves": curves}})
-    return {
+    taps = band_taps(curves, preset.taps(sim))
+    inside(taps, corner)
+    lock = lock_point(sim, corner, {"vco": {"_curves": curves, "_taps": taps}})
+    values = {
         "band_low_ghz": low / 1e9,
         "band_high_ghz": high / 1e9,
         "band_overlap_pct": min(overlap_pct(first, second) for first, second in neighbours(curves)),
         "band_span_min_pct": min(span_pct(curve) for curve in curves),
         "steepest_tune_low_v": min(steepest(curve) for curve in curves),
         "steepest_tune_high_v": max(steepest(curve) for curve in curves),
+    }
+    for curve in sorted(curves, key=lambda curve: curve["band"]):
+        for name, tune in zip(preset.NAMES, taps[curve["band"]]):
+            values[f"tap_band{curve['band']}_{name}_v"] = tune
+        for name, tune in zip(preset.NAMES, taps[curve["band"]]):
+            values[f"slope_band{curve['band']}_{name}_mhz_per_v"] = slope(curve, tune) / 1e6
+    values |= {
         "kvco_lock_mhz_per_v": abs(lock["kvco"]) / 1e6,
         "lock_band": float(lock["band"]),
         "lock_tune_v": lock["tune"],
@@ -192,4 +247,9 @@ def figures(sim, corner, results):
         "vco_off_current_ua": off_current(sim) * 1e6,
         "_curves": curves,
         "_lock": lock,
+        "_taps": taps,
+        # the preset bench holds its sense input at the common mode that the bands give at their middle taps
+        "_common_mode": float(numpy.mean([numpy.interp(taps[curve["band"]][1], curve["tune"], curve["common_mode"])
+                                          for curve in curves])),
     }
+    return values
