@@ -18,6 +18,7 @@ $(VENV)/.installed: requirements.txt
 
 typical: venv
 	signoff sim signoff/pll.toml blocks --corner tt
+	signoff sim signoff/pll.toml divider --corner tt
 	signoff sim signoff/pll.toml pump --corner tt
 	signoff sim signoff/pll.toml loop --corner tt
 
@@ -34,6 +35,17 @@ signoff: venv
 check: test
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 	@$(MAKE) --no-print-directory signoff
+
+# each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.rst
+CROSSINGS := ss_cold,ff_hot_low,ss_hot_passives_low,ff_cold_passives_high
+CROSSING_BENCHES := vco divider divider_margin output preset bias pump
+CROSSING_RUNS ?= build/crossings
+
+.PHONY: crossings
+crossings: venv
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 1 --out $(CROSSING_RUNS)/$$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
