@@ -1,0 +1,73 @@
+module div_counter (
+    input  logic        reset_n,
+    input  logic        ref_clk,
+    input  logic        ref_reset_n,
+    input  logic        div_clk,
+    output logic [15:0] count_fall,
+    output logic [15:0] count_rise
+);
+
+    logic [1:0]  div_reset_sync;
+    logic        div_reset_n;
+    logic [15:0] binary;
+    logic [15:0] binary_next;
+    logic [15:0] gray;
+    logic [15:0] fall_first;
+    logic [15:0] fall_second;
+    logic [15:0] rise_first;
+    logic [15:0] rise_second;
+
+    function automatic logic [15:0] gray_to_binary(input logic [15:0] code);
+        logic [15:0] value;
+        value[15] = code[15];
+        for (int i = 14; i >= 0; i--)
+            value[i] = value[i + 1] ^ code[i];
+        return value;
+    endfunction
+
+    // reset release on div_clk
+    always_ff @(posedge div_clk or negedge reset_n)
+        if (!reset_n)
+            div_reset_sync <= 2'b00;
+        else
+            div_reset_sync <= {div_reset_sync[0], 1'b1};
+
+    assign div_reset_n = div_reset_sync[1];
+    assign binary_next = binary + 16'd1;
+
+    // free-running gray counter
+    always_ff @(posedge div_clk or negedge div_reset_n)
+        if (!div_reset_n) begin
+            binary <= '0;
+            gray   <= '0;
+        end else begin
+            binary <= binary_next;
+            gray   <= binary_next ^ (binary_next >> 1);
+        end
+
+    // In lock div_clk rises next to the rising edge of ref_clk, so the measuring synchroniser
+    // takes its first sample on the falling edge, half a period away from the counter's changes.
+    always_ff @(negedge ref_clk or negedge ref_reset_n)
+        if (!ref_reset_n)
+            fall_first <= '0;
+        else
+            fall_first <= gray;
+
+    // The rising-edge copy serves the lock detector only, which adds both samples so that a
+    // skew that puts div_clk next to either edge of ref_clk cannot read as a slip.
+    always_ff @(posedge ref_clk or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            fall_second <= '0;
+            rise_first  <= '0;
+            rise_second <= '0;
+            count_fall  <= '0;
+            count_rise  <= '0;
+        end else begin
+            fall_second <= fall_first;
+            rise_first  <= gray;
+            rise_second <= rise_first;
+            count_fall  <= gray_to_binary(fall_second);
+            count_rise  <= gray_to_binary(rise_second);
+        end
+
+endmodule
