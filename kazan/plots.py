@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
@@ -25,6 +26,10 @@ def tuning(curves, predictions, path, corner="tt"):
         colour = colours[index % len(colours)]
         axes.plot(curve["tune"], curve["frequency"] / 1e9, "o", color=colour, markersize=4,
                   label=f"band {curve['band']} simulated")
+        if "taps" in curve:
+            order = numpy.argsort(curve["tune"])
+            at_taps = numpy.interp(curve["taps"], curve["tune"][order], curve["frequency"][order])
+            axes.plot(curve["taps"], at_taps / 1e9, "|", color="black", markersize=12, markeredgewidth=1.5)
         prediction = predicted.get(curve["band"])
         if prediction is None:
             continue
@@ -32,6 +37,8 @@ def tuning(curves, predictions, path, corner="tt"):
             axes.plot(prediction["tune"], prediction[method] / 1e9, line, color=colour, linewidth=1)
     for line, name in STYLES.values():
         axes.plot([], [], line, color="black", linewidth=1, label=f"{name} (model)")
+    if any("taps" in curve for curve in curves):
+        axes.plot([], [], "|", color="black", markersize=12, markeredgewidth=1.5, label="preset taps")
     axes.set_xlabel("tune (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"tuning curves at {corner}, VCO bench (schematic) against the varactor model", fontsize=9)

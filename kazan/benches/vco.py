@@ -223,6 +223,8 @@ def figures(sim, corner, results):
     low, high = union(curves)
     taps = band_taps(curves, preset.taps(sim))
     inside(taps, corner)
+    for curve in curves:
+        curve["taps"] = taps[curve["band"]]
     lock = lock_point(sim, corner, {"vco": {"_curves": curves, "_taps": taps}})
     values = {
         "band_low_ghz": low / 1e9,
