@@ -3,9 +3,10 @@ VENV := build/venv
 RUN := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS_RUN ?= build/signoff/pll.sim.blocks/spec/blocks/tt
-LOOP_RUN ?= build/signoff/pll.sim.loop/spec/loop/tt
+SETTLE_RUNS ?= build/settle
+CORNER ?= tt
 
-.PHONY: all venv typical plots check test signoff clean
+.PHONY: all venv typical plots lock-plots loop-settle check test signoff clean
 
 all: typical plots
 
@@ -24,7 +25,16 @@ typical: venv
 
 plots: venv
 	$(RUN) -m kazan.plots --from $(BLOCKS_RUN) doc/tuning_tt.png
-	$(RUN) -m kazan.benches.loop --plot $(LOOP_RUN)/loop/loop.dat doc/lock_tt.png
+	$(RUN) -m kazan.benches.loop --plot $(SETTLE_RUNS)/tt/spec/loop/tt doc/lock_tt.png
+
+# whole transistor deck from the preset to settling, 30 to 60 minutes of CPU a corner
+loop-settle: venv
+	signoff sim signoff/pll.toml loop --corner $(CORNER) -j 1 --out $(SETTLE_RUNS)/$(CORNER)
+	$(RUN) -m kazan.benches.loop --settle $(SETTLE_RUNS)/$(CORNER)/spec/loop/$(CORNER)
+
+lock-plots: venv
+	@for corner in tt ss_hot ff_cold; do \
+		$(RUN) -m kazan.benches.loop --plot $(SETTLE_RUNS)/$$corner/spec/loop/$$corner doc/lock_$$corner.png || exit 1; done
 
 test: venv
 	$(RUN) -m pytest -q

@@ -1,7 +1,10 @@
 whole pll at 2.48 ghz from the lock voltage
 * defaults for a run by hand, the loop part sets each of them
-.param tune_start=1.0 ref_delay=20n clear_delay=1 release=30n stop=3u step=8p
-.csparam stop={stop} step={step}
+.param tune_start=1.0 ref_delay=20n clear_delay=1 release=30n stop=3u step=8p power_from=2u
+.csparam stop={stop} step={step} power_from={power_from}
+* the stand-in oscillator and divider, used only when the bench puts them ahead of the cells
+.param osc_f0=2.48g osc_v0=1.0 osc_kvco=-200meg divider_delay=10p tank_from=0
+.param preset_ron=100
 .param band1=0 band0=0 code5=1 code4=0 code3=1 code2=0 code1=0 code0=0 swallow=1
 
 * supply and enable
@@ -57,7 +60,7 @@ cload_div div_clk 0 5f
 vpreset preset 0 {tune_start}
 vrelease release_control 0 pulse({vdd} 0 {release} 100p 100p 1 2)
 spreset preset xpll.tune release_control 0 preset_switch
-.model preset_switch sw vt={vdd/2} vh=0.1 ron=1 roff=1e12
+.model preset_switch sw vt={vdd/2} vh=0.1 ron={preset_ron} roff=1e12
 
 .option method=trap klu
 .control
@@ -66,7 +69,7 @@ set wr_singlescale
 save v(ref_in) v(div_clk) v(xpll.tank_p) v(xpll.tank_n) v(xpll.tune) v(xpll.up) v(xpll.dn) i(vdd)
 tran $&step $&stop 0 $&step
 let supply_ma = -i(vdd)*1e3
-meas tran supply_avg_ma avg supply_ma from=$&stop*2/3 to=$&stop
+meas tran supply_avg_ma avg supply_ma from=$&power_from to=$&stop
 let tank = v(xpll.tank_p)-v(xpll.tank_n)
 wrdata loop.dat v(ref_in) v(div_clk) tank v(xpll.tune) v(xpll.up) v(xpll.dn)
 rusage all

@@ -49,8 +49,27 @@ def frequency(edges, start=None, stop=None):
     return (chosen.size - 1) / (chosen[-1] - chosen[0])
 
 
-def lock(reference_edges, divided_edges, fast_edges, ratio, cycles=40, window=20e-12):
-    """Phase error and count over the last cycles of reference: the loop is locked when both hold."""
+def steady(errors, cycles=40, window=20e-12, drift=3e-12):
+    """Whether the last cycles of a phase error trace lie inside the window with the last half's mean
+    within the drift of the half before."""
+    errors = numpy.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < cycles:
+        raise SimulationError(f"fewer than {cycles} phase errors")
+    if not numpy.all(numpy.isfinite(errors)):
+        raise SimulationError("a phase error is not a number")
+    last = errors[-cycles:]
+    half = cycles // 2
+    change = float(numpy.mean(last[half:]) - numpy.mean(last[:half]))
+    inside = bool(numpy.all(numpy.abs(last) < window))
+    return {"inside": inside, "settled": abs(change) <= drift, "mean_change": change,
+            "phase_error_max": float(numpy.max(numpy.abs(last))), "phase_error_mean": float(numpy.mean(last))}
+
+
+def lock(reference_edges, divided_edges, fast_edges, ratio, cycles=40, window=20e-12, drift=3e-12):
+    """Phase error, its drift and the count over the last cycles of reference.
+
+    The loop is locked when every phase error lies inside the window, every period holds the ratio,
+    and the mean of the last half of the cycles lies within the drift of the half before."""
     reference_edges = numpy.asarray(reference_edges, float)
     divided_edges = numpy.asarray(divided_edges, float)
     if reference_edges.size < cycles + 1 or divided_edges.size < cycles + 1:
@@ -62,6 +81,7 @@ def lock(reference_edges, divided_edges, fast_edges, ratio, cycles=40, window=20
         raise SimulationError(f"fewer than {cycles} reference edges with a divided edge beside them")
     errors = phase_errors(reference_edges[-cycles:], divided_edges)
     counts = cycle_counts(fast_edges, divided_edges[-cycles - 1:])
-    locked = bool(numpy.all(numpy.abs(errors) < window) and numpy.all(counts == ratio))
-    return {"locked": locked, "phase_error_max": float(numpy.max(numpy.abs(errors))),
-            "phase_error_mean": float(numpy.mean(errors)), "counts": counts, "errors": errors}
+    verdict = steady(errors, cycles, window, drift)
+    counted = bool(numpy.all(counts == ratio))
+    locked = verdict["inside"] and verdict["settled"] and counted
+    return verdict | {"locked": locked, "counted": counted, "counts": counts, "errors": errors}

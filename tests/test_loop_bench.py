@@ -1,21 +1,120 @@
-from kazan.benches.loop import pump_code, settings
+import numpy
+import pytest
+
+from kazan.benches import loop
+from kazan.loop import Parameters
+from kazan.spice import Corner, SimulationError
+
+NOMINAL = {"kvco": -200e6, "up_current": 46.25e-6, "down_current": 46.25e-6, "resistance": 13.4e3,
+           "c1": 72e-12, "c2": 5.2e-12, "ratio": 31, "reference": 80e6, "delay": 0.0}
+TYPICAL = Corner("tt", "tt", 1.8, 27)
 
 
-def test_pump_code_keeps_the_loop_gain_of_the_design():
-    assert pump_code(-200e6) == 40
-    assert pump_code(-274.78e6) == 29
-    assert pump_code(200e6) == pump_code(-200e6)
-    assert pump_code(-1e6) == 63
-    assert pump_code(-1e12) == 1
+def test_slope_counts_of_the_design_point():
+    assert loop.slope_counts(-200e6, 0.2) == pytest.approx(132.1, abs=0.05)
+    assert loop.slope_counts(-200e6, 0.1) == pytest.approx(132.1 / 2, abs=0.05)
+
+
+def test_pump_code_holds_the_loop_gain_of_the_design():
+    assert loop.pump_code(-200e6, 0.2) == 37
+    assert loop.pump_code(200e6, 0.2) == 37
+    # a steeper curve or a wider tap step both lower the code
+    assert loop.pump_code(-277.8e6, 0.2) == 27
+    assert loop.pump_code(-200e6, 0.24) == 31
+    assert loop.pump_code(-1e12, 0.2) == 1
+
+
+def test_pump_code_refuses_a_lock_point_beyond_the_largest_code():
+    assert loop.pump_code(-118e6, 0.2) == 63
+    with pytest.raises(SimulationError, match="above 63"):
+        loop.pump_code(-100e6, 0.2)
+    with pytest.raises(SimulationError):
+        loop.pump_code(0.0, 0.2)
 
 
 def test_settings_spell_band_and_code_in_bits():
-    params, code = settings({"band": 1, "tune": 1.1861, "kvco": -274.78e6})
-    assert code == 29
+    params = loop.settings(1, 27, 1.1861)
     assert (params["band1"], params["band0"]) == (0, 1)
-    assert [params[f"code{bit}"] for bit in range(6)] == [1, 0, 1, 1, 1, 0]
+    assert [params[f"code{bit}"] for bit in range(6)] == [1, 1, 0, 1, 1, 0]
     assert params["swallow"] == 1
     assert params["tune_start"] == "1.186100"
-    params, _ = settings({"band": 2, "tune": 1.0, "kvco": -200e6})
+    params = loop.settings(2, 37, 1.0)
     assert (params["band1"], params["band0"]) == (1, 0)
-    assert [params[f"code{bit}"] for bit in range(6)] == [0, 0, 0, 1, 0, 1]
+    assert [params[f"code{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 1]
+
+
+def test_secant_lands_on_a_straight_curve_from_either_side():
+    def point(tune):
+        return {"tune": tune, "frequency": 2.48e9 - 250e6 * (tune - 1.2)}
+
+    assert loop.secant(point(1.0), point(1.1)) == pytest.approx(1.2)
+    assert loop.secant(point(1.3), point(1.25)) == pytest.approx(1.2)
+    with pytest.raises(SimulationError):
+        loop.secant(point(1.1), {"tune": 1.2, "frequency": point(1.1)["frequency"]})
+
+
+def test_deck_kvco_is_the_local_slope_of_a_bent_curve():
+    def point(tune):
+        return {"tune": tune, "frequency": 2.48e9 - 250e6 * (tune - 1.2) - 400e6 * (tune - 1.2) ** 2}
+
+    points = [point(1.18), point(1.22), point(1.215), point(1.2151)]
+    assert loop.deck_kvco(points, 1.2) == pytest.approx(-250e6, rel=1e-6)
+    assert loop.deck_kvco(points, 1.215) == pytest.approx(-262e6, rel=1e-6)
+    # two tunes give the secant's slope, which lies halfway between
+    assert loop.deck_kvco(points[:2], 1.2) == pytest.approx(-250e6, rel=1e-6)
+    assert loop.deck_kvco([point(1.2), point(1.24)], 1.22) == pytest.approx(-266e6, rel=1e-6)
+    with pytest.raises(SimulationError):
+        loop.deck_kvco([point(1.2), point(1.2001)], 1.2)
+
+
+def test_settling_lasts_at_least_3_us_and_longer_for_a_slower_loop():
+    fast = loop.settling_cycles(Parameters(**NOMINAL))
+    assert fast == 240
+    weak = NOMINAL | {"up_current": 12e-6, "down_current": 12e-6}
+    slow = loop.settling_cycles(Parameters(**weak), phase=100e-12, frequency=1e6)
+    assert slow > fast
+    with pytest.raises(SimulationError):
+        loop.settling_cycles(Parameters(**(NOMINAL | {"up_current": 1e-7, "down_current": 1e-7})), frequency=5e6)
+
+
+def test_slower_lowers_the_gain_by_a_fifth():
+    assert loop.slower(Parameters(**NOMINAL)).kvco == pytest.approx(-160e6)
+
+
+def test_reference_is_placed_ahead_of_the_first_divided_edge():
+    delay, released = loop.reference_edges(12.66e-9, loop.RELEASE)
+    assert delay + 50e-12 == pytest.approx(12.66e-9 - 100e-12)
+    assert released == pytest.approx(12.56e-9 + 2 * 12.5e-9)
+    assert released >= loop.RELEASE
+
+
+def table_of(divided_delay=0.3e-9, dn_early=True, columns=7):
+    time = numpy.arange(0, 40e-9, 1e-12)
+    tank_period = 12.5e-9 / 31
+    tank = numpy.sin(2 * numpy.pi * time / tank_period)
+    phase = numpy.mod(time - divided_delay, 12.5e-9) / 12.5e-9
+    divided = numpy.where((phase > 0.0) & (phase < 0.5), 1.8, 0.0)
+    reference = numpy.zeros_like(time)
+    up = numpy.zeros_like(time)
+    dn = numpy.full_like(time, 1.8 if dn_early else 0.0)
+    return numpy.column_stack([time, reference, divided, tank, numpy.full_like(time, 1.2), up, dn][:columns])
+
+
+def test_stand_in_latency_from_the_tank_falling_edge():
+    tank_period = 12.5e-9 / 31
+    table = table_of(divided_delay=0.3e-9)
+    # the tank falls at half a tank period, so 0.3 ns lies 0.3 ns - (k + 1/2) tank periods after it
+    expected = 0.3e-9 - 0.5 * tank_period
+    assert loop.stand_in_latency(table, TYPICAL) == pytest.approx(expected, abs=2e-12)
+    later = loop.stand_in_latency(table_of(divided_delay=0.35e-9), TYPICAL)
+    assert later - loop.stand_in_latency(table, TYPICAL) == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_dn_state_at_the_clear_time():
+    assert loop.dn_set_early(table_of(dn_early=True), TYPICAL)
+    assert not loop.dn_set_early(table_of(dn_early=False), TYPICAL)
+
+
+def test_loop_table_with_a_missing_column_fails():
+    with pytest.raises(SimulationError, match="seven columns"):
+        loop.edges(table_of(columns=6), TYPICAL)

@@ -57,6 +57,61 @@ def test_lock_of_a_clean_loop_and_of_a_slipping_one():
     assert not measure.lock(reference, divided, fast, 30)["locked"]
 
 
+def lock_of(errors, ratio=31):
+    """The lock reader on edges built from a phase error a reference cycle, with ratio tank cycles in each."""
+    errors = numpy.asarray(errors, float)
+    reference = numpy.arange(errors.size) * REFERENCE_PERIOD + 2e-9
+    divided = reference + errors
+    fast = numpy.concatenate([edge + numpy.arange(ratio) * REFERENCE_PERIOD / ratio - 1e-12 for edge in divided])
+    return measure.lock(reference, divided, numpy.sort(fast), 31)
+
+
+def test_lock_needs_the_two_half_means_within_3_ps():
+    flat = numpy.zeros(60)
+    assert lock_of(flat)["locked"]
+    for step in (2e-12, -2e-12):
+        moved = flat.copy()
+        moved[-20:] += step
+        verdict = lock_of(moved)
+        assert verdict["locked"] and verdict["mean_change"] == pytest.approx(step, abs=1e-15)
+    for step in (4e-12, -4e-12):
+        moved = flat.copy()
+        moved[-20:] += step
+        verdict = lock_of(moved)
+        assert not verdict["locked"] and verdict["inside"] and verdict["counted"]
+        assert verdict["mean_change"] == pytest.approx(step, abs=1e-15)
+
+
+def test_lock_takes_later_minus_earlier_half():
+    ramp = numpy.linspace(-15e-12, 15e-12, 60)
+    rising, falling = lock_of(ramp), lock_of(ramp[::-1])
+    assert rising["mean_change"] > 0 > falling["mean_change"]
+    assert rising["mean_change"] == pytest.approx(-falling["mean_change"])
+    assert rising["mean_change"] == pytest.approx(20 * 30e-12 / 59, rel=1e-6)
+
+
+def test_lock_window_is_20_ps_on_either_side():
+    for error in (19e-12, -19e-12):
+        assert lock_of(numpy.full(60, error))["locked"]
+    for error in (21e-12, -21e-12):
+        verdict = lock_of(numpy.full(60, error))
+        assert not verdict["locked"] and verdict["settled"] and verdict["counted"]
+
+
+def test_lock_fails_on_a_wrong_count_alone():
+    verdict = lock_of(numpy.zeros(60), ratio=32)
+    assert not verdict["locked"] and verdict["inside"] and verdict["settled"] and not verdict["counted"]
+
+
+def test_steady_needs_enough_finite_errors():
+    with pytest.raises(SimulationError):
+        measure.steady(numpy.zeros(39))
+    garbled = numpy.zeros(40)
+    garbled[7] = numpy.nan
+    with pytest.raises(SimulationError):
+        measure.steady(garbled)
+
+
 def test_lock_needs_enough_edges():
     with pytest.raises(SimulationError):
         measure.lock(numpy.arange(10.0), numpy.arange(10.0), numpy.arange(100.0), 31)

@@ -1,5 +1,10 @@
 import argparse
+import dataclasses
+import json
+import math
+import os
 import sys
+from pathlib import Path
 
 import numpy
 
@@ -8,88 +13,406 @@ from kazan.spice import ROOT, Corner, SimulationError, Simulator, read_table
 
 DECK = ROOT / "benches" / "loop.sp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
+SETTLING_STAND_INS = BEHAVIOURAL / "settling" / "oscillator_divider.sp"
 REFERENCE = 80e6
+PERIOD = 1 / REFERENCE
 RATIO = 31
+TARGET = RATIO * REFERENCE
 PHASE_STEP = 100e-12
-STOP = 3e-6
+SHORTEST = 3e-6
+LONGEST = 20e-6
 STEP = 8e-12
+# the stand-ins put breakpoints on every edge, so a longer step between them loses nothing
+SETTLING_STEP = 100e-12
 # the preset holds tune until the tank's amplitude has settled
 RELEASE = 30e-9
 CLEAR_AT = 1e-9
-# the loop filter is designed for 50 uA at 200 MHz/V, so the code keeps their product
-DESIGN_PRODUCT = 50e-6 * 200e6
-PUMP_STEP = 1.25e-6
+
+# code rule of the control logic
+CALIBRATION_CYCLES = 8192
+CALIBRATION_RATIO = 31
+CODE_CONSTANT = 4914
 PUMP_CODES = 63
 
+# preset from open-loop runs of the whole deck
+PRESET_TOLERANCE = 2e-4
+PRESET_TARGET = 2e-5
+PRESET_RUNS = 6
+PRESET_SETTLE = 20e-9
+PRESET_PERIODS = 4
+KVCO_STEP = 0.02
 
-def pump_code(kvco):
-    return int(min(PUMP_CODES, max(1, round(DESIGN_PRODUCT / abs(kvco) / PUMP_STEP))))
+CHECK_CYCLES = 10
+# the stand-in oscillator shows its cycles over the lock reader's 40 cycles and a few before
+COUNTED_CYCLES = 44
+GAIN_MARGIN = 0.8
+STAND_IN_DELAY = 10e-12
 
 
-def settings(lock):
-    code = pump_code(lock["kvco"])
-    params = {"tune_start": f"{lock['tune']:.6f}", "swallow": 1, "band1": lock["band"] >> 1, "band0": lock["band"] & 1}
-    params |= {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
-    return params | lock.get("stand_in", {}), code
+def slope_counts(kvco, tap_step, ratio=CALIBRATION_RATIO):
+    """Counts per tap step that an 8192-cycle calibration window sees for this local gain."""
+    return abs(kvco) * tap_step * CALIBRATION_CYCLES / (ratio * REFERENCE)
+
+
+def pump_code(kvco, tap_step, ratio=RATIO):
+    slope = slope_counts(kvco, tap_step)
+    if not math.isfinite(slope) or slope <= 0:
+        raise SimulationError(f"a slope of {slope:.4g} counts per tap step gives no pump code")
+    code = round(CODE_CONSTANT * ratio / (CALIBRATION_RATIO * slope))
+    if code > PUMP_CODES:
+        raise SimulationError(f"the lock point needs pump code {code}, above {PUMP_CODES}, so the logic would refuse it")
+    return max(1, code)
+
+
+def settings(band, code, tune):
+    params = {"tune_start": f"{tune:.6f}", "swallow": 1, "band1": band >> 1, "band0": band & 1}
+    return params | {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
 
 
 def edges(table, corner):
+    if table.ndim != 2 or table.shape[1] != 7:
+        raise SimulationError(f"loop table has shape {table.shape}, not seven columns from time to dn")
     time, reference, divided, tank = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
     middle = corner.vdd / 2
     return (measure.crossings(time, reference, middle), measure.crossings(time, divided, middle),
             measure.crossings(time, tank, 0.0))
 
 
-def start(sim, corner, params, before):
-    """The first div_clk edge of the same deck with the reference held low, and whether dn came up before it.
+def dn_set_early(table, corner):
+    """Whether dn stood up, and up down, at CLEAR_AT: the state that a lone reference edge must clear."""
+    early = table[numpy.searchsorted(table[:, 0], CLEAR_AT), :]
+    return bool(early[6] > corner.vdd / 2 and early[5] < corner.vdd / 2)
 
-    The pfd's dynamic flip-flops and the counters power up in any state, so dn can be set at once.
-    A lone reference edge then clears it, well before the first divided edge.
-    """
-    run = sim.run("loop_start", DECK.read_text(), params | {"ref_delay": "1", "stop": f"{RELEASE:g}"}, before=before)
+
+def start_state(sim, corner, base, tune):
+    """First div_clk edge of the whole deck with the reference held low, and whether dn stood up before it."""
+    params = base | {"tune_start": f"{tune:.6f}", "ref_delay": "1", "release": "1", "stop": f"{PRESET_SETTLE:g}",
+                     "step": f"{STEP:g}", "power_from": "0"}
+    run = sim.run("start", DECK.read_text(), params)
     table = run.table("loop.dat")
-    divided = edges(table, corner)[1]
+    _, divided, _ = edges(table, corner)
     if divided.size == 0:
-        raise SimulationError(f"{run.log}: div_clk never rose before the release")
+        raise SimulationError(f"{run.log}: div_clk never rose in the first {PRESET_SETTLE * 1e9:.3g} ns")
     if divided[0] < CLEAR_AT + 3e-9:
         raise SimulationError(f"{run.log}: div_clk rose at {divided[0] * 1e9:.3g} ns, too early to clear the pfd")
-    early = table[numpy.searchsorted(table[:, 0], CLEAR_AT), :]
-    return float(divided[0]), early[6] > corner.vdd / 2 and early[5] < corner.vdd / 2
+    return {"first": float(divided[0]), "clear": dn_set_early(table, corner), "seconds": run.seconds,
+            "points": run.points}
 
 
-def run_loop(sim, corner, lock, before=(), stop=STOP):
-    params, code = settings(lock)
-    params["release"] = f"{RELEASE:g}"
-    first, clear = start(sim, corner, params, before)
+def open_loop(sim, corner, base, start, tune, name):
+    """The whole deck with tune held at one voltage, the reference in phase with div_clk: its frequency.
+
+    With the reference held low dn stays up, and the pump's current through the hold switch would move tune."""
+    stop = PRESET_SETTLE + (PRESET_PERIODS + 1.05) * PERIOD
+    params = base | {"tune_start": f"{tune:.6f}", "ref_delay": f"{start['first'] - 50e-12:.6e}", "release": "1",
+                     "stop": f"{stop:.6g}", "step": f"{STEP:g}", "power_from": f"{PRESET_SETTLE:g}"}
+    if start["clear"]:
+        params["clear_delay"] = f"{CLEAR_AT:g}"
+    run = sim.run(name, DECK.read_text(), params)
+    table = run.table("loop.dat")
+    _, divided, tank = edges(table, corner)
+    settled = divided[divided >= PRESET_SETTLE]
+    if settled.size < PRESET_PERIODS + 1:
+        raise SimulationError(f"{run.log}: {settled.size} div_clk edges after {PRESET_SETTLE * 1e9:.3g} ns, "
+                              f"fewer than {PRESET_PERIODS + 1}")
+    counts = measure.cycle_counts(tank, settled)
+    if not numpy.all(counts == RATIO):
+        raise SimulationError(f"{run.log}: tank cycles a div_clk period are {counts.tolist()}, not {RATIO}")
+    frequency = RATIO * (settled.size - 1) / (settled[-1] - settled[0])
+    return {"tune": tune, "frequency": frequency, "seconds": run.seconds, "points": run.points, "name": name}
+
+
+def secant(first, second, target=TARGET):
+    if first["frequency"] == second["frequency"]:
+        raise SimulationError(f"the deck gives {first['frequency'] / 1e9:.6g} GHz at both {first['tune']:.4f} V "
+                              f"and {second['tune']:.4f} V")
+    slope = (second["frequency"] - first["frequency"]) / (second["tune"] - first["tune"])
+    return second["tune"] - (second["frequency"] - target) / slope
+
+
+def deck_kvco(points, tune):
+    """Slope of the deck's frequency against tune at the preset, from the open-loop runs near it."""
+    tunes = numpy.array([point["tune"] for point in points])
+    frequencies = numpy.array([point["frequency"] for point in points])
+    near = numpy.abs(tunes - tune) <= 2.5 * KVCO_STEP
+    distinct = numpy.unique(numpy.round(tunes[near], 3))
+    if distinct.size < 2:
+        raise SimulationError("the open-loop runs give no two tunes near the preset")
+    degree = 2 if distinct.size >= 3 else 1
+    fit = numpy.polyfit(tunes[near] - tune, frequencies[near], degree)
+    return float(fit[-2])
+
+
+def preset(sim, corner, base, lock, compliance):
+    """Secant steps on open-loop runs of the whole deck from the VCO bench's lock point to 2.48 GHz."""
+    low, high = compliance
+    start = start_state(sim, corner, base, lock["tune"])
+    points = [open_loop(sim, corner, base, start, lock["tune"] - KVCO_STEP, "preset_0"),
+              open_loop(sim, corner, base, start, lock["tune"] + KVCO_STEP, "preset_1")]
+    for number in range(2, 2 + PRESET_RUNS):
+        ranked = sorted(points, key=lambda point: abs(point["frequency"] - TARGET))
+        tune = min(max(secant(ranked[1], ranked[0]), low), high)
+        points.append(open_loop(sim, corner, base, start, tune, f"preset_{number}"))
+        if abs(points[-1]["frequency"] / TARGET - 1) <= PRESET_TARGET:
+            break
+    found = points[-1]
+    error = found["frequency"] / TARGET - 1
+    if abs(error) > PRESET_TOLERANCE:
+        raise SimulationError(f"{found['name']}: the deck is {error * 1e6:.4g} ppm from {TARGET / 1e9:.4g} GHz "
+                              f"after {len(points)} open-loop runs")
+    kvco = deck_kvco(points, found["tune"])
+    if kvco >= 0:
+        raise SimulationError(f"the deck's Kvco at {found['tune']:.4f} V is {kvco / 1e6:.4g} MHz/V, not negative")
+    return found | {"first": start["first"], "clear": start["clear"], "error": error, "kvco": kvco,
+                    "runs": len(points), "cpu": start["seconds"] + sum(point["seconds"] for point in points),
+                    "steps": start["points"] + sum(point["points"] for point in points)}
+
+
+def divider_delay(sim, corner):
+    """Mean delay from the tank edge to the div_clk edge it gives, divider bench at 2.48 GHz with s = 1."""
+    from kazan.benches import divider
+
+    _, table, _ = divider.run(sim, corner, divider.CHANNEL, 1)
+    return divider.latency(table, corner.vdd, divider.stop_time(divider.CHANNEL))
+
+
+def stand_in_latency(table, corner):
+    """The same delay read off a settling run's own tank and div_clk."""
+    time = table[:, 0]
+    tank = measure.crossings(time, table[:, 3], 0.0, rising=False)
+    divided = measure.crossings(time, table[:, 2], corner.vdd / 2)
+    if divided.size == 0:
+        raise SimulationError("the stand-in divider gave no div_clk edge")
+    place = numpy.searchsorted(tank, divided) - 1
+    if numpy.any(place < 0):
+        raise SimulationError("a div_clk edge of the stand-ins has no tank edge before it")
+    return float(numpy.mean(divided - tank[place]))
+
+
+def slower(parameters, factor=GAIN_MARGIN):
+    return dataclasses.replace(parameters, kvco=parameters.kvco * factor)
+
+
+def settling_cycles(parameters, phase=PHASE_STEP, frequency=0.0, shortest=SHORTEST, longest=LONGEST):
+    """Reference cycles after the release until the model with its gain 20% low passes the whole lock test."""
+    from kazan.loop import Loop
+
+    least = max(math.ceil(shortest / PERIOD - 1e-6), 40)
+    most = math.ceil(longest / PERIOD)
+    errors = Loop(slower(parameters)).response(phase, frequency, most)
+    for cycles in range(least, most + 1):
+        verdict = measure.steady(errors[:cycles])
+        if verdict["inside"] and verdict["settled"]:
+            return cycles
+    raise SimulationError(f"the model with its gain {1 - GAIN_MARGIN:.0%} low does not lock within "
+                          f"{longest * 1e6:.3g} us")
+
+
+def reference_edges(first, stop):
+    """Reference delay for a phase error of PHASE_STEP at the first divided edge, and the edges after release."""
     # the reference crosses mid-supply half its 100 ps edge after the pulse begins
     delay = first - PHASE_STEP - 50e-12
-    params |= {"ref_delay": f"{delay:.6e}", "stop": f"{stop:g}", "step": f"{STEP:g}"}
-    if clear:
+    start = delay + 50e-12
+    count = math.ceil((RELEASE - start) / PERIOD)
+    return delay, start + count * PERIOD
+
+
+def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=STEP, minutes=30, extra=None):
+    """The loop from the preset with a phase error, held until RELEASE, for that many reference cycles after it."""
+    delay, released = reference_edges(start["first"], RELEASE)
+    stop = released + (cycles - 1) * PERIOD + PERIOD / 2
+    params = base | {"tune_start": f"{tune:.6f}", "release": f"{RELEASE:g}", "ref_delay": f"{delay:.6e}",
+                     "stop": f"{stop:.6e}", "step": f"{step:g}", "power_from": f"{stop - CHECK_CYCLES * PERIOD:.6e}"}
+    if start["clear"]:
         params["clear_delay"] = f"{CLEAR_AT:g}"
-    run = sim.run("loop", DECK.read_text(), params, before=before, minutes=120)
-    table = run.table("loop.dat")
-    reference, divided, tank = edges(table, corner)
-    verdict = measure.lock(reference, divided, tank, RATIO)
+    params |= extra or {}
+    run = sim.run(name, DECK.read_text(), params, before=before, minutes=minutes)
     if not run.points:
         raise SimulationError(f"{run.log}: ngspice gave no count of time steps")
-    figures = {
-        "locked": float(verdict["locked"]),
-        "lock_phase_error_ps": verdict["phase_error_max"] * 1e12,
-        "lock_frequency_ghz": measure.frequency(tank, stop * 2 / 3, stop) / 1e9,
-        "power_mw": run["supply_avg_ma"] * corner.vdd,
-        "loop_pump_code": float(code),
-        "loop_tune_start_v": lock["tune"],
-        "loop_time_steps": float(run.points),
-        "loop_cpu_s": run.seconds,
-    }
-    return figures | {"_table": table, "_verdict": verdict}
+    return run, run.table("loop.dat"), released
+
+
+def settle_verdict(table, corner):
+    reference, divided, tank = edges(table, corner)
+    return measure.lock(reference, divided, tank, RATIO)
+
+
+def settling_run(sim, corner, base, found, parameters, delay):
+    """The loop with the stand-in oscillator and divider fitted at the lock point, for the model's settling time."""
+    stand_in = {"osc_f0": f"{TARGET:.9g}", "osc_v0": f"{found['tune']:.6f}", "osc_kvco": f"{parameters.kvco:.6g}",
+                "divider_delay": f"{STAND_IN_DELAY:g}"}
+    before = [SETTLING_STAND_INS]
+
+    # start state and the stand-ins' own delay
+    params = base | stand_in | {"tune_start": f"{found['tune']:.6f}", "ref_delay": "1", "release": "1",
+                                "stop": f"{RELEASE:g}", "step": f"{SETTLING_STEP:g}", "power_from": "0"}
+    run = sim.run("settle_start", DECK.read_text(), params, before=before)
+    start_seconds, start_steps = run.seconds, run.points
+    table = run.table("loop.dat")
+    own = stand_in_latency(table, corner)
+    fitted = STAND_IN_DELAY + delay - own
+    if fitted <= 0:
+        raise SimulationError(f"the stand-ins' own delay {own * 1e12:.4g} ps exceeds the divider's {delay * 1e12:.4g} ps")
+    _, divided, _ = edges(table, corner)
+    if divided.size == 0:
+        raise SimulationError(f"{run.log}: the stand-in divider gave no div_clk edge")
+    start = {"first": float(divided[0]) + fitted - STAND_IN_DELAY, "clear": dn_set_early(table, corner)}
+    stand_in["divider_delay"] = f"{fitted:.6g}"
+
+    cycles = settling_cycles(parameters)
+    _, released = reference_edges(start["first"], RELEASE)
+    stand_in["tank_from"] = f"{released + (cycles - COUNTED_CYCLES) * PERIOD:.6e}"
+    run, table, _ = closed_loop(sim, corner, base, found["tune"], start, cycles, "settle", before, SETTLING_STEP,
+                                extra=stand_in)
+    verdict = settle_verdict(table, corner)
+    return {"verdict": verdict, "run": run, "table": table, "cycles": cycles, "seconds": start_seconds + run.seconds,
+            "steps": start_steps + run.points, "stand_in_delay": fitted}
+
+
+def check_run(sim, corner, base, found, parameters):
+    """Ten reference cycles of the whole deck from the preset with a phase error: count, sign, power and the model."""
+    from kazan.loop import Loop
+
+    run, table, released = closed_loop(sim, corner, base, found["tune"], found, CHECK_CYCLES + 1, "check")
+    reference, divided, tank = edges(table, corner)
+    reference = reference[(reference >= released - PERIOD / 4) & (reference <= divided[-1] + PERIOD / 2)]
+    if reference.size < CHECK_CYCLES + 1:
+        raise SimulationError(f"{run.log}: {reference.size} reference edges after the release, "
+                              f"fewer than {CHECK_CYCLES + 1}")
+    reference = reference[:CHECK_CYCLES + 1]
+    errors = measure.phase_errors(reference, divided)
+    periods = divided[(divided >= reference[0] - PERIOD / 2) & (divided <= reference[-1] + PERIOD / 2)]
+    counts = measure.cycle_counts(tank, periods)
+    correction = errors[0] - errors[-1]
+    counted = counts.size >= CHECK_CYCLES and bool(numpy.all(counts == RATIO))
+    turned = bool(numpy.sign(correction) == numpy.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
+
+    model = Loop(parameters).response(phase=errors[0], frequency=found["error"] * TARGET, cycles=CHECK_CYCLES + 1)
+    expected = model[0] - model[-1]
+    if expected == 0:
+        raise SimulationError("the model makes no correction in ten cycles")
+    return {"run": run, "table": table, "errors": errors, "model": model, "counts": counts,
+            "counted": counted, "turned": turned, "correction": correction, "expected": expected,
+            "power": run["supply_avg_ma"] * corner.vdd}
+
+
+def model_parameters(sim, kvco, tune, code, delay):
+    """The loop model's parameters as the model part of the blocks bench measures them, with the pump's
+    currents at the code and the filter's elements at the lock point."""
+    from kazan.benches import model
+
+    currents = model.pump(sim, code, tune, "pump")
+    elements = model.loop_filter(sim, tune)
+    return model.parameters_at(kvco, currents["up"], currents["down"], elements, RATIO, delay)
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def figures(sim, corner, results):
-    from kazan.benches import vco
+    from kazan.benches import model, vco
 
-    lock = results.get("vco", {}).get("_lock") or vco.lock_point(sim, corner, results)
-    return run_loop(sim, corner, lock)
+    blocks = results.get("vco", {})
+    lock, curves, taps = blocks.get("_lock"), blocks.get("_curves"), blocks.get("_taps")
+    if lock is None or curves is None or taps is None:
+        raise SimulationError("the loop needs the vco part's curves, taps and lock point")
+    low, _, high = taps[lock["band"]]
+    tap_step = (high - low) / 2
+    _, kvco = model.curve_of(curves, lock["band"]).lock(TARGET)
+    code = pump_code(kvco, tap_step)
+    base = settings(lock["band"], code, lock["tune"])
+
+    found = preset(sim, corner, base, lock, vco.compliance(corner))
+    delay = divider_delay(sim, corner)
+    parameters = model_parameters(sim, kvco, found["tune"], code, delay)
+    settled = settling_run(sim, corner, base, found, parameters, delay)
+    check = check_run(sim, corner, base, found, parameters)
+
+    verdict = settled["verdict"]
+    locked = verdict["locked"] and check["counted"] and check["turned"]
+    whole_cycles = settling_cycles(parameters, frequency=found["error"] * TARGET)
+    save(sim.folder / "loop.json", corner, lock["band"], code, tap_step, found, parameters, whole_cycles)
+    steps = found["steps"] + settled["steps"] + check["run"].points
+    print(f"settle: run 'settle', stand-in oscillator and divider fitted at {corner.name}, transistor pfd, pump, "
+          f"filter, preset and bias, {settled['cycles']} reference cycles after the release, last phase errors in ps "
+          f"{numpy.round(verdict['errors'][-4:] * 1e12, 1).tolist()}")
+    print(f"check: run 'check', whole transistor deck, {CHECK_CYCLES} reference cycles from the preset with "
+          f"{PHASE_STEP * 1e12:.0f} ps, phase errors in ps {numpy.round(check['errors'] * 1e12, 1).tolist()}, "
+          f"model {numpy.round(check['model'] * 1e12, 1).tolist()}, counts {check['counts'].tolist()}")
+    print(f"preset: runs 'start' and 'preset_0' to 'preset_{found['runs'] - 1}', whole transistor deck with tune held, "
+          f"{found['tune']:.5f} V gives {found['frequency'] / 1e9:.7f} GHz")
+    return {
+        "locked": float(locked),
+        "settle_locked": float(verdict["locked"]),
+        "settle_phase_error_ps": verdict["phase_error_max"] * 1e12,
+        "settle_mean_change_ps": verdict["mean_change"] * 1e12,
+        "settle_stop_us": settled["cycles"] * PERIOD * 1e6,
+        "settle_time_steps": float(settled["steps"]),
+        "settle_cpu_s": settled["seconds"],
+        "settle_divider_delay_ps": delay * 1e12,
+        "preset_error_ppm": found["error"] * 1e6,
+        "preset_tune_v": found["tune"],
+        "preset_runs": float(found["runs"]),
+        "preset_time_steps": float(found["steps"]),
+        "preset_cpu_s": found["cpu"],
+        "preset_kvco_mhz_per_v": abs(found["kvco"]) / 1e6,
+        "model_kvco_mhz_per_v": abs(parameters.kvco) / 1e6,
+        "model_up_ua": parameters.up_current * 1e6,
+        "model_down_ua": parameters.down_current * 1e6,
+        "loop_pump_code": float(code),
+        "loop_tap_step_v": tap_step,
+        "check_count_ok": float(check["counted"]),
+        "check_sign_ok": float(check["turned"]),
+        "check_start_error_ps": check["errors"][0] * 1e12,
+        "check_correction_ps": check["correction"] * 1e12,
+        "check_model_correction_ps": check["expected"] * 1e12,
+        "check_time_steps": float(check["run"].points),
+        "check_cpu_s": check["run"].seconds,
+        "power_mw": check["power"],
+        "kvco_error_pct": 100 * abs(parameters.kvco - found["kvco"]) / abs(found["kvco"]),
+        "step_error_pct": 100 * abs(check["correction"] - check["expected"]) / abs(check["expected"]),
+        "whole_stop_us": whole_cycles * PERIOD * 1e6,
+        "loop_time_steps": float(steps),
+        "loop_cpu_s": cpu_seconds(),
+    }
+
+
+def save(path, corner, band, code, tap_step, found, parameters, whole_cycles):
+    """What the whole-deck settling run needs, kept in the bench's run folder."""
+    saved = {"corner": dataclasses.asdict(corner), "band": band, "code": code, "tap_step": tap_step,
+             "preset": {name: found[name] for name in ("tune", "frequency", "error", "first", "clear", "kvco")},
+             "parameters": dataclasses.asdict(parameters), "cycles": whole_cycles}
+    Path(path).write_text(json.dumps(saved, indent=1))
+
+
+def whole_settle(folder, minutes=240):
+    """The whole transistor deck from the preset with a phase error until the slow model has locked."""
+    folder = Path(folder)
+    source = folder / "loop.json"
+    if not source.exists():
+        raise SimulationError(f"{source} was not written: run the loop bench at this corner first")
+    saved = json.loads(source.read_text())
+    corner = Corner(**saved["corner"])
+    sim = Simulator(folder, folder / "header.spice", folder / "cells.spice")
+    found = saved["preset"]
+    base = settings(saved["band"], saved["code"], found["tune"])
+    run, table, _ = closed_loop(sim, corner, base, found["tune"], found, saved["cycles"], "whole", minutes=minutes)
+    verdict = settle_verdict(table, corner)
+    result = {
+        "whole_locked": float(verdict["locked"]),
+        "whole_phase_error_ps": verdict["phase_error_max"] * 1e12,
+        "whole_phase_error_mean_ps": verdict["phase_error_mean"] * 1e12,
+        "whole_mean_change_ps": verdict["mean_change"] * 1e12,
+        "whole_count_ok": float(verdict["counted"]),
+        "whole_stop_us": saved["cycles"] * PERIOD * 1e6,
+        "whole_time_steps": float(run.points),
+        "whole_cpu_s": run.seconds,
+    }
+    lines = [f"{name} = {value:.6g}" for name, value in result.items()]
+    (folder / "whole" / "figures.txt").write_text("\n".join(lines) + "\n")
+    return result, verdict
 
 
 def pulse_widths(time, signal, level):
@@ -99,7 +422,7 @@ def pulse_widths(time, signal, level):
     return rising[:count], falling[:count] - rising[:count]
 
 
-def plot(table, path, vdd=1.8):
+def plot(table, path, vdd=1.8, title=None):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -110,6 +433,8 @@ def plot(table, path, vdd=1.8):
     reference = reference[(reference > RELEASE) & (reference <= divided[-1])]
     errors = measure.phase_errors(reference, divided)
     figure, axes = pyplot.subplots(4, 1, figsize=(6.4, 7.2), constrained_layout=True)
+    if title:
+        figure.suptitle(title, fontsize=9)
     # tune carries the tank's second harmonic through the varactors, so it is shown as its mean over each reference cycle
     cumulative = numpy.concatenate([[0], numpy.cumsum(numpy.diff(time) * (table[1:, 4] + table[:-1, 4]) / 2)])
     mean = numpy.diff(numpy.interp(reference, time, cumulative)) / numpy.diff(reference)
@@ -133,41 +458,38 @@ def plot(table, path, vdd=1.8):
     axes[3].set_ylabel("V")
     axes[3].legend(loc="upper left")
     figure.savefig(path, dpi=90)
+    pyplot.close(figure)
 
 
-def given_lock(kvco, tune, band):
-    """A lock point given by hand, which also sets the stand-in oscillator to 2.48 GHz at that tune."""
-    stand_in = {"osc_f0": RATIO * REFERENCE, "osc_v0": tune, "osc_kvco": kvco}
-    return {"band": band, "tune": tune, "frequency": RATIO * REFERENCE, "kvco": kvco, "stand_in": stand_in}
+def plot_whole(folder, path):
+    folder = Path(folder)
+    saved = json.loads((folder / "loop.json").read_text())
+    corner = saved["corner"]
+    title = (f"whole transistor deck at {corner['name']} (schematic), from the preset with "
+             f"{PHASE_STEP * 1e12:.0f} ps, run 'whole'")
+    plot(read_table(folder / "whole" / "loop.dat"), path, corner["vdd"], title)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kazan.benches.loop")
-    parser.add_argument("--behavioural", default="", help="blocks to replace by their stand-ins, or 'all'")
-    parser.add_argument("--kvco", type=float, default=-200e6)
-    parser.add_argument("--tune", type=float, default=1.0)
-    parser.add_argument("--band", type=int, default=0)
-    parser.add_argument("--stop", type=float, default=STOP)
-    parser.add_argument("--plot", nargs=2, metavar=("TABLE", "PNG"), help="plot a run's loop.dat and stop")
+    parser.add_argument("--settle", metavar="FOLDER", help="run the whole deck to settling from a loop bench's run folder")
+    parser.add_argument("--plot", nargs=2, metavar=("FOLDER", "PNG"), help="plot a whole-deck settling run and stop")
     arguments = parser.parse_args(argv)
-    if arguments.plot:
-        plot(read_table(arguments.plot[0]), arguments.plot[1])
-        return 0
-    names = sorted(path.stem for path in BEHAVIOURAL.glob("*.sp")) if arguments.behavioural == "all" else \
-        [name for name in arguments.behavioural.split(",") if name]
-    corner, sim = Corner.from_environment(), Simulator()
-    lock = given_lock(arguments.kvco, arguments.tune, arguments.band)
     try:
-        result = run_loop(sim, corner, lock, [BEHAVIOURAL / f"{name}.sp" for name in names], arguments.stop)
+        if arguments.plot:
+            plot_whole(*arguments.plot)
+            return 0
+        if arguments.settle:
+            result, verdict = whole_settle(arguments.settle)
+            for name, value in result.items():
+                print(f"{name} = {value:.6g}")
+            print("last phase errors in ps:", " ".join(map(str, numpy.round(verdict["errors"][-8:] * 1e12, 1))))
+            return 0
     except SimulationError as error:
         print(f"failed: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not name.startswith("_"):
-            print(f"{name} = {value:.6g}")
-    errors = numpy.round(result["_verdict"]["errors"] * 1e12, 1)
-    print("last phase errors in ps:", " ".join(map(str, errors[-8:])))
-    return 0
+    parser.print_usage(sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":
