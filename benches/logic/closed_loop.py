@@ -53,6 +53,8 @@ class ClosedLoop:
         self.checks = []
         self.failed = []
         self.lock_seen = False
+        self.delivered = None
+        self.window_cycles = []
 
     # time and reset
     @property
@@ -95,6 +97,8 @@ class ClosedLoop:
                 due.sort()
                 if len(due) > 3:
                     raise RuntimeError(f"{len(due)} div_clk edges in one reference cycle")
+                if self.delivered is not None:
+                    self.delivered.extend(due)
                 self.toggle ^= 1
                 value = (self.toggle << 94) | (len(due) << 92)
                 for index, time in enumerate(due):
@@ -115,9 +119,11 @@ class ClosedLoop:
         state = (word >> 15) & 0xF
         if state != self.state:
             self.dut._log.debug("state %s", STATES.get(state, state))
+            if state == 3:
+                self.window_cycles.append(self.cycles)
             if self.state == 3 and state == 4:
                 self.event("calibration done")
-            elif state == 4:
+            elif state == 4 or (state == 5 and self.state in (7, 8, 9)):
                 self.event("relock start")
             elif state == 8:
                 self.event("release")
@@ -188,8 +194,19 @@ class ClosedLoop:
         await self.write(CTRL, ratio << 8 | ENABLE | START)
 
     async def change_channel(self, ratio):
-        self.event("relock start")
         await self.write(CTRL, ratio << 8 | ENABLE)
+        await self.run_until(lambda: self.state not in (8, 9), 4)
+
+    async def relock(self, ratio):
+        await self.write(CTRL, ratio << 8 | ENABLE | RELOCK)
+        await self.run_until(lambda: self.state not in (8, 9), 4)
+
+    async def preset_start(self, ratio, band, code):
+        await self.write(PUMP0 + band, code)
+        await self.write(BAND, OVERRIDE | band)
+        await self.write(CTRL, ratio << 8 | ENABLE)
+        self.event("start")
+        await self.write(CTRL, ratio << 8 | ENABLE | START)
 
     # checks
     def check(self, passed, what):

@@ -104,3 +104,395 @@ async def cold_start_case(loop, ratio, what):
         check_lock_point(loop, what)
         loop.check(loop.locked and not loop.lock_lost, f"{what}: still locked, no loss of lock")
     return registers
+
+
+def tune_for(plant, band, frequency):
+    """Tune at which the band's curve reaches frequency, by bisection on the falling curve."""
+    low, high = 0.0, plant.vdd
+    for _ in range(60):
+        middle = (low + high) / 2
+        if plant.curves[band](middle)[0] > frequency:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def expected_choice(plant, ratio):
+    chosen, bands = plan(plant_counts(plant, ratio), ratio, ratio)
+    return chosen, bands
+
+
+async def relock_case(loop, ratio, what, calibration_ratio):
+    await loop.change_channel(ratio)
+    released = await loop.run_until(lambda: loop.state == 8, RELOCK_CYCLES)
+    loop.check(released, f"{what}: relock released within {RELOCK_CYCLES} cycles")
+    locked = await wait_lock(loop)
+    loop.check(locked, f"{what}: lock reported")
+    await loop.run(2_000)
+    registers = await loop.registers()
+    check_choice(loop, registers, calibration_ratio, ratio, what)
+    if locked:
+        settled_frequency(loop, ratio, what)
+        check_lock_point(loop, what)
+    return registers
+
+
+async def shifted_case(dut, name, shift):
+    plant = make_plant(shift)
+    loop = await start_loop(dut, name, plant)
+    for ratio in (30, 31):
+        what = f"bands shifted {shift * 100:+.1f}% at N {ratio}"
+        chosen, _ = expected_choice(plant, ratio)
+        if chosen is None:
+            # no band crosses the target between the outer taps, so the logic must refuse
+            loop.check(True, f"{what}: the plant has no band that crosses the target between the outer taps")
+        if ratio == 30:
+            await loop.cold_start(ratio)
+            await loop.run_until(lambda: loop.state in (8, 9), COLD_START_CYCLES)
+        else:
+            await loop.change_channel(ratio)
+            await loop.run_until(lambda: loop.state in (8, 9), RELOCK_CYCLES)
+        if chosen is None:
+            await loop.run(LOCK_CYCLES)
+            status = await loop.read(STATUS)
+            loop.check(status & 0x4 and not loop.locked, f"{what}: calibration failed reported, no lock")
+            continue
+        locked = await wait_lock(loop)
+        loop.check(locked, f"{what}: lock reported")
+        await loop.run(2_000)
+        registers = await loop.registers()
+        check_choice(loop, registers, 30, ratio, what)
+        if locked:
+            settled_frequency(loop, ratio, what)
+            check_lock_point(loop, what)
+    loop.finish(name, await loop.registers())
+
+
+@case
+async def shift_plus_2p5(dut):
+    await shifted_case(dut, "shift_plus_2p5", 0.025)
+
+
+@case
+async def shift_minus_2p5(dut):
+    await shifted_case(dut, "shift_minus_2p5", -0.025)
+
+
+@case
+async def shift_plus_4p5(dut):
+    await shifted_case(dut, "shift_plus_4p5", 0.045)
+
+
+@case
+async def shift_minus_4p5(dut):
+    await shifted_case(dut, "shift_minus_4p5", -0.045)
+
+
+@case
+async def tap_settling(dut):
+    # the preset buffer's worst settling at ss_hot, 1 us to within a few mV, as a single time constant
+    plant = make_plant()
+    plant.settling = 0.2e-6
+    loop = await start_loop(dut, "tap_settling", plant)
+    await cold_start_case(loop, 31, "tap settling 0.2 us")
+    loop.finish("tap_settling", await loop.registers())
+
+
+@case
+async def railed_and_slip(dut):
+    plant = make_plant()
+    loop = await start_loop(dut, "railed_and_slip", plant)
+    ratio = 31
+    band, bands = expected_choice(plant, ratio)
+    await loop.preset_start(ratio, band, bands[band]["code"])
+    locked = await loop.run_until(lambda: loop.locked, BIAS_CYCLES + RELOCK_CYCLES + LOCK_CYCLES)
+    loop.check(locked, "preset start: lock reported")
+
+    # railed 0.3% above the target
+    plant.clamp(tune_for(plant, band, ratio * REFERENCE * 1.003))
+    await loop.relock(ratio)
+    await loop.run_until(lambda: loop.state == 8, RELOCK_CYCLES)
+    lock_seen = False
+    for _ in range(100 * 64):
+        await loop.cycle()
+        lock_seen |= loop.locked
+    loop.check(not lock_seen, "tune railed 0.3% off: no lock in 100 windows")
+
+    # released, then one divider cycle slipped
+    plant.clamp(None)
+    locked = await wait_lock(loop, 2 * LOCK_CYCLES)
+    loop.check(locked, "clamp released: lock reported")
+    await loop.write(STATUS, LOCK_LOST)
+    await loop.run(640)
+    loop.check(not loop.lock_lost, "locked: no loss of lock before the slip")
+    plant.slip(ratio)
+    await loop.run(3 * 64)
+    loop.check(loop.lock_lost, "one divider cycle slipped: loss of lock reported")
+    status = await loop.read(STATUS)
+    loop.check(status & LOCK_LOST, f"STATUS holds the loss of lock ({status:#06x})")
+    loop.finish("railed_and_slip", await loop.registers())
+
+
+@case
+async def sampling_edge_steps(dut):
+    plant = make_plant()
+    loop = await start_loop(dut, "sampling_edge_steps", plant)
+    ratio = 31
+    # div_clk's delay steps by up to 0.3 ns each cycle, so edges near a sampling edge cross it back and forth
+    loop.steps = [0, 300_000, -300_000, 120_000, -120_000, 10_000, -10_000]
+    loop.delivered = []
+    await loop.cold_start(ratio)
+    done = await loop.run_until(lambda: loop.state in (8, 9), COLD_START_CYCLES)
+    loop.check(done, "calibration finished")
+    registers = await loop.registers()
+    truth = plant_counts(plant, ratio)
+    delivered = sorted(loop.delivered)
+    worst_plant = worst_edges = 0.0
+    for index, cycle in enumerate(loop.window_cycles[:12]):
+        # the window's first sample is taken on the falling edge 1.5 cycles before the sequencer stores it,
+        # one cycle before the cycle that shows the counting state
+        start = int((cycle - 2.5) * 12_500_000)
+        end = start + WINDOW * 12_500_000
+        edges = sum(1 for time in delivered if start < time <= end)
+        measured = registers["CAL"][index // 3][index % 3]
+        worst_edges = max(worst_edges, abs(measured - edges))
+        worst_plant = max(worst_plant, abs(measured - truth[index // 3][index % 3]))
+    loop.check(len(loop.window_cycles) >= 12, f"{len(loop.window_cycles)} calibration windows seen")
+    loop.check(worst_edges <= 1, f"counts within 1 of the edges delivered in each window, worst {worst_edges}")
+    loop.check(worst_plant <= 1, f"counts within 1 of the plant's frequency at the taps, worst {worst_plant:.2f}")
+    loop.finish("sampling_edge_steps", registers)
+
+
+@case
+async def jitter_skew_sweep(dut):
+    plant = make_plant()
+    loop = await start_loop(dut, "jitter_skew_sweep", plant, seed=12)
+    ratio = 31
+    band, bands = expected_choice(plant, ratio)
+    await loop.preset_start(ratio, band, bands[band]["code"])
+    await loop.run_until(lambda: loop.locked, BIAS_CYCLES + RELOCK_CYCLES + LOCK_CYCLES)
+    loop.jitter = 30_000
+    period = 12_500_000
+    skews = sorted(set([step * period // 32 for step in range(32)]
+                       + [period // 2 + offset for offset in (-40_000, -15_000, 15_000, 40_000)]
+                       + [15_000, 40_000, period - 40_000, period - 15_000]))
+    false_losses, unlocked = [], []
+    for skew in skews:
+        await loop.relock(ratio)
+        loop.skew = skew
+        await loop.write(STATUS, LOCK_LOST)
+        if not await loop.run_until(lambda: loop.locked, RELOCK_CYCLES + LOCK_CYCLES):
+            unlocked.append(skew)
+            continue
+        lost = False
+        for _ in range(32 * 64):
+            await loop.cycle()
+            lost |= loop.lock_lost or not loop.locked
+        if lost:
+            false_losses.append(skew)
+    loop.check(not unlocked, f"lock at each of {len(skews)} skews with 30 ps of jitter, unlocked at {unlocked} fs")
+    loop.check(not false_losses, f"no loss of lock over 32 windows at any skew, lost at {false_losses} fs")
+    loop.finish("jitter_skew_sweep", await loop.registers())
+
+
+@case
+async def calibration_fails(dut):
+    plant = make_plant(0.15)
+    loop = await start_loop(dut, "calibration_fails", plant)
+    await loop.cold_start(31)
+    await loop.run_until(lambda: loop.state in (8, 9), COLD_START_CYCLES)
+    status = await loop.read(STATUS)
+    loop.check(status & 0x4, f"bands 15% high: STATUS reports calibration failed ({status:#06x})")
+    await loop.change_channel(30)
+    await loop.run(LOCK_CYCLES)
+    status = await loop.read(STATUS)
+    loop.check(status & 0x4, f"at N 30 too: calibration failed ({status:#06x})")
+    loop.check(not loop.lock_seen, "lock never reported")
+    loop.finish("calibration_fails", await loop.registers())
+
+
+def crossing_outside(counts, band, target):
+    """Crossing of the band's parabola with the target, where it lies beyond the outer taps."""
+    low, middle, high = counts[band]
+    linear, square = (high - low) / 2, (high + low) / 2 - middle
+    roots = [root.real for root in __import__("numpy").roots([square, linear, middle - target])
+             if abs(root.imag) < 1e-12]
+    roots = [root for root in roots if 1.0 < root < 1.5]
+    return roots[0] if roots else None
+
+
+@case
+async def crossing_above_top_tap(dut):
+    ratio = 31
+    found = None
+    for step in range(1, 100):
+        shift = step * 0.0005
+        plant = make_plant(shift)
+        counts = plant_counts(plant, ratio)
+        for band in range(4):
+            crossing = crossing_outside(counts, band, WINDOW)
+            if crossing is not None and 1.02 < crossing < 1.3:
+                found = (shift, band, crossing)
+                break
+        if found:
+            break
+    loop = await start_loop(dut, "crossing_above_top_tap", make_plant(found[0] if found else 0.0))
+    if not loop.check(found is not None, "a shift that puts a crossing just above the top tap"):
+        loop.finish("crossing_above_top_tap", {})
+    shift, above, crossing = found
+    loop.check(True, f"bands shifted {shift * 100:+.2f}%: band {above} crosses at {crossing:+.3f} tap")
+    chosen, _ = expected_choice(loop.plant, ratio)
+    await loop.cold_start(ratio)
+    await loop.run_until(lambda: loop.state in (8, 9), COLD_START_CYCLES)
+    await loop.run(LOCK_CYCLES)
+    registers = await loop.registers()
+    band = registers["BAND"] & 0x3
+    if chosen is None:
+        loop.check(registers["STATUS"] & 0x4 and not loop.lock_seen,
+                   "no other band crosses between the taps: calibration failed, no lock")
+    else:
+        loop.check(band == chosen and band != above, f"band {band} chosen, rule {chosen}, not band {above}")
+        check_lock_point(loop, "crossing above the top tap refused")
+    loop.finish("crossing_above_top_tap", registers)
+
+
+@case
+async def illegal_ratio(dut):
+    loop = await start_loop(dut, "illegal_ratio", make_plant())
+    await loop.write(CTRL, 31 << 8 | ENABLE)
+    for ratio in (29, 32):
+        await loop.write(STATUS, ERROR)
+        await loop.write(CTRL, ratio << 8 | ENABLE)
+        ctrl = await loop.read(CTRL)
+        status = await loop.read(STATUS)
+        loop.check(ctrl >> 8 == 31, f"N {ratio} refused, N reads {ctrl >> 8}")
+        loop.check(status & ERROR, f"N {ratio}: ERR set ({status:#06x})")
+        loop.check(dut.swallow.value == 1, f"N {ratio}: swallow stays 1")
+    await loop.write(STATUS, ERROR)
+    await loop.write(CTRL, 30 << 8 | ENABLE)
+    ctrl = await loop.read(CTRL)
+    status = await loop.read(STATUS)
+    loop.check(ctrl >> 8 == 30 and not status & ERROR, f"N 30 taken, ERR clear ({ctrl:#06x}, {status:#06x})")
+    await loop.run(4)
+    loop.check(dut.swallow.value == 0, "N 30: swallow 0")
+    loop.finish("illegal_ratio", await loop.registers())
+
+
+async def channel_change_case(dut, name):
+    loop = await start_loop(dut, name, make_plant())
+    locked = await start_and_lock(loop, 30, "cold start at N 30")
+    loop.check(locked, "locked at 2.40 GHz before the change")
+    await relock_case(loop, 31, "channel change to N 31", 30)
+    loop.finish(name, await loop.registers())
+
+
+@case
+async def channel_change(dut):
+    await channel_change_case(dut, "channel_change")
+
+
+@case
+async def enable_dropped(dut):
+    loop = await start_loop(dut, "enable_dropped", make_plant())
+    await loop.cold_start(31)
+    await loop.run_until(lambda: len(loop.window_cycles) >= 5, COLD_START_CYCLES)
+    await loop.run(3_000)
+    await loop.write(CTRL, 31 << 8)
+    await loop.run(2)
+    status = await loop.read(STATUS)
+    loop.check(status >> 8 & 0xF == 0, f"enable dropped in calibration: sequencer idle ({status:#06x})")
+    loop.check(not status & 0x10, "calibration marked void")
+    loop.check(dut.pll_en.value == 0 and dut.tune_hold.value == 1 and dut.tune_sel.value == 1,
+               "pll_en low, tune held at the middle tap")
+    await loop.run(2_000)
+    loop.check(loop.state == 0 and not loop.lock_seen, "stays idle, no lock")
+    await loop.cold_start(31)
+    await loop.run(BIAS_CYCLES + 200)
+    loop.check(loop.state == 3 and dut.band.value == 0 and dut.tune_sel.value == 0,
+               "a new start calibrates again from band 0 at the low tap")
+    loop.finish("enable_dropped", await loop.registers())
+
+
+@case
+async def bring_up(dut):
+    loop = await start_loop(dut, "bring_up", make_plant())
+
+    async def poll(mask, limit):
+        for _ in range(limit // 4096 + 1):
+            status = await loop.read(STATUS)
+            if status & mask:
+                return status
+            await loop.run(4096)
+        return status
+
+    await loop.read(STATUS)
+    await loop.write(CTRL, 31 << 8 | ENABLE)
+    await loop.write(CTRL, 31 << 8 | ENABLE | START)
+    status = await poll(0x1, COLD_START_CYCLES + LOCK_CYCLES)
+    loop.check(status & 0x1, f"locked at N 31 ({status:#06x})")
+    band = await loop.read(BAND) & 0x3
+    await loop.read(PUMP0 + band)
+    await loop.read(COUNT)
+    for tap in range(3):
+        await loop.write(CAL_SELECT, band << 4 | tap)
+        await loop.read(CAL)
+    await loop.write(CTRL, 30 << 8 | ENABLE)
+    await loop.run(2_000)
+    status = await poll(0x1, RELOCK_CYCLES + LOCK_CYCLES)
+    loop.check(status & 0x1, f"locked at N 30 ({status:#06x})")
+    band = await loop.read(BAND) & 0x3
+    await loop.read(PUMP0 + band)
+    lines = [f"{'time_us':>10}  {'access':6}  {'register':10}  {'address':7}  value"]
+    for time, access, address, value in loop.accesses:
+        lines.append(f"{time * 1e6:10.3f}  {access:6}  {ADDRESSES[address]:10}  {address:#07x}  {value:#06x}")
+    (loop.folder / "bring_up.txt").write_text("\n".join(lines) + "\n")
+    loop.finish("bring_up", await loop.registers())
+
+
+@case
+async def cold_start_2g48(dut):
+    loop = await start_loop(dut, "cold_start_2g48", make_plant())
+    await cold_start_case(loop, 31, "cold start at 2.48 GHz")
+    loop.finish("cold_start_2g48", await loop.registers())
+
+
+@case
+async def cold_start_2g40(dut):
+    loop = await start_loop(dut, "cold_start_2g40", make_plant())
+    await cold_start_case(loop, 30, "cold start at 2.40 GHz")
+    loop.finish("cold_start_2g40", await loop.registers())
+
+
+@case
+async def relock_2g40_to_2g48(dut):
+    await channel_change_case(dut, "relock_2g40_to_2g48")
+
+
+@case
+async def relock_band_step(dut):
+    plant = make_plant()
+    loop = await start_loop(dut, "relock_band_step", plant)
+    ratio = 31
+    await start_and_lock(loop, ratio, "cold start at N 31")
+    registers = await loop.registers()
+    band = registers["BAND"] & 0x3
+    middles = [plant.curves[index](plant.taps[1])[0] for index in range(4)]
+    # the bands drift by three quarters of a band step after calibration, towards the neighbour
+    neighbour = band + 1 if band < 3 else band - 1
+    factor = 1 + 0.75 * (middles[band] / middles[neighbour] - 1)
+    drift(plant, factor)
+    loop.check(True, f"bands drifted {(factor - 1) * 100:+.2f}% after calibration on band {band}")
+    await loop.relock(ratio)
+    released = await loop.run_until(lambda: loop.state == 8, RELOCK_CYCLES)
+    loop.check(released, "relock released")
+    locked = await wait_lock(loop)
+    loop.check(locked, "lock reported after the band step")
+    await loop.run(2_000)
+    registers = await loop.registers()
+    loop.check(registers["BAND"] & 0x3 == neighbour and registers["STATUS"] & 0x20,
+               f"stepped to band {registers['BAND'] & 0x3}, neighbour {neighbour}")
+    if locked:
+        settled_frequency(loop, ratio, "after the band step")
+        check_lock_point(loop, "after the band step")
+    loop.finish("relock_band_step", registers)
