@@ -378,13 +378,14 @@ def figures(sim, corner, results):
     outcomes = logic_outcomes(folder / "plant.json", folder)
 
     # channels with the codes that the logic wrote
-    found, evaluated, chosen = {}, [], {}
+    found, evaluated, chosen, parameters = {}, [], {}, {}
     for label, ratio in CHANNELS.items():
         case = f"cold_start_{label}"
         band, code = written(outcomes[case]["registers"], case)
         tune, kvco = curve_of(curves, band).lock(ratio * REFERENCE)
         currents = pump(sim, code, tune, f"pump_{label}")
-        figures_here = dynamics(parameters_at(kvco, currents["up"], currents["down"], elements, ratio, delay))
+        parameters[label] = parameters_at(kvco, currents["up"], currents["down"], elements, ratio, delay)
+        figures_here = dynamics(parameters[label])
         evaluated.append(figures_here)
         chosen[label] = {"band": band, "code": code, "tune": tune, "kvco": kvco, "currents": currents}
         found |= {f"bandwidth_{label}_mhz": figures_here["bandwidth"] / 1e6,
@@ -441,4 +442,7 @@ def figures(sim, corner, results):
         "preset_time_constant_us": settling * 1e6,
     }
     found["model_cpu_s"] = time.process_time() + sum(os.times()[2:4]) - started
+    # for the noise part
+    found["_parameters"] = parameters
+    found["_chosen"] = chosen
     return found
