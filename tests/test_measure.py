@@ -153,3 +153,26 @@ def test_ragged_table_fails_even_when_the_count_divides(tmp_path):
     good = tmp_path / "good.dat"
     good.write_text("0 1 2\n1 2 3\n")
     assert read_table(good).shape == (2, 3)
+
+
+# ss_hot parameters of the loop model, from the loop bench at ss_hot (schematic), run build/work/loop/ss_hot
+SS_HOT = {"kvco": -303.28e6, "up_current": 25.90e-6, "down_current": 26.11e-6, "resistance": 16.06e3,
+          "c1": 80.8e-12, "c2": 5.84e-12, "ratio": 31, "reference": 80e6, "delay": 725e-12}
+# the first loop's preset lay 0.11% in frequency from the loop's own lock voltage
+FIRST_PRESET_ERROR = 0.0011 * 2.48e9
+
+
+def test_lock_reader_on_the_slow_ss_hot_model():
+    from kazan.benches.loop import settling_cycles, slower
+    from kazan.loop import Loop, Parameters
+
+    parameters = Parameters(**SS_HOT)
+    cycles = settling_cycles(parameters, 100e-12, FIRST_PRESET_ERROR)
+    errors = Loop(slower(parameters)).response(100e-12, FIRST_PRESET_ERROR, cycles)
+    assert not lock_of(errors[:240])["locked"]
+    verdict = lock_of(errors)
+    assert verdict["locked"] and cycles * 12.5e-9 > 4e-6
+    # a cycle earlier every error already lies inside 20 ps, and only the drift of the two half means fails
+    earlier = lock_of(errors[:-1])
+    assert earlier["inside"] and earlier["counted"] and not earlier["settled"]
+    assert earlier["mean_change"] == pytest.approx(3e-12, abs=0.1e-12)
