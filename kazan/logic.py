@@ -162,14 +162,14 @@ def run_case(name, plant_json_path, folder):
     return outcome
 
 
-def reset_check(folder):
+def reset_check(folder, root=ROOT):
     """Count the outputs of pll_ctrl that are x or z after reset with every input driven."""
     _tools()
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "reset_check.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_check", "-o", str(binary)]
-                              + [str(ROOT / path) for path in SOURCES + [RESET_BENCH]],
+                              + [str(Path(root) / path) for path in SOURCES + [RESET_BENCH]],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise SimulationError(f"Icarus could not build the reset check: {compiled.stderr.strip()}")

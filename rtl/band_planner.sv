@@ -7,6 +7,7 @@ module band_planner #(
     input  logic [167:0] counts,
     input  logic         calibration_swallow,
     input  logic         run_swallow,
+    input  logic signed [20:0] drift,
     output logic         done,
     output logic         found,
     output logic [1:0]   best_band,
@@ -56,6 +57,7 @@ module band_planner #(
     logic [18:0]        scaled_middle;
     logic [18:0]        scaled_high;
     logic [18:0]        target;
+    logic signed [20:0] goal;
     logic signed [31:0] multiplicand;
     logic signed [9:0]  multiplier;
     logic signed [41:0] product;
@@ -76,6 +78,10 @@ module band_planner #(
     assign scaled_middle = scale(count_middle, calibration_swallow);
     assign scaled_high   = scale(count_high, calibration_swallow);
     assign target        = run_swallow ? 19'(31 * 8192) : 19'(30 * 8192);
+
+    // After a band step the curves have moved by the drift that the confirm window measured,
+    // so the crossing is sought where the stored curve reads the target less that drift.
+    assign goal          = $signed({2'b00, target}) - drift;
 
     // shared multiplier
     always_comb begin
@@ -137,13 +143,13 @@ module band_planner #(
                 LOAD: begin
                     curve_linear <= 21'(scaled_high) - 21'(scaled_low);
                     curve_square <= 22'(scaled_high) + 22'(scaled_low) - 22'({scaled_middle, 1'b0});
-                    curve_base   <= (40'(scaled_middle) - 40'(target)) <<< (2 * FRACTION + 1);
+                    curve_base   <= (40'($signed({1'b0, scaled_middle})) - 40'(goal)) <<< (2 * FRACTION + 1);
                     low          <= 10'(-SPAN);
                     high         <= 10'(SPAN);
                     middle       <= '0;
                     step         <= '0;
                     // frequency falls as tune rises, so the low tap must count at or above the target
-                    if (scaled_low >= target && scaled_high <= target)
+                    if ($signed({2'b00, scaled_low}) >= goal && $signed({2'b00, scaled_high}) <= goal)
                         state <= INNER;
                     else
                         state <= RESULT;

@@ -18,7 +18,9 @@ module pll_ctrl (
 );
 
     localparam int BIAS_WAIT      = 800;
-    localparam int TAP_SETTLE     = 160;
+    // tune_sel is registered and a count reaches the sequencer 2.5 cycles after its sample,
+    // so four cycles are added to keep 2 us between a tap and the first sample of its window
+    localparam int TAP_SETTLE     = 160 + 4;
     localparam int CAL_WINDOW     = 8192;
     localparam int CONFIRM_WINDOW = 256;
     localparam int RELEASE_WAIT   = 480;
@@ -42,7 +44,8 @@ module pll_ctrl (
         CONFIRM      = 4'd6,
         RELEASE      = 4'd7,
         TRACK        = 4'd8,
-        FAILED       = 4'd9
+        FAILED       = 4'd9,
+        STEP_CODE    = 4'd10
     } state_t;
 
     state_t        state;
@@ -72,6 +75,7 @@ module pll_ctrl (
     logic          stepped;
     logic          relock_pending;
     logic          plan_start;
+    logic signed [20:0] drift;
 
     logic [15:0]   count_fall;
     logic [15:0]   count_rise;
@@ -131,6 +135,7 @@ module pll_ctrl (
         .counts              (counts),
         .calibration_swallow (calibration_swallow),
         .run_swallow         (plan_swallow),
+        .drift               (drift),
         .done                (plan_done),
         .found               (plan_found),
         .best_band           (plan_band),
@@ -171,6 +176,7 @@ module pll_ctrl (
     logic signed [27:0] gap_higher;
     logic               step_lower;
     logic               step_higher;
+    logic signed [20:0] offset_limited;
 
     // A band step is about twice a tap step, so the neighbour is only tried when the window
     // reads more than half the stored gap between the two bands' middle counts off its prediction.
@@ -185,6 +191,8 @@ module pll_ctrl (
                          - 28'(scale(stored(counts, band, 2'd1), calibration_swallow))) >>> 1;
     assign step_lower  = band != 2'd3 && gap_lower > 0 && offset > gap_lower;
     assign step_higher = band != 2'd0 && gap_higher > 0 && -offset > gap_higher;
+    assign offset_limited = offset > 28'sd262143 ? 21'sd262143 :
+                            offset < -28'sd262143 ? -21'sd262143 : 21'(offset);
 
     // sequencer and registers
     always_ff @(posedge ref_clk or negedge ref_reset_n)
@@ -215,18 +223,23 @@ module pll_ctrl (
             stepped             <= 1'b0;
             relock_pending      <= 1'b0;
             plan_start          <= 1'b0;
+            drift               <= '0;
             lock_lost           <= 1'b0;
         end else begin
             plan_start <= 1'b0;
             timer      <= timer + 14'd1;
 
             // CTRL, BAND, STATUS, PUMP and CAL_SELECT
+            // a write with enable low turns the loop off whatever its N
             if (write_ctrl) begin
                 if (ratio_legal) begin
                     enable      <= reg_write_data[0];
                     run_swallow <= write_ratio[0];
-                end else
+                end else begin
                     error <= 1'b1;
+                    if (!reg_write_data[0])
+                        enable <= 1'b0;
+                end
             end
             if (reg_write && reg_address == ADDRESS_BAND) begin
                 override_band <= reg_write_data[1:0];
@@ -240,7 +253,7 @@ module pll_ctrl (
             end
             if (reg_write && reg_address[3:2] == ADDRESS_PUMP0[3:2])
                 pump[reg_address[1:0]] <= reg_write_data[5:0];
-            if (code_write && state == PLAN)
+            if (code_write && (state == PLAN || (state == STEP_CODE && code_band == band)))
                 pump[code_band] <= code_value;
             if (reg_write && reg_address == ADDRESS_CAL_SELECT) begin
                 select_tap  <= reg_write_data[1:0];
@@ -253,7 +266,7 @@ module pll_ctrl (
             if (relock_request && !relock_ready)
                 relock_pending <= 1'b1;
 
-            if (write_ctrl && ratio_legal && !reg_write_data[0]) begin
+            if (write_ctrl && !reg_write_data[0]) begin
                 // the bias is dropped, so an unfinished calibration is void
                 state     <= IDLE;
                 tune_hold <= 1'b1;
@@ -281,6 +294,7 @@ module pll_ctrl (
                     state <= HOLD_SETTLE;
                 end else begin
                     plan_swallow <= write_ratio[0];
+                    drift        <= '0;
                     plan_start   <= 1'b1;
                     state        <= PLAN;
                 end
@@ -295,9 +309,10 @@ module pll_ctrl (
                         if (timer == 14'(BIAS_WAIT - 1)) begin
                             timer <= '0;
                             if (override) begin
-                                band  <= override_band;
-                                tap   <= 2'd1;
-                                state <= HOLD_SETTLE;
+                                band           <= override_band;
+                                tap            <= 2'd1;
+                                relock_pending <= 1'b0;
+                                state          <= HOLD_SETTLE;
                             end else begin
                                 calibration_swallow <= run_swallow;
                                 cal_band <= '0;
@@ -335,6 +350,7 @@ module pll_ctrl (
                                 calibrated     <= 1'b1;
                                 tap            <= 2'd1;
                                 plan_swallow   <= run_swallow;
+                                drift          <= '0;
                                 plan_start     <= 1'b1;
                                 relock_pending <= 1'b0;
                                 state          <= PLAN;
@@ -348,6 +364,7 @@ module pll_ctrl (
                             if (relock_pending) begin
                                 relock_pending <= 1'b0;
                                 plan_swallow   <= run_swallow;
+                                drift          <= '0;
                                 plan_start     <= 1'b1;
                             end else if (plan_found) begin
                                 calibration_failed <= 1'b0;
@@ -377,10 +394,26 @@ module pll_ctrl (
                             last_count <= window_count[13:0];
                             state      <= RELEASE;
                             if (step_lower || step_higher) begin
-                                band    <= step_lower ? band + 2'd1 : band - 2'd1;
-                                tap     <= 2'd1;
-                                stepped <= 1'b1;
+                                band       <= step_lower ? band + 2'd1 : band - 2'd1;
+                                tap        <= 2'd1;
+                                stepped    <= 1'b1;
+                                drift      <= offset_limited;
+                                plan_start <= 1'b1;
+                                state      <= STEP_CODE;
                             end
+                        end
+
+                    // the neighbour's code at its crossing, moved by the measured drift
+                    STEP_CODE:
+                        if (plan_done) begin
+                            drift <= '0;
+                            if (relock_pending) begin
+                                relock_pending <= 1'b0;
+                                plan_swallow   <= run_swallow;
+                                plan_start     <= 1'b1;
+                                state          <= PLAN;
+                            end else
+                                state <= RELEASE;
                         end
 
                     // C1 follows tune through R, so the loop is released only after five R*C1

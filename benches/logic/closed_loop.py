@@ -17,7 +17,7 @@ OVERRIDE = 0x10
 LOCK_LOST, ERROR = 0x2, 0x8
 
 STATES = {0: "idle", 1: "bias", 2: "cal_settle", 3: "cal_count", 4: "plan", 5: "hold_settle",
-          6: "confirm", 7: "release", 8: "track", 9: "failed"}
+          6: "confirm", 7: "release", 8: "track", 9: "failed", 10: "step_code"}
 ADDRESSES = {CTRL: "CTRL", BAND: "BAND", STATUS: "STATUS", COUNT: "COUNT", PUMP0: "PUMP0", PUMP0 + 1: "PUMP1",
              PUMP0 + 2: "PUMP2", PUMP0 + 3: "PUMP3", CAL_SELECT: "CAL_SELECT", CAL: "CAL"}
 
@@ -55,6 +55,7 @@ class ClosedLoop:
         self.lock_seen = False
         self.delivered = None
         self.window_cycles = []
+        self.tap_changes = []
 
     # time and reset
     @property
@@ -111,6 +112,8 @@ class ClosedLoop:
         if controls != self.controls:
             self.controls = controls
             tap = (word >> 10) & 0x3
+            if not self.tap_changes or self.tap_changes[-1][1] != tap:
+                self.tap_changes.append((self.cycles, tap))
             self.plant.set_controls(enabled=bool(word & 1), band=(word >> 1) & 0x3, pump_code=(word >> 3) & 0x3F,
                                     hold=bool(word >> 9 & 1), tap=1 if tap == 3 else tap,
                                     ratio=30 + ((word >> 12) & 1))

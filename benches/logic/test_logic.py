@@ -6,7 +6,7 @@ import cocotb
 
 from closed_loop import (BAND, CAL, CAL_SELECT, COUNT, CTRL, ENABLE, ERROR, LOCK_LOST, OVERRIDE, PUMP0, RELOCK,
                          START, STATUS, STATES, ADDRESSES, ClosedLoop, drift)
-from kazan.logic import REFERENCE, WINDOW, plan, plant_counts
+from kazan.logic import GAIN, REFERENCE, WINDOW, plan, plant_counts
 from kazan.plant import Plant
 
 FOLDER = Path(os.environ.get("LOGIC_FOLDER", "."))
@@ -61,6 +61,24 @@ def check_calibration(loop, registers, ratio, tolerance):
     return truth
 
 
+def check_code_slope(loop, registers, calibration_ratio, run_ratio, what, tolerance=0.11):
+    """Written code against the code rule on the plant's own slope at the lock point.
+
+    The tolerance is the product of the architecture's calibration terms: the parabola's slope error
+    (5%), the count error at 0.85 of a tap step (3.5%) and the code's rounding (2%)."""
+    plant = loop.plant
+    band = registers["BAND"] & 0x3
+    code = registers[f"PUMP{band}"]
+    spacing = (plant.taps[2] - plant.taps[0]) / 2
+    slope = -plant.curves[band](plant.tune)[1] * spacing * WINDOW / (calibration_ratio * plant.reference)
+    if not loop.check(slope > 0, f"{what}: band {band} falls at the lock point, {slope:.1f} counts a tap step"):
+        return
+    ideal = GAIN * run_ratio / (calibration_ratio * slope)
+    loop.check(abs(code / ideal - 1) <= tolerance,
+               f"{what}: code {code} against {ideal:.1f} from the plant's slope at {plant.tune:.4f} V "
+               f"({(code / ideal - 1) * 100:+.1f}%, within {tolerance * 100:.0f}%)")
+
+
 def check_choice(loop, registers, calibration_ratio, run_ratio, what):
     """Chosen band and its code against the rule, on the stored counts and on the plant's own."""
     band = registers["BAND"] & 0x3
@@ -89,7 +107,8 @@ async def start_and_lock(loop, ratio, what):
 async def cold_start(dut):
     plant = make_plant()
     loop = await start_loop(dut, "cold_start", plant)
-    await cold_start_case(loop, 31, "cold start at N 31")
+    registers = await cold_start_case(loop, 31, "cold start at N 31")
+    check_code_slope(loop, registers, 31, 31, "cold start at N 31")
     loop.finish("cold_start", await loop.registers())
 
 
@@ -166,6 +185,7 @@ async def shifted_case(dut, name, shift):
         if locked:
             settled_frequency(loop, ratio, what)
             check_lock_point(loop, what)
+            check_code_slope(loop, registers, 30, ratio, what)
     loop.finish(name, await loop.registers())
 
 
@@ -196,6 +216,16 @@ async def tap_settling(dut):
     plant.settling = 0.2e-6
     loop = await start_loop(dut, "tap_settling", plant)
     await cold_start_case(loop, 31, "tap settling 0.2 us")
+    waits, errors = [], []
+    for index, cycle in enumerate(loop.window_cycles[:12]):
+        changed = max(change for change, tap in loop.tap_changes if change <= cycle)
+        # the window's first sample comes 2.5 cycles before the cycle that shows the counting state
+        waits.append(cycle - 2.5 - changed)
+        errors.append(abs(plant.trace[cycle - 3][3] - plant.taps[index % 3]))
+    loop.check(len(waits) == 12 and min(waits) >= 160,
+               f"each of {len(waits)} windows starts 2 us or more after its tap, shortest {min(waits, default=0)} cycles")
+    loop.check(len(errors) == 12 and max(errors) < 1e-3,
+               f"tune within 1 mV of its tap at each window's start, worst {max(errors, default=1) * 1e3:.3f} mV")
     loop.finish("tap_settling", await loop.registers())
 
 
@@ -209,7 +239,22 @@ async def railed_and_slip(dut):
     locked = await loop.run_until(lambda: loop.locked, BIAS_CYCLES + RELOCK_CYCLES + LOCK_CYCLES)
     loop.check(locked, "preset start: lock reported")
 
-    # railed 0.3% above the target
+    # locked, then tune clamped 0.3% above the target
+    await loop.write(STATUS, LOCK_LOST)
+    plant.clamp(tune_for(plant, band, ratio * REFERENCE * 1.003))
+    lost_at, relocked = None, False
+    for cycle in range(100 * 64):
+        await loop.cycle()
+        if lost_at is None and loop.lock_lost:
+            lost_at = cycle
+        relocked |= lost_at is not None and loop.locked
+    loop.check(lost_at is not None, f"clamped 0.3% off while locked: loss of lock reported after {lost_at} cycles")
+    loop.check(lost_at is not None and not relocked, "clamped 0.3% off: no lock reported after the loss in 100 windows")
+
+    # relocked while railed 0.3% above the target
+    plant.clamp(None)
+    locked = await wait_lock(loop, 2 * LOCK_CYCLES)
+    loop.check(locked, "clamp released: lock reported again")
     plant.clamp(tune_for(plant, band, ratio * REFERENCE * 1.003))
     await loop.relock(ratio)
     await loop.run_until(lambda: loop.state == 8, RELOCK_CYCLES)
@@ -376,6 +421,20 @@ async def illegal_ratio(dut):
     loop.check(ctrl >> 8 == 30 and not status & ERROR, f"N 30 taken, ERR clear ({ctrl:#06x}, {status:#06x})")
     await loop.run(4)
     loop.check(dut.swallow.value == 0, "N 30: swallow 0")
+
+    # a start with an illegal N is refused whole
+    await loop.write(CTRL, 32 << 8 | ENABLE | START)
+    await loop.run(4)
+    status = await loop.read(STATUS)
+    loop.check(status >> 8 & 0xF == 0 and status & ERROR, f"start at N 32 refused, sequencer idle ({status:#06x})")
+
+    # a write with enable low turns the loop off whatever its N
+    await loop.write(STATUS, ERROR)
+    await loop.write(CTRL, 0)
+    ctrl = await loop.read(CTRL)
+    status = await loop.read(STATUS)
+    loop.check(dut.pll_en.value == 0 and ctrl >> 8 == 30 and status & ERROR,
+               f"CTRL written 0: pll_en low, N stays 30, ERR set ({ctrl:#06x}, {status:#06x})")
     loop.finish("illegal_ratio", await loop.registers())
 
 
@@ -495,4 +554,5 @@ async def relock_band_step(dut):
     if locked:
         settled_frequency(loop, ratio, "after the band step")
         check_lock_point(loop, "after the band step")
+        check_code_slope(loop, registers, ratio, ratio, "after the band step")
     loop.finish("relock_band_step", registers)

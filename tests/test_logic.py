@@ -1,0 +1,129 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from kazan import logic
+from kazan.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def straight(centre, slope, offset=0.0):
+    """Counts of a straight curve through centre at offset tap steps, falling by slope a tap step."""
+    return [centre + slope * (1 + offset), centre + slope * offset, centre - slope * (1 - offset)]
+
+
+def outside(centre=9000):
+    return [centre + 100, centre, centre - 100]
+
+
+def test_design_point_gives_code_37():
+    chosen, bands = logic.plan([outside(), straight(8192, 132.1), outside(7000), outside(6000)], 31, 31)
+    assert chosen == 1
+    assert bands[1]["crossing"] == pytest.approx(0.0, abs=1e-9)
+    assert bands[1]["slope"] == pytest.approx(132.1)
+    assert bands[1]["code"] == 37
+
+
+def test_half_the_slope_is_refused_for_its_code():
+    chosen, bands = logic.plan([outside(), straight(8192, 66.0), outside(7000), outside(6000)], 31, 31)
+    assert bands[1]["code"] == 74
+    assert chosen is None
+
+
+def test_slope_is_taken_at_the_crossing_not_over_the_taps():
+    counts = [8292 - 30 + 40, 8192 + 40, 8092 - 30 + 40]
+    chosen, bands = logic.plan([counts, outside(7000), outside(6000), outside(5000)], 31, 31)
+    crossing = bands[0]["crossing"]
+    assert 40 - 100 * crossing - 30 * crossing ** 2 == pytest.approx(0.0, abs=1e-6)
+    assert bands[0]["slope"] == pytest.approx(100 + 60 * crossing)
+    assert bands[0]["code"] == round(4914 / (100 + 60 * crossing))
+
+
+def test_rising_curve_is_refused():
+    rising = list(reversed(straight(8192, 132.1)))
+    chosen, _ = logic.plan([outside(), rising, outside(7000), outside(6000)], 31, 31)
+    assert chosen is None
+
+
+def test_crossing_beyond_the_top_tap_is_refused():
+    chosen, bands = logic.plan([outside(), straight(8192, 132.1, offset=-1.1), outside(7000), outside(6000)], 31, 31)
+    assert bands[1]["crossing"] is None
+    assert chosen is None
+
+
+def test_band_nearest_the_middle_tap_wins_in_either_order():
+    near, far = straight(8192, 132.1, offset=0.2), straight(8192, 132.1, offset=-0.6)
+    chosen, bands = logic.plan([far, near, outside(7000), outside(6000)], 31, 31)
+    assert chosen == 1
+    chosen, bands = logic.plan([near, far, outside(7000), outside(6000)], 31, 31)
+    assert chosen == 0
+    assert bands[1]["crossing"] == pytest.approx(-0.6)
+
+
+def test_counts_are_scaled_to_the_new_ratio():
+    counts = [outside(), straight(8192 * 30 / 31, 132.1), outside(7000), outside(6000)]
+    chosen, bands = logic.plan(counts, 31, 30)
+    assert chosen == 1
+    assert bands[1]["crossing"] == pytest.approx(0.0, abs=1e-9)
+    assert bands[1]["code"] == round(4914 * 30 / (31 * 132.1))
+
+
+def test_garbled_counts_fail():
+    with pytest.raises(SimulationError):
+        logic.plan([straight(8192, 132.1)] * 3, 31, 31)
+
+
+def test_results_give_pass_and_failure():
+    results = logic.read_results(CASES / "logic_results.xml", ["cold_start", "illegal_ratio"])
+    assert results["cold_start"] == (True, "")
+    assert results["illegal_ratio"][0] is False
+    assert "N 29" in results["illegal_ratio"][1]
+
+
+def test_missing_case_hung_case_and_garbled_results_fail():
+    with pytest.raises(SimulationError):
+        logic.read_results(CASES / "logic_results.xml", ["cold_start", "bring_up"])
+    with pytest.raises(SimulationError):
+        logic.read_results(CASES / "logic_results_hung.xml", ["cold_start"])
+    with pytest.raises(SimulationError):
+        logic.read_results(CASES / "logic_results_garbled.xml", ["cold_start"])
+    with pytest.raises(SimulationError):
+        logic.read_results(CASES / "logic_results_absent.xml", ["cold_start"])
+
+
+def test_reset_count_is_read_and_a_missing_one_fails():
+    assert logic.read_reset("VCD info\nunknown_outputs = 2\n") == 2
+    with pytest.raises(SimulationError):
+        logic.read_reset("reset_check.sv:70: $finish called\n")
+    with pytest.raises(SimulationError):
+        logic.read_reset("unknown_outputs = x\n")
+
+
+def test_missing_simulator_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(shutil, "which", lambda tool: None)
+    with pytest.raises(SimulationError):
+        logic.reset_check(tmp_path)
+    with pytest.raises(SimulationError):
+        logic.run_cases(["illegal_ratio"], tmp_path)
+
+
+def test_reset_check_reads_zero_and_catches_an_output_left_unreset(tmp_path):
+    assert logic.reset_check(tmp_path / "clean") == 0
+    copy = tmp_path / "copy"
+    for path in logic.SOURCES + [logic.RESET_BENCH]:
+        (copy / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, copy / path)
+    source = copy / "rtl/pll_ctrl.sv"
+    text = source.read_text()
+    assert "            tune_sel  <= 2'b01;\n" in text
+    source.write_text(text.replace("            tune_sel  <= 2'b01;\n", "", 1))
+    assert logic.reset_check(tmp_path / "patched", root=copy) == 1
+
+
+def test_unknown_case_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        logic.run_case("cold_start_2g44", tmp_path / "plant.json", tmp_path)
