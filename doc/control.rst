@@ -1,35 +1,350 @@
 Control logic
 =============
 
-The controller ``pll_ctrl`` is not built yet. This page holds the rules that the analog blocks and
-the reviews have already fixed for it, so that the logic is written to them.
+``pll_ctrl`` is the synthesisable SystemVerilog controller of kazan-tank (``rtl/``). It enables the
+loop, calibrates the four bands at cold start, chooses the band and the pump code for the channel,
+holds ``tune`` at a preset tap while it waits and confirms, releases the loop, and watches for lock
+and loss of lock. Everything runs on ``ref_clk`` except a free-running Gray counter on ``div_clk``,
+whose samples are the only signals that cross between the two clocks.
 
-Clocking and counting
----------------------
+.. list-table:: Modules
+   :header-rows: 1
+   :widths: 25 75
 
-``pll_ctrl`` runs on ``ref_clk``. A free-running Gray counter clocked by ``div_clk`` is sampled
-through a two-stage synchroniser, and every measurement is the difference of two samples.
+   * - module
+     - contents
+   * - ``pll_ctrl``
+     - register block, start-up sequencer, confirm window and outputs to the analog blocks
+   * - ``div_counter``
+     - 16-bit Gray counter on ``div_clk`` and its two synchronised copies in the ``ref_clk`` domain
+   * - ``band_planner``
+     - parabola through each band's three tap counts, its crossing of the target, the slope there
+       and the pump code, one band after another with a shared multiplier
+   * - ``lock_detector``
+     - gapless 64-cycle windows of both copies, lock after 16 clean windows, a slip pulse on loss
 
-In lock ``div_clk`` and ``ref_in`` rise within tens of picoseconds of each other. The first
-synchroniser stage therefore samples the Gray counter on the falling edge of ``ref_clk``, half a
-reference period from the counter's transitions, so that a healthy loop never reads a window of 63
-or 65 counts.
+Yosys reads the four files with ``read_slang`` and synthesises ``pll_ctrl`` with no latch and no
+multiple driver inferred (``tests/test_logic_synthesis.py``).
 
-Preset and release
-------------------
+Ports
+-----
 
-While ``tune_hold`` is high the preset buffer drives ``tune`` from the selected tap, both pump
-switches are off and the PFD is held in reset. After a tap change the sequencer waits before it
-counts, and before it releases the loop it waits about five times R·C1 of the loop filter (6 µs at
-ss_hot), because the filter's integrating capacitor follows ``tune`` only through R and a release
-after 2 µs shares up to a fifth of the last step onto ``tune``.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
 
-Band choice
+   * - port
+     - direction
+     - meaning
+   * - ``ref_clk``
+     - in
+     - 80 MHz reference, the clock of everything but the Gray counter
+   * - ``div_clk``
+     - in
+     - divided oscillator clock, about 80 MHz in lock
+   * - ``reset_n``
+     - in
+     - asynchronous reset, low active, released through two flops in each clock domain
+   * - ``reg_address[3:0]``, ``reg_write``, ``reg_write_data[15:0]``
+     - in
+     - register port, synchronous to ``ref_clk``, a write is taken on the rising edge with
+       ``reg_write`` high
+   * - ``reg_read_data[15:0]``
+     - out
+     - the addressed register, combinational from flops
+   * - ``pll_en``
+     - out
+     - enables bias, oscillator, buffers and dividers
+   * - ``band[1:0]``
+     - out
+     - MIM bank code, 0 is the highest band
+   * - ``pump_code[5:0]``
+     - out
+     - pump current, 1.25 µA a step
+   * - ``tune_hold``, ``tune_sel[1:0]``
+     - out
+     - hold ``tune`` at the low (0), middle (1) or high (2) preset tap
+   * - ``program[3:0]``
+     - out
+     - P, fixed at 15
+   * - ``swallow``
+     - out
+     - S, so that N = 2P + S is 30 or 31
+   * - ``locked``
+     - out
+     - lock, as STATUS bit 0
+   * - ``lock_lost``
+     - out
+     - loss of lock since it was last cleared, as STATUS bit 1
+
+All outputs to the analog blocks come from flops. ``swallow`` changes only when N changes, and the
+divider takes it at its next cycle.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 75
+
+   * - register
+     - address
+     - contents
+   * - CTRL
+     - 0x0
+     - bit 0 enable, bits 13:8 N. Written bit 1 starts a cold start and bit 2 a relock at the same N.
+       A relock also follows any write that changes N while enabled.
+   * - BAND
+     - 0x1
+     - written bits 1:0 the override band and bit 4 the override, which skips calibration, band
+       choice and confirm. Read bits 1:0 the band in use, bit 4 the override, bits 9:8 the
+       override band.
+   * - STATUS
+     - 0x2
+     - bit 0 lock, 1 loss of lock, 2 calibration failed, 3 ERR, 4 calibrated, 5 band stepped at the
+       last confirm, bits 11:8 the sequencer state. Writing 1 to bit 1 or bit 3 clears it.
+   * - COUNT
+     - 0x3
+     - bits 13:0 the last window's count, of 8192 cycles in calibration and 256 in confirm
+   * - PUMP0 to PUMP3
+     - 0x4 to 0x7
+     - bits 5:0 the pump code of each band, written by the band choice and by the register port
+   * - CAL_SELECT
+     - 0x8
+     - bits 5:4 band and bits 1:0 tap of the count that CAL reads
+   * - CAL
+     - 0x9
+     - bits 13:0 the selected band's count at the selected tap
+
+N must be 30 or 31. A CTRL write with any other N is refused and sets ERR. A CTRL write with enable
+low always turns the loop off and returns the sequencer to IDLE, whatever its N. The reset values are
+N 31, enable low, band 0, every pump code 37 (the design code), ``tune`` held at the middle tap, and
+every count 0.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 17 75
+
+   * - state
+     - name
+     - action
+   * - 0
+     - IDLE
+     - ``tune`` held at the middle tap, waits for a start
+   * - 1
+     - BIAS
+     - 800 cycles (10 µs) for the bias to start
+   * - 2
+     - CAL_SETTLE
+     - holds the band's next tap for 164 cycles
+   * - 3
+     - CAL_COUNT
+     - counts ``div_clk`` over 8192 cycles and stores the count
+   * - 4
+     - PLAN
+     - band choice and pump codes from the stored counts
+   * - 5
+     - HOLD_SETTLE
+     - holds the chosen band at the tap nearest its crossing for 164 cycles
+   * - 6
+     - CONFIRM
+     - counts 256 cycles and steps once to a neighbour band if needed
+   * - 10
+     - STEP_CODE
+     - after a step, codes the new band at its crossing moved by the measured drift
+   * - 7
+     - RELEASE
+     - waits until ``tune`` has been still for 480 cycles, then drops ``tune_hold``
+   * - 8
+     - TRACK
+     - loop closed, lock detector running
+   * - 9
+     - FAILED
+     - no band can be coded, ``tune`` held at the middle tap
+
+A cold start runs BIAS, then CAL_SETTLE and CAL_COUNT for the low, middle and high tap of bands 0
+to 3, then PLAN, HOLD_SETTLE, CONFIRM and RELEASE. It takes 101 072 cycles (1.263 ms) to the end of
+the last window. With the override set, BIAS goes straight to HOLD_SETTLE and RELEASE with the
+override band and its PUMP code. A relock (a change of N or the relock bit) starts at PLAN from the
+stored counts, and is taken from TRACK, FAILED, HOLD_SETTLE, CONFIRM or RELEASE. A relock asked
+during calibration, PLAN or STEP_CODE is kept and planned when that state ends, at the latest N.
+Dropping enable voids an unfinished calibration.
+
+The tap wait is 2 µs between the tap reaching ``tune_sel`` and the first sample of the window. The
+164 cycles hold the 160 of 2 µs plus the output flop of ``tune_sel`` and the 2.5 cycles by which a
+count reaches the sequencer after its sample.
+
+Calibration and code rule
+-------------------------
+
+Each band's three counts are taken over 8192 reference cycles at N\ :sub:`cal`, the N of the cold
+start, about 130 counts between neighbouring taps. The tap spacing is the pump's reference current
+times a resistor matched to the filter's, so a count difference measures Icp·R·Kvco/N. The planner
+multiplies each count by N\ :sub:`cal`, which makes the target N\ :sub:`run`·8192 for either channel,
+and fits the parabola through the taps at x = -1, 0 and 1. It bisects for the crossing in nine steps
+on a grid of 1/256 of a tap step, and takes the slope s there in counts a tap step. The code is
+
+.. math::
+
+   \mathrm{code} = \mathrm{round}\left(\frac{K\,N_{run}}{N_{cal}\,s}\right), \qquad K = 4914
+
+which gives 37 at the design point (s = 132 at N = 31) with a rounding step of 2.7%. The division is
+restoring, seven bits, with the rounding added to the remainder. A band is eligible only when its low
+tap counts at or above the target and its high tap at or below it (the frequency falls as ``tune``
+rises), so a crossing outside the outer taps is refused, and only when its code lies in 1 to 63, so a
+crossing whose slope the code range cannot compensate is refused too. PLAN writes the code of every
+eligible band into its PUMP register. Calibration fails, and STATUS says so, when no band is
+eligible.
+
+Band choice and confirm
+-----------------------
+
+Among the eligible bands the planner takes the one whose crossing lies nearest the middle tap, the
+lower band index on a tie, and holds ``tune`` at the tap nearest that crossing (the middle tap within
+half a tap step). After the 2 µs wait one 256-cycle window is counted at N\ :sub:`run`, scaled to an
+8192-cycle window and compared with the stored count of that band and tap. When the window reads
+more than half the gap between the middle counts of the band and its neighbour above the stored
+count, the bands have drifted up since calibration and the loop steps once to the lower-frequency
+neighbour, and likewise downwards. After a step the planner runs again with the target moved by the
+measured drift and writes the new band's code at that crossing. A new band whose moved crossing
+still lies outside the outer taps keeps its last code.
+
+Release wait
+------------
+
+The filter's C1 follows ``tune`` only through R, so the sequencer releases the loop only when
+``tune`` has been still for 480 cycles (6 µs, five R·C1 at ss_hot). The counter restarts at every
+tap change, so the wait is shortest (about 60 cycles after the confirm window) when the confirm keeps
+the tap that the hold set.
+
+Lock detector and clock-domain crossing
+---------------------------------------
+
+The Gray counter counts ``div_clk`` from a register, so one bit changes at each edge. Two copies
+cross into the ``ref_clk`` domain, each through two flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - copy
+     - first stage
+     - use
+   * - falling
+     - falling edge of ``ref_clk``, second stage on the next rising edge
+     - calibration and confirm windows, and the lock detector
+   * - rising
+     - rising edge of ``ref_clk``, second stage one cycle later
+     - the lock detector only
+
+In lock ``div_clk`` rises next to the rising edge of ``ref_clk`` at the PFD. The falling copy's first
+stage samples half a period away from the counter's changes, so calibration and confirm read whole
+counts. A sample next to a change reads the old or the new value and never a mixture, because only
+one Gray bit changes. Every window is the difference of two samples of a free-running counter, so no
+enable or window signal crosses the domains.
+
+Where ``div_clk`` reaches the logic is set by the layout, so the detector does not assume which edge
+of ``ref_clk`` lies away from it. It adds the increments of both copies over back-to-back 64-cycle
+windows and keeps the sum less 128, in half periods of ``div_clk``, as a running account from the
+first window on. A sample next to a ``div_clk`` edge moves one copy by at most one count either way,
+which the account tolerates. A whole cycle of phase moves both copies and reaches two, which is a
+slip. The detector asserts lock after 16 windows without a slip and clears the account at each slip.
+A slip while locked sets ``lock_lost``, which holds until STATUS bit 1 is written or a cold start
+begins. The detector runs only in TRACK. A loop 0.3% off moves by a cycle in about five windows and
+never reaches 16 clean ones, while one below about 0.1% can report lock before its first slip.
+
+Reset
+-----
+
+``reset_n`` clears every flop asynchronously and is released through a two-flop synchroniser on
+``ref_clk`` and another on ``div_clk``. The Gray counter therefore starts only after two
+``div_clk`` edges, which is harmless because every count is a difference. After reset the loop is
+off and held, with the values under Registers. The reset check of the logic bench drives every input,
+runs both clocks and looks at every output and every register address during and after reset.
+
+Logic bench
 -----------
 
-Each tuning curve is flat from 0.3 to about 0.7 V of ``tune`` and steepest between 1.2 and 1.55 V
-(VCO bench, schematic, at tt, ss_hot and ff_cold).
-A relock that ranks the bands by their middle-tap frequency alone can pick a band whose crossing of
-the target lies on the flat part, where Kvco is under 100 MHz/V. The band choice must take the band
-whose crossing of the target, interpolated from the stored tap counts, lies nearest the middle tap
-in tune.
+The ``logic`` bench (``python -m kazan.logic``, command bench without corners) runs cocotb in Icarus
+with ``pll_ctrl`` in ``benches/logic/harness.sv``, closed around the cycle-stepped plant ``kazan.plant``
+at its nominal tt parameters (the tuning curves, taps, buffer settling and divider delay of one
+blocks run at tt, schematic). The harness delays each divided edge by a reference period, plus the
+case's skew and jitter, before it reaches ``div_clk``. Each case prints its checks and its pass or
+failure. The bench prints ``failures`` (the count of failed cases) and, from a separate Icarus run,
+``reset_unknown_outputs``. The bring_up case writes the register bring-up sequence to
+``bring_up.txt`` in the run folder, and the bench prints it.
+
+The results below are from ``signoff sim signoff/pll.toml logic -j 1 --out build/work/logic/bench``
+on the RTL and bench of commit 1588543, 3 min 10 s of CPU: ``failures = 0`` and
+``reset_unknown_outputs = 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 53 25
+
+   * - case
+     - what it shows
+     - result
+   * - cold_start
+     - calibration of all four bands at N 31, counts within 2 of the plant's, band and code by the
+       rule, lock at the target between the outer taps, code against the plant's own slope at the
+       lock point within 11%
+     - pass, band 1, code 25 against 27.0 (-7.4%), counts within 0.78
+   * - shift_plus_2p5, shift_minus_2p5, shift_plus_4p5, shift_minus_4p5
+     - bands shifted ±2.5% and ±4.5%, cold start at N 30 and relock at N 31, each band chosen in
+       turn, kept band, code and lock point
+     - pass, bands 3 and 2 (+2.5%), 2 and 1 (-2.5%), 1 and 0 (-4.5%), and 3 at N 31 (+4.5%),
+       codes within 7.1% of the plant's slope
+   * - tap_settling
+     - the preset buffer settling with a 0.2 µs time constant, each window 2 µs after its tap
+     - pass, 160.5 cycles, ``tune`` within 0.016 mV of its tap
+   * - railed_and_slip
+     - ``tune`` clamped 0.3% off while locked and through a relock, then one divider cycle slipped
+     - pass, loss reported after 382 cycles, no lock in 100 windows, loss on the slip
+   * - sampling_edge_steps
+     - ``div_clk`` stepped by up to 0.3 ns each cycle across the sampling edges in calibration
+     - pass, counts within 1 of the edges delivered and of the plant
+   * - jitter_skew_sweep
+     - 40 skews of ``div_clk`` over the reference period, next to both edges, with 30 ps of jitter
+     - pass, lock at every skew, no loss over 32 windows
+   * - calibration_fails
+     - bands 15% high, no band crosses either channel
+     - pass, calibration failed in STATUS, lock never reported
+   * - crossing_above_top_tap
+     - bands shifted +0.10%, band 1 crosses at +1.035 tap steps
+     - pass, refused, calibration failed, no lock
+   * - illegal_ratio
+     - N 29 and 32 refused with ERR, a start at N 32 refused, CTRL written 0 turns the loop off
+     - pass
+   * - channel_change
+     - cold start at N 30, lock, change to N 31 from the stored counts
+     - pass, band 1, code 24
+   * - enable_dropped
+     - ``pll_en`` dropped in the fifth calibration window, then a new start
+     - pass, idle and held, calibration void, restarts at band 0
+   * - bring_up
+     - the register sequence from reset to lock at N 31 and the change to N 30
+     - pass, sequence in ``bring_up.txt``
+   * - cold_start_2g48, cold_start_2g40, relock_2g40_to_2g48
+     - the cases that the blocks bench runs at each corner, here on the nominal plant
+     - pass, codes 25, 26 and 24
+   * - relock_band_step
+     - bands drifted +2.72% after calibration, relock steps to the neighbour and codes it
+     - pass, band 2, code 29 against 28.8 (+0.8%)
+
+At +4.5% no band of the nominal plant crosses 2.40 GHz between the outer taps, so shift_plus_4p5
+checks the refusal at N 30. At nominal the 2.48 GHz crossing of band 1 lies at +0.995 tap steps,
+near the top tap, and band 2 does not reach it. Both come from the plant's tuning curves and taps,
+not from the logic.
+
+Planted fault
+-------------
+
+``tests/faults/lock_sample_rising.patch`` moves the falling copy's first stage to the rising edge of
+``ref_clk``, so both copies sample at the same instant. The ``[[fault]]`` entry expects the
+``logic_bench`` row to fail. On a copy with the patch applied (``signoff sim signoff/pll.toml logic
+-j 1 --out build/work/logic/fault_run``) the bench printed ``failures = 1``: jitter_skew_sweep found
+no lock at skews of 0 and 15 ps and a loss of lock at -15 ps, and the other 18 cases passed.
