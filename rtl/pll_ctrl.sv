@@ -475,7 +475,8 @@ module pll_ctrl (
             4'h4, 4'h5, 4'h6, 4'h7:
                                 reg_read_data = {10'b0, pump_read};
             ADDRESS_CAL_SELECT: reg_read_data = {10'b0, select_band, 2'b0, select_tap};
-            ADDRESS_CAL:        reg_read_data = {2'b0, stored(counts, select_band, select_tap)};
+            ADDRESS_CAL:        reg_read_data = select_tap == 2'd3 ? '0
+                                                : {2'b0, stored(counts, select_band, select_tap)};
             default:            reg_read_data = '0;
         endcase
     end

@@ -66,6 +66,15 @@ module reset_check;
         #100000 reset_n = 1'b1;
         #200000 look();
         #1000000 look();
+        // CAL with the unused tap code selected
+        @(negedge ref_clk);
+        reg_address = 4'h8;
+        reg_write_data = 16'h0033;
+        reg_write = 1'b1;
+        @(negedge ref_clk);
+        reg_write = 1'b0;
+        reg_write_data = '0;
+        look();
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end
