@@ -32,6 +32,13 @@ loop-settle: venv
 	signoff sim signoff/pll.toml loop --corner $(CORNER) -j 1 --out $(SETTLE_RUNS)/$(CORNER)
 	$(RUN) -m kazan.benches.loop --settle $(SETTLE_RUNS)/$(CORNER)/spec/loop/$(CORNER)
 
+# phase noise by source at the worst corner, from a blocks run that went through the noise part
+NOISE_RUN ?= build/work/noise/ss_hot/spec/blocks/ss_hot
+
+.PHONY: phase-noise-plot
+phase-noise-plot: venv
+	$(RUN) -m kazan.benches.noise --plot $(NOISE_RUN) doc/phase_noise.png
+
 lock-plots: venv
 	@for corner in tt ss_hot ff_cold; do \
 		$(RUN) -m kazan.benches.loop --plot $(SETTLE_RUNS)/$$corner/spec/loop/$$corner doc/lock_$$corner.png || exit 1; done

@@ -43,6 +43,8 @@ def cycle_counts(fast_edges, slow_edges):
 def frequency(edges, start=None, stop=None):
     """Mean frequency of the edges that fall inside the window."""
     edges = numpy.asarray(edges, float)
+    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)) or numpy.any(numpy.diff(edges) <= 0):
+        raise SimulationError("edge times are garbled: not a rising list of numbers")
     chosen = edges[(edges >= (start if start is not None else -numpy.inf)) & (edges <= (stop if stop is not None else numpy.inf))]
     if chosen.size < 3:
         raise SimulationError("fewer than three edges in the window")

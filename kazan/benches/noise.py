@@ -1,0 +1,126 @@
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from kazan import noise
+from kazan.loop import Parameters
+from kazan.spice import SimulationError
+
+CHANNEL = "2g48"
+STEP = 20e-6
+NOTE = "jitter figures are estimates from simulated sensitivities and device noise (model)"
+BUDGET_PS = {"vco": 0.3, "pump": 0.6, "resistor": 0.35, "divider": 0.3}
+
+
+def inputs(results):
+    try:
+        parameters = results["model"]["_parameters"][CHANNEL]
+        chosen = results["model"]["_chosen"][CHANNEL]
+    except (KeyError, TypeError):
+        raise SimulationError(f"the noise part needs the model part's parameters and choice at {CHANNEL}") from None
+    if not isinstance(parameters, Parameters):
+        raise SimulationError(f"the model part's parameters at {CHANNEL} are not loop Parameters")
+    missing = [key for key in ("band", "code", "tune") if key not in chosen]
+    if missing:
+        raise SimulationError(f"the model part's choice at {CHANNEL} lacks {', '.join(missing)}")
+    return parameters, int(chosen["band"]), int(chosen["code"]), float(chosen["tune"])
+
+
+def run(sim, corner, parameters, band, code, tune):
+    carrier = parameters.ratio * parameters.reference
+    vco = noise.isf_of(noise.isf_run(sim, band, tune, 1 / carrier), STEP)
+    spectra = noise.vco_noise_run(sim, band, tune, vco["common_mode"], vco["terms"])
+    at = noise.offsets()
+    rates = noise.vco_rates(spectra, vco["isf"], carrier, at, vco["pushing"])
+    pump = noise.pump_noise(sim, code, tune)
+    params = {"frequency": f"{carrier:.6g}", "amplitude": f"{vco['terms'][0][0]:.6g}",
+              "common": f"{vco['common_mode']:.6g}", "tune_lock": f"{tune:.6g}",
+              "reference": f"{parameters.reference:.6g}"} | {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
+    nodes, on_time = noise.divider_jitter(sim, params, corner.vdd)
+    comparison = math.sqrt(sum(value ** 2 for value in nodes.values()))
+    at, output, parts = noise.estimate(parameters, rates, pump, on_time * parameters.reference, corner.temp,
+                                       comparison, carrier, at)
+    return {"carrier": carrier, "vco": vco, "rates": rates, "nodes": nodes, "on_time": on_time,
+            "comparison": comparison, "offsets": at, "output": output, "parts": parts}
+
+
+def figures(sim, corner, results):
+    started = time.process_time() + sum(os.times()[2:4])
+    parameters, band, code, tune = inputs(results)
+    found = run(sim, corner, parameters, band, code, tune)
+    carrier, at = found["carrier"], found["offsets"]
+    total = sum(found["output"].values())
+
+    def picoseconds(density):
+        return noise.jitter(at, density, carrier) * 1e12
+
+    values = {"jitter_ps": picoseconds(total)}
+    values |= {f"jitter_{source}_ps": picoseconds(density) for source, density in found["output"].items()}
+    values |= {f"jitter_{source}_ps": picoseconds(density) for source, density in found["parts"].items()}
+    free = sum(numpy.broadcast_to(rate, at.shape) for rate in found["rates"].values()) / (2 * math.pi * at) ** 2
+    values |= {
+        "vco_phase_noise_1mhz_dbc": float(10 * numpy.log10(numpy.interp(1e6, at, free) / 2)),
+        "isf_rms_rad_per_pc": found["vco"]["isf"].rms * 1e-12,
+        "isf_linearity_pct": found["vco"]["linearity"] * 100,
+        "vco_pushing_khz_per_ma": found["vco"]["pushing"] * 1e-6,
+        "pump_on_time_ps": found["on_time"] * 1e12,
+        "comparison_jitter_fs": found["comparison"] * 1e15,
+    }
+    saved = {"corner": corner.name, "folder": str(sim.folder), "channel": CHANNEL, "carrier": carrier,
+             "offsets": at.tolist(), "output": {name: density.tolist() for name, density in found["output"].items()},
+             "parts": {name: density.tolist() for name, density in found["parts"].items()},
+             "figures": {name: value for name, value in values.items()}}
+    (Path(sim.folder) / "phase_noise.json").write_text(json.dumps(saved))
+    print(f"noise: {NOTE}, at {CHANNEL} and {corner.name}", file=sys.stderr)
+    values["noise_cpu_s"] = time.process_time() + sum(os.times()[2:4]) - started
+    return values
+
+
+def plot(folder, target):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    path = Path(folder) / "phase_noise.json"
+    if not path.exists():
+        raise SimulationError(f"{path} was not written: run the blocks bench with the noise part first")
+    saved = json.loads(path.read_text())
+    at = numpy.array(saved["offsets"])
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    total = sum(numpy.array(density) for density in saved["output"].values())
+    for name, density in [("total", total)] + sorted(saved["output"].items()):
+        label = f"{name}, {noise.jitter(at, numpy.array(density), saved['carrier']) * 1e12:.2f} ps"
+        axes.semilogx(at, 10 * numpy.log10(numpy.maximum(numpy.array(density), 1e-30) / 2), label=label,
+                      linewidth=2 if name == "total" else 1)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(-170, -80)
+    axes.set_title(f"phase noise by source at {saved['corner']}, {saved['carrier'] / 1e9:.2f} GHz\n"
+                   "estimate from simulated sensitivities and device noise (model)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kazan.benches.noise")
+    parser.add_argument("--plot", nargs=2, metavar=("RUN_FOLDER", "PNG"), required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        plot(*arguments.plot)
+    except SimulationError as error:
+        print(f"failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
