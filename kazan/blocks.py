@@ -6,7 +6,7 @@ import sys
 
 from kazan.spice import Corner, SimulationError, Simulator
 
-PARTS = ["vco", "prediction", "divider", "output", "preset", "bias", "pump", "model"]
+PARTS = ["vco", "prediction", "divider", "output", "preset", "bias", "pump", "model", "noise"]
 
 
 def run_parts(names, sim, corner):
