@@ -72,7 +72,7 @@ def figures(sim, corner, results):
         "pump_on_time_ps": found["on_time"] * 1e12,
         "comparison_jitter_fs": found["comparison"] * 1e15,
     }
-    saved = {"corner": corner.name, "folder": str(sim.folder), "channel": CHANNEL, "carrier": carrier,
+    saved = {"note": NOTE, "corner": corner.name, "folder": str(sim.folder), "channel": CHANNEL, "carrier": carrier,
              "offsets": at.tolist(), "output": {name: density.tolist() for name, density in found["output"].items()},
              "parts": {name: density.tolist() for name, density in found["parts"].items()},
              "figures": {name: value for name, value in values.items()}}
