@@ -114,7 +114,7 @@ Registers
      - bits 5:4 band and bits 1:0 tap of the count that CAL reads
    * - CAL
      - 0x9
-     - bits 13:0 the selected band's count at the selected tap
+     - bits 13:0 the selected band's count at the selected tap, 0 with tap code 3
 
 N must be 30 or 31. A CTRL write with any other N is refused and sets ERR. A CTRL write with enable
 low always turns the loop off and returns the sequencer to IDLE, whatever its N. The reset values are
@@ -263,7 +263,8 @@ Reset
 ``ref_clk`` and another on ``div_clk``. The Gray counter therefore starts only after two
 ``div_clk`` edges, which is harmless because every count is a difference. After reset the loop is
 off and held, with the values under Registers. The reset check of the logic bench drives every input,
-runs both clocks and looks at every output and every register address during and after reset.
+runs both clocks and looks at every output and every register address during and after reset, and
+at CAL with tap code 3 selected.
 
 Logic bench
 -----------
@@ -278,7 +279,7 @@ failure. The bench prints ``failures`` (the count of failed cases) and, from a s
 ``bring_up.txt`` in the run folder, and the bench prints it.
 
 The results below are from ``signoff sim signoff/pll.toml logic -j 1 --out build/work/logic/bench``
-on the RTL and bench of commit 1588543, 3 min 10 s of CPU: ``failures = 0`` and
+on the RTL and bench of commit de3b02b, 3 min 31 s of CPU: ``failures = 0`` and
 ``reset_unknown_outputs = 0``.
 
 .. list-table::
@@ -345,6 +346,6 @@ Planted fault
 
 ``tests/faults/lock_sample_rising.patch`` moves the falling copy's first stage to the rising edge of
 ``ref_clk``, so both copies sample at the same instant. The ``[[fault]]`` entry expects the
-``logic_bench`` row to fail. On a copy with the patch applied (``signoff sim signoff/pll.toml logic
--j 1 --out build/work/logic/fault_run``) the bench printed ``failures = 1``: jitter_skew_sweep found
+``logic_bench`` row to fail. On a copy of commit 1588543 with the patch applied (``signoff sim
+signoff/pll.toml logic -j 1 --out build/work/logic/fault_run``) the bench printed ``failures = 1``: jitter_skew_sweep found
 no lock at skews of 0 and 15 ps and a loss of lock at -15 ps, and the other 18 cases passed.
