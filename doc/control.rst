@@ -170,7 +170,8 @@ to 3, then PLAN, HOLD_SETTLE, CONFIRM and RELEASE. It takes 101 072 cycles (1.26
 the last window. With the override set, BIAS goes straight to HOLD_SETTLE and RELEASE with the
 override band and its PUMP code. A relock (a change of N or the relock bit) starts at PLAN from the
 stored counts, and is taken from TRACK, FAILED, HOLD_SETTLE, CONFIRM or RELEASE. A relock asked
-during calibration, PLAN or STEP_CODE is kept and planned when that state ends, at the latest N.
+during BIAS, calibration, PLAN or STEP_CODE is kept and planned when that state ends, at the
+latest N.
 Dropping enable voids an unfinished calibration.
 
 The tap wait is 2 µs between the tap reaching ``tune_sel`` and the first sample of the window. The
@@ -346,6 +347,6 @@ Planted fault
 
 ``tests/faults/lock_sample_rising.patch`` moves the falling copy's first stage to the rising edge of
 ``ref_clk``, so both copies sample at the same instant. The ``[[fault]]`` entry expects the
-``logic_bench`` row to fail. On a copy of commit 1588543 with the patch applied (``signoff sim
+``logic_bench`` row to fail. On a copy of commit 276d78c with the patch applied (``signoff sim
 signoff/pll.toml logic -j 1 --out build/work/logic/fault_run``) the bench printed ``failures = 1``: jitter_skew_sweep found
 no lock at skews of 0 and 15 ps and a loss of lock at -15 ps, and the other 18 cases passed.
