@@ -57,6 +57,8 @@ cload_div div_clk 0 5f
 * the preset source holds tune until the tank has started, which pumps charge into tune through the varactors
 * an .ic on tune as well stalled the operating point at ff_cold, so the switch alone sets it
 .ic v(xpll.xfilter.integrator)={tune_start} v(xpll.tank_p)=0.8 v(xpll.tank_n)=0.5
+* with the converter's output free the prescaler's dynamic stages left the operating point without a solution at ff_cold
+.ic v(xpll.vco_clk)=0
 vpreset preset 0 {tune_start}
 vrelease release_control 0 pulse({vdd} 0 {release} 100p 100p 1 2)
 spreset preset xpll.tune release_control 0 preset_switch

@@ -118,3 +118,75 @@ def test_dn_state_at_the_clear_time():
 def test_loop_table_with_a_missing_column_fails():
     with pytest.raises(SimulationError, match="seven columns"):
         loop.edges(table_of(columns=6), TYPICAL)
+
+
+def test_reference_without_a_phase_step_meets_the_divided_edge():
+    stepped, released = loop.reference_edges(12.66e-9, loop.RELEASE)
+    held, released_held = loop.reference_edges(12.66e-9, loop.RELEASE, phase=0.0)
+    assert held - stepped == pytest.approx(loop.PHASE_STEP)
+    assert held + 50e-12 == pytest.approx(12.66e-9)
+    assert released_held >= loop.RELEASE
+
+
+def test_step_takes_out_the_held_run_and_keeps_the_sign():
+    held = numpy.array([-19.6, -19.4, -19.2, -19.0]) * 1e-12
+    step = numpy.array([100.0, 99.0, 97.0, 94.0]) * 1e-12
+    response, correction, turned = loop.step_of(step + held, held)
+    assert response == pytest.approx(step)
+    assert correction == pytest.approx(6e-12)
+    assert turned
+    # a step that grows is caught whichever its sign
+    assert not loop.step_of(step[::-1] + held, held)[2]
+    assert not loop.step_of(-step[::-1] + held, held)[2]
+    _, correction, turned = loop.step_of(-step + held, held)
+    assert correction == pytest.approx(-6e-12)
+    assert turned
+
+
+def test_settling_run_finds_the_bench_start_up_folder(tmp_path):
+    folder = tmp_path / "run" / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    with pytest.raises(SimulationError, match="no .spiceinit"):
+        loop.spice_init(folder, {})
+    (tmp_path / "run" / "spice").mkdir()
+    (tmp_path / "run" / "spice" / ".spiceinit").write_text("set ng_nomodcheck\n")
+    assert loop.spice_init(folder, {}) == str((tmp_path / "run" / "spice").resolve())
+    other = tmp_path / "other"
+    other.mkdir()
+    with pytest.raises(SimulationError):
+        loop.spice_init(folder, {"spice_init": str(other)})
+
+
+class Charge:
+    seconds, points = 1.0, 10
+
+    def __init__(self, charge_fc):
+        self.charge_fc = charge_fc
+
+    def __getitem__(self, name):
+        assert name == "charge_fc"
+        return self.charge_fc
+
+
+class PulsedPump:
+    """Stands in for the simulator: the charge a cycle that a pump of this current gives at each phase error."""
+
+    def __init__(self, current, offset=-1.4e-15):
+        self.current, self.offset, self.decks = current, offset, []
+
+    def run(self, name, text, params, top=True):
+        self.decks.append((name, params, top))
+        return Charge((self.offset - self.current * float(params["error"])) * 1e15)
+
+
+def test_pump_gain_is_the_slope_of_charge_against_phase_error():
+    sim = PulsedPump(40e-6)
+    pulsed = loop.pump_gain(sim, 27, 1.17)
+    assert pulsed["current"] == pytest.approx(40e-6, rel=1e-6)
+    assert pulsed["seconds"] == pytest.approx(3.0)
+    names, params, tops = zip(*sim.decks)
+    assert len(set(names)) == 3 and not any(tops)
+    assert [params[0][f"code{bit}"] for bit in range(6)] == [1, 1, 0, 1, 1, 0]
+    # a pump of half the current, or of the other sign, gives half the gain either way
+    assert loop.pump_gain(PulsedPump(20e-6), 27, 1.17)["current"] == pytest.approx(20e-6, rel=1e-6)
+    assert loop.pump_gain(PulsedPump(-20e-6), 27, 1.17)["current"] == pytest.approx(20e-6, rel=1e-6)

@@ -14,6 +14,7 @@ from kazan.spice import ROOT, Corner, SimulationError, Simulator, read_table
 DECK = ROOT / "benches" / "loop.sp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 SETTLING_STAND_INS = BEHAVIOURAL / "settling" / "oscillator_divider.sp"
+PUMP_GAIN_DECK = ROOT / "benches" / "loop_pump_gain.sp"
 REFERENCE = 80e6
 PERIOD = 1 / REFERENCE
 RATIO = 31
@@ -43,10 +44,12 @@ PRESET_PERIODS = 4
 KVCO_STEP = 0.02
 
 CHECK_CYCLES = 10
+PULSE_ERRORS = (0.0, 50e-12, 100e-12)
 # the stand-in oscillator shows its cycles over the lock reader's 40 cycles and a few before
 COUNTED_CYCLES = 44
 GAIN_MARGIN = 0.8
 STAND_IN_DELAY = 10e-12
+SPICE_INIT = "SPICE_USERINIT_DIR"
 
 
 def slope_counts(kvco, tap_step, ratio=CALIBRATION_RATIO):
@@ -208,18 +211,19 @@ def settling_cycles(parameters, phase=PHASE_STEP, frequency=0.0, shortest=SHORTE
                           f"{longest * 1e6:.3g} us")
 
 
-def reference_edges(first, stop):
-    """Reference delay for a phase error of PHASE_STEP at the first divided edge, and the edges after release."""
+def reference_edges(first, stop, phase=PHASE_STEP):
+    """Reference delay for a phase error at the first divided edge, and the edges after release."""
     # the reference crosses mid-supply half its 100 ps edge after the pulse begins
-    delay = first - PHASE_STEP - 50e-12
+    delay = first - phase - 50e-12
     start = delay + 50e-12
     count = math.ceil((RELEASE - start) / PERIOD)
     return delay, start + count * PERIOD
 
 
-def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=STEP, minutes=30, extra=None):
+def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=STEP, minutes=30, extra=None,
+                phase=PHASE_STEP):
     """The loop from the preset with a phase error, held until RELEASE, for that many reference cycles after it."""
-    delay, released = reference_edges(start["first"], RELEASE)
+    delay, released = reference_edges(start["first"], RELEASE, phase)
     stop = released + (cycles - 1) * PERIOD + PERIOD / 2
     params = base | {"tune_start": f"{tune:.6f}", "release": f"{RELEASE:g}", "ref_delay": f"{delay:.6e}",
                      "stop": f"{stop:.6e}", "step": f"{step:g}", "power_from": f"{stop - CHECK_CYCLES * PERIOD:.6e}"}
@@ -269,11 +273,9 @@ def settling_run(sim, corner, base, found, parameters, delay):
             "steps": start_steps + run.points, "stand_in_delay": fitted}
 
 
-def check_run(sim, corner, base, found, parameters):
-    """Ten reference cycles of the whole deck from the preset with a phase error: count, sign, power and the model."""
-    from kazan.loop import Loop
-
-    run, table, released = closed_loop(sim, corner, base, found["tune"], found, CHECK_CYCLES + 1, "check")
+def check_cycles(sim, corner, base, found, name, phase):
+    """Phase errors and counts over ten reference cycles of the whole deck from the preset."""
+    run, table, released = closed_loop(sim, corner, base, found["tune"], found, CHECK_CYCLES + 1, name, phase=phase)
     reference, divided, tank = edges(table, corner)
     reference = reference[(reference >= released - PERIOD / 4) & (reference <= divided[-1] + PERIOD / 2)]
     if reference.size < CHECK_CYCLES + 1:
@@ -283,17 +285,36 @@ def check_run(sim, corner, base, found, parameters):
     errors = measure.phase_errors(reference, divided)
     periods = divided[(divided >= reference[0] - PERIOD / 2) & (divided <= reference[-1] + PERIOD / 2)]
     counts = measure.cycle_counts(tank, periods)
-    correction = errors[0] - errors[-1]
     counted = counts.size >= CHECK_CYCLES and bool(numpy.all(counts == RATIO))
-    turned = bool(numpy.sign(correction) == numpy.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
+    return {"run": run, "table": table, "errors": errors, "counts": counts, "counted": counted}
 
-    model = Loop(parameters).response(phase=errors[0], frequency=found["error"] * TARGET, cycles=CHECK_CYCLES + 1)
+
+def step_of(stepped, held):
+    """The response to the phase step alone, and whether it turns back towards lock."""
+    # the deck holds a static phase error and the preset's frequency error in both runs, and the model has neither
+    step = stepped - held
+    correction = step[0] - step[-1]
+    turned = bool(numpy.sign(correction) == numpy.sign(step[0]) and abs(step[-1]) < abs(step[0]))
+    return step, correction, turned
+
+
+def check_run(sim, corner, base, found, parameters):
+    """Ten reference cycles of the whole deck from the preset with and without a phase step: count, sign, power
+    and the model's response to the same step."""
+    from kazan.loop import Loop
+
+    stepped = check_cycles(sim, corner, base, found, "check", PHASE_STEP)
+    held = check_cycles(sim, corner, base, found, "check_lock", 0.0)
+    step, correction, turned = step_of(stepped["errors"], held["errors"])
+    model = Loop(parameters).response(phase=step[0], cycles=CHECK_CYCLES + 1)
     expected = model[0] - model[-1]
     if expected == 0:
         raise SimulationError("the model makes no correction in ten cycles")
-    return {"run": run, "table": table, "errors": errors, "model": model, "counts": counts,
-            "counted": counted, "turned": turned, "correction": correction, "expected": expected,
-            "power": run["supply_avg_ma"] * corner.vdd}
+    return {"stepped": stepped, "held": held, "step": step, "model": model, "counted": stepped["counted"]
+            and held["counted"], "turned": turned, "correction": correction, "expected": expected,
+            "power": held["run"]["supply_avg_ma"] * corner.vdd,
+            "seconds": stepped["run"].seconds + held["run"].seconds,
+            "steps": stepped["run"].points + held["run"].points}
 
 
 def model_parameters(sim, kvco, tune, code, delay):
@@ -304,6 +325,18 @@ def model_parameters(sim, kvco, tune, code, delay):
     currents = model.pump(sim, code, tune, "pump")
     elements = model.loop_filter(sim, tune)
     return model.parameters_at(kvco, currents["up"], currents["down"], elements, RATIO, delay)
+
+
+def pump_gain(sim, code, tune):
+    """Charge that the pfd and pump deliver a reference cycle, against the phase error, over a phase step's range."""
+    charges, seconds, steps = [], 0.0, 0
+    for error in PULSE_ERRORS:
+        params = {"tune_dc": f"{tune:.6f}", "error": f"{error:.4e}"} | {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
+        run = sim.run(f"pump_gain_{error * 1e12:.0f}ps", PUMP_GAIN_DECK.read_text(), params, top=False)
+        charges.append(run["charge_fc"] * 1e-15)
+        seconds, steps = seconds + run.seconds, steps + run.points
+    slope = numpy.polyfit(PULSE_ERRORS, charges, 1)[0]
+    return {"current": abs(slope), "seconds": seconds, "steps": steps}
 
 
 def cpu_seconds():
@@ -329,18 +362,21 @@ def figures(sim, corner, results):
     parameters = model_parameters(sim, kvco, found["tune"], code, delay)
     settled = settling_run(sim, corner, base, found, parameters, delay)
     check = check_run(sim, corner, base, found, parameters)
+    pulsed = pump_gain(sim, code, found["tune"])
 
     verdict = settled["verdict"]
     locked = verdict["locked"] and check["counted"] and check["turned"]
     whole_cycles = settling_cycles(parameters, frequency=found["error"] * TARGET)
     save(sim.folder / "loop.json", corner, lock["band"], code, tap_step, found, parameters, whole_cycles)
-    steps = found["steps"] + settled["steps"] + check["run"].points
+    steps = found["steps"] + settled["steps"] + check["steps"] + pulsed["steps"]
     print(f"settle: run 'settle', stand-in oscillator and divider fitted at {corner.name}, transistor pfd, pump, "
           f"filter, preset and bias, {settled['cycles']} reference cycles after the release, last phase errors in ps "
           f"{numpy.round(verdict['errors'][-4:] * 1e12, 1).tolist()}")
-    print(f"check: run 'check', whole transistor deck, {CHECK_CYCLES} reference cycles from the preset with "
-          f"{PHASE_STEP * 1e12:.0f} ps, phase errors in ps {numpy.round(check['errors'] * 1e12, 1).tolist()}, "
-          f"model {numpy.round(check['model'] * 1e12, 1).tolist()}, counts {check['counts'].tolist()}")
+    for name, run in (("check", check["stepped"]), ("check_lock", check["held"])):
+        print(f"{name}: run '{name}', whole transistor deck, {CHECK_CYCLES} reference cycles from the preset, "
+              f"phase errors in ps {numpy.round(run['errors'] * 1e12, 1).tolist()}, counts {run['counts'].tolist()}")
+    print(f"step: runs 'check' less 'check_lock', phase errors in ps {numpy.round(check['step'] * 1e12, 1).tolist()}, "
+          f"model {numpy.round(check['model'] * 1e12, 1).tolist()}")
     print(f"preset: runs 'start' and 'preset_0' to 'preset_{found['runs'] - 1}', whole transistor deck with tune held, "
           f"{found['tune']:.5f} V gives {found['frequency'] / 1e9:.7f} GHz")
     return {
@@ -365,11 +401,16 @@ def figures(sim, corner, results):
         "loop_tap_step_v": tap_step,
         "check_count_ok": float(check["counted"]),
         "check_sign_ok": float(check["turned"]),
-        "check_start_error_ps": check["errors"][0] * 1e12,
+        "check_start_error_ps": check["stepped"]["errors"][0] * 1e12,
+        "check_lock_error_ps": float(numpy.mean(check["held"]["errors"])) * 1e12,
+        "check_step_ps": check["step"][0] * 1e12,
         "check_correction_ps": check["correction"] * 1e12,
         "check_model_correction_ps": check["expected"] * 1e12,
-        "check_time_steps": float(check["run"].points),
-        "check_cpu_s": check["run"].seconds,
+        "check_time_steps": float(check["steps"]),
+        "check_cpu_s": check["seconds"],
+        "pulse_current_ua": pulsed["current"] * 1e6,
+        "pulse_current_ratio": pulsed["current"] / parameters.pump_current,
+        "pulse_cpu_s": pulsed["seconds"],
         "power_mw": check["power"],
         "kvco_error_pct": 100 * abs(parameters.kvco - found["kvco"]) / abs(found["kvco"]),
         "step_error_pct": 100 * abs(check["correction"] - check["expected"]) / abs(check["expected"]),
@@ -383,8 +424,18 @@ def save(path, corner, band, code, tap_step, found, parameters, whole_cycles):
     """What the whole-deck settling run needs, kept in the bench's run folder."""
     saved = {"corner": dataclasses.asdict(corner), "band": band, "code": code, "tap_step": tap_step,
              "preset": {name: found[name] for name in ("tune", "frequency", "error", "first", "clear", "kvco")},
-             "parameters": dataclasses.asdict(parameters), "cycles": whole_cycles}
+             "parameters": dataclasses.asdict(parameters), "cycles": whole_cycles,
+             "spice_init": os.environ.get(SPICE_INIT, "")}
     Path(path).write_text(json.dumps(saved, indent=1))
+
+
+def spice_init(folder, saved):
+    """The ngspice start-up folder that the bench ran with, beside the run folder that signoff wrote."""
+    # without its .spiceinit ngspice checks the kit's binned models, and a few fail at ss_hot
+    given = saved.get("spice_init") or folder.parents[2] / "spice"
+    if not (Path(given) / ".spiceinit").exists():
+        raise SimulationError(f"{given} holds no .spiceinit, so the run would not match the loop bench")
+    return str(Path(given).resolve())
 
 
 def whole_settle(folder, minutes=240):
@@ -395,6 +446,7 @@ def whole_settle(folder, minutes=240):
         raise SimulationError(f"{source} was not written: run the loop bench at this corner first")
     saved = json.loads(source.read_text())
     corner = Corner(**saved["corner"])
+    os.environ[SPICE_INIT] = spice_init(folder, saved)
     sim = Simulator(folder, folder / "header.spice", folder / "cells.spice")
     found = saved["preset"]
     base = settings(saved["band"], saved["code"], found["tune"])
