@@ -60,6 +60,14 @@ def test_halved_gain_moves_the_bandwidth_as_the_closed_form():
         0.7 * design().bandwidth()
 
 
+def test_halved_oscillator_gain_leaves_the_bandwidth_rows():
+    # the rows hold the closed-loop bandwidth to 0.7 to 1.3 MHz; the design sits inside, half its gain below
+    assert 0.7e6 < design().bandwidth() < 1.3e6
+    assert design(kvco=DESIGN["kvco"] / 2).bandwidth() < 0.7e6
+    assert design(kvco=DESIGN["kvco"] / 2).bandwidth() == pytest.approx(
+        design(up_current=DESIGN["up_current"] / 2, down_current=DESIGN["up_current"] / 2).bandwidth(), rel=1e-9)
+
+
 def test_design_point():
     loop = design()
     assert loop.bandwidth() == pytest.approx(0.95e6, rel=0.05)
@@ -147,6 +155,13 @@ def test_missing_parameter_fails(name):
 def test_garbled_parameter_fails(value):
     with pytest.raises(SimulationError, match="resistance"):
         Parameters.from_figures(DESIGN | {"resistance": value})
+
+
+def test_loop_needs_its_parameters():
+    with pytest.raises(SimulationError, match="Parameters"):
+        Loop(dict(DESIGN))
+    with pytest.raises(SimulationError, match="kvco"):
+        Parameters.from_figures({key.upper(): value for key, value in DESIGN.items()})
 
 
 @pytest.mark.parametrize("name,value", [("kvco", 200e6), ("c1", 0.0), ("up_current", -1e-6), ("delay", -1e-9)])

@@ -77,12 +77,6 @@ def test_parabola_slope_at_the_crossing():
     assert model.slope_weights(crossing) @ numpy.array(counts) == pytest.approx(slope)
 
 
-def test_tune_at_steps_by_each_side():
-    taps = [0.80, 1.02, 1.20]
-    assert model.tune_at(taps, 0.85) == pytest.approx(1.02 + 0.85 * 0.18)
-    assert model.tune_at(taps, -0.85) == pytest.approx(1.02 - 0.85 * 0.22)
-
-
 def test_curve_lock_point_and_slope():
     tune = numpy.linspace(0.3, 1.5, 13)
     frequency = 2.6e9 - 100e6 * (tune - 0.3) - 50e6 * (tune - 0.3) ** 2
@@ -144,7 +138,7 @@ def test_written_band_and_code():
 
 
 def test_missing_block_figure_fails():
-    results = {"vco": {"_curves": [], "_lock": {"tune": 1.0}}, "preset": {"_taps": {"low": 0.8, "middle": 1.0,
+    results = {"vco": {"_curves": [], "_taps": {}, "_lock": {"tune": 1.0}}, "preset": {"_taps": {"low": 0.8, "middle": 1.0,
                                                                                     "high": 1.2}}}
     with pytest.raises(SimulationError, match="divider"):
         model.inputs(results, None)
@@ -166,3 +160,72 @@ def test_temperature_rewrites_the_header(tmp_path):
     header.write_text("* tt\n.param vdd=1.8\n")
     with pytest.raises(SimulationError, match="no temperature"):
         model.temperature(Simulator(folder=tmp_path, header=header, netlist=netlist), 125.0)
+
+
+def linear_found(slope=-200e6, middle_frequency=2.48e9, taps=(0.8, 1.0, 1.2)):
+    tune = numpy.linspace(0.3, 1.5, 13)
+    curve = model.Curve(tune, middle_frequency + slope * (tune - taps[1]), "band 1")
+    return {"curves": {1: curve}, "taps": {1: taps}, "up": [code * 1.25e-6 for code in range(64)],
+            "down": [code * 1.25e-6 for code in range(64)],
+            "elements": {"resistance": 13.4e3, "c1": 72e-12, "c2": 5.2e-12}}
+
+
+def test_drift_case_at_the_design_point():
+    cases = model.drift_case(linear_found(), linear_found(), 1, 31, None, 0.0)
+    assert len(cases) == 4
+    # 132.1 counts a tap step, one count off on each outer tap and the code half a step either way
+    codes = sorted(case["code"] for case in cases)
+    assert codes[0] == pytest.approx(4914 / 133.1 - 0.5, rel=1e-3)
+    assert codes[-1] == pytest.approx(4914 / 131.1 + 0.5, rel=1e-3)
+    assert all(case["place"] == pytest.approx(0, abs=1e-3) for case in cases)
+    bandwidths = [case["bandwidth"] for case in cases]
+    assert 0.9e6 < min(bandwidths) < max(bandwidths) < 1.0e6
+
+
+def test_drift_case_at_a_crossing_off_the_middle():
+    cases = model.drift_case(linear_found(), linear_found(), 1, 31, 0.85, 0.0)
+    assert all(case["place"] == pytest.approx(0.85, abs=0.01) for case in cases)
+    # weights of 1.35, 1.7 and 0.35 at 0.85 tap steps move the slope by 3.4 counts either way
+    codes = sorted(case["code"] for case in cases)
+    scale = cases[0]["scale"]
+    assert codes[-1] - codes[0] == pytest.approx(4914 / (132.1 * scale - 3.4) - 4914 / (132.1 * scale + 3.4) + 1,
+                                                 rel=0.01)
+
+
+def test_drift_case_sees_the_gain_move_after_calibration():
+    calibrated = model.drift_case(linear_found(), linear_found(), 1, 31, None, 0.0)
+    steeper = model.drift_case(linear_found(), linear_found(slope=-260e6), 1, 31, None, 0.0)
+    ratio = max(case["bandwidth"] for case in steeper) / max(case["bandwidth"] for case in calibrated)
+    assert 1.2 < ratio < 1.35
+    # a calibration on a flat curve asks for a code beyond the range
+    with pytest.raises(SimulationError, match="out of range"):
+        model.drift_case(linear_found(slope=-20e6), linear_found(), 1, 31, None, 0.0)
+
+
+def four_bands(offset=0.0):
+    """Four linear bands 4% apart, 2.48 GHz at band 1's middle tap, the curves moved along tune by offset."""
+    tune = numpy.linspace(0.3, 1.5, 13)
+    taps = (0.8, 1.0, 1.2)
+    curves = {band: model.Curve(tune, 2.48e9 * 1.04 ** (1 - band) - 200e6 * (tune - 1.0 - offset), f"band {band}")
+              for band in range(4)}
+    found = linear_found()
+    return found | {"curves": curves, "taps": {band: taps for band in range(4)}}
+
+
+def test_temperature_cases_take_the_rule_s_band_and_report_a_lost_lock(monkeypatch):
+    class Corner:
+        temp = 27.0
+
+    found = {-40.0: four_bands(), 125.0: four_bands()}
+    monkeypatch.setattr(model, "extreme", lambda sim, corner, degrees, nominal: found[degrees])
+    cases = model.temperature_cases(None, Corner(), 0.0, None)
+    # both ways, two channels, three crossings, four cases each
+    assert len(cases) == 2 * 2 * 3 * 4
+    assert {case["band"] for case in cases if case["channel"] == "2g48"} == {1}
+    assert all("lost" not in case for case in cases)
+    # curves 0.6 V higher at the other extreme: band 1 no longer reaches 2.48 GHz there, and a calibration
+    # there takes band 2
+    found[125.0] = four_bands(offset=0.6)
+    cases = model.temperature_cases(None, Corner(), 0.0, None)
+    assert any("lost" in case and case["calibration"] == -40.0 and case["channel"] == "2g48" for case in cases)
+    assert {case["band"] for case in cases if case["channel"] == "2g48" and case["calibration"] == 125.0} == {2}

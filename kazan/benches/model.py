@@ -4,21 +4,20 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 from scipy import optimize
 from scipy.interpolate import CubicSpline
 
-from kazan.benches import vco
+from kazan.benches import preset, vco
+from kazan.logic import plan
 from kazan.loop import Loop, Parameters, settle_time
 from kazan.plant import BANDS, CODES, Plant
 from kazan.spice import ROOT, SimulationError, Simulator, parse
 
 PUMP_DECK = ROOT / "benches" / "pump_code.sp"
 FILTER_DECK = ROOT / "benches" / "loop_filter.sp"
-TAPS_DECK = ROOT / "benches" / "preset_taps.sp"
 REFERENCE = 80e6
 CHANNELS = {"2g40": 30, "2g48": 31}
 CASES = ("cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step")
@@ -32,8 +31,6 @@ EXTREMES = (-40.0, 125.0)
 FIT_LIMIT = 0.02
 # the preset bench times settling to within 2 mV of the new tap
 SETTLED = 2e-3
-# a lock point may lie this far beyond the runs that fix the curve around it
-REACH_VOLTS = 0.05
 
 
 def bits(code):
@@ -100,14 +97,6 @@ def pump(sim, code, tune, name):
     return {"up": values["sink_ua"] * 1e-6, "down": values["source_ua"] * 1e-6,
             "up_legs": [values[f"sink_bit{bit}"] * 1e-6 for bit in range(BITS)],
             "down_legs": [values[f"source_bit{bit}"] * 1e-6 for bit in range(BITS)]}
-
-
-def taps_at(sim, name="preset_taps"):
-    result = sim.run(name, TAPS_DECK.read_text(), top=False)
-    taps = finite({key: result[key] for key in ("tap_low_v", "tap_mid_v", "tap_high_v")}, "preset taps")
-    if not taps["tap_low_v"] < taps["tap_mid_v"] < taps["tap_high_v"]:
-        raise SimulationError(f"{result.log}: the taps are out of order")
-    return [taps["tap_low_v"], taps["tap_mid_v"], taps["tap_high_v"]]
 
 
 def buffer_settling(sim, taps):
@@ -206,11 +195,6 @@ def code_rule(counts, target, calibration_ratio, ratio, crossing=None):
     return CODE_CONSTANT * ratio / (calibration_ratio * abs(slope)), crossing, slope
 
 
-def tune_at(taps, crossing):
-    low, middle, high = taps
-    return middle + crossing * ((high - middle) if crossing >= 0 else (middle - low))
-
-
 def parameters_at(kvco, up, down, elements, ratio, delay):
     return Parameters(kvco=kvco, up_current=up, down_current=down, resistance=elements["resistance"],
                       c1=elements["c1"], c2=elements["c2"], ratio=ratio, reference=REFERENCE, delay=delay)
@@ -221,69 +205,87 @@ def dynamics(parameters):
     return {"bandwidth": loop.bandwidth(), "margin": loop.phase_margin(), "crossover": loop.crossover()}
 
 
-def extreme(sim, corner, degrees, chosen, nominal):
-    """Taps, filter, pump legs and the chosen bands' curves at the taps and the lock points, at one temperature."""
+def extreme(sim, corner, degrees, nominal):
+    """Tuning curves and taps of the four bands, the filter and the pump legs at one temperature of the corner."""
     if degrees == corner.temp:
-        # the corner is itself at this extreme, so its own curves, filter and pump serve
-        taps = taps_at(sim)
-        points = {channel["band"]: [(tap, nominal["curves"][channel["band"]].frequency(tap)) for tap in taps]
-                  for channel in chosen.values()}
-        return {"taps": taps, "elements": nominal["elements"], "curves": nominal["curves"], "points": points,
-                "up": nominal["up"], "down": nominal["down"]}
+        # the corner is itself at this extreme, so its own parts serve
+        return nominal
     sim = temperature(sim, degrees)
-    taps = taps_at(sim)
-    elements = loop_filter(sim, taps[1])
-    points = {}
-    for label, channel in chosen.items():
-        band = channel["band"]
-        if band not in points:
-            points[band] = [(tap, vco.measure(sim, band, tap)["frequency"]) for tap in taps]
-        # one run where the parabola through the taps puts the channel's lock point
-        crossing = parabola_crossing([frequency for _, frequency in points[band][:3]], CHANNELS[label] * REFERENCE)
-        low, high = vco.compliance(corner)
-        tune = min(max(tune_at(taps, crossing), low), high)
-        if all(abs(tune - known) > 5e-3 for known, _ in points[band]):
-            points[band].append((tune, vco.measure(sim, band, tune)["frequency"]))
-    curves = {band: Curve([tune for tune, _ in runs], [frequency for _, frequency in runs], f"band {band} at {degrees:g} C")
-              for band, runs in points.items()}
-    code, tune = chosen["2g48"]["code"], chosen["2g48"]["tune"]
-    legs = pump(sim, code, tune, "pump_legs")
-    return {"taps": taps, "elements": elements, "curves": curves, "points": points,
+    table = preset.taps(sim)
+    swept = vco.sweep(sim, corner)
+    taps = vco.band_taps(swept, table)
+    curves = {curve["band"]: Curve(curve["tune"], curve["frequency"], f"band {curve['band']} at {degrees:g} C")
+              for curve in swept}
+    middle = float(numpy.mean([levels[1] for levels in taps.values()]))
+    legs = pump(sim, 37, middle, "pump_legs")
+    return {"taps": taps, "curves": curves, "elements": loop_filter(sim, middle),
             "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"])}
 
 
-def temperature_cases(sim, corner, chosen, delay, nominal):
-    """Calibrated at one temperature extreme and run at the other, both ways, at each channel's lock point,
-    with each count one count off in the worst direction for the weights of the channel's own crossing and
-    of a crossing 0.85 of a tap step either side of the middle tap, and the code half a step off."""
-    with ThreadPoolExecutor(max_workers=2) as workers:
-        found = dict(zip(EXTREMES, workers.map(lambda degrees: extreme(sim, corner, degrees, chosen, nominal), EXTREMES)))
+def tap_counts(found, band, ratio):
+    """Counts of an exact 8192-cycle window at the band's three taps."""
+    return numpy.array([found["curves"][band].frequency(tap) * WINDOW / (ratio * REFERENCE)
+                        for tap in found["taps"][band]])
+
+
+def parabola(counts, crossing):
+    low, middle, high = counts
+    return middle + (high - low) / 2 * crossing + ((high + low) / 2 - middle) * crossing ** 2
+
+
+def drift_case(before, after, band, ratio, place, delay):
+    """Calibrated on before and run on after, with the band scaled so that the channel crosses the
+    parabola at place, and the counts one count off in the worst directions and the code half a step off."""
+    counts = tap_counts(before, band, ratio)
+    if place is None:
+        place = parabola_crossing(counts, WINDOW)
+    # a band scaled by 'scale' reads counts and Kvco scaled alike, and crosses the channel at place
+    scale = WINDOW / parabola(counts, place)
+    counts = scale * counts
+    try:
+        tune, kvco = after["curves"][band].lock(ratio * REFERENCE / scale)
+    except SimulationError as error:
+        # the band no longer reaches the channel inside the pump's compliance, so the loop loses lock
+        return [{"lost": str(error), "place": place, "scale": scale}]
+    kvco *= scale
+    worst = numpy.sign(slope_weights(place)) * COUNT_ERROR
+    cases = []
+    for sign in (1, -1):
+        code, crossing, _ = code_rule(counts + sign * worst, WINDOW, ratio, ratio)
+        for rounding in (CODE_ERROR, -CODE_ERROR):
+            if not 1 <= code + rounding <= CODES - 1:
+                raise SimulationError(f"band {band}: code {code + rounding:.1f} at {crossing:+.2f} tap steps "
+                                      "is out of range")
+            up = float(numpy.interp(code + rounding, range(CODES), after["up"]))
+            down = float(numpy.interp(code + rounding, range(CODES), after["down"]))
+            cases.append(dynamics(parameters_at(kvco, up, down, after["elements"], ratio, delay))
+                         | {"place": crossing, "code": code + rounding, "kvco": kvco, "tune": tune, "scale": scale})
+    return cases
+
+
+def temperature_cases(sim, corner, delay, nominal):
+    """Calibrated at one temperature extreme and run at the other, both ways. At each channel the band is
+    the one that the logic's rule picks from the counts at the calibration temperature, with the channel
+    crossing where it does and at 0.85 of a tap step either side of the middle tap, the counts one count
+    off in the worst directions and the code half a step off."""
+    found = {degrees: extreme(sim, corner, degrees, nominal) for degrees in EXTREMES}
     cases = []
     for calibration, running in (EXTREMES, EXTREMES[::-1]):
-        before, after = found[calibration], found[running]
-        for label, channel in chosen.items():
-            ratio, band = CHANNELS[label], channel["band"]
-            counts = numpy.array([frequency * WINDOW / (ratio * REFERENCE)
-                                  for _, frequency in before["points"][band][:3]])
-            _, crossing, slope = code_rule(counts, WINDOW, ratio, ratio)
-            tune, kvco = after["curves"][band].lock(ratio * REFERENCE, REACH_VOLTS)
-            for place in (crossing, -CROSSING, CROSSING):
-                error = COUNT_ERROR * float(numpy.abs(slope_weights(place)).sum())
-                for sign in (1, -1):
-                    shifted = CODE_CONSTANT / (abs(slope) + sign * error)
-                    for rounding in (CODE_ERROR, -CODE_ERROR):
-                        real = min(max(shifted + rounding, 1), CODES - 1)
-                        up = float(numpy.interp(real, range(CODES), after["up"]))
-                        down = float(numpy.interp(real, range(CODES), after["down"]))
-                        case = dynamics(parameters_at(kvco, up, down, after["elements"], ratio, delay))
-                        cases.append(case | {"calibration": calibration, "channel": label, "crossing": crossing,
-                                             "place": place, "code": real, "kvco": kvco, "tune": tune})
+        for label, ratio in CHANNELS.items():
+            counts = [tap_counts(found[calibration], band, ratio).tolist() for band in range(BANDS)]
+            band, _ = plan(counts, ratio, ratio)
+            if band is None:
+                raise SimulationError(f"at {calibration:g} C no band takes {label}, so calibration fails")
+            for place in (None, -CROSSING, CROSSING):
+                for case in drift_case(found[calibration], found[running], band, ratio, place, delay):
+                    cases.append(case | {"calibration": calibration, "channel": label, "band": band})
     return cases
 
 
 def inputs(results, corner):
     try:
         curves = results["vco"]["_curves"]
+        band_taps = results["vco"]["_taps"]
         lock = results["vco"]["_lock"]
         taps = results["preset"]["_taps"]
         delay = results["divider"]["divider_delay_ps"] * 1e-12
@@ -294,7 +296,7 @@ def inputs(results, corner):
            "model inputs")
     if len({curve.get("band") for curve in curves}) != BANDS:
         raise SimulationError(f"the vco part gave {len(curves)} curves, not one for each of {BANDS} bands")
-    return curves, lock, taps, delay
+    return curves, band_taps, lock, taps, delay
 
 
 def corner_plant(curves, taps, settling, legs, elements, delay, corner):
@@ -367,7 +369,7 @@ def lock_time(trace, start):
 
 def figures(sim, corner, results):
     started = time.process_time() + sum(os.times()[2:4])
-    curves, lock, taps, delay = inputs(results, corner)
+    curves, band_taps, lock, taps, delay = inputs(results, corner)
     settling = buffer_settling(sim, taps)
     elements = loop_filter(sim, lock["tune"])
     legs = pump(sim, 37, lock["tune"], "pump_legs")
@@ -394,23 +396,41 @@ def figures(sim, corner, results):
                   f"pump_code_{label}": float(code), f"lock_band_{label}": float(band),
                   f"kvco_{label}_mhz_per_v": abs(kvco) / 1e6, f"lock_tune_{label}_v": tune}
 
+    # the code that a relock scales from the counts at the other channel
+    case = "relock_2g40_to_2g48"
+    band, code = written(outcomes[case]["registers"], case)
+    tune, kvco = curve_of(curves, band).lock(CHANNELS["2g48"] * REFERENCE)
+    currents = pump(sim, code, tune, "pump_relock")
+    relock = dynamics(parameters_at(kvco, currents["up"], currents["down"], elements, CHANNELS["2g48"], delay))
+    evaluated.append(relock)
+    found |= {"bandwidth_relock_mhz": relock["bandwidth"] / 1e6, "phase_margin_relock_deg": relock["margin"],
+              "pump_code_relock": float(code)}
+
     # a temperature change after calibration, with worst-sign counts, codes and crossings
     # a case that cannot be judged leaves its rows unprinted, so that they fail as not measured
     problems = []
     nominal = {"elements": elements, "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"]),
-               "curves": {channel["band"]: curve_of(curves, channel["band"]) for channel in chosen.values()}}
+               "curves": {band: curve_of(curves, band) for band in range(BANDS)}, "taps": band_taps}
     try:
-        drift = temperature_cases(sim, corner, chosen, delay, nominal)
+        drift = temperature_cases(sim, corner, delay, nominal)
     except SimulationError as error:
         problems.append(f"temperature cases: {error}")
     else:
-        evaluated += drift
-        found |= {"bandwidth_drift_min_mhz": min(case["bandwidth"] for case in drift) / 1e6,
-                  "bandwidth_drift_max_mhz": max(case["bandwidth"] for case in drift) / 1e6,
-                  "phase_margin_drift_deg": min(case["margin"] for case in drift),
-                  "bandwidth_min_mhz": min(case["bandwidth"] for case in evaluated) / 1e6,
-                  "bandwidth_max_mhz": max(case["bandwidth"] for case in evaluated) / 1e6,
-                  "phase_margin_deg": min(case["margin"] for case in evaluated)}
+        held = [case for case in drift if "lost" not in case]
+        lost = [case for case in drift if "lost" in case]
+        found["drift_lock_lost"] = float(len(lost))
+        for case in lost:
+            problems.append(f"calibrated at {case['calibration']:g} C, {case['channel']} at {case['place']:+.2f} tap "
+                            f"steps loses lock at the other extreme: {case['lost']}")
+        if held:
+            found |= {"bandwidth_drift_min_mhz": min(case["bandwidth"] for case in held) / 1e6,
+                      "bandwidth_drift_max_mhz": max(case["bandwidth"] for case in held) / 1e6,
+                      "phase_margin_drift_deg": min(case["margin"] for case in held)}
+        if not lost:
+            evaluated += held
+            found |= {"bandwidth_min_mhz": min(case["bandwidth"] for case in evaluated) / 1e6,
+                      "bandwidth_max_mhz": max(case["bandwidth"] for case in evaluated) / 1e6,
+                      "phase_margin_deg": min(case["margin"] for case in evaluated)}
 
     # lock from preset codes, from the plant's traces
     times = {}

@@ -1,0 +1,211 @@
+Loop model
+==========
+
+The loop model ``kazan.loop`` predicts the dynamics of the charge-pump loop from figures that the
+block benches measure at the same corner. It is a linear model sampled at the 80 MHz reference, and
+gives the crossover, the phase margin, the closed-loop -3 dB bandwidth of the phase transfer, the
+responses to a phase or frequency step, the lock time and the noise transfers. The plant
+``kazan.plant`` is its large-signal companion, stepped one reference period at a time, around which
+the cocotb benches close ``pll_ctrl``.
+
+Sampled model
+-------------
+
+Each comparison of the PFD delivers the charge q = -Icp·te to ``tune``, where te is the divided
+edge's time less the reference edge's and Icp is the mean of the up (sink) and down (source)
+currents. The pulse is short against the reference period, so the pump, filter and oscillator chain
+is discretised impulse-invariant: the charge is delivered at the reference edge and held by the filter
+until the next one. A charge q on ``tune`` settles from q/C2 to q/(C1 + C2) with the time constant
+τ = R·C1·C2/(C1 + C2), and the divided phase that follows it is
+
+.. math::
+
+   \theta(t) = \frac{2\pi K_{vco} q}{N}\left(\frac{t}{C_1 + C_2}
+               + \frac{C_1 \tau}{C_2 (C_1 + C_2)}\left(1 - e^{-t/\tau}\right)\right)
+
+which is the impulse response of Icp·Z(s)·Kvco/(s·N) with
+Z(s) = (1 + sRC1)/(s(C1 + C2)(1 + sRC1C2/(C1 + C2))). The divider's delay d = mT + r is split
+into m whole reference periods and the rest r, and the divided phase is read at kT - d, so the first
+sample after a charge comes ε = T - r later. Summing θ over those samples gives the loop gain
+
+.. math::
+
+   L(z) = -\frac{I_{cp}}{2\pi f_{ref}}\,\frac{2\pi K_{vco}}{N}\,z^{-(m+1)}
+          \left[\frac{1}{C_1 + C_2}\left(\frac{\varepsilon}{1 - z^{-1}} + \frac{T z^{-1}}{(1 - z^{-1})^2}\right)
+          + \frac{C_1 \tau}{C_2 (C_1 + C_2)}\left(\frac{1}{1 - z^{-1}} - \frac{e^{-\varepsilon/\tau}}{1 - e^{-T/\tau} z^{-1}}\right)\right]
+
+with z = exp(j2πf/fref). Kvco is negative and the up pulse sinks, so L is positive at low
+frequency. The closed-loop phase transfer is H = L/(1 + L). The model evaluates 1 - 1/z as
+-expm1(-j2πf/fref), because the two integrators make L very large near z = 1, where a polynomial
+form loses its accuracy.
+
+The difference of the up and down currents moves no pole. With both switches on for the PFD's overlap
+t\ :sub:`o` it gives the static error te = t\ :sub:`o`·(Idn - Iup)/Iup (``Loop.static_error``).
+
+A pump current held over the reference period instead of a short pulse would add half a period of
+delay, 1.4° of phase at a 0.6 MHz crossover. The narrow pulse is what the pump delivers, and what the
+plant and the transistor loop show.
+
+.. list-table:: Figures of ``Loop``
+   :header-rows: 1
+   :widths: 25 75
+
+   * - method
+     - figure
+   * - ``crossover()``
+     - frequency where |L| falls through 1, in Hz
+   * - ``phase_margin()``
+     - 180° plus the phase of L at the crossover, in degrees
+   * - ``bandwidth()``
+     - frequency where |H| falls through 1/√2, in Hz; an unstable loop fails
+   * - ``phase_step(error, cycles)``
+     - te at each reference edge after an initial phase error, in s
+   * - ``frequency_step(step, cycles)``
+     - te at each reference edge after the oscillator's frequency steps by ``step`` Hz
+   * - ``lock_time(phase, frequency)``
+     - time from release until te stays within 20 ps and the frequency over each reference period
+       within 10 ppm
+   * - ``transfers(frequency)``
+     - transfers to the output phase in rad from the reference (rad), the pump (A into ``tune``),
+       the oscillator (rad), the filter resistor (V in series with R) and the divider (s of edge delay)
+
+The noise transfers treat each source as continuous below half the reference frequency. The
+oscillator's transfer is 1 - F·e\ :sup:`-sd`/(N(1 + L)), with F = -Icp·Kvco·Z(s)/s the
+continuous forward gain, and the pump and resistor transfers are their paths to the output phase
+times that. The images of the sampled loop at the reference are left out.
+
+Parameters
+----------
+
+``Parameters`` holds the nine inputs in SI units. ``Parameters.from_figures`` builds them from a
+mapping. A missing, non-numeric or non-finite entry, a Kvco that is not negative, a current,
+resistance, capacitance, ratio or reference that is not positive, and a negative delay each raise
+``SimulationError``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - name
+     - unit
+     - source at a corner in the blocks bench
+   * - ``kvco``
+     - Hz/V
+     - slope of the VCO part's curve of the chosen band at the channel's lock point
+   * - ``up_current``, ``down_current``
+     - A
+     - pump deck at the code that the logic wrote and at the lock point's tune
+   * - ``resistance``, ``c1``, ``c2``
+     - Ω, F
+     - filter deck at the corner, C2 across R in series with C1 fitted to the admittance from 1 kHz to 1 GHz
+   * - ``ratio``
+     - 
+     - 30 or 31
+   * - ``reference``
+     - Hz
+     - 80 MHz
+   * - ``delay``
+     - s
+     - the divider part's latency from the tank edge to ``div_clk``
+
+Plant
+-----
+
+``Plant`` holds the four bands' tuning curves (a cubic spline through the VCO bench's points, tabled
+at 1 mV, with the frequency held at the ends of the measured range), the three preset taps, the
+preset buffer as a first-order lag, the up and down currents of every code, the filter and the
+divider's delay. ``advance()`` runs one reference period from its rising edge and returns the
+``div_clk`` edges inside it. Between events the pump current is constant and the filter's state is
+advanced exactly. Within a segment the oscillator's frequency is taken as linear in ``tune`` about
+the segment's start, which for the few mV that ``tune`` moves in a period leaves an error below one
+part per million. A divided edge comes the divider's delay after the oscillator's phase reaches the
+count, and a new ratio takes effect from the next divided edge.
+
+While held, ``tune`` approaches the selected tap with the buffer's time constant, C1 follows it
+through R, the pump is off and the PFD is held in reset. Released, the tri-state PFD sets up on a
+reference edge and dn on a divided edge, and clears both after the overlap once both are set. A
+disabled plant has no oscillation and no pump current. ``clamp`` holds ``tune`` at a voltage,
+``slip`` adds oscillator cycles, and ``trace`` keeps the time, the mean frequency over the period,
+the last phase error and ``tune`` of each period. 100,000 periods take about 1.3 s.
+
+``Plant.nominal()`` carries the curves, taps, buffer time constant and divider delay of one blocks run
+at tt, and 1.25 µA a code step. ``to_json`` and ``from_json`` carry a corner's plant to cocotb. The
+file holds ``curves``, ``taps``, ``settling``, ``up_currents`` and ``down_currents`` (64 codes),
+``resistance``, ``c1``, ``c2``, ``delay``, ``reference``, ``vdd``, ``overlap`` and ``shift``. A
+missing, unknown or garbled entry raises ``SimulationError``.
+
+Model part of the blocks bench
+------------------------------
+
+The part ``model`` runs after the block parts at each corner and takes from them the VCO curves with
+each band's taps and the lock point at 2.48 GHz, the preset taps and the buffer's settling, and the
+divider's delay. It then runs the filter deck at the lock point's tune and the pump deck at code 37,
+whose six single-bit runs give the current of every code, and writes the corner's plant. cocotb runs
+``pll_ctrl`` around it in the cases ``cold_start_2g48``, ``cold_start_2g40``, ``relock_2g40_to_2g48``
+and ``relock_band_step``.
+
+For each channel the part takes the band and pump code that the logic wrote at cold start, the lock
+point and Kvco on that band's curve, and the pump deck's up and down currents at that code and tune.
+These two sets of parameters go to the noise part as ``_parameters``, and the band, code, tune, Kvco
+and currents as ``_chosen``. The code that the relock to 2.48 GHz scales from the counts at 2.40 GHz
+is evaluated the same way.
+
+A temperature change after calibration moves the lock point along the curve. The part sweeps the four
+bands at the corner's process and supply at -40 °C and at 125 °C as the VCO part does, with the
+preset's taps against the tank's common mode, the filter and the pump legs at that temperature. A
+corner that sits at one of the two temperatures uses its own parts there. At each channel the counts
+of an exact 8192-cycle window at the calibration temperature give the band by the logic's rule and
+the code from the parabola's slope at the crossing, and the loop runs in that band at the other
+temperature with Kvco at its lock point there. Besides the channel's own crossing, the band is scaled
+so that the channel crosses at -0.85 and at +0.85 of a tap step, which scales counts and Kvco alike.
+Each count is moved by one count in the worst direction for the weights (x - ½, -2x, x + ½), both
+ways, and the code by half a step either way. A case whose band no longer reaches the channel inside
+the pump's compliance at the other temperature has lost lock. It is counted in ``drift_lock_lost``
+and leaves the bandwidth and margin rows unprinted, so that they fail as not measured.
+
+The lock time is read from the plant's trace of each case. It runs from the end of calibration, or
+from the start of a relock, until every later period stays within 20 ps and 10 ppm of the channel that
+the case ends on. ``model_locked_2g40`` is 1 when the cold start at N = 30 passes and its trace ends
+locked at 2.40 GHz.
+
+The plant holds the preset part's one set of taps, at the mean of the bands' common modes, while the
+VCO part gives each band its own. At ss_hot they differ by up to 17 mV. The temperature cases use each
+band's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - figure
+     - meaning
+   * - ``bandwidth_min_mhz``, ``bandwidth_max_mhz``
+     - closed-loop -3 dB bandwidth over both channels, the relock and the temperature cases
+   * - ``phase_margin_deg``
+     - smallest phase margin over the same
+   * - ``lock_time_us``
+     - longest lock time of the four cases
+   * - ``model_locked_2g40``
+     - cold start at 2.40 GHz locked
+   * - ``bandwidth_2g40_mhz``, ``bandwidth_2g48_mhz`` and the like
+     - each channel with the code that the logic wrote, with its crossover, margin, code, band, Kvco
+       and lock tune
+   * - ``bandwidth_relock_mhz``, ``phase_margin_relock_deg``, ``pump_code_relock``
+     - 2.48 GHz with the code of the relock from 2.40 GHz
+   * - ``bandwidth_drift_min_mhz``, ``bandwidth_drift_max_mhz``, ``phase_margin_drift_deg``
+     - the temperature cases that hold lock
+   * - ``drift_lock_lost``
+     - temperature cases whose band no longer reaches the channel
+   * - ``lock_time_CASE_us``
+     - each case's lock time
+   * - ``loop_filter_r_kohm``, ``loop_filter_c1_pf``, ``loop_filter_c2_pf``
+     - the fitted filter
+   * - ``model_cpu_s``
+     - CPU time of the part, its ngspice runs and cocotb included
+
+Design point
+------------
+
+At |Kvco| = 200 MHz/V, N = 31, R = 13.4 kΩ, C1 = 72 pF, C2 = 5.2 pF and Icp = 0.93 × 50 µA the model
+gives a 0.601 MHz crossover, 60.8° of margin, a 0.929 MHz bandwidth and 1.7 dB of peaking (model,
+no divider delay). The 564 ps of divider delay at tt costs 0.2°. The rows' limits of 0.7 and 1.3 MHz
+lie at 0.741 and 1.411 times this loop gain, whose geometric mean of 1.023 gives 0.950 MHz.
