@@ -68,6 +68,13 @@ xsource_dn tune dnb source_hold vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1
 xsource_dump_on source vss source_dump vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xsource_dump dump dn source_dump vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
+* park the nodes between the hold and steering switches at the dump node while held
+* floating, they leaked to near the rails at ss_hot and shared their charge with tune at release
+xsink_park_n sink_hold hold dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsink_park_p sink_hold hold_b dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsource_park_n source_hold hold dump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_park_p source_hold hold_b dump vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * replica branch, four units each way with every switch on and scaled to 10 uA
 xreplica_sink_switch replica_sink_s vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xreplica_sink replica_sink ibias replica_sink_s vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -91,10 +98,12 @@ xreplica_miller bias_p replica sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * dump buffer, holds the dump node at tune so that steering moves no charge between them
 * its output must absorb the random difference of the main sink and source, so it runs at 40 uA for about 0.5 mS
 xdump_tail dump_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xdump_in_p dump_mirror tune dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xdump_in_n dump dump dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xdump_load_d dump_mirror dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xdump_load dump dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* long devices for gain, since the follower's error is the drain swing between its two halves over its gain,
+* and the loads are wide for headroom with dump near vdd - 0.2 V
+xdump_in_p dump_mirror tune dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xdump_in_n dump dump dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xdump_load_d dump_mirror dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xdump_load dump dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 * 1 pF on the dump node holds it through a single-sided pulse
 xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -80,8 +80,12 @@ xnull compensation_r drive vss sky130_fd_pr__res_high_po w=1.41 l=2
 
 * pass gate, lvt pmos for low resistance at mid rail and cold
 * feedback is taken on tune, so the gate resistance carries no error
-xhold_pass_n drive hold tune vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xhold_pass_p drive hold_b tune vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* short channels keep the resistance with a small channel charge, which would land on tune at release
+xhold_pass_n drive hold tune vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.35 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xhold_pass_p drive hold_b tune vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.35 nf=4 ad=3.248 as=4.872 pd=26.12 ps=39.18
+* half-size dummies on tune take back the half of each channel's charge that the pass gate leaves there
+xhold_dummy_n tune hold_b tune vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.35 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xhold_dummy_p tune hold tune vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 nf=2 ad=1.624 as=3.248 pd=13.06 ps=26.12
 
 * off while released
 xoff_bias_p bias_p late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

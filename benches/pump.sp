@@ -5,6 +5,8 @@ pfd, pump and filter held at lock around a phase-domain oscillator
 .param divide = 31
 .param reference = 80e6
 .param first_edge = 2.1e-9
+* the divided clock starts this much behind the reference, near its place in lock, so that 1.5 us settles
+.param start_ps = 40
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
@@ -21,7 +23,7 @@ cw_ref ref 0 20f
 * divider phase, the oscillator's phase lead over N times the reference in oscillator cycles
 bphase 0 phase i = {kvco} * (v(tune) - {tune_lock})
 cphase phase 0 1
-.ic v(phase) = 0
+.ic v(phase) = {-start_ps * 1e-12 * reference * divide}
 
 * divided clock with 110 ps edges, driven from 1 kOhm like a counter's output stage
 bdivider divider_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * ({reference} * (time - {first_edge}) + v(phase) / {divide}))))
@@ -50,7 +52,8 @@ xvaractor tank tank tune vdd varactor
 
 .control
 set num_threads=1
-tran 20p 2.5u 0 50p
+* a 20 ps step misreads the pump's charge by up to 1 fC a cycle, which moved the balance by up to 28 ps
+tran 5p 1.5u 0 5p
 
 * edges of the last whole cycle, as differences, because meas rounds absolute times to 1 ps
 meas tran halfway avg v(half) from=0 to=1n
@@ -71,7 +74,7 @@ let drift_ps = (offset - offset_earlier) * 1e12
 let latest_rise = (up_rise + dn_rise + abs(up_rise - dn_rise)) / 2
 let earliest_fall = (up_fall + dn_fall - abs(up_fall - dn_fall)) / 2
 let overlap_ps = (earliest_fall - latest_rise) * 1e12
-meas tran tune_lock_v avg v(tune) from=$&earlier to=2.5u
+meas tran tune_lock_v avg v(tune) from=$&earlier to=1.5u
 print static_phase_error_ps offset_ps drift_ps overlap_ps
 .endc
 .end
