@@ -54,13 +54,18 @@ check: test
 	@$(MAKE) --no-print-directory signoff
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.rst
+# the divider's cells hold no resistor or capacitor of the kit, so its benches skip the passives' own crossings
 CROSSINGS := ss_cold,ff_hot_low,ss_hot_passives_low,ff_cold_passives_high
-CROSSING_BENCHES := vco divider divider_margin output preset bias pump
+PASSIVE_CROSSINGS := ss_cold_passives_low,ff_hot_low_passives_high
+CROSSING_BENCHES := vco output bias pump pump_ends pump_release
+DIVIDER_CROSSING_BENCHES := divider divider_margin
 CROSSING_RUNS ?= build/crossings
 
 .PHONY: crossings
 crossings: venv
 	@status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS),$(PASSIVE_CROSSINGS) -j 1 --out $(CROSSING_RUNS)/$$bench || status=1; \
+	done; for bench in $(DIVIDER_CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 1 --out $(CROSSING_RUNS)/$$bench || status=1; \
 	done; exit $$status
 
