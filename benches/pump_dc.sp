@@ -17,7 +17,7 @@ set num_threads=1
 run
 let sink_ua = -i(vtune) * 1e6
 let supply = v(hi)[0]
-let top = supply - 0.3
+let top = supply - 0.2
 set top = "$&top"
 
 * the same pump sourcing, so that its mismatch samples compare its own two sides
@@ -44,8 +44,13 @@ let sink_share = sink_ua / sink_1v0
 let source_share = source_ua / source_1v0
 meas dc compliance_low_v when sink_share=0.9 rise=1
 meas dc compliance_high_v when source_share=0.9 fall=last
+* currents and matching at the top of the compliance, vdd - 0.2 V
+meas dc sink_top find sink_ua at=$top
+meas dc source_top find source_ua at=$top
+let source_top_pct = 100 * source_top / source_1v0
+let sink_top_pct = 100 * sink_top / sink_1v0
 let mismatch_size = abs(mismatch_pct)
 meas dc mismatch_worst_pct max mismatch_size from=0.3 to=$top
-print compliance_low_v compliance_high_v mismatch_worst_pct
+print compliance_low_v compliance_high_v sink_top_pct source_top_pct mismatch_worst_pct
 .endc
 .end
