@@ -202,6 +202,69 @@ band's own.
    * - ``model_cpu_s``
      - CPU time of the part, its ngspice runs and cocotb included
 
+Results at the corners
+----------------------
+
+Model figures from the blocks bench (``signoff sim signoff/pll.toml blocks --corner X -j 1``), on the
+schematic's block results at that corner. At tt and ff_cold they come from the whole bench. At ss_hot
+the model part was rerun with its final code on the same run's block results, after the whole bench
+had run it with an earlier form of the temperature cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - ss_hot
+     - tt
+     - ff_cold
+   * - band and code at 2.48 GHz
+     - 0, 22
+     - 1, 28
+     - 2, 32
+   * - band and code at 2.40 GHz
+     - 0, 24
+     - 2, 28
+     - 3, 33
+   * - bandwidth at 2.48 and 2.40 GHz, MHz
+     - 0.898, 0.985
+     - 0.996, 0.974
+     - 0.998, 1.000
+   * - phase margin at 2.48 and 2.40 GHz, °
+     - 60.3, 59.9
+     - 60.7, 60.7
+     - 59.8, 59.9
+   * - bandwidth calibrated at -40 °C and run at 125 °C, MHz
+     - 1.23 to 1.46
+     - 1.20 to 1.45
+     - 1.25 to 1.53
+   * - bandwidth calibrated at 125 °C and run at -40 °C, MHz
+     - 0.62 to 0.69, three cases unlocked
+     - 0.62 to 0.86
+     - 0.63 to 0.89
+   * - smallest phase margin of the temperature cases, °
+     - 55.9
+     - 58.1
+     - 54.5
+   * - ``lock_time_us`` (its case)
+     - 17.5 (band step)
+     - 10.8 (cold start at 2.40 GHz)
+     - 14.9 (band step)
+   * - ``model_locked_2g40``
+     - 1
+     - 1
+     - 1
+   * - ``model_cpu_s``
+     - 252
+     - 417
+     - 243
+
+At the corner's own temperature both channels lie within 0.90 to 1.00 MHz and 59.8 to 60.7° of
+margin. The temperature cases do not: the lock point slides about 0.28 V along the curve between the
+extremes, and the gain with it, which leaves ``bandwidth_min_mhz`` and ``bandwidth_max_mhz`` outside
+their limits at every corner and ``phase_margin_deg`` below 55° at ff_cold (design note
+"Loop gain after a temperature change").
+
 Design point
 ------------
 
