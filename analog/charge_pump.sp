@@ -100,9 +100,10 @@ xreplica_miller bias_p replica sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xdump_tail dump_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * long devices for gain, since the follower's error is the drain swing between its two halves over its gain,
 * and the loads are wide for headroom with dump near vdd - 0.2 V
-* loads at l = 4 put a slow pole on the mirror that coupled about 1 fC a cycle onto tune while held
-xdump_in_p dump_mirror tune dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xdump_in_n dump dump dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* loads at l = 4 put a slow pole on the mirror that coupled about 1 fC a cycle onto tune while held,
+* and a 48 um pair at l = 2 settled into a slow oscillation with the replica loop in one mismatch sample
+xdump_in_p dump_mirror tune dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xdump_in_n dump dump dump_tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 xdump_load_d dump_mirror dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xdump_load dump dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * 1 pF on the dump node holds it through a single-sided pulse

@@ -30,8 +30,8 @@ cw_ref ref 0 20f
 
 * low tap
 * the edge's delay in ps integrates the pump's current, 0.1 fF moves it 1 ps for each 0.1 fC,
-* which takes out half of a cycle's net charge at 50 uA
-bdelay_low 0 delay_low i = i(vtune_low)
+* which takes out half of a cycle's net charge at 50 uA, from the fifth cycle on, once the pump has settled
+bdelay_low 0 delay_low i = time > 50n ? i(vtune_low) : 0
 cdelay_low delay_low 0 0.1f
 .ic v(delay_low) = {start_ps}
 bdivider_low divider_low_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * {reference} * (time - {first_edge} - v(delay_low) * 1e-12))))
@@ -49,7 +49,7 @@ etune_low tune_low_source 0 xpreset.tap_low 0 1
 vtune_low tune_low tune_low_source 0
 
 * high tap
-bdelay_high 0 delay_high i = i(vtune_high)
+bdelay_high 0 delay_high i = time > 50n ? i(vtune_high) : 0
 cdelay_high delay_high 0 0.1f
 .ic v(delay_high) = {start_ps}
 bdivider_high divider_high_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * {reference} * (time - {first_edge} - v(delay_high) * 1e-12))))
@@ -70,17 +70,17 @@ vtune_high tune_high tune_high_source 0
 .control
 set num_threads=1
 * a 20 ps step misreads the pump's charge by up to 1 fC a cycle, which moves the balance by 20 ps
-tran 5p 205n 0 5p
+tran 5p 280n 0 5p
 
 meas tran halfway avg v(half) from=0 to=1n
-meas tran tap_low_v avg v(tune_low) from=189.5n to=202n
-meas tran tap_high_v avg v(tune_high) from=189.5n to=202n
-meas tran offset_low trig v(ref) val=$&halfway rise=16 targ v(div_low) val=$&halfway rise=16
-meas tran offset_high trig v(ref) val=$&halfway rise=16 targ v(div_high) val=$&halfway rise=16
-meas tran earlier_low trig v(ref) val=$&halfway rise=11 targ v(div_low) val=$&halfway rise=11
-meas tran earlier_high trig v(ref) val=$&halfway rise=11 targ v(div_high) val=$&halfway rise=11
-meas tran charge_low integ i(vtune_low) from=189.5n to=202n
-meas tran charge_high integ i(vtune_high) from=189.5n to=202n
+meas tran tap_low_v avg v(tune_low) from=264.5n to=277n
+meas tran tap_high_v avg v(tune_high) from=264.5n to=277n
+meas tran offset_low trig v(ref) val=$&halfway rise=22 targ v(div_low) val=$&halfway rise=22
+meas tran offset_high trig v(ref) val=$&halfway rise=22 targ v(div_high) val=$&halfway rise=22
+meas tran earlier_low trig v(ref) val=$&halfway rise=17 targ v(div_low) val=$&halfway rise=17
+meas tran earlier_high trig v(ref) val=$&halfway rise=17 targ v(div_high) val=$&halfway rise=17
+meas tran charge_low integ i(vtune_low) from=264.5n to=277n
+meas tran charge_high integ i(vtune_high) from=264.5n to=277n
 
 let offset_low_ps = offset_low * 1e12
 let offset_high_ps = offset_high * 1e12
