@@ -86,7 +86,8 @@ let offset_low_ps = offset_low * 1e12
 let offset_high_ps = offset_high * 1e12
 let drift_ends_ps = max(abs(offset_low - earlier_low), abs(offset_high - earlier_high)) * 1e12
 let charge_ends_fc = max(abs(charge_low), abs(charge_high)) * 1e15
-let static_phase_error_ends_ps = max(abs(offset_low), abs(offset_high)) * 1e12
+* an edge still moving over the last five cycles counts against the row
+let static_phase_error_ends_ps = max(abs(offset_low), abs(offset_high)) * 1e12 + drift_ends_ps
 print tap_low_v tap_high_v offset_low_ps offset_high_ps drift_ends_ps charge_ends_fc static_phase_error_ends_ps
 .endc
 .end
