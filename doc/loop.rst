@@ -206,9 +206,7 @@ Results at the corners
 ----------------------
 
 Model figures from the blocks bench (``signoff sim signoff/pll.toml blocks --corner X -j 1``), on the
-schematic's block results at that corner. At tt and ff_cold they come from the whole bench. At ss_hot
-the model part was rerun with its final code on the same run's block results, after the whole bench
-had run it with an earlier form of the temperature cases.
+schematic's block results at that corner, each from one run of the whole bench.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +253,7 @@ had run it with an earlier form of the temperature cases.
      - 1
      - 1
    * - ``model_cpu_s``
-     - 252
+     - 233
      - 417
      - 243
 
