@@ -27,7 +27,7 @@ plots: venv
 	$(RUN) -m kazan.plots --from $(BLOCKS_RUN) doc/tuning_tt.png
 	$(RUN) -m kazan.benches.loop --plot $(SETTLE_RUNS)/tt/spec/loop/tt doc/lock_tt.png
 
-# whole transistor deck from the preset to settling, 30 to 60 minutes of CPU a corner
+# whole transistor deck from the preset to settling, about 25 minutes of CPU a corner
 loop-settle: venv
 	signoff sim signoff/pll.toml loop --corner $(CORNER) -j 1 --out $(SETTLE_RUNS)/$(CORNER)
 	$(RUN) -m kazan.benches.loop --settle $(SETTLE_RUNS)/$(CORNER)/spec/loop/$(CORNER)
@@ -54,9 +54,9 @@ check: test
 	@$(MAKE) --no-print-directory signoff
 
 # each block's shortest bench at the crossings of the specification's ranges, recorded in doc/crossings.rst
-# the divider's cells hold no resistor or capacitor of the kit, so its benches skip the passives' own crossings
-CROSSINGS := ss_cold,ff_hot_low,ss_hot_passives_low,ff_cold_passives_high
-PASSIVE_CROSSINGS := ss_cold_passives_low,ff_hot_low_passives_high
+# the divider's cells hold no resistor or capacitor of the kit, so at crossings of the passives alone it is at a sign-off corner
+DIVIDER_CROSSINGS := ss_cold,ff_hot_low
+CROSSINGS := $(DIVIDER_CROSSINGS),ss_hot_passives_low,ff_cold_passives_high,ss_cold_passives_low,ff_hot_low_passives_high
 CROSSING_BENCHES := vco output bias pump pump_ends pump_release
 DIVIDER_CROSSING_BENCHES := divider divider_margin
 CROSSING_RUNS ?= build/crossings
@@ -64,9 +64,9 @@ CROSSING_RUNS ?= build/crossings
 .PHONY: crossings
 crossings: venv
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS),$(PASSIVE_CROSSINGS) -j 1 --out $(CROSSING_RUNS)/$$bench || status=1; \
-	done; for bench in $(DIVIDER_CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 1 --out $(CROSSING_RUNS)/$$bench || status=1; \
+	done; for bench in $(DIVIDER_CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $(DIVIDER_CROSSINGS) -j 1 --out $(CROSSING_RUNS)/$$bench || status=1; \
 	done; exit $$status
 
 clean:
