@@ -6,9 +6,8 @@ The sign-off corners pair slow devices with 125 °C and 1.71 V (``ss_hot``) and 
 ranges of process, supply, temperature and passives also allow their crossings. Each block's
 shortest bench was run once at up to six of them, outside CI, by ``make crossings``, which runs the
 configuration ``benches/crossings.toml`` with one ngspice thread. That configuration has no rows, so
-signoff judges nothing there. Every figure below was compared by hand with the specification's
-limit or the project's own row of the same figure, and all are from the schematic with estimated
-wire loads.
+signoff judges nothing there. The tables set each figure beside the specification's limit or the
+project's own row of the same figure, and all are from the schematic with estimated wire loads.
 
 Crossings
 ---------
