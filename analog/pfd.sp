@@ -43,6 +43,10 @@ xup_tn up_pass vdd up_state vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xup_tp up_pass vss up_state vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xup_n4 upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xup_p4 upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* gate loads that match the dn drivers' strong NMOS, so that both state nodes switch at the same time
+* the pass gate shows the final driver's gate to the state node, and the unequal loads alone made dn steer about 20 ps early
+xup_load_middle vss up_middle vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xup_load_pass vss up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 
 * dn flip-flop, a copy of the up flip-flop with its drivers skewed the other way for the PMOS steering switches
 xdn_pa1 dn_arm_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -63,6 +67,9 @@ xdn_tn dn_pass vdd dn_state vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xdn_tp dn_pass vss dn_state vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdn_n4 dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdn_p4 dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* gate loads that match the up drivers' strong PMOS, at 0.6 of the width difference, where the static error is centred over the corners
+xdn_load_middle vdd dn_middle vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=5.02 ps=10.04
+xdn_load_pass vdd dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=5.02 ps=10.04
 
 * reset when both are set or while held
 xboth_n1 both up_state both_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
