@@ -26,8 +26,10 @@ Findings on the plan
      - A 0.64 MHz crossover for a 1.0 MHz closed-loop bandwidth (R 13.4 kOhm, C1 72 pF, C2
        5.2 pF at 50 uA and 200 MHz/V). The model reports crossover, margin and -3 dB bandwidth.
      - A model test on an analytic second-order loop whose crossover and -3 dB point differ,
-       with a halved gain, and the bandwidth rows at every corner and both channels.
-     - pending, with the z-domain model
+       with a halved gain (``tests/test_loop.py``), and the bandwidth rows at every corner and
+       both channels (``blocks`` bench, model).
+     - test exists. The channels at each corner's own temperature read 0.90 to 1.00 MHz, and the
+       rows stay open for finding 21.
    * - 2
      - A PFD of kit flip-flops resets in 0.4 ns at tt and 0.8 ns at ss_hot, so the overlap
        alone breaks the static phase error budget.
@@ -37,15 +39,16 @@ Findings on the plan
      - ``pump`` bench, overlap and static phase error at every corner and with ten mismatch
        samples. The run at ss and -40 °C gave 189 ps of overlap and 15.6 ps (pump bench,
        schematic).
-     - exists, the mismatch row is still open
+     - exists, the mismatch row is met since the PFD's drivers were loaded alike
    * - 3
      - A two-window binary band search can return only three of the four bands, so a corner
        shift of 1.1% or more sends the lock point out of the lock window.
      - serious
      - Calibration stores each band's counts. A relock predicts the band, confirms it with a
        256-cycle window and steps once to a neighbour if needed.
-     - cocotb cases with the model's bands shifted by ±2.5% and ±4.5% at both channels.
-     - pending, with the control logic
+     - cocotb cases ``shift_plus_2p5``, ``shift_minus_2p5``, ``shift_plus_4p5`` and
+       ``shift_minus_4p5`` of the ``logic`` bench, at both channels.
+     - exists, the cases pass
    * - 4
      - With pfet_01v8 the varactor's transition lies above the pump's ceiling, so Kvco inside
        the lock window is far below plan.
@@ -70,17 +73,17 @@ Findings on the plan
      - serious
      - A unity-gain buffer drives ``tune`` from the selected tap and settles within 1 µs at
        ss_hot. The sequencer waits 2 µs after each tap change.
-     - ``tune_preset`` and filter settling at ss_hot in the ``blocks`` bench. The cocotb
-       calibration case with the tap's settling is pending with the control logic.
-     - bench exists, cocotb case pending
+     - ``tune_preset`` and filter settling at ss_hot in the ``blocks`` bench, and the cocotb
+       case ``tap_settling`` of the ``logic`` bench.
+     - exists, the case passes
    * - 7
      - A 64-cycle window that reads 64, 63, 64, 64 reports lock on a loop railed 0.3% off, and
        loss of lock needed two counts, which cannot happen below 1.56%.
      - serious
      - Gapless counting by a sampled Gray counter. Lock after 16 windows with no slip, loss of
        lock on any slip.
-     - cocotb cases with tune clamped 0.3% off and with ±30 ps of phase error.
-     - pending, with the control logic
+     - cocotb cases ``railed_and_slip`` and ``jitter_skew_sweep`` of the ``logic`` bench.
+     - exists, the cases pass
    * - 8
      - A 1024-cycle calibration window gives 25 counts, so one count is 4% and the
        synchroniser can add another.
@@ -88,8 +91,9 @@ Findings on the plan
      - 4096-cycle windows at cold start only, about 130 counts. The spread is budgeted as a
        product.
      - cocotb calibration of the lowest-gain band with ``div_clk`` stepped across the sampling
-       edges, and the model's bandwidth taken from the codes that the logic writes.
-     - pending, with the control logic and the model
+       edges (``sampling_edge_steps``), and the model's bandwidth taken from the codes that the
+       logic writes (``blocks`` bench). The windows are now 8192 cycles, for finding 21.
+     - exists, the case passes
    * - 9
      - A transistor run from a tap cannot settle up to 50 MHz of error in 2 µs, and 8 µs would
        take 40 to 80 minutes a corner.
@@ -103,8 +107,9 @@ Findings on the plan
        with the revised Kvco and bandwidth.
      - minor
      - Jitter budget updated, total still 0.8 ps against 1.5 ps.
-     - The noise table by source in the ``blocks`` bench.
-     - pending, with the noise model
+     - The noise table by source in the ``blocks`` bench. At ss_hot the resistor's part is
+       0.58 ps of a 0.83 ps total, an estimate from simulated sensitivities and device noise.
+     - exists, the jitter row is met
 
 Cases from a second review
 --------------------------
@@ -133,8 +138,8 @@ shortest bench that shows it where the part exists.
        within 2.7% over -40 to 125 °C at every process corner run.
      - Rows ``bias_temperature_pump`` and ``bias_temperature_vco`` of ``signoff/pll.toml``
        (``blocks`` bench). The bandwidth case calibrated at one temperature extreme and run at
-       the other is pending with the model.
-     - fixed, model case pending
+       the other is in the model part of the ``blocks`` bench.
+     - fixed, the model case runs and its rows are open (finding 21)
    * - 12
      - In lock, ``div_clk`` and ``ref_in`` rise within tens of picoseconds of each other, so the
        lock detector can sample the Gray counter while it changes and read 63 or 65 for a
@@ -142,8 +147,9 @@ shortest bench that shows it where the part exists.
      - serious
      - The Gray counter is sampled on the falling edge of ``ref_clk``, half a period from its
        transitions in lock (see the control logic's description in ``doc/control.rst``).
-     - A cocotb case with jitter and a swept skew between the two clocks.
-     - pending, with the control logic
+     - The cocotb case ``jitter_skew_sweep`` of the ``logic`` bench, and the planted fault
+       ``lock_sample_rising`` that samples on the rising edge and fails it.
+     - exists, the case passes
    * - 13
      - With N = 30 the prescaler must never divide by 3. A swallow counter that lets one
        divide-by-3 through divides by 31 for both S = 0 and S = 1, and every row would still pass.
@@ -162,3 +168,114 @@ shortest bench that shows it where the part exists.
        together.
      - Row ``hold_charge`` of ``signoff/pll.toml`` (``pump_hold`` bench).
      - fixed
+
+Review of the first closed loop
+-------------------------------
+
+The first transistor loop and its benches were reviewed against the specification. Findings 15 to
+20 came first, and 21 to 24 from a second reading of the revised plan against the budgets of loop
+gain, calibration and lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 24 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 15
+     - The loop bench preset ``tune`` to the VCO bench's lock voltage, 0.11% off the loop's own,
+       and ran a fixed 3 µs. At ss_hot the run ended 39 ps off.
+     - serious
+     - The preset comes from short open-loop runs of the whole deck, within 0.02%, and is printed
+       (``preset_error_ppm``). The run lasts until the model with its gain 20% low locks, at least
+       3 µs, and lock also needs the last 20 cycles' mean within 3 ps of the 20 before.
+     - ``lock_corners`` at tt, ss_hot and ff_cold (``loop`` bench), and the whole-deck run of
+       ``make loop-settle`` at each corner.
+     - met. The loop bench locks at tt, ss_hot and ff_cold on commit 9cff1f1, and the whole-deck
+       runs locked at each corner on commit b4e2c5b (schematic).
+   * - 16
+     - The taps sat on the flat part of the curves, and the model took the tap-average slope, so
+       the lock points had up to a quarter more gain than calibration measured.
+     - serious
+     - Taps on the steep part, three-tap calibration with the parabola's slope at the predicted
+       crossing, and a model that takes the local slope at the lock point with the code that the
+       logic writes.
+     - Bandwidth and margin rows at every corner for both channels, with the cases calibrated at
+       one temperature extreme and run at the other (``blocks`` bench, model).
+     - exists. The rows are open, see finding 21.
+   * - 17
+     - Static phase error and its mismatch samples were run only at 1.0 V of ``tune``.
+     - serious
+     - A second pump deck holds lock at the low and the high preset tap, with the samples there
+       too.
+     - Rows ``static_phase_error_ends`` and ``static_phase_error_ends_mismatch`` of the
+       project's own (``pump_ends`` bench), and ``static_phase_error_mismatch``.
+     - ``static_phase_error_mismatch`` met, 27.3 ps in the worst of ten samples at tt after the
+       PFD's drivers were loaded alike (commit 9cff1f1). ``static_phase_error_ends`` met, and its
+       mismatch row open, since the pump's replica amplifier rings in most samples.
+   * - 18
+     - While ``tune_hold`` was high the pump's switched nodes floated, and the release stepped
+       ``tune`` by 100 mV at ss_hot. The step came almost wholly from the preset's pass gate,
+       whose channel charge and a fight with the bench's source put 1.25 pC on ``tune``.
+     - serious
+     - The switched nodes are parked at the dump node while held. The pass gate is smaller at the
+       same ratio of width to length, with half-size dummies on ``tune``.
+     - Row ``release_step`` of the project's own (``pump_release`` bench), at most 5 mV at the
+       low and the high tap at every corner.
+     - fixed, 1.2 to 2.1 mV (schematic)
+   * - 19
+     - Three block files began with bare words, which a plain ``.include`` reads as an element.
+     - minor
+     - Every block file begins with a comment line.
+     - ``tests/test_block_files.py`` includes each block with a plain ``.include``.
+     - fixed
+   * - 20
+     - The varactor library's step approximation took its plateaus from the whole table, no
+       method refused a non-positive amplitude, and ``fundamental`` was described as complex.
+     - minor
+     - Row-wise plateaus, a clear error for a non-positive amplitude, and a description that says
+       the real part is returned.
+     - ``tests/test_varactor.py`` with unequal rows and a zero amplitude.
+     - fixed
+   * - 21
+     - The gain spread missed the parabola's count error away from the middle tap, the drift of
+       the reference current times resistance and the code's rounding.
+     - serious
+     - Loop centred at 0.95 MHz, 8192-cycle windows, a code of 1.25 µA steps, and recalibration
+       while locked if the drift term exceeds ±10%.
+     - Model cases at both channels with worst-sign counts, a code at half a step and the crossing
+       at ±0.85 of a tap step, calibrated at one temperature extreme and run at the other
+       (``blocks`` bench).
+     - open. The varactor's transition moves about 0.25 V over temperature, so a held channel
+       slides along the curve and its Kvco changes by about 40%. The logic has no recalibration
+       while locked yet.
+   * - 22
+     - At ss_hot with the gain 22% low a 3 µs run did not settle, and the deck's CPU time made
+       the whole run too long for CI.
+     - serious
+     - CI takes the two-run form at every corner, and the whole-deck run is a recorded make
+       target.
+     - The lock reader on the model's ss_hot trace with the gain 20% low
+       (``tests/test_measure.py``), and the CPU time of each run in the README.
+     - fixed
+   * - 23
+     - Taps fixed by a current through a resistor could not follow the steep part at ff_cold, and
+       the band choice did not refuse a crossing above the top tap.
+     - serious
+     - Middle tap from a replica of the varactor's transition, outer taps at the pump's reference
+       current times a filter-matched resistor, compliance to VDD-0.2 V, and crossings outside
+       the outer taps refused.
+     - VCO bench at every corner and at the crossings, printing the slope of every band at each
+       tap, and the cocotb case ``crossing_above_top_tap``.
+     - fixed, the crossings are in ``doc/crossings.rst``
+   * - 24
+     - Half a tap step is 1.1% and half a band step 1.75%, against the 1% that the lock-time
+       budget assumed.
+     - minor
+     - Lock-time budget of about 12 µs, and 17 µs on the band-step path.
+     - Model lock time from preset codes with a band-step relock (``blocks`` bench, model).
+     - exists at 2.48 GHz, 17.5 µs at ss_hot. The band-step relock at 2.40 GHz is not built.
