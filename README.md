@@ -14,42 +14,102 @@ ref_in ──► pfd ──up/dn──► charge_pump ──► tune ──┬�
             │             cml_to_cmos                        cml_buffer ──► clk_out_p/n
             │                  ▼
             └── div_clk ◄── program_counter, swallow_counter ◄─mc─► prescaler (2/3)
+                   │
+                   └──► pll_ctrl (ref_clk, registers) ──► band, pump_code, tune_hold, tune_sel, P, S
 ```
 
-Kvco is negative, because the varactor capacitance rises with tune. The PFD's `up` output (reference leads) therefore drives the pump's sink and `dn` its source. Each block is a hand-written SPICE subcircuit in `analog/`. The top level `analog/pll.sp` joins them with an estimated wire capacitance on every net between blocks. The coil is a pi model of ideal elements and stays outside any drawn block.
+Kvco is negative, because the varactor capacitance rises with tune. The PFD's `up` output (reference leads) therefore drives the pump's sink and `dn` its source. Each block is a hand-written SPICE subcircuit in `analog/`. The top level `analog/pll.sp` joins them with an estimated wire capacitance on every net between blocks. The coil is a pi model of ideal elements and stays outside any drawn block. The control logic `pll_ctrl` in `rtl/` is synthesisable SystemVerilog clocked by the reference. It calibrates each band at three preset taps over 8192-cycle windows, chooses the band and writes the pump code from the local slope, releases `tune_hold`, and reports lock and loss of lock from a gapless Gray-coded count of `div_clk`.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from the CI run of `signoff run signoff/pll.toml` on commit 5e6e70b (verdict SIGNOFF OPEN). The worst of tt, ss_hot and ff_cold is given. Nothing is from an extracted layout yet, and the rows of the model are not built.
+Figures are from the CI run of `signoff run signoff/pll.toml` on commit cd76ff2 (verdict SIGNOFF OPEN, 1739 s of wall time on 8 cores, with an empty HOME on a fresh clone). Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads, and figures marked model from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise. Nothing is from an extracted layout yet.
 
-| row | limit | figure | corner | bench |
-|---|---|---|---|---|
-| band_low | at most 2.38 GHz | 2.350 GHz | ff_cold | blocks (VCO bench) |
-| band_high | at least 2.50 GHz | 2.553 GHz | ss_hot | blocks (VCO bench) |
-| band_overlap | at least 30% | 47.0% | ss_hot | blocks (VCO bench) |
-| lock_tt | locked | locked, 2.7 ps over the last 40 cycles | tt | loop, whole transistor deck |
-| lock_corners | locked | 39.6 ps off after 3 µs, unmet | ss_hot | loop, whole transistor deck (ff_cold locked, 3.3 ps) |
-| spur | at most -40 dBc | -94.8 dBc | ss_hot | blocks (PFD, pump and filter with the VCO bench's Kvco) |
-| static_phase_error | at most 30 ps | 13.7 ps | ff_cold | pump |
-| static_phase_error_mismatch | at most 30 ps | 33.2 ps, unmet | tt, sample 1 of 10 | pump |
-| power | at most 36 mW | 15.1 mW | tt | loop, whole transistor deck |
-| kvco_prediction | at most 20% | 1.14% | tt | blocks, varactor library against the VCO bench |
-| tuning_prediction (stretch) | at most 1% | 0.086% | tt | blocks, varactor library against the VCO bench |
-| divider_margin | at least 2.75 GHz | 3.61 GHz | ss_hot | blocks (divider bench) |
-| output_swing | at least 0.6 V | 0.976 V | ss_hot | blocks (output bench) |
-| bias_temperature_pump (own) | at most 5% | 2.14% | ff_cold | blocks (bias bench) |
-| divide_ratio_30, divide_ratio_31 (own) | exactly 30 and 31 | 30 and 31 | every corner | blocks (divider bench) |
-| hold_charge (own) | within ±1 fC a cycle | 0.042 fC | ff_cold | pump_hold |
+| row | limit | worst figure | where | bench | from | status |
+|---|---|---|---|---|---|---|
+| band_low | at most 2.38 GHz | 2.328 GHz | ff_cold | blocks | schematic | met |
+| band_high | at least 2.5 GHz | 2.553 GHz | ss_hot | blocks | schematic | met |
+| band_overlap | at least 30% | 51.61% | ss_hot | blocks | schematic | met |
+| lock_tt | at least 1 | locked | tt | loop | schematic | met |
+| lock_corners | at least 1 | locked | tt, ss_hot and ff_cold | loop | schematic | met |
+| lock_2g40 | at least 1 | locked | tt, ss_hot and ff_cold | blocks | model with the control logic | met |
+| bandwidth_low | at least 0.7 MHz | 0.615 MHz, and not printed at ss_hot | tt | blocks | model | missed |
+| bandwidth_high | at most 1.3 MHz | 1.526 MHz, and not printed at ss_hot | ff_cold | blocks | model | missed |
+| phase_margin | at least 55 deg | 54.48 deg, and not printed at ss_hot | ff_cold | blocks | model | missed |
+| jitter | at most 1.5 ps rms | 0.9058 ps rms | ss_hot | blocks | model | met |
+| jitter_stretch | at most 1.2 ps rms | 0.9058 ps rms | ss_hot | blocks | model | met, stretch |
+| lock_time | at most 20 us | 17.5 us | ss_hot | blocks | model with the control logic | met |
+| spur | at most -40 dBc | -98.09 dBc | ff_cold | blocks | schematic | met |
+| static_phase_error | at most 30 ps | 3.862 ps | tt | pump | schematic | met |
+| static_phase_error_mismatch | at most 30 ps | 27.33 ps | tt, sample 2 of 10 | pump | schematic | met |
+| power | at most 36 mW | 15.09 mW | tt, where the specification sets it | loop | schematic | met |
+| model_kvco | at most 20% | 1.673% | ff_cold | loop | schematic | met |
+| model_step | at most 20% | 17.98% | ff_cold | loop | schematic | met |
+| kvco_prediction | at most 20% | 0.7756% | ss_hot | blocks | schematic | met |
+| tuning_prediction | at most 1% | 0.08413% | tt | blocks | schematic | met, stretch |
+| divider_margin | at least 2.75 GHz | 3.612 GHz | ss_hot | blocks | schematic | met |
+| output_swing | at least 0.6 V | 0.9758 V | ss_hot | blocks | schematic | met |
+| logic_bench | at most 0 | 0 failures of 19 cases | no corner | logic | logic simulation | met |
+| logic_reset | at most 0 | 0 unknown outputs | no corner | logic | logic simulation | met |
+| flow_route | at most 0 | not measured | | flow | flow | not built |
+| flow_setup_slow | at least 0 ns | not measured | | flow | flow | not built |
+| flow_hold_slow | at least 0 ns | not measured | | flow | flow | not built |
+| flow_setup_fast | at least 0 ns | not measured | | flow | flow | not built |
+| flow_hold_fast | at least 0 ns | not measured | | flow | flow | not built |
+| bias_temperature_pump | at most 5% | 2.145% | ff_cold | blocks | schematic | met |
+| bias_temperature_vco | at most 5% | 1.771% | ss_hot | blocks | schematic | met |
+| divide_ratio_30 | exactly 30 | 30 | tt, ss_hot and ff_cold | divider | schematic | met |
+| divide_ratio_31 | exactly 31 | 31 | tt, ss_hot and ff_cold | divider | schematic | met |
+| hold_charge | within ±1 fC | 0.1977 fC | ff_cold | pump_hold | schematic | met |
+| static_phase_error_ends | at most 30 ps | 21.08 ps | ff_cold | pump_ends | schematic | met |
+| static_phase_error_ends_mismatch | at most 30 ps | 97.8 ps | tt, sample 8 of 10 | pump_ends | schematic | missed |
+| release_step | at most 5 mV | 1.967 mV | ff_cold | pump_release | schematic | met |
 
-The rows of bandwidth, phase margin, jitter, lock time, lock at 2.40 GHz and the model's agreement with the transistors wait for the z-domain model and the control logic, and the logic and flow rows for the logic itself. Every open item is in `signoff/pending`.
+The bandwidth and margin rows miss only in the cases of the model that are calibrated at one temperature extreme and run at the other. At each corner's own temperature the two channels read 0.90 to 1.00 MHz with 59.8 to 60.7° of margin (blocks bench, model). At ss_hot three of those cases lose lock, so the bench prints no figure for the three rows there. The varactor's transition moves about 0.25 V over temperature, and a channel held through the change slides along the curve, where Kvco changes by about 40% (`doc/loop.rst`). Every open item is in `signoff/pending`, with its best figure and reason.
 
-The whole transistor deck at tt took 1518 s of CPU for 3 µs in 377,775 time steps (KLU solver), under the 30 minutes beyond which the specification's two-run form replaces it. The CI run took 1820 s of wall time on 8 cores.
+### Lock on transistors at the corners
 
-![tuning curves at tt](doc/tuning_tt.png)
+The `loop` bench takes the specification's two-run form at every corner. It finds the preset from short open-loop runs of the whole deck with `tune` held, then runs the settling run `settle` (a stand-in oscillator and divider fitted at the corner, with the transistor PFD, pump, filter, preset and bias) and ten reference cycles of the whole transistor deck, `check` with a 100 ps phase step and `check_lock` without it. The model is compared with the difference of the two. Lock needs a phase error under 20 ps over the last 40 reference cycles, the mean of the last 20 within 3 ps of the 20 before, the right count in every cycle, and a run at least 3 µs long that lasts until the model with its gain 20% low passes the same test.
+
+The whole-deck run to settling is `make loop-settle CORNER=x`. It was run once at each corner on commit b4e2c5b, with the pump and PFD of that commit (schematic).
+
+| corner | verdict | worst of the last 40 cycles | mean | change of the half means | time steps | CPU |
+|---|---|---|---|---|---|---|
+| tt | locked | 8.7 ps | -8.3 ps | 0.41 ps | 381,730 | 1484 s |
+| ss_hot | locked | 18.3 ps | 16.9 ps | 0.86 ps | 381,748 | 1393 s |
+| ff_cold | locked | 19.1 ps | -18.9 ps | 0.08 ps | 381,709 | 1499 s |
+
+An earlier identical run took 1444 s at tt and 1402 s at ss_hot. Commit 9cff1f1 then loaded the PFD's up and dn drivers alike, which moved the pump bench's static phase error from 11.9, 15.7 and 14.7 ps to -3.9, 2.0 and -1.4 ps at tt, ss_hot and ff_cold (pump bench, schematic). The whole-deck runs were not repeated after it.
 
 ![lock transient at tt](doc/lock_tt.png)
 
-The two plots are written by `make plots` from the typical-corner runs of the blocks and loop benches. Those shown are from the CI run above. The lock plot gives the cycle mean of `tune`, because the tank's second harmonic reaches `tune` through the varactors, and the up and dn widths at half supply, where the skew of the PFD's drivers makes up read longer than dn.
+![lock transient at ss_hot](doc/lock_ss_hot.png)
+
+![lock transient at ff_cold](doc/lock_ff_cold.png)
+
+The lock plots are written by `make lock-plots` from the whole-deck runs above. They give the cycle mean of `tune`, because the tank's second harmonic reaches `tune` through the varactors, and the up and dn widths at half supply.
+
+### Tuning and phase noise
+
+![tuning curves at tt](doc/tuning_tt.png)
+
+![phase noise by source at ss_hot](doc/phase_noise.png)
+
+`make plots` writes the tuning plot from the typical-corner run of the blocks bench, and `make phase-noise-plot` the phase noise by source from a blocks run at ss_hot. The jitter is an estimate from simulated sensitivities and device noise (`doc/noise.rst`).
+
+### CPU time of the benches
+
+| bench | run | CPU time |
+|---|---|---|
+| blocks | every part, one run at each corner on the design before commit 9cff1f1 | 23.7 to 25.4 min |
+| blocks, model part | CI run, tt, ss_hot, ff_cold | 427, 228 and 225 s |
+| blocks, noise part | CI run, tt, ss_hot, ff_cold | 126, 175 and 146 s |
+| loop | CI run, tt, ss_hot, ff_cold | 717, 716 and 698 s |
+| loop, whole deck to settling (`make loop-settle`) | commit b4e2c5b, tt, ss_hot, ff_cold | 1484, 1393 and 1499 s |
+| pump | one run, tt, ss_hot, ff_cold (commit 9cff1f1) | 208, 245 and 226 s |
+| pump_ends | one run | about 2 min |
+| logic | all 19 cases and the reset check | 3.5 min |
+
+The CI run judges 10 mismatch samples of the pump and pump_ends benches at tt and every other row at three corners, and reruns the divider bench and the logic bench for the two planted faults (195 s of wall time).
 
 ## Ports
 
@@ -68,14 +128,14 @@ The two plots are written by `make plots` from the typical-corner runs of the bl
 
 ## Set-up
 
-The project needs ngspice, Python 3.11 with `venv`, GNU make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list `signoff/pending`.
+The project needs ngspice, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, GNU make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list `signoff/pending`.
 
 ```
 make          # typical-corner benches (blocks, pump, loop) and the plots
 make check    # the test command: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make` builds a virtual environment in `build/venv` from `requirements.txt`. The specification names the packages numpy, scipy and control for the model, and all three are served. `.ci/run` installs what CI needs and calls `make check`.
+`make` builds a virtual environment in `build/venv` from `requirements.txt`. The specification names the packages numpy, scipy and control for the model, and all three are served, with cocotb for the logic bench and matplotlib for the plots. `.ci/run` installs what CI needs and calls `make check`.
 
 ## Verification
 
@@ -83,12 +143,19 @@ The configuration `signoff/pll.toml` is of kind models. It includes the locked l
 
 | bench | kind | what it runs |
 |---|---|---|
-| blocks | command, `python -m kazan.blocks` | VCO bands and Kvco within the pump's compliance, varactor C-V sweeps and the large-signal prediction, divider ratio and margin, output swing, preset taps and settling, bias currents |
-| loop | command, `python -m kazan.blocks --loop` | the VCO sweep for the lock voltage, then the whole transistor deck at 2.48 GHz for 3 µs |
+| blocks | command, `python -m kazan.blocks` | VCO bands and Kvco within the pump's compliance with each band's slope at its taps, varactor C-V sweeps and the large-signal prediction, divider margin, output swing, preset taps and settling, bias currents, the pump's spur, then the loop model with `pll_ctrl` in cocotb around the plant at that corner's parameters (bandwidth, margin, lock time, lock at 2.40 GHz), and the jitter estimate |
+| loop | command, `python -m kazan.blocks --loop` | the VCO sweep, the preset from open-loop runs of the whole deck, the settling run and the ten whole-deck cycles against the model |
+| divider | command, `python -m kazan.blocks --parts ratio` | tank cycles in each `div_clk` period with S = 0 and S = 1 |
 | pump | deck, `benches/pump.sp` | PFD, pump and filter held at lock, with ten fixed-seed mismatch samples at tt |
+| pump_ends | deck, `benches/pump_ends.sp` | the same at the low and the high preset tap, the ends of the lock window |
+| pump_hold | deck, `benches/pump_hold.sp` | charge on `tune` while `tune_hold` is high |
+| pump_release | deck, `benches/pump_release.sp` | the step of `tune` when `tune_hold` falls, at the low and the high tap |
+| logic | command, `python -m kazan.logic` | the cocotb cases of `pll_ctrl` in Icarus around the plant, and the reset check |
 
-The loop bench presets `tune` and the filter's integrating node to the lock voltage that the VCO bench finds at that corner, within 0.1% in frequency, and starts the reference 100 ps ahead of the first divided edge. Lock means a phase error under 20 ps over the last 40 reference cycles, with 31 tank cycles in each. The bench prints its time steps (`loop_time_steps`) and its CPU time (`loop_cpu_s`).
+The rows of the project's own beside the specification's are `bias_temperature_pump`, `bias_temperature_vco`, `divide_ratio_30`, `divide_ratio_31`, `hold_charge`, `static_phase_error_ends`, `static_phase_error_ends_mismatch` and `release_step`. The planted faults are a swallow counter that ignores `swallow` (caught by `divide_ratio_30`) and a lock detector whose first synchroniser stage samples on the rising edge of `ref_clk` (caught by `logic_bench`).
 
-The behavioural stand-ins in `benches/behavioural/` have the ports of the blocks. The loop was first closed on them and then on transistors, one group of blocks at a time (`kazan.benches.loop --behavioural`).
+The control logic is described in `doc/control.rst`, the loop model in `doc/loop.rst`, the jitter estimate in `doc/noise.rst`, and the runs at the crossings of process, supply, temperature and passives in `doc/crossings.rst`. Those crossings run outside CI with `make crossings`.
+
+The behavioural stand-ins in `benches/behavioural/` have the ports of the blocks. The loop was first closed on them and then on transistors, one group of blocks at a time. The settling run uses the stand-in oscillator and divider of `benches/behavioural/settling/`, fitted at each corner.
 
 Design failures met on the way are kept in `doc/notes/`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`.
