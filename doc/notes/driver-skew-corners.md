@@ -6,4 +6,4 @@ Raising the pull-up of up and upb from 6 to 8 um centred the charge error betwee
 
 The closed-loop figure also depends on the time step. At a 10 ps maximum step the tt result was 10.5 ps against 13.6 ps at the bench's 50 ps, so the bench figures carry about 3 ps of numerical error. A finer step was tried and dropped, because pulse breakpoints near 1 us then stalled the time step and a smooth reference ran 7 minutes a corner.
 
-The rest of the offset came from the unequal loads of the up and dn drivers, not from the ratio of NMOS to PMOS drive. Dummy gates that load both alike bring the pump bench's static phase error to -3.9, 2.0 and -1.4 ps at tt, ss_hot and ff_cold (pump-static-offset.md, commit 9cff1f1).
+The rest of the offset came from the unequal loads of the up and dn drivers, not from the ratio of NMOS to PMOS drive. Dummy gates that load both alike bring the pump bench's static phase error to -3.9, 2.0 and -1.4 ps at tt, ss_hot and ff_cold (note "Static phase error from the PFD's unequal driver loads", commit 9cff1f1).

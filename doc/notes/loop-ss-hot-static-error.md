@@ -6,4 +6,4 @@ With the pump of commit 7d30ec2 the loop bench's settling run at ss_hot ends at 
 
 The fix belongs to the pump and PFD, where the static phase error at the window's ends is being mended against the specification's 30 ps. The lock test holds at 20 ps, so the loop needs the static error at ss_hot and ff_cold well inside 20 ps, with room for the whole deck's extra 2 ps over the settling run at ss_hot.
 
-Commit 9cff1f1 mended the cause in the PFD (note "PFD drivers loaded alike" in pump-static-offset.md). The loop bench's settling run at ss_hot then ends at 10.6 ps and the loop locks at tt, ss_hot and ff_cold (loop bench, schematic, CI run of commit cd76ff2).
+Commit 9cff1f1 mended the cause in the PFD (note "Static phase error from the PFD's unequal driver loads"). The loop bench's settling run at ss_hot then ends at 10.6 ps and the loop locks at tt, ss_hot and ff_cold (loop bench, schematic, CI run of commit cd76ff2).
