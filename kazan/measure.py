@@ -19,6 +19,14 @@ def crossings(time, signal, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def pulse_widths(time, signal, level):
+    """Start and width of each high pulse that begins and ends inside the run."""
+    rising, falling = crossings(time, signal, level), crossings(time, signal, level, rising=False)
+    ends = numpy.searchsorted(falling, rising, side="right")
+    whole = ends < falling.size
+    return rising[whole], falling[ends[whole]] - rising[whole]
+
+
 def phase_errors(reference_edges, divided_edges):
     """For each reference edge, the nearest divided edge's time less the reference edge's."""
     reference_edges, divided_edges = numpy.asarray(reference_edges, float), numpy.asarray(divided_edges, float)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 
 from kazan.loop import Loop
-from kazan.measure import crossings, frequency
+from kazan.measure import crossings, frequency, pulse_widths
 from kazan.spice import ROOT, SimulationError, read_table
 
 BOLTZMANN = 1.380649e-23
@@ -329,11 +329,10 @@ def switched(spectrum, duty, reference, at):
 
 def pulses(time, signal, level):
     """Widths of the high pulses of a signal that begin and end inside the run."""
-    rising, falling = crossings(time, signal, level), crossings(time, signal, level, rising=False)
-    widths = [falling[falling > start][0] - start for start in rising if numpy.any(falling > start)]
-    if not widths:
+    _, widths = pulse_widths(time, signal, level)
+    if widths.size == 0:
         raise SimulationError("no whole pulse in the run")
-    return numpy.array(widths)
+    return widths
 
 
 def edge_slopes(time, signal, level):

@@ -176,3 +176,15 @@ def test_lock_reader_on_the_slow_ss_hot_model():
     earlier = lock_of(errors[:-1])
     assert earlier["inside"] and earlier["counted"] and not earlier["settled"]
     assert earlier["mean_change"] == pytest.approx(3e-12, abs=0.1e-12)
+
+
+def test_pulse_widths_keep_only_whole_pulses():
+    from kazan.measure import pulse_widths
+
+    time = numpy.linspace(0, 10e-9, 10001)
+    # high at the start and at the end, with two whole pulses between
+    signal = numpy.where((time < 1e-9) | ((time > 3e-9) & (time < 4e-9)) | ((time > 6e-9) & (time < 6.5e-9))
+                         | (time > 9e-9), 1.8, 0.0)
+    starts, widths = pulse_widths(time, signal, 0.9)
+    assert starts == pytest.approx([3e-9, 6e-9], abs=2e-12)
+    assert widths == pytest.approx([1e-9, 0.5e-9], abs=2e-12)

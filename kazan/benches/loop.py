@@ -467,13 +467,6 @@ def whole_settle(folder, minutes=240):
     return result, verdict
 
 
-def pulse_widths(time, signal, level):
-    rising, falling = measure.crossings(time, signal, level), measure.crossings(time, signal, level, rising=False)
-    falling = falling[falling > rising[0]] if rising.size else falling
-    count = min(rising.size, falling.size)
-    return rising[:count], falling[:count] - rising[:count]
-
-
 def plot(table, path, vdd=1.8, title=None):
     import matplotlib
 
@@ -496,7 +489,7 @@ def plot(table, path, vdd=1.8, title=None):
     axes[1].axhspan(-20, 20, color="0.9")
     axes[1].set_ylabel("div - ref (ps)")
     for column, name in ((5, "up"), (6, "dn")):
-        starts, widths = pulse_widths(time, table[:, column], vdd / 2)
+        starts, widths = measure.pulse_widths(time, table[:, column], vdd / 2)
         axes[2].semilogy(starts * 1e6, widths * 1e12, ".", markersize=2, label=name)
     axes[2].set_ylabel("width at vdd/2 (ps)")
     axes[2].legend(loc="upper right")
