@@ -28,8 +28,8 @@ Findings on the plan
      - A model test on an analytic second-order loop whose crossover and -3 dB point differ,
        with a halved gain (``tests/test_loop.py``), and the bandwidth rows at every corner and
        both channels (``blocks`` bench, model).
-     - test exists. The channels at each corner's own temperature read 0.90 to 1.00 MHz, and the
-       rows stay open for finding 21.
+     - test exists. The channels at each corner's own temperature read 0.90 to 1.00 MHz
+       (``blocks`` bench, CI run of commit cd76ff2, model), and the rows stay open for finding 21.
    * - 2
      - A PFD of kit flip-flops resets in 0.4 ns at tt and 0.8 ns at ss_hot, so the overlap
        alone breaks the static phase error budget.
@@ -108,7 +108,8 @@ Findings on the plan
      - minor
      - Jitter budget updated, total still 0.8 ps against 1.5 ps.
      - The noise table by source in the ``blocks`` bench. At ss_hot the resistor's part is
-       0.58 ps of a 0.83 ps total, an estimate from simulated sensitivities and device noise.
+       0.58 ps of a 0.83 ps total (``blocks`` bench at ss_hot before commit 9cff1f1, model), an
+       estimate from simulated sensitivities and device noise.
      - exists, the jitter row is met
 
 Cases from a second review
@@ -215,18 +216,19 @@ gain, calibration and lock.
      - Rows ``static_phase_error_ends`` and ``static_phase_error_ends_mismatch`` of the
        project's own (``pump_ends`` bench), and ``static_phase_error_mismatch``.
      - ``static_phase_error_mismatch`` met, 27.3 ps in the worst of ten samples at tt after the
-       PFD's drivers were loaded alike (commit 9cff1f1). ``static_phase_error_ends`` met, and its
+       PFD's drivers were loaded alike (``pump`` bench, CI run of commit cd76ff2, schematic). ``static_phase_error_ends`` met, and its
        mismatch row open, since the pump's replica amplifier rings in most samples.
    * - 18
      - While ``tune_hold`` was high the pump's switched nodes floated, and the release stepped
        ``tune`` by 100 mV at ss_hot. The step came almost wholly from the preset's pass gate,
-       whose channel charge and a fight with the bench's source put 1.25 pC on ``tune``.
+       whose channel charge and a fight with the bench's source put 1.25 pC on ``tune`` (a charge
+       probe of the release at ss_hot on the earlier cells, schematic, note "Step on tune at the release of tune_hold").
      - serious
      - The switched nodes are parked at the dump node while held. The pass gate is smaller at the
        same ratio of width to length, with half-size dummies on ``tune``.
      - Row ``release_step`` of the project's own (``pump_release`` bench), at most 5 mV at the
        low and the high tap at every corner.
-     - fixed, 1.2 to 2.1 mV (schematic)
+     - fixed, 1.2 to 2.1 mV (``pump_release`` bench, CI run of commit cd76ff2, schematic)
    * - 19
      - Three block files began with bare words, which a plain ``.include`` reads as an element.
      - minor
@@ -278,4 +280,5 @@ gain, calibration and lock.
      - minor
      - Lock-time budget of about 12 µs, and 17 µs on the band-step path.
      - Model lock time from preset codes with a band-step relock (``blocks`` bench, model).
-     - exists at 2.48 GHz, 17.5 µs at ss_hot. The band-step relock at 2.40 GHz is not built.
+     - exists at 2.48 GHz, 17.5 µs at ss_hot (``blocks`` bench, CI run of commit cd76ff2, model
+       with the control logic). The band-step relock at 2.40 GHz is not built.
