@@ -22,7 +22,7 @@ Kvco is negative, because the varactor capacitance rises with tune. The PFD's `u
 
 ## Results
 
-Figures are from the CI run of `signoff run signoff/pll.toml` on commit cd76ff2 (verdict SIGNOFF OPEN, 1739 s of wall time on 8 cores, with an empty HOME on a fresh clone). Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads, and figures marked model from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise. Nothing is from an extracted layout yet.
+Figures are from the CI run of `signoff run signoff/pll.toml` on commit 6ce42b0 (verdict SIGNOFF OPEN, 1878 s of wall time on 8 cores, with an empty HOME on a fresh clone). A first run on commit cd76ff2 gave the same figures in 1739 s. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads, and figures marked model from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise. Nothing is from an extracted layout yet.
 
 | row | limit | worst figure | where | bench | from | status |
 |---|---|---|---|---|---|---|
@@ -101,9 +101,9 @@ The lock plots are written by `make lock-plots` from the whole-deck runs above. 
 | bench | run | CPU time |
 |---|---|---|
 | blocks | every part, one run at each corner on the design before commit 9cff1f1 | 23.7 to 25.4 min |
-| blocks, model part | CI run, tt, ss_hot, ff_cold | 427, 228 and 225 s |
-| blocks, noise part | CI run, tt, ss_hot, ff_cold | 126, 175 and 146 s |
-| loop | CI run, tt, ss_hot, ff_cold | 717, 716 and 698 s |
+| blocks, model part | CI run of cd76ff2, tt, ss_hot, ff_cold | 427, 228 and 225 s |
+| blocks, noise part | CI run of cd76ff2, tt, ss_hot, ff_cold | 126, 175 and 146 s |
+| loop | CI run of cd76ff2, tt, ss_hot, ff_cold | 717, 716 and 698 s |
 | loop, whole deck to settling (`make loop-settle`) | commit b4e2c5b, tt, ss_hot, ff_cold | 1484, 1393 and 1499 s |
 | pump | one run, tt, ss_hot, ff_cold (commit 9cff1f1) | 208, 245 and 226 s |
 | pump_ends | one run | about 2 min |
