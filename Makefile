@@ -6,7 +6,7 @@ BLOCKS_RUN ?= build/signoff/pll.sim.blocks/spec/blocks/tt
 SETTLE_RUNS ?= build/settle
 CORNER ?= tt
 
-.PHONY: all venv typical plots lock-plots loop-settle check test signoff clean
+.PHONY: all venv typical plots lock-plots loop-settle check test signoff clean layout layout-plot
 
 all: typical plots
 
@@ -42,6 +42,15 @@ phase-noise-plot: venv
 lock-plots: venv
 	@for corner in tt ss_hot ff_cold; do \
 		$(RUN) -m kazan.benches.loop --plot $(SETTLE_RUNS)/$$corner/spec/loop/$$corner doc/lock_$$corner.png || exit 1; done
+
+# prescaler layout from the kit's device generators in Magic
+layout: build/layout/prescaler.gds
+
+build/layout/prescaler.gds: layout/prescaler.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/prescaler.tcl < /dev/null
+
+layout-plot: build/layout/prescaler.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/prescaler.gds doc/prescaler_layout.png
 
 test: venv
 	$(RUN) -m pytest -q
