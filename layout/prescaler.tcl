@@ -174,7 +174,7 @@ foreach side {-1 1} {
     column $x [gate n [expr {$side < 0 ? 1.5 : 1}] bottom [expr {$side * 5.045}] $x] [land clk $x]
 }
 track clk -4.81 4.81
-column 0 [lindex $vss_rail 0] [land clk 0]
+column 0 [expr {[lindex $vss_rail 0] + 0.16}] [land clk 0]
 
 # second stage outputs a_second and b_second
 foreach side {-1 1} {
@@ -262,7 +262,7 @@ proc pin {name layer x y} {
     port make
 }
 pin vdd metal1 0 [expr {[lindex $vdd_rail 1] - 0.07}]
-pin vss metal1 0 [expr {[lindex $vss_rail 0] + 0.07}]
+pin vss metal1 -2.00 [expr {[lindex $vss_rail 0] + 0.07}]
 pin clk metal2 0 [expr {[lindex $vss_rail 0] + 0.10}]
 pin mc metal2 5.84 -1.75
 pin out metal2 -8.30 -1.75
