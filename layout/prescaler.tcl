@@ -171,7 +171,8 @@ foreach side {-1 1} {
     set x [expr {$side * 2.38}]
     column $x [gate p 3 bottom [expr {$side * 2.145}] $x] [land clk $x]
     set x [expr {$side * 4.81}]
-    column $x [gate n [expr {$side < 0 ? 1.5 : 1}] bottom [expr {$side * 5.045}] $x] [land clk $x]
+    set tail [expr {$side < 0 ? 1.5 : 1}]
+    column $x [gate n $tail bottom [expr {$side * 5.045}] $x] [land clk $x]
 }
 track clk -4.81 4.81
 column 0 [expr {[lindex $vss_rail 0] + 0.16}] [land clk 0]
@@ -181,8 +182,10 @@ foreach side {-1 1} {
     set x [expr {$side * 1.355}]
     column $x [drain p $x] [drain n $x]
     land second $x
+    set last [expr {$side < 0 ? 3 : 2}]
+    set tail [expr {$side < 0 ? 1.5 : 1}]
     set x [expr {$side * 4.35}]
-    column $x [gate p 2 bottom [expr {$side * 5.045}] $x] [gate n 1 top [expr {$side * 4.57}] $x]
+    column $x [gate p $last bottom [expr {$side * 5.045}] $x] [gate n $tail top [expr {$side * 4.57}] $x]
     land second $x
     track second [expr {min($side * 1.355, $side * 4.35)}] [expr {max($side * 1.355, $side * 4.35)}]
 }
