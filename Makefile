@@ -55,7 +55,7 @@ layout-plot: build/layout/prescaler.gds
 test: venv
 	$(RUN) -m pytest -q
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test

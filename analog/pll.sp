@@ -48,7 +48,7 @@ xbuffer vdd vss tank_p tank_n clk_out_p clk_out_n ibias_cml cml_buffer
 cw_clk_out_p clk_out_p vss 15f
 cw_clk_out_n clk_out_n vss 15f
 xconverter vdd vss tank_p tank_n vco_clk ibias_conv cml_to_cmos
-cw_vco_clk vco_clk vss 3f
+* the converter's output stage abuts the prescaler, whose drawn cell carries vco_clk's wire as its clock spine
 xprescaler vdd vss vco_clk mc prescaled prescaler
 cw_prescaled prescaled vss 3f
 cw_mc mc vss 2f

@@ -28,7 +28,6 @@ cw_ibias_conv ibias_conv vss 20f
 
 * divider chain as in pll
 xconverter vdd_converter vss tank_p tank_n vco_clk ibias_conv cml_to_cmos
-cw_vco_clk vco_clk vss 3f
 xprescaler vdd_prescaler vss vco_clk mc prescaled prescaler
 cw_prescaled prescaled vss 3f
 cw_mc mc vss 2f

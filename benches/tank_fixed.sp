@@ -26,7 +26,6 @@ cadc_p clk_out_p vss 250f
 cadc_n clk_out_n vss 250f
 cw_ibias_cml ibias_cml vss 20f
 xconverter vdd vss tank_p tank_n vco_clk ibias_conv cml_to_cmos
-cw_vco_clk vco_clk vss 3f
 cprescaler vco_clk vss 15f
 cw_ibias_conv ibias_conv vss 20f
 
