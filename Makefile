@@ -71,7 +71,7 @@ DIVIDER_CROSSING_BENCHES := divider divider_margin
 CROSSING_RUNS ?= build/crossings
 
 .PHONY: crossings
-crossings: venv
+crossings: venv layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 1 --out $(CROSSING_RUNS)/$$bench || status=1; \
 	done; for bench in $(DIVIDER_CROSSING_BENCHES); do \
