@@ -114,8 +114,6 @@ load prescaler -silent
 # flip-flop a lies left of the clock spine at x = 0 and flip-flop b is its mirror, so the clock branches are equal
 # stacked gates sit 0.475 um apart, the kit's finger pitch with alternate poly contacts
 foreach side {-1 1} {
-    set last [expr {$side < 0 ? 3 : 2}]
-    set tail [expr {$side < 0 ? 1.5 : 1}]
     # precharge
     pmos 2 [expr {$side * 1.135}] bottom
     # stack from vdd to the first stage output
@@ -123,7 +121,7 @@ foreach side {-1 1} {
     pmos 3 [expr {$side * 2.62}] top
     pmos 3 [expr {$side * 2.145}] bottom
     # last stage
-    pmos $last [expr {$side * 5.045}] bottom
+    pmos 3 [expr {$side * 5.045}] bottom
     # evaluate and foot
     nmos 2 [expr {$side * 1.135}] bottom
     nmos 2 [expr {$side * 0.66}] top
@@ -131,14 +129,14 @@ foreach side {-1 1} {
     nmos 1 [expr {$side * 2.145}] top
     nmos 1 [expr {$side * 3.56}] top
     # last stage clock and data
-    nmos $tail [expr {$side * 5.045}] bottom
-    nmos $tail [expr {$side * 4.57}] top
+    nmos 1.5 [expr {$side * 5.045}] bottom
+    nmos 1.5 [expr {$side * 4.57}] top
 }
 
 # complements and output buffer
 # each inverter's pmos stands over its nmos, so gate and drain each take one column
-pmos 2 -6.06 bottom
-nmos 1 -6.06 top
+pmos 3 -6.06 bottom
+nmos 1.5 -6.06 top
 pmos 2 -7.07 bottom
 nmos 1 -7.07 top
 pmos 4 -8.08 bottom
@@ -156,10 +154,10 @@ foreach instance [cellname list childinst prescaler] {
 select clear
 
 # sources to the rails
-foreach {w x} {2 -0.915 3 -3.315 3 -4.825 2 -5.84 2 -6.85 4 -7.86 2 0.915 3 3.315 2 4.825 1.5 5.84} {
+foreach {w x} {2 -0.915 3 -3.315 3 -4.825 3 -5.84 2 -6.85 4 -7.86 2 0.915 3 3.315 3 4.825 1.5 5.84} {
     source p $w $x
 }
-foreach {w x} {2 -0.44 1 -2.365 1 -3.34 1.5 -4.35 1 -5.84 1 -6.85 2 -7.86 2 0.44 1 2.365 1 3.34 1 4.35 0.84 5.84} {
+foreach {w x} {2 -0.44 1 -2.365 1 -3.34 1.5 -4.35 1.5 -5.84 1 -6.85 2 -7.86 2 0.44 1 2.365 1 3.34 1.5 4.35 0.84 5.84} {
     source n $w $x
 }
 
@@ -171,8 +169,7 @@ foreach side {-1 1} {
     set x [expr {$side * 2.38}]
     column $x [gate p 3 bottom [expr {$side * 2.145}] $x] [land clk $x]
     set x [expr {$side * 4.81}]
-    set tail [expr {$side < 0 ? 1.5 : 1}]
-    column $x [gate n $tail bottom [expr {$side * 5.045}] $x] [land clk $x]
+    column $x [gate n 1.5 bottom [expr {$side * 5.045}] $x] [land clk $x]
 }
 track clk -4.81 4.81
 column 0 [expr {[lindex $vss_rail 0] + 0.16}] [land clk 0]
@@ -182,10 +179,8 @@ foreach side {-1 1} {
     set x [expr {$side * 1.355}]
     column $x [drain p $x] [drain n $x]
     land second $x
-    set last [expr {$side < 0 ? 3 : 2}]
-    set tail [expr {$side < 0 ? 1.5 : 1}]
     set x [expr {$side * 4.35}]
-    column $x [gate p $last bottom [expr {$side * 5.045}] $x] [gate n $tail top [expr {$side * 4.57}] $x]
+    column $x [gate p 3 bottom [expr {$side * 5.045}] $x] [gate n 1.5 top [expr {$side * 4.57}] $x]
     land second $x
     track second [expr {min($side * 1.355, $side * 4.35)}] [expr {max($side * 1.355, $side * 4.35)}]
 }
@@ -207,7 +202,7 @@ column -2.86 [gate p 3 top -2.62 -2.86] [gate n 1 top -2.145 -2.86]
 land a -2.86
 column -5.265 [drain p -5.265] [drain n -5.265]
 land a -5.265
-column -5.84 [gate p 2 bottom -6.06 -5.84] [gate n 1 top -6.06 -5.84]
+column -5.84 [gate p 3 bottom -6.06 -5.84] [gate n 1.5 top -6.06 -5.84]
 land a -5.84
 track a -5.84 -2.86
 column -6.28 [drain p -6.28] [drain n -6.28]
