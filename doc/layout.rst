@@ -111,6 +111,48 @@ the benches simulate is ``build/extracted/prescaler.spice``, written by
      - 0.5 s wall
      - ``make layout``
 
+Speed
+-----
+
+The row of the drawn block is ``prescaler.max_input_ghz``, the highest input frequency at which
+the prescaler divides by exactly 2 with ``mc`` low and by exactly 3 with ``mc`` high, the lower of
+the two. Its bench ``benches/prescaler.sp`` drives the tank's sine through the coil's 210 ohm into
+the converter ``cml_to_cmos``, whose output stage clocks the prescaler, and loads ``out`` with both
+counters and the 3 fF estimate of their wire. ``mc`` is held through the swallow counter's 2 fF
+estimate. The search steps up by 0.2 GHz from 2.4 GHz to the first frequency where a period after
+the first 2 ns is miscounted, then halves the last step four times. A run in which the converter
+drops a tank cycle fails, since it would judge the converter.
+
+Extracted figures are from ``signoff run signoff/prescaler.toml`` on commit 565f441, schematic
+figures from ``signoff sim signoff/prescaler.toml prescaler --schematic`` on commit 13dfb38.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 12
+
+   * - corner
+     - extracted
+     - schematic
+     - ratio
+   * - tt
+     - 3.95 GHz
+     - 4.90 GHz
+     - 0.81
+   * - ss_hot
+     - 3.09 GHz
+     - 4.39 GHz
+     - 0.70
+   * - ff_cold
+     - 4.55 GHz
+     - 5.23 GHz
+     - 0.87
+
+The division by 3 sets the figure at every corner. At ss_hot the extracted block divides by 2 up
+to 3.90 GHz but by 3 only to 3.09 GHz, against 4.54 and 4.39 GHz on the schematic. The path that
+only the division by 3 uses runs through ``a_bar`` and ``b``, whose small drivers carry 6.8 and
+5.6 fF of wire. Near 5 GHz at tt the converter's output bottoms out at 0.4 to 0.5 V instead of
+ground in the schematic runs, so there the drive limits as much as the prescaler.
+
 Planted fault
 -------------
 

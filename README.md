@@ -18,7 +18,7 @@ ref_in ──► pfd ──up/dn──► charge_pump ──► tune ──┬�
                    └──► pll_ctrl (ref_clk, registers) ──► band, pump_code, tune_hold, tune_sel, P, S
 ```
 
-Kvco is negative, because the varactor capacitance rises with tune. The PFD's `up` output (reference leads) therefore drives the pump's sink and `dn` its source. Each block is a hand-written SPICE subcircuit in `analog/`. The top level `analog/pll.sp` joins them with an estimated wire capacitance on every net between blocks. The coil is a pi model of ideal elements and stays outside any drawn block. The control logic `pll_ctrl` in `rtl/` is synthesisable SystemVerilog clocked by the reference. It calibrates each band at three preset taps over 8192-cycle windows, chooses the band and writes the pump code from the local slope, releases `tune_hold`, and reports lock and loss of lock from a gapless Gray-coded count of `div_clk`.
+Kvco is negative, because the varactor capacitance rises with tune. The PFD's `up` output (reference leads) therefore drives the pump's sink and `dn` its source. Each block is a hand-written SPICE subcircuit in `analog/`. The top level `analog/pll.sp` joins them with an estimated wire capacitance on every net between blocks. The TSPC prescaler is the one drawn block. The Magic script `layout/prescaler.tcl` draws it from the kit's device generators, and every bench of the loop simulates its extracted netlist in place of its schematic (`doc/layout.rst`). The coil is a pi model of ideal elements and stays outside any drawn block. The control logic `pll_ctrl` in `rtl/` is synthesisable SystemVerilog clocked by the reference. It calibrates each band at three preset taps over 8192-cycle windows, chooses the band and writes the pump code from the local slope, releases `tune_hold`, and reports lock and loss of lock from a gapless Gray-coded count of `div_clk`.
 
 ## Results
 
@@ -128,18 +128,20 @@ The CI run judges 10 mismatch samples of the pump and pump_ends benches at tt an
 
 ## Set-up
 
-The project needs ngspice, Icarus Verilog, Yosys with `read_slang`, Python 3.11 with `venv`, GNU make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list `signoff/pending`.
+The project needs ngspice, Icarus Verilog, Yosys with `read_slang`, Magic and Netgen with the SKY130 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` for the layout plot, Python 3.11 with `venv`, GNU make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list `signoff/pending`.
 
 ```
 make          # typical-corner benches (blocks, pump, loop) and the plots
-make check    # the test command: pytest, then signoff run on each configuration in signoff/
+make check    # the test command: pytest, then the layout and signoff run on each configuration in signoff/
+make layout   # build/layout/prescaler.gds from layout/prescaler.tcl
+make layout-plot  # doc/prescaler_layout.png from that GDS, by layout/plot.py
 ```
 
 `make` builds a virtual environment in `build/venv` from `requirements.txt`. The specification names the packages numpy, scipy and control for the model, and all three are served, with cocotb for the logic bench and matplotlib for the plots. `.ci/run` installs what CI needs and calls `make check`.
 
 ## Verification
 
-The configuration `signoff/pll.toml` is of kind models. It includes the locked limits `signoff/pll.limits.toml` and lists the fourteen leaf blocks as cells with their schematics. Its benches are:
+The configuration `signoff/pll.toml` is of kind models. It includes the locked limits `signoff/pll.limits.toml` and lists the fourteen leaf blocks as cells with their schematics, and the prescaler with its layout, so that its benches simulate the prescaler's extracted netlist. Its benches are:
 
 | bench | kind | what it runs |
 |---|---|---|
@@ -151,6 +153,8 @@ The configuration `signoff/pll.toml` is of kind models. It includes the locked l
 | pump_hold | deck, `benches/pump_hold.sp` | charge on `tune` while `tune_hold` is high |
 | pump_release | deck, `benches/pump_release.sp` | the step of `tune` when `tune_hold` falls, at the low and the high tap |
 | logic | command, `python -m kazan.logic` | the cocotb cases of `pll_ctrl` in Icarus around the plant, and the reset check |
+
+The configuration `signoff/prescaler.toml` is of kind analog. It includes the locked limits `signoff/prescaler.limits.toml`, holds the prescaler as its one cell with its layout from `build/layout/` and its schematic, extracts capacitance only, and runs DRC in both decks, LVS and the bench `prescaler` (command, `python -m kazan.blocks --parts prescaler`). That bench clocks the prescaler from the converter `cml_to_cmos`, driven by the tank's sine through the coil's 210 ohm, loads it with both counters and their wire, and searches the highest input frequency at which it divides by exactly 2 with `mc` low and by exactly 3 with `mc` high. Its planted fault `layout_missing_via` leaves out one via in the layout script and is caught by LVS.
 
 The rows of the project's own beside the specification's are `bias_temperature_pump`, `bias_temperature_vco`, `divide_ratio_30`, `divide_ratio_31`, `hold_charge`, `static_phase_error_ends`, `static_phase_error_ends_mismatch` and `release_step`. The planted faults are a swallow counter that ignores `swallow` (caught by `divide_ratio_30`) and a lock detector whose first synchroniser stage samples on the rising edge of `ref_clk` (caught by `logic_bench`).
 
