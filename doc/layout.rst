@@ -83,8 +83,8 @@ Ports
 Results
 -------
 
-The figures come from ``signoff run signoff/prescaler.toml --only drc,lvs,pex`` on the layout as
-``make layout`` builds it, whose report is ``build/signoff/prescaler/report.json``. The netlist that
+The figures come from ``signoff run signoff/prescaler.toml`` in the CI run of commit 0e98450, on
+the layout as ``make layout`` builds it, whose report is ``build/signoff/prescaler/report.json``. The netlist that
 the benches simulate is ``build/extracted/prescaler.spice``, written by
 ``signoff extract signoff/prescaler.toml prescaler``. It carries capacitance only.
 
@@ -105,7 +105,7 @@ the benches simulate is ``build/extracted/prescaler.spice``, written by
      - 180.19 um²
      - lvs check, 15.50 um by 11.63 um
    * - wiring capacitance (``prescaler.wiring_fF``)
-     - 52.2 fF
+     - 53.3 fF
      - pex check, extracted layout
    * - Magic build
      - 0.5 s wall
@@ -123,35 +123,41 @@ estimate. The search steps up by 0.2 GHz from 2.4 GHz to the first frequency whe
 the first 2 ns is miscounted, then halves the last step four times. A run in which the converter
 drops a tank cycle fails, since it would judge the converter.
 
-Extracted figures are from ``signoff run signoff/prescaler.toml`` on commit 565f441, schematic
-figures from ``signoff sim signoff/prescaler.toml prescaler --schematic`` on commit 13dfb38.
+Extracted figures are from ``signoff run signoff/prescaler.toml`` in the CI run of commit 0e98450,
+schematic figures from ``signoff sim signoff/prescaler.toml prescaler --schematic`` on commit 107c3e1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 16 16 12
+   :widths: 12 16 16 16 12
 
    * - corner
-     - extracted
+     - extracted, by 2
+     - extracted, by 3
      - schematic
      - ratio
    * - tt
-     - 3.95 GHz
-     - 4.90 GHz
-     - 0.81
+     - 4.500 GHz
+     - 4.000 GHz
+     - 4.888 GHz
+     - 0.82
    * - ss_hot
-     - 3.09 GHz
-     - 4.39 GHz
-     - 0.70
+     - 3.825 GHz
+     - 3.225 GHz
+     - 4.388 GHz
+     - 0.73
    * - ff_cold
-     - 4.55 GHz
-     - 5.23 GHz
-     - 0.87
+     - 4.838 GHz
+     - 4.575 GHz
+     - 5.200 GHz
+     - 0.88
 
-The division by 3 sets the figure at every corner. At ss_hot the extracted block divides by 2 up
-to 3.90 GHz but by 3 only to 3.09 GHz, against 4.54 and 4.39 GHz on the schematic. The path that
-only the division by 3 uses runs through ``a_bar`` and ``b``, whose small drivers carry 6.8 and
-5.6 fF of wire. Near 5 GHz at tt the converter's output bottoms out at 0.4 to 0.5 V instead of
-ground in the schematic runs, so there the drive limits as much as the prescaler.
+The ratio is the row's figure, extracted over schematic. The division by 3 sets the figure at
+every corner, since only it uses the path through ``a_bar`` and ``b``, which cross the cell
+between the mirrored flip-flops and carry 7.3 and 6.0 fF of wire. The first drawing, with a
+minimum ``a_bar`` inverter and a lighter last stage in flip-flop b, divided by 3 only to 3.09 GHz at
+ss_hot (``doc/notes/prescaler-divide-by-three-wire.md``). Near 5 GHz at tt the converter's output
+bottoms out at 0.4 to 0.5 V instead of ground in the schematic runs, so there the drive limits as
+much as the prescaler.
 
 Planted fault
 -------------

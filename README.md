@@ -22,31 +22,31 @@ Kvco is negative, because the varactor capacitance rises with tune. The PFD's `u
 
 ## Results
 
-Figures are from the CI run of `signoff run signoff/pll.toml` on commit 6ce42b0 (verdict SIGNOFF OPEN, 1878 s of wall time on 8 cores, with an empty HOME on a fresh clone). A first run on commit cd76ff2 gave the same figures in 1739 s. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads, and figures marked model from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise. Nothing is from an extracted layout yet.
+Figures are from the CI run of `signoff run signoff/pll.toml` on commit 0e98450 (verdict SIGNOFF OPEN, 26 of 35 specification items, both planted faults caught, with an empty HOME on a fresh clone). The same run gave SIGNOFF PASS for `signoff/prescaler.toml`, and the whole of `.ci/run` took 2012 s of wall time on 8 cores. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads. Where the bench holds the divider (the oscillator and divider parts of the blocks bench, the loop and the divider bench), the prescaler in it is its extracted layout, with capacitance only, and the row says so. Figures marked model come from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise.
 
 | row | limit | worst figure | where | bench | from | status |
 |---|---|---|---|---|---|---|
-| band_low | at most 2.38 GHz | 2.328 GHz | ff_cold | blocks | schematic | met |
-| band_high | at least 2.5 GHz | 2.553 GHz | ss_hot | blocks | schematic | met |
-| band_overlap | at least 30% | 51.61% | ss_hot | blocks | schematic | met |
-| lock_tt | at least 1 | locked | tt | loop | schematic | met |
-| lock_corners | at least 1 | locked | tt, ss_hot and ff_cold | loop | schematic | met |
+| band_low | at most 2.38 GHz | 2.328 GHz | ff_cold | blocks | schematic, extracted prescaler | met |
+| band_high | at least 2.5 GHz | 2.553 GHz | ss_hot | blocks | schematic, extracted prescaler | met |
+| band_overlap | at least 30% | 51.61% | ss_hot | blocks | schematic, extracted prescaler | met |
+| lock_tt | at least 1 | locked | tt | loop | schematic, extracted prescaler | met |
+| lock_corners | at least 1 | locked | tt, ss_hot and ff_cold | loop | schematic, extracted prescaler | met |
 | lock_2g40 | at least 1 | locked | tt, ss_hot and ff_cold | blocks | model with the control logic | met |
 | bandwidth_low | at least 0.7 MHz | 0.615 MHz, and not printed at ss_hot | tt | blocks | model | missed |
 | bandwidth_high | at most 1.3 MHz | 1.526 MHz, and not printed at ss_hot | ff_cold | blocks | model | missed |
 | phase_margin | at least 55 deg | 54.48 deg, and not printed at ss_hot | ff_cold | blocks | model | missed |
-| jitter | at most 1.5 ps rms | 0.9058 ps rms | ss_hot | blocks | model | met |
-| jitter_stretch | at most 1.2 ps rms | 0.9058 ps rms | ss_hot | blocks | model | met, stretch |
+| jitter | at most 1.5 ps rms | 0.9062 ps rms | ss_hot | blocks | model | met |
+| jitter_stretch | at most 1.2 ps rms | 0.9062 ps rms | ss_hot | blocks | model | met, stretch |
 | lock_time | at most 20 us | 17.5 us | ss_hot | blocks | model with the control logic | met |
-| spur | at most -40 dBc | -98.09 dBc | ff_cold | blocks | schematic | met |
+| spur | at most -40 dBc | -98.1 dBc | ff_cold | blocks | schematic | met |
 | static_phase_error | at most 30 ps | 3.862 ps | tt | pump | schematic | met |
 | static_phase_error_mismatch | at most 30 ps | 27.33 ps | tt, sample 2 of 10 | pump | schematic | met |
-| power | at most 36 mW | 15.09 mW | tt, where the specification sets it | loop | schematic | met |
-| model_kvco | at most 20% | 1.673% | ff_cold | loop | schematic | met |
-| model_step | at most 20% | 17.98% | ff_cold | loop | schematic | met |
-| kvco_prediction | at most 20% | 0.7756% | ss_hot | blocks | schematic | met |
-| tuning_prediction | at most 1% | 0.08413% | tt | blocks | schematic | met, stretch |
-| divider_margin | at least 2.75 GHz | 3.612 GHz | ss_hot | blocks | schematic | met |
+| power | at most 36 mW | 15.28 mW | tt, where the specification sets it | loop | schematic, extracted prescaler | met |
+| model_kvco | at most 20% | 1.323% | ff_cold | loop | schematic, extracted prescaler | met |
+| model_step | at most 20% | 15.8% | ff_cold | loop | schematic, extracted prescaler | met |
+| kvco_prediction | at most 20% | 0.7755% | ss_hot | blocks | schematic, extracted prescaler | met |
+| tuning_prediction | at most 1% | 0.08413% | tt | blocks | schematic, extracted prescaler | met, stretch |
+| divider_margin | at least 2.75 GHz | 2.905 GHz | ss_hot | blocks | schematic, extracted prescaler | met |
 | output_swing | at least 0.6 V | 0.9758 V | ss_hot | blocks | schematic | met |
 | logic_bench | at most 0 | 0 failures of 19 cases | no corner | logic | logic simulation | met |
 | logic_reset | at most 0 | 0 unknown outputs | no corner | logic | logic simulation | met |
@@ -57,12 +57,13 @@ Figures are from the CI run of `signoff run signoff/pll.toml` on commit 6ce42b0 
 | flow_hold_fast | at least 0 ns | not measured | | flow | flow | not built |
 | bias_temperature_pump | at most 5% | 2.145% | ff_cold | blocks | schematic | met |
 | bias_temperature_vco | at most 5% | 1.771% | ss_hot | blocks | schematic | met |
-| divide_ratio_30 | exactly 30 | 30 | tt, ss_hot and ff_cold | divider | schematic | met |
-| divide_ratio_31 | exactly 31 | 31 | tt, ss_hot and ff_cold | divider | schematic | met |
+| divide_ratio_30 | exactly 30 | 30 | tt, ss_hot and ff_cold | divider | schematic, extracted prescaler | met |
+| divide_ratio_31 | exactly 31 | 31 | tt, ss_hot and ff_cold | divider | schematic, extracted prescaler | met |
 | hold_charge | within ±1 fC | 0.1977 fC | ff_cold | pump_hold | schematic | met |
 | static_phase_error_ends | at most 30 ps | 21.08 ps | ff_cold | pump_ends | schematic | met |
 | static_phase_error_ends_mismatch | at most 30 ps | 97.8 ps | tt, sample 8 of 10 | pump_ends | schematic | missed |
 | release_step | at most 5 mV | 1.967 mV | ff_cold | pump_release | schematic | met |
+| prescaler_max_input (`signoff/prescaler.toml`) | at least 2.75 GHz | 3.225 GHz | ss_hot | prescaler | extracted layout | met |
 
 The bandwidth and margin rows miss only in the cases of the model that are calibrated at one temperature extreme and run at the other. At each corner's own temperature the two channels read 0.90 to 1.00 MHz with 59.8 to 60.7° of margin (blocks bench, model). At ss_hot three of those cases lose lock, so the bench prints no figure for the three rows there. The varactor's transition moves about 0.25 V over temperature, and a channel held through the change slides along the curve, where Kvco changes by about 40% (`doc/loop.rst`). Every open item is in `signoff/pending`, with its best figure and reason.
 
@@ -96,20 +97,35 @@ The lock plots are written by `make lock-plots` from the whole-deck runs above. 
 
 `make plots` writes the tuning plot from the typical-corner run of the blocks bench, and `make phase-noise-plot` the phase noise by source from a blocks run at ss_hot. The jitter is an estimate from simulated sensitivities and device noise (`doc/noise.rst`).
 
+### Prescaler layout
+
+![prescaler layout](doc/prescaler_layout.png)
+
+The prescaler is drawn by `layout/prescaler.tcl` (`make layout`), and the plot above is written from its GDS by `layout/plot.py` (`make layout-plot`). The flip-flops are mirror images about a metal2 clock spine, with the pmos in one n-well row and the nmos below, under continuous well and substrate taps (`doc/layout.rst`). In the CI run of commit 0e98450 the configuration `signoff/prescaler.toml` passed DRC in both decks and LVS, with a cell area of 180.19 um² (`prescaler.area_um2`, 15.50 um by 11.63 um) and 53.3 fF of extracted wiring (`prescaler.wiring_fF`).
+
+| corner | extracted, CI run of 0e98450 | schematic, `signoff sim --schematic` on 107c3e1 | extracted to schematic |
+|---|---|---|---|
+| tt | 4.000 GHz | 4.888 GHz | 0.82 |
+| ss_hot | 3.225 GHz | 4.388 GHz | 0.73 |
+| ff_cold | 4.575 GHz | 5.200 GHz | 0.88 |
+
+The table gives `prescaler.max_input_ghz`, the lower of the highest frequencies at which the prescaler divides by 2 and by 3. The division by 3 sets it at every corner, because its path crosses the cell twice (`doc/notes/prescaler-divide-by-three-wire.md`). With the extracted prescaler in the loop's divider, `divider_margin` fell from 3.612 to 2.905 GHz at ss_hot (blocks bench, CI runs of 6ce42b0 and 0e98450).
+
 ### CPU time of the benches
 
 | bench | run | CPU time |
 |---|---|---|
 | blocks | every part, one run at each corner on the design before commit 9cff1f1 | 23.7 to 25.4 min |
-| blocks, model part | CI run of cd76ff2, tt, ss_hot, ff_cold | 427, 228 and 225 s |
-| blocks, noise part | CI run of cd76ff2, tt, ss_hot, ff_cold | 126, 175 and 146 s |
-| loop | CI run of cd76ff2, tt, ss_hot, ff_cold | 717, 716 and 698 s |
+| blocks, model part | CI run of 0e98450, tt, ss_hot, ff_cold | 457, 276 and 264 s |
+| blocks, noise part | CI run of 0e98450, tt, ss_hot, ff_cold | 112, 124 and 128 s |
+| loop | CI run of 0e98450, tt, ss_hot, ff_cold | 759, 777 and 771 s |
 | loop, whole deck to settling (`make loop-settle`) | commit b4e2c5b, tt, ss_hot, ff_cold | 1484, 1393 and 1499 s |
 | pump | one run, tt, ss_hot, ff_cold (commit 9cff1f1) | 208, 245 and 226 s |
 | pump_ends | one run | about 2 min |
 | logic | all 19 cases and the reset check | 3.5 min |
+| prescaler | CI run of 0e98450, the three corners side by side, two ngspice runs at a time each | 167 s of wall time in all |
 
-The CI run judges 10 mismatch samples of the pump and pump_ends benches at tt and every other row at three corners, and reruns the divider bench and the logic bench for the two planted faults (195 s of wall time).
+The CI run judges 10 mismatch samples of the pump and pump_ends benches at tt and every other row at three corners, and reruns the divider bench and the logic bench for the two planted faults (198 s of wall time). The run of `signoff/prescaler.toml` rebuilds the layout with its planted fault and runs LVS on it (3 s).
 
 ## Ports
 
