@@ -477,12 +477,18 @@ async def enable_dropped(dut):
 async def bring_up(dut):
     loop = await start_loop(dut, "bring_up", make_plant())
 
+    waits = []
+
+    async def wait(cycles):
+        waits.append((len(loop.accesses), loop.time, cycles))
+        await loop.run(cycles)
+
     async def poll(mask, limit):
         for _ in range(limit // 4096 + 1):
             status = await loop.read(STATUS)
             if status & mask:
                 return status
-            await loop.run(4096)
+            await wait(4096)
         return status
 
     await loop.read(STATUS)
@@ -497,14 +503,18 @@ async def bring_up(dut):
         await loop.write(CAL_SELECT, band << 4 | tap)
         await loop.read(CAL)
     await loop.write(CTRL, 30 << 8 | ENABLE)
-    await loop.run(2_000)
+    await wait(2_000)
     status = await poll(0x1, RELOCK_CYCLES + LOCK_CYCLES)
     loop.check(status & 0x1, f"locked at N 30 ({status:#06x})")
     band = await loop.read(BAND) & 0x3
     await loop.read(PUMP0 + band)
     lines = [f"{'time_us':>10}  {'access':6}  {'register':10}  {'address':7}  value"]
-    for time, access, address, value in loop.accesses:
-        lines.append(f"{time * 1e6:10.3f}  {access:6}  {ADDRESSES[address]:10}  {address:#07x}  {value:#06x}")
+    steps = [(time, access, ADDRESSES[address], f"{address:#07x}", f"{value:#06x}")
+             for time, access, address, value in loop.accesses]
+    for index, time, cycles in reversed(waits):
+        steps.insert(index, (time, "wait", "-", "-", f"{cycles} cycles"))
+    for time, access, register, address, value in steps:
+        lines.append(f"{time * 1e6:10.3f}  {access:6}  {register:10}  {address:7}  {value}")
     (loop.folder / "bring_up.txt").write_text("\n".join(lines) + "\n")
     loop.finish("bring_up", await loop.registers())
 
