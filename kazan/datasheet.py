@@ -17,7 +17,7 @@ TAPS = ["low", "middle", "high"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 NOT_RUN = "not measured: the flow has not run"
 
-# where each row's figure comes from, as the README's results table gives it
+# where each row's figure comes from
 SOURCES = {
     "band_low": "schematic, extracted prescaler", "band_high": "schematic, extracted prescaler",
     "band_overlap": "schematic, extracted prescaler", "lock_tt": "schematic, extracted prescaler",
@@ -395,7 +395,9 @@ def results_table(specs, values, runs, pending, flow):
     for spec in specs:
         name = spec["name"]
         unit = unit_text(spec)
-        source = SOURCES.get(name, "")
+        if name not in SOURCES:
+            raise DatasheetError(f"row {name} has no source in kazan.datasheet.SOURCES")
+        source = SOURCES[name]
         entries = [(where, value) for where, value, _, _ in values.get(name, [])]
         missing = []
         if name.startswith("flow_") and not entries:
@@ -412,6 +414,8 @@ def results_table(specs, values, runs, pending, flow):
         where, value = worst(spec, entries)
         if all(entry[1] == value for entry in entries) and len(entries) > 1:
             where = join([entry[0] for entry in entries])
+        if spec["figure"].startswith("logic."):
+            where = "no corner"
         figure = f"{value:.4g}{unit}"
         if name.startswith("lock"):
             figure = "locked" if value >= 1 else "not locked"

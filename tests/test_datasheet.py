@@ -118,3 +118,9 @@ def test_checksum_is_in_path_order(tmp_path):
     (tmp_path / "a" / "c.spice").write_text("c changed\n")
     second, _ = versions.folder_checksum(tmp_path)
     assert count == 2 and first != second
+
+
+def test_row_without_source_fails():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    with pytest.raises(DatasheetError, match="no source"):
+        datasheet.results_table([{"name": "new_row", "figure": "pump.new_ps", "max": 1}], values, CASES, set(), None)
