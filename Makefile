@@ -52,6 +52,18 @@ build/layout/prescaler.gds: layout/prescaler.tcl
 layout-plot: build/layout/prescaler.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/prescaler.gds doc/prescaler_layout.png
 
+# datasheet tables and tuning plots from the run folders of a CI run and a logic run
+DATASHEET_RUNS ?= build/runs/ci_0e98450_pll
+DATASHEET_PRESCALER ?= build/runs/ci_0e98450_prescaler
+DATASHEET_LOGIC ?= build/work/datasheet/logic/spec/logic/tt
+
+.PHONY: datasheet versions
+datasheet: venv
+	$(RUN) -m kazan.datasheet --runs $(DATASHEET_RUNS) --prescaler $(DATASHEET_PRESCALER) --logic $(DATASHEET_LOGIC) --out doc/datasheet
+
+versions: venv
+	$(RUN) -m kazan.versions --out doc/datasheet/versions.txt
+
 test: venv
 	$(RUN) -m pytest -q
 

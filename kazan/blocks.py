@@ -3,21 +3,45 @@ import importlib
 import math
 import pickle
 import sys
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 from kazan.spice import Corner, SimulationError, Simulator
 
 PARTS = ["vco", "prediction", "divider", "output", "preset", "bias", "pump", "model", "noise"]
 
 
+# parts that read another part's results, which run once those have run
+NEEDS = {"prediction": {"vco"}, "output": {"vco"}, "preset": {"vco"}, "pump": {"vco"},
+         "model": {"vco", "preset", "divider"}, "noise": {"model"}, "loop": {"vco"}}
+
+
+def run_part(name, sim, corner, results):
+    module = importlib.import_module(f"kazan.benches.{name}")
+    try:
+        return module.figures(sim, corner, results), None
+    except SimulationError as error:
+        return None, f"{name}: {error}"
+
+
 def run_parts(names, sim, corner):
-    results, failures = {}, []
-    for name in names:
-        module = importlib.import_module(f"kazan.benches.{name}")
-        try:
-            results[name] = module.figures(sim, corner, results)
-        except SimulationError as error:
-            failures.append(f"{name}: {error}")
-    return results, failures
+    """Starts each part once the parts it needs have ended, one ngspice a part."""
+    results, failures, running = {}, {}, {}
+    waiting = list(names)
+    with ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
+        while waiting or running:
+            for name in [name for name in waiting if not NEEDS.get(name, set()) & (set(waiting) | set(running.values()))]:
+                running[pool.submit(run_part, name, sim, corner, dict(results))] = name
+                waiting.remove(name)
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                found, failure = future.result()
+                if failure:
+                    failures[name] = failure
+                else:
+                    results[name] = found
+    ordered = {name: results[name] for name in names if name in results}
+    return ordered, [failures[name] for name in names if name in failures]
 
 
 def report(results):

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -95,26 +96,40 @@ class Simulator:
         deck = folder / f"{name}.sp"
         deck.write_text(self.deck(text, params, top, before))
         log = folder / f"{name}.log"
-        start = time.process_time()
         with open(log, "w") as stream:
-            try:
-                subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                               stderr=subprocess.STDOUT, timeout=minutes * 60, check=False)
-            except subprocess.TimeoutExpired:
-                raise SimulationError(f"{deck} had not finished after {minutes} minutes") from None
-        seconds = time.process_time() - start + _children_seconds()
+            seconds = _run_counted(["ngspice", "-b", deck.name], folder, stream, minutes * 60)
+        if seconds is None:
+            raise SimulationError(f"{deck} had not finished after {minutes} minutes")
         return parse(log, folder, seconds, may_fail)
 
 
-_seen_children = 0.0
+_counted = threading.local()
 
 
-def _children_seconds():
-    """CPU time of finished child processes since the previous call."""
-    global _seen_children
-    total = os.times().children_user + os.times().children_system
-    spent, _seen_children = total - _seen_children, total
-    return spent
+def _run_counted(command, folder, stream, limit):
+    """CPU seconds of one child, read from its own resource usage, so parts that run side by side keep theirs apart."""
+    process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    deadline = time.monotonic() + limit
+    while True:
+        pid, _, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            # the child is reaped here, so Popen must not wait for it again
+            process.returncode = 0
+            break
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            return None
+        time.sleep(0.05)
+    seconds = usage.ru_utime + usage.ru_stime
+    _counted.seconds = getattr(_counted, "seconds", 0.0) + seconds
+    return seconds
+
+
+def cpu_seconds():
+    """CPU time of the calling thread and of the simulations it started."""
+    return time.thread_time() + getattr(_counted, "seconds", 0.0)
 
 
 def parse(log, folder, seconds, may_fail=()):

@@ -43,3 +43,37 @@ def test_missing_header_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimulationError, match="SIGNOFF_HEADER"):
         Simulator(tmp_path)
+
+
+def test_child_cpu_is_counted_for_its_own_thread(tmp_path):
+    import sys
+    import threading
+
+    from kazan import spice
+
+    burn = [sys.executable, "-c", "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.3: pass"]
+    counted = {}
+
+    def run(name):
+        before = spice.cpu_seconds()
+        with open(tmp_path / f"{name}.log", "w") as stream:
+            seconds = spice._run_counted(burn, tmp_path, stream, 60)
+        counted[name] = (seconds, spice.cpu_seconds() - before)
+
+    threads = [threading.Thread(target=run, args=(name,)) for name in ("one", "two")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for seconds, spent in counted.values():
+        assert 0.25 < seconds < 0.6
+        assert seconds <= spent < seconds + 0.3
+
+
+def test_child_past_its_limit_is_stopped(tmp_path):
+    import sys
+
+    from kazan import spice
+
+    with open(tmp_path / "slow.log", "w") as stream:
+        assert spice._run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, stream, 0.3) is None

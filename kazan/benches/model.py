@@ -1,9 +1,7 @@
 import json
 import math
-import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy
@@ -14,7 +12,7 @@ from kazan.benches import preset, vco
 from kazan.logic import plan
 from kazan.loop import Loop, Parameters, settle_time
 from kazan.plant import BANDS, CODES, Plant
-from kazan.spice import ROOT, SimulationError, Simulator, parse
+from kazan.spice import ROOT, SimulationError, Simulator, cpu_seconds, parse
 
 PUMP_DECK = ROOT / "benches" / "pump_code.sp"
 FILTER_DECK = ROOT / "benches" / "loop_filter.sp"
@@ -368,7 +366,7 @@ def lock_time(trace, start):
 
 
 def figures(sim, corner, results):
-    started = time.process_time() + sum(os.times()[2:4])
+    started = cpu_seconds()
     curves, band_taps, lock, taps, delay = inputs(results, corner)
     settling = buffer_settling(sim, taps)
     elements = loop_filter(sim, lock["tune"])
@@ -461,7 +459,7 @@ def figures(sim, corner, results):
         "loop_filter_c2_pf": elements["c2"] * 1e12,
         "preset_time_constant_us": settling * 1e6,
     }
-    found["model_cpu_s"] = time.process_time() + sum(os.times()[2:4]) - started
+    found["model_cpu_s"] = cpu_seconds() - started
     # for the noise part
     found["_parameters"] = parameters
     found["_chosen"] = chosen

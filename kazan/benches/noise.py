@@ -1,16 +1,14 @@
 import argparse
 import json
 import math
-import os
 import sys
-import time
 from pathlib import Path
 
 import numpy
 
 from kazan import noise
 from kazan.loop import Parameters
-from kazan.spice import SimulationError
+from kazan.spice import SimulationError, cpu_seconds
 
 CHANNEL = "2g48"
 STEP = 20e-6
@@ -51,7 +49,7 @@ def run(sim, corner, parameters, band, code, tune):
 
 
 def figures(sim, corner, results):
-    started = time.process_time() + sum(os.times()[2:4])
+    started = cpu_seconds()
     parameters, band, code, tune = inputs(results)
     found = run(sim, corner, parameters, band, code, tune)
     carrier, at = found["carrier"], found["offsets"]
@@ -78,7 +76,7 @@ def figures(sim, corner, results):
              "figures": {name: value for name, value in values.items()}}
     (Path(sim.folder) / "phase_noise.json").write_text(json.dumps(saved))
     print(f"noise: {NOTE}, at {CHANNEL} and {corner.name}", file=sys.stderr)
-    values["noise_cpu_s"] = time.process_time() + sum(os.times()[2:4]) - started
+    values["noise_cpu_s"] = cpu_seconds() - started
     return values
 
 
