@@ -71,15 +71,15 @@ The bandwidth and margin rows miss only in the cases of the model that are calib
 
 The `loop` bench takes the specification's two-run form at every corner. It finds the preset from short open-loop runs of the whole deck with `tune` held, then runs the settling run `settle` (a stand-in oscillator and divider fitted at the corner, with the transistor PFD, pump, filter, preset and bias) and ten reference cycles of the whole transistor deck, `check` with a 100 ps phase step and `check_lock` without it. The model is compared with the difference of the two. Lock needs a phase error under 20 ps over the last 40 reference cycles, the mean of the last 20 within 3 ps of the 20 before, the right count in every cycle, and a run at least 3 µs long that lasts until the model with its gain 20% low passes the same test.
 
-The whole-deck run to settling is `make loop-settle CORNER=x`. It was run once at each corner on commit b4e2c5b, with the pump and PFD of that commit (schematic).
+The whole-deck run to settling is `make loop-settle CORNER=x`. It was run once at each corner on commit 0e98450, with the extracted prescaler and the other blocks' schematics, outside CI (`make loop-settle CORNER=x SETTLE_RUNS=build/settle_0e98450`). Lock needs every phase error of the last 40 cycles under 20 ps and the means of the last two groups of 20 within 3 ps.
 
 | corner | verdict | worst of the last 40 cycles | mean | change of the half means | time steps | CPU |
 |---|---|---|---|---|---|---|
-| tt | locked | 8.7 ps | -8.3 ps | 0.41 ps | 381,730 | 1484 s |
-| ss_hot | locked | 18.3 ps | 16.9 ps | 0.86 ps | 381,748 | 1393 s |
-| ff_cold | locked | 19.1 ps | -18.9 ps | 0.08 ps | 381,709 | 1499 s |
+| tt | locked | 10.9 ps | -10.8 ps | 0.16 ps | 381,736 | 1543 s |
+| ss_hot | not locked | 26.2 ps | 25.7 ps | 0.75 ps | 381,758 | 1453 s |
+| ff_cold | locked | 14.9 ps | -14.7 ps | 0.38 ps | 381,716 | 1559 s |
 
-An earlier identical run took 1444 s at tt and 1402 s at ss_hot. Commit 9cff1f1 then loaded the PFD's up and dn drivers alike, which moved the pump bench's static phase error from 11.9, 15.7 and 14.7 ps to -3.9, 2.0 and -1.4 ps at tt, ss_hot and ff_cold (pump bench, schematic). The whole-deck runs were not repeated after it.
+At ss_hot the phase error passes 13 ps at 0.7 us and then creeps back to 26 ps over the rest of the 3 us, while the settling run of the loop bench at that corner (stand-in oscillator and divider) holds 9.6 ps, and the pump bench's static phase error there is 2.0 ps. The settling run differs only in its stand-in oscillator and divider, so the offset lies with the transistor oscillator and divider or their coupling into `tune`. Its cause is not found yet, and the miss stays on the pending list (`whole_deck_ss_hot`). The same runs on commit b4e2c5b, with the schematic prescaler and before the PFD's drivers were loaded alike, locked at all three corners with means of -8.3, 16.9 and -18.9 ps.
 
 ![lock transient at tt](doc/lock_tt.png)
 
@@ -87,7 +87,7 @@ An earlier identical run took 1444 s at tt and 1402 s at ss_hot. Commit 9cff1f1 
 
 ![lock transient at ff_cold](doc/lock_ff_cold.png)
 
-The lock plots are written by `make lock-plots` from the whole-deck runs above. They give the cycle mean of `tune`, because the tank's second harmonic reaches `tune` through the varactors, and the up and dn widths at half supply.
+The lock plots are written by `make lock-plots SETTLE_RUNS=build/settle_0e98450` from the whole-deck runs above. They give the cycle mean of `tune`, because the tank's second harmonic reaches `tune` through the varactors, and the up and dn widths at half supply.
 
 ### Tuning and phase noise
 
