@@ -1,0 +1,69 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kazan import flow
+from kazan.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_corner_report_gives_the_least_slack_of_each_section():
+    slacks = flow.read_corner_slacks(CASES / "flow_corners_good.rpt")
+    assert slacks == {"setup_slack_slow_ns": 0.412, "hold_slack_slow_ns": 0.1427,
+                      "setup_slack_fast_ns": 4.8825, "hold_slack_fast_ns": -0.0472}
+
+
+def test_corner_report_without_the_fast_corner_fails():
+    with pytest.raises(SimulationError, match="setup_slack_fast_ns, hold_slack_fast_ns"):
+        flow.read_corner_slacks(CASES / "flow_corners_missing.rpt")
+
+
+def test_corner_report_with_a_garbled_number_fails():
+    with pytest.raises(SimulationError, match="not a number"):
+        flow.read_corner_slacks(CASES / "flow_corners_garbled.rpt")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        flow.read_corner_slacks(tmp_path / "6_finish_corners.rpt")
+    with pytest.raises(SimulationError):
+        flow.read_route_violations(tmp_path / "5_2_route.json")
+
+
+def test_route_violations_are_read_as_a_count():
+    assert flow.read_route_violations(CASES / "flow_route_good.json") == 0
+    with pytest.raises(SimulationError, match="not a number"):
+        flow.read_route_violations(CASES / "flow_route_garbled.json")
+
+
+def test_design_figures_need_every_key():
+    design = flow.read_design(CASES / "flow_final_good.json")
+    assert design["cells"] == 21480
+    assert design["utilisation"] == pytest.approx(0.3402)
+    with pytest.raises(SimulationError, match="finish__design__instance__area__stdcell"):
+        flow.read_design(CASES / "flow_final_missing.json")
+
+
+def place(folder, corners, route, final):
+    files = flow.paths(folder)
+    for key, case in (("corners", corners), ("route", route), ("final", final)):
+        files[key].parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / case, files[key])
+
+
+def test_bench_prints_figures_from_a_given_folder(tmp_path, capsys):
+    place(tmp_path, "flow_corners_good.rpt", "flow_route_good.json", "flow_final_good.json")
+    assert flow.main(["--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    for line in ("route_violations = 0", "setup_slack_slow_ns = 0.412", "hold_slack_fast_ns = -0.0472",
+                 "utilisation_pct = 34.02"):
+        assert line in printed.splitlines()
+
+
+def test_bench_fails_on_a_garbled_or_missing_report(tmp_path, capsys):
+    place(tmp_path, "flow_corners_good.rpt", "flow_route_garbled.json", "flow_final_good.json")
+    assert flow.main(["--folder", str(tmp_path)]) != 0
+    assert flow.main(["--folder", str(tmp_path / "none")]) != 0
+    assert "=" not in capsys.readouterr().out
