@@ -336,6 +336,10 @@ on the RTL and bench of commit de3b02b, 3 min 31 s of CPU: ``failures = 0`` and
    * - relock_band_step
      - bands drifted +2.72% after calibration, relock steps to the neighbour and codes it
      - pass, band 2, code 29 against 28.8 (+0.8%)
+   * - relock_band_step_2g40
+     - the same at N 30, bands drifted +2.57% after calibration on band 2
+     - pass, band 3, code 33 against 30.2 (+9.2%), from ``python -m kazan.logic --case
+       relock_band_step_2g40`` alone on the bench of commit 362875e with this case added
 
 At +4.5% no band of the nominal plant crosses 2.40 GHz between the outer taps, so shift_plus_4p5
 checks the refusal at N 30. At nominal the 2.48 GHz crossing of band 1 lies at +0.995 tap steps,

@@ -141,8 +141,8 @@ The part ``model`` runs after the block parts at each corner and takes from them
 each band's taps and the lock point at 2.48 GHz, the preset taps and the buffer's settling, and the
 divider's delay. It then runs the filter deck at the lock point's tune and the pump deck at code 37,
 whose six single-bit runs give the current of every code, and writes the corner's plant. cocotb runs
-``pll_ctrl`` around it in the cases ``cold_start_2g48``, ``cold_start_2g40``, ``relock_2g40_to_2g48``
-and ``relock_band_step``.
+``pll_ctrl`` around it in the cases ``cold_start_2g48``, ``cold_start_2g40``, ``relock_2g40_to_2g48``,
+``relock_band_step`` and ``relock_band_step_2g40``.
 
 For each channel the part takes the band and pump code that the logic wrote at cold start, the lock
 point and Kvco on that band's curve, and the pump deck's up and down currents at that code and tune.

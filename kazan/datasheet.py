@@ -42,7 +42,7 @@ BLOCK_CURRENTS = [("vco", "oscillator core"), ("output", "CML output buffer"), (
 
 JITTER_SOURCES = [("jitter_vco_ps", "oscillator"), ("jitter_pump_ps", "pump and bias"),
                   ("jitter_resistor_ps", "filter resistor"), ("jitter_divider_ps", "divider and PFD"),
-                  ("jitter_ps", "total")]
+                  ("jitter_2g48_ps", "total at 2.48 GHz"), ("jitter_2g40_ps", "total at 2.40 GHz")]
 
 STATES = {0: "IDLE", 1: "BIAS", 2: "CAL_SETTLE", 3: "CAL_COUNT", 4: "PLAN", 5: "HOLD_SETTLE", 6: "CONFIRM",
           7: "RELEASE", 8: "TRACK", 9: "FAILED", 10: "STEP_CODE"}

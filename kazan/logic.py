@@ -25,9 +25,10 @@ CASES = [
     "cold_start", "shift_plus_2p5", "shift_minus_2p5", "shift_plus_4p5", "shift_minus_4p5", "tap_settling",
     "railed_and_slip", "sampling_edge_steps", "jitter_skew_sweep", "calibration_fails", "crossing_above_top_tap",
     "illegal_ratio", "channel_change", "enable_dropped", "bring_up",
-    "cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step",
+    "cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step", "relock_band_step_2g40",
 ]
-BLOCKS_CASES = ["cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step"]
+BLOCKS_CASES = ["cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step",
+                "relock_band_step_2g40"]
 
 # simulated time of one case in reference cycles, beyond which the simulation is taken as hung
 CASE_CYCLES = 2_000_000

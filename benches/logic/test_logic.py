@@ -538,12 +538,10 @@ async def relock_2g40_to_2g48(dut):
     await channel_change_case(dut, "relock_2g40_to_2g48")
 
 
-@case
-async def relock_band_step(dut):
+async def band_step_case(dut, name, ratio):
     plant = make_plant()
-    loop = await start_loop(dut, "relock_band_step", plant)
-    ratio = 31
-    await start_and_lock(loop, ratio, "cold start at N 31")
+    loop = await start_loop(dut, name, plant)
+    await start_and_lock(loop, ratio, f"cold start at N {ratio}")
     registers = await loop.registers()
     band = registers["BAND"] & 0x3
     middles = [plant.curves[index](plant.taps[1])[0] for index in range(4)]
@@ -565,4 +563,14 @@ async def relock_band_step(dut):
         settled_frequency(loop, ratio, "after the band step")
         check_lock_point(loop, "after the band step")
         check_code_slope(loop, registers, ratio, ratio, "after the band step")
-    loop.finish("relock_band_step", registers)
+    loop.finish(name, registers)
+
+
+@case
+async def relock_band_step(dut):
+    await band_step_case(dut, "relock_band_step", 31)
+
+
+@case
+async def relock_band_step_2g40(dut):
+    await band_step_case(dut, "relock_band_step_2g40", 30)

@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -11,36 +12,38 @@ from kazan.loop import Parameters
 from kazan.spice import SimulationError, cpu_seconds
 
 CHANNEL = "2g48"
+# the row takes the worse channel, and the plot and the breakdown by source stay at 2.48 GHz
+CHANNELS = ("2g48", "2g40")
 STEP = 20e-6
 NOTE = "jitter figures are estimates from simulated sensitivities and device noise (model)"
 BUDGET_PS = {"vco": 0.3, "pump": 0.6, "resistor": 0.35, "divider": 0.3}
 
 
-def inputs(results):
+def inputs(results, channel=CHANNEL):
     try:
-        parameters = results["model"]["_parameters"][CHANNEL]
-        chosen = results["model"]["_chosen"][CHANNEL]
+        parameters = results["model"]["_parameters"][channel]
+        chosen = results["model"]["_chosen"][channel]
     except (KeyError, TypeError):
-        raise SimulationError(f"the noise part needs the model part's parameters and choice at {CHANNEL}") from None
+        raise SimulationError(f"the noise part needs the model part's parameters and choice at {channel}") from None
     if not isinstance(parameters, Parameters):
-        raise SimulationError(f"the model part's parameters at {CHANNEL} are not loop Parameters")
+        raise SimulationError(f"the model part's parameters at {channel} are not loop Parameters")
     missing = [key for key in ("band", "code", "tune") if key not in chosen]
     if missing:
-        raise SimulationError(f"the model part's choice at {CHANNEL} lacks {', '.join(missing)}")
+        raise SimulationError(f"the model part's choice at {channel} lacks {', '.join(missing)}")
     return parameters, int(chosen["band"]), int(chosen["code"]), float(chosen["tune"])
 
 
-def run(sim, corner, parameters, band, code, tune):
+def run(sim, corner, parameters, band, code, tune, suffix=""):
     carrier = parameters.ratio * parameters.reference
-    vco = noise.isf_of(noise.isf_run(sim, band, tune, 1 / carrier), STEP)
-    spectra = noise.vco_noise_run(sim, band, tune, vco["common_mode"], vco["terms"])
+    vco = noise.isf_of(noise.isf_run(sim, band, tune, 1 / carrier, name=f"vco_isf{suffix}"), STEP)
+    spectra = noise.vco_noise_run(sim, band, tune, vco["common_mode"], vco["terms"], name=f"vco_noise{suffix}")
     at = noise.offsets()
     rates = noise.vco_rates(spectra, vco["isf"], carrier, at, vco["pushing"])
-    pump = noise.pump_noise(sim, code, tune)
+    pump = noise.pump_noise(sim, code, tune, name=f"pump_noise{suffix}")
     params = {"frequency": f"{carrier:.6g}", "amplitude": f"{vco['terms'][0][0]:.6g}",
               "common": f"{vco['common_mode']:.6g}", "tune_lock": f"{tune:.6g}",
               "reference": f"{parameters.reference:.6g}"} | {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
-    nodes, on_time = noise.divider_jitter(sim, params, corner.vdd)
+    nodes, on_time = noise.divider_jitter(sim, params, corner.vdd, name=f"divider{suffix}")
     comparison = math.sqrt(sum(value ** 2 for value in nodes.values()))
     at, output, parts = noise.estimate(parameters, rates, pump, on_time * parameters.reference, corner.temp,
                                        comparison, carrier, at)
@@ -48,17 +51,30 @@ def run(sim, corner, parameters, band, code, tune):
             "comparison": comparison, "offsets": at, "output": output, "parts": parts}
 
 
-def figures(sim, corner, results):
+def channel_run(sim, corner, results, channel):
     started = cpu_seconds()
-    parameters, band, code, tune = inputs(results)
-    found = run(sim, corner, parameters, band, code, tune)
+    parameters, band, code, tune = inputs(results, channel)
+    suffix = "" if channel == CHANNEL else f"_{channel}"
+    return run(sim, corner, parameters, band, code, tune, suffix), cpu_seconds() - started
+
+
+def total_jitter(found):
+    return noise.jitter(found["offsets"], sum(found["output"].values()), found["carrier"]) * 1e12
+
+
+def figures(sim, corner, results):
+    # each channel gets its own ngspice
+    with ThreadPoolExecutor(max_workers=len(CHANNELS)) as pool:
+        runs = {channel: pool.submit(channel_run, sim, corner, results, channel) for channel in CHANNELS}
+        outcomes = {channel: run.result() for channel, run in runs.items()}
+    found = outcomes[CHANNEL][0]
     carrier, at = found["carrier"], found["offsets"]
-    total = sum(found["output"].values())
 
     def picoseconds(density):
         return noise.jitter(at, density, carrier) * 1e12
 
-    values = {"jitter_ps": picoseconds(total)}
+    channels = {f"jitter_{channel}_ps": total_jitter(outcome) for channel, (outcome, _) in outcomes.items()}
+    values = {"jitter_ps": max(channels.values())} | channels
     values |= {f"jitter_{source}_ps": picoseconds(density) for source, density in found["output"].items()}
     values |= {f"jitter_{source}_ps": picoseconds(density) for source, density in found["parts"].items()}
     free = sum(numpy.broadcast_to(rate, at.shape) for rate in found["rates"].values()) / (2 * math.pi * at) ** 2
@@ -76,7 +92,7 @@ def figures(sim, corner, results):
              "figures": {name: value for name, value in values.items()}}
     (Path(sim.folder) / "phase_noise.json").write_text(json.dumps(saved))
     print(f"noise: {NOTE}, at {CHANNEL} and {corner.name}", file=sys.stderr)
-    values["noise_cpu_s"] = cpu_seconds() - started
+    values["noise_cpu_s"] = sum(seconds for _, seconds in outcomes.values())
     return values
 
 
