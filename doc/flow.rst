@@ -1,0 +1,152 @@
+Control logic flow
+==================
+
+``pll_ctrl`` goes through the stock OpenROAD-flow-scripts at ``$FLOW_HOME`` on the platform
+sky130hd. ``flow/run.sh`` calls the flow's own Makefile with ``flow/config.mk`` and writes every
+output under ``build/flow``. Nothing of the flow or the kit is copied into the repository. The
+bench ``flow`` (``python -m kazan.flow``) runs the script when an output is missing or older than
+the RTL or a flow file, and prints the figures from the flow's own reports.
+
+Settings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - setting
+     - value
+   * - synthesis
+     - Yosys reads the four SystemVerilog files with ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``),
+       with Booth multipliers and Yosys's own carry chains in place of the kit's full adders
+   * - corners
+     - ``CORNERS = slow fast``, slow from ``sky130_fd_sc_hd__ss_100C_1v60``, fast from
+       ``sky130_fd_sc_hd__ff_n40C_1v95`` in the kit's ``libs.ref``. Both lie beyond the analog
+       corners' 1.71 V and 1.89 V on the pessimistic side
+   * - derate
+     - 0.95 early and 1.05 late, on cell and net delays, in the SDC
+   * - repair margins
+     - 0.05 ns for setup and 0.10 ns for hold, every violating endpoint repaired
+   * - floorplan
+     - 30% core utilisation, placement density 0.60
+   * - tie cells
+     - ``conb_1`` keeps one free site on each side at every legalisation (``flow/padding.tcl``)
+   * - corner report
+     - after the final report, ``flow/corner_slack.tcl`` writes the worst slack of each path group
+       at each corner to ``6_finish_corners.rpt``
+
+The flow's ``make lvs`` is not used.
+
+Clocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - clock
+     - period
+     - source
+   * - ``ref_clk``
+     - 12.5 ns
+     - the 80 MHz reference
+   * - ``div_clk``
+     - 10.5 ns
+     - the top band at ff_cold divided by 30, about 95 MHz
+
+Uncertainty is 0.10 ns for setup and 0.05 ns for hold on both clocks.
+
+Crossing
+--------
+
+The only paths between the clocks run from the Gray count of ``div_counter`` on ``div_clk`` to its
+two first synchroniser stages on ``ref_clk``, ``fall_first`` on the falling edge and
+``rise_first`` on the rising edge. Each of the 32 paths has a bound of 10 ns, less than one
+``div_clk`` period, set with ``set_max_delay -ignore_clock_latency`` (OpenSTA's form of a
+data-path-only delay), and no hold check. The bound keeps the skew between Gray bits below one
+count, so that a sample reads at most one bit in transition.
+
+The clocks are asynchronous, but the SDC declares no clock groups. In OpenSTA a
+``set_clock_groups -asynchronous`` or a false path between the clocks removes the bound as well.
+An OpenSTA session on the block after clock tree synthesis, with the groups added, found no path to
+the first stages. Synthesis
+merges the top Gray bit with the top bit of the binary count, so the bound starts from the clock
+``div_clk`` and ends on the first stages' D pins, and names no module pin.
+
+``reset_n`` is released asynchronously and synchronised in each domain. It has a bound of 5 ns to
+every register and no hold check.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - ports
+     - delay against ``ref_clk``
+     - reason
+   * - ``reg_address``, ``reg_write``, ``reg_write_data``
+     - 5.0 ns max, 0.5 ns min
+     - the host's register in the same cycle
+   * - ``reg_read_data``
+     - 4.0 ns max, 0 min
+     - decoded from ``reg_address`` in the cycle, so the host's period is split in three
+   * - outputs to the analog blocks
+     - 6.25 ns max, 0 min
+     - levels that change at most once in many reference cycles, with half a period for the
+       wire and level shifting beyond the edge
+
+Inputs are driven by a ``buf_2``. ``reg_read_data`` drives 10 fF, and the analog outputs 20 fF
+for the wire across the block's edge.
+
+Results
+-------
+
+From the routed layout with the flow's OpenRCX parasitics, in ``build/flow``, read by
+``signoff sim signoff/pll.toml flow -j 1 --out build/work/flow/sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - figure
+     - value
+     - row
+   * - router violations
+     - 0
+     - met
+   * - worst setup slack, slow
+     - -8.94 ns
+     - missed, see the design note "Setup slack at the slow corner"
+   * - worst hold slack, slow
+     - 0.32 ns
+     - met
+   * - worst setup slack, fast
+     - 2.15 ns
+     - met
+   * - worst hold slack, fast
+     - 0.11 ns
+     - met
+   * - worst Gray bit slack against its bound, slow
+     - 8.68 ns
+     - no row, from an OpenSTA session on the same layout and parasitics
+   * - cells, tap cells included
+     - 15,481
+     -
+   * - cells without tap cells
+     - 12,314
+     -
+   * - cell area
+     - 106,612 um²
+     -
+   * - core area
+     - 238,746 um²
+     -
+   * - utilisation
+     - 44.7%
+     -
+
+Timing repair inserted 3,781 buffers against the slow corner's setup misses, which raised the
+utilisation from the 30% of the floorplan. The run took 2,046 s of wall time and 3,830 s of CPU
+time with ``NUM_CORES = 2``, 17 minutes of it in detailed routing.
