@@ -2,6 +2,7 @@ divider and pfd held with every node on the edge paths at half supply, noise cur
 .param frequency=2.48e9 amplitude=0.6 common=0.61 source=210 tune_lock=1.0
 .param reference=80e6 reference_delay=7n
 .param bit5=1 bit4=0 bit3=0 bit2=1 bit1=0 bit0=1
+.param swallow_level=1
 .param low=1k high=10g points=5
 .csparam low={low}
 .csparam high={high}
@@ -21,13 +22,16 @@ cw_tank_n tank_n vss 8f
 ibias_conv vdd ibias_conv 50u
 cw_ibias_conv ibias_conv vss 20f
 
-* divider chain as in pll, n = 31
+* divider chain as in pll, p = 15
 xconverter vdd vss tank_p tank_n vco_clk ibias_conv cml_to_cmos
 xprescaler vdd vss vco_clk mc prescaled prescaler
 cw_prescaled prescaled vss 3f
 cw_mc mc vss 2f
 xprogram vdd vss prescaled vdd vdd vdd vdd div_clk program_counter
-xswallow vdd vss prescaled div_clk vdd mc swallow_counter
+xswallow vdd vss prescaled div_clk swallow mc swallow_counter
+* s from swallow_level, 1 for n = 31 and 0 for n = 30
+vswallow_level swallow_in vss {swallow_level*vdd}
+rswallow swallow_in swallow 1k
 cw_div_clk div_clk vss 15f
 
 * reference from the pad, 50 ohm source, 1 pF of pad and ESD, the top level's 20 fF of wire

@@ -3,10 +3,12 @@ Jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter
 of kazan-tank is an estimate from simulated sensitivities and device noise. ``kazan.noise`` builds it
-from five benches run at the corner, at the 2.48 GHz channel's lock point with the band, tune and
-pump code that the control logic writes (the model part's choice), and shapes every source with the
-loop model's transfers (``kazan.loop``). The jitter is integrated from 10 kHz to 40 MHz, and the
-reference is left out.
+from five benches run at the corner, at each channel's lock point with the band, tune and pump code
+that the control logic writes (the model part's choice), and shapes every source with the loop
+model's transfers (``kazan.loop``). The jitter is integrated from 10 kHz to 40 MHz, and the
+reference is left out. Both channels are estimated side by side (``jitter_2g48_ps`` and
+``jitter_2g40_ps``), the row takes the worse (``jitter_ps``), and the breakdown by source and the
+plot are at 2.48 GHz.
 
 Sources
 -------
@@ -115,6 +117,7 @@ named by ``NOISE_RUN``.
 Limits of the estimate
 ----------------------
 
-Only the 2.48 GHz channel is estimated. The devices' own signs over the cycle, the divider's edge
+The breakdown by source of the plot is kept at 2.48 GHz, and the bench prints the 2.40 GHz channel's
+sources as ``jitter_2g40_<source>_ps``. The devices' own signs over the cycle, the divider's edge
 model and the pump's on window are approximations, and correlation between the bias seen by the
 pump and by the oscillator is not counted.

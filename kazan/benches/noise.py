@@ -35,6 +35,9 @@ def inputs(results, channel=CHANNEL):
 
 def run(sim, corner, parameters, band, code, tune, suffix=""):
     carrier = parameters.ratio * parameters.reference
+    swallow = int(round(parameters.ratio)) - 30
+    if swallow not in (0, 1):
+        raise SimulationError(f"the divider decks take n = 30 or 31, not {parameters.ratio:g}")
     vco = noise.isf_of(noise.isf_run(sim, band, tune, 1 / carrier, name=f"vco_isf{suffix}"), STEP)
     spectra = noise.vco_noise_run(sim, band, tune, vco["common_mode"], vco["terms"], name=f"vco_noise{suffix}")
     at = noise.offsets()
@@ -42,7 +45,8 @@ def run(sim, corner, parameters, band, code, tune, suffix=""):
     pump = noise.pump_noise(sim, code, tune, name=f"pump_noise{suffix}")
     params = {"frequency": f"{carrier:.6g}", "amplitude": f"{vco['terms'][0][0]:.6g}",
               "common": f"{vco['common_mode']:.6g}", "tune_lock": f"{tune:.6g}",
-              "reference": f"{parameters.reference:.6g}"} | {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
+              "reference": f"{parameters.reference:.6g}", "swallow_level": swallow} | \
+        {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
     nodes, on_time = noise.divider_jitter(sim, params, corner.vdd, name=f"divider{suffix}")
     comparison = math.sqrt(sum(value ** 2 for value in nodes.values()))
     at, output, parts = noise.estimate(parameters, rates, pump, on_time * parameters.reference, corner.temp,
@@ -75,6 +79,10 @@ def figures(sim, corner, results):
 
     channels = {f"jitter_{channel}_ps": total_jitter(outcome) for channel, (outcome, _) in outcomes.items()}
     values = {"jitter_ps": max(channels.values())} | channels
+    for channel, (outcome, _) in outcomes.items():
+        if channel != CHANNEL:
+            values |= {f"jitter_{channel}_{source}_ps": noise.jitter(outcome["offsets"], density, outcome["carrier"]) * 1e12
+                       for source, density in outcome["output"].items()}
     values |= {f"jitter_{source}_ps": picoseconds(density) for source, density in found["output"].items()}
     values |= {f"jitter_{source}_ps": picoseconds(density) for source, density in found["parts"].items()}
     free = sum(numpy.broadcast_to(rate, at.shape) for rate in found["rates"].values()) / (2 * math.pi * at) ** 2
