@@ -3,6 +3,8 @@ import json
 import math
 import os
 import re
+import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +21,7 @@ CHECKS = ["setup", "hold"]
 
 # the flow takes about ten minutes on two cores
 FLOW_TIMEOUT = 3600
+STOP_WAIT = 30
 
 
 def paths(folder):
@@ -40,21 +43,35 @@ def stale(folder):
     return any((ROOT / source).stat().st_mtime > built for source in SOURCES)
 
 
+def stop_group(process):
+    """Stop the process group that process leads, and kill it when it outlasts STOP_WAIT seconds."""
+    try:
+        os.killpg(process.pid, signal.SIGTERM)
+        process.wait(timeout=STOP_WAIT)
+    except ProcessLookupError:
+        pass
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+    process.wait()
+
+
 def run_flow(folder):
-    """Run the stock flow from a clean work folder; its log goes beside the folder."""
+    """Run the stock flow from a clean work folder, with its log in flow.log there."""
     folder = Path(folder)
-    if folder.exists():
-        subprocess.run(["rm", "-rf", str(folder)], check=True)
+    shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     log = folder / "flow.log"
     with open(log, "w") as handle:
+        process = subprocess.Popen([str(ROOT / "flow/run.sh")], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
+                                   env={**os.environ, "FLOW_WORK": str(folder)}, start_new_session=True)
         try:
-            run = subprocess.run([str(ROOT / "flow/run.sh")], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
-                                 env={**os.environ, "FLOW_WORK": str(folder)}, timeout=FLOW_TIMEOUT)
+            returncode = process.wait(timeout=FLOW_TIMEOUT)
         except subprocess.TimeoutExpired:
+            # make leaves its tools running unless the whole group is stopped
+            stop_group(process)
             raise SimulationError(f"the flow ran past {FLOW_TIMEOUT} s, see {log}") from None
-    if run.returncode != 0:
-        raise SimulationError(f"the flow failed with exit code {run.returncode}, see {log}")
+    if returncode != 0:
+        raise SimulationError(f"the flow failed with exit code {returncode}, see {log}")
 
 
 def _number(text, where):

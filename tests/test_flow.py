@@ -1,4 +1,5 @@
 import shutil
+import time
 from pathlib import Path
 
 import pytest
@@ -67,3 +68,54 @@ def test_bench_fails_on_a_garbled_or_missing_report(tmp_path, capsys):
     assert flow.main(["--folder", str(tmp_path)]) != 0
     assert flow.main(["--folder", str(tmp_path / "none")]) != 0
     assert "=" not in capsys.readouterr().out
+
+
+def stand_in_flow(root, script):
+    (root / "flow").mkdir()
+    run = root / "flow/run.sh"
+    run.write_text("#!/bin/sh\n" + script)
+    run.chmod(0o755)
+
+
+def gone(pid):
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            return handle.read().split(") ")[1].startswith("Z")
+    except FileNotFoundError:
+        return True
+
+
+def test_flow_past_its_time_is_stopped_with_its_children(tmp_path, monkeypatch):
+    stand_in_flow(tmp_path, 'sleep 60 &\necho $! > "$FLOW_WORK/child"\nwait\n')
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(flow, "FLOW_TIMEOUT", 1)
+    work = tmp_path / "work"
+    with pytest.raises(SimulationError, match="ran past 1 s"):
+        flow.run_flow(work)
+    child = int((work / "child").read_text())
+    for _ in range(50):
+        if gone(child):
+            break
+        time.sleep(0.1)
+    assert gone(child)
+
+
+def test_flow_that_ignores_the_stop_is_killed(tmp_path, monkeypatch):
+    stand_in_flow(tmp_path, "trap '' TERM\nwhile :; do sleep 0.1; done\n")
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(flow, "FLOW_TIMEOUT", 1)
+    monkeypatch.setattr(flow, "STOP_WAIT", 1)
+    with pytest.raises(SimulationError, match="ran past"):
+        flow.run_flow(tmp_path / "work")
+
+
+def test_failed_flow_gives_its_exit_code_and_a_clean_folder(tmp_path, monkeypatch):
+    stand_in_flow(tmp_path, 'echo routed > "$FLOW_WORK/old"\nexit 3\n')
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    work = tmp_path / "work"
+    work.mkdir()
+    (work / "stale").write_text("")
+    with pytest.raises(SimulationError, match="exit code 3"):
+        flow.run_flow(work)
+    assert not (work / "stale").exists()
+    assert (work / "flow.log").exists()
