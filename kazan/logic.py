@@ -73,7 +73,7 @@ def plan(counts, calibration_ratio, run_ratio):
 
 def plant_counts(plant, ratio):
     """Counts that an exact 8192-cycle window reads at each band's taps of the plant, at divide ratio."""
-    return [[plant.curves[band](plant.taps[tap])[0] * WINDOW / (ratio * plant.reference) for tap in range(3)]
+    return [[plant.curves[band](plant.taps[band][tap])[0] * WINDOW / (ratio * plant.reference) for tap in range(3)]
             for band in range(4)]
 
 

@@ -13,27 +13,29 @@ CODES = 64
 BANDS = 4
 TAPS = 3
 
-# tt curves in MHz, taps, buffer time constant and divider delay from one blocks run on commit 9b96287
-# (signoff sim signoff/pll.toml blocks --corner tt, schematic with wire loads): the vco part's curves,
-# the preset part's taps and its two tap-to-tap settling times (0.192 us for 0.395 V and 0.155 us for
-# 0.198 V to within 2 mV), and the divider part's latency
-NOMINAL_TUNE = [round(0.3 + 0.1 * step, 1) for step in range(13)]
+# tt curves in MHz, each band's taps, buffer time constant, divider delay and filter from the model part's
+# plant of one blocks run at tt on commit dadd13d (signoff sim signoff/pll.toml blocks --corner tt, schematic
+# with wire loads and the extracted prescaler): the vco part's curves over the pump's compliance and taps at
+# each band's common mode, the preset part's two tap-to-tap settling times (0.148 us for 0.394 V and
+# 0.121 us for 0.197 V to within 2 mV), the divider part's latency and the filter deck's fit
+NOMINAL_TUNE = [0.3 + 1.3 * step / 12 for step in range(13)]
 NOMINAL_FREQUENCY = {
-    0: [2681.447, 2681.328, 2680.936, 2679.672, 2675.961, 2667.204, 2651.335, 2628.549, 2601.352, 2571.944,
-        2541.629, 2511.042, 2482.338],
-    1: [2576.559, 2576.450, 2576.111, 2575.017, 2571.758, 2563.925, 2549.486, 2528.471, 2503.129, 2475.719,
-        2447.360, 2419.149, 2393.424],
-    2: [2484.034, 2483.941, 2483.654, 2482.720, 2479.885, 2472.882, 2459.598, 2439.935, 2415.873, 2389.786,
-        2362.843, 2336.511, 2313.615],
-    3: [2399.011, 2398.933, 2398.683, 2397.883, 2395.425, 2389.224, 2377.222, 2359.125, 2336.733, 2312.160,
-        2286.849, 2262.408, 2241.868],
+    0: [2681.447, 2681.310, 2680.811, 2679.065, 2673.736, 2661.510, 2640.661, 2613.081, 2581.904, 2549.287,
+        2516.097, 2484.571, 2459.867],
+    1: [2576.559, 2576.433, 2576.005, 2574.490, 2569.789, 2558.765, 2539.679, 2514.063, 2484.960, 2454.488,
+        2423.725, 2395.367, 2374.629],
+    2: [2484.034, 2483.929, 2483.565, 2482.264, 2478.143, 2468.176, 2450.473, 2426.286, 2398.637, 2369.592,
+        2340.775, 2315.278, 2298.235],
+    3: [2399.011, 2398.921, 2398.608, 2397.492, 2393.897, 2385.001, 2368.854, 2346.443, 2320.495, 2293.178,
+        2266.327, 2243.327, 2228.757],
 }
-NOMINAL_TAPS = [0.7907, 0.9883, 1.1860]
-NOMINAL_SETTLING = 36e-9
-NOMINAL_DELAY = 564e-12
-NOMINAL_RESISTANCE = 13.4e3
-NOMINAL_C1 = 72e-12
-NOMINAL_C2 = 5.2e-12
+NOMINAL_TAPS = [[1.0101, 1.2054, 1.4038], [1.0037, 1.1992, 1.3983],
+                [0.9978, 1.1935, 1.3933], [0.9956, 1.1914, 1.3914]]
+NOMINAL_SETTLING = 28.1e-9
+NOMINAL_DELAY = 629e-12
+NOMINAL_RESISTANCE = 13.41e3
+NOMINAL_C1 = 72.0e-12
+NOMINAL_C2 = 5.21e-12
 PUMP_STEP = 1.25e-6
 
 
@@ -104,9 +106,12 @@ class Plant:
             tune = _numbers(f"band {band} tune", curve["tune"])
             frequency = _numbers(f"band {band} frequency", curve["frequency"], len(tune))
             self.curves_given.append({"band": band, "tune": tune, "frequency": frequency})
-        self.taps = _numbers("taps", taps, TAPS)
-        if not self.taps[0] < self.taps[1] < self.taps[2]:
-            raise SimulationError(f"plant taps {self.taps} are out of order")
+        if not isinstance(taps, (list, tuple)) or len(taps) != BANDS:
+            raise SimulationError(f"the plant needs the {TAPS} taps of each of {BANDS} bands")
+        self.taps = [_numbers(f"band {band} taps", levels, TAPS) for band, levels in enumerate(taps)]
+        for band, levels in enumerate(self.taps):
+            if not levels[0] < levels[1] < levels[2]:
+                raise SimulationError(f"plant taps {levels} of band {band} are out of order")
         self.settling = _number("settling", settling, positive=True)
         self.up_currents = _numbers("up_currents", up_currents, CODES)
         self.down_currents = _numbers("down_currents", down_currents, CODES)
@@ -135,8 +140,8 @@ class Plant:
 
         self.enabled, self.band, self.pump_code, self.hold, self.tap, self.ratio = False, 0, 1, True, 1, 31
         self.time = 0.0
-        self.tune = self.taps[1]
-        self.integrator = self.taps[1]
+        self.tune = self.taps[self.band][1]
+        self.integrator = self.tune
         self.phase_error = 0.0
         self.trace = []
         self._clamp = None
@@ -183,6 +188,10 @@ class Plant:
             raise SimulationError(f"{path}: unknown plant parameters {', '.join(unknown)}")
         return cls(**given)
 
+    def levels(self, band=None):
+        """Low, middle and high tap of a band, the band in use by default."""
+        return self.taps[self.band if band is None else band]
+
     def set_controls(self, enabled, band, pump_code, hold, tap, ratio):
         if band not in range(BANDS) or tap not in range(TAPS) or pump_code not in range(CODES) or ratio < 1:
             raise SimulationError(f"plant controls band {band}, tap {tap}, code {pump_code}, ratio {ratio} "
@@ -219,7 +228,7 @@ class Plant:
         """Tune, integrator and the integral of tune over the span from the start state."""
         tune, integrator = start
         if self._clamp is not None or (self.hold and self.enabled):
-            target = self._clamp if self._clamp is not None else self.taps[self.tap]
+            target = self._clamp if self._clamp is not None else self.taps[self.band][self.tap]
             if self._clamp is not None:
                 driven, integral_driven = target, target * span
             else:

@@ -229,3 +229,47 @@ def test_temperature_cases_take_the_rule_s_band_and_report_a_lost_lock(monkeypat
     cases = model.temperature_cases(None, Corner(), 0.0, None)
     assert any("lost" in case and case["calibration"] == -40.0 and case["channel"] == "2g48" for case in cases)
     assert {case["band"] for case in cases if case["channel"] == "2g48" and case["calibration"] == 125.0} == {2}
+
+
+def test_recalibrated_case_reads_the_gain_at_the_run_temperature():
+    # calibrated on curves of 200 MHz/V and run on curves of 260 MHz/V through the same middle points
+    tune = numpy.linspace(0.3, 1.5, 13)
+    steeper = four_bands() | {"curves": {band: model.Curve(tune, 2.48e9 * 1.04 ** (1 - band) - 260e6 * (tune - 1.0),
+                                                           f"band {band}") for band in range(4)}}
+    calibrated = model.drift_case(four_bands(), four_bands(), 1, 31, None, 0.0)
+    drifted = model.drift_case(four_bands(), steeper, 1, 31, None, 0.0)
+    recalibrated = model.recalibrated_case(four_bands(), steeper, 1, 31, None, 0.0)
+    assert all(not case["relocked"] and case["run_band"] == 1 for case in recalibrated)
+    assert max(case["bandwidth"] for case in drifted) / max(case["bandwidth"] for case in calibrated) > 1.2
+    assert max(case["bandwidth"] for case in recalibrated) == pytest.approx(
+        max(case["bandwidth"] for case in calibrated), rel=0.02)
+
+
+def test_recalibrated_case_relocks_when_the_crossing_leaves_the_taps():
+    # 0.6 V higher at the run temperature, band 1 reaches 2.48 GHz only above its top tap
+    cases = model.recalibrated_case(four_bands(), four_bands(offset=0.6), 1, 31, None, 0.0)
+    assert all(case["relocked"] and case["run_band"] == 2 for case in cases)
+    assert all(0.8 < case["tune"] < 1.2 for case in cases)
+    # nothing eligible anywhere: the case has lost lock
+    assert "lost" in model.recalibrated_case(four_bands(), four_bands(offset=3.0), 1, 31, None, 0.0)[0]
+
+
+def test_spread_takes_the_worst_of_each_in_either_order():
+    cases = [{"bandwidth": 0.8e6, "margin": 61.0}, {"bandwidth": 1.2e6, "margin": 57.0}, {"lost": "rails"}]
+    assert model.spread(cases) == (0.8e6, 1.2e6, 57.0, 1)
+    assert model.spread(cases[::-1]) == (0.8e6, 1.2e6, 57.0, 1)
+    assert model.spread([{"lost": "rails"}]) == (None, None, None, 1)
+
+
+def test_kept_inputs_round_trip_and_garbled_fail(tmp_path):
+    found = four_bands()
+    model.keep(tmp_path / "kept.json", found, -40.0)
+    degrees, again = model.load_kept(tmp_path / "kept.json")
+    assert degrees == -40.0
+    assert again["taps"] == found["taps"]
+    assert again["curves"][2].frequency(1.1) == pytest.approx(found["curves"][2].frequency(1.1))
+    (tmp_path / "kept.json").write_text((tmp_path / "kept.json").read_text().replace('"2"', '"7"', 1))
+    with pytest.raises(SimulationError, match="four bands"):
+        model.load_kept(tmp_path / "kept.json")
+    with pytest.raises(SimulationError, match="garbled"):
+        model.load_kept(tmp_path / "missing.json")

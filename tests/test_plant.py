@@ -20,7 +20,7 @@ def line(band):
 
 
 def given(**changes):
-    parameters = {"curves": [line(band) for band in range(4)], "taps": [0.55, 0.75, 0.95], "settling": 0.2e-6,
+    parameters = {"curves": [line(band) for band in range(4)], "taps": [[0.55, 0.75, 0.95]] * 4, "settling": 0.2e-6,
                   "up_currents": [code * UNIT for code in range(64)], "down_currents": [code * UNIT for code in range(64)],
                   "resistance": 13.4e3, "c1": 72e-12, "c2": 5.2e-12, "delay": 0.6e-9}
     return parameters | changes
@@ -142,6 +142,24 @@ def test_preset_buffer_settles_with_its_time_constant_and_integrator_follows():
     assert plant.integrator == pytest.approx(0.55, abs=1e-4)
 
 
+def test_held_tune_goes_to_the_band_s_own_tap():
+    taps = [[0.55 + 0.01 * band, 0.75 + 0.02 * band, 0.95 + 0.03 * band] for band in range(4)]
+    plant = Plant(**given(taps=taps))
+    for band in (2, 0, 3):
+        for tap in (2, 0):
+            plant.set_controls(enabled=True, band=band, pump_code=37, hold=True, tap=tap, ratio=31)
+            for _ in range(400):
+                plant.advance()
+            assert plant.tune == pytest.approx(taps[band][tap], abs=1e-6)
+            assert plant.levels() == taps[band]
+    assert plant.levels(1) == taps[1]
+
+
+def test_taps_of_fewer_bands_fail():
+    with pytest.raises(SimulationError, match="each of 4 bands"):
+        Plant(**given(taps=[[0.55, 0.75, 0.95]] * 3))
+
+
 def test_ratio_changes_at_the_next_divided_edge():
     plant = Plant(**given())
     plant.set_controls(enabled=True, band=1, pump_code=37, hold=False, tap=1, ratio=31)
@@ -172,7 +190,7 @@ def test_missing_parameter_fails(tmp_path, name):
 
 
 @pytest.mark.parametrize("name,value", [("settling", "0.2u"), ("c2", None), ("delay", float("nan")),
-                                        ("taps", [0.95, 0.75, 0.55]), ("up_currents", [1e-6] * 10)])
+                                        ("taps", [[0.95, 0.75, 0.55]] * 4), ("taps", [0.55, 0.75, 0.95]), ("up_currents", [1e-6] * 10)])
 def test_garbled_parameter_fails(name, value):
     with pytest.raises(SimulationError):
         Plant(**given(**{name: value}))
@@ -185,12 +203,14 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_nominal_plant_reads_the_typed_in_curves():
+    point = 0.3 + 1.3 * 8 / 12
     plant = Plant.nominal()
     plant.set_controls(enabled=True, band=1, pump_code=27, hold=False, tap=1, ratio=31)
-    plant.clamp(1.2)
-    assert plant.frequency == pytest.approx(2475.719e6)
+    plant.clamp(point)
+    assert plant.frequency == pytest.approx(2484.960e6)
     shifted = Plant.nominal(shift=0.01)
     shifted.set_controls(enabled=True, band=1, pump_code=27, hold=False, tap=1, ratio=31)
-    shifted.clamp(1.2)
-    assert shifted.frequency == pytest.approx(2475.719e6 * 1.01)
-    assert plant.taps[0] < plant.taps[1] < plant.taps[2]
+    shifted.clamp(point)
+    assert shifted.frequency == pytest.approx(2484.960e6 * 1.01)
+    assert all(levels[0] < levels[1] < levels[2] for levels in plant.taps)
+    assert plant.levels(0) != plant.levels(3)

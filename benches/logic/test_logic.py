@@ -49,9 +49,10 @@ def settled_frequency(loop, ratio, what):
 
 def check_lock_point(loop, what):
     plant = loop.plant
-    loop.check(plant.taps[0] <= plant.tune <= plant.taps[2],
-               f"{what}: lock point {plant.tune:.4f} V between the outer taps "
-               f"{plant.taps[0]:.4f} and {plant.taps[2]:.4f} V")
+    low, _, high = plant.levels()
+    loop.check(low <= plant.tune <= high,
+               f"{what}: lock point {plant.tune:.4f} V between band {plant.band}'s outer taps "
+               f"{low:.4f} and {high:.4f} V")
 
 
 def check_calibration(loop, registers, ratio, tolerance):
@@ -69,7 +70,7 @@ def check_code_slope(loop, registers, calibration_ratio, run_ratio, what, tolera
     plant = loop.plant
     band = registers["BAND"] & 0x3
     code = registers[f"PUMP{band}"]
-    spacing = (plant.taps[2] - plant.taps[0]) / 2
+    spacing = (plant.levels(band)[2] - plant.levels(band)[0]) / 2
     slope = -plant.curves[band](plant.tune)[1] * spacing * WINDOW / (calibration_ratio * plant.reference)
     if not loop.check(slope > 0, f"{what}: band {band} falls at the lock point, {slope:.1f} counts a tap step"):
         return
@@ -221,7 +222,7 @@ async def tap_settling(dut):
         changed = max(change for change, tap in loop.tap_changes if change <= cycle)
         # the window's first sample comes 2.5 cycles before the cycle that shows the counting state
         waits.append(cycle - 2.5 - changed)
-        errors.append(abs(plant.trace[cycle - 3][3] - plant.taps[index % 3]))
+        errors.append(abs(plant.trace[cycle - 3][3] - plant.taps[index // 3][index % 3]))
     loop.check(len(waits) == 12 and min(waits) >= 160,
                f"each of {len(waits)} windows starts 2 us or more after its tap, shortest {min(waits, default=0)} cycles")
     loop.check(len(errors) == 12 and max(errors) < 1e-3,
@@ -544,7 +545,7 @@ async def band_step_case(dut, name, ratio):
     await start_and_lock(loop, ratio, f"cold start at N {ratio}")
     registers = await loop.registers()
     band = registers["BAND"] & 0x3
-    middles = [plant.curves[index](plant.taps[1])[0] for index in range(4)]
+    middles = [plant.curves[index](plant.taps[index][1])[0] for index in range(4)]
     # the bands drift by three quarters of a band step after calibration, towards the neighbour
     neighbour = band + 1 if band < 3 else band - 1
     factor = 1 + 0.75 * (middles[band] / middles[neighbour] - 1)

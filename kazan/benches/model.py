@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import re
@@ -114,13 +115,16 @@ def buffer_settling(sim, taps):
     return max(constants)
 
 
+def temperature_name(degrees):
+    return f"model_{'m' if degrees < 0 else ''}{abs(degrees):g}c"
+
+
 def temperature(sim, degrees):
     """A simulator whose header sets another temperature, with its own run folder."""
     text = Path(sim.header).read_text()
     if not re.search(r"(?im)^\.temp\s+\S+", text):
         raise SimulationError(f"{sim.header} sets no temperature")
-    name = f"model_{'m' if degrees < 0 else ''}{abs(degrees):g}c"
-    folder = Path(sim.folder) / name
+    folder = Path(sim.folder) / temperature_name(degrees)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(re.sub(r"(?im)^\.temp\s+\S+", f".temp {degrees:g}", text))
@@ -184,13 +188,13 @@ def parabola_crossing(counts, target):
     return min(real, key=abs)
 
 
-def code_rule(counts, target, calibration_ratio, ratio, crossing=None):
+def code_rule(counts, target, calibration_ratio, ratio, crossing=None, constant=CODE_CONSTANT):
     """The logic's pump code as a real number, from the parabola's slope at the crossing."""
     crossing = parabola_crossing(counts, target) if crossing is None else crossing
     slope = float(slope_weights(crossing) @ numpy.asarray(counts, float))
     if slope == 0:
         raise SimulationError(f"counts {counts} give no slope at the crossing")
-    return CODE_CONSTANT * ratio / (calibration_ratio * abs(slope)), crossing, slope
+    return constant * ratio / (calibration_ratio * abs(slope)), crossing, slope
 
 
 def parameters_at(kvco, up, down, elements, ratio, delay):
@@ -216,8 +220,19 @@ def extreme(sim, corner, degrees, nominal):
               for curve in swept}
     middle = float(numpy.mean([levels[1] for levels in taps.values()]))
     legs = pump(sim, 37, middle, "pump_legs")
-    return {"taps": taps, "curves": curves, "elements": loop_filter(sim, middle),
-            "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"])}
+    found = {"taps": taps, "curves": curves, "elements": loop_filter(sim, middle),
+             "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"])}
+    keep(Path(sim.folder) / "extreme.json", found, degrees)
+    return found
+
+
+def keep(path, found, degrees):
+    """The inputs of one temperature's cases, kept in the run folder for later analysis."""
+    saved = {"degrees": degrees, "taps": {str(band): list(levels) for band, levels in found["taps"].items()},
+             "curves": {str(band): {"tune": curve.tune.tolist(), "frequency": curve.measured.tolist()}
+                        for band, curve in found["curves"].items()},
+             "elements": found["elements"], "up": found["up"], "down": found["down"]}
+    Path(path).write_text(json.dumps(saved, indent=1) + "\n")
 
 
 def tap_counts(found, band, ratio):
@@ -231,25 +246,13 @@ def parabola(counts, crossing):
     return middle + (high - low) / 2 * crossing + ((high + low) / 2 - middle) * crossing ** 2
 
 
-def drift_case(before, after, band, ratio, place, delay):
-    """Calibrated on before and run on after, with the band scaled so that the channel crosses the
-    parabola at place, and the counts one count off in the worst directions and the code half a step off."""
-    counts = tap_counts(before, band, ratio)
-    if place is None:
-        place = parabola_crossing(counts, WINDOW)
-    # a band scaled by 'scale' reads counts and Kvco scaled alike, and crosses the channel at place
-    scale = WINDOW / parabola(counts, place)
-    counts = scale * counts
-    try:
-        tune, kvco = after["curves"][band].lock(ratio * REFERENCE / scale)
-    except SimulationError as error:
-        # the band no longer reaches the channel inside the pump's compliance, so the loop loses lock
-        return [{"lost": str(error), "place": place, "scale": scale}]
-    kvco *= scale
+def coded_cases(counts, after, band, ratio, place, kvco, tune, delay, constant=CODE_CONSTANT):
+    """Dynamics at the run temperature for codes from counts one count off in the worst directions for
+    the weights at place, both ways, and half a code step off either way."""
     worst = numpy.sign(slope_weights(place)) * COUNT_ERROR
     cases = []
     for sign in (1, -1):
-        code, crossing, _ = code_rule(counts + sign * worst, WINDOW, ratio, ratio)
+        code, crossing, _ = code_rule(counts + sign * worst, WINDOW, ratio, ratio, constant=constant)
         for rounding in (CODE_ERROR, -CODE_ERROR):
             if not 1 <= code + rounding <= CODES - 1:
                 raise SimulationError(f"band {band}: code {code + rounding:.1f} at {crossing:+.2f} tap steps "
@@ -257,8 +260,56 @@ def drift_case(before, after, band, ratio, place, delay):
             up = float(numpy.interp(code + rounding, range(CODES), after["up"]))
             down = float(numpy.interp(code + rounding, range(CODES), after["down"]))
             cases.append(dynamics(parameters_at(kvco, up, down, after["elements"], ratio, delay))
-                         | {"place": crossing, "code": code + rounding, "kvco": kvco, "tune": tune, "scale": scale})
+                         | {"place": crossing, "code": code + rounding, "kvco": kvco, "tune": tune})
     return cases
+
+
+def scaled(before, band, ratio, place):
+    """Scale of the bands that puts the channel's crossing of the band's parabola at place."""
+    counts = tap_counts(before, band, ratio)
+    if place is None:
+        place = parabola_crossing(counts, WINDOW)
+    return WINDOW / parabola(counts, place), place
+
+
+def drift_case(before, after, band, ratio, place, delay, constant=CODE_CONSTANT):
+    """Calibrated on before and run on after, with the band scaled so that the channel crosses the
+    parabola at place, and the counts one count off in the worst directions and the code half a step off."""
+    # a band scaled by 'scale' reads counts and Kvco scaled alike, and crosses the channel at place
+    scale, place = scaled(before, band, ratio, place)
+    counts = scale * tap_counts(before, band, ratio)
+    try:
+        tune, kvco = after["curves"][band].lock(ratio * REFERENCE / scale)
+    except SimulationError as error:
+        # the band no longer reaches the channel inside the pump's compliance, so the loop loses lock
+        return [{"lost": str(error), "place": place, "scale": scale}]
+    cases = coded_cases(counts, after, band, ratio, place, kvco * scale, tune, delay, constant)
+    return [case | {"scale": scale} for case in cases]
+
+
+def recalibrated_case(before, after, band, ratio, place, delay, constant=CODE_CONSTANT):
+    """The drift case with the code recalibrated at the run temperature from the band's three tap counts
+    there. A band whose crossing has left its outer taps, or whose code leaves the range, is replaced by
+    the rule's choice among all four bands' counts at the run temperature, as a relock would do."""
+    scale, place = scaled(before, band, ratio, place)
+    counts = [scale * tap_counts(after, other, ratio) for other in range(BANDS)]
+    chosen, entries = plan([row.tolist() for row in counts], ratio, ratio)
+    relocked = not entries[band]["eligible"]
+    if relocked:
+        band = chosen
+        if band is None:
+            return [{"lost": "no band is eligible at the run temperature", "place": place, "scale": scale}]
+    try:
+        tune, kvco = after["curves"][band].lock(ratio * REFERENCE / scale)
+    except SimulationError as error:
+        return [{"lost": str(error), "place": place, "scale": scale}]
+    crossing = parabola_crossing(counts[band], WINDOW)
+    cases = coded_cases(counts[band], after, band, ratio, crossing, kvco * scale, tune, delay, constant)
+    return [case | {"scale": scale, "relocked": relocked, "run_band": band} for case in cases]
+
+
+def temperature_found(sim, corner, nominal):
+    return {degrees: extreme(sim, corner, degrees, nominal) for degrees in EXTREMES}
 
 
 def temperature_cases(sim, corner, delay, nominal):
@@ -266,7 +317,10 @@ def temperature_cases(sim, corner, delay, nominal):
     the one that the logic's rule picks from the counts at the calibration temperature, with the channel
     crossing where it does and at 0.85 of a tap step either side of the middle tap, the counts one count
     off in the worst directions and the code half a step off."""
-    found = {degrees: extreme(sim, corner, degrees, nominal) for degrees in EXTREMES}
+    return drift_cases(temperature_found(sim, corner, nominal), delay)
+
+
+def drift_cases(found, delay, case=drift_case, constant=CODE_CONSTANT):
     cases = []
     for calibration, running in (EXTREMES, EXTREMES[::-1]):
         for label, ratio in CHANNELS.items():
@@ -275,9 +329,32 @@ def temperature_cases(sim, corner, delay, nominal):
             if band is None:
                 raise SimulationError(f"at {calibration:g} C no band takes {label}, so calibration fails")
             for place in (None, -CROSSING, CROSSING):
-                for case in drift_case(found[calibration], found[running], band, ratio, place, delay):
-                    cases.append(case | {"calibration": calibration, "channel": label, "band": band})
+                for result in case(found[calibration], found[running], band, ratio, place, delay, constant):
+                    cases.append(result | {"calibration": calibration, "channel": label, "band": band})
     return cases
+
+
+def spread(cases):
+    """Lowest and highest bandwidth in Hz, the smallest margin and the count of lost cases."""
+    held = [case for case in cases if "lost" not in case]
+    lost = len(cases) - len(held)
+    if not held:
+        return None, None, None, lost
+    return (min(case["bandwidth"] for case in held), max(case["bandwidth"] for case in held),
+            min(case["margin"] for case in held), lost)
+
+
+def recalibrated_figures(cases, own):
+    """Figures of the recalibrated temperature cases, with the channels and relock at the corner's own
+    temperature beside them in the overall spread."""
+    # each case that holds lock gives four codes
+    figures_here = {"recalibrated_relocks": sum(bool(case.get("relocked")) for case in cases) / 4,
+                    "recalibrated_lock_lost": float(sum("lost" in case for case in cases))}
+    low, high, margin, lost = spread(cases + own)
+    if low is not None and not lost:
+        figures_here |= {"bandwidth_recalibrated_min_mhz": low / 1e6, "bandwidth_recalibrated_max_mhz": high / 1e6,
+                         "phase_margin_recalibrated_deg": margin}
+    return figures_here
 
 
 def inputs(results, corner):
@@ -297,10 +374,14 @@ def inputs(results, corner):
     return curves, band_taps, lock, taps, delay
 
 
-def corner_plant(curves, taps, settling, legs, elements, delay, corner):
+def corner_plant(curves, band_taps, settling, legs, elements, delay, corner):
     given = [{"band": curve["band"], "tune": [float(value) for value in curve["tune"]],
               "frequency": [float(value) for value in curve["frequency"]]}
              for curve in sorted(curves, key=lambda curve: curve["band"])]
+    missing = [band for band in range(BANDS) if band not in band_taps]
+    if missing:
+        raise SimulationError(f"the vco part gave no taps for band {missing[0]}")
+    taps = [[float(level) for level in band_taps[band]] for band in range(BANDS)]
     return Plant(given, taps, settling, per_code(legs["up_legs"]), per_code(legs["down_legs"]),
                  elements["resistance"], elements["c1"], elements["c2"], delay, reference=REFERENCE, vdd=corner.vdd,
                  corner=corner.name, source="blocks bench at the corner")
@@ -371,7 +452,7 @@ def figures(sim, corner, results):
     settling = buffer_settling(sim, taps)
     elements = loop_filter(sim, lock["tune"])
     legs = pump(sim, 37, lock["tune"], "pump_legs")
-    plant = corner_plant(curves, taps, settling, legs, elements, delay, corner)
+    plant = corner_plant(curves, band_taps, settling, legs, elements, delay, corner)
     folder = Path(sim.folder) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     plant.to_json(folder / "plant.json")
@@ -409,8 +490,11 @@ def figures(sim, corner, results):
     problems = []
     nominal = {"elements": elements, "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"]),
                "curves": {band: curve_of(curves, band) for band in range(BANDS)}, "taps": band_taps}
+    own = list(evaluated)
+    keep(folder / "nominal.json", nominal, corner.temp)
     try:
-        drift = temperature_cases(sim, corner, delay, nominal)
+        extremes = temperature_found(sim, corner, nominal)
+        drift = drift_cases(extremes, delay)
     except SimulationError as error:
         problems.append(f"temperature cases: {error}")
     else:
@@ -429,6 +513,14 @@ def figures(sim, corner, results):
             found |= {"bandwidth_min_mhz": min(case["bandwidth"] for case in evaluated) / 1e6,
                       "bandwidth_max_mhz": max(case["bandwidth"] for case in evaluated) / 1e6,
                       "phase_margin_deg": min(case["margin"] for case in evaluated)}
+
+        # the same cases with the code recalibrated at the run temperature, which no row judges
+        try:
+            recalibrated = drift_cases(extremes, delay, recalibrated_case)
+        except SimulationError as error:
+            problems.append(f"recalibrated temperature cases: {error}")
+        else:
+            found |= recalibrated_figures(recalibrated, own)
 
     # lock from preset codes, from the plant's traces
     times = {}
@@ -464,3 +556,79 @@ def figures(sim, corner, results):
     found["_parameters"] = parameters
     found["_chosen"] = chosen
     return found
+
+
+def load_kept(path):
+    """Temperature and inputs of the temperature cases from a file that keep() wrote."""
+    try:
+        saved = json.loads(Path(path).read_text())
+        degrees = float(saved["degrees"])
+        curves = {int(band): Curve(curve["tune"], curve["frequency"], f"band {band} at {degrees:g} C")
+                  for band, curve in saved["curves"].items()}
+        taps = {int(band): tuple(float(level) for level in levels) for band, levels in saved["taps"].items()}
+        found = {"curves": curves, "taps": taps, "up": [float(value) for value in saved["up"]],
+                 "down": [float(value) for value in saved["down"]],
+                 "elements": {name: float(saved["elements"][name]) for name in ("resistance", "c1", "c2")}}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SimulationError(f"{path} is missing or garbled ({error})") from None
+    if sorted(curves) != list(range(BANDS)) or sorted(taps) != list(range(BANDS)) or \
+            any(len(levels) != 3 for levels in taps.values()) or len(found["up"]) != CODES or len(found["down"]) != CODES:
+        raise SimulationError(f"{path} does not hold four bands with three taps and {CODES} codes")
+    return degrees, found
+
+
+def channel_cases(nominal, delay, constant=CODE_CONSTANT):
+    """Both channels and the relock to 2.48 GHz at the corner's own temperature, with the codes that the
+    rule gives on exact counts and the pump legs' currents at them."""
+    cases = []
+    for calibration, ratio in ((31, 31), (30, 30), (30, 31)):
+        counts = [tap_counts(nominal, band, calibration).tolist() for band in range(BANDS)]
+        band, entries = plan(counts, calibration, ratio)
+        if band is None:
+            raise SimulationError(f"no band takes N {ratio} after a calibration at N {calibration}")
+        code, _, _ = code_rule(counts[band], WINDOW * ratio / calibration, calibration, ratio, constant=constant)
+        code = min(max(math.floor(code + 0.5), 1), CODES - 1)
+        tune, kvco = nominal["curves"][band].lock(ratio * REFERENCE)
+        cases.append(dynamics(parameters_at(kvco, nominal["up"][code], nominal["down"][code], nominal["elements"],
+                                            ratio, delay)) | {"band": band, "code": code, "tune": tune, "kvco": kvco})
+    return cases
+
+
+def replay(folder, constant=CODE_CONSTANT):
+    """The channels, the temperature cases and the recalibrated cases again, from the inputs that the model
+    part kept in a blocks run's folder, for another code constant."""
+    folder = Path(folder)
+    degrees, nominal = load_kept(folder / "model" / "nominal.json")
+    found = {extreme_degrees: nominal if extreme_degrees == degrees else
+             load_kept(folder / temperature_name(extreme_degrees) / "extreme.json")[1]
+             for extreme_degrees in EXTREMES}
+    delay = Plant.from_json(folder / "model" / "plant.json").delay
+    return channel_cases(nominal, delay, constant), drift_cases(found, delay, constant=constant), \
+        drift_cases(found, delay, recalibrated_case, constant)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m kazan.benches.model")
+    parser.add_argument("folder", help="a blocks run's folder at one corner, holding model/nominal.json")
+    parser.add_argument("--constant", type=float, default=CODE_CONSTANT)
+    options = parser.parse_args(arguments)
+    try:
+        own, drift, recalibrated = replay(options.folder, options.constant)
+    except SimulationError as error:
+        print(f"model replay: {error}", file=sys.stderr)
+        return 1
+    for name, cases in (("own", own), ("drift", drift), ("recalibrated", recalibrated)):
+        low, high, margin, lost = spread(cases)
+        print(f"{name}_lock_lost = {lost}")
+        if low is not None:
+            print(f"bandwidth_{name}_min_mhz = {low / 1e6:.6g}")
+            print(f"bandwidth_{name}_max_mhz = {high / 1e6:.6g}")
+            print(f"phase_margin_{name}_deg = {margin:.6g}")
+    low, high, margin, lost = spread(own + drift)
+    if low is not None and not lost:
+        print(f"bandwidth_min_mhz = {low / 1e6:.6g}\nbandwidth_max_mhz = {high / 1e6:.6g}\nphase_margin_deg = {margin:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
