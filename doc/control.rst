@@ -19,7 +19,7 @@ whose samples are the only signals that cross between the two clocks.
      - 16-bit Gray counter on ``div_clk`` and its two synchronised copies in the ``ref_clk`` domain
    * - ``band_planner``
      - parabola through each band's three tap counts, its crossing of the target, the slope there
-       and the pump code, one band after another with a shared multiplier
+       and the pump code, one band after another, with adders and no multiplier
    * - ``lock_detector``
      - gapless 64-cycle windows of both copies, lock after 16 clean windows, a slip pulse on loss
 
@@ -151,7 +151,8 @@ Sequencer
      - holds the chosen band at the tap nearest its crossing for 164 cycles
    * - 6
      - CONFIRM
-     - counts 256 cycles and steps once to a neighbour band if needed
+     - counts 256 cycles, compares the count in the two cycles after, and steps once to a
+       neighbour band if needed
    * - 10
      - STEP_CODE
      - after a step, codes the new band at its crossing moved by the measured drift
@@ -186,19 +187,24 @@ start, about 130 counts between neighbouring taps. The tap spacing is the pump's
 times a resistor matched to the filter's, so a count difference measures Icp·R·Kvco/N. The planner
 multiplies each count by N\ :sub:`cal`, which makes the target N\ :sub:`run`·8192 for either channel,
 and fits the parabola through the taps at x = -1, 0 and 1. It bisects for the crossing in nine steps
-on a grid of 1/256 of a tap step, and takes the slope s there in counts a tap step. The code is
+on a grid of 1/256 of a tap step, and takes the slope s there in counts a tap step. Each bisection
+step moves by a power of two from the last point, so the parabola's value and slope there follow
+from the last ones by additions of shifted terms, in one cycle a step. The code is
 
 .. math::
 
    \mathrm{code} = \mathrm{round}\left(\frac{K\,N_{run}}{N_{cal}\,s}\right), \qquad K = 4914
 
 which gives 37 at the design point (s = 132 at N = 31) with a rounding step of 2.7%. The division is
-restoring, seven bits, with the rounding added to the remainder. A band is eligible only when its low
-tap counts at or above the target and its high tap at or below it (the frequency falls as ``tune``
-rises), so a crossing outside the outer taps is refused, and only when its code lies in 1 to 63, so a
-crossing whose slope the code range cannot compensate is refused too. PLAN writes the code of every
-eligible band into its PUMP register. Calibration fails, and STATUS says so, when no band is
-eligible.
+restoring, seven bits, with the rounding added to the remainder, after a first step that refuses a
+slope that is not positive or a code above 127. A plan of the four bands takes at most 85 cycles
+(1.06 µs) from its start to its last code.
+
+A band is eligible only when its low tap counts at or above the target and its high tap at or below
+it (the frequency falls as ``tune`` rises), so a crossing outside the outer taps is refused, and only
+when its code lies in 1 to 63, so a crossing whose slope the code range cannot compensate is refused
+too. PLAN writes the code of every eligible band into its PUMP register. Calibration fails, and
+STATUS says so, when no band is eligible.
 
 Band choice and confirm
 -----------------------
@@ -212,6 +218,10 @@ count, the bands have drifted up since calibration and the loop steps once to th
 neighbour, and likewise downwards. After a step the planner runs again with the target moved by the
 measured drift and writes the new band's code at that crossing. A new band whose moved crossing
 still lies outside the outer taps keeps its last code.
+
+The stored side of the comparison (the predicted count and the two half gaps) depends only on the
+band, the tap and the counts, so it is registered ahead of the window's end. The window's count is
+scaled in the cycle after the window and compared in the next, so CONFIRM lasts 258 cycles.
 
 Release wait
 ------------
@@ -252,7 +262,8 @@ of ``ref_clk`` lies away from it. It adds the increments of both copies over bac
 windows and keeps the sum less 128, in half periods of ``div_clk``, as a running account from the
 first window on. A sample next to a ``div_clk`` edge moves one copy by at most one count either way,
 which the account tolerates. A whole cycle of phase moves both copies and reaches two, which is a
-slip. The detector asserts lock after 16 windows without a slip and clears the account at each slip.
+slip. The detector registers each window's increments at its end and judges them one cycle later.
+It asserts lock after 16 windows without a slip and clears the account at each slip.
 A slip while locked sets ``lock_lost``, which holds until STATUS bit 1 is written or a cold start
 begins. The detector runs only in TRACK. A loop 0.3% off moves by a cycle in about five windows and
 never reaches 16 clean ones, while one below about 0.1% can report lock before its first slip.

@@ -21,12 +21,13 @@ module band_planner #(
     localparam int FRACTION = 8;
     localparam int SPAN = 1 << FRACTION;
     localparam int STEPS = FRACTION + 1;
+    localparam int QUOTIENT_BITS = 7;
 
     typedef enum logic [2:0] {
         IDLE,
         LOAD,
-        INNER,
-        OUTER,
+        FIT,
+        BISECT,
         SLOPE,
         DIVIDE,
         RESULT
@@ -35,16 +36,22 @@ module band_planner #(
     state_t             state;
     logic [1:0]         band;
     logic [3:0]         step;
-    logic signed [20:0] curve_linear;
-    logic signed [21:0] curve_square;
-    logic signed [39:0] curve_base;
+    logic signed [20:0] goal;
+    logic [18:0]        scaled_low;
+    logic [18:0]        scaled_middle;
+    logic [18:0]        scaled_high;
     logic signed [9:0]  low;
     logic signed [9:0]  high;
     logic signed [9:0]  middle;
-    logic signed [31:0] inner;
+    logic signed [41:0] curve_value;
+    logic signed [39:0] step_term;
+    logic signed [35:0] square_term;
+    logic signed [31:0] derivative;
+    logic signed [29:0] derivative_step;
+    logic signed [31:0] low_derivative;
     logic signed [31:0] slope;
     logic [31:0]        remainder;
-    logic [31:0]        divisor;
+    logic [38:0]        shifted_divisor;
     logic [6:0]         quotient;
     logic [2:0]         bit_index;
     logic               eligible;
@@ -53,18 +60,20 @@ module band_planner #(
     logic [13:0]        count_low;
     logic [13:0]        count_middle;
     logic [13:0]        count_high;
-    logic [18:0]        scaled_low;
-    logic [18:0]        scaled_middle;
-    logic [18:0]        scaled_high;
     logic [18:0]        target;
-    logic signed [20:0] goal;
-    logic signed [31:0] multiplicand;
-    logic signed [9:0]  multiplier;
-    logic signed [41:0] product;
-    logic signed [41:0] curve_value;
+    logic signed [20:0] curve_linear;
+    logic signed [21:0] curve_square;
+    logic               above;
+    logic [41:0]        sign_mask;
+    logic [41:0]        value_step;
+    logic [41:0]        value_square;
+    logic [39:0]        term_square;
+    logic [39:0]        step_half;
+    logic [31:0]        derivative_change;
     logic signed [31:0] slope_next;
     logic [31:0]        numerator;
-    logic [38:0]        shifted_divisor;
+    logic [39:0]        difference;
+    logic               fits;
     logic [8:0]         distance;
 
     function automatic logic [18:0] scale(input logic [13:0] count, input logic swallow);
@@ -74,131 +83,158 @@ module band_planner #(
     assign count_low     = counts[14 * (3 * band + 0) +: 14];
     assign count_middle  = counts[14 * (3 * band + 1) +: 14];
     assign count_high    = counts[14 * (3 * band + 2) +: 14];
-    assign scaled_low    = scale(count_low, calibration_swallow);
-    assign scaled_middle = scale(count_middle, calibration_swallow);
-    assign scaled_high   = scale(count_high, calibration_swallow);
     assign target        = run_swallow ? 19'(31 * 8192) : 19'(30 * 8192);
 
-    // After a band step the curves have moved by the drift that the confirm window measured,
-    // so the crossing is sought where the stored curve reads the target less that drift.
-    assign goal          = $signed({2'b00, target}) - drift;
+    assign curve_linear  = 21'(scaled_high) - 21'(scaled_low);
+    assign curve_square  = 22'(scaled_high) + 22'(scaled_low) - 22'({scaled_middle, 1'b0});
+    assign above         = curve_value > 0;
+    assign sign_mask     = above ? '0 : '1;
 
-    // shared multiplier
+    // sign-extended terms of a bisection step
     always_comb begin
-        multiplicand = 32'(curve_square);
-        multiplier   = middle;
-        if (state == OUTER)
-            multiplicand = inner;
-        else if (state == SLOPE)
-            multiplier = low;
+        value_step        = 42'(step_term);
+        value_square      = 42'(square_term);
+        term_square       = 40'(square_term);
+        step_half         = step_term >>> 1;
+        derivative_change = 32'(derivative_step);
     end
+    assign slope_next    = -low_derivative;
+    assign numerator     = run_swallow ? 32'(2 * GAIN * 31 * 2 * SPAN) : 32'(2 * GAIN * 30 * 2 * SPAN);
+    assign difference    = 40'(remainder) - 40'(shifted_divisor);
+    assign fits          = !difference[39];
+    assign distance      = low[9] ? 9'(-low) : 9'(low);
 
-    assign product     = 42'(multiplicand) * 42'(multiplier);
-    assign curve_value = 42'(curve_base) + product;
-    assign slope_next  = -(32'(curve_linear) <<< FRACTION) - 32'(product <<< 1);
-    assign numerator   = run_swallow ? 32'(2 * GAIN * 31 * 2 * SPAN) : 32'(2 * GAIN * 30 * 2 * SPAN);
-    assign shifted_divisor = 39'(divisor) << bit_index;
-    assign distance    = low[9] ? 9'(-low) : 9'(low);
-
+    // The parabola is evaluated at each bisection point from the last one, as its value and
+    // derivative move by a power-of-two step, so every step is additions of shifted terms.
+    // Held at a step of 2^k: step_term is the derivative times 2^k, square_term the square
+    // coefficient times 4^k and derivative_step times 2^(k+1).
     always_ff @(posedge ref_clk or negedge ref_reset_n)
         if (!ref_reset_n) begin
-            state         <= IDLE;
-            band          <= '0;
-            step          <= '0;
-            curve_linear  <= '0;
-            curve_square  <= '0;
-            curve_base    <= '0;
-            low           <= '0;
-            high          <= '0;
-            middle        <= '0;
-            inner         <= '0;
-            slope         <= '0;
-            remainder     <= '0;
-            divisor       <= '0;
-            quotient      <= '0;
-            bit_index     <= '0;
-            eligible      <= 1'b0;
-            best_distance <= '0;
-            done          <= 1'b0;
-            found         <= 1'b0;
-            best_band     <= '0;
-            best_tap      <= 2'd1;
-            best_code     <= '0;
-            code_write    <= 1'b0;
-            code_band     <= '0;
-            code_value    <= '0;
+            state           <= IDLE;
+            band            <= '0;
+            step            <= '0;
+            goal            <= '0;
+            scaled_low      <= '0;
+            scaled_middle   <= '0;
+            scaled_high     <= '0;
+            low             <= '0;
+            high            <= '0;
+            middle          <= '0;
+            curve_value     <= '0;
+            step_term       <= '0;
+            square_term     <= '0;
+            derivative      <= '0;
+            derivative_step <= '0;
+            low_derivative  <= '0;
+            slope           <= '0;
+            remainder       <= '0;
+            shifted_divisor <= '0;
+            quotient        <= '0;
+            bit_index       <= '0;
+            eligible        <= 1'b0;
+            best_distance   <= '0;
+            done            <= 1'b0;
+            found           <= 1'b0;
+            best_band       <= '0;
+            best_tap        <= 2'd1;
+            best_code       <= '0;
+            code_write      <= 1'b0;
+            code_band       <= '0;
+            code_value      <= '0;
         end else begin
             done       <= 1'b0;
             code_write <= 1'b0;
             case (state)
+                // After a band step the curves have moved by the drift that the confirm window
+                // measured, so the crossing is sought where the stored curve reads the target less
+                // that drift.
                 IDLE:
                     if (start) begin
                         band          <= '0;
                         found         <= 1'b0;
                         best_distance <= 9'(SPAN + 1);
+                        goal          <= $signed({2'b00, target}) - drift;
                         state         <= LOAD;
                     end
 
-                // parabola through the taps, in counts times the calibration ratio
+                // tap counts times the calibration ratio
                 LOAD: begin
-                    curve_linear <= 21'(scaled_high) - 21'(scaled_low);
-                    curve_square <= 22'(scaled_high) + 22'(scaled_low) - 22'({scaled_middle, 1'b0});
-                    curve_base   <= (40'($signed({1'b0, scaled_middle})) - 40'(goal)) <<< (2 * FRACTION + 1);
-                    low          <= 10'(-SPAN);
-                    high         <= 10'(SPAN);
-                    middle       <= '0;
-                    step         <= '0;
+                    scaled_low    <= scale(count_low, calibration_swallow);
+                    scaled_middle <= scale(count_middle, calibration_swallow);
+                    scaled_high   <= scale(count_high, calibration_swallow);
+                    low           <= 10'(-SPAN);
+                    high          <= 10'(SPAN);
+                    middle        <= '0;
+                    step          <= '0;
+                    eligible      <= 1'b0;
+                    state         <= FIT;
+                end
+
+                // parabola through the taps at the middle tap, times 2 * SPAN^2
+                FIT: begin
+                    curve_value     <= (42'($signed({1'b0, scaled_middle})) - 42'(goal)) <<< (2 * FRACTION + 1);
+                    derivative      <= 32'(curve_linear) <<< FRACTION;
+                    step_term       <= 40'(curve_linear) <<< (2 * FRACTION - 1);
+                    square_term     <= 36'(curve_square) <<< (2 * FRACTION - 2);
+                    derivative_step <= 30'(curve_square) <<< FRACTION;
                     // frequency falls as tune rises, so the low tap must count at or above the target
                     if ($signed({2'b00, scaled_low}) >= goal && $signed({2'b00, scaled_high}) <= goal)
-                        state <= INNER;
+                        state <= BISECT;
                     else
                         state <= RESULT;
-                    eligible <= 1'b0;
                 end
 
                 // bisection for the crossing, SPAN steps to a tap
-                INNER: begin
-                    inner <= (32'(curve_linear) <<< FRACTION) + 32'(product);
-                    state <= OUTER;
-                end
-
-                OUTER: begin
-                    if (curve_value > 0)
-                        low <= middle;
-                    else
+                BISECT: begin
+                    if (above) begin
+                        low            <= middle;
+                        low_derivative <= derivative;
+                    end else begin
                         high <= middle;
+                        if (step == '0)
+                            low_derivative <= derivative - 32'(derivative_step <<< 1);
+                    end
                     step <= step + 4'd1;
+                    // a step down adds the inverted term and a carry
                     if (step == 4'(STEPS - 1))
                         state <= SLOPE;
                     else begin
-                        middle <= curve_value > 0 ? 10'((11'(middle) + 11'(high)) >>> 1)
-                                                  : 10'((11'(low) + 11'(middle)) >>> 1);
-                        state  <= INNER;
+                        middle      <= above ? 10'((11'(middle) + 11'(high)) >>> 1)
+                                             : 10'((11'(low) + 11'(middle)) >>> 1);
+                        curve_value <= curve_value + (value_step ^ sign_mask) + value_square + 42'(!above);
+                        step_term   <= step_half + (term_square ^ sign_mask[39:0]) + 40'(!above);
+                        derivative  <= derivative + (derivative_change ^ sign_mask[31:0]) + 32'(!above);
                     end
+                    square_term     <= square_term >>> 2;
+                    derivative_step <= derivative_step >>> 1;
                 end
 
-                // slope at the crossing and the code's division
+                // slope at the crossing and the code's division, rounded
                 SLOPE: begin
-                    slope     <= slope_next;
-                    divisor   <= 32'(slope_next) << 1;
-                    remainder <= numerator + 32'(slope_next);
-                    quotient  <= '0;
-                    bit_index <= 3'd6;
-                    if (slope_next > 0 && (numerator + 32'(slope_next)) < (39'(slope_next) << 8))
-                        state <= DIVIDE;
-                    else
-                        state <= RESULT;
+                    slope           <= slope_next;
+                    remainder       <= numerator - 32'(low_derivative);
+                    shifted_divisor <= 39'(slope_next) << (QUOTIENT_BITS + 1);
+                    quotient        <= '0;
+                    bit_index       <= 3'(QUOTIENT_BITS);
+                    state           <= DIVIDE;
                 end
 
+                // the first step only refuses a slope that is not positive or a code above 127
                 DIVIDE: begin
-                    if (39'(remainder) >= shifted_divisor) begin
-                        remainder           <= remainder - 32'(shifted_divisor);
-                        quotient[bit_index] <= 1'b1;
-                    end
-                    bit_index <= bit_index - 3'd1;
-                    if (bit_index == '0) begin
-                        eligible <= 1'b1;
-                        state    <= RESULT;
+                    shifted_divisor <= shifted_divisor >> 1;
+                    bit_index       <= bit_index - 3'd1;
+                    if (bit_index == 3'(QUOTIENT_BITS)) begin
+                        if (slope <= 0 || fits)
+                            state <= RESULT;
+                    end else begin
+                        if (fits) begin
+                            remainder           <= difference[31:0];
+                            quotient[bit_index] <= 1'b1;
+                        end
+                        if (bit_index == '0) begin
+                            eligible <= 1'b1;
+                            state    <= RESULT;
+                        end
                     end
                 end
 

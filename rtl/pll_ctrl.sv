@@ -169,28 +169,58 @@ module pll_ctrl (
         return table_counts[14 * (3 * band_index + tap_index) +: 14];
     endfunction
 
-    logic signed [27:0] measured;
-    logic signed [27:0] predicted;
-    logic signed [27:0] offset;
+    logic [18:0]        predicted;
+    logic signed [14:0] middle_lower;
+    logic signed [14:0] middle_higher;
+    logic signed [27:0] lower_wide;
+    logic signed [27:0] higher_wide;
+    logic signed [27:0] scaled_lower;
+    logic signed [27:0] scaled_higher;
     logic signed [27:0] gap_lower;
     logic signed [27:0] gap_higher;
+    logic signed [28:0] bound_lower;
+    logic signed [28:0] bound_higher;
+    logic signed [27:0] measured;
+    logic signed [27:0] offset;
     logic               step_lower;
     logic               step_higher;
     logic signed [20:0] offset_limited;
 
+    // The stored side of the comparison depends only on the band, tap and counts, which hold for
+    // the whole wait and window, so it is registered in stages ahead of the window's end.
+    always_ff @(posedge ref_clk or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            predicted     <= '0;
+            middle_lower  <= '0;
+            middle_higher <= '0;
+            gap_lower     <= '0;
+            gap_higher    <= '0;
+            bound_lower   <= '0;
+            bound_higher  <= '0;
+            measured      <= '0;
+        end else begin
+            predicted     <= scale(stored(counts, band, tap), calibration_swallow);
+            middle_lower  <= 15'(stored(counts, band, 2'd1)) - 15'(stored(counts, band + 2'd1, 2'd1));
+            middle_higher <= 15'(stored(counts, band - 2'd1, 2'd1)) - 15'(stored(counts, band, 2'd1));
+            gap_lower     <= band == 2'd3 ? 28'sd0 : scaled_lower >> 1;
+            gap_higher    <= band == 2'd0 ? 28'sd0 : scaled_higher >> 1;
+            bound_lower   <= $signed(29'(predicted)) + 29'(gap_lower);
+            bound_higher  <= $signed(29'(predicted)) - 29'(gap_higher);
+            measured      <= 28'({scale(last_count, run_swallow), 5'b0});
+        end
+
+    // Each gap halves its 28-bit difference as an unsigned number, so a negative gap reads as
+    // very large and never gives a step.
+    assign lower_wide    = middle_lower;
+    assign higher_wide   = middle_higher;
+    assign scaled_lower  = (lower_wide <<< 5) - (calibration_swallow ? lower_wide : lower_wide <<< 1);
+    assign scaled_higher = (higher_wide <<< 5) - (calibration_swallow ? higher_wide : higher_wide <<< 1);
+
     // A band step is about twice a tap step, so the neighbour is only tried when the window
     // reads more than half the stored gap between the two bands' middle counts off its prediction.
-    assign measured   = 28'({scale(window_count[13:0], run_swallow), 5'b0});
-    assign predicted  = 28'(scale(stored(counts, band, tap), calibration_swallow));
-    assign offset     = measured - predicted;
-    assign gap_lower  = band == 2'd3 ? 28'sd0 :
-                        (28'(scale(stored(counts, band, 2'd1), calibration_swallow))
-                         - 28'(scale(stored(counts, band + 2'd1, 2'd1), calibration_swallow))) >>> 1;
-    assign gap_higher = band == 2'd0 ? 28'sd0 :
-                        (28'(scale(stored(counts, band - 2'd1, 2'd1), calibration_swallow))
-                         - 28'(scale(stored(counts, band, 2'd1), calibration_swallow))) >>> 1;
-    assign step_lower  = band != 2'd3 && gap_lower > 0 && offset > gap_lower;
-    assign step_higher = band != 2'd0 && gap_higher > 0 && -offset > gap_higher;
+    assign offset      = measured - 28'(predicted);
+    assign step_lower  = band != 2'd3 && gap_lower > 0 && measured > bound_lower;
+    assign step_higher = band != 2'd0 && gap_higher > 0 && measured < bound_higher;
     assign offset_limited = offset > 28'sd262143 ? 21'sd262143 :
                             offset < -28'sd262143 ? -21'sd262143 : 21'(offset);
 
@@ -388,10 +418,12 @@ module pll_ctrl (
                                 state <= CONFIRM;
                         end
 
+                    // the window's count is scaled and compared in the two cycles after it ends
                     CONFIRM:
-                        if (timer == 14'(CONFIRM_WINDOW - 1)) begin
-                            timer      <= '0;
+                        if (timer == 14'(CONFIRM_WINDOW - 1))
                             last_count <= window_count[13:0];
+                        else if (timer == 14'(CONFIRM_WINDOW + 1)) begin
+                            timer      <= '0;
                             state      <= RELEASE;
                             if (step_lower || step_higher) begin
                                 band       <= step_lower ? band + 2'd1 : band - 2'd1;
