@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import json
 import math
 import os
@@ -22,6 +23,7 @@ CHECKS = ["setup", "hold"]
 # the flow takes about ten minutes on two cores
 FLOW_TIMEOUT = 3600
 STOP_WAIT = 30
+STAMP = "sources.sha256"
 
 
 def paths(folder):
@@ -34,13 +36,21 @@ def paths(folder):
     }
 
 
+def sources_digest():
+    """SHA-256 over the names and contents of the flow's sources."""
+    digest = hashlib.sha256()
+    for source in SOURCES:
+        digest.update(source.encode() + b"\0" + (ROOT / source).read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def stale(folder):
-    """True when a final output is missing or older than a source of the flow."""
-    outputs = list(paths(folder).values())
-    if not all(path.exists() for path in outputs):
+    """True when a final output is missing or the sources differ from those that the flow started from."""
+    # A source edited while the flow ran is older than the outputs, so times cannot tell.
+    stamp = Path(folder) / STAMP
+    if not stamp.exists() or not all(path.exists() for path in paths(folder).values()):
         return True
-    built = min(path.stat().st_mtime for path in outputs)
-    return any((ROOT / source).stat().st_mtime > built for source in SOURCES)
+    return stamp.read_text().strip() != sources_digest()
 
 
 def stop_group(process):
@@ -60,6 +70,7 @@ def run_flow(folder):
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
+    (folder / STAMP).write_text(sources_digest() + "\n")
     log = folder / "flow.log"
     with open(log, "w") as handle:
         process = subprocess.Popen([str(ROOT / "flow/run.sh")], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,

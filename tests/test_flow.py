@@ -1,3 +1,4 @@
+import os
 import shutil
 import time
 from pathlib import Path
@@ -71,7 +72,10 @@ def test_bench_fails_on_a_garbled_or_missing_report(tmp_path, capsys):
 
 
 def stand_in_flow(root, script):
-    (root / "flow").mkdir()
+    """A project under root with every source of the flow, whose flow/run.sh runs script."""
+    for source in flow.SOURCES:
+        (root / source).parent.mkdir(parents=True, exist_ok=True)
+        (root / source).write_text(f"{source}\n")
     run = root / "flow/run.sh"
     run.write_text("#!/bin/sh\n" + script)
     run.chmod(0o755)
@@ -119,3 +123,39 @@ def test_failed_flow_gives_its_exit_code_and_a_clean_folder(tmp_path, monkeypatc
         flow.run_flow(work)
     assert not (work / "stale").exists()
     assert (work / "flow.log").exists()
+
+
+def finished_flow(root, folder):
+    stand_in_flow(root, "exit 0\n")
+    place(folder, "flow_corners_good.rpt", "flow_route_good.json", "flow_final_good.json")
+    flow.paths(folder)["odb"].parent.mkdir(parents=True)
+    flow.paths(folder)["odb"].write_text("")
+
+
+def test_flow_is_stale_without_its_stamp_or_an_output(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    folder = tmp_path / "work"
+    finished_flow(tmp_path, folder)
+    assert flow.stale(folder)
+    (folder / flow.STAMP).write_text(flow.sources_digest() + "\n")
+    assert not flow.stale(folder)
+    flow.paths(folder)["odb"].unlink(missing_ok=True)
+    assert flow.stale(folder)
+
+
+def test_source_edited_while_the_flow_ran_makes_it_stale(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    folder = tmp_path / "work"
+    finished_flow(tmp_path, folder)
+    (folder / flow.STAMP).write_text(flow.sources_digest() + "\n")
+    (tmp_path / "rtl/band_planner.sv").write_text("module band_planner; endmodule\n")
+    for path in flow.paths(folder).values():
+        os.utime(path)
+    assert flow.stale(folder)
+
+
+def test_flow_writes_the_stamp_of_the_sources_it_started_from(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    stand_in_flow(tmp_path, 'echo "module band_planner; endmodule" > rtl/band_planner.sv\n')
+    flow.run_flow(tmp_path / "work")
+    assert (tmp_path / "work" / flow.STAMP).read_text().strip() != flow.sources_digest()
