@@ -254,6 +254,18 @@ def test_recalibrated_case_relocks_when_the_crossing_leaves_the_taps():
     assert "lost" in model.recalibrated_case(four_bands(), four_bands(offset=3.0), 1, 31, None, 0.0)[0]
 
 
+def test_recalibrated_case_keeps_a_band_beyond_its_taps_when_none_is_eligible():
+    # 0.25 V higher, band 1 reaches 2.48 GHz at 1.25 V above its top tap and no other band crosses
+    # between its taps, so band 1 stays and is coded at its top tap
+    cases = model.recalibrated_case(four_bands(), four_bands(offset=0.25), 1, 31, None, 0.0)
+    calibrated = model.drift_case(four_bands(), four_bands(), 1, 31, None, 0.0)
+    assert all(case["kept"] and not case["relocked"] and case["run_band"] == 1 for case in cases)
+    assert all(case["tune"] == pytest.approx(1.25, abs=1e-3) for case in cases)
+    assert all(case["place"] == 1.0 for case in cases)
+    assert max(case["bandwidth"] for case in cases) == pytest.approx(
+        max(case["bandwidth"] for case in calibrated), rel=0.05)
+
+
 def test_spread_takes_the_worst_of_each_in_either_order():
     cases = [{"bandwidth": 0.8e6, "margin": 61.0}, {"bandwidth": 1.2e6, "margin": 57.0}, {"lost": "rails"}]
     assert model.spread(cases) == (0.8e6, 1.2e6, 57.0, 1)

@@ -246,13 +246,17 @@ def parabola(counts, crossing):
     return middle + (high - low) / 2 * crossing + ((high + low) / 2 - middle) * crossing ** 2
 
 
-def coded_cases(counts, after, band, ratio, place, kvco, tune, delay, constant=CODE_CONSTANT):
+def coded_cases(counts, after, band, ratio, place, kvco, tune, delay, constant=CODE_CONSTANT, inside=False):
     """Dynamics at the run temperature for codes from counts one count off in the worst directions for
-    the weights at place, both ways, and half a code step off either way."""
+    the weights at place, both ways, and half a code step off either way. With inside set, the slope is
+    taken at the crossing moved to the nearer outer tap where it lies beyond it."""
     worst = numpy.sign(slope_weights(place)) * COUNT_ERROR
     cases = []
     for sign in (1, -1):
-        code, crossing, _ = code_rule(counts + sign * worst, WINDOW, ratio, ratio, constant=constant)
+        crossing = parabola_crossing(counts + sign * worst, WINDOW)
+        if inside:
+            crossing = min(max(crossing, -1.0), 1.0)
+        code, crossing, _ = code_rule(counts + sign * worst, WINDOW, ratio, ratio, crossing, constant)
         for rounding in (CODE_ERROR, -CODE_ERROR):
             if not 1 <= code + rounding <= CODES - 1:
                 raise SimulationError(f"band {band}: code {code + rounding:.1f} at {crossing:+.2f} tap steps "
@@ -290,22 +294,23 @@ def drift_case(before, after, band, ratio, place, delay, constant=CODE_CONSTANT)
 def recalibrated_case(before, after, band, ratio, place, delay, constant=CODE_CONSTANT):
     """The drift case with the code recalibrated at the run temperature from the band's three tap counts
     there. A band whose crossing has left its outer taps, or whose code leaves the range, is replaced by
-    the rule's choice among all four bands' counts at the run temperature, as a relock would do."""
+    the rule's choice among all four bands' counts at the run temperature, as a relock would do. Where no
+    band is eligible the band in use is kept while it still reaches the channel, coded at its nearer
+    outer tap."""
     scale, place = scaled(before, band, ratio, place)
     counts = [scale * tap_counts(after, other, ratio) for other in range(BANDS)]
     chosen, entries = plan([row.tolist() for row in counts], ratio, ratio)
-    relocked = not entries[band]["eligible"]
+    relocked = not entries[band]["eligible"] and chosen is not None
+    kept = not entries[band]["eligible"] and chosen is None
     if relocked:
         band = chosen
-        if band is None:
-            return [{"lost": "no band is eligible at the run temperature", "place": place, "scale": scale}]
     try:
         tune, kvco = after["curves"][band].lock(ratio * REFERENCE / scale)
     except SimulationError as error:
         return [{"lost": str(error), "place": place, "scale": scale}]
     crossing = parabola_crossing(counts[band], WINDOW)
-    cases = coded_cases(counts[band], after, band, ratio, crossing, kvco * scale, tune, delay, constant)
-    return [case | {"scale": scale, "relocked": relocked, "run_band": band} for case in cases]
+    cases = coded_cases(counts[band], after, band, ratio, crossing, kvco * scale, tune, delay, constant, kept)
+    return [case | {"scale": scale, "relocked": relocked, "kept": kept, "run_band": band} for case in cases]
 
 
 def temperature_found(sim, corner, nominal):
@@ -349,6 +354,7 @@ def recalibrated_figures(cases, own):
     temperature beside them in the overall spread."""
     # each case that holds lock gives four codes
     figures_here = {"recalibrated_relocks": sum(bool(case.get("relocked")) for case in cases) / 4,
+                    "recalibrated_kept_outside": sum(bool(case.get("kept")) for case in cases) / 4,
                     "recalibrated_lock_lost": float(sum("lost" in case for case in cases))}
     low, high, margin, lost = spread(cases + own)
     if low is not None and not lost:
