@@ -11,6 +11,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # and the kit's full adders left ripple chains that ABC cannot restructure.
 export SYNTH_OPERATIONS_ARGS = -booth
 export ADDER_MAP_FILE :=
+# Yosys's own ABC pass before the mapping to the kit's cells left longer carry chains, and that
+# mapping lets every path grow to the longest one, so the pass is skipped.
+export SYNTH_ARGS = -noabc
 
 # slow and fast corners
 # ss at 1.60 V and ff at 1.95 V lie outside the analog corners' 1.71 V and 1.89 V, on the pessimistic side.

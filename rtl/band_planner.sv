@@ -23,10 +23,12 @@ module band_planner #(
     localparam int STEPS = FRACTION + 1;
     localparam int QUOTIENT_BITS = 7;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         LOAD,
         FIT,
+        SQUARE,
+        JUDGE,
         BISECT,
         SLOPE,
         DIVIDE,
@@ -40,6 +42,8 @@ module band_planner #(
     logic [18:0]        scaled_low;
     logic [18:0]        scaled_middle;
     logic [18:0]        scaled_high;
+    logic [19:0]        outer_sum;
+    logic               above;
     logic signed [9:0]  low;
     logic signed [9:0]  high;
     logic signed [9:0]  middle;
@@ -63,7 +67,6 @@ module band_planner #(
     logic [18:0]        target;
     logic signed [20:0] curve_linear;
     logic signed [21:0] curve_square;
-    logic               above;
     logic [41:0]        sign_mask;
     logic [41:0]        value_step;
     logic [41:0]        value_square;
@@ -86,8 +89,7 @@ module band_planner #(
     assign target        = run_swallow ? 19'(31 * 8192) : 19'(30 * 8192);
 
     assign curve_linear  = 21'(scaled_high) - 21'(scaled_low);
-    assign curve_square  = 22'(scaled_high) + 22'(scaled_low) - 22'({scaled_middle, 1'b0});
-    assign above         = curve_value > 0;
+    assign curve_square  = 22'(outer_sum) - 22'({scaled_middle, 1'b0});
     assign sign_mask     = above ? '0 : '1;
 
     // sign-extended terms of a bisection step
@@ -117,6 +119,8 @@ module band_planner #(
             scaled_low      <= '0;
             scaled_middle   <= '0;
             scaled_high     <= '0;
+            outer_sum       <= '0;
+            above           <= 1'b0;
             low             <= '0;
             high            <= '0;
             middle          <= '0;
@@ -175,13 +179,25 @@ module band_planner #(
                     curve_value     <= (42'($signed({1'b0, scaled_middle})) - 42'(goal)) <<< (2 * FRACTION + 1);
                     derivative      <= 32'(curve_linear) <<< FRACTION;
                     step_term       <= 40'(curve_linear) <<< (2 * FRACTION - 1);
-                    square_term     <= 36'(curve_square) <<< (2 * FRACTION - 2);
-                    derivative_step <= 30'(curve_square) <<< FRACTION;
+                    outer_sum       <= 20'(scaled_high) + 20'(scaled_low);
                     // frequency falls as tune rises, so the low tap must count at or above the target
                     if ($signed({2'b00, scaled_low}) >= goal && $signed({2'b00, scaled_high}) <= goal)
-                        state <= BISECT;
+                        state <= SQUARE;
                     else
                         state <= RESULT;
+                end
+
+                // square coefficient and its step terms
+                SQUARE: begin
+                    square_term     <= 36'(curve_square) <<< (2 * FRACTION - 2);
+                    derivative_step <= 30'(curve_square) <<< FRACTION;
+                    state           <= JUDGE;
+                end
+
+                // the sign of the parabola at the bisection point, registered for the step
+                JUDGE: begin
+                    above <= curve_value > 0;
+                    state <= BISECT;
                 end
 
                 // bisection for the crossing, SPAN steps to a tap
@@ -199,6 +215,7 @@ module band_planner #(
                     if (step == 4'(STEPS - 1))
                         state <= SLOPE;
                     else begin
+                        state       <= JUDGE;
                         middle      <= above ? 10'((11'(middle) + 11'(high)) >>> 1)
                                              : 10'((11'(low) + 11'(middle)) >>> 1);
                         curve_value <= curve_value + (value_step ^ sign_mask) + value_square + 42'(!above);
