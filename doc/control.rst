@@ -189,7 +189,8 @@ multiplies each count by N\ :sub:`cal`, which makes the target N\ :sub:`run`·81
 and fits the parabola through the taps at x = -1, 0 and 1. It bisects for the crossing in nine steps
 on a grid of 1/256 of a tap step, and takes the slope s there in counts a tap step. Each bisection
 step moves by a power of two from the last point, so the parabola's value and slope there follow
-from the last ones by additions of shifted terms, in one cycle a step. The code is
+from the last ones by additions of shifted terms. A step takes two cycles, one for the sign of the
+parabola and one for the additions. The code is
 
 .. math::
 
@@ -197,8 +198,8 @@ from the last ones by additions of shifted terms, in one cycle a step. The code 
 
 which gives 37 at the design point (s = 132 at N = 31) with a rounding step of 2.7%. The division is
 restoring, seven bits, with the rounding added to the remainder, after a first step that refuses a
-slope that is not positive or a code above 127. A plan of the four bands takes at most 85 cycles
-(1.06 µs) from its start to its last code.
+slope that is not positive or a code above 127. A plan of the four bands takes at most 125 cycles
+(1.56 µs) from its start to its last code, against 113 with the multiplier of commit 3add503.
 
 A band is eligible only when its low tap counts at or above the target and its high tap at or below
 it (the frequency falls as ``tune`` rises), so a crossing outside the outer taps is refused, and only
@@ -277,6 +278,14 @@ Reset
 off and held, with the values under Registers. The reset check of the logic bench drives every input,
 runs both clocks and looks at every output and every register address during and after reset, and
 at CAL with tap code 3 selected.
+
+Timing
+------
+
+Each ``ref_clk`` cycle holds at most one wide operation. The planner takes a cycle for the sign of
+the parabola and another for the additions of each bisection step, the confirm window's comparison
+is registered in stages, and the lock detector judges a window in the cycle after it ends. The
+routed block meets setup and hold at the flow's slow and fast corners (Control logic flow, Results).
 
 Logic bench
 -----------

@@ -4,8 +4,9 @@ Control logic flow
 ``pll_ctrl`` goes through the stock OpenROAD-flow-scripts at ``$FLOW_HOME`` on the platform
 sky130hd. ``flow/run.sh`` calls the flow's own Makefile with ``flow/config.mk`` and writes every
 output under ``build/flow``. Nothing of the flow or the kit is copied into the repository. The
-bench ``flow`` (``python -m kazan.flow``) runs the script when an output is missing or older than
-the RTL or a flow file, and prints the figures from the flow's own reports.
+bench ``flow`` (``python -m kazan.flow``) runs the script when an output is missing or when the RTL
+or a flow file differs from the copy that the last run started from, by a SHA-256 digest that the
+run writes to ``build/flow/sources.sha256``. It prints the figures from the flow's own reports.
 
 Settings
 --------
@@ -18,7 +19,9 @@ Settings
      - value
    * - synthesis
      - Yosys reads the four SystemVerilog files with ``read_slang`` (``SYNTH_HDL_FRONTEND = slang``),
-       with Booth multipliers and Yosys's own carry chains in place of the kit's full adders
+       with Yosys's own Brent-Kung carries in place of the kit's full adders and of the Kogge-Stone
+       map (``SYNTH_OPERATIONS_ARGS = -booth``, which finds no multiplier), and without the ABC pass
+       of Yosys's ``synth`` before the mapping to the kit's cells (``SYNTH_ARGS = -noabc``)
    * - corners
      - ``CORNERS = slow fast``, slow from ``sky130_fd_sc_hd__ss_100C_1v60``, fast from
        ``sky130_fd_sc_hd__ff_n40C_1v95`` in the kit's ``libs.ref``. Both lie beyond the analog
@@ -103,50 +106,83 @@ for the wire across the block's edge.
 Results
 -------
 
-From the routed layout with the flow's OpenRCX parasitics, in ``build/flow``, read by
-``signoff sim signoff/pll.toml flow -j 1 --out build/work/flow/sim``.
+From the routed layout with the flow's OpenRCX parasitics of commit ee3b6e4, in ``build/flow``, read
+by ``signoff sim signoff/pll.toml flow -j 1 --out build/work/rtl/flow2``. The earlier column is the
+run of commit 3add503 before the arithmetic was split (design note "Setup slack at the slow
+corner").
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 36 18 18 28
 
    * - figure
-     - value
+     - ee3b6e4
+     - 3add503
      - row
    * - router violations
      - 0
+     - 0
      - met
    * - worst setup slack, slow
+     - 0.24 ns
      - -8.94 ns
-     - missed, see the design note "Setup slack at the slow corner"
+     - met
    * - worst hold slack, slow
+     - 0.23 ns
      - 0.32 ns
      - met
    * - worst setup slack, fast
+     - 2.35 ns
      - 2.15 ns
      - met
    * - worst hold slack, fast
+     - 0.08 ns
      - 0.11 ns
      - met
    * - worst Gray bit slack against its bound, slow
+     - 8.67 ns
      - 8.68 ns
      - no row, from an OpenSTA session on the same layout and parasitics
    * - cells, tap cells included
+     - 13,640
      - 15,481
      -
    * - cells without tap cells
+     - 9,935
      - 12,314
      -
+   * - timing repair buffers
+     - 560
+     - 3,781
+     -
    * - cell area
+     - 93,963 um²
      - 106,612 um²
      -
    * - core area
+     - 276,496 um²
      - 238,746 um²
      -
    * - utilisation
+     - 34.0%
      - 44.7%
      -
+   * - wall time, ``NUM_CORES = 2``
+     - 1,356 s
+     - 2,046 s
+     -
+   * - CPU time
+     - 2,291 s
+     - 3,830 s
+     -
 
-Timing repair inserted 3,781 buffers against the slow corner's setup misses, which raised the
-utilisation from the 30% of the floorplan. The run took 2,046 s of wall time and 3,830 s of CPU
-time with ``NUM_CORES = 2``, 17 minutes of it in detailed routing.
+The worst setup path at the slow corner runs from ``reg_address`` to ``reg_read_data``, whose 5.0 ns
+input and 4.0 ns output delays leave 3.5 ns of the period. The worst path between registers ends on
+the confirm window's predicted count with 0.82 ns (OpenSTA session on the same layout and parasitics,
+run folder ``build/work/rtl/sta``).
+
+The core is sized for 30% of the synthesised area, which is larger than in commit 3add503 (83,400
+against about 71,600 um²), mostly from the registers of the split arithmetic (1,169 flip-flops in the
+routed block against 714 in a plain Yosys ``synth`` of commit 3add503). The core therefore grew while the repair buffers fell. Detailed routing took 994 s of the
+wall time and global routing with its timing repair 180 s. Both runs shared the machine with other
+simulations, so their times are upper bounds.

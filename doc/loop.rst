@@ -112,8 +112,8 @@ Plant
 -----
 
 ``Plant`` holds the four bands' tuning curves (a cubic spline through the VCO bench's points, tabled
-at 1 mV, with the frequency held at the ends of the measured range), the three preset taps, the
-preset buffer as a first-order lag, the up and down currents of every code, the filter and the
+at 1 mV, with the frequency held at the ends of the measured range), each band's three preset taps,
+the preset buffer as a first-order lag, the up and down currents of every code, the filter and the
 divider's delay. ``advance()`` runs one reference period from its rising edge and returns the
 ``div_clk`` edges inside it. Between events the pump current is constant and the filter's state is
 advanced exactly. Within a segment the oscillator's frequency is taken as linear in ``tune`` about
@@ -121,16 +121,21 @@ the segment's start, which for the few mV that ``tune`` moves in a period leaves
 part per million. A divided edge comes the divider's delay after the oscillator's phase reaches the
 count, and a new ratio takes effect from the next divided edge.
 
-While held, ``tune`` approaches the selected tap with the buffer's time constant, C1 follows it
-through R, the pump is off and the PFD is held in reset. Released, the tri-state PFD sets up on a
-reference edge and dn on a divided edge, and clears both after the overlap once both are set. A
-disabled plant has no oscillation and no pump current. ``clamp`` holds ``tune`` at a voltage,
-``slip`` adds oscillator cycles, and ``trace`` keeps the time, the mean frequency over the period,
-the last phase error and ``tune`` of each period. 100,000 periods take about 1.3 s.
+While held, ``tune`` approaches the selected tap of the band in use with the buffer's time constant, C1
+follows it through R, the pump is off and the PFD is held in reset. Released, the tri-state PFD sets up
+on a reference edge and dn on a divided edge, and clears both after the overlap once both are set. A
+disabled plant has no oscillation and no pump current. ``clamp`` holds ``tune`` at a voltage, ``slip``
+adds oscillator cycles, and ``trace`` keeps the time, the mean frequency over the period, the last
+phase error and ``tune`` of each period. 100,000 periods take about 1.3 s.
 
-``Plant.nominal()`` carries the curves, taps, buffer time constant and divider delay of one blocks run
-at tt, and 1.25 µA a code step. ``to_json`` and ``from_json`` carry a corner's plant to cocotb. The
-file holds ``curves``, ``taps``, ``settling``, ``up_currents`` and ``down_currents`` (64 codes),
+The preset holds ``tune`` where the tank's common mode puts each tap, and the common mode moves with
+the band, so each band has its own taps, up to 30 mV apart at ss_hot (blocks bench on commit
+48cdb22, schematic). ``levels(band)`` gives them.
+
+``Plant.nominal()`` carries the curves, each band's taps, the buffer time constant, the divider delay
+and the filter of the model part's plant from one blocks run at tt on commit 48cdb22, and 1.25 µA a
+code step. ``to_json`` and ``from_json`` carry a corner's plant to cocotb. The file holds ``curves``,
+``taps`` (three for each band), ``settling``, ``up_currents`` and ``down_currents`` (64 codes),
 ``resistance``, ``c1``, ``c2``, ``delay``, ``reference``, ``vdd``, ``overlap`` and ``shift``. A
 missing, unknown or garbled entry raises ``SimulationError``.
 
@@ -168,9 +173,22 @@ from the start of a relock, until every later period stays within 20 ps and 10 p
 the case ends on. ``model_locked_2g40`` is 1 when the cold start at N = 30 passes and its trace ends
 locked at 2.40 GHz.
 
-The plant holds the preset part's one set of taps, at the mean of the bands' common modes, while the
-VCO part gives each band its own. At ss_hot they differ by up to 17 mV. The temperature cases use each
-band's own.
+The same cases are run again with the pump code recalibrated at the run temperature, as the
+recalibration while locked would leave it (Control logic, Recalibration while locked). The band in use
+is counted at its three taps at the run temperature, with the same scale, count error and code error,
+and coded at its crossing there. A band that is no longer eligible there, because its crossing has left
+the outer taps, its code the range, or the band the channel, is replaced by the rule's choice among
+all four bands at the run temperature, as the relock through a new calibration does. Where no band is
+eligible and the band in use still reaches the channel, the band is kept and coded at its nearer outer
+tap. These cases give the ``recalibrated`` figures, which no row judges. The rows judge the cases
+above, with the codes that the logic writes now.
+
+The plant holds each band's own taps from the VCO part, and the temperature cases use each band's own
+taps at their temperature. The part keeps the inputs of the temperature cases in the run folder
+(``model/nominal.json``, and ``extreme.json`` in the folder of each temperature that it sweeps).
+``python -m kazan.benches.model FOLDER [--constant K]`` runs the temperature cases and the recalibrated
+cases again from them, with the channels and the relock on exact counts beside them, for another code
+constant K. It needs no simulator.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +213,13 @@ band's own.
      - the temperature cases that hold lock
    * - ``drift_lock_lost``
      - temperature cases whose band no longer reaches the channel
+   * - ``bandwidth_recalibrated_min_mhz``, ``bandwidth_recalibrated_max_mhz``,
+       ``phase_margin_recalibrated_deg``
+     - both channels, the relock and the temperature cases with the code recalibrated at the run
+       temperature, printed only when none of them loses lock
+   * - ``recalibrated_relocks``, ``recalibrated_kept_outside``, ``recalibrated_lock_lost``
+     - recalibrated cases that take another band, that keep their band beyond its outer taps, and
+       whose band no longer reaches the channel
    * - ``lock_time_CASE_us``
      - each case's lock time
    * - ``loop_filter_r_kohm``, ``loop_filter_c1_pf``, ``loop_filter_c2_pf``
@@ -206,7 +231,10 @@ Results at the corners
 ----------------------
 
 Model figures from the blocks bench (``signoff sim signoff/pll.toml blocks --corner X -j 1``), on the
-schematic's block results at that corner, each from one run of the whole bench.
+schematic's block results at that corner, each from one run of the whole bench, on commit 48cdb22 at
+ss_hot and tt and on commit aedf4d5 at ff_cold (run folders ``build/work/model/ss_hot``, ``tt`` and
+``ff_cold``). The two commits differ in the logic's arithmetic and in the model's recalibrated case
+where no band is eligible, which occurs only at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -222,46 +250,61 @@ schematic's block results at that corner, each from one run of the whole bench.
      - 2, 32
    * - band and code at 2.40 GHz
      - 0, 24
-     - 2, 28
+     - 2, 29
      - 3, 33
    * - bandwidth at 2.48 and 2.40 GHz, MHz
-     - 0.898, 0.985
-     - 0.996, 0.974
+     - 0.899, 0.986
+     - 0.996, 1.009
      - 0.998, 1.000
    * - phase margin at 2.48 and 2.40 GHz, °
-     - 60.3, 59.9
+     - 60.3, 59.8
      - 60.7, 60.7
-     - 59.8, 59.9
+     - 59.8, 59.8
    * - bandwidth calibrated at -40 °C and run at 125 °C, MHz
-     - 1.23 to 1.46
-     - 1.20 to 1.45
-     - 1.25 to 1.53
+     - 1.229 to 1.456
+     - 1.196 to 1.445
+     - 1.245 to 1.526
    * - bandwidth calibrated at 125 °C and run at -40 °C, MHz
-     - 0.62 to 0.69, three cases unlocked
-     - 0.62 to 0.86
-     - 0.63 to 0.89
+     - 0.615 to 0.690, three cases unlocked
+     - 0.615 to 0.859
+     - 0.625 to 0.888
    * - smallest phase margin of the temperature cases, °
      - 55.9
      - 58.1
      - 54.5
+   * - bandwidth with the code recalibrated at the run temperature, MHz
+     - 0.746 to 1.079
+     - 0.828 to 1.057
+     - 0.890 to 1.087
+   * - smallest phase margin with the code recalibrated, °
+     - 59.3
+     - 60.6
+     - 59.5
+   * - ``recalibrated_relocks``, ``recalibrated_lock_lost``
+     - 3, 0
+     - 2, 0
+     - 1, 0
    * - ``lock_time_us`` (its case)
-     - 17.5 (band step)
-     - 10.8 (cold start at 2.40 GHz)
-     - 14.9 (band step)
+     - 18.4 (band step at 2.40 GHz)
+     - 10.7 (relock from 2.40 to 2.48 GHz)
+     - 15.2 (band step at 2.40 GHz)
    * - ``model_locked_2g40``
      - 1
      - 1
      - 1
    * - ``model_cpu_s``
-     - 233
-     - 417
-     - 243
+     - 189
+     - 386
+     - 183
 
-At the corner's own temperature both channels lie within 0.90 to 1.00 MHz and 59.8 to 60.7° of
-margin. The temperature cases do not: the lock point slides about 0.28 V along the curve between the
-extremes, and the gain with it, which leaves ``bandwidth_min_mhz`` and ``bandwidth_max_mhz`` outside
-their limits at every corner and ``phase_margin_deg`` below 55° at ff_cold (design note
-"Loop gain after a temperature change").
+At the corner's own temperature both channels lie within 0.90 to 1.01 MHz and 59.8 to 60.7° of
+margin. In the temperature cases the lock point slides along the curve between the extremes, and the
+gain with it, which leaves ``bandwidth_min_mhz`` and ``bandwidth_max_mhz`` outside their limits at
+every corner and ``phase_margin_deg`` below 55° at ff_cold. With the code recalibrated at the run
+temperature every case lies inside 0.7 to 1.3 MHz with at least 59.3° of margin, and no case is left
+without a band. At ff_cold one case keeps its band beyond the top tap (``recalibrated_kept_outside`` is
+1) and reads 0.960 to 1.033 MHz. The logic does not recalibrate yet, so the rows judge the codes that
+it writes now (design note "Loop gain after a temperature change").
 
 Design point
 ------------

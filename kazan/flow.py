@@ -20,7 +20,7 @@ SOURCES = ["flow/config.mk", "flow/constraint.sdc", "flow/run.sh", "flow/padding
 CORNERS = ["slow", "fast"]
 CHECKS = ["setup", "hold"]
 
-# the flow takes about ten minutes on two cores
+# the flow took 23 minutes on two cores of a shared machine at commit ee3b6e4
 FLOW_TIMEOUT = 3600
 STOP_WAIT = 30
 STAMP = "sources.sha256"
