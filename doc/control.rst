@@ -269,6 +269,64 @@ A slip while locked sets ``lock_lost``, which holds until STATUS bit 1 is writte
 begins. The detector runs only in TRACK. A loop 0.3% off moves by a cycle in about five windows and
 never reaches 16 clean ones, while one below about 0.1% can report lock before its first slip.
 
+Recalibration while locked (not built)
+--------------------------------------
+
+The RTL does not contain this sequence yet. It is the design that the logic is to follow, and the
+model part of the blocks bench evaluates what it leaves (Loop model, Model part of the blocks bench).
+
+A temperature change after calibration moves the lock point along the curve, and the loop gain with
+it, by far more than the 10% that the architecture budgets for the term (design note "Loop gain after
+a temperature change"). The recalibration measures the slope again at the present temperature and
+rewrites the pump code. A slope needs the frequency at known tunes, and the taps are the only tunes
+that the logic knows, while a locked loop's counts only ever read the target. The recalibration
+therefore holds ``tune`` at the taps for its windows, exactly as calibration does, and the sampling
+clock leaves its channel while it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - item
+     - design
+   * - start
+     - a write of CTRL bit 3 while in TRACK, and without any write when the lock detector reports a
+       slip while locked. A request in another state is kept until TRACK is reached, like a relock.
+   * - measurement
+     - the band in use at its low, middle and high tap, 164 cycles of tap wait and 8192 cycles of
+       count each, at N\ :sub:`cal` (``swallow`` set for the windows and restored at release), so
+       the count error and the code rule are those of calibration
+   * - states
+     - RECAL_SETTLE (11) and RECAL_COUNT (12), three times, then PLAN for the band in use alone
+   * - band still eligible
+     - its three stored counts and its PUMP register are overwritten, ``tune`` is held at the tap
+       nearest the new crossing, and RELEASE follows without a confirm window, because the counts are
+       fresh
+   * - band no longer eligible
+     - the crossing has left the outer taps or its code the range 1 to 63, as when the band no longer
+       reaches the channel inside the pump's compliance. The sequencer then calibrates all four bands
+       (CAL_SETTLE and CAL_COUNT from band 0, without BIAS), and PLAN, HOLD_SETTLE, CONFIRM and
+       RELEASE follow as after a cold start. The rule at the present temperature takes the band whose
+       crossing lies nearest the middle tap, which leaves room for the lock point's next move either
+       way. Where no band is eligible, a recalibration that began in lock takes the band in use
+       again, coded at the slope of its parabola at the nearer outer tap, and one that began at a
+       loss of lock ends in FAILED like a failed calibration.
+   * - duration
+     - 25 068 cycles (313 µs) of windows, then the hold and the release wait (up to 644 cycles) and
+       the loop's settling from at most half a tap step, about 330 µs in all. Lock is reported 16
+       windows (12.8 µs) after the release. The path through a new calibration of all bands adds
+       100 272 cycles (1.25 ms).
+   * - outputs while it runs
+     - ``locked`` low and the lock detector stopped. The recalibration itself sets no ``lock_lost``.
+       STATUS bits 11:8 show the state.
+   * - writes
+     - CAL counts and PUMP code of the band in use, or of all bands and BAND on the path through a new
+       calibration, and STATUS bit 6 when that path was taken, cleared by writing 1 to it
+
+The system starts the recalibration at intervals short against the temperature's change, at a moment
+when the sampling clock may leave its channel for about a third of a millisecond. After a loss of lock
+it needs no write, which is also the relock after a loss of lock that the logic lacks now.
+
 Reset
 -----
 
@@ -292,16 +350,18 @@ Logic bench
 
 The ``logic`` bench (``python -m kazan.logic``, command bench without corners) runs cocotb in Icarus
 with ``pll_ctrl`` in ``benches/logic/harness.sv``, closed around the cycle-stepped plant ``kazan.plant``
-at its nominal tt parameters (the tuning curves, taps, buffer settling and divider delay of one
-blocks run at tt, schematic). The harness delays each divided edge by a reference period, plus the
-case's skew and jitter, before it reaches ``div_clk``. Each case prints its checks and its pass or
-failure. The bench prints ``failures`` (the count of failed cases) and, from a separate Icarus run,
-``reset_unknown_outputs``. The bring_up case writes the register bring-up sequence to
-``bring_up.txt`` in the run folder, and the bench prints it.
+at its nominal tt parameters (the tuning curves, each band's taps, the buffer settling, the divider
+delay and the filter of one blocks run at tt, schematic, Loop model, Plant). The harness delays each
+divided edge by a reference period, plus the case's skew and jitter, before it reaches ``div_clk``.
+Each case prints its checks and its pass or failure. The bench prints ``failures`` (the count of
+failed cases) and, from a separate Icarus run, ``reset_unknown_outputs``. The bring_up case writes the
+register bring-up sequence to ``bring_up.txt`` in the run folder, and the bench prints it.
 
-The results below are from ``signoff sim signoff/pll.toml logic -j 1 --out build/work/logic/bench``
-on the RTL and bench of commit de3b02b, 3 min 31 s of CPU: ``failures = 0`` and
-``reset_unknown_outputs = 0``.
+The results below are from ``signoff sim signoff/pll.toml logic -j 1 --out build/work/model/logic``
+on commit 48cdb22, whose nominal plant gives each band its own taps (1.00 to 1.40 V at tt) and the
+current VCO's curves: ``failures = 0`` of 20 cases and ``reset_unknown_outputs = 0``, with 293 s of
+cocotb run time. The same bench on commit dadd13d, whose plant held one set of taps (0.79 to 1.19 V)
+and the curves of an earlier VCO, also passed every case.
 
 .. list-table::
    :header-rows: 1
@@ -312,20 +372,20 @@ on the RTL and bench of commit de3b02b, 3 min 31 s of CPU: ``failures = 0`` and
      - result
    * - cold_start
      - calibration of all four bands at N 31, counts within 2 of the plant's, band and code by the
-       rule, lock at the target between the outer taps, code against the plant's own slope at the
-       lock point within 11%
-     - pass, band 1, code 25 against 27.0 (-7.4%), counts within 0.78
+       rule, lock at the target between the band's outer taps, code against the plant's own slope at
+       the lock point within 11%
+     - pass, band 1, code 28 against 27.1 (+3.4%), counts within 0.77
    * - shift_plus_2p5, shift_minus_2p5, shift_plus_4p5, shift_minus_4p5
      - bands shifted ±2.5% and ±4.5%, cold start at N 30 and relock at N 31, each band chosen in
        turn, kept band, code and lock point
-     - pass, bands 3 and 2 (+2.5%), 2 and 1 (-2.5%), 1 and 0 (-4.5%), and 3 at N 31 (+4.5%),
-       codes within 7.1% of the plant's slope
+     - pass, bands 3 and 2 (+2.5%), 1 and 0 (-2.5%), 3 and 2 (+4.5%), 1 and 0 (-4.5%), codes within
+       2.4% of the plant's slope
    * - tap_settling
      - the preset buffer settling with a 0.2 µs time constant, each window 2 µs after its tap
      - pass, 160.5 cycles, ``tune`` within 0.016 mV of its tap
    * - railed_and_slip
      - ``tune`` clamped 0.3% off while locked and through a relock, then one divider cycle slipped
-     - pass, loss reported after 382 cycles, no lock in 100 windows, loss on the slip
+     - pass, loss reported after 190 cycles, no lock in 100 windows, loss on the slip
    * - sampling_edge_steps
      - ``div_clk`` stepped by up to 0.3 ns each cycle across the sampling edges in calibration
      - pass, counts within 1 of the edges delivered and of the plant
@@ -336,14 +396,15 @@ on the RTL and bench of commit de3b02b, 3 min 31 s of CPU: ``failures = 0`` and
      - bands 15% high, no band crosses either channel
      - pass, calibration failed in STATUS, lock never reported
    * - crossing_above_top_tap
-     - bands shifted +0.10%, band 1 crosses at +1.035 tap steps
-     - pass, refused, calibration failed, no lock
+     - bands shifted until a band crosses just above its top tap, +2.55% here, where band 1 crosses
+       at +1.021 tap steps
+     - pass, band 1 refused, band 2 chosen by the rule
    * - illegal_ratio
      - N 29 and 32 refused with ERR, a start at N 32 refused, CTRL written 0 turns the loop off
      - pass
    * - channel_change
      - cold start at N 30, lock, change to N 31 from the stored counts
-     - pass, band 1, code 24
+     - pass, band 1, code 28
    * - enable_dropped
      - ``pll_en`` dropped in the fifth calibration window, then a new start
      - pass, idle and held, calibration void, restarts at band 0
@@ -352,19 +413,18 @@ on the RTL and bench of commit de3b02b, 3 min 31 s of CPU: ``failures = 0`` and
      - pass, sequence in ``bring_up.txt``
    * - cold_start_2g48, cold_start_2g40, relock_2g40_to_2g48
      - the cases that the blocks bench runs at each corner, here on the nominal plant
-     - pass, codes 25, 26 and 24
+     - pass, codes 28, 29 and 28
    * - relock_band_step
-     - bands drifted +2.72% after calibration, relock steps to the neighbour and codes it
-     - pass, band 2, code 29 against 28.8 (+0.8%)
+     - bands drifted +2.65% after calibration, relock steps to the neighbour and codes it
+     - pass, band 2, code 31 against 28.9 (+7.2%)
    * - relock_band_step_2g40
-     - the same at N 30, bands drifted +2.57% after calibration on band 2
-     - pass, band 3, code 33 against 30.2 (+9.2%), from ``python -m kazan.logic --case
-       relock_band_step_2g40`` alone on the bench of commit 362875e with this case added
+     - the same at N 30, bands drifted +2.50% after calibration on band 2
+     - pass, band 3, code 31 against 30.4 (+1.8%)
 
-At +4.5% no band of the nominal plant crosses 2.40 GHz between the outer taps, so shift_plus_4p5
-checks the refusal at N 30. At nominal the 2.48 GHz crossing of band 1 lies at +0.995 tap steps,
-near the top tap, and band 2 does not reach it. Both come from the plant's tuning curves and taps,
-not from the logic.
+With each band's own taps at 1.00 to 1.40 V both channels cross near the middle tap at tt (band 1 at
+2.48 GHz and band 2 at 2.40 GHz, both within 0.2 of a tap step). At ±4.5% some band still crosses
+each channel between its outer taps, so shift_plus_4p5 no longer checks a refusal at N 30. The refusal
+of a crossing outside the outer taps is checked by calibration_fails and crossing_above_top_tap.
 
 Planted fault
 -------------
