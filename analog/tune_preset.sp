@@ -41,6 +41,15 @@ xreplica replica_drain common replica vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 xreplica_diode replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreplica_copy tap_low replica_drain vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* ceiling of the window, a second finger beside the replica with its gate one source-gate voltage under a level
+* 93 kohm below vdd, so that the replica's source follows the lower of the two and the high tap stays under the
+* pump's vdd - 0.2 V at slow devices and -40 C
+* 0.465 V rather than 0.425 V, since the second finger's source sits about 20 mV above its diode's once it takes over
+xceiling_r vdd ceiling vss sky130_fd_pr__res_high_po w=1.41 l=398
+xceiling_diode ceiling_gate ceiling_gate ceiling vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xceiling_copy ceiling_gate replica_drain vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xceiling_select replica_drain ceiling_gate replica vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * tap string of res_high_po at the loop filter's width, 20 kohm in 85.6 um
 * 10 uA through 20 and 2.5 kohm and 5 uA through 35 kohm give two 0.2 V steps, with the middle tap 25 mV above the replica
 xstring_high ibias tap_mid vss sky130_fd_pr__res_high_po w=1.41 l=85.6
