@@ -3,7 +3,7 @@ import pytest
 
 from kazan.benches import loop
 from kazan.loop import Parameters
-from kazan.spice import Corner, SimulationError
+from kazan.spice import Corner, SimulationError, Simulator
 
 NOMINAL = {"kvco": -200e6, "up_current": 46.25e-6, "down_current": 46.25e-6, "resistance": 13.4e3,
            "c1": 72e-12, "c2": 5.2e-12, "ratio": 31, "reference": 80e6, "delay": 0.0}
@@ -190,3 +190,36 @@ def test_pump_gain_is_the_slope_of_charge_against_phase_error():
     # a pump of half the current, or of the other sign, gives half the gain either way
     assert loop.pump_gain(PulsedPump(20e-6), 27, 1.17)["current"] == pytest.approx(20e-6, rel=1e-6)
     assert loop.pump_gain(PulsedPump(-20e-6), 27, 1.17)["current"] == pytest.approx(20e-6, rel=1e-6)
+
+
+class Closed:
+    points = 100
+
+    def table(self, name):
+        assert name == "loop.dat"
+        return numpy.zeros((3, 7))
+
+
+class Decks:
+    """Stands in for the simulator and keeps each deck as ngspice would read it."""
+
+    def __init__(self, tmp_path):
+        self.simulator = Simulator(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+        self.decks = {}
+
+    def run(self, name, text, params, before=(), minutes=30):
+        self.decks[name] = self.simulator.deck(text, params, True, before)
+        return Closed()
+
+
+def test_whole_deck_runs_at_the_tighter_tolerance_and_the_others_at_the_default(tmp_path):
+    sim = Decks(tmp_path)
+    start = {"first": 12.66e-9, "clear": False}
+    base = loop.settings(0, 23, 1.01)
+    loop.closed_loop(sim, TYPICAL, base, 1.01, start, 2, "check")
+    loop.closed_loop(sim, TYPICAL, base, 1.01, start, 2, "whole", reltol=loop.WHOLE_RELTOL)
+    assert "reltol" not in sim.decks["check"]
+    lines = sim.decks["whole"].splitlines()
+    assert lines[-1] == ".end"
+    assert lines.index(".option reltol=0.0001") > lines.index(".endc")
+    assert loop.WHOLE_RELTOL < 1e-3

@@ -28,6 +28,9 @@ SETTLING_STEP = 100e-12
 # the preset holds tune until the tank's amplitude has settled
 RELEASE = 30e-9
 CLEAR_AT = 1e-9
+# at ngspice's default of 1e-3 each step leaves the varactors' charge up to about a millivolt off, and under the
+# tank's swing that adds up to tens of nA of false current into tune, which held the whole deck 26 ps off at ss_hot
+WHOLE_RELTOL = 1e-4
 
 # code rule of the control logic
 CALIBRATION_CYCLES = 8192
@@ -221,7 +224,7 @@ def reference_edges(first, stop, phase=PHASE_STEP):
 
 
 def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=STEP, minutes=30, extra=None,
-                phase=PHASE_STEP):
+                phase=PHASE_STEP, reltol=None):
     """The loop from the preset with a phase error, held until RELEASE, for that many reference cycles after it."""
     delay, released = reference_edges(start["first"], RELEASE, phase)
     stop = released + (cycles - 1) * PERIOD + PERIOD / 2
@@ -230,7 +233,10 @@ def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=ST
     if start["clear"]:
         params["clear_delay"] = f"{CLEAR_AT:g}"
     params |= extra or {}
-    run = sim.run(name, DECK.read_text(), params, before=before, minutes=minutes)
+    text = DECK.read_text()
+    if reltol is not None:
+        text = text.rstrip() + f"\n.option reltol={reltol:g}\n"
+    run = sim.run(name, text, params, before=before, minutes=minutes)
     if not run.points:
         raise SimulationError(f"{run.log}: ngspice gave no count of time steps")
     return run, run.table("loop.dat"), released
@@ -450,7 +456,8 @@ def whole_settle(folder, minutes=240):
     sim = Simulator(folder, folder / "header.spice", folder / "cells.spice")
     found = saved["preset"]
     base = settings(saved["band"], saved["code"], found["tune"])
-    run, table, _ = closed_loop(sim, corner, base, found["tune"], found, saved["cycles"], "whole", minutes=minutes)
+    run, table, _ = closed_loop(sim, corner, base, found["tune"], found, saved["cycles"], "whole", minutes=minutes,
+                                reltol=WHOLE_RELTOL)
     verdict = settle_verdict(table, corner)
     result = {
         "whole_locked": float(verdict["locked"]),
@@ -459,6 +466,7 @@ def whole_settle(folder, minutes=240):
         "whole_mean_change_ps": verdict["mean_change"] * 1e12,
         "whole_count_ok": float(verdict["counted"]),
         "whole_stop_us": saved["cycles"] * PERIOD * 1e6,
+        "whole_reltol": WHOLE_RELTOL,
         "whole_time_steps": float(run.points),
         "whole_cpu_s": run.seconds,
     }

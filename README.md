@@ -76,7 +76,8 @@ The whole-deck run to settling is `make loop-settle CORNER=x`. It was run once a
 | corner | verdict | worst of the last 40 cycles | mean | change of the half means | time steps | CPU |
 |---|---|---|---|---|---|---|
 | tt | locked | 10.9 ps | -10.8 ps | 0.16 ps | 381,736 | 1543 s |
-| ss_hot | not locked | 26.2 ps | 25.7 ps | 0.75 ps | 381,758 | 1453 s |
+| ss_hot, reltol 1e-3 | not locked | 26.2 ps | 25.7 ps | 0.75 ps | 381,758 | 1453 s |
+| ss_hot, reltol 1e-4, commit dadd13d (build/work/wholedeck/att1) | locked | 1.15 ps | -0.43 ps | 0.66 ps | 384,040 | 1442 s |
 | ff_cold | locked | 14.9 ps | -14.7 ps | 0.38 ps | 381,716 | 1559 s |
 
 At ss_hot the phase error passes 13 ps at 0.7 us and then creeps back to 26 ps over the rest of the 3 us, while the settling run of the loop bench at that corner (stand-in oscillator and divider) holds 9.6 ps, and the pump bench's static phase error there is 2.0 ps. The settling run differs only in its stand-in oscillator and divider, so the offset lies with the transistor oscillator and divider or their coupling into `tune`. Its cause is not found yet, and the miss stays on the pending list (`whole_deck_ss_hot`). The same runs on commit b4e2c5b, with the schematic prescaler and before the PFD's drivers were loaded alike, locked at all three corners with means of -8.3, 16.9 and -18.9 ps.
