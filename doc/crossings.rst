@@ -4,10 +4,16 @@ Crossings
 The sign-off corners pair slow devices with 125 °C and 1.71 V (``ss_hot``) and fast devices with
 -40 °C and 1.89 V (``ff_cold``), each with the passives at the matching corner. The specification's
 ranges of process, supply, temperature and passives also allow their crossings. Each block's
-shortest bench was run once at up to six of them, outside CI, by ``make crossings``, which runs the
+shortest bench is run once at six of them, outside CI, by ``make crossings``, which runs the
 configuration ``benches/crossings.toml`` with one ngspice thread. That configuration has no rows, so
 signoff judges nothing there. The tables set each figure beside the specification's limit or the
-project's own row of the same figure, and all are from the schematic with estimated wire loads.
+project's own row of the same figure, and all are from the schematic with estimated wire loads, with
+the prescaler's extracted layout where the bench holds the divider.
+
+The configuration also holds the three sign-off corners, and two entries of ``[vars]`` name the
+schematics of the preset and the pump. A candidate preset, or the pump of a given commit, is run with
+``-D preset=PATH`` or ``-D pump=PATH`` at the crossings and the sign-off corners alike, without
+touching the block's file.
 
 Crossings
 ---------
@@ -62,7 +68,7 @@ Crossings
 High resistors and capacitors go with slow devices in ``ss_hot``. The cells of the divider
 (``cml_to_cmos``, ``prescaler``, ``program_counter``, ``swallow_counter``) hold no resistor or
 capacitor of the kit, and their benches drive them from ideal sources, so the divider's benches skip
-the two crossings that differ from others only in their passives.
+the crossings that differ from others only in their passives.
 
 Benches
 -------
@@ -105,246 +111,274 @@ Results
 -------
 
 Each table names its runs. A run folder is ``build/work/crossings/BENCH/spec/BENCH/CROSSING``
-unless the table says otherwise, and the commit is the one checked out when the run began. The
-tank's cells (coil, vco, varactor, cap_bank) and the divider's did not change during these runs. The
-pump and the preset did, so the pump's benches were run again at the end, and both sets are given.
-A dash marks a crossing that the bench was not run at.
+unless the table says otherwise, and the commit is the one checked out when the run began. The runs
+were made on commits dadd13d to aedf4d5, none of which changed a block or the benches' scripts. The
+preset is the one with the window's ceiling (note "Bands too narrow at slow process and -40 C") and
+the pump that of commit 7d30ec2, passed with ``-D`` where the table says so. The PFD is that of
+9cff1f1, with its drivers loaded alike. A dash marks a crossing that the bench did not reach.
 
 Bands and lock point
 ~~~~~~~~~~~~~~~~~~~~
 
-``vco`` bench, commit 1588543 (blocks as of 85360ef). At ``ss_cold`` the vco part stops (see
-`Misses`_), and that column was read back from the same run folder with the part's own functions
-and its compliance check left out.
+``vco`` bench with the preset of commit 166e042 and the pump of 7d30ec2, run folders
+``build/work/crossings/attempt2/vco`` for ``ss_cold`` and ``ss_cold_passives_low`` (commit
+aedf4d5) and ``build/work/crossings/attempt2/vco_rest`` for the others (commit aedf4d5), passed with
+``-D``. The bands, the lock point and the tank do not depend on the preset, and match the runs
+with the earlier preset on commit dadd13d (``build/work/crossings/vco``) at the four crossings where
+those ran through. With the earlier preset the vco part refused every band at both slow and cold
+crossings, with taps of 1.193 to 1.574 V at ``ss_cold`` and 1.329 to 1.625 V at
+``ss_cold_passives_low``. The least slope is the smallest magnitude over the twelve taps of the four
+bands.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 13 13 14 14
+   :widths: 22 12 11 11 11 11 11 11
 
    * - figure
      - limit
      - ``ss_cold``
+     - ``ss_cold_passives_low``
      - ``ff_hot_low``
+     - ``ff_hot_low_passives_high``
      - ``ss_hot_passives_low``
      - ``ff_cold_passives_high``
    * - lowest frequency (GHz)
      - at most 2.38
      - 2.175
+     - 2.419
      - 2.324
+     - 2.102
      - 2.350
      - 2.118
    * - highest frequency (GHz)
      - at least 2.50
      - 2.540
+     - 2.787
      - 2.826
+     - 2.553
      - 2.821
      - 2.550
    * - smallest overlap of neighbours (%)
      - at least 30
-     - 14.8, missed
+     - 14.7
+     - 8.2
      - 66.8
+     - 55.1
      - 59.2
      - 56.6
    * - narrowest band (%)
      -
      - 4.26
+     - 3.66
      - 8.55
+     - 7.21
      - 7.51
      - 7.08
    * - tune of the steepest segment (V)
      -
      - 1.46
+     - 1.46
      - 0.96
+     - 0.85
      - 1.26
      - 1.28
    * - band 0 taps (V)
      - within 0.30 V to vdd - 0.2 V
-     - 1.193, 1.382, 1.574, refused
-     - 0.790, 0.976, 1.163
-     - 1.030, 1.244, 1.458
+     - 1.077, 1.280, 1.484
+     - 1.074, 1.284, 1.494
+     - 0.788, 0.975, 1.162
+     - 0.723, 0.902, 1.082
+     - 0.960, 1.178, 1.396
      - 0.971, 1.150, 1.335
    * - band 3 taps (V)
      - within 0.30 V to vdd - 0.2 V
-     - 1.172, 1.364, 1.562, refused
-     - 0.782, 0.970, 1.159
-     - 1.018, 1.235, 1.452
+     - 1.072, 1.275, 1.480
+     - 1.073, 1.283, 1.493
+     - 0.781, 0.969, 1.158
+     - 0.744, 0.923, 1.103
+     - 0.953, 1.172, 1.392
      - 0.957, 1.134, 1.320
-   * - slope at band 0's middle tap (MHz/V)
+   * - least slope at a tap (MHz/V)
      -
-     - -233
-     - -396
-     - -343
-     - -266
+     - 125
+     - 111
+     - 213
+     - 163
+     - 211
+     - 181
    * - band and tune at 2.48 GHz (V)
      -
      - 0, 1.266
+     - 3, 1.177
      - 2, 0.995
+     - 0, 0.768
      - 2, 1.281
      - 0, 1.082
    * - Kvco at 2.48 GHz (MHz/V)
      -
      - 221
+     - 152
      - 341
+     - 347
      - 301
      - 259
    * - core current (mA)
      -
      - 3.80
+     - 5.00
      - 4.13
+     - 2.94
      - 4.94
      - 3.26
    * - tank amplitude (V)
      -
      - 0.675
+     - 0.818
      - 0.451
+     - 0.341
      - 0.542
      - 0.588
    * - tank common mode (V)
      -
      - 0.638
+     - 0.728
      - 0.569
+     - 0.531
      - 0.672
      - 0.556
-
-The highest frequency at which calibration counts is band 0 at its low tap, about 2.74 GHz at
-``ff_hot_low`` and at ``ss_hot_passives_low`` (interpolated from the band's curve). The divider
-margin at the slow crossing is 3.235 GHz.
 
 Preset and spur
 ~~~~~~~~~~~~~~~
 
-``vco`` bench, the same runs, with the preset and the pump as of 85360ef. These parts follow the
-vco part and did not run at ``ss_cold``. They were not run again after the pump and preset changes of
-ee080e6 and 7d30ec2 (see `Not run`_).
+The same runs. These parts follow the vco part.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 13 13 14 14
+   :widths: 22 12 11 11 11 11 11 11
 
    * - figure
      - limit
      - ``ss_cold``
+     - ``ss_cold_passives_low``
      - ``ff_hot_low``
+     - ``ff_hot_low_passives_high``
      - ``ss_hot_passives_low``
      - ``ff_cold_passives_high``
    * - taps on the mean common mode (V)
      -
-     - --
-     - 0.785, 0.973, 1.160
-     - 1.022, 1.238, 1.454
-     - 0.959, 1.141, 1.322
+     - 1.072, 1.277, 1.481
+     - 1.074, 1.284, 1.493
+     - 0.784, 0.972, 1.159
+     - 0.735, 0.912, 1.089
+     - 0.955, 1.175, 1.394
+     - 0.959, 1.141, 1.321
    * - preset settling (µs)
      -
-     - --
-     - 0.58
-     - 0.48
+     - 0.79
+     - 0.56
+     - 0.66
+     - 0.74
+     - 0.53
      - 0.61
    * - preset offset (mV)
      -
-     - --
-     - 0.23
-     - 0.13
+     - 0.17
+     - 0.19
+     - 0.24
+     - 0.24
+     - 0.06
      - 0.34
-   * - preset leakage (nA)
+   * - preset leakage over the compliance (nA)
      -
-     - --
-     - 1.86
-     - 0.25
-     - 0.0015
+     - 0.00387
+     - 0.00387
+     - 152
+     - 152
+     - 1.85
+     - 0.00466
    * - step at release (mV)
      -
-     - --
-     - 3.10
-     - 4.17
-     - 2.16
+     - 0.12
+     - 0.22
+     - 0.22
+     - 0.07
+     - 0.24
+     - 0.11
    * - reference spur (dBc)
      - at most -40
-     - --
-     - -107.0
-     - -87.6
-     - -97.0
+     - -102.1
+     - -102.8
+     - -108.6
+     - -92.9
+     - -86.8
+     - -106.3
 
-Read back past the compliance check at ``ss_cold``, the preset settled in 1.56 µs, inside the
-2 µs that the sequencer waits after a tap change, and the spur was -113.4 dBc.
+The leakage is the largest current of the released preset over the pump's whole compliance. At
+``ff_hot_low`` it is 0.12 to 0.15 nA from 0.3 to 1.1 V and rises to 152 nA only at 1.5 V, above that
+crossing's high tap of 1.16 V (DC sweep of the leakage case in a scratch deck with the bench's
+models). With the ceiling the window at ``ss_hot_passives_low`` lies about 65 mV lower than before,
+and its least slope at a tap rises from 206 to 211 MHz/V (the same bench on commit dadd13d).
 
 Divider
 ~~~~~~~
 
-``divider`` bench, commit 6d35ec5, and ``divider_margin`` bench, commit 04fa7b7. The
-``divider`` bench was also run at ``ss_hot_passives_low`` and ``ff_cold_passives_high`` before the
-divider's crossings were narrowed to those that differ from the sign-off corners.
+``divider`` bench, commit 9b83766, and ``divider_margin`` bench, commit 9b83766 at ``ss_cold``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 13 13 14 14
+   :widths: 40 20 20 20
 
    * - figure
      - limit
      - ``ss_cold``
      - ``ff_hot_low``
-     - ``ss_hot_passives_low``
-     - ``ff_cold_passives_high``
    * - count with S = 0
      - exactly 30
-     - 30
-     - 30
      - 30
      - 30
    * - count with S = 1
      - exactly 31
      - 31
      - 31
-     - 31
-     - 31
    * - peak of ``mc`` with S = 0 (mV)
      -
-     - 0.30
-     - 0.82
-     - 0.55
-     - 0.41
+     - 1.67
+     - 2.17
    * - highest frequency with S = 0 (GHz)
      -
-     - 3.235
-     - 4.415
-     - --
-     - --
+     - 3.093
+     - 4.084
    * - highest frequency with S = 1 (GHz)
      -
-     - 3.235
-     - 4.273
-     - --
-     - --
+     - 2.810
+     - 3.848
    * - divider margin (GHz)
      - at least 2.75
-     - 3.235
-     - 4.273
-     - --
-     - --
+     - 2.810
+     - 3.848
    * - delay to ``div_clk`` (ps)
      -
-     - 734
-     - 536
-     - --
-     - --
+     - 817
+     - 598
    * - divider current, converter, prescaler and counters (mA)
      -
-     - 0.519, 0.135, 0.355
-     - 0.744, 0.150, 0.410
-     - --
-     - --
+     - 0.542, 0.204, 0.355
+     - 0.769, 0.224, 0.414
 
-At ``ff_hot_low`` every operating point of the divider bench fails gmin and source stepping and
-falls back to ngspice's transient operating point, which takes about 160 s of CPU a run against
-10 to 20 s at the other crossings. The results are sound, but the ``divider_margin`` bench needs about
-50 minutes there, and its time-out in the crossings' configuration is 90 minutes. The cause was
-not isolated.
+The margin at ``ff_hot_low`` is from run folder
+``build/work/crossings/divider_margin_fast/spec/divider_margin/ff_hot_low``, commit c1e3cd0. Both
+crossings now run the drawn prescaler's extracted netlist, and the margin at ``ss_cold`` fell from
+3.235 GHz with the schematic prescaler to 2.810 GHz, 60 MHz above the row. Division by 3 sets it,
+as at the sign-off corners. At ``ff_hot_low`` every operating point of the divider's decks still
+fails gmin and source stepping and falls back to ngspice's transient operating point (note "Divider
+bench without an operating point at ff, 125 C and 1.71 V"). The margin search there took 2506 s of
+CPU against 355 s at ``ss_cold``, and the ratio runs of both crossings 377 s.
 
 Output buffer and bias
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``output`` and ``bias`` benches, commit 3b4c62d at the first four crossings, and commit f94d08b at
-``ss_cold_passives_low`` and ``ff_hot_low_passives_high`` (run folder
-``build/work/crossings/second/BENCH/spec/BENCH/CROSSING``). Neither block changed between the two.
+``output`` and ``bias`` benches, commit dadd13d. Both give the figures of their earlier runs on
+commits 3b4c62d and f94d08b to the last digit, since neither block has changed.
 
 .. list-table::
    :header-rows: 1
@@ -451,46 +485,13 @@ the rows.
 Phase detector and pump
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The first table is the ``pump`` bench with commit 3b4c62d (blocks as of 85360ef), run folder
-``build/work/crossings/pump/spec/pump/CROSSING``. The pump then changed (ee080e6, 538b8b6, 7d30ec2),
-and the ``pump`` bench was run again at all six crossings with commit 617ca11 and the ``pump_ends``
-and ``pump_release`` benches with commit ffdaa3c (blocks as of 7d30ec2 for all three), run folder
-``build/work/crossings/second/BENCH/spec/BENCH/CROSSING``. The ``pump`` bench holds ``tune`` at
-1.0 V with a Kvco of -200 MHz/V at every crossing, while ``pump_ends`` holds it at the outer taps
-that the bias and preset give at the crossing, with the tank's common mode at 0.65 V.
-
-Before the pump's changes:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 16 13 13 14 14
-
-   * - figure
-     - limit
-     - ``ss_cold``
-     - ``ff_hot_low``
-     - ``ss_hot_passives_low``
-     - ``ff_cold_passives_high``
-   * - static phase error (ps)
-     - at most 30
-     - 15.0
-     - 27.4
-     - 13.1
-     - 23.3
-   * - overlap of up and dn (ps)
-     -
-     - 158
-     - 148
-     - 201
-     - 111
-   * - drift over 40 cycles (ps)
-     -
-     - 0.14
-     - -0.88
-     - -1.77
-     - -2.40
-
-With the pump of 7d30ec2:
+``pump`` bench with the pump of commit 7d30ec2 passed with ``-D`` and the PFD of 9cff1f1, commit
+9b83766, 1235 s of CPU for the six crossings. The ``pump_ends`` and ``pump_release`` benches add the
+preset of commit 166e042, both passed with ``-D`` on commit aedf4d5 (745 and 128 s of CPU). The
+``pump`` bench holds ``tune`` at 1.0 V with a Kvco of -200 MHz/V at every crossing, while
+``pump_ends`` holds it at the outer taps that the bias and preset give at the crossing, with the
+tank's common mode at 0.65 V. At the time of these runs the pump's file held uncommitted changes of
+other work, which these runs did not use.
 
 .. list-table::
    :header-rows: 1
@@ -506,30 +507,30 @@ With the pump of 7d30ec2:
      - ``ff_cold_passives_high``
    * - static phase error (ps)
      - at most 30
-     - 4.4
-     - 6.4
-     - 28.6
-     - 27.9
-     - 17.2
-     - 14.0
+     - 14.9
+     - 13.1
+     - 15.6
+     - 15.5
+     - 3.3
+     - 1.9
    * - overlap of up and dn (ps)
      -
-     - 178
-     - 159
-     - 131
-     - 145
-     - 186
-     - 118
+     - 191
+     - 171
+     - 129
+     - 143
+     - 184
+     - 125
    * - drift over 40 cycles (ps)
      -
-     - 0.08
-     - 0.22
-     - -1.58
-     - 0.18
-     - -0.57
-     - -0.24
+     - 0.98
+     - 2.20
+     - -0.03
+     - 0.59
+     - 0.96
+     - 0.30
 
-At the ends of the lock window:
+At the ends of the lock window, ``pump_ends`` bench:
 
 .. list-table::
    :header-rows: 1
@@ -545,54 +546,55 @@ At the ends of the lock window:
      - ``ff_cold_passives_high``
    * - low tap (V)
      -
-     - 1.200
-     - 1.227
-     - 0.841
+     - 1.077
+     - 1.067
+     - 0.837
      - 0.809
-     - 1.002
-     - 1.044
+     - 0.944
+     - 1.043
    * - high tap (V)
      -
-     - 1.578
-     - 1.588
-     - 1.215
-     - 1.163
-     - 1.436
+     - 1.485
+     - 1.488
+     - 1.212
+     - 1.162
+     - 1.383
      - 1.405
    * - error at the low tap (ps)
      -
-     - -2.7
-     - -3.7
-     - 38.7
-     - 39.9
-     - 17.2
-     - 10.0
+     - -16.5
+     - -14.2
+     - 25.0
+     - 26.1
+     - 7.3
+     - -5.2
    * - error at the high tap (ps)
      -
-     - -244.2
-     - -298.1
-     - 13.5
-     - 16.1
-     - -10.6
-     - -12.9
+     - -55.8
+     - -54.3
+     - 5.4
+     - 7.4
+     - -11.2
+     - -21.7
    * - drift (ps)
      -
-     - 0.16
-     - 6.99
-     - 0.24
-     - 0.66
+     - 0.13
+     - 0.12
      - 0.26
+     - 0.66
+     - 1.57
      - 0.01
    * - static phase error at the ends (ps)
      - at most 30
-     - 244.3
-     - 305.1
-     - 39.0
-     - 40.6
-     - 17.4
-     - 13.0
+     - 56.0
+     - 54.4
+     - 25.3
+     - 26.7
+     - 12.7
+     - 21.7
 
-At the release of ``tune_hold``, against the project's own row of at most 5 mV:
+At the release of ``tune_hold``, ``pump_release`` bench, against the project's own row of at most
+5 mV:
 
 .. list-table::
    :header-rows: 1
@@ -608,64 +610,60 @@ At the release of ``tune_hold``, against the project's own row of at most 5 mV:
      - ``ff_cold_passives_high``
    * - step at the low tap (mV)
      -
-     - 0.84
-     - 1.81
-     - 1.82
-     - 1.20
-     - 1.48
-     - 1.19
+     - 0.48
+     - 1.18
+     - 1.67
+     - 1.12
+     - 1.25
+     - 1.05
    * - step at the high tap (mV)
      -
-     - -0.27
-     - -1.14
-     - 2.07
-     - 1.49
-     - 1.79
-     - 1.62
+     - 0.85
+     - 0.94
+     - 2.00
+     - 1.45
+     - 1.67
+     - 1.58
    * - step at release (mV)
      - at most 5
-     - 0.84
-     - 1.81
-     - 2.07
-     - 1.49
-     - 1.79
-     - 1.62
+     - 0.85
+     - 1.18
+     - 2.00
+     - 1.45
+     - 1.67
+     - 1.58
 
-The ``pump`` bench meets the static phase error at every crossing, though with 1.4 ps to spare at
-``ff_hot_low``, where it reads 28.6 ps. Held at the outer taps, the pump misses the row at two
-crossings (see `Misses`_).
+With the PFD's drivers loaded alike, the ``pump`` bench reads 15.6 ps at ``ff_hot_low`` against
+28.6 ps with the PFD of 7d30ec2, and the bench at the window's ends 25.3 ps there against 39.0 ps
+(note "Static phase error at the low tap at ff, 125 C and 1.71 V"). The same change moves the slow
+and cold crossings from 4.4 and 6.4 ps to 14.9 and 13.1 ps in the ``pump`` bench, still inside the
+row.
+
+The preset's ceiling was checked at the sign-off corners with the same benches and pump (run
+folders ``build/work/crossings/attempt2/BENCH/spec/BENCH/CORNER``). The bench at the window's ends
+reads 18.8, 12.8 and 21.1 ps at tt, ``ss_hot`` and ``ff_cold``, against the worst of 21.08 ps in the
+CI run of 0e98450, and the step at release 1.61, 1.13 and 1.96 mV against 1.967 mV.
 
 Misses
 ------
 
-At ``ss_cold`` the vco part stops: the middle taps from the varactor replica lie at 1.36 to 1.38 V,
-so the high taps reach 1.56 to 1.57 V, above the pump's compliance of vdd - 0.2 V (1.51 V). Read
-back past that check, the bands cover 2.175 to 2.540 GHz and both channels can be found, but
-neighbours overlap by 14.8% of the narrower span against the 30% of the specification, because each
-curve is still at its steepest at the end of the compliance. By the slopes there, the varactor's
-transition must sit about 0.1 V lower in tune at this crossing for a 30% overlap. The note on bands
-at slow process and -40 °C keeps the cause and the fixes considered. The case stays listed as a
-miss on the pending list.
+At ``ss_cold`` the bands cover 2.175 to 2.540 GHz, but neighbours overlap by 14.7% of the narrower
+span against the 30% of the specification. At ``ss_cold_passives_low`` they cover 2.419 to
+2.787 GHz, so 2.40 GHz is out of reach, and neighbours overlap by 8.2%. The vco part sweeps each band
+up to the pump's ceiling of vdd - 0.2 V (1.51 V), and at slow devices and -40 °C each curve is still
+at its steepest there (1.46 V). By the slopes at the ceiling, both need the ceiling at about
+1.61 V or the varactor's transition about 0.1 V lower in tune. The note "Bands too narrow at slow
+process and -40 C" keeps the cause, the two attempts on the preset that ended the refusals, and the
+fixes left.
 
-At ``ss_cold`` the ``pump_ends`` bench holds ``tune`` at the high tap of 1.578 V, beyond the same
-1.51 V ceiling, and reads a static phase error of -244 ps there against 2.7 ps at the low tap of
-1.200 V. The pump's source has no headroom left at that tap, which is the cause of the bands' miss
-seen from the pump's side.
-
-At ``ff_hot_low`` the ``pump_ends`` bench reads 38.7 ps at the low tap of 0.841 V and 13.5 ps at the
-high tap of 1.215 V, against the 30 ps of the specification, and the ``pump`` bench reads 28.6 ps
-with ``tune`` at 1.0 V. The error grows as ``tune`` falls, so the pump's up and down currents part
-with the voltage on ``tune`` at fast devices and 125 °C. Against the 131 ps overlap of the ``pump``
-bench there, 38.7 ps means the two currents differ by about 30%. The run does not show which
-branch moves. This case is listed as a miss.
+At both slow and cold crossings the bench at the window's ends reads about -55 ps at the high tap of
+1.485 to 1.488 V, inside the ceiling by 22 to 25 mV, against -14 to -17 ps at the low tap of 1.07 V.
+The pump's source loses its match to the sink near its ceiling at ss and -40 °C. The ceiling is the
+pump's, and no attempt was made on it here.
 
 Not run
 -------
 
-The ``vco`` bench was not run at ``ss_cold_passives_low`` and ``ff_hot_low_passives_high``
-(its run there was stopped for lack of time), and its preset and spur parts were not run again with
-the pump and preset of 7d30ec2. Those figures are open.
+Every bench of the configuration ran at each of its crossings. The mismatch samples of the pump's
+benches were not run at the crossings.
 
-The ``divider_margin`` bench was stopped after ``ss_cold`` and ``ff_hot_low``, because the divider's
-cells hold no resistor or capacitor of the kit, so that at ``ss_hot_passives_low`` and
-``ff_cold_passives_high`` it is at ``ss_hot`` and ``ff_cold``, which the sign-off covers.
