@@ -58,10 +58,11 @@ The row counts the last five cycles' drift too, which stayed under 0.2 ps in att
 | row | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | static_phase_error_ends, nominal | 8.7 ps | 14.8 ps | 13.2 ps | build/work/pump/ends_a3, ends_a3_corners |
+| static_phase_error, nominal | 4.1 ps | 13.4 ps | 3.6 ps | build/work/pump/pump_a3 |
 | hold_charge | -0.33 fC | 0.037 fC | 0.017 fC | build/work/pump/hold_release_a3 |
 | release_step | 1.92 mV | 1.48 mV | 2.23 mV | build/work/pump/hold_release_a3 |
 
-All are schematic runs. Before these changes the same rows read 19.4, 15.4 and 21.1 ps, 0.17 to 0.20 fC, and 1.69, 1.21 and 2.09 mV.
+All are schematic runs. Before these changes the same rows read 19.4, 15.4 and 21.1 ps, -3.9, 2.0 and -1.4 ps, 0.17 to 0.20 fC, and 1.69, 1.21 and 2.09 mV. The pump bench at ss_hot rose to 13.4 ps, most likely from the follower's larger offset near 1.0 V, which is not isolated yet. Its overlap is 143, 195 and 108 ps at the three corners. The pump bench's ten mismatch samples and the blocks bench were not run on this design.
 
 ## Open
 
