@@ -1,5 +1,8 @@
+import math
 import os
 import re
+import resource
+import signal
 import subprocess
 import threading
 import time
@@ -99,7 +102,7 @@ class Simulator:
         with open(log, "w") as stream:
             seconds = _run_counted(["ngspice", "-b", deck.name], folder, stream, minutes * 60)
         if seconds is None:
-            raise SimulationError(f"{deck} had not finished after {minutes} minutes")
+            raise SimulationError(f"{deck} had not finished after {minutes} minutes of its own CPU time")
         return parse(log, folder, seconds, may_fail)
 
 
@@ -108,23 +111,21 @@ _counted = threading.local()
 
 def _run_counted(command, folder, stream, limit):
     """CPU seconds of one child, read from its own resource usage, so parts that run side by side keep theirs apart."""
-    process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    deadline = time.monotonic() + limit
-    while True:
-        pid, _, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            # the child is reaped here, so Popen must not wait for it again
-            process.returncode = 0
-            break
-        if time.monotonic() > deadline:
-            process.kill()
-            os.wait4(process.pid, 0)
-            process.returncode = -9
-            return None
-        time.sleep(0.05)
-    seconds = usage.ru_utime + usage.ru_stime
-    _counted.seconds = getattr(_counted, "seconds", 0.0) + seconds
-    return seconds
+    # The limit is on the child's own CPU time, so a loaded machine that slows every run stops none.
+    seconds = max(1, math.ceil(limit))
+
+    def bounded():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
+
+    process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, preexec_fn=bounded)
+    _, status, usage = os.wait4(process.pid, 0)
+    # the child is reaped here, so Popen must not wait for it again
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if os.WIFSIGNALED(status) and os.WTERMSIG(status) in (signal.SIGXCPU, signal.SIGKILL):
+        return None
+    used = usage.ru_utime + usage.ru_stime
+    _counted.seconds = getattr(_counted, "seconds", 0.0) + used
+    return used
 
 
 def cpu_seconds():

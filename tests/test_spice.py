@@ -76,4 +76,4 @@ def test_child_past_its_limit_is_stopped(tmp_path):
     from kazan import spice
 
     with open(tmp_path / "slow.log", "w") as stream:
-        assert spice._run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, stream, 0.3) is None
+        assert spice._run_counted([sys.executable, "-c", "while True: pass"], tmp_path, stream, 1) is None
