@@ -215,9 +215,10 @@ gain, calibration and lock.
        too.
      - Rows ``static_phase_error_ends`` and ``static_phase_error_ends_mismatch`` of the
        project's own (``pump_ends`` bench), and ``static_phase_error_mismatch``.
-     - ``static_phase_error_mismatch`` met, 27.3 ps in the worst of ten samples at tt after the
-       PFD's drivers were loaded alike (``pump`` bench, CI run of commit cd76ff2, schematic). ``static_phase_error_ends`` met, and its
-       mismatch row open, since the pump's replica amplifier rings in most samples.
+     - ``static_phase_error_mismatch`` met, 23.0 ps in the worst of ten samples at tt
+       (``pump`` bench, CI run of commit 0138b17, schematic). ``static_phase_error_ends`` met. Its
+       mismatch row open at 30.002 ps in sample 5 of 10 (same run), after the replica loop was
+       stabilised with a nulling resistor, three attempts recorded in the pending list.
    * - 18
      - While ``tune_hold`` was high the pump's switched nodes floated, and the release stepped
        ``tune`` by 100 mV at ss_hot. The step came almost wholly from the preset's pass gate,
@@ -254,7 +255,9 @@ gain, calibration and lock.
        (``blocks`` bench).
      - open. The varactor's transition moves about 0.25 V over temperature, so a held channel
        slides along the curve and its Kvco changes by about 40%. The logic has no recalibration
-       while locked yet.
+       while locked yet. Its design is in the control logic page, and the model's cases with the
+       code recalibrated at the run temperature give 0.746 to 1.087 MHz with at least 59.3° of
+       margin (``blocks`` bench, model, commits 48cdb22 and aedf4d5).
    * - 22
      - At ss_hot with the gain 22% low a 3 µs run did not settle, and the deck's CPU time made
        the whole run too long for CI.
@@ -280,5 +283,5 @@ gain, calibration and lock.
      - minor
      - Lock-time budget of about 12 µs, and 17 µs on the band-step path.
      - Model lock time from preset codes with a band-step relock (``blocks`` bench, model).
-     - exists at 2.48 GHz, 17.5 µs at ss_hot (``blocks`` bench, CI run of commit cd76ff2, model
-       with the control logic). The band-step relock at 2.40 GHz is not built.
+     - exists at both channels, 18.85 µs at ss_hot (``blocks`` bench, CI run of commit 0138b17,
+       model with the control logic), with the band-step relock at 2.40 GHz.
