@@ -22,32 +22,32 @@ Kvco is negative, because the varactor capacitance rises with tune. The PFD's `u
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a fresh clone of commit 0138b17 with an empty HOME, unless a row says otherwise. That run ended in SIGNOFF FAIL for `signoff/pll.toml`: at ff_cold the loop bench's start runs and the blocks bench's noise part were stopped by the simulation runner's 30-minute wall-time limit, because the machine also carried three whole-deck settling runs and a ten-sample pump bench, so `lock_corners`, `power`, `model_kvco`, `model_step`, `jitter` and `jitter_stretch` gave no figure there. Commit 53dbacb limits each simulation by its own CPU time instead (note "Loop bench stopped by a wall-time limit under load"), and CI has not been run again since. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads. Where the bench holds the divider (the oscillator and divider parts of the blocks bench, the loop and the divider bench), the prescaler in it is its extracted layout, with capacitance only, and the row says so. Figures marked model come from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise. The prescaler's row is from the CI run of 0e98450.
+Figures are from the CI run of `.ci/run` on a fresh clone of commit 0138b17 with an empty HOME, unless a row says otherwise. That run ended in SIGNOFF FAIL for `signoff/pll.toml`: at ff_cold the loop bench's start runs and the blocks bench's noise part were stopped by the simulation runner's 30-minute wall-time limit, because the machine also carried three whole-deck settling runs and a ten-sample pump bench, so both commands exited with an error at ff_cold and signoff took none of their figures there. Every row of the blocks and loop benches therefore failed in that run for want of ff_cold (16 of 35 items passed), and the planted fault `pump_diode_wide` could not be judged, because its row `lock_time` failed without the fault too. The other two planted faults were caught. Where a row below gives an ff_cold figure of the blocks bench, it is the figure that the bench printed before its noise part stopped. `lock_corners`, `model_kvco`, `model_step`, `jitter` and `jitter_stretch` have no ff_cold figure from that run. Commit 53dbacb limits each simulation by its own CPU time instead (note "Loop bench stopped by a wall-time limit under load"), and CI has not been run again since. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads. Where the bench holds the divider (the oscillator and divider parts of the blocks bench, the loop and the divider bench), the prescaler in it is its extracted layout, with capacitance only, and the row says so. Figures marked model come from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise. The prescaler's row is from the CI run of 0e98450.
 
 | row | limit | worst figure | where | bench | from | status |
 |---|---|---|---|---|---|---|
-| band_low | at most 2.38 GHz | 2.328 GHz | ff_cold | blocks | schematic, extracted prescaler | met |
-| band_high | at least 2.5 GHz | 2.553 GHz | ss_hot | blocks | schematic, extracted prescaler | met |
-| band_overlap | at least 30% | 51.61% | ss_hot | blocks | schematic, extracted prescaler | met |
+| band_low | at most 2.38 GHz | 2.328 GHz | ff_cold | blocks | schematic, extracted prescaler | met as printed, failed in CI for want of ff_cold |
+| band_high | at least 2.5 GHz | 2.553 GHz | ss_hot | blocks | schematic, extracted prescaler | met as printed, failed in CI for want of ff_cold |
+| band_overlap | at least 30% | 51.61% | ss_hot | blocks | schematic, extracted prescaler | met as printed, failed in CI for want of ff_cold |
 | lock_tt | at least 1 | locked | tt | loop | schematic, extracted prescaler | met |
 | lock_corners | at least 1 | locked at tt and ss_hot, not measured at ff_cold in CI (wall-time limit) | ff_cold | loop | schematic, extracted prescaler | failed in CI |
-| lock_2g40 | at least 1 | locked | tt, ss_hot and ff_cold | blocks | model with the control logic | met |
+| lock_2g40 | at least 1 | locked | tt, ss_hot and ff_cold | blocks | model with the control logic | met as printed, failed in CI for want of ff_cold |
 | bandwidth_low | at least 0.7 MHz | 0.6143 MHz, and not printed at ss_hot | tt | blocks | model | missed |
 | bandwidth_high | at most 1.3 MHz | 1.523 MHz, and not printed at ss_hot | ff_cold | blocks | model | missed |
 | phase_margin | at least 55 deg | 54.42 deg, and not printed at ss_hot | ff_cold | blocks | model | missed |
 | jitter | at most 1.5 ps rms | 0.9772 ps rms at 2.40 GHz, not measured at ff_cold in CI (wall-time limit) | ss_hot | blocks | model | failed in CI |
 | jitter_stretch | at most 1.2 ps rms | 0.9772 ps rms, not measured at ff_cold in CI | ss_hot | blocks | model | failed in CI |
-| lock_time | at most 20 us | 18.85 us | ss_hot | blocks | model with the control logic | met |
-| spur | at most -40 dBc | -84.98 dBc | ff_cold | blocks | schematic | met |
+| lock_time | at most 20 us | 18.85 us, and 15.4 us printed at ff_cold | ss_hot | blocks | model with the control logic | met at tt and ss_hot, failed in CI at ff_cold |
+| spur | at most -40 dBc | -84.98 dBc | ff_cold | blocks | schematic | met as printed, failed in CI for want of ff_cold |
 | static_phase_error | at most 30 ps | 13.35 ps | ss_hot | pump | schematic | met |
 | static_phase_error_mismatch | at most 30 ps | 23.00 ps | tt, sample 1 of 10 | pump | schematic | met |
 | power | at most 36 mW | 15.38 mW | tt, where the specification sets it | loop | schematic, extracted prescaler | met |
 | model_kvco | at most 20% | 0.9854%, not measured at ff_cold in CI | ss_hot | loop | schematic, extracted prescaler | failed in CI |
 | model_step | at most 20% | 3.560%, not measured at ff_cold in CI | tt | loop | schematic, extracted prescaler | failed in CI |
-| kvco_prediction | at most 20% | 0.7755% | ss_hot | blocks | schematic, extracted prescaler | met |
-| tuning_prediction | at most 1% | 0.08413% | tt | blocks | schematic, extracted prescaler | met, stretch |
-| divider_margin | at least 2.75 GHz | 2.905 GHz | ss_hot | blocks | schematic, extracted prescaler | met |
-| output_swing | at least 0.6 V | 0.9758 V | ss_hot | blocks | schematic | met |
+| kvco_prediction | at most 20% | 0.7755% | ss_hot | blocks | schematic, extracted prescaler | met as printed, failed in CI for want of ff_cold |
+| tuning_prediction | at most 1% | 0.08413% | tt | blocks | schematic, extracted prescaler | met as printed, failed in CI for want of ff_cold |
+| divider_margin | at least 2.75 GHz | 2.905 GHz | ss_hot | blocks | schematic, extracted prescaler | met as printed, failed in CI for want of ff_cold |
+| output_swing | at least 0.6 V | 0.9758 V | ss_hot | blocks | schematic | met as printed, failed in CI for want of ff_cold |
 | logic_bench | at most 0 | 0 failures of 20 cases | no corner | logic | logic simulation | met |
 | logic_reset | at most 0 | 0 unknown outputs | no corner | logic | logic simulation | met |
 | flow_route | at most 0 | 0 | slow and fast | flow | routed layout | met |
@@ -55,8 +55,8 @@ Figures are from the CI run of `.ci/run` on a fresh clone of commit 0138b17 with
 | flow_hold_slow | at least 0 ns | 0.2332 ns | slow | flow | routed layout, OpenRCX | met |
 | flow_setup_fast | at least 0 ns | 2.3511 ns | fast | flow | routed layout, OpenRCX | met |
 | flow_hold_fast | at least 0 ns | 0.0775 ns | fast | flow | routed layout, OpenRCX | met |
-| bias_temperature_pump | at most 5% | 2.145% | ff_cold | blocks | schematic | met |
-| bias_temperature_vco | at most 5% | 1.771% | ss_hot | blocks | schematic | met |
+| bias_temperature_pump | at most 5% | 2.145% | ff_cold | blocks | schematic | met as printed, failed in CI for want of ff_cold |
+| bias_temperature_vco | at most 5% | 1.771% | ss_hot | blocks | schematic | met as printed, failed in CI for want of ff_cold |
 | divide_ratio_30 | exactly 30 | 30 | tt, ss_hot and ff_cold | divider | schematic, extracted prescaler | met |
 | divide_ratio_31 | exactly 31 | 31 | tt, ss_hot and ff_cold | divider | schematic, extracted prescaler | met |
 | hold_charge | within ±1 fC | -0.3318 fC | tt | pump_hold | schematic | met |
