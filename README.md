@@ -22,7 +22,7 @@ Kvco is negative, because the varactor capacitance rises with tune. The PFD's `u
 
 ## Results
 
-Figures are from the CI run of `.ci/run` on a fresh clone of commit 0138b17 with an empty HOME, unless a row says otherwise. That run ended in SIGNOFF FAIL for `signoff/pll.toml`: at ff_cold the loop bench's start runs and the blocks bench's noise part were stopped by the simulation runner's 30-minute wall-time limit, because the machine also carried three whole-deck settling runs and a ten-sample pump bench, so both commands exited with an error at ff_cold and signoff took none of their figures there. Every row of the blocks and loop benches therefore failed in that run for want of ff_cold (16 of 35 items passed), and the planted fault `pump_diode_wide` could not be judged, because its row `lock_time` failed without the fault too. The other two planted faults were caught. Where a row below gives an ff_cold figure of the blocks bench, it is the figure that the bench printed before its noise part stopped. `lock_corners`, `model_kvco`, `model_step`, `jitter` and `jitter_stretch` have no ff_cold figure from that run. Commit 53dbacb limits each simulation by its own CPU time instead (note "Loop bench stopped by a wall-time limit under load"), and CI has not been run again since. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads. Where the bench holds the divider (the oscillator and divider parts of the blocks bench, the loop and the divider bench), the prescaler in it is its extracted layout, with capacitance only, and the row says so. Figures marked model come from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise. The prescaler's row is from the CI run of 0e98450.
+Figures are from the CI run of `.ci/run` on a fresh clone of commit 0138b17 with an empty HOME, unless a row says otherwise. That run ended in SIGNOFF FAIL for `signoff/pll.toml`: at ff_cold the loop bench's start runs and the blocks bench's noise part were stopped by the simulation runner's 30-minute wall-time limit. Both decks fell back to ngspice's transient operating point after gmin and source stepping failed, and in separate runs the start runs had used 25 minutes and the divider edges 15 minutes of their own CPU without ending, so the cause lies in the decks at ff_cold and not in the load of the machine. Both commands exited with an error at ff_cold and signoff took none of their figures there. Every row of the blocks and loop benches therefore failed in that run for want of ff_cold (16 of 35 items passed), and the planted fault `pump_diode_wide` could not be judged, because its row `lock_time` failed without the fault too. The other two planted faults were caught. Where a row below gives an ff_cold figure of the blocks bench, it is the figure that the bench printed before its noise part stopped. `lock_corners`, `model_kvco`, `model_step`, `jitter` and `jitter_stretch` have no ff_cold figure from that run. Commit 53dbacb limits each simulation by its own CPU time instead of wall time, but the operating point at ff_cold is open (note "Runs at ff_cold stopped in the transient operating point", pending item `ff_cold_operating_point`), and CI has not been run again since. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads. Where the bench holds the divider (the oscillator and divider parts of the blocks bench, the loop and the divider bench), the prescaler in it is its extracted layout, with capacitance only, and the row says so. Figures marked model come from the z-domain loop model with parameters from the blocks bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise. The prescaler's row is from the CI run of 0e98450.
 
 | row | limit | worst figure | where | bench | from | status |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The whole-deck run to settling is `make loop-settle CORNER=x`, outside CI. Lock 
 |---|---|---|---|---|---|---|---|
 | tt | a92a73e, 1e-4 | locked | 14.8 ps | -13.8 ps | 0.82 ps | 440,784 | 2280 s |
 | ss_hot | a92a73e, 1e-4 | locked | 7.96 ps | 7.42 ps | 0.68 ps | 384,105 | 1947 s |
-| ff_cold | a92a73e, 1e-4 | not run, its loop bench stopped on the wall-time limit (note "Loop bench stopped by a wall-time limit under load") | | | | | |
+| ff_cold | a92a73e, 1e-4 | not run, its loop bench stopped on the wall-time limit (note "Runs at ff_cold stopped in the transient operating point") | | | | | |
 | ff_cold | 0e98450, 1e-3 | locked | 14.9 ps | -14.7 ps | 0.38 ps | 381,716 | 1559 s |
 | ss_hot | 0e98450, 1e-3 | not locked | 26.2 ps | 25.7 ps | 0.75 ps | 381,758 | 1453 s |
 
