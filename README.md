@@ -166,7 +166,7 @@ The CI run judges 10 mismatch samples of the pump and pump_ends benches at tt an
 
 ## Set-up
 
-The project needs ngspice, Icarus Verilog, Yosys with `read_slang`, Magic and Netgen with the SKY130 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` for the layout plot, Python 3.11 with `venv`, GNU make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list `signoff/pending`.
+The project needs ngspice, Icarus Verilog, Yosys with `read_slang`, Magic and Netgen with the SKY130 kit under `$PDK_ROOT`, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` for the flow bench, KLayout's Python module in `$PYTHON_EXE` for the layout plot, Python 3.11 with `venv`, GNU make, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list `signoff/pending`.
 
 ```
 make          # typical-corner benches (blocks, pump, loop) and the plots
