@@ -113,11 +113,9 @@ def _run_counted(command, folder, stream, limit):
     """CPU seconds of one child, read from its own resource usage, so parts that run side by side keep theirs apart."""
     # The limit is on the child's own CPU time, so a loaded machine that slows every run stops none.
     seconds = max(1, math.ceil(limit))
-
-    def bounded():
-        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
-
-    process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, preexec_fn=bounded)
+    process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    # set from here rather than in preexec_fn, which can deadlock a child forked beside other threads
+    resource.prlimit(process.pid, resource.RLIMIT_CPU, (seconds, seconds + 5))
     _, status, usage = os.wait4(process.pid, 0)
     # the child is reaped here, so Popen must not wait for it again
     process.returncode = os.waitstatus_to_exitcode(status)
