@@ -125,7 +125,9 @@ def run_cases(names, folder, plant_json=None, runner=None):
 
 
 def read_results(path, names):
-    """Pass or failure of each named case from cocotb's results file; a missing or hung case raises."""
+    """Pass or failure of each named case from cocotb's results file; a missing or hung case raises.
+
+    A skipped case checked nothing, so it counts as a failure."""
     try:
         tree = ElementTree.parse(path)
     except (OSError, ElementTree.ParseError) as error:
@@ -133,10 +135,10 @@ def read_results(path, names):
     found = {}
     for case in tree.iter("testcase"):
         name = case.get("name")
-        failure = case.find("failure")
-        if failure is None:
-            failure = case.find("error")
-        message = "" if failure is None else (failure.get("message") or failure.text or "failed").strip()
+        failure = next((case.find(tag) for tag in ("failure", "error", "skipped") if case.find(tag) is not None), None)
+        message = "" if failure is None else (failure.get("message") or failure.text or failure.tag).strip()
+        if failure is not None and failure.tag == "skipped":
+            message = f"skipped: {message}" if message != "skipped" else "skipped"
         if "SimTimeoutError" in message or "simulation hung" in message:
             raise SimulationError(f"case {name} ran past its {CASE_CYCLES} reference cycles")
         found[name] = (failure is None, message)

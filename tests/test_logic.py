@@ -84,6 +84,13 @@ def test_results_give_pass_and_failure():
     assert "N 29" in results["illegal_ratio"][1]
 
 
+def test_skipped_case_is_a_failure():
+    results = logic.read_results(CASES / "logic_results_skipped.xml", ["cold_start", "bring_up", "illegal_ratio"])
+    assert results["cold_start"] == (True, "")
+    assert results["bring_up"] == (False, "skipped: no plant for this case")
+    assert results["illegal_ratio"] == (False, "skipped")
+
+
 def test_missing_case_hung_case_and_garbled_results_fail():
     with pytest.raises(SimulationError):
         logic.read_results(CASES / "logic_results.xml", ["cold_start", "bring_up"])

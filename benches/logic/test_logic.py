@@ -138,6 +138,16 @@ def tune_for(plant, band, frequency):
     return (low + high) / 2
 
 
+def bands_crossing(plant, frequency):
+    """Bands whose curve passes frequency between its outer taps, on the plant's own curves."""
+    crossing = []
+    for band in range(4):
+        low, _, high = plant.levels(band)
+        if plant.curves[band](low)[0] >= frequency >= plant.curves[band](high)[0]:
+            crossing.append(band)
+    return crossing
+
+
 def expected_choice(plant, ratio):
     chosen, bands = plan(plant_counts(plant, ratio), ratio, ratio)
     return chosen, bands
@@ -165,8 +175,9 @@ async def shifted_case(dut, name, shift):
         what = f"bands shifted {shift * 100:+.1f}% at N {ratio}"
         chosen, _ = expected_choice(plant, ratio)
         if chosen is None:
-            # no band crosses the target between the outer taps, so the logic must refuse
-            loop.check(True, f"{what}: the plant has no band that crosses the target between the outer taps")
+            crossing = bands_crossing(plant, ratio * plant.reference)
+            loop.check(not crossing, f"{what}: the plant has no band that crosses the target between the outer taps, "
+                                     f"bands crossing {crossing}")
         if ratio == 30:
             await loop.cold_start(ratio)
             await loop.run_until(lambda: loop.state in (8, 9), COLD_START_CYCLES)
@@ -387,7 +398,12 @@ async def crossing_above_top_tap(dut):
     if not loop.check(found is not None, "a shift that puts a crossing just above the top tap"):
         loop.finish("crossing_above_top_tap", {})
     shift, above, crossing = found
-    loop.check(True, f"bands shifted {shift * 100:+.2f}%: band {above} crosses at {crossing:+.3f} tap")
+    # the plant's own crossing in tap steps, continuing the spacing of the upper half beyond the top tap
+    _, middle, high = loop.plant.levels(above)
+    position = 1 + (tune_for(loop.plant, above, ratio * loop.plant.reference) - high) / (high - middle)
+    loop.check(abs(position - crossing) <= 0.25 * (crossing - 1),
+               f"bands shifted {shift * 100:+.2f}%: band {above} crosses at {crossing:+.3f} tap, "
+               f"the plant's curve at {position:+.3f} tap")
     chosen, _ = expected_choice(loop.plant, ratio)
     await loop.cold_start(ratio)
     await loop.run_until(lambda: loop.state in (8, 9), COLD_START_CYCLES)
@@ -550,7 +566,12 @@ async def band_step_case(dut, name, ratio):
     neighbour = band + 1 if band < 3 else band - 1
     factor = 1 + 0.75 * (middles[band] / middles[neighbour] - 1)
     drift(plant, factor)
-    loop.check(True, f"bands drifted {(factor - 1) * 100:+.2f}% after calibration on band {band}")
+    drifted = [plant.curves[index](plant.taps[index][1])[0] / middles[index] for index in range(4)]
+    worst = max(abs(scale - factor) for scale in drifted)
+    loop.check(registers["STATUS"] & 0x10 and worst < 1e-9,
+               f"bands drifted {(factor - 1) * 100:+.2f}% after calibration on band {band}, "
+               f"{(min(drifted) - 1) * 100:+.2f} to {(max(drifted) - 1) * 100:+.2f}% at the middle taps, "
+               f"STATUS {registers['STATUS']:#06x}")
     await loop.relock(ratio)
     released = await loop.run_until(lambda: loop.state == 8, RELOCK_CYCLES)
     loop.check(released, "relock released")
