@@ -2,13 +2,20 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS_RUN ?= build/signoff/pll.sim.blocks/spec/blocks/tt
+JOBS ?= 2
+TYPICAL_RUNS ?= build/typical
+TYPICAL_BENCHES := blocks divider pump loop
+BLOCKS_RUN ?= $(TYPICAL_RUNS)/blocks/spec/blocks/tt
+LOOP_RUN ?= $(TYPICAL_RUNS)/loop/spec/loop/tt
 SETTLE_RUNS ?= build/settle
 CORNER ?= tt
 
 .PHONY: all venv typical plots lock-plots loop-settle check test signoff clean layout layout-plot
 
-all: typical plots
+# the plots are drawn even where a bench missed a row at tt, and the target then fails
+all: venv layout
+	@status=0; $(MAKE) --no-print-directory typical || status=1; \
+	$(MAKE) --no-print-directory plots || status=1; exit $$status
 
 venv: $(VENV)/.installed
 
@@ -17,15 +24,17 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-typical: venv
-	signoff sim signoff/pll.toml blocks --corner tt
-	signoff sim signoff/pll.toml divider --corner tt
-	signoff sim signoff/pll.toml pump --corner tt
-	signoff sim signoff/pll.toml loop --corner tt
+# every bench runs, and the target fails at the end if any failed or missed a row
+typical: venv layout
+	@failed=""; for bench in $(TYPICAL_BENCHES); do \
+		echo "signoff sim signoff/pll.toml $$bench --corner tt -j $(JOBS) --out $(TYPICAL_RUNS)/$$bench"; \
+		signoff sim signoff/pll.toml $$bench --corner tt -j $(JOBS) --out $(TYPICAL_RUNS)/$$bench || failed="$$failed $$bench"; \
+	done; if [ -n "$$failed" ]; then echo "typical: failed or missed a row at tt:$$failed"; exit 1; fi
 
+# tuning curves from the blocks run, lock from the loop bench's settling run and whole-deck cycles
 plots: venv
 	$(RUN) -m kazan.plots --from $(BLOCKS_RUN) doc/tuning_tt.png
-	$(RUN) -m kazan.benches.loop --plot $(SETTLE_RUNS)/tt/spec/loop/tt doc/lock_tt.png
+	$(RUN) -m kazan.benches.loop --plot-bench $(LOOP_RUN) doc/lock_tt.png
 
 # whole transistor deck from the preset to settling, about 25 minutes of CPU a corner
 loop-settle: venv
@@ -33,7 +42,7 @@ loop-settle: venv
 	$(RUN) -m kazan.benches.loop --settle $(SETTLE_RUNS)/$(CORNER)/spec/loop/$(CORNER)
 
 # phase noise by source at the worst corner, from a blocks run that went through the noise part
-NOISE_RUN ?= build/work/noise/ss_hot/spec/blocks/ss_hot
+NOISE_RUN ?= build/signoff/pll/spec/blocks/ss_hot
 
 .PHONY: phase-noise-plot
 phase-noise-plot: venv
@@ -52,10 +61,10 @@ build/layout/prescaler.gds: layout/prescaler.tcl
 layout-plot: build/layout/prescaler.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/prescaler.gds doc/prescaler_layout.png
 
-# datasheet tables and tuning plots from the run folders of a CI run and a logic run
-DATASHEET_RUNS ?= build/runs/ci_0e98450_pll
-DATASHEET_PRESCALER ?= build/runs/ci_0e98450_prescaler
-DATASHEET_LOGIC ?= build/work/datasheet/logic/spec/logic/tt
+# datasheet tables and tuning plots from the run folders that make check leaves
+DATASHEET_RUNS ?= build/signoff/pll
+DATASHEET_PRESCALER ?= build/signoff/prescaler
+DATASHEET_LOGIC ?= $(DATASHEET_RUNS)/spec/logic/tt
 
 .PHONY: datasheet versions
 datasheet: venv
@@ -67,8 +76,10 @@ versions: venv
 test: venv
 	$(RUN) -m pytest -q
 
+# every configuration runs, and the target fails at the end if any failed
 signoff: venv layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@failed=""; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 check: test
 	@echo "pending items (signoff/pending):"; cat signoff/pending

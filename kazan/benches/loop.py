@@ -488,14 +488,7 @@ def plot(table, path, vdd=1.8, title=None):
     figure, axes = pyplot.subplots(4, 1, figsize=(6.4, 7.2), constrained_layout=True)
     if title:
         figure.suptitle(title, fontsize=9)
-    # tune carries the tank's second harmonic through the varactors, so it is shown as its mean over each reference cycle
-    cumulative = numpy.concatenate([[0], numpy.cumsum(numpy.diff(time) * (table[1:, 4] + table[:-1, 4]) / 2)])
-    mean = numpy.diff(numpy.interp(reference, time, cumulative)) / numpy.diff(reference)
-    axes[0].plot(reference[1:] * 1e6, mean, linewidth=0.8)
-    axes[0].set_ylabel("tune mean (V)")
-    axes[1].plot(reference * 1e6, errors * 1e12, ".", markersize=2)
-    axes[1].axhspan(-20, 20, color="0.9")
-    axes[1].set_ylabel("div - ref (ps)")
+    settling_axes(axes[:2], table, reference, errors)
     for column, name in ((5, "up"), (6, "dn")):
         starts, widths = measure.pulse_widths(time, table[:, column], vdd / 2)
         axes[2].semilogy(starts * 1e6, widths * 1e12, ".", markersize=2, label=name)
@@ -514,6 +507,76 @@ def plot(table, path, vdd=1.8, title=None):
     pyplot.close(figure)
 
 
+def settling_axes(axes, table, reference, errors):
+    """tune's mean and the phase error at each reference edge after the release."""
+    time = table[:, 0]
+    # tune carries the tank's second harmonic through the varactors, so it is shown as its mean over each reference cycle
+    cumulative = numpy.concatenate([[0], numpy.cumsum(numpy.diff(time) * (table[1:, 4] + table[:-1, 4]) / 2)])
+    mean = numpy.diff(numpy.interp(reference, time, cumulative)) / numpy.diff(reference)
+    axes[0].plot(reference[1:] * 1e6, mean, linewidth=0.8)
+    axes[0].ticklabel_format(axis="y", useOffset=False)
+    axes[0].set_ylabel("tune mean (V)")
+    axes[1].plot(reference * 1e6, errors * 1e12, ".", markersize=2)
+    axes[1].axhspan(-20, 20, color="0.9")
+    axes[1].set_ylabel("div - ref (ps)")
+
+
+def check_errors(table, corner, first, phase):
+    """Phase error at each of the check run's reference edges from the release, as check_cycles reads them."""
+    reference, divided, _ = edges(table, corner)
+    _, released = reference_edges(first, RELEASE, phase)
+    reference = reference[(reference >= released - PERIOD / 4) & (reference <= divided[-1] + PERIOD / 2)]
+    if reference.size < CHECK_CYCLES + 1:
+        raise SimulationError(f"{reference.size} reference edges after the release, fewer than {CHECK_CYCLES + 1}")
+    return measure.phase_errors(reference[:CHECK_CYCLES + 1], divided)
+
+
+def plot_bench(folder, path):
+    """The loop bench's own runs at one corner: the settling run and the whole deck's ten cycles against the model."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    from kazan.loop import Loop, Parameters
+
+    folder = Path(folder)
+    source = folder / "loop.json"
+    if not source.exists():
+        raise SimulationError(f"{source} was not written: run the loop bench at this corner first")
+    saved = json.loads(source.read_text())
+    corner = Corner(**saved["corner"])
+    settle = read_table(folder / "settle" / "loop.dat")
+    reference, divided, _ = edges(settle, corner)
+    reference = reference[(reference > RELEASE) & (reference <= divided[-1])]
+    errors = measure.phase_errors(reference, divided)
+    first = saved["preset"]["first"]
+    stepped = check_errors(read_table(folder / "check" / "loop.dat"), corner, first, PHASE_STEP)
+    held = check_errors(read_table(folder / "check_lock" / "loop.dat"), corner, first, 0.0)
+    step, _, _ = step_of(stepped, held)
+    model = Loop(Parameters(**saved["parameters"])).response(phase=step[0], cycles=CHECK_CYCLES + 1)
+
+    figure, axes = pyplot.subplots(3, 1, figsize=(6.4, 6.4), constrained_layout=True)
+    figure.suptitle(f"loop bench at {corner.name} (schematic, extracted prescaler), band {saved['band']}, "
+                    f"code {saved['code']}, preset {saved['preset']['tune']:.4f} V", fontsize=9)
+    settling_axes(axes[:2], settle, reference, errors)
+    axes[0].set_title("run 'settle': stand-in oscillator and divider, transistor PFD, pump, filter, preset and bias",
+                      fontsize=8)
+    for axis in axes[:2]:
+        axis.set_xlabel("time (us)")
+    cycles = numpy.arange(CHECK_CYCLES + 1)
+    axes[2].plot(cycles, stepped * 1e12, "o-", markersize=3, linewidth=0.8, label=f"'check', {PHASE_STEP * 1e12:.0f} ps step")
+    axes[2].plot(cycles, held * 1e12, "s-", markersize=3, linewidth=0.8, label="'check_lock', no step")
+    axes[2].plot(cycles, step * 1e12, "^-", markersize=3, linewidth=0.8, label="difference")
+    axes[2].plot(cycles, model * 1e12, "k--", linewidth=0.8, label="model")
+    axes[2].set_title("whole transistor deck from the preset, ten reference cycles", fontsize=8)
+    axes[2].set_xlabel("reference cycle after the release")
+    axes[2].set_ylabel("div - ref (ps)")
+    axes[2].legend(fontsize=7)
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
 def plot_whole(folder, path):
     folder = Path(folder)
     saved = json.loads((folder / "loop.json").read_text())
@@ -527,10 +590,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kazan.benches.loop")
     parser.add_argument("--settle", metavar="FOLDER", help="run the whole deck to settling from a loop bench's run folder")
     parser.add_argument("--plot", nargs=2, metavar=("FOLDER", "PNG"), help="plot a whole-deck settling run and stop")
+    parser.add_argument("--plot-bench", nargs=2, metavar=("FOLDER", "PNG"),
+                        help="plot a loop bench run's settling run and whole-deck cycles and stop")
     arguments = parser.parse_args(argv)
     try:
         if arguments.plot:
             plot_whole(*arguments.plot)
+            return 0
+        if arguments.plot_bench:
+            plot_bench(*arguments.plot_bench)
             return 0
         if arguments.settle:
             result, verdict = whole_settle(arguments.settle)
