@@ -9,28 +9,34 @@ from kazan.spice import Corner, SimulationError, Simulator
 
 PARTS = ["vco", "prediction", "divider", "output", "preset", "bias", "pump", "model", "noise"]
 
+# the model bench's parts, each a function of a part's module, under the names that later parts read
+MODEL_PARTS = {"vco": ("vco", "near_figures"), "divider": ("model", "divider_delay"), "preset": ("preset", "figures"),
+               "model": ("model", "corner_figures")}
+
 
 # parts that read another part's results, which run once those have run
 NEEDS = {"prediction": {"vco"}, "output": {"vco"}, "preset": {"vco"}, "pump": {"vco"},
          "model": {"vco", "preset", "divider"}, "noise": {"model"}, "loop": {"vco"}}
 
 
-def run_part(name, sim, corner, results):
-    module = importlib.import_module(f"kazan.benches.{name}")
+def run_part(name, sim, corner, results, source=None):
+    module, function = source or (name, "figures")
+    module = importlib.import_module(f"kazan.benches.{module}")
     try:
-        return module.figures(sim, corner, results), None
+        return getattr(module, function)(sim, corner, results), None
     except SimulationError as error:
         return None, f"{name}: {error}"
 
 
-def run_parts(names, sim, corner):
+def run_parts(names, sim, corner, sources=None):
     """Starts each part once the parts it needs have ended, one ngspice a part."""
+    sources = sources or {}
     results, failures, running = {}, {}, {}
     waiting = list(names)
     with ThreadPoolExecutor(max_workers=max(1, len(names))) as pool:
         while waiting or running:
             for name in [name for name in waiting if not NEEDS.get(name, set()) & (set(waiting) | set(running.values()))]:
-                running[pool.submit(run_part, name, sim, corner, dict(results))] = name
+                running[pool.submit(run_part, name, sim, corner, dict(results), sources.get(name))] = name
                 waiting.remove(name)
             done, _ = wait(running, return_when=FIRST_COMPLETED)
             for future in done:
@@ -66,13 +72,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="kazan.blocks")
     parser.add_argument("--parts", default=",".join(PARTS))
     parser.add_argument("--loop", action="store_true", help="go on to the whole transistor deck")
+    parser.add_argument("--model", action="store_true", help="the model bench: the VCO near the lock points, the "
+                                                             "divider's delay, the preset, then the model")
     arguments = parser.parse_args(argv)
     try:
         corner, sim = Corner.from_environment(), Simulator()
-        names = [name for name in arguments.parts.split(",") if name]
+        names, sources = [name for name in arguments.parts.split(",") if name], {}
         if arguments.loop:
             names = [name for name in names if name in ("vco",)] + ["loop"]
-        results, failures = run_parts(names, sim, corner)
+        if arguments.model:
+            names, sources = list(MODEL_PARTS), MODEL_PARTS
+        results, failures = run_parts(names, sim, corner, sources)
         save_tuning(results, sim, corner)
         report(results)
     except SimulationError as error:

@@ -53,3 +53,24 @@ def test_a_part_without_its_need_requested_still_runs(monkeypatch):
     install(monkeypatch, seen, parts, {"after": {"first"}})
     results, failures = blocks.run_parts(["after"], None, None)
     assert failures == ["after: after lacks ['first']"]
+
+
+def test_model_bench_runs_its_own_functions_under_the_part_names(monkeypatch):
+    seen = []
+    calls = {}
+    for module_name in ("vco", "model", "preset"):
+        module = types.ModuleType(f"kazan.benches.{module_name}")
+        for _, (owner, function) in blocks.MODEL_PARTS.items():
+            if owner == module_name:
+                def part(sim, corner, results, owner=owner, function=function):
+                    calls[function] = sorted(results)
+                    seen.append(function)
+                    return {f"{function}_value": 1.0}
+                setattr(module, function, part)
+        monkeypatch.setitem(sys.modules, f"kazan.benches.{module_name}", module)
+    results, failures = blocks.run_parts(list(blocks.MODEL_PARTS), None, None, blocks.MODEL_PARTS)
+    assert failures == []
+    assert sorted(results) == ["divider", "model", "preset", "vco"]
+    assert seen[-1] == "corner_figures"
+    assert calls["corner_figures"] == ["divider", "preset", "vco"]
+    assert "vco" in calls["figures"]

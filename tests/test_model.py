@@ -1,10 +1,13 @@
+import json
 import math
+import types
+from pathlib import Path
 
 import numpy
 import pytest
 
 from kazan.benches import model
-from kazan.spice import SimulationError
+from kazan.spice import Corner, SimulationError
 
 FREQUENCY = numpy.geomspace(1e3, 1e9, 61)
 
@@ -285,3 +288,115 @@ def test_kept_inputs_round_trip_and_garbled_fail(tmp_path):
         model.load_kept(tmp_path / "kept.json")
     with pytest.raises(SimulationError, match="garbled"):
         model.load_kept(tmp_path / "missing.json")
+
+
+OUTCOMES = Path(__file__).parent / "cases" / "model_outcomes.json"
+ELEMENTS = {"resistance": 13.4e3, "c1": 72e-12, "c2": 5.2e-12}
+
+
+def middle_frequency(band):
+    """Bands of -200 MHz/V whose middle taps sit at 2.56, 2.48, 2.40 and 2.32 GHz."""
+    return 2.56e9 - 80e6 * band
+
+
+def corner_results():
+    tune = numpy.linspace(0.3, 1.6, 13)
+    curves = [{"band": band, "tune": tune, "frequency": middle_frequency(band) - 200e6 * (tune - 1.2),
+               "common_mode": numpy.full(13, 0.63)} for band in range(4)]
+    return {"vco": {"_curves": curves, "_taps": {band: (1.0, 1.2, 1.4) for band in range(4)},
+                    "_lock": {"band": 1, "tune": 1.2}},
+            "preset": {"_taps": {"low": 1.0, "middle": 1.2, "high": 1.4}},
+            "divider": {"divider_delay_ps": 600.0}}
+
+
+def outcomes_from_cases(folder, changes=None):
+    """Logic outcomes built from the stored cases, each with a trace that settles on its channel at its tune."""
+    outcomes = {}
+    for case, given in json.loads(OUTCOMES.read_text()).items():
+        given = given | (changes or {}).get(case, {})
+        ratio = model.CASES[case]
+        end = ratio * 80e6 if "frequency" not in given else given["frequency"]
+        periods = 2000
+        frequency = numpy.full(periods, end)
+        frequency[:400] *= 1 + 1e-3
+        phase = numpy.where(numpy.arange(periods) < 500, 100e-12, 2e-12)
+        trace = numpy.column_stack([numpy.arange(periods) * 12.5e-9, frequency, phase, numpy.full(periods, given["tune"])])
+        path = Path(folder) / f"{case}.npy"
+        numpy.save(path, trace)
+        registers = {"BAND": given["band"]} | {f"PUMP{band}": given["code"] for band in range(4)}
+        outcomes[case] = {"registers": registers, "passed": given.get("passed", True), "events": [(0.0, given["start"])],
+                          "trace": str(path if given.get("trace", True) else Path(folder) / "missing.npy"),
+                          "checks": [(given.get("passed", True), given["check"])], "message": ""}
+    return outcomes
+
+
+@pytest.fixture
+def stand_ins(monkeypatch, tmp_path):
+    """The model part with its decks and the logic replaced by known answers, returning a run of figures."""
+    def pump(sim, code, tune, name):
+        legs = [1.25e-6 * 2 ** bit for bit in range(6)]
+        return {"up": 1.25e-6 * code, "down": 1.25e-6 * code, "up_legs": legs, "down_legs": legs}
+
+    monkeypatch.setattr(model, "buffer_settling", lambda sim, taps: 28e-9)
+    monkeypatch.setattr(model, "loop_filter", lambda sim, tune, name="loop_filter": dict(ELEMENTS))
+    monkeypatch.setattr(model, "pump", pump)
+
+    def run(changes=None):
+        outcomes = outcomes_from_cases(tmp_path, changes)
+        monkeypatch.setattr(model, "logic_outcomes", lambda plant, folder: outcomes)
+        sim = types.SimpleNamespace(folder=tmp_path)
+        return model.figures(sim, Corner("tt", "tt", 1.8, 27.0), corner_results(), temperatures=False)
+    return run
+
+
+WORSTS = ("bandwidth_channels_min_mhz", "bandwidth_channels_max_mhz", "lock_time_us")
+
+
+def test_every_case_passing_gives_every_figure(stand_ins):
+    found = stand_ins()
+    assert found["model_cases_refused"] == 0
+    for label in ("2g48", "2g40", "relock", "band_step_2g48", "band_step_2g40"):
+        assert 0.85 < found[f"bandwidth_{label}_mhz"] < 1.0
+    assert all(name in found for name in WORSTS)
+    assert found["model_locked_2g40"] == 1
+    # the band step is judged on its drifted curve, at its own band, code and lock point
+    assert found["kvco_band_step_2g48_mhz_per_v"] == pytest.approx(200 * 1.0247934, rel=1e-4)
+    assert found["lock_band_band_step_2g48"] == 2
+    assert found["lock_tune_band_step_2g48_v"] == pytest.approx(1.1)
+    assert found["lock_time_relock_band_step_us"] == pytest.approx(500 * 12.5e-3)
+
+
+def test_a_failed_band_step_leaves_its_figures_and_the_worsts_over_it_unprinted(stand_ins, capsys):
+    found = stand_ins({"relock_band_step": {"passed": False,
+                                            "check": "after the band step: code 44 against 37.9 (+16.1%, within 11%)"}})
+    assert found["model_cases_refused"] == 1
+    assert not [name for name in found if "band_step_2g48" in name or name == "lock_time_relock_band_step_us"]
+    assert "lock_time_us" not in found
+    # the channels do not take a worst over the band step
+    assert found["bandwidth_channels_min_mhz"] > 0.85
+    assert found["model_locked_2g40"] == 1
+    assert "relock_band_step failed its own checks: after the band step: code 44" in capsys.readouterr().err
+
+
+def test_a_failed_cold_start_leaves_the_channel_figures_unprinted(stand_ins):
+    found = stand_ins({"cold_start_2g40": {"passed": False, "check": "cold start at 2.40 GHz: lock reported"}})
+    assert not [name for name in found if name.endswith(("_2g40_mhz", "_2g40_deg", "_2g40_v", "_2g40_mhz_per_v",
+                                                            "cold_start_2g40_us")) and "band_step" not in name]
+    assert "pump_code_2g40" not in found
+    assert not [name for name in WORSTS if name in found]
+    assert "model_locked_2g40" not in found
+    # the noise part still takes the band and code that the logic wrote
+    assert found["_chosen"]["2g40"]["code"] == 37
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"tune": 0.95}, "outside band 2's outer taps"),
+    ({"frequency": 2.481e9}, "not on N 31"),
+    ({"trace": False}, "was not written"),
+])
+def test_the_part_refuses_a_case_that_passed_but_ends_wrong(stand_ins, capsys, changes, reason):
+    found = stand_ins({"relock_band_step": changes})
+    assert found["model_cases_refused"] == 1
+    assert "bandwidth_band_step_2g48_mhz" not in found
+    assert "lock_time_us" not in found
+    assert reason in capsys.readouterr().err

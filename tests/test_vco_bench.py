@@ -237,3 +237,27 @@ def test_off_current_is_read_and_a_missing_one_fails():
     assert vco.off_current(Logs(CASES / "vco_off.log")) == pytest.approx(47.8e-9)
     with pytest.raises(SimulationError, match="no value 'vco_off_current_ua'"):
         vco.off_current(Logs(CASES / "vco_missing.log"))
+
+
+def test_near_lock_runs_each_band_at_its_taps_beyond_them_and_beside_the_crossing(tmp_path):
+    tank = Tank(tmp_path)
+    curves, taps = vco.near_lock(tank, TT, table(), channels=(2.58e9,))
+    # the runs' common mode of 0.630 V puts the taps at 1.03, 1.23 and 1.43 V
+    for curve in curves:
+        assert taps[curve["band"]] == pytest.approx((1.03, 1.23, 1.43), abs=1e-6)
+        tune = curve["tune"]
+        assert numpy.all(numpy.diff(tune) >= vco.SPACING)
+        for wanted in (1.03, 1.23, 1.43, 0.83, 1.6):
+            assert numpy.min(numpy.abs(tune - wanted)) < vco.SPACING
+    # band 1 crosses 2.58 GHz at 1.2 V, so it gets a run 20 mV below; the one above is too near the middle tap
+    band1 = curves[1]["tune"]
+    assert numpy.min(numpy.abs(band1 - 1.18)) < 1e-9
+    assert len(tank.runs) < 13 * 4 / 2
+    assert curves[1]["frequency"][numpy.argmin(numpy.abs(band1 - 1.18))] == pytest.approx(2.58e9 + 200e6 * 0.02)
+
+
+def test_near_lock_spline_crossings_stay_between_the_bounds():
+    curve = line(1, 2.55e9, 2.65e9)
+    assert vco.spline_crossings(curve, 2.60e9, 0.3, 1.5) == [pytest.approx(0.9)]
+    assert vco.spline_crossings(curve, 2.60e9, 1.0, 1.5) == []
+    assert vco.spline_crossings(curve, 2.70e9, 0.3, 1.5) == []

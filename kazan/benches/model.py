@@ -19,7 +19,13 @@ PUMP_DECK = ROOT / "benches" / "pump_code.sp"
 FILTER_DECK = ROOT / "benches" / "loop_filter.sp"
 REFERENCE = 80e6
 CHANNELS = {"2g40": 30, "2g48": 31}
-CASES = ("cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step", "relock_band_step_2g40")
+# each logic case around the corner's plant, with the divide ratio that it ends on
+CASES = {"cold_start_2g48": 31, "cold_start_2g40": 30, "relock_2g40_to_2g48": 31, "relock_band_step": 31,
+         "relock_band_step_2g40": 30}
+RELOCKS = {"relock_2g40_to_2g48": "relock", "relock_band_step": "band_step_2g48",
+           "relock_band_step_2g40": "band_step_2g40"}
+# the lock criterion's frequency error, which a case's last period must meet
+LOCKED = 10e-6
 WINDOW = 8192
 CODE_CONSTANT = 4914
 BITS = 6
@@ -349,15 +355,15 @@ def spread(cases):
             min(case["margin"] for case in held), lost)
 
 
-def recalibrated_figures(cases, own):
-    """Figures of the recalibrated temperature cases, with the channels and relock at the corner's own
-    temperature beside them in the overall spread."""
+def recalibrated_figures(cases, own, held=True):
+    """Figures of the recalibrated temperature cases, with the channels and relocks at the corner's own
+    temperature beside them in the overall spread, which held false leaves unprinted."""
     # each case that holds lock gives four codes
     figures_here = {"recalibrated_relocks": sum(bool(case.get("relocked")) for case in cases) / 4,
                     "recalibrated_kept_outside": sum(bool(case.get("kept")) for case in cases) / 4,
                     "recalibrated_lock_lost": float(sum("lost" in case for case in cases))}
     low, high, margin, lost = spread(cases + own)
-    if low is not None and not lost:
+    if low is not None and not lost and held:
         figures_here |= {"bandwidth_recalibrated_min_mhz": low / 1e6, "bandwidth_recalibrated_max_mhz": high / 1e6,
                          "phase_margin_recalibrated_deg": margin}
     return figures_here
@@ -452,7 +458,39 @@ def lock_time(trace, start):
     return settle_time(after[:, 0], relative, after[:, 2]) - start, ratio
 
 
-def figures(sim, corner, results):
+def refusal(outcome):
+    """Why a case fails its own checks, or None when it passes them."""
+    if outcome["passed"]:
+        return None
+    failed = [what for passed, what in outcome.get("checks", []) if not passed]
+    message = (outcome.get("message") or "").strip().splitlines()
+    return "failed its own checks: " + ("; ".join(failed) or (message[0] if message else "no check named"))
+
+
+def final_point(outcome, case, curves, band_taps):
+    """Band, code, lock tune, Kvco and divide ratio at the end of a case, or the reason that the case fails
+    the part's checks.
+
+    Kvco is the slope of the band's curve at the final tune, scaled to the frequency the case ends on, so
+    that a case whose bands drifted is judged on its drifted curve."""
+    try:
+        band, code = written(outcome["registers"], case)
+        trace = read_trace(outcome["trace"])
+    except SimulationError as error:
+        return None, str(error)
+    tune, frequency = float(trace[-1, 3]), float(trace[-1, 1])
+    ratio = CASES[case]
+    if abs(frequency / (ratio * REFERENCE) - 1) > LOCKED:
+        return None, f"ends at {frequency / 1e9:.6g} GHz, not on N {ratio}"
+    low, _, high = band_taps[band]
+    if not low <= tune <= high:
+        return None, f"locks at {tune:.4f} V, outside band {band}'s outer taps {low:.4f} and {high:.4f} V"
+    curve = curve_of(curves, band)
+    kvco = float(curve.spline(tune, 1)) * frequency / curve.frequency(tune)
+    return {"band": band, "code": code, "tune": tune, "kvco": kvco, "ratio": ratio}, None
+
+
+def figures(sim, corner, results, temperatures=True):
     started = cpu_seconds()
     curves, band_taps, lock, taps, delay = inputs(results, corner)
     settling = buffer_settling(sim, taps)
@@ -464,69 +502,70 @@ def figures(sim, corner, results):
     plant.to_json(folder / "plant.json")
     outcomes = logic_outcomes(folder / "plant.json", folder)
 
-    # channels with the codes that the logic wrote
+    # a case that fails its own checks or the part's leaves its figures and every worst over it unprinted,
+    # so that the rows that need them fail as not measured
+    problems = []
+    refused = {case: refusal(outcome) for case, outcome in outcomes.items()}
+    ends = {}
+    for case, outcome in outcomes.items():
+        end, reason = final_point(outcome, case, curves, band_taps)
+        refused[case] = refused[case] or reason
+        ends[case] = end
+    for case, reason in refused.items():
+        if reason:
+            problems.append(f"{case} {reason}")
+
+    # channels with the codes that the logic wrote, which the noise part takes even from a refused case
     found, evaluated, chosen, parameters = {}, [], {}, {}
     for label, ratio in CHANNELS.items():
         case = f"cold_start_{label}"
-        band, code = written(outcomes[case]["registers"], case)
-        tune, kvco = curve_of(curves, band).lock(ratio * REFERENCE)
+        try:
+            band, code = written(outcomes[case]["registers"], case)
+            tune, kvco = curve_of(curves, band).lock(ratio * REFERENCE)
+        except SimulationError:
+            # a refused case may leave no code or no crossing, and the noise part then lacks this channel
+            if not refused[case]:
+                raise
+            continue
         currents = pump(sim, code, tune, f"pump_{label}")
         parameters[label] = parameters_at(kvco, currents["up"], currents["down"], elements, ratio, delay)
+        chosen[label] = {"band": band, "code": code, "tune": tune, "kvco": kvco, "currents": currents}
+        if refused[case]:
+            continue
         figures_here = dynamics(parameters[label])
         evaluated.append(figures_here)
-        chosen[label] = {"band": band, "code": code, "tune": tune, "kvco": kvco, "currents": currents}
         found |= {f"bandwidth_{label}_mhz": figures_here["bandwidth"] / 1e6,
                   f"phase_margin_{label}_deg": figures_here["margin"],
                   f"crossover_{label}_mhz": figures_here["crossover"] / 1e6,
                   f"pump_code_{label}": float(code), f"lock_band_{label}": float(band),
                   f"kvco_{label}_mhz_per_v": abs(kvco) / 1e6, f"lock_tune_{label}_v": tune}
+    channels_held = not any(refused[f"cold_start_{label}"] for label in CHANNELS)
+    if channels_held:
+        found |= {"bandwidth_channels_min_mhz": min(case["bandwidth"] for case in evaluated) / 1e6,
+                  "bandwidth_channels_max_mhz": max(case["bandwidth"] for case in evaluated) / 1e6,
+                  "phase_margin_channels_deg": min(case["margin"] for case in evaluated)}
 
-    # the code that a relock scales from the counts at the other channel
-    case = "relock_2g40_to_2g48"
-    band, code = written(outcomes[case]["registers"], case)
-    tune, kvco = curve_of(curves, band).lock(CHANNELS["2g48"] * REFERENCE)
-    currents = pump(sim, code, tune, "pump_relock")
-    relock = dynamics(parameters_at(kvco, currents["up"], currents["down"], elements, CHANNELS["2g48"], delay))
-    evaluated.append(relock)
-    found |= {"bandwidth_relock_mhz": relock["bandwidth"] / 1e6, "phase_margin_relock_deg": relock["margin"],
-              "pump_code_relock": float(code)}
+    # each relock at its final band, code and lock point
+    for case, label in RELOCKS.items():
+        end = ends[case]
+        if refused[case]:
+            continue
+        currents = pump(sim, end["code"], end["tune"], f"pump_{label}")
+        relock = dynamics(parameters_at(end["kvco"], currents["up"], currents["down"], elements, end["ratio"], delay))
+        evaluated.append(relock)
+        found |= {f"bandwidth_{label}_mhz": relock["bandwidth"] / 1e6, f"phase_margin_{label}_deg": relock["margin"],
+                  f"pump_code_{label}": float(end["code"]), f"lock_band_{label}": float(end["band"]),
+                  f"kvco_{label}_mhz_per_v": abs(end["kvco"]) / 1e6, f"lock_tune_{label}_v": end["tune"]}
+    held = not any(refused.values())
 
     # a temperature change after calibration, with worst-sign counts, codes and crossings
     # a case that cannot be judged leaves its rows unprinted, so that they fail as not measured
-    problems = []
     nominal = {"elements": elements, "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"]),
                "curves": {band: curve_of(curves, band) for band in range(BANDS)}, "taps": band_taps}
     own = list(evaluated)
     keep(folder / "nominal.json", nominal, corner.temp)
-    try:
-        extremes = temperature_found(sim, corner, nominal)
-        drift = drift_cases(extremes, delay)
-    except SimulationError as error:
-        problems.append(f"temperature cases: {error}")
-    else:
-        held = [case for case in drift if "lost" not in case]
-        lost = [case for case in drift if "lost" in case]
-        found["drift_lock_lost"] = float(len(lost))
-        for case in lost:
-            problems.append(f"calibrated at {case['calibration']:g} C, {case['channel']} at {case['place']:+.2f} tap "
-                            f"steps loses lock at the other extreme: {case['lost']}")
-        if held:
-            found |= {"bandwidth_drift_min_mhz": min(case["bandwidth"] for case in held) / 1e6,
-                      "bandwidth_drift_max_mhz": max(case["bandwidth"] for case in held) / 1e6,
-                      "phase_margin_drift_deg": min(case["margin"] for case in held)}
-        if not lost:
-            evaluated += held
-            found |= {"bandwidth_min_mhz": min(case["bandwidth"] for case in evaluated) / 1e6,
-                      "bandwidth_max_mhz": max(case["bandwidth"] for case in evaluated) / 1e6,
-                      "phase_margin_deg": min(case["margin"] for case in evaluated)}
-
-        # the same cases with the code recalibrated at the run temperature, which no row judges
-        try:
-            recalibrated = drift_cases(extremes, delay, recalibrated_case)
-        except SimulationError as error:
-            problems.append(f"recalibrated temperature cases: {error}")
-        else:
-            found |= recalibrated_figures(recalibrated, own)
+    if temperatures:
+        found |= temperature_figures(sim, corner, nominal, delay, evaluated, own, held, problems)
 
     # lock from preset codes, from the plant's traces
     times = {}
@@ -534,19 +573,15 @@ def figures(sim, corner, results):
         names = ("relock start",) if case.startswith("relock") else ("calibration done",)
         try:
             trace, start = read_trace(outcome["trace"]), event_time(outcome["events"], names, case)
-        except SimulationError as error:
-            problems.append(f"{case}: {error}")
-            continue
-        try:
             times[case], ratio = lock_time(trace, start)
         except SimulationError as error:
             problems.append(f"{case} did not lock: {error}")
-            ratio = None
-        else:
+            continue
+        if not refused[case]:
             found[f"lock_time_{case}_us"] = times[case] * 1e6
-        if case == "cold_start_2g40":
-            found["model_locked_2g40"] = float(bool(outcome["passed"]) and ratio == CHANNELS["2g40"])
-    if len(times) == len(outcomes):
+        if case == "cold_start_2g40" and not refused[case]:
+            found["model_locked_2g40"] = float(ratio == CHANNELS["2g40"])
+    if len(times) == len(outcomes) and held:
         found["lock_time_us"] = max(times.values()) * 1e6
 
     for problem in problems:
@@ -556,12 +591,60 @@ def figures(sim, corner, results):
         "loop_filter_c1_pf": elements["c1"] * 1e12,
         "loop_filter_c2_pf": elements["c2"] * 1e12,
         "preset_time_constant_us": settling * 1e6,
+        "model_cases_refused": float(sum(bool(reason) for reason in refused.values())),
     }
     found["model_cpu_s"] = cpu_seconds() - started
     # for the noise part
     found["_parameters"] = parameters
     found["_chosen"] = chosen
     return found
+
+
+def temperature_figures(sim, corner, nominal, delay, evaluated, own, held, problems):
+    """Figures of the temperature cases, and the worst over them and the cases at the corner's own temperature."""
+    found = {}
+    try:
+        extremes = temperature_found(sim, corner, nominal)
+        drift = drift_cases(extremes, delay)
+    except SimulationError as error:
+        problems.append(f"temperature cases: {error}")
+        return found
+    kept = [case for case in drift if "lost" not in case]
+    lost = [case for case in drift if "lost" in case]
+    found["drift_lock_lost"] = float(len(lost))
+    for case in lost:
+        problems.append(f"calibrated at {case['calibration']:g} C, {case['channel']} at {case['place']:+.2f} tap "
+                        f"steps loses lock at the other extreme: {case['lost']}")
+    if kept:
+        found |= {"bandwidth_drift_min_mhz": min(case["bandwidth"] for case in kept) / 1e6,
+                  "bandwidth_drift_max_mhz": max(case["bandwidth"] for case in kept) / 1e6,
+                  "phase_margin_drift_deg": min(case["margin"] for case in kept)}
+    if not lost and held:
+        every = evaluated + kept
+        found |= {"bandwidth_min_mhz": min(case["bandwidth"] for case in every) / 1e6,
+                  "bandwidth_max_mhz": max(case["bandwidth"] for case in every) / 1e6,
+                  "phase_margin_deg": min(case["margin"] for case in every)}
+
+    # the same cases with the code recalibrated at the run temperature, which no row judges
+    try:
+        recalibrated = drift_cases(extremes, delay, recalibrated_case)
+    except SimulationError as error:
+        problems.append(f"recalibrated temperature cases: {error}")
+    else:
+        found |= recalibrated_figures(recalibrated, own, held)
+    return found
+
+
+def corner_figures(sim, corner, results):
+    """The model part of the model bench, at the corner's own temperature alone."""
+    return figures(sim, corner, results, temperatures=False)
+
+
+def divider_delay(sim, corner, results):
+    """The divider part of the model bench, one divider run for the delay."""
+    from kazan.benches.loop import divider_delay as delay
+
+    return {"divider_delay_ps": delay(sim, corner) * 1e12}
 
 
 def load_kept(path):

@@ -255,3 +255,83 @@ def figures(sim, corner, results):
                                           for curve in curves])),
     }
     return values
+
+
+# the model bench's points, each band near its taps and either side of each channel's crossing
+CHANNELS = (2.40e9, 2.48e9)
+# closer runs than this would let the simulator's few ppm of frequency error bend the spline's slope
+SPACING = 0.015
+
+
+def curve_of_runs(band, runs):
+    """A band's curve from runs at any tunes, in rising tune."""
+    runs = sorted(runs, key=lambda run: run[0])
+    return {"band": band, "tune": numpy.array([tune for tune, _ in runs]),
+            "frequency": numpy.array([run["frequency"] for _, run in runs]),
+            "amplitude": numpy.array([run["amplitude"] for _, run in runs]),
+            "common_mode": numpy.array([run["common_mode"] for _, run in runs]),
+            "current": numpy.array([run["current"] for _, run in runs]),
+            "waveform": [run["waveform"] for _, run in runs]}
+
+
+def spline_crossings(curve, frequency, low, high):
+    """Tunes between low and high at which a spline through the curve's points passes the frequency."""
+    tune, measured = checked(curve)
+    if tune.size < 4:
+        return []
+    spline = CubicSpline(tune, measured)
+    return [float(root) for root in spline.solve(frequency, extrapolate=False) if low <= root <= high]
+
+
+def near_lock(sim, corner, table, channels=CHANNELS):
+    """Each band's curve from runs at its three taps, one tap step beyond the outer taps and either side
+    of each channel's crossing between the outer taps, with its taps at the band's own common mode."""
+    low, high = compliance(corner)
+    runs = {band: [] for band in BANDS}
+
+    def add(band, tune):
+        tune = min(max(tune, low), high)
+        if all(abs(tune - done) >= SPACING for done, _ in runs[band]):
+            runs[band].append((tune, measure(sim, band, tune)))
+
+    # one run gives the common mode that places the first taps
+    first = table.at(float(numpy.mean(table.common)))[1]
+    add(BANDS[0], first)
+    common_mode = runs[BANDS[0]][0][1]["common_mode"]
+    for band in BANDS:
+        for tune in table.at(common_mode):
+            add(band, tune)
+        levels = table.band(*(curve_of_runs(band, runs[band])[key] for key in ("tune", "common_mode")))
+        step = (levels[2] - levels[0]) / 2
+        for tune in (*levels, levels[0] - step, levels[2] + step):
+            add(band, tune)
+        curve = curve_of_runs(band, runs[band])
+        for frequency in channels:
+            for tune in spline_crossings(curve, frequency, levels[0], levels[2]):
+                add(band, tune - KVCO_STEP)
+                add(band, tune + KVCO_STEP)
+    curves = [curve_of_runs(band, runs[band]) for band in BANDS]
+    return curves, band_taps(curves, table)
+
+
+def near_figures(sim, corner, results):
+    """The VCO part of the model bench: curves near the taps and the lock points, far fewer runs than the sweep."""
+    curves, taps = near_lock(sim, corner, preset.taps(sim))
+    inside(taps, corner)
+    for curve in curves:
+        curve["taps"] = taps[curve["band"]]
+    band, _ = lock_band(curves, CHANNELS[1], taps)
+    chosen = next(curve for curve in curves if curve["band"] == band)
+    crossings = spline_crossings(chosen, CHANNELS[1], taps[band][0], taps[band][2])
+    if not crossings:
+        raise SimulationError(f"band {band}: the spline through the runs does not reach {CHANNELS[1] / 1e9:.2f} GHz")
+    tune = min(crossings, key=lambda value: abs(value - taps[band][1]))
+    values = {"vco_runs": float(sum(len(curve["tune"]) for curve in curves)), "lock_band": float(band),
+              "lock_tune_v": tune, "kvco_lock_mhz_per_v": abs(float(CubicSpline(*checked(chosen))(tune, 1))) / 1e6}
+    for curve in curves:
+        for name, level in zip(preset.NAMES, taps[curve["band"]]):
+            values[f"tap_band{curve['band']}_{name}_v"] = level
+    values |= {"_curves": curves, "_taps": taps, "_lock": {"band": band, "tune": tune},
+               "_common_mode": float(numpy.mean([numpy.interp(taps[curve["band"]][1], curve["tune"],
+                                                              curve["common_mode"]) for curve in curves]))}
+    return values
