@@ -1,13 +1,15 @@
 vco tank at the lock point, charge kicks into tank_p at successive phases and a feed current step into ctap
 .param band=0 tune=1.0
-.param period=403.2p settle=12n spacing_cycles=8 phases=24 kick=10f step=20u step_settle=10n step_window=8n
+.param period=403.2p settle=12n spacing_cycles=8 phases=24 kick=10f feed_step=20u
+.param step_before=24n step_settle=20n step_after=8n
 .param kick_rise=4p kick_peak={kick / kick_rise}
 .param kick_spacing={spacing_cycles * period + period / phases}
 .param double_spacing={spacing_cycles * period + 3 * period / phases}
 .param double_start={settle + phases * kick_spacing}
 .param double_count={phases / 3}
 .param step_start={double_start + double_count * double_spacing}
-.param stop={step_start + step_settle + step_window}
+* a period past the last window, since ngspice may end the run a fraction of a step early
+.param stop={step_start + step_settle + step_after + period}
 .csparam period={period}
 .csparam stop={stop}
 .csparam settle={settle}
@@ -17,6 +19,9 @@ vco tank at the lock point, charge kicks into tank_p at successive phases and a 
 .csparam step_start={step_start}
 .csparam kick_rise={kick_rise}
 .csparam step_settle={step_settle}
+.csparam step_before={step_before}
+.csparam step_after={step_after}
+.csparam feed_step={feed_step}
 .option method=trap
 
 vsupply vdd 0 {vdd}
@@ -64,11 +69,15 @@ vband0 band0 vss {vdd * (band - 2 * floor(band / 2))}
 ikick tank_n tank_p pulse(0 1m 0.1n 20p 20p 0.2n 1)
 
 * triangular kicks of the given charge, each a period and a share of a period after the last
-* the unkicked run sets kick and step to zero and so keeps the same breakpoints
+* the unkicked run sets kick to zero and so keeps the same breakpoints
 ikick_single vss tank_p pulse(0 {kick_peak} {settle} {kick_rise} {kick_rise} 1f {kick_spacing} {phases})
 * twice the charge at every third phase of the single kicks, for the linearity check
 ikick_double vss tank_p pulse(0 {2 * kick_peak} {double_start} {kick_rise} {kick_rise} 1f {double_spacing} {double_count})
-istep vss ctap pwl(0 0 {step_start} 0 {step_start + 1n} {step})
+* feed step eight cycles after the last kick, whose phase is read before it, in both runs so that their
+* time steps stay alike
+* the pushing is read within the unkicked run, as the change of its mean frequency from the
+* step_before that ends at the step to the step_after that opens step_settle after it, over feed_step
+istep vss ctap pwl(0 0 {step_start} 0 {step_start + 1n} {feed_step})
 
 .control
 set num_threads=1
@@ -76,7 +85,7 @@ save v(tank_p) v(tank_n)
 * 200 steps a cycle
 let step_time = period / 200
 tran $&step_time $&stop 0 $&step_time
-print settle kick_spacing double_start double_spacing step_start kick_rise step_settle stop
+print settle kick_spacing double_start double_spacing step_start kick_rise step_before step_settle step_after feed_step stop
 let difference = v(tank_p) - v(tank_n)
 let tank = v(tank_p)
 set wr_singlescale

@@ -21,6 +21,12 @@ PHASES = 24
 HARMONICS = 5
 ANGLES = 16
 LINEARITY_LIMIT = 0.1
+# each window of the feed step holds this many cycles, and its drift stays within a share of the
+# step's change or within the resolution, whichever is wider
+STEP_CYCLES = 16
+SETTLED_SHARE = 0.05
+# 0.1 MHz/mA
+PUSHING_RESOLUTION = 1e8
 SIDES = ("p", "n", "sum")
 # device paths of the vco deck, by the source that the estimate reports
 VCO_SOURCES = {
@@ -91,11 +97,12 @@ def cycle_harmonics(time, difference, tank, orders=HARMONICS):
     return float(spectrum[0].real), [(float(abs(term)), float(numpy.angle(term))) for term in terms]
 
 
-def kick_shifts(time, kicked, reference, kick_times):
+def kick_shifts(time, kicked, reference, kick_times, end=None):
     """Phase (rad) of the kicked run against the unkicked one gained across each kick, and the kick's angle.
 
     The shift of each kick is read at the last crossing before the next, after the tank's amplitude
-    has relaxed, so the amplitude's own share of the phase is counted."""
+    has relaxed, so the amplitude's own share of the phase is counted. The last kick's is read at the
+    last crossing before end, where the run's own stimulus begins, or else at the run's last crossing."""
     late = crossings(time, kicked, 0.0)
     early = crossings(time, reference, 0.0)
     if abs(late.size - early.size) > 1 or early.size < 8:
@@ -108,7 +115,9 @@ def kick_shifts(time, kicked, reference, kick_times):
     kick_times = numpy.asarray(kick_times, float)
     if kick_times[0] <= middle[0] or kick_times[-1] >= middle[-1]:
         raise SimulationError("a kick lies outside the crossings of the run")
-    bounds = numpy.append(kick_times, middle[-1] + 1e-15)
+    if end is not None and not kick_times[-1] < end <= middle[-1]:
+        raise SimulationError(f"the kicks' readings end at {end * 1e9:.4g} ns, outside the last kick and the run's last crossing")
+    bounds = numpy.append(kick_times, middle[-1] + 1e-15 if end is None else end)
     angles, shifts = [], []
     for index, moment in enumerate(kick_times):
         before = numpy.flatnonzero(middle < moment)[-1]
@@ -118,6 +127,45 @@ def kick_shifts(time, kicked, reference, kick_times):
         angles.append(2 * math.pi * ((moment - middle[before]) / period[before] % 1.0))
         shifts.append(phase[after] - phase[before])
     return numpy.array(angles), numpy.array(shifts)
+
+
+def feed_pushing(time, signal, step_start, before, settle, after, step):
+    """Signed change of the frequency per ampere of a feed current step (Hz/A), read within one run.
+
+    The frequency is the mean over a window of length before that closes at the step and over one of
+    length after that opens settle after it. The change between the halves of the window after, and
+    that of the window before carried on to the window after, must stay within a share of the step's
+    change, so a run that still drifts before the step or has not settled after it fails instead of
+    giving a figure."""
+    if not step:
+        raise SimulationError("the feed step is zero")
+    time = numpy.asarray(time, float)
+    edges = crossings(time, signal, 0.0)
+    windows = {"before": (step_start - before, step_start), "after": (step_start + settle, step_start + settle + after)}
+    read = {}
+    for side, (start, stop) in windows.items():
+        if start < time[0] or stop > time[-1]:
+            raise SimulationError(f"the window {side} the feed step, {start * 1e9:.4g} to {stop * 1e9:.4g} ns, "
+                                  f"lies outside the run's {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < STEP_CYCLES + 1:
+            raise SimulationError(f"the window {side} the feed step holds {max(inside.size - 1, 0)} cycles, "
+                                  f"fewer than {STEP_CYCLES}: lengthen step_{side}")
+        middle = 0.5 * (start + stop)
+        read[side] = (frequency(inside), frequency(inside, stop=middle), frequency(inside, start=middle))
+    before, after = read["before"][0], read["after"][0]
+    tolerance = max(SETTLED_SHARE * abs(after - before), PUSHING_RESOLUTION * abs(step))
+    # a drift before the step runs on under the step, from one window's middle to the other's
+    _, first, second = read["before"]
+    carried = (second - first) * (before / 2 + settle + after / 2) / (before / 2)
+    if abs(carried) > tolerance:
+        raise SimulationError(f"the oscillator still drifts before the feed step: its frequency moves {second - first:+.4g} Hz "
+                              f"across the window before it, {carried:+.4g} Hz by the window after, more than {tolerance:.4g} Hz")
+    _, first, second = read["after"]
+    if abs(second - first) > tolerance:
+        raise SimulationError(f"the feed step has not settled within {settle * 1e9:.4g} ns: the frequency moves {second - first:+.4g} Hz "
+                              f"across the window after it, more than {tolerance:.4g} Hz")
+    return {"pushing": (after - before) / step, "before": before, "after": after}
 
 
 class Isf:
@@ -153,9 +201,9 @@ class Isf:
         return float(math.sqrt(self.coefficients[0] ** 2 + 0.5 * numpy.sum(self.coefficients[1:] ** 2)))
 
 
-def isf_run(sim, band, tune, period, name="vco_isf"):
-    """The kicked and unkicked transients of the vco at one band and tune."""
-    params = {"band": band, "tune": f"{tune:.6g}", "period": f"{period:.6g}"}
+def isf_run(sim, band, tune, period, step, name="vco_isf"):
+    """The kicked and unkicked transients of the vco at one band and tune, both with the feed step."""
+    params = {"band": band, "tune": f"{tune:.6g}", "period": f"{period:.6g}", "feed_step": f"{step:.6g}"}
     runs = {}
     for label, kick in (("kicked", KICK), ("unkicked", 0.0)):
         result = sim.run(f"{name}_{label}", ISF_DECK.read_text(), params=params | {"kick": f"{kick:.6g}"}, top=False)
@@ -171,11 +219,14 @@ def isf_of(runs, step):
     if wave.shape != still.shape or numpy.any(wave[:, 0] != still[:, 0]):
         raise SimulationError("the kicked and unkicked runs took different time steps")
     timing = {key: unkicked[key] for key in ("settle", "kick_spacing", "double_start", "double_spacing", "step_start",
-                                              "kick_rise", "stop", "step_settle")}
+                                              "kick_rise", "stop", "step_before", "step_settle", "step_after", "feed_step")}
+    if not math.isclose(timing["feed_step"], step, rel_tol=1e-6):
+        raise SimulationError(f"{unkicked.log}: the deck's feed step is {timing['feed_step']:.6g} A, not {step:.6g} A")
     singles = timing["settle"] + timing["kick_rise"] + numpy.arange(PHASES) * timing["kick_spacing"]
     doubles = timing["double_start"] + timing["kick_rise"] + numpy.arange(PHASES // 3) * timing["double_spacing"]
     time = wave[:, 0]
-    angles, shifts = kick_shifts(time, wave[:, 1], still[:, 1], numpy.concatenate([singles, doubles]))
+    angles, shifts = kick_shifts(time, wave[:, 1], still[:, 1], numpy.concatenate([singles, doubles]),
+                                 end=timing["step_start"])
     isf = Isf(angles[:PHASES], shifts[:PHASES] / KICK)
 
     # twice the charge must give twice the phase
@@ -184,16 +235,15 @@ def isf_of(runs, step):
     if linearity > LINEARITY_LIMIT:
         raise SimulationError(f"double kicks stray {linearity:.1%} of the rms sensitivity from twice the single")
 
-    # feed current step for the frequency's pushing
-    start = timing["step_start"] + timing["step_settle"]
-    moved = frequency(crossings(time, wave[:, 1], 0.0), start, timing["stop"])
-    held = frequency(crossings(time, still[:, 1], 0.0), start, timing["stop"])
-    pushing = (moved - held) / step
+    # feed step within the unkicked run
+    feed = feed_pushing(time, still[:, 1], timing["step_start"], timing["step_before"], timing["step_settle"],
+                        timing["step_after"], step)
+    held = feed["before"]
 
     # cycle before the first kick
     settled = (time >= timing["settle"] - 8 / held) & (time <= timing["settle"])
     common_mode, terms = cycle_harmonics(time[settled], still[settled, 1], still[settled, 2])
-    return {"isf": isf, "linearity": linearity, "pushing": pushing, "frequency": held,
+    return {"isf": isf, "linearity": linearity, "pushing": feed["pushing"], "frequency": held,
             "common_mode": common_mode, "terms": terms, "angles": angles, "shifts": shifts}
 
 
@@ -247,8 +297,8 @@ def vco_rates(spectra, isf, carrier, offsets, pushing):
     folds down from every harmonic, so the mean over the cycle of the square of the isf-weighted current
     counts. Its flicker part is slow and counts only through the mean of the weighted amplitude, with
     the sign of tank_n's share taken from the sum's cross term and each device's own sign assumed
-    fixed over the cycle. Flicker of the feed and the bias moves the frequency through the pushing
-    measured in the same transient instead."""
+    fixed over the cycle. Flicker of the feed and the bias moves the frequency through the pushing read
+    across the feed step instead, and is kept apart under pushing."""
     angles = 2 * math.pi * numpy.arange(ANGLES) / ANGLES
     weight_p, weight_n = isf(angles), isf.opposite(angles)
     grid = spectra["p", 0]["frequency"]
@@ -273,7 +323,8 @@ def vco_rates(spectra, isf, carrier, offsets, pushing):
         # flicker, slow
         if source in FED:
             feed = numpy.mean([density("sum", step, "flicker", offsets) for step in range(ANGLES)], axis=0)
-            slow = (2 * math.pi * pushing) ** 2 * feed
+            rates["pushing"] = rates.get("pushing", 0.0) + (2 * math.pi * pushing) ** 2 * feed
+            slow = 0.0
         else:
             amplitude = numpy.zeros_like(offsets)
             for step in range(ANGLES):

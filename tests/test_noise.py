@@ -201,3 +201,135 @@ def test_the_part_needs_the_model_parameters():
     parameters, band, code, tune = bench.inputs(
         {"model": {"_parameters": {"2g48": Parameters(**SS_HOT)}, "_chosen": {"2g48": {"band": 0, "code": 37, "tune": 1.0}}}})
     assert (band, code, tune) == (0, 37, 1.0)
+
+
+STEP = 20e-6
+
+
+def stepped_wave(shift, start=60e-9, settling=1e-9, stop=80e-9, frequency=CARRIER, drift=0.0, points=201.3):
+    """Tank difference whose frequency moves by shift at start, settling with the given time constant,
+    on a time grid that does not divide the period."""
+    time = numpy.arange(int(stop * frequency * points) + 1) / (points * frequency)
+    after = numpy.maximum(time - start, 0.0)
+    excess = shift * (after - settling * (1 - numpy.exp(-after / settling))) + 0.5 * drift * time ** 2
+    return time, numpy.sin(2 * math.pi * (frequency * time + excess))
+
+
+def pushing_of(time, wave, before=24e-9, after=8e-9):
+    return noise.feed_pushing(time, wave, 60e-9, before, 10e-9, after, STEP)
+
+
+def test_feed_pushing_recovers_a_known_step_with_its_sign():
+    found = pushing_of(*stepped_wave(100e3))
+    assert found["pushing"] == pytest.approx(100e3 / STEP, rel=2e-3)
+    assert found["before"] == pytest.approx(CARRIER, rel=1e-7)
+    assert found["after"] - found["before"] == pytest.approx(100e3, rel=2e-3)
+    # the opposite step reads the opposite sign, and half the step half the pushing
+    assert pushing_of(*stepped_wave(-100e3))["pushing"] == pytest.approx(-100e3 / STEP, rel=2e-3)
+    assert pushing_of(*stepped_wave(50e3))["pushing"] == pytest.approx(50e3 / STEP, rel=4e-3)
+
+
+def test_feed_pushing_of_a_run_that_has_not_settled_fails():
+    with pytest.raises(SimulationError, match="has not settled"):
+        pushing_of(*stepped_wave(100e3, settling=10e-9))
+    # 0.5 MHz/us of drift moves the frequency 13 kHz from one window to the other
+    with pytest.raises(SimulationError, match="still drifts"):
+        pushing_of(*stepped_wave(100e3, drift=0.5e12))
+
+
+def test_feed_pushing_of_a_short_window_or_a_short_garbled_run_fails():
+    time, wave = stepped_wave(100e3)
+    with pytest.raises(SimulationError, match="fewer than"):
+        pushing_of(time, wave, after=4e-9)
+    with pytest.raises(SimulationError, match="fewer than"):
+        pushing_of(time, wave, before=4e-9)
+    with pytest.raises(SimulationError, match="outside the run"):
+        pushing_of(*stepped_wave(100e3, stop=75e-9))
+    broken = wave.copy()
+    broken[30000] = numpy.nan
+    with pytest.raises(SimulationError):
+        pushing_of(time, broken)
+    with pytest.raises(SimulationError):
+        pushing_of(time[:-1], wave)
+    with pytest.raises(SimulationError):
+        noise.feed_pushing(time, wave, 60e-9, 24e-9, 10e-9, 8e-9, 0.0)
+
+
+def test_kick_readings_end_before_the_run_own_stimulus():
+    period = 1 / 2.48e9
+    kicks = (5.25 + 8 * numpy.arange(4)) * period
+    shifts = 1e-3 * numpy.array([1.0, -2.0, 0.5, 3.0])
+    time, kicked, reference = kicked_pair(kicks, shifts)
+    # the kicked run alone runs 1% fast from cycle 40 on
+    late = time >= 40 * period
+    kicked = numpy.where(late, numpy.sin(2 * math.pi * 2.48e9 * (time + 0.01 * (time - 40 * period)) + shifts.sum()), kicked)
+    _, found = noise.kick_shifts(time, kicked, reference, kicks, end=40 * period)
+    assert found == pytest.approx(shifts, abs=2e-5)
+    _, spoilt = noise.kick_shifts(time, kicked, reference, kicks)
+    assert abs(spoilt[-1] - shifts[-1]) > 0.1
+    with pytest.raises(SimulationError):
+        noise.kick_shifts(time, kicked, reference, kicks, end=20 * period)
+
+
+class Printed(dict):
+    log = Path("vco_isf.log")
+
+
+def isf_runs(shift, truth, frequency=CARRIER, points=200):
+    """Kicked and unkicked runs on the deck's timing, both with the feed step, and the kick's phases from truth."""
+    period = 1 / frequency
+    timing = {"settle": 12e-9, "kick_spacing": 8 * period + period / 24, "double_spacing": 8 * period + 3 * period / 24,
+              "kick_rise": 4e-12, "step_before": 24e-9, "step_settle": 20e-9, "step_after": 8e-9, "feed_step": STEP}
+    timing["double_start"] = timing["settle"] + 24 * timing["kick_spacing"]
+    timing["step_start"] = timing["double_start"] + 8 * timing["double_spacing"]
+    timing["stop"] = timing["step_start"] + timing["step_settle"] + timing["step_after"] + period
+    time = numpy.arange(int(timing["stop"] / period * points) + 1) * period / points
+    after = numpy.maximum(time - timing["step_start"], 0.0)
+    held = 2 * math.pi * (frequency * time + shift * (after - 1e-9 * (1 - numpy.exp(-after / 1e-9))))
+    kicks = numpy.concatenate([timing["settle"] + timing["kick_rise"] + numpy.arange(24) * timing["kick_spacing"],
+                               timing["double_start"] + timing["kick_rise"] + numpy.arange(8) * timing["double_spacing"]])
+    charges = numpy.concatenate([numpy.full(24, noise.KICK), numpy.full(8, 2 * noise.KICK)])
+    moved = held.copy()
+    for moment, charge in zip(kicks, charges):
+        moved += numpy.where(time >= moment, charge * truth(2 * math.pi * (frequency * moment % 1.0)), 0.0)
+    tables = [numpy.stack([time, 0.8 * numpy.sin(phase), 0.6 + 0.4 * numpy.sin(phase)], axis=1) for phase in (moved, held)]
+    return {"kicked": (Printed(timing), tables[0]), "unkicked": (Printed(timing), tables[1])}
+
+
+def test_isf_of_reads_the_pushing_across_the_step_within_the_unkicked_run():
+    def truth(angle):
+        return 1e11 + 4e11 * numpy.cos(angle - 1.0)
+
+    found = noise.isf_of(isf_runs(100e3, truth), STEP)
+    # both runs carry the step, so their difference after it would read no pushing
+    assert found["pushing"] == pytest.approx(100e3 / STEP, rel=5e-3)
+    assert noise.isf_of(isf_runs(-50e3, truth), STEP)["pushing"] == pytest.approx(-50e3 / STEP, rel=1e-2)
+    assert found["isf"].rms == pytest.approx(math.sqrt(1e22 + 0.5 * 16e22), rel=0.02)
+    assert found["linearity"] < 0.02
+    assert found["frequency"] == pytest.approx(CARRIER, rel=1e-6)
+    with pytest.raises(SimulationError, match="feed step"):
+        noise.isf_of(isf_runs(100e3, truth), 2 * STEP)
+
+
+def feed_spectra(flicker, thermal, grid):
+    """The feed's current split evenly between the tank nodes, so each node sees a quarter of its density."""
+    device = "onoise_m.xvco.xfeed.msky130_fd_pr__pfet_01v8"
+    spectra = {}
+    for side in noise.SIDES:
+        share = 1.0 if side == "sum" else 0.25
+        raw = {"frequency": grid, device: numpy.sqrt(share * (flicker + thermal)), f"{device}_1overf": numpy.sqrt(share * flicker)}
+        spectra |= {(side, step): raw for step in range(noise.ANGLES)}
+    return spectra
+
+
+def test_feed_flicker_reaches_the_rate_through_the_square_of_the_pushing():
+    grid = numpy.geomspace(1e3, 1e10, 300)
+    flicker, thermal = 1e-20 * 1e4 / grid, numpy.full(grid.shape, 1e-24)
+    isf = noise.Isf(2 * math.pi * numpy.arange(24) / 24, numpy.full(24, 1e11))
+    at = numpy.array([1e4, 1e5, 1e6])
+    rates = noise.vco_rates(feed_spectra(flicker, thermal, grid), isf, CARRIER, at, 5e9)
+    assert rates["pushing"] == pytest.approx((2 * math.pi * 5e9) ** 2 * 1e-20 * 1e4 / at, rel=1e-3)
+    # the feed keeps its white part through the sensitivity, which the pushing does not touch
+    assert rates["feed"] == pytest.approx(1e22 * 1e-24, rel=1e-3)
+    doubled = noise.vco_rates(feed_spectra(flicker, thermal, grid), isf, CARRIER, at, -10e9)
+    assert doubled["pushing"] == pytest.approx(4 * rates["pushing"], rel=1e-6)

@@ -38,7 +38,7 @@ def run(sim, corner, parameters, band, code, tune, suffix=""):
     swallow = int(round(parameters.ratio)) - 30
     if swallow not in (0, 1):
         raise SimulationError(f"the divider decks take n = 30 or 31, not {parameters.ratio:g}")
-    vco = noise.isf_of(noise.isf_run(sim, band, tune, 1 / carrier, name=f"vco_isf{suffix}"), STEP)
+    vco = noise.isf_of(noise.isf_run(sim, band, tune, 1 / carrier, STEP, name=f"vco_isf{suffix}"), STEP)
     spectra = noise.vco_noise_run(sim, band, tune, vco["common_mode"], vco["terms"], name=f"vco_noise{suffix}")
     at = noise.offsets()
     rates = noise.vco_rates(spectra, vco["isf"], carrier, at, vco["pushing"])
@@ -81,8 +81,11 @@ def figures(sim, corner, results):
     values = {"jitter_ps": max(channels.values())} | channels
     for channel, (outcome, _) in outcomes.items():
         if channel != CHANNEL:
+            sources = outcome["output"] | outcome["parts"]
             values |= {f"jitter_{channel}_{source}_ps": noise.jitter(outcome["offsets"], density, outcome["carrier"]) * 1e12
-                       for source, density in outcome["output"].items()}
+                       for source, density in sources.items()}
+        # signed, though it enters the estimate squared
+        values[f"vco_pushing_{channel}_mhz_per_ma"] = outcome["vco"]["pushing"] * 1e-9
     values |= {f"jitter_{source}_ps": picoseconds(density) for source, density in found["output"].items()}
     values |= {f"jitter_{source}_ps": picoseconds(density) for source, density in found["parts"].items()}
     free = sum(numpy.broadcast_to(rate, at.shape) for rate in found["rates"].values()) / (2 * math.pi * at) ** 2
@@ -90,7 +93,6 @@ def figures(sim, corner, results):
         "vco_phase_noise_1mhz_dbc": float(10 * numpy.log10(numpy.interp(1e6, at, free) / 2)),
         "isf_rms_rad_per_pc": found["vco"]["isf"].rms * 1e-12,
         "isf_linearity_pct": found["vco"]["linearity"] * 100,
-        "vco_pushing_khz_per_ma": found["vco"]["pushing"] * 1e-6,
         "pump_on_time_ps": found["on_time"] * 1e12,
         "comparison_jitter_fs": found["comparison"] * 1e15,
     }
