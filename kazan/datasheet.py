@@ -136,17 +136,6 @@ def load_specs(configuration):
     return specs, corners
 
 
-def read_pending(path):
-    path = Path(path)
-    if not path.exists():
-        return set()
-    names = set()
-    for line in path.read_text().splitlines():
-        if line.startswith("pll:spec:") or line.startswith("prescaler:spec:"):
-            names.add(line.split()[0].split(":")[2])
-    return names
-
-
 # text helpers
 
 def header(source):
@@ -339,14 +328,76 @@ def loop_table(runs):
 
 # results
 
-def worst(spec, entries):
-    low, high = spec.get("min"), spec.get("max")
-    if low is not None and high is not None:
-        middle = (low + high) / 2
-        return max(entries, key=lambda entry: abs(entry[1] - middle))
-    if high is not None:
-        return max(entries, key=lambda entry: entry[1])
-    return min(entries, key=lambda entry: entry[1])
+ITEM_STATUSES = {"pass", "fail", "error"}
+WHERE = re.compile(r"\) at (.+?)(?:; \d+ values from .*)?$")
+FLAG = re.compile(r"(^|_)locked(_|$)")
+
+
+def read_report(folder, name):
+    """Verdict, figures and spec check of the report.json that a signoff run of configuration name wrote."""
+    path = Path(folder) / "report.json"
+    report = read_json(path)
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise DatasheetError(f"{path} holds no checks")
+    if report.get("name") != name:
+        raise DatasheetError(f"{path} is a report of {report.get('name')!r}, not of {name}")
+    if not isinstance(report.get("verdict"), str) or not isinstance(report.get("figures"), dict):
+        raise DatasheetError(f"{path} has no verdict or no figures")
+    spec = report["checks"].get("spec")
+    if spec is None:
+        not_run = ", ".join(report.get("not_run") or []) or "none"
+        raise DatasheetError(f"{path} has no spec check (not run: {not_run}), so it judged no row")
+    items = spec.get("items") if isinstance(spec, dict) else None
+    if not isinstance(items, list) or not all(isinstance(item, dict) and isinstance(item.get("name"), str)
+                                              and item.get("status") in ITEM_STATUSES
+                                              and isinstance(item.get("text"), str) for item in items):
+        raise DatasheetError(f"{path}: the spec check's items are garbled")
+    notes = spec.get("notes", [])
+    if not isinstance(notes, list) or not all(isinstance(note, str) for note in notes):
+        raise DatasheetError(f"{path}: the spec check's notes are garbled")
+    return {"path": path, "verdict": report["verdict"], "figures": report["figures"],
+            "items": {item["name"]: item for item in items}, "notes": notes}
+
+
+def judged(spec, report):
+    """Status, figure and place of one row as signoff judged it."""
+    name = spec["name"]
+    if spec.get("stretch"):
+        prefix = f"stretch row {name}, "
+        note = next((note[len(prefix):] for note in report["notes"] if note.startswith(prefix)), None)
+        if note is None:
+            raise DatasheetError(f"{report['path']} has no note on the stretch row {name}")
+        status, _, text = note.partition(": ")
+        return f"{status}, stretch", text, None
+    item = report["items"].get(f"{name}/schematic") or report["items"].get(name)
+    if item is None:
+        broken = report["items"].get("run")
+        if broken is not None and broken["status"] == "error":
+            return "not judged, the spec check could not run", broken["text"], None
+        raise DatasheetError(f"{report['path']} has no item for the row {name}")
+    status = "met" if item["status"] == "pass" else "missed" if has_figure(report, name) else "not measured"
+    if item["name"].endswith("/schematic"):
+        status += " on the schematic"
+    if "pending" in item:
+        status += ", out of reach" if item.get("may_stand") else ", pending"
+    return status, item["text"], item
+
+
+def has_figure(report, name):
+    return f"spec.{name}" in report["figures"] or f"spec.{name}.schematic" in report["figures"]
+
+
+def figure_text(spec, report, text):
+    """The row's worst figure as signoff recorded it, or signoff's reason where it took none."""
+    name = spec["name"]
+    value = report["figures"].get(f"spec.{name}", report["figures"].get(f"spec.{name}.schematic"))
+    if value is None:
+        return "not measured: " + text.split("; see ")[0]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{report['path']}: the figure spec.{name} is not a number")
+    if FLAG.search(spec["figure"].split(".", 1)[1]):
+        return "locked" if value >= 1 else "not locked"
+    return f"{value:.4g}{unit_text(spec)}"
 
 
 def join(names):
@@ -366,68 +417,22 @@ def limit_text(spec):
     return f"at most {high:g}{unit}" if high is not None else f"at least {low:g}{unit}"
 
 
-def within(spec, value):
-    return ((spec.get("min") is None or value >= spec["min"] - 1e-12)
-            and (spec.get("max") is None or value <= spec["max"] + 1e-12))
-
-
-def printed(runs, spec):
-    """A row that the signoff run could not judge: its figure where the bench printed it."""
-    bench, name = spec["figure"].split(".", 1)
-    corners = spec.get("corners", CORNERS)
-    entries, missing = [], []
-    for corner in corners:
-        log = runs / "spec" / bench / corner / "command.log"
-        if not log.exists():
-            missing.append(corner)
-            continue
-        figures = read_figures(log)
-        if name in figures:
-            entries.append((corner, figures[name]))
-        else:
-            missing.append(corner)
-    return entries, missing
-
-
-def results_table(specs, values, runs, pending, flow):
-    text = header(f"{runs}/spec/values.csv, the bench logs under it and the limits of the configurations")
+def results_table(configurations):
+    """One row a spec row of each configuration, with the verdict and figure of that configuration's report."""
+    reports = [report for _, report in configurations]
+    text = header(" and ".join(str(report["path"]) for report in reports) + ", and the limits of the configurations")
+    text += "Signoff's verdict: " + join([f"{report['verdict']} in {report['path']}" for report in reports]) + ".\n\n"
     rows = []
-    for spec in specs:
-        name = spec["name"]
-        unit = unit_text(spec)
-        if name not in SOURCES:
-            raise DatasheetError(f"row {name} has no source in kazan.datasheet.SOURCES")
-        source = SOURCES[name]
-        entries = [(where, value) for where, value, _, _ in values.get(name, [])]
-        missing = []
-        if name.startswith("flow_") and not entries:
-            figure = NOT_RUN if flow is None else "not measured in this run"
-            rows.append([name, limit_text(spec), figure, "", source,
-                         "not measured, pending" if name in pending else "not measured"])
-            continue
-        if not entries:
-            entries, missing = printed(runs, spec)
-        if not entries:
-            rows.append([name, limit_text(spec), "not measured", "", source,
-                         "not measured, pending" if name in pending else "not measured"])
-            continue
-        where, value = worst(spec, entries)
-        if all(entry[1] == value for entry in entries) and len(entries) > 1:
-            where = join([entry[0] for entry in entries])
-        if spec["figure"].startswith("logic."):
-            where = "no corner"
-        figure = f"{value:.4g}{unit}"
-        if name.startswith("lock"):
-            figure = "locked" if value >= 1 else "not locked"
-        if missing:
-            figure += f", not printed at {join(missing)}"
-        status = "met" if within(spec, value) and not missing else "missed"
-        if status == "met" and spec.get("stretch"):
-            status = "met, stretch"
-        if status != "met" and name in pending:
-            status += ", pending"
-        rows.append([name, limit_text(spec), figure, where, source, status])
-    text += list_table("Results, worst of tt, ss_hot and ff_cold or of the mismatch samples",
+    for specs, report in configurations:
+        for spec in specs:
+            name = spec["name"]
+            if name not in SOURCES:
+                raise DatasheetError(f"row {name} has no source in kazan.datasheet.SOURCES")
+            status, reason, item = judged(spec, report)
+            figure = figure_text(spec, report, reason) if item is not None or spec.get("stretch") else reason
+            found = WHERE.search(reason) if has_figure(report, name) else None
+            rows.append([name, limit_text(spec), figure, found[1] if found else "", SOURCES[name], status])
+    text += list_table("Results as signoff judged them, the worst of tt, ss_hot and ff_cold or of the mismatch samples",
                        ["row", "limit", "worst figure", "where", "from", "status"], rows, [22, 14, 22, 14, 16, 12])
     return text
 
@@ -623,7 +628,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kazan.datasheet")
     parser.add_argument("--runs", required=True, help="a signoff run folder of signoff/pll.toml")
     parser.add_argument("--prescaler", required=True, help="a signoff run folder of signoff/prescaler.toml")
-    parser.add_argument("--logic", default="build/work/datasheet/logic/spec/logic/tt",
+    parser.add_argument("--logic", default="build/signoff/pll/spec/logic/tt",
                         help="a logic bench run folder that holds bring_up.txt")
     parser.add_argument("--flow", default="build/flow", help="the flow's output folder, if it has run")
     parser.add_argument("--analog", default="analog")
@@ -635,11 +640,10 @@ def main(argv=None):
             if not folder.is_dir():
                 raise DatasheetError(f"run folder {folder} is missing")
         specs, corners = load_specs("signoff/pll.toml")
-        prescaler_specs, _ = load_specs("signoff/prescaler.limits.toml")
+        prescaler_specs, _ = load_specs("signoff/prescaler.toml")
         supplies = {name: corners[name]["vdd"] for name in CORNERS}
+        configurations = [(specs, read_report(runs, "pll")), (prescaler_specs, read_report(prescaler, "prescaler"))]
         values = read_values(runs / "spec" / "values.csv")
-        for row, entries in read_values(prescaler / "spec" / "values.csv").items():
-            values.setdefault(row, []).extend(entries)
         flow = flow_area(arguments.flow)
         tables = {
             "kvco.rst": kvco_table(runs),
@@ -648,7 +652,7 @@ def main(argv=None):
             "static_phase_error.rst": static_phase_error_table(runs, values),
             "spur.rst": spur_table(runs),
             "jitter.rst": jitter_table(runs),
-            "results.rst": results_table(specs + prescaler_specs, values, runs, read_pending("signoff/pending"), flow),
+            "results.rst": results_table(configurations),
             "areas.rst": areas_table(arguments.analog, prescaler, flow),
             "bring_up.rst": bring_up_table(Path(arguments.logic) / "bring_up.txt"),
         }

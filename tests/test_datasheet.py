@@ -28,12 +28,10 @@ def test_figure_not_found_fails():
         datasheet.need(datasheet.read_figures(CASES / "datasheet_command.log"), "power_mw", "case")
 
 
-def test_values_and_worst():
+def test_values_read():
     values = datasheet.read_values(CASES / "datasheet_values.csv")
-    entries = [(where, value) for where, value, _, _ in values["static_phase_error"]]
-    assert datasheet.worst({"max": 30}, entries) == ("tt", 3.861596)
-    hold = [(where, value) for where, value, _, _ in values["hold_charge"]]
-    assert datasheet.worst({"min": -1, "max": 1}, hold) == ("tt", -0.4)
+    assert ("tt", 3.861596) in [(where, value) for where, value, _, _ in values["static_phase_error"]]
+    assert datasheet.figure_at(values, "hold_charge", "tt") == "-0.40"
 
 
 def test_garbled_values_fail():
@@ -41,18 +39,76 @@ def test_garbled_values_fail():
         datasheet.read_values(CASES / "datasheet_values_garbled.csv")
 
 
-def test_results_rows():
-    values = datasheet.read_values(CASES / "datasheet_values.csv")
-    specs = [{"name": "static_phase_error", "figure": "pump.static_phase_error_ps", "max": 30, "unit": "ps"},
-             {"name": "divide_ratio_30", "figure": "divider.divide_ratio_s0", "min": 30, "max": 30},
-             {"name": "hold_charge", "figure": "pump_hold.hold_charge_fc", "min": -0.3, "max": 1, "unit": "fC"},
-             {"name": "flow_route", "figure": "flow.route_violations", "max": 0}]
-    text = datasheet.results_table(specs, values, CASES / "datasheet_absent_run", {"flow_route"}, None)
-    rows = text.split("   * - ")[1:]
-    assert "3.862 ps\n     - tt\n" in rows[1]
-    assert "exactly 30\n     - 30\n     - tt, ss_hot and ff_cold" in rows[2]
-    assert rows[3].rstrip().endswith("- missed")
-    assert "not measured: the flow has not run" in rows[4] and "not measured, pending" in rows[4]
+REPORT_SPECS = [
+    {"name": "band_low", "figure": "blocks.band_low_ghz", "max": 2.38, "unit": "GHz"},
+    {"name": "lock_corners", "figure": "loop.locked", "min": 1},
+    {"name": "lock_time", "figure": "blocks.lock_time_us", "max": 20, "unit": "us"},
+    {"name": "bandwidth_low", "figure": "blocks.bandwidth_min_mhz", "min": 0.7, "unit": "MHz"},
+    {"name": "static_phase_error", "figure": "pump.static_phase_error_ps", "max": 30, "unit": "ps"},
+    {"name": "static_phase_error_ends", "figure": "pump_ends.static_phase_error_ends_ps", "max": 30, "unit": "ps"},
+    {"name": "jitter_stretch", "figure": "blocks.jitter_ps", "max": 1.2, "unit": "ps rms", "stretch": True},
+]
+
+
+def result_rows():
+    report = datasheet.read_report(CASES / "datasheet_report", "pll")
+    text = datasheet.results_table([(REPORT_SPECS, report)])
+    assert "Signoff's verdict: FAIL in " in text
+    cells, fields = {}, None
+    for line in text.splitlines():
+        if line.startswith("   * -"):
+            fields = [line[6:].strip()]
+            cells[fields[0]] = fields
+        elif line.startswith("     -") and fields is not None:
+            fields.append(line[6:].strip())
+    del cells["row"]
+    return {name: fields[1:] for name, fields in cells.items()}
+
+
+def test_missing_corner_is_not_measured():
+    limit, figure, where, source, status = result_rows()["band_low"]
+    assert status == "not measured"
+    assert figure.startswith("not measured: 1 of 3 runs gave no value: at ff_cold")
+    assert "see build" not in figure and where == ""
+
+
+def test_refused_figure_is_not_judged_met():
+    limit, figure, where, source, status = result_rows()["static_phase_error_ends"]
+    assert status == "not measured"
+    assert "by its sign alone" in figure and "-55.02" in figure
+
+
+def test_lock_time_keeps_its_figure_in_microseconds():
+    rows = result_rows()
+    assert rows["lock_time"] == ["at most 20 µs", "18.85 µs", "ss_hot", "model with the control logic", "met"]
+    assert rows["lock_corners"][1:3] == ["locked", "tt"]
+
+
+def test_pending_miss_and_stretch_rows():
+    rows = result_rows()
+    assert rows["bandwidth_low"][1:3] == ["0.6149 MHz", "tt"] and rows["bandwidth_low"][4] == "missed, pending"
+    assert rows["static_phase_error"][1:3] == ["13.35 ps", "ss_hot"] and rows["static_phase_error"][4] == "met"
+    assert rows["jitter_stretch"][1:3] == ["0.9772 ps rms", "ss_hot"] and rows["jitter_stretch"][4] == "met, stretch"
+
+
+def test_row_without_an_item_fails():
+    report = datasheet.read_report(CASES / "datasheet_report", "pll")
+    with pytest.raises(DatasheetError, match="no item for the row hold_charge"):
+        datasheet.results_table([([{"name": "hold_charge", "figure": "pump_hold.hold_charge_fc", "min": -1, "max": 1}],
+                                  report)])
+
+
+def test_missing_garbled_partial_and_foreign_reports_fail():
+    with pytest.raises(DatasheetError, match="missing"):
+        datasheet.read_report(CASES / "datasheet_absent_run", "pll")
+    with pytest.raises(DatasheetError, match="garbled"):
+        datasheet.read_report(CASES / "datasheet_report_garbled", "pll")
+    with pytest.raises(DatasheetError, match="no spec check"):
+        datasheet.read_report(CASES / "datasheet_report_partial", "pll")
+    with pytest.raises(DatasheetError, match="not of prescaler"):
+        datasheet.read_report(CASES / "datasheet_report", "prescaler")
+    with pytest.raises(DatasheetError, match="not JSON"):
+        datasheet.read_report(CASES / "datasheet_report_truncated", "pll")
 
 
 def test_device_area():
@@ -121,6 +177,17 @@ def test_checksum_is_in_path_order(tmp_path):
 
 
 def test_row_without_source_fails():
-    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    report = datasheet.read_report(CASES / "datasheet_report", "pll")
     with pytest.raises(DatasheetError, match="no source"):
-        datasheet.results_table([{"name": "new_row", "figure": "pump.new_ps", "max": 1}], values, CASES, set(), None)
+        datasheet.results_table([([{"name": "new_row", "figure": "pump.new_ps", "max": 1}], report)])
+
+
+def test_garbled_report_stops_the_generator(tmp_path, capsys):
+    runs = tmp_path / "runs"
+    (runs / "spec").mkdir(parents=True)
+    (runs / "report.json").write_text((CASES / "datasheet_report_garbled" / "report.json").read_text())
+    code = datasheet.main(["--runs", str(runs), "--prescaler", str(CASES / "datasheet_prescaler"),
+                           "--logic", str(CASES), "--out", str(tmp_path / "out")])
+    assert code == 1
+    assert "the spec check's items are garbled" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
