@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -333,3 +334,15 @@ def test_feed_flicker_reaches_the_rate_through_the_square_of_the_pushing():
     assert rates["feed"] == pytest.approx(1e22 * 1e-24, rel=1e-3)
     doubled = noise.vco_rates(feed_spectra(flicker, thermal, grid), isf, CARRIER, at, -10e9)
     assert doubled["pushing"] == pytest.approx(4 * rates["pushing"], rel=1e-6)
+
+
+def test_plot_draws_the_saved_channel_and_fails_without_a_run(tmp_path):
+    at = noise.offsets()
+    flat = numpy.full(at.shape, 1e-12).tolist()
+    saved = {"corner": "tt", "carrier": 2.40e9, "offsets": at.tolist(), "output": {"vco": flat, "pump": flat},
+             "parts": {"vco_pushing": (numpy.full(at.shape, 0.5e-12)).tolist()}}
+    (tmp_path / "phase_noise.json").write_text(json.dumps(saved))
+    bench.plot(tmp_path, tmp_path / "plot.png")
+    assert (tmp_path / "plot.png").stat().st_size > 0
+    with pytest.raises(SimulationError):
+        bench.plot(tmp_path / "absent", tmp_path / "absent.png")

@@ -96,12 +96,15 @@ def figures(sim, corner, results):
         "pump_on_time_ps": found["on_time"] * 1e12,
         "comparison_jitter_fs": found["comparison"] * 1e15,
     }
-    saved = {"note": NOTE, "corner": corner.name, "folder": str(sim.folder), "channel": CHANNEL, "carrier": carrier,
-             "offsets": at.tolist(), "output": {name: density.tolist() for name, density in found["output"].items()},
-             "parts": {name: density.tolist() for name, density in found["parts"].items()},
+    # the plot takes the worse channel
+    shown = max(channels, key=channels.get).split("_")[1]
+    drawn = outcomes[shown][0]
+    saved = {"note": NOTE, "corner": corner.name, "folder": str(sim.folder), "channel": shown, "carrier": drawn["carrier"],
+             "offsets": drawn["offsets"].tolist(), "output": {name: density.tolist() for name, density in drawn["output"].items()},
+             "parts": {name: density.tolist() for name, density in drawn["parts"].items()},
              "figures": {name: value for name, value in values.items()}}
     (Path(sim.folder) / "phase_noise.json").write_text(json.dumps(saved))
-    print(f"noise: {NOTE}, at {CHANNEL} and {corner.name}", file=sys.stderr)
+    print(f"noise: {NOTE}, by source at {CHANNEL} and drawn at {shown}, at {corner.name}", file=sys.stderr)
     values["noise_cpu_s"] = sum(seconds for _, seconds in outcomes.values())
     return values
 
@@ -119,7 +122,13 @@ def plot(folder, target):
     at = numpy.array(saved["offsets"])
     figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
     total = sum(numpy.array(density) for density in saved["output"].values())
-    for name, density in [("total", total)] + sorted(saved["output"].items()):
+    sources = dict(saved["output"])
+    # the oscillator's flicker through the pushing drawn apart from its devices
+    if "vco_pushing" in saved.get("parts", {}):
+        pushed = numpy.array(saved["parts"]["vco_pushing"])
+        sources["vco devices"] = numpy.maximum(numpy.array(sources.pop("vco")) - pushed, 0.0)
+        sources["vco pushing"] = pushed
+    for name, density in [("total", total)] + sorted(sources.items()):
         label = f"{name}, {noise.jitter(at, numpy.array(density), saved['carrier']) * 1e12:.2f} ps"
         axes.semilogx(at, 10 * numpy.log10(numpy.maximum(numpy.array(density), 1e-30) / 2), label=label,
                       linewidth=2 if name == "total" else 1)
