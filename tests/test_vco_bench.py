@@ -261,3 +261,13 @@ def test_near_lock_spline_crossings_stay_between_the_bounds():
     assert vco.spline_crossings(curve, 2.60e9, 0.3, 1.5) == [pytest.approx(0.9)]
     assert vco.spline_crossings(curve, 2.60e9, 1.0, 1.5) == []
     assert vco.spline_crossings(curve, 2.70e9, 0.3, 1.5) == []
+
+
+def test_prediction_takes_every_third_point_with_both_ends():
+    from kazan.benches import prediction
+
+    assert prediction.spread(13).tolist() == [0, 3, 6, 9, 12]
+    assert prediction.spread(14).tolist() == [0, 3, 6, 9, 12, 13]
+    assert prediction.spread(2).tolist() == [0, 1]
+    with pytest.raises(SimulationError, match="no span"):
+        prediction.spread(1)

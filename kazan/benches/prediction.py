@@ -1,11 +1,23 @@
 import numpy
 
 from kazan import tank as tanks
-from kazan.spice import SimulationError
+from kazan.spice import SimulationError, cpu_seconds
 from kazan.varactor import METHODS, simulate
 
 MAIN = "fundamental"
 NAMES = {"small_signal": "average", "step": "step"}
+# each point costs a tank_rest run, so the prediction takes every third point of the VCO bench's sweep
+STRIDE = 3
+
+
+def spread(count, stride=STRIDE):
+    """Indices of the points that the prediction takes, both ends of the sweep among them."""
+    if count < 2:
+        raise SimulationError(f"a sweep of {count} points has no span to predict")
+    chosen = list(range(0, count, stride))
+    if chosen[-1] != count - 1:
+        chosen.append(count - 1)
+    return numpy.array(chosen)
 
 
 def measured(curve):
@@ -54,6 +66,7 @@ def compare(tune, frequency, predicted):
 
 
 def figures(sim, corner, results):
+    started = cpu_seconds()
     curves = results.get("vco", {}).get("_curves")
     if not curves:
         raise SimulationError("the vco part gave no tuning curves")
@@ -71,6 +84,9 @@ def figures(sim, corner, results):
     for curve in curves:
         band = curve["band"]
         tune, frequency, amplitude, common_mode, harmonics = measured(curve)
+        chosen = spread(tune.size)
+        tune, frequency, amplitude, common_mode = (values[chosen] for values in (tune, frequency, amplitude, common_mode))
+        harmonics = [harmonics[index] for index in chosen]
         inductance, fixed = tanks.simulate_fixed(sim, band, name=f"prediction_fixed_band{band}")
         tank = tanks.Tank(inductance, fixed, varactor, len(devices))
         curves_predicted = {method: numpy.empty(len(tune)) for method in METHODS}
@@ -104,5 +120,7 @@ def figures(sim, corner, results):
     values["prediction_waveform"] = float(with_waveform)
     values["varactor_cmin_ff"] = varactor.cmin * 1e15
     values["varactor_cmax_ff"] = varactor.cmax * 1e15
+    values["prediction_points"] = float(sum(len(prediction["tune"]) for prediction in predictions))
+    values["prediction_cpu_s"] = cpu_seconds() - started
     values["_predictions"] = predictions
     return values
