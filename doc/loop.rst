@@ -152,8 +152,25 @@ whose six single-bit runs give the current of every code, and writes the corner'
 For each channel the part takes the band and pump code that the logic wrote at cold start, the lock
 point and Kvco on that band's curve, and the pump deck's up and down currents at that code and tune.
 These two sets of parameters go to the noise part as ``_parameters``, and the band, code, tune, Kvco
-and currents as ``_chosen``. The code that the relock to 2.48 GHz scales from the counts at 2.40 GHz
-is evaluated the same way.
+and currents as ``_chosen``.
+
+Each of the three relocks is taken at its final band, code and lock point: the band and code that the
+logic wrote, the tune and frequency of the trace's last period, and the pump deck's currents at that
+code and tune. Kvco is the slope of the band's curve at that tune scaled by the ratio of the final
+frequency to the curve's, so that a band-step case, whose bands drifted by three quarters of a band
+step after calibration, is judged on its drifted curve.
+
+Before any figure is taken, each case is checked twice. The case must pass its own checks in cocotb,
+and its end must pass the part's: a readable band and a code other than 0, a last period within
+10 ppm of the case's channel, and a lock point between the final band's outer taps. A case that fails
+either leaves its own figures unprinted (its channel's or relock's bandwidth, margin, code and lock
+point, and its lock time), and with them every figure that takes a worst over it, the
+``bandwidth_channels`` figures, ``bandwidth_min_mhz``, ``bandwidth_max_mhz``, ``phase_margin_deg``,
+the recalibrated spread and ``lock_time_us``. The cold start at N = 30 also takes
+``model_locked_2g40`` with it. The reason goes to stderr, and the rows that need those figures fail as
+not measured. The part itself still ends normally, so that the band, divider and other rows of the
+bench keep their figures at that corner, and the noise part still takes the band and code that the
+logic wrote.
 
 A temperature change after calibration moves the lock point along the curve. The part sweeps the four
 bands at the corner's process and supply at -40 °C and at 125 °C as the VCO part does, with the
@@ -170,8 +187,8 @@ and leaves the bandwidth and margin rows unprinted, so that they fail as not mea
 
 The lock time is read from the plant's trace of each case. It runs from the end of calibration, or
 from the start of a relock, until every later period stays within 20 ps and 10 ppm of the channel that
-the case ends on. ``model_locked_2g40`` is 1 when the cold start at N = 30 passes and its trace ends
-locked at 2.40 GHz.
+the case ends on. ``model_locked_2g40`` is 1 when the cold start at N = 30 passes both checks and its
+trace ends locked at 2.40 GHz.
 
 The same cases are run again with the pump code recalibrated at the run temperature, as the
 recalibration while locked would leave it (Control logic, Recalibration while locked). The band in use
@@ -197,18 +214,24 @@ constant K. It needs no simulator.
    * - figure
      - meaning
    * - ``bandwidth_min_mhz``, ``bandwidth_max_mhz``
-     - closed-loop -3 dB bandwidth over both channels, the relock and the temperature cases
+     - closed-loop -3 dB bandwidth over both channels, the three relocks and the temperature cases
    * - ``phase_margin_deg``
      - smallest phase margin over the same
+   * - ``bandwidth_channels_min_mhz``, ``bandwidth_channels_max_mhz``, ``phase_margin_channels_deg``
+     - both channels' cold starts alone
    * - ``lock_time_us``
-     - longest lock time of the four cases
+     - longest lock time of the five cases
    * - ``model_locked_2g40``
      - cold start at 2.40 GHz locked
    * - ``bandwidth_2g40_mhz``, ``bandwidth_2g48_mhz`` and the like
      - each channel with the code that the logic wrote, with its crossover, margin, code, band, Kvco
        and lock tune
-   * - ``bandwidth_relock_mhz``, ``phase_margin_relock_deg``, ``pump_code_relock``
-     - 2.48 GHz with the code of the relock from 2.40 GHz
+   * - ``bandwidth_relock_mhz``, ``phase_margin_relock_deg``, ``pump_code_relock`` and the like
+     - 2.48 GHz at the final band, code and lock point of the relock from 2.40 GHz
+   * - ``bandwidth_band_step_2g48_mhz``, ``bandwidth_band_step_2g40_mhz`` and the like
+     - each band-step relock at its final band, code and lock point on the drifted curve
+   * - ``model_cases_refused``
+     - cases that fail their own checks or the part's
    * - ``bandwidth_drift_min_mhz``, ``bandwidth_drift_max_mhz``, ``phase_margin_drift_deg``
      - the temperature cases that hold lock
    * - ``drift_lock_lost``
@@ -225,7 +248,105 @@ constant K. It needs no simulator.
    * - ``loop_filter_r_kohm``, ``loop_filter_c1_pf``, ``loop_filter_c2_pf``
      - the fitted filter
    * - ``model_cpu_s``
-     - CPU time of the part, its ngspice runs and cocotb included
+     - CPU time of the part with its ngspice runs, without the Icarus runs of the logic cases
+
+Model bench
+-----------
+
+The bench ``model`` of the loop's configuration (``python -m kazan.blocks --model``) runs only what the
+model part needs, with the blocks bench's own part code, so that a fault that moves a model row reruns
+about four minutes a corner instead of the whole blocks bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - part
+     - runs
+   * - ``vco``
+     - the preset's taps against the tank's common mode, then each band at its three taps, one tap step
+       beyond each outer tap within the pump's compliance, and 20 mV either side of each channel's
+       crossing between the outer taps, with no two runs of a band closer than 15 mV. The taps come from
+       one first run's common mode and are placed again at each band's own. 24 runs at tt and 29 at
+       ss_hot, against 52 and the lock point's runs in the blocks bench.
+   * - ``divider``
+     - one run of the divider deck at 2.48 GHz with S = 1, for the delay
+   * - ``preset``
+     - the blocks bench's preset part, for the taps at the common mode and the buffer's settling
+   * - ``model``
+     - the model part at the corner's own temperature: the filter, the pump at code 37 and at each
+       case's code, and the five logic cases, without the temperature cases
+
+Closer runs would let the few ppm of error in each run's frequency bend the spline's slope. The runs
+beyond the outer taps keep the plant's curve from going flat where a lock transient or a band step
+takes ``tune`` past a tap.
+
+The bench carries two rows of the project's own on the figures ``bandwidth_channels_min_mhz`` and
+``bandwidth_channels_max_mhz``: the closed-loop bandwidth of the cold starts at 2.40 and 2.48 GHz with
+the band and code that the logic writes, at the corner's own temperature, against the
+specification's 0.7 and 1.3 MHz. The planted fault ``pump_diode_wide``, a pump input diode at the
+16-unit leg's sizes, is aimed at ``bandwidth_channels_low``.
+
+Model bench runs (``signoff sim signoff/pll.toml model --corner X -j 1``) on a clean copy of commit
+38f419a, model with the control logic on the schematic's block results, and with the fault's patch on
+a copy of commit 7e456af. CPU time is that of the whole command with its ngspice and Icarus runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - VCO runs
+     - 24
+     - 29
+     - not run
+   * - band and code at 2.48 GHz, at 2.40 GHz
+     - 1, 28 and 2, 29
+     - 0, 23 and 0, 23
+     - not run
+   * - bandwidth at 2.48 and 2.40 GHz, MHz
+     - 0.990, 1.006
+     - 0.937, 0.946
+     - not run
+   * - smallest phase margin of the channels, °
+     - 60.7
+     - 60.1
+     - not run
+   * - ``bandwidth_channels_low`` and ``_high``
+     - met
+     - met
+     - not run
+   * - refused cases
+     - none
+     - ``relock_band_step``
+     - not run
+   * - ``lock_time_us``
+     - 10.7
+     - not printed
+     - not run
+   * - ``bandwidth_channels_min_mhz`` with ``pump_diode_wide``
+     - 0.325, missed
+     - 0.290, missed
+     - not run
+   * - CPU time, s
+     - 245
+     - 290
+     - not run
+
+At ss_hot the band-step relock at 2.48 GHz fails its own checks: it locks at 0.9311 V, below band 1's
+low tap of 0.9328 V, with code 25 against 30.5 from the plant's slope there. The bench refuses it, so
+``lock_time_us`` is not printed at ss_hot (design note "Lock time taken from a case that failed its
+checks"), which is why no row of the model bench judges the lock time. The fault quarters every pump
+current and leaves the codes as they are, since the logic codes from the counts alone.
+
+On the same tt corner the blocks bench (``signoff sim signoff/pll.toml blocks --corner tt -j 1``,
+in the shared working copy, with the model and prediction parts of commit 38f419a) gives 0.994 and 1.007 MHz, codes 28 and 29 and Kvco 278.6 MHz/V at
+2.48 GHz against 277.3 from the model bench's runs, and ``lock_time_us`` 10.4. It took 1368 s of CPU,
+89 s of it in the prediction part, which now predicts each band at every third point of the VCO
+sweep, both ends included (20 tank runs against 52, 0.49% Kvco and 0.077% tuning error).
 
 Results at the corners
 ----------------------
@@ -305,6 +426,11 @@ temperature every case lies inside 0.7 to 1.3 MHz with at least 59.3° of margin
 without a band. At ff_cold one case keeps its band beyond the top tap (``recalibrated_kept_outside`` is
 1) and reads 0.960 to 1.033 MHz. The logic does not recalibrate yet, so the rows judge the codes that
 it writes now (design note "Loop gain after a temperature change").
+
+These runs predate the refusal of failed cases. Since commit 7e456af a case that fails its checks
+leaves ``lock_time_us``, ``bandwidth_min_mhz``, ``bandwidth_max_mhz`` and ``phase_margin_deg``
+unprinted. The model bench at ss_hot refuses the band-step relock at 2.48 GHz (Model bench). The blocks
+bench has been run since only at tt, where no case is refused.
 
 Design point
 ------------
