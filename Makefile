@@ -31,10 +31,10 @@ typical: venv layout
 		signoff sim signoff/pll.toml $$bench --corner tt -j $(JOBS) --out $(TYPICAL_RUNS)/$$bench || failed="$$failed $$bench"; \
 	done; if [ -n "$$failed" ]; then echo "typical: failed or missed a row at tt:$$failed"; exit 1; fi
 
-# tuning curves from the blocks run, lock from the loop bench's settling run and whole-deck cycles
+# tuning and lock plots from the typical runs; doc/lock_CORNER.png stays with lock-plots' whole-deck settling runs
 plots: venv
 	$(RUN) -m kazan.plots --from $(BLOCKS_RUN) doc/tuning_tt.png
-	$(RUN) -m kazan.benches.loop --plot-bench $(LOOP_RUN) doc/lock_tt.png
+	$(RUN) -m kazan.benches.loop --plot-bench $(LOOP_RUN) doc/lock_bench_tt.png
 
 # whole transistor deck from the preset to settling, about 25 minutes of CPU a corner
 loop-settle: venv

@@ -66,7 +66,7 @@ def test_plots_read_the_runs_that_typical_writes(tmp_path):
     text = make(tree, "-n", "typical", "plots").stdout
     assert "--out build/typical/$bench" in text
     assert "kazan.plots --from build/typical/blocks/spec/blocks/tt" in text
-    assert "kazan.benches.loop --plot-bench build/typical/loop/spec/loop/tt" in text
+    assert "kazan.benches.loop --plot-bench build/typical/loop/spec/loop/tt doc/lock_bench_tt.png" in text
     assert "build/settle" not in text
 
 
