@@ -1,12 +1,11 @@
-pfd, pump and filter held at lock around a phase-domain oscillator
-* the oscillator and divider are behavioural: Kvco = -200 MHz/V about 1.0 V, N = 31
-.param kvco = -200e6
+pfd, pump and filter held at lock, the divided clock's edge servoed to the pump's balance
+* tune rests on the filter and the varactors, and the divided clock's edge moves by the pump's net charge of each cycle,
+* most of it a cycle, so that it settles where the pump's charge per cycle nets to zero: the static phase error
 .param tune_lock = 1.0
-.param divide = 31
 .param reference = 80e6
 .param first_edge = 2.1e-9
-* the divided clock starts this much behind the reference, near its place in lock, so that 1.5 us settles
-.param start_ps = 40
+* the divided clock's edge crosses about 31 ps ahead of the reference's through the pad, so a delay of 32 ps starts it near the nominal balance
+.param start_ps = 32
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
@@ -20,13 +19,14 @@ rreference reference_source ref 50
 cpad ref 0 1p
 cw_ref ref 0 20f
 
-* divider phase, the oscillator's phase lead over N times the reference in oscillator cycles
-bphase 0 phase i = {kvco} * (v(tune) - {tune_lock})
-cphase phase 0 1
-.ic v(phase) = {-start_ps * 1e-12 * reference * divide}
+* the edge's delay in ps integrates the pump's current, 0.07 fF moves it 1 ps for each 0.07 fC,
+* which takes out about 0.85 of a cycle's net charge at the 0.06 fC/ps that the pump gives at code 40
+bdelay 0 delay i = i(vpump)
+cdelay delay 0 0.07f
+.ic v(delay) = {start_ps}
 
 * divided clock with 110 ps edges, driven from 1 kOhm like a counter's output stage
-bdivider divider_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * ({reference} * (time - {first_edge}) + v(phase) / {divide}))))
+bdivider divider_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * {reference} * (time - {first_edge} - v(delay) * 1e-12))))
 rdivider divider_source div 1k
 cw_div div 0 15f
 
@@ -39,7 +39,8 @@ cw_up up 0 3f
 cw_upb upb 0 3f
 cw_dn dn 0 3f
 cw_dnb dnb 0 3f
-xpump vdd 0 up upb dn dnb lo ibias hi lo hi lo lo lo tune charge_pump
+xpump vdd 0 up upb dn dnb lo ibias hi lo hi lo lo lo pump_out charge_pump
+vpump pump_out tune 0
 xfilter tune 0 loop_filter
 cw_tune tune 0 30f
 
@@ -47,13 +48,17 @@ cw_tune tune 0 30f
 vtank tank 0 0.65
 xvaractor tank tank tune vdd varactor
 
+* the pfd armed and clear, the state in which tt and ss_hot rest between edges
+* without it the operating point balances each flip-flop's keeper at mid-supply, and the first edges then dump about 9 fC onto tune
+.ic v(xpfd.up_arm) = {vdd} v(xpfd.up_eval) = {vdd} v(xpfd.up_state) = 0
+.ic v(xpfd.dn_arm) = {vdd} v(xpfd.dn_eval) = {vdd} v(xpfd.dn_state) = 0
 .ic v(tune) = {tune_lock} v(xfilter.integrator) = {tune_lock}
 .option method=trap
 
 .control
 set num_threads=1
 * a 20 ps step misreads the pump's charge by up to 1 fC a cycle, which moved the balance by up to 28 ps
-tran 5p 1.5u 0 5p
+tran 5p 250n 0 5p
 
 * edges of the last whole cycle, as differences, because meas rounds absolute times to 1 ps
 meas tran halfway avg v(half) from=0 to=1n
@@ -64,17 +69,27 @@ meas tran up_fall trig v(ref) val=$&halfway rise=last targ v(up) val=$&halfway f
 meas tran dn_rise trig v(ref) val=$&halfway rise=last targ v(dn) val=$&halfway rise=last
 meas tran dn_fall trig v(ref) val=$&halfway rise=last targ v(dn) val=$&halfway fall=last
 
-* the same offset 40 cycles earlier, to show that the loop has settled
-let earlier = ref_edge - 40 / 80e6 - 1e-9
+* the offset five cycles earlier and the charge of the cycle before the last edge, to show that the servo has settled
+let earlier = ref_edge - 5 / 80e6 - 1e-9
+let cycle_start = ref_edge - 13.5e-9
+let cycle_end = ref_edge - 1e-9
 meas tran offset_earlier trig v(ref) val=$&halfway rise=1 td=$&earlier targ v(div) val=$&halfway rise=1 td=$&earlier
+meas tran residual integ i(vpump) from=$&cycle_start to=$&cycle_end
+meas tran tune_lock_v avg v(tune) from=$&cycle_start to=$&cycle_end
 
-let static_phase_error_ps = abs(offset) * 1e12
 let offset_ps = offset * 1e12
-let drift_ps = (offset - offset_earlier) * 1e12
+let drift_ps = abs(offset - offset_earlier) * 1e12
+let residual_fc = residual * 1e15
 let latest_rise = (up_rise + dn_rise + abs(up_rise - dn_rise)) / 2
 let earliest_fall = (up_fall + dn_fall - abs(up_fall - dn_fall)) / 2
 let overlap_ps = (earliest_fall - latest_rise) * 1e12
-meas tran tune_lock_v avg v(tune) from=$&earlier to=1.5u
-print static_phase_error_ps offset_ps drift_ps overlap_ps
+print offset_ps drift_ps residual_fc overlap_ps
+* an edge still moving by 0.05 ps over the last five cycles prints no static phase error, so that its row fails
+if drift_ps lt 0.05
+  let static_phase_error_ps = abs(offset) * 1e12 + drift_ps
+  print static_phase_error_ps
+else
+  echo "the divided clock's edge has not settled, so the static phase error is not printed"
+end
 .endc
 .end

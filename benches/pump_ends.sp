@@ -1,10 +1,11 @@
 pfd and pump held at lock at the low and high preset taps, the ends of the lock window
 * tune is held at each outer tap, and the divided clock's edge moves by the pump's net charge of each cycle,
-* half of it a cycle, so that it settles where the pump's charge per cycle nets to zero: the static phase error
+* most of it a cycle, so that it settles where the pump's charge per cycle nets to zero: the static phase error
 .param common = 0.65
 .param reference = 80e6
 .param first_edge = 2.1e-9
-.param start_ps = 10
+* the divided clock's edge crosses about 31 ps ahead of the reference's through the pad, so a delay of 32 ps starts it near the nominal balance
+.param start_ps = 32
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
@@ -29,10 +30,10 @@ cpad ref 0 1p
 cw_ref ref 0 20f
 
 * low tap
-* the edge's delay in ps integrates the pump's current, 0.1 fF moves it 1 ps for each 0.1 fC,
-* which takes out half of a cycle's net charge at 50 uA, from the fifth cycle on, once the pump has settled
-bdelay_low 0 delay_low i = time > 50n ? i(vtune_low) : 0
-cdelay_low delay_low 0 0.1f
+* the edge's delay in ps integrates the pump's current, 0.07 fF moves it 1 ps for each 0.07 fC,
+* which takes out about 0.85 of a cycle's net charge at the 0.06 fC/ps that the pump gives at code 40
+bdelay_low 0 delay_low i = i(vtune_low)
+cdelay_low delay_low 0 0.07f
 .ic v(delay_low) = {start_ps}
 bdivider_low divider_low_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * {reference} * (time - {first_edge} - v(delay_low) * 1e-12))))
 rdivider_low divider_low_source div_low 1k
@@ -49,8 +50,8 @@ etune_low tune_low_source 0 xpreset.tap_low 0 1
 vtune_low tune_low tune_low_source 0
 
 * high tap
-bdelay_high 0 delay_high i = time > 50n ? i(vtune_high) : 0
-cdelay_high delay_high 0 0.1f
+bdelay_high 0 delay_high i = i(vtune_high)
+cdelay_high delay_high 0 0.07f
 .ic v(delay_high) = {start_ps}
 bdivider_high divider_high_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * {reference} * (time - {first_edge} - v(delay_high) * 1e-12))))
 rdivider_high divider_high_source div_high 1k
@@ -66,28 +67,45 @@ xpump_high vdd 0 up_high upb_high dn_high dnb_high lo ibias_high hi lo hi lo lo 
 etune_high tune_high_source 0 ibias_tap 0 1
 vtune_high tune_high tune_high_source 0
 
+* each pfd armed and clear, the state in which tt and ss_hot rest between edges
+* without it the operating point balances each flip-flop's keeper at mid-supply
+.ic v(xpfd_low.up_arm) = {vdd} v(xpfd_low.up_eval) = {vdd} v(xpfd_low.up_state) = 0
+.ic v(xpfd_low.dn_arm) = {vdd} v(xpfd_low.dn_eval) = {vdd} v(xpfd_low.dn_state) = 0
+.ic v(xpfd_high.up_arm) = {vdd} v(xpfd_high.up_eval) = {vdd} v(xpfd_high.up_state) = 0
+.ic v(xpfd_high.dn_arm) = {vdd} v(xpfd_high.dn_eval) = {vdd} v(xpfd_high.dn_state) = 0
 .option method=trap
+
 .control
 set num_threads=1
 * a 20 ps step misreads the pump's charge by up to 1 fC a cycle, which moves the balance by 20 ps
-tran 5p 280n 0 5p
+tran 5p 150n 0 5p
 
+* the last whole cycle and the one five cycles before it
 meas tran halfway avg v(half) from=0 to=1n
-meas tran tap_low_v avg v(tune_low) from=264.5n to=277n
-meas tran tap_high_v avg v(tune_high) from=264.5n to=277n
-meas tran offset_low trig v(ref) val=$&halfway rise=22 targ v(div_low) val=$&halfway rise=22
-meas tran offset_high trig v(ref) val=$&halfway rise=22 targ v(div_high) val=$&halfway rise=22
-meas tran earlier_low trig v(ref) val=$&halfway rise=17 targ v(div_low) val=$&halfway rise=17
-meas tran earlier_high trig v(ref) val=$&halfway rise=17 targ v(div_high) val=$&halfway rise=17
-meas tran charge_low integ i(vtune_low) from=264.5n to=277n
-meas tran charge_high integ i(vtune_high) from=264.5n to=277n
+meas tran ref_edge when v(ref)=v(half) rise=last
+let earlier = ref_edge - 5 / 80e6 - 1e-9
+let cycle_start = ref_edge - 13.5e-9
+let cycle_end = ref_edge - 1e-9
+meas tran tap_low_v avg v(tune_low) from=$&cycle_start to=$&cycle_end
+meas tran tap_high_v avg v(tune_high) from=$&cycle_start to=$&cycle_end
+meas tran offset_low trig v(ref) val=$&halfway rise=last targ v(div_low) val=$&halfway rise=last
+meas tran offset_high trig v(ref) val=$&halfway rise=last targ v(div_high) val=$&halfway rise=last
+meas tran earlier_low trig v(ref) val=$&halfway rise=1 td=$&earlier targ v(div_low) val=$&halfway rise=1 td=$&earlier
+meas tran earlier_high trig v(ref) val=$&halfway rise=1 td=$&earlier targ v(div_high) val=$&halfway rise=1 td=$&earlier
+meas tran charge_low integ i(vtune_low) from=$&cycle_start to=$&cycle_end
+meas tran charge_high integ i(vtune_high) from=$&cycle_start to=$&cycle_end
 
 let offset_low_ps = offset_low * 1e12
 let offset_high_ps = offset_high * 1e12
 let drift_ends_ps = max(abs(offset_low - earlier_low), abs(offset_high - earlier_high)) * 1e12
 let charge_ends_fc = max(abs(charge_low), abs(charge_high)) * 1e15
-* an edge still moving over the last five cycles counts against the row
-let static_phase_error_ends_ps = max(abs(offset_low), abs(offset_high)) * 1e12 + drift_ends_ps
-print tap_low_v tap_high_v offset_low_ps offset_high_ps drift_ends_ps charge_ends_fc static_phase_error_ends_ps
+print tap_low_v tap_high_v offset_low_ps offset_high_ps drift_ends_ps charge_ends_fc
+* an edge still moving by 0.05 ps over the last five cycles prints no static phase error, so that its row fails
+if drift_ends_ps lt 0.05
+  let static_phase_error_ends_ps = max(abs(offset_low), abs(offset_high)) * 1e12 + drift_ends_ps
+  print static_phase_error_ends_ps
+else
+  echo "a divided clock's edge has not settled, so the static phase error is not printed"
+end
 .endc
 .end

@@ -36,6 +36,9 @@ rdivider divider_source div 1k
 cw_div div 0 15f
 
 xpfd vdd 0 ref div hold up upb dn dnb pfd
+* the pfd held clear, with both flip-flops disarmed by the reset that hold forces
+.ic v(xpfd.up_arm) = 0 v(xpfd.up_eval) = {vdd} v(xpfd.up_state) = 0
+.ic v(xpfd.dn_arm) = 0 v(xpfd.dn_eval) = {vdd} v(xpfd.dn_state) = 0
 cw_up up 0 3f
 cw_upb upb 0 3f
 cw_dn dn 0 3f

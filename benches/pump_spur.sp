@@ -45,6 +45,10 @@ cw_tune tune 0 30f
 vtank tank 0 0.65
 xvaractor tank tank tune vdd varactor
 
+* the pfd armed and clear, the state in which tt and ss_hot rest between edges
+* without it the operating point balances each flip-flop's keeper at mid-supply
+.ic v(xpfd.up_arm) = {vdd} v(xpfd.up_eval) = {vdd} v(xpfd.up_state) = 0
+.ic v(xpfd.dn_arm) = {vdd} v(xpfd.dn_eval) = {vdd} v(xpfd.dn_state) = 0
 .ic v(tune) = {tune_lock} v(xfilter.integrator) = {tune_lock}
 .option method=trap
 

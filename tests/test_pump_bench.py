@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -108,3 +109,56 @@ def test_figures_fail_without_a_tune_column():
     sim = FakeSimulator(numpy.zeros((10, 1)))
     with pytest.raises(SimulationError, match="tune column"):
         pump.figures(sim, TT, {"vco": {"kvco_lock_mhz_per_v": 200.0}})
+
+
+BENCHES = Path(__file__).parent.parent / "benches"
+CLEAR = {"up_eval": "{vdd}", "up_state": "0", "dn_eval": "{vdd}", "dn_state": "0"}
+
+
+def pfd_start_states(text):
+    """Initial voltages given to each pfd instance's dynamic nodes, by instance."""
+    instances = re.findall(r"(?im)^(x\w+)\s.*\spfd\s*$", text)
+    given = dict(re.findall(r"(?i)v\((x\w+\.\w+)\)\s*=\s*(\S+)", "\n".join(re.findall(r"(?im)^\.ic\s.*$", text))))
+    states = {}
+    for instance in instances:
+        nodes = ["up_arm", "dn_arm", *CLEAR]
+        states[instance] = {node: given.get(f"{instance}.{node}") for node in nodes}
+    return states
+
+
+def missing_start_state(text):
+    """Instances whose flip-flops are not given the armed and clear, or the held, state."""
+    wrong = []
+    for instance, state in pfd_start_states(text).items():
+        clear = all(state[node] == value for node, value in CLEAR.items())
+        armed = state["up_arm"] == state["dn_arm"] and state["up_arm"] in ("{vdd}", "0")
+        if not (clear and armed):
+            wrong.append(instance)
+    return wrong
+
+
+def test_every_pump_deck_starts_its_pfd_clear():
+    decks = sorted(BENCHES.glob("pump*.sp"))
+    holding = [deck for deck in decks if pfd_start_states(deck.read_text())]
+    assert {deck.name for deck in holding} >= {"pump.sp", "pump_ends.sp", "pump_hold.sp", "pump_release.sp", "pump_spur.sp"}
+    for deck in holding:
+        assert missing_start_state(deck.read_text()) == [], deck.name
+
+
+def test_a_pfd_without_its_start_state_is_found():
+    text = (BENCHES / "pump_ends.sp").read_text()
+    assert set(pfd_start_states(text)) == {"xpfd_low", "xpfd_high"}
+    cut = re.sub(r"(?m)^\.ic v\(xpfd_high\.dn_arm\).*\n", "", text)
+    assert missing_start_state(cut) == ["xpfd_high"]
+    flipped = text.replace("v(xpfd_low.up_state) = 0", "v(xpfd_low.up_state) = {vdd}")
+    assert missing_start_state(flipped) == ["xpfd_low"]
+
+
+def test_servo_benches_print_their_row_only_when_settled():
+    for deck, figure in (("pump.sp", "static_phase_error_ps"), ("pump_ends.sp", "static_phase_error_ends_ps")):
+        text = (BENCHES / deck).read_text()
+        guarded = re.search(rf"(?ms)^if drift\w* lt ([\d.]+)\n(.*?)^else\n(.*?)^end$", text)
+        assert guarded, deck
+        assert float(guarded[1]) <= 0.1
+        assert f"print {figure}" in guarded[2] and figure not in guarded[3]
+        assert len(re.findall(rf"(?m)^\s*print .*\b{figure}\b", text)) == 1
