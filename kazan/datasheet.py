@@ -34,6 +34,7 @@ SOURCES = {
     "divide_ratio_31": "schematic, extracted prescaler", "hold_charge": "schematic",
     "static_phase_error_ends": "schematic", "static_phase_error_ends_mismatch": "schematic",
     "release_step": "schematic", "prescaler_max_input": "extracted layout",
+    "bandwidth_channels_low": "model with the control logic", "bandwidth_channels_high": "model with the control logic",
 }
 
 # supply current of each block as the blocks bench prints it

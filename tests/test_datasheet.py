@@ -191,3 +191,9 @@ def test_garbled_report_stops_the_generator(tmp_path, capsys):
     assert code == 1
     assert "the spec check's items are garbled" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_every_row_of_the_configurations_has_a_source():
+    specs, _ = datasheet.load_specs("signoff/pll.toml")
+    prescaler, _ = datasheet.load_specs("signoff/prescaler.toml")
+    assert [spec["name"] for spec in specs + prescaler if spec["name"] not in datasheet.SOURCES] == []
