@@ -93,37 +93,85 @@ class Simulator:
             body = "\n".join([body] + overrides)
         return "\n".join(lines + [body, ".end", ""])
 
-    def run(self, name, text, params=None, top=True, before=(), may_fail=(), minutes=30):
+    def run(self, name, text, params=None, top=True, before=(), may_fail=(), minutes=30, seconds=None):
+        """One ngspice run, stopped past `seconds` (else `minutes`) of its own CPU time."""
+        limit = seconds if seconds is not None else minutes * 60
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.sp"
         deck.write_text(self.deck(text, params, top, before))
         log = folder / f"{name}.log"
         with open(log, "w") as stream:
-            seconds = _run_counted(["ngspice", "-b", deck.name], folder, stream, minutes * 60)
-        if seconds is None:
-            raise SimulationError(f"{deck} had not finished after {minutes} minutes of its own CPU time")
-        return parse(log, folder, seconds, may_fail)
+            ended = _run_counted(["ngspice", "-b", deck.name], folder, stream, limit, watch=log)
+        with open(log, "a") as stream:
+            stream.write(f"\nrunner: {ended.seconds:.2f} s of CPU against a limit of {math.ceil(limit)} s\n")
+        if ended.fallback:
+            raise SimulationError(f"{deck} found no operating point: ngspice fell back to its transient "
+                                  f"operating point ('{FALLBACK}'), which can run for tens of minutes, and was stopped")
+        if ended.timed_out:
+            raise SimulationError(f"{deck} had not finished after {math.ceil(limit)} s of its own CPU time")
+        if ended.signal:
+            raise SimulationError(f"{deck}: ngspice died by signal {signal.Signals(ended.signal).name}")
+        if ended.status:
+            raise SimulationError(f"{deck}: ngspice exited with status {ended.status}")
+        return parse(log, folder, ended.seconds, may_fail)
 
 
 _counted = threading.local()
+# ngspice prints this once gmin and source stepping have failed, and the transient operating point it starts
+# ran for tens of minutes on decks whose dynamic nodes had no state
+FALLBACK = "Transient op started"
+POLL = 0.2
 
 
-def _run_counted(command, folder, stream, limit):
-    """CPU seconds of one child, read from its own resource usage, so parts that run side by side keep theirs apart."""
+@dataclass
+class Ended:
+    seconds: float
+    status: int = 0
+    signal: int = 0
+    timed_out: bool = False
+    fallback: bool = False
+
+
+def _run_counted(command, folder, stream, limit, watch=None):
+    """CPU seconds of one child, read from its own resource usage, so parts that run side by side keep theirs apart.
+
+    The child is stopped past `limit` seconds of its own CPU time, and at once if the log `watch` shows the
+    transient operating point."""
     # The limit is on the child's own CPU time, so a loaded machine that slows every run stops none.
     seconds = max(1, math.ceil(limit))
     process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     # set from here rather than in preexec_fn, which can deadlock a child forked beside other threads
     resource.prlimit(process.pid, resource.RLIMIT_CPU, (seconds, seconds + 5))
-    _, status, usage = os.wait4(process.pid, 0)
+    fallback, read = False, 0
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if watch is not None and not fallback:
+            with open(watch, "rb") as log:
+                log.seek(max(0, read - len(FALLBACK)))
+                fallback = FALLBACK.encode() in log.read()
+                read = log.tell()
+            if fallback:
+                process.kill()
+        time.sleep(POLL)
     # the child is reaped here, so Popen must not wait for it again
     process.returncode = os.waitstatus_to_exitcode(status)
-    if os.WIFSIGNALED(status) and os.WTERMSIG(status) in (signal.SIGXCPU, signal.SIGKILL):
-        return None
     used = usage.ru_utime + usage.ru_stime
     _counted.seconds = getattr(_counted, "seconds", 0.0) + used
-    return used
+    ended = Ended(used)
+    if os.WIFSIGNALED(status):
+        ended.signal = os.WTERMSIG(status)
+        # past the soft limit the kernel sends SIGXCPU, and SIGKILL past the hard one
+        ended.timed_out = not fallback and (ended.signal == signal.SIGXCPU or
+                                            (ended.signal == signal.SIGKILL and used >= seconds))
+    else:
+        ended.status = os.WEXITSTATUS(status)
+    if watch is not None and not fallback:
+        fallback = FALLBACK in Path(watch).read_text(errors="replace")
+    ended.fallback = fallback
+    return ended
 
 
 def cpu_seconds():
