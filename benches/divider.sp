@@ -35,6 +35,9 @@ xprogram vdd_program vss prescaled program3 program2 program1 program0 div_clk p
 xswallow vdd_swallow vss prescaled div_clk swallow mc swallow_counter
 cw_div_clk div_clk vss 15f
 
+* start state of the dynamic nodes, which have no dc solution at ff_cold
+.include $ROOT/benches/initial/divider.sp
+
 * p = 15 and s from swallow_level
 vprogram3 program3 vss {vdd}
 vprogram2 program2 vss {vdd}

@@ -57,6 +57,10 @@ vcode1 code1 vss {vdd * bit1}
 vcode0 code0 vss {vdd * bit0}
 vtune tune vss {tune_lock}
 
+* start state of the dynamic nodes, which have no dc solution at ff_cold
+.include $ROOT/benches/initial/divider.sp
+.include $ROOT/benches/initial/pfd.sp
+
 .control
 set num_threads=1
 * 50 steps a tank cycle

@@ -59,6 +59,10 @@ cload_div div_clk 0 5f
 .ic v(xpll.xfilter.integrator)={tune_start} v(xpll.tank_p)=0.8 v(xpll.tank_n)=0.5
 * with the converter's output free the prescaler's dynamic stages left the operating point without a solution at ff_cold
 .ic v(xpll.vco_clk)=0
+* start state of the dynamic nodes, which have no dc solution at ff_cold
+* the settling run drops the divider's line, since its stand-ins lack those nodes
+.include $ROOT/benches/initial/pll_pfd.sp
+.include $ROOT/benches/initial/pll_divider.sp
 vpreset preset 0 {tune_start}
 vrelease release_control 0 pulse({vdd} 0 {release} 100p 100p 1 2)
 spreset preset xpll.tune release_control 0 preset_switch

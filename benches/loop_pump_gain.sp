@@ -45,6 +45,9 @@ rtune tune_source tune 100
 xc2 tune 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=28.6
 cw_tune tune 0 30f
 
+* start state of the pfd's dynamic nodes, which have no dc solution at ff_cold
+.include $ROOT/benches/initial/pfd.sp
+
 .option method=trap
 .control
 set num_threads=1

@@ -43,6 +43,9 @@ xprogram vdd_counters vss prescaled vdd_counters vdd_counters vdd_counters vdd_c
 xswallow vdd_counters vss prescaled div_clk vss mc_counter swallow_counter
 cw_div_clk div_clk vss 15f
 
+* start state of the dynamic nodes, which have no dc solution at ff_cold
+.include $ROOT/benches/initial/divider.sp
+
 .control
 set num_threads=1
 let step_time = cycle / 50

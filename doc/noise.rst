@@ -97,6 +97,14 @@ node's noise current at 1 GHz, C its capacitance from the held node's admittance
 edge rate at half supply and t_edge the supply over the edge rate. The 24 nodes add in power, and
 each comparison's error is independent of the last.
 
+The edge decks start from a given state of the divider's and the PFD's dynamic nodes, the counters
+just reloaded with tc low and the PFD clear, instead of from an operating point that at ff_cold had no
+solution and at tt came from ngspice's transient fallback (note "Runs at ff_cold stopped in the
+transient operating point"). Run alone at tt on 053a4d0 with and without that state (schematic with
+the extracted prescaler, 2.48 GHz, tank amplitude 0.578 V at 0.603 V common mode, tune 1.1722 V, code
+27), the median edge rate of ``xprescaler.out_drive`` moves by -2.0%, those of ``dnb`` and ``up`` by
+-0.5% and -0.4%, every other node's by less than 0.3%, and the on time by -0.03 ps of 264 ps.
+
 Results
 -------
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy
 import pytest
 
@@ -174,7 +176,7 @@ class PulsedPump:
     def __init__(self, current, offset=-1.4e-15):
         self.current, self.offset, self.decks = current, offset, []
 
-    def run(self, name, text, params, top=True):
+    def run(self, name, text, params, top=True, seconds=None):
         self.decks.append((name, params, top))
         return Charge((self.offset - self.current * float(params["error"])) * 1e15)
 
@@ -207,7 +209,7 @@ class Decks:
         self.simulator = Simulator(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
         self.decks = {}
 
-    def run(self, name, text, params, before=(), minutes=30):
+    def run(self, name, text, params, before=(), seconds=None):
         self.decks[name] = self.simulator.deck(text, params, True, before)
         return Closed()
 
@@ -223,3 +225,32 @@ def test_whole_deck_runs_at_the_tighter_tolerance_and_the_others_at_the_default(
     assert lines[-1] == ".end"
     assert lines.index(".option reltol=0.0001") > lines.index(".endc")
     assert loop.WHOLE_RELTOL < 1e-3
+
+
+def test_stand_ins_leave_out_only_the_divider_start_state(tmp_path, monkeypatch):
+    whole = loop.deck_text()
+    assert loop.DIVIDER_STATE in whole.splitlines()
+    assert ".include $ROOT/benches/initial/pll_pfd.sp" in whole.splitlines()
+    stand_ins = loop.deck_text(stand_ins=True)
+    assert loop.DIVIDER_STATE not in stand_ins
+    assert len(stand_ins.splitlines()) == len(whole.splitlines()) - 1
+    # every node that the divider's start state names is one that the stand-ins lack
+    state = (loop.ROOT / "benches" / "initial" / "pll_divider.sp").read_text()
+    assert all(name.startswith(("xpll.xprescaler.", "xpll.xprogram.", "xpll.xswallow."))
+               for name in re.findall(r"v\(([^)]+)\)", state))
+    deck = tmp_path / "loop.sp"
+    deck.write_text(whole.replace(loop.DIVIDER_STATE, ""))
+    monkeypatch.setattr(loop, "DECK", deck)
+    with pytest.raises(SimulationError, match="lacks the line"):
+        loop.deck_text(stand_ins=True)
+
+
+def test_settling_run_drops_the_divider_state_and_the_check_keeps_it(tmp_path):
+    sim = Decks(tmp_path)
+    start = {"first": 12.66e-9, "clear": False}
+    base = loop.settings(0, 23, 1.01)
+    loop.closed_loop(sim, TYPICAL, base, 1.01, start, 2, "check")
+    loop.closed_loop(sim, TYPICAL, base, 1.01, start, 2, "settle", before=[loop.SETTLING_STAND_INS])
+    assert "initial/pll_divider.sp" in sim.decks["check"]
+    assert "initial/pll_divider.sp" not in sim.decks["settle"]
+    assert "initial/pll_pfd.sp" in sim.decks["settle"]

@@ -14,6 +14,8 @@ from kazan.spice import ROOT, Corner, SimulationError, Simulator, read_table
 DECK = ROOT / "benches" / "loop.sp"
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 SETTLING_STAND_INS = BEHAVIOURAL / "settling" / "oscillator_divider.sp"
+# the start state of the transistor divider, whose nodes the stand-ins lack
+DIVIDER_STATE = ".include $ROOT/benches/initial/pll_divider.sp"
 PUMP_GAIN_DECK = ROOT / "benches" / "loop_pump_gain.sp"
 REFERENCE = 80e6
 PERIOD = 1 / REFERENCE
@@ -54,6 +56,14 @@ GAIN_MARGIN = 0.8
 STAND_IN_DELAY = 10e-12
 SPICE_INIT = "SPICE_USERINIT_DIR"
 
+# CPU limits, about five times each run's cost at its slowest corner, so that a stalled run fails in minutes
+START_SECONDS = 60
+OPEN_LOOP_SECONDS = 180
+SETTLE_START_SECONDS = 60
+SETTLE_SECONDS = 600
+CHECK_SECONDS = 360
+PUMP_GAIN_SECONDS = 90
+
 
 def slope_counts(kvco, tap_step, ratio=CALIBRATION_RATIO):
     """Counts per tap step that an 8192-cycle calibration window sees for this local gain."""
@@ -90,11 +100,22 @@ def dn_set_early(table, corner):
     return bool(early[6] > corner.vdd / 2 and early[5] < corner.vdd / 2)
 
 
+def deck_text(stand_ins=False):
+    """The loop deck, less the divider's start state where the stand-ins replace the divider."""
+    text = DECK.read_text()
+    if not stand_ins:
+        return text
+    lines = text.splitlines()
+    if DIVIDER_STATE not in lines:
+        raise SimulationError(f"{DECK} lacks the line '{DIVIDER_STATE}' that the stand-ins must leave out")
+    return "\n".join(line for line in lines if line != DIVIDER_STATE) + "\n"
+
+
 def start_state(sim, corner, base, tune):
     """First div_clk edge of the whole deck with the reference held low, and whether dn stood up before it."""
     params = base | {"tune_start": f"{tune:.6f}", "ref_delay": "1", "release": "1", "stop": f"{PRESET_SETTLE:g}",
                      "step": f"{STEP:g}", "power_from": "0"}
-    run = sim.run("start", DECK.read_text(), params)
+    run = sim.run("start", deck_text(), params, seconds=START_SECONDS)
     table = run.table("loop.dat")
     _, divided, _ = edges(table, corner)
     if divided.size == 0:
@@ -114,7 +135,7 @@ def open_loop(sim, corner, base, start, tune, name):
                      "stop": f"{stop:.6g}", "step": f"{STEP:g}", "power_from": f"{PRESET_SETTLE:g}"}
     if start["clear"]:
         params["clear_delay"] = f"{CLEAR_AT:g}"
-    run = sim.run(name, DECK.read_text(), params)
+    run = sim.run(name, deck_text(), params, seconds=OPEN_LOOP_SECONDS)
     table = run.table("loop.dat")
     _, divided, tank = edges(table, corner)
     settled = divided[divided >= PRESET_SETTLE]
@@ -223,7 +244,7 @@ def reference_edges(first, stop, phase=PHASE_STEP):
     return delay, start + count * PERIOD
 
 
-def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=STEP, minutes=30, extra=None,
+def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=STEP, seconds=CHECK_SECONDS, extra=None,
                 phase=PHASE_STEP, reltol=None):
     """The loop from the preset with a phase error, held until RELEASE, for that many reference cycles after it."""
     delay, released = reference_edges(start["first"], RELEASE, phase)
@@ -233,10 +254,10 @@ def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=ST
     if start["clear"]:
         params["clear_delay"] = f"{CLEAR_AT:g}"
     params |= extra or {}
-    text = DECK.read_text()
+    text = deck_text(stand_ins=bool(before))
     if reltol is not None:
         text = text.rstrip() + f"\n.option reltol={reltol:g}\n"
-    run = sim.run(name, text, params, before=before, minutes=minutes)
+    run = sim.run(name, text, params, before=before, seconds=seconds)
     if not run.points:
         raise SimulationError(f"{run.log}: ngspice gave no count of time steps")
     return run, run.table("loop.dat"), released
@@ -256,7 +277,7 @@ def settling_run(sim, corner, base, found, parameters, delay):
     # start state and the stand-ins' own delay
     params = base | stand_in | {"tune_start": f"{found['tune']:.6f}", "ref_delay": "1", "release": "1",
                                 "stop": f"{RELEASE:g}", "step": f"{SETTLING_STEP:g}", "power_from": "0"}
-    run = sim.run("settle_start", DECK.read_text(), params, before=before)
+    run = sim.run("settle_start", deck_text(stand_ins=True), params, before=before, seconds=SETTLE_START_SECONDS)
     start_seconds, start_steps = run.seconds, run.points
     table = run.table("loop.dat")
     own = stand_in_latency(table, corner)
@@ -273,7 +294,7 @@ def settling_run(sim, corner, base, found, parameters, delay):
     _, released = reference_edges(start["first"], RELEASE)
     stand_in["tank_from"] = f"{released + (cycles - COUNTED_CYCLES) * PERIOD:.6e}"
     run, table, _ = closed_loop(sim, corner, base, found["tune"], start, cycles, "settle", before, SETTLING_STEP,
-                                extra=stand_in)
+                                seconds=SETTLE_SECONDS, extra=stand_in)
     verdict = settle_verdict(table, corner)
     return {"verdict": verdict, "run": run, "table": table, "cycles": cycles, "seconds": start_seconds + run.seconds,
             "steps": start_steps + run.points, "stand_in_delay": fitted}
@@ -338,7 +359,8 @@ def pump_gain(sim, code, tune):
     charges, seconds, steps = [], 0.0, 0
     for error in PULSE_ERRORS:
         params = {"tune_dc": f"{tune:.6f}", "error": f"{error:.4e}"} | {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
-        run = sim.run(f"pump_gain_{error * 1e12:.0f}ps", PUMP_GAIN_DECK.read_text(), params, top=False)
+        run = sim.run(f"pump_gain_{error * 1e12:.0f}ps", PUMP_GAIN_DECK.read_text(), params, top=False,
+                      seconds=PUMP_GAIN_SECONDS)
         charges.append(run["charge_fc"] * 1e-15)
         seconds, steps = seconds + run.seconds, steps + run.points
     slope = numpy.polyfit(PULSE_ERRORS, charges, 1)[0]
@@ -456,7 +478,7 @@ def whole_settle(folder, minutes=240):
     sim = Simulator(folder, folder / "header.spice", folder / "cells.spice")
     found = saved["preset"]
     base = settings(saved["band"], saved["code"], found["tune"])
-    run, table, _ = closed_loop(sim, corner, base, found["tune"], found, saved["cycles"], "whole", minutes=minutes,
+    run, table, _ = closed_loop(sim, corner, base, found["tune"], found, saved["cycles"], "whole", seconds=minutes * 60,
                                 reltol=WHOLE_RELTOL)
     verdict = settle_verdict(table, corner)
     result = {

@@ -5,3 +5,5 @@ After the preset taps moved to the varactor replica, the loop bench's first whol
 Replacing one block at a time with its behavioural model found the cause in the divider chain. With cml_to_cmos or the prescaler behavioural the operating point converged, and with any other block behavioural it did not. With the tank at rest the converter's output sits near mid-supply, where every stage of the TSPC prescaler conducts at once, and Newton iteration finds no stable state of its dynamic nodes.
 
 The loop deck now holds the converter's output (vco_clk) at 0 V by an .ic, which applies only during the operating point and is released at the first time step. The operating point then converges by true gmin stepping at ff_cold (transient at tune 1.368 V, integrator node at 1.3683 V). A .nodeset on the same node did not help. The start run measures the first divided edge after the release in any case, so the choice of 0 V rather than vdd changes nothing that the bench reads.
+
+After the pump's replica network and the preset's ceiling were added this hold no longer sufficed at ff_cold, since the dividers' last stages and the PFD still float. The deck now also gives every dynamic node of the divider and the PFD a start state (note "Runs at ff_cold stopped in the transient operating point").
