@@ -206,7 +206,7 @@ def isf_run(sim, band, tune, period, step, name="vco_isf"):
     params = {"band": band, "tune": f"{tune:.6g}", "period": f"{period:.6g}", "feed_step": f"{step:.6g}"}
     runs = {}
     for label, kick in (("kicked", KICK), ("unkicked", 0.0)):
-        result = sim.run(f"{name}_{label}", ISF_DECK.read_text(), params=params | {"kick": f"{kick:.6g}"}, top=False)
+        result = sim.run(f"{name}_{label}", ISF_DECK.read_text(), params=params | {"kick": f"{kick:.6g}"}, top=False, seconds=180)
         table = result.table("isf.txt")
         if table.shape[1] != 3:
             raise SimulationError(f"{result.folder / 'isf.txt'} holds {table.shape[1]} columns, not time, difference and tank_p")
@@ -253,7 +253,7 @@ def vco_noise_run(sim, band, tune, common_mode, terms, name="vco_noise"):
     params = {"band": band, "tune": f"{tune:.6g}", "common_mode": f"{common_mode:.6g}"}
     for order, (amplitude, phase) in enumerate(terms, 1):
         params |= {f"harmonic{order}": f"{amplitude:.6g}", f"phase{order}": f"{phase:.6g}"}
-    result = sim.run(name, VCO_NOISE_DECK.read_text(), params=params, top=False)
+    result = sim.run(name, VCO_NOISE_DECK.read_text(), params=params, top=False, seconds=30)
     spectra = {}
     for side in SIDES:
         for step in range(ANGLES):
@@ -342,7 +342,7 @@ def vco_rates(spectra, isf, carrier, offsets, pushing):
 def pump_noise(sim, code, tune, name="pump_noise"):
     """Flicker and thermal density (A^2/Hz) of the pump's current into tune with both sides on."""
     bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
-    result = sim.run(name, PUMP_NOISE_DECK.read_text(), params={"tune_lock": f"{tune:.6g}"} | bits, top=False)
+    result = sim.run(name, PUMP_NOISE_DECK.read_text(), params={"tune_lock": f"{tune:.6g}"} | bits, top=False, seconds=30)
     raw = read_raw(result.folder / "pump_noise.raw")
     devices = device_spectra(raw)
     if not devices:
@@ -410,7 +410,7 @@ def divider_jitter(sim, params, vdd, name="divider"):
     A node's noise current i charges its capacitance C for the time of its edge, so its edge moves by
     sqrt(S_i t_edge / 2) / (C dv/dt), with t_edge = vdd / (dv/dt)."""
     def edges_run(label, given):
-        result = sim.run(f"{name}_{label}", DIVIDER_EDGES_DECK.read_text(), params=given, top=False)
+        result = sim.run(f"{name}_{label}", DIVIDER_EDGES_DECK.read_text(), params=given, top=False, seconds=90)
         table = result.table("edges.txt")
         if table.shape[1] != len(DIVIDER_COLUMNS) + 1:
             raise SimulationError(f"{result.folder / 'edges.txt'} holds {table.shape[1]} columns")
@@ -424,7 +424,7 @@ def divider_jitter(sim, params, vdd, name="divider"):
     time, column = edges_run("edges_locked", params | {"reference_delay": f"{delay:.6g}"})
     on_time = 0.5 * (numpy.median(pulses(time, column["up"], vdd / 2)) + numpy.median(pulses(time, column["dn"], vdd / 2)))
 
-    noise = sim.run(f"{name}_noise", DIVIDER_NOISE_DECK.read_text(), params=params, top=False)
+    noise = sim.run(f"{name}_noise", DIVIDER_NOISE_DECK.read_text(), params=params, top=False, seconds=120)
     nodes = {}
     for index, node in enumerate(HELD):
         spectrum = noise.table(f"noise{index}")

@@ -98,7 +98,7 @@ def fit_admittance(frequency, susceptance):
 def simulate_fixed(sim, band, name=None):
     """Differential inductance and fixed capacitance of the tank at one band, from an AC run without the varactor."""
     check_surroundings(DECK)
-    result = sim.run(name or f"tank_fixed_band{band}", DECK.read_text(), params={"band": band}, top=False)
+    result = sim.run(name or f"tank_fixed_band{band}", DECK.read_text(), params={"band": band}, top=False, seconds=30)
     data = result.table(ADMITTANCE)
     if data.shape[1] != 3 or len(data) != int(result["rows"]):
         raise SimulationError(f"{result.folder / ADMITTANCE} is garbled: expected frequency, conductance, susceptance")
@@ -119,7 +119,7 @@ def simulate_rest(sim, band, frequency, common_mode, amplitude, harmonics=(), na
         params[f"harmonic{order}"] = f"{value:.6g}"
         params[f"phase{order}"] = f"{numpy.degrees(phase):.6g}"
     check_surroundings(REST)
-    result = sim.run(name or f"tank_rest_band{band}", REST.read_text(), params=params, top=False)
+    result = sim.run(name or f"tank_rest_band{band}", REST.read_text(), params=params, top=False, seconds=30)
     data = result.table(DRIVE)
     samples = CYCLES * STEPS
     if data.shape[1] != 5 or len(data) != int(result["rows"]) or len(data) < samples:

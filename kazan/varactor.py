@@ -187,7 +187,7 @@ METHODS = ("small_signal", "step", "fundamental")
 def simulate(sim, width, length, fingers, name="varactor_cv", **sweep):
     """Run the C-V sweep at the simulator's corner and return the device it describes."""
     params = {"w": width, "l": length, "nf": fingers, **sweep}
-    result = sim.run(name, DECK.read_text(), params=params, top=False)
+    result = sim.run(name, DECK.read_text(), params=params, top=False, seconds=30)
     if result["points"] < 1:
         raise SimulationError(f"{result.log}: the sweep wrote no points")
     return Varactor.from_file(Path(result.folder) / SWEEP, width, length, fingers)

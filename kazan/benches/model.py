@@ -86,7 +86,7 @@ def filter_elements(table):
 
 
 def loop_filter(sim, tune, name="loop_filter"):
-    result = sim.run(name, FILTER_DECK.read_text(), params={"tune_dc": f"{tune:.6g}"}, top=False)
+    result = sim.run(name, FILTER_DECK.read_text(), params={"tune_dc": f"{tune:.6g}"}, top=False, seconds=30)
     return filter_elements(result.table("loop_filter.txt"))
 
 
@@ -94,7 +94,7 @@ def pump(sim, code, tune, name):
     """Sink (up) and source (down) current of the pump at a code and tune, and of each bit alone, in A."""
     if code not in range(1, CODES):
         raise SimulationError(f"pump code {code} is out of range")
-    result = sim.run(name, PUMP_DECK.read_text(), params={"tune_dc": f"{tune:.6g}"} | bits(code), top=False)
+    result = sim.run(name, PUMP_DECK.read_text(), params={"tune_dc": f"{tune:.6g}"} | bits(code), top=False, seconds=30)
     names = ["sink_ua", "source_ua"] + [f"{side}_bit{bit}" for side in ("sink", "source") for bit in range(BITS)]
     values = finite({name: result[name] for name in names}, f"pump at code {code}")
     if min(values.values()) <= 0:

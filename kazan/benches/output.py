@@ -85,7 +85,7 @@ def figures(sim, corner, results):
     deck = DECK.read_text()
     swings, capacitances, large, currents, off = [], [], [], [], []
     for index, (amplitude, common_mode) in enumerate(stimuli(results)):
-        result = sim.run(f"output_{index}", deck, top=False, params={
+        result = sim.run(f"output_{index}", deck, top=False, seconds=30, params={
             "amplitude": amplitude, "common_mode": common_mode, "source_resistance": SOURCE_RESISTANCE})
         table = result.table("output_swing.txt")
         if table.shape[1] < 5:

@@ -18,6 +18,8 @@ STEP = 0.2e9
 HIGHEST = 8.0e9
 REFINE_STEPS = 4
 MARGIN = 2.75e9
+# CPU limit of one run, about five times its cost at the slowest corner
+RUN_SECONDS = 30
 
 
 def columns(table, stop):
@@ -57,7 +59,7 @@ def run(sim, corner, frequency, mc):
     name = f"prescaler_mc{mc}_{frequency / 1e6:.0f}mhz"
     params = {"frequency": f"{frequency:.6g}", "mc_level": mc, "amplitude": AMPLITUDE, "common": COMMON,
               "source": SOURCE_RESISTANCE, "settle": f"{SETTLE:.6g}", "periods": PERIODS}
-    result = sim.run(name, DECK.read_text(), params=params, top=False)
+    result = sim.run(name, DECK.read_text(), params=params, top=False, seconds=RUN_SECONDS)
     return result, counts(result.table("prescaler.txt"), frequency, corner.vdd)
 
 
