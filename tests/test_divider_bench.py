@@ -167,7 +167,7 @@ class Divider:
         self.folder, self.top, self.ratio, self.gap, self.periods = Path(folder), top, ratio, gap, periods
         self.names = []
 
-    def run(self, name, text, params=None, top=True):
+    def run(self, name, text, params=None, top=True, seconds=None):
         self.names.append(name)
         frequency, swallow = float(params["frequency"]), int(params["swallow_level"])
         holds = frequency <= self.top and not (self.gap and self.gap[0] <= frequency <= self.gap[1])
@@ -183,10 +183,23 @@ class Divider:
 
 def test_figures_of_a_good_divider(tmp_path, monkeypatch):
     monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
-    found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow), TT, {})
+    bench = Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow)
+    found = divider.figures(bench, TT, {})
     assert "divide_ratio_s0" not in found and "divide_ratio_s1" not in found
-    assert 3.2e9 < found["divider_max_ghz"] * 1e9 <= 3.3e9
+    # the search stops at the bracket's top step, a frequency that was run
+    assert found["divider_max_ghz"] == pytest.approx(2.885)
     assert found["converter_current_ma"] == pytest.approx(0.7)
+    # each swallow count: the run at 2.48 GHz, the margin outright and one step above it
+    assert sorted(bench.names) == sorted(f"divider_s{swallow}_{megahertz}mhz" for swallow in (0, 1)
+                                         for megahertz in (2480, 2750, 2885))
+
+
+def test_divider_failing_at_the_margin_reads_below_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
+    found = divider.figures(Divider(tmp_path, 2.7e9, lambda swallow: 30 + swallow), TT, {})
+    assert found["divider_max_ghz"] == pytest.approx(2.615)
+    found = divider.figures(Divider(tmp_path, 2.85e9, lambda swallow: 30 + swallow), TT, {})
+    assert found["divider_max_ghz"] == pytest.approx(2.75)
 
 
 def test_swallow_that_leaks_one_cycle_fails_at_s0(tmp_path, monkeypatch):
@@ -197,6 +210,10 @@ def test_swallow_that_leaks_one_cycle_fails_at_s0(tmp_path, monkeypatch):
 
 def test_failure_below_the_edge_found_is_caught(tmp_path, monkeypatch):
     monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
+    found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, gap=(2.7e9, 2.8e9)), TT, {})
+    assert found["divider_max_ghz"] == pytest.approx(2.615)
+    # with a wider bracket the steps can pass over a failure at the margin, which its outright run then catches
+    monkeypatch.setattr(divider, "SEARCH_HIGH", 3.3e9)
     found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, gap=(2.7e9, 2.8e9)), TT, {})
     assert found["divider_max_ghz"] == pytest.approx(2.48)
 

@@ -15,13 +15,17 @@ INTERVALS = 4
 SKIPPED = 1
 # every period after the first reload starts from the same state, so two show the count and that it repeats
 RATIO_INTERVALS = 2
-SEARCH_LOW = 2.48e9
-SEARCH_HIGH = 5.5e9
-SEARCH_STEPS = 6
 MARGIN = 2.75e9
+# the bracket is centred on the margin, so that the first step is the outright run at 2.75 GHz and the second
+# tries 2.885 GHz: the figure shows the margin and a little over it, not where the divider fails at a fast corner
+SEARCH_LOW = 2.48e9
+SEARCH_HIGH = 2 * MARGIN - SEARCH_LOW
+SEARCH_STEPS = 2
 SOURCE_RESISTANCE = 210
 WIRE = 8e-15
 INPUT_CYCLES = 20
+# CPU limit of one run, about five times its cost at the slowest corner
+RUN_SECONDS = 100
 
 
 def ratio_expected(swallow):
@@ -133,7 +137,7 @@ def run(sim, corner, frequency, swallow, intervals=INTERVALS):
     params = {"frequency": f"{frequency:.6g}", "swallow_level": swallow, "amplitude": AMPLITUDE,
               "common": COMMON, "source": SOURCE_RESISTANCE, "settle": f"{SETTLE:.6g}",
               "intervals": intervals + SKIPPED}
-    result = sim.run(name, DECK.read_text(), params=params, top=False)
+    result = sim.run(name, DECK.read_text(), params=params, top=False, seconds=RUN_SECONDS)
     table = result.table("divider.txt")
     fast, slow = edges(table, frequency, corner.vdd, stop)
     return result, table, counts(fast, slow)
@@ -168,8 +172,13 @@ def channel(sim, corner, swallow):
         raise SimulationError(f"divider gives {periods.tolist()} at {CHANNEL / 1e9:.2f} GHz "
                               f"with s = {swallow}, so it divides at no frequency of the search")
 
+    tried = {}
+
     def passes(frequency):
-        return divides(run(sim, corner, frequency, swallow)[2], expected)
+        key = round(frequency)
+        if key not in tried:
+            tried[key] = divides(run(sim, corner, frequency, swallow)[2], expected)
+        return tried[key]
 
     # near its edge the divider can fail below a frequency that passed, so the specification's
     # 2.75 GHz margin is also run outright
