@@ -11,7 +11,7 @@ class FakeSimulator:
     def __init__(self, values):
         self.values = values
 
-    def run(self, name, text, params=None, top=True):
+    def run(self, name, text, params=None, top=True, seconds=None):
         return Result({key.lower(): value for key, value in self.values.items()}, folder=".", log=name, seconds=0)
 
 
@@ -58,7 +58,7 @@ class SweepSimulator:
     def __init__(self, folder, rows):
         self.folder, self.rows = folder, numpy.asarray(rows, float)
 
-    def run(self, name, text, params=None, top=True):
+    def run(self, name, text, params=None, top=True, seconds=None):
         numpy.savetxt(self.folder / preset.TAPS, numpy.column_stack([self.rows[:, 0], self.rows]))
         return Result({"rows": float(len(self.rows))}, folder=self.folder, log=name, seconds=0)
 

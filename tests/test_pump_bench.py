@@ -36,7 +36,7 @@ class FakeSimulator:
         self.table = table
         self.calls = []
 
-    def run(self, name, text, params=None, top=True):
+    def run(self, name, text, params=None, top=True, seconds=None):
         self.calls.append(params)
         return FakeResult(self.table)
 

@@ -155,7 +155,7 @@ class Tank:
     def frequency(self, band, tune):
         return 2.58e9 + 0.08e9 * (1 - band) + self.kvco * (tune - 1.2)
 
-    def run(self, name, text, params=None, top=True):
+    def run(self, name, text, params=None, top=True, seconds=None):
         band, tune = params["band"], float(params["tune"])
         self.runs.append((band, tune))
         log = self.folder / f"{name}.log"
@@ -229,7 +229,7 @@ class Logs:
     def __init__(self, log):
         self.log = log
 
-    def run(self, name, text, params=None, top=True):
+    def run(self, name, text, params=None, top=True, seconds=None):
         return parse(self.log, self.log.parent, 0.0)
 
 

@@ -12,7 +12,7 @@ OFF = ["off_pump_na", "off_tap_na", "off_vco_na", "off_cml_na", "off_conv_na"]
 
 
 def figures(sim, corner, results):
-    result = sim.run("bias", DECK.read_text(), top=False)
+    result = sim.run("bias", DECK.read_text(), top=False, seconds=30)
     values = {name: result[name] for name in FIGURES}
     values["bias_off_na"] = max(abs(result[name]) for name in OFF)
     for name, value in values.items():

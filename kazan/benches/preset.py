@@ -58,7 +58,7 @@ class Taps:
 
 
 def taps(sim, name="preset_common"):
-    result = sim.run(name, COMMON_DECK.read_text(), top=False)
+    result = sim.run(name, COMMON_DECK.read_text(), top=False, seconds=30)
     data = result.table(TAPS)
     if data.shape[1] != 6 or len(data) != int(result["rows"]):
         raise SimulationError(f"{result.folder / TAPS} is garbled: expected common mode, three taps and tune")
@@ -72,7 +72,7 @@ def figures(sim, corner, results):
     common_mode = results.get("vco", {}).get("_common_mode")
     if common_mode is None:
         raise SimulationError("preset: the vco part gave no tank common mode")
-    result = sim.run("preset", DECK.read_text(), params={"common": f"{common_mode:.6g}"}, top=False)
+    result = sim.run("preset", DECK.read_text(), params={"common": f"{common_mode:.6g}"}, top=False, seconds=450)
     values = {name: result[name] for name in FIGURES}
     for name, value in values.items():
         if not math.isfinite(value):

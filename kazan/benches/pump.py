@@ -54,7 +54,7 @@ def figures(sim, corner, results):
     lock = results["vco"].get("_lock")
     if lock is not None:
         params["tune_lock"] = f"{lock['tune']:.6g}"
-    result = sim.run("pump_spur", DECK.read_text(), params=params, top=False)
+    result = sim.run("pump_spur", DECK.read_text(), params=params, top=False, seconds=220)
     data = result.table("pump_spur.txt")
     if data.shape[1] < 2:
         raise SimulationError(f"{result.folder / 'pump_spur.txt'} has no tune column")

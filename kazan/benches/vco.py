@@ -26,7 +26,7 @@ def compliance(corner):
 def measure(sim, band, tune, name=None):
     """One VCO run: frequency over 20 cycles after the amplitude has settled."""
     name = name or f"vco_band{band}_tune{tune:.4f}".replace(".", "p")
-    result = sim.run(name, DECK.read_text(), params={"band": band, "tune": f"{tune:.6g}"}, top=False)
+    result = sim.run(name, DECK.read_text(), params={"band": band, "tune": f"{tune:.6g}"}, top=False, seconds=30)
     point = {key: result[key] for key in ("frequency_ghz", "frequency_early_ghz", "amplitude_v",
                                           "amplitude_early_v", "common_mode_v", "current_ma")}
     if not all(math.isfinite(value) for value in point.values()):
@@ -211,7 +211,7 @@ def lock_point(sim, corner, results, frequency=2.48e9):
 
 def off_current(sim):
     """Core current with the bias's mirror drain off, in A."""
-    result = sim.run("vco_off", OFF_DECK.read_text(), top=False)
+    result = sim.run("vco_off", OFF_DECK.read_text(), top=False, seconds=30)
     current = result["vco_off_current_ua"] * 1e-6
     if not math.isfinite(current):
         raise SimulationError(f"{result.log}: the off current is not a number")
