@@ -79,7 +79,8 @@ def main(argv=None):
         corner, sim = Corner.from_environment(), Simulator()
         names, sources = [name for name in arguments.parts.split(",") if name], {}
         if arguments.loop:
-            names = [name for name in names if name in ("vco",)] + ["loop"]
+            # the loop needs the lock band's curve near 2.48 GHz only, so it takes the model bench's short sweep
+            names, sources = ["vco", "loop"], {"vco": MODEL_PARTS["vco"]}
         if arguments.model:
             names, sources = list(MODEL_PARTS), MODEL_PARTS
         results, failures = run_parts(names, sim, corner, sources)
