@@ -1,10 +1,10 @@
 # Static phase error at the window's ends under mismatch
 
-Once the replica loop had a proper margin (note on the replica loop's ringing), every mismatch sample of the bench at the window's ends settled, but two of the ten still read above 30 ps, with 43.9 ps at worst (pump_ends, tt, build/work/pump/ends_a1, schematic). The high tap was the worse one, and its nominal run read -19.4 ps against -5.4 ps at the low tap.
+Once the replica loop had a proper margin (note on the replica loop's ringing), every mismatch sample of the bench at the window's ends settled, but two of the ten still read above 30 ps, with 43.9 ps at worst (pump_ends, tt, schematic, a working run on the design before attempt 2). The high tap was the worse one, and its nominal run read -19.4 ps against -5.4 ps at the low tap.
 
 ## Cause
 
-Sample 2 of that run read 11.9 ps at the low tap and -43.7 ps at the high tap. It was rerun with the mismatch of one part turned off at a time, by giving that part's devices a subcircuit with `mismatch_factor=0`. The devices stay in their order, so the other draws stay the same (build/work/pump/split, schematic).
+Sample 2 of that run read 11.9 ps at the low tap and -43.7 ps at the high tap. It was rerun with the mismatch of one part turned off at a time, by giving that part's devices a subcircuit with `mismatch_factor=0`. The devices stay in their order, so the other draws stay the same (schematic).
 
 | mismatch off in | low tap | high tap |
 |---|---|---|
@@ -25,11 +25,11 @@ The PFD's own mismatch is outside the pump and was left as it is.
 
 ## Attempts
 
-| attempt | change | nominal, tt | worst sample | above 30 ps | run |
-|---|---|---|---|---|---|
-| 1 | nulling resistor and 1 pF Miller capacitor in the replica loop | 19.4 ps | 43.9 ps, sample 2 | 2 of 10 | build/work/pump/ends_a1 |
-| 2 | an always-on device on top of each sink steering stack, the replica at eight units, the dump follower at 80 uA | 20.1 ps | 42.6 ps, sample 3 | 5 of 10 | build/work/pump/ends_a2 |
-| 3 | the follower's output half 6% narrower, centring its offset at the high tap | 8.7 ps | 30.6 ps, sample 3 | 1 of 10 | build/work/pump/ends_a3 |
+| attempt | change | nominal, tt | worst sample | above 30 ps |
+|---|---|---|---|---|
+| 1 | nulling resistor and 1 pF Miller capacitor in the replica loop | 19.4 ps | 43.9 ps, sample 2 | 2 of 10 |
+| 2 | an always-on device on top of each sink steering stack, the replica at eight units, the dump follower at 80 uA | 20.1 ps | 42.6 ps, sample 3 | 5 of 10 |
+| 3 | the follower's output half 6% narrower, centring its offset at the high tap | 8.7 ps | 30.6 ps, sample 3 | 1 of 10 |
 
 All runs are pump_ends at tt on the schematic, with the nominal case and the ten fixed-seed samples of CI. Attempt 2 added devices, so its draws differ from those of attempt 1. Attempt 3 changed one width only, and its samples are the draws of attempt 2.
 
@@ -55,15 +55,17 @@ The row counts the last five cycles' drift too, which stayed under 0.2 ps in att
 
 ## Other rows of the pump with attempt 3
 
-| row | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|
-| static_phase_error_ends, nominal | 8.7 ps | 14.8 ps | 13.2 ps | build/work/pump/ends_a3, ends_a3_corners |
-| static_phase_error, nominal | 4.1 ps | 13.4 ps | 3.6 ps | build/work/pump/pump_a3 |
-| hold_charge | -0.33 fC | 0.037 fC | 0.017 fC | build/work/pump/hold_release_a3 |
-| release_step | 1.92 mV | 1.48 mV | 2.23 mV | build/work/pump/hold_release_a3 |
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| static_phase_error_ends, nominal | 8.7 ps | 14.8 ps | 13.2 ps |
+| static_phase_error, nominal | 4.1 ps | 13.4 ps | 3.6 ps |
+| hold_charge | -0.33 fC | 0.037 fC | 0.017 fC |
+| release_step | 1.92 mV | 1.48 mV | 2.23 mV |
 
 All are schematic runs. Before these changes the same rows read 19.4, 15.4 and 21.1 ps, -3.9, 2.0 and -1.4 ps, 0.17 to 0.20 fC, and 1.69, 1.21 and 2.09 mV. The pump bench at ss_hot rose to 13.4 ps, most likely from the follower's larger offset near 1.0 V, which is not isolated yet. Its overlap is 143, 195 and 108 ps at the three corners. The pump bench's ten mismatch samples and the blocks bench were not run on this design.
 
 ## Open
 
-After three attempts sample 3 reads 30.6 ps against 30 ps, and the row stays on the pending list. The sink node still moves by 4.5 mV (sigma) at the high tap. A cascode below both stacks, with its gate biased under vdd, held the legs' node to within 0.15 mV (sigma) in DC runs, but it lowers the legs' drain voltage and moved the currents at code 40 by -1.5 to -5.7% over the three corners, which would move the loop model's rows. Wider steering switches load the PFD's up and upb drivers, whose balance sets the static phase error.
+The sample table above comes from working runs whose draws were those of attempt 2, taken before the design was committed as 88a3378, and it does not match the samples of CI. In the CI run of 0138b17 the committed design read 30.002 ps in sample 5 and 1.2 to 28.0 ps in the other nine, and the servoed deck of f0be432 reads 30.003 ps in sample 5 and 1.39 to 28 ps in the others. The row stays on the pending list after the three attempts above. The sink node still moves by 4.5 mV (sigma) at the high tap. A cascode below both stacks, with its gate biased under vdd, held the legs' node to within 0.15 mV (sigma) in DC runs, but it lowers the legs' drain voltage and moved the currents at code 40 by -1.5 to -5.7% over the three corners, which would move the loop model's rows. Wider steering switches load the PFD's up and upb drivers, whose balance sets the static phase error.
+
+The hold_charge of -0.33 fC at tt in the table of other rows came from a start state of the PFD that the operating point left at mid-supply, where dn ran for most of each cycle. With the PFD started armed and clear it reads 0.021 fC (note "Hold bench started with dn running").
