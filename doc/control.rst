@@ -357,11 +357,11 @@ Each case prints its checks and its pass or failure. The bench prints ``failures
 failed cases) and, from a separate Icarus run, ``reset_unknown_outputs``. The bring_up case writes the
 register bring-up sequence to ``bring_up.txt`` in the run folder, and the bench prints it.
 
-The results below are from ``signoff sim signoff/pll.toml logic -j 1 --out build/work/model/logic``
-on commit 48cdb22, whose nominal plant gives each band its own taps (1.00 to 1.40 V at tt) and the
-current VCO's curves: ``failures = 0`` of 20 cases and ``reset_unknown_outputs = 0``, with 293 s of
-cocotb run time. The same bench on commit dadd13d, whose plant held one set of taps (0.79 to 1.19 V)
-and the curves of an earlier VCO, also passed every case.
+The results below are from a working run of the bench outside CI on commit 48cdb22, whose nominal
+plant gives each band its own taps (1.00 to 1.40 V at tt) and the current VCO's curves:
+``failures = 0`` of 20 cases and ``reset_unknown_outputs = 0``, with 293 s of cocotb run time. The
+same bench on commit dadd13d, whose plant held one set of taps (0.79 to 1.19 V) and the curves of an
+earlier VCO, also passed every case.
 
 .. list-table::
    :header-rows: 1
@@ -431,6 +431,6 @@ Planted fault
 
 ``tests/faults/lock_sample_rising.patch`` moves the falling copy's first stage to the rising edge of
 ``ref_clk``, so both copies sample at the same instant. The ``[[fault]]`` entry expects the
-``logic_bench`` row to fail. On a copy of commit 276d78c with the patch applied (``signoff sim
-signoff/pll.toml logic -j 1 --out build/work/logic/fault_run``) the bench printed ``failures = 1``: jitter_skew_sweep found
-no lock at skews of 0 and 15 ps and a loss of lock at -15 ps, and the other 18 cases passed.
+``logic_bench`` row to fail. In a working run outside CI on a copy of commit 276d78c with the patch
+applied, the bench printed ``failures = 1``: jitter_skew_sweep found no lock at skews of 0 and 15 ps
+and a loss of lock at -15 ps, and the other 18 cases passed.

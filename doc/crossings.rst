@@ -110,25 +110,23 @@ Benches
 Results
 -------
 
-Each table names its runs. A run folder is ``build/work/crossings/BENCH/spec/BENCH/CROSSING``
-unless the table says otherwise, and the commit is the one checked out when the run began. The runs
-were made on commits dadd13d to aedf4d5, none of which changed a block or the benches' scripts. The
-preset is the one with the window's ceiling (note "Bands too narrow at slow process and -40 C") and
-the pump that of commit 7d30ec2, passed with ``-D`` where the table says so. The PFD is that of
-9cff1f1, with its drivers loaded alike. A dash marks a crossing that the bench did not reach.
+Each table names its runs, all working runs of the configuration, and the commit is the one checked
+out when the run began. The runs were made on commits dadd13d to aedf4d5, none of which changed a
+block or the benches' scripts. The preset is the one with the window's ceiling (note "Bands too
+narrow at slow process and -40 C") and the pump that of commit 7d30ec2, passed with ``-D`` where the
+table says so. The PFD is that of 9cff1f1, with its drivers loaded alike. A dash marks a crossing
+that the bench did not reach.
 
 Bands and lock point
 ~~~~~~~~~~~~~~~~~~~~
 
-``vco`` bench with the preset of commit 166e042 and the pump of 7d30ec2, run folders
-``build/work/crossings/attempt2/vco`` for ``ss_cold`` and ``ss_cold_passives_low`` (commit
-aedf4d5) and ``build/work/crossings/attempt2/vco_rest`` for the others (commit aedf4d5), passed with
-``-D``. The bands, the lock point and the tank do not depend on the preset, and match the runs
-with the earlier preset on commit dadd13d (``build/work/crossings/vco``) at the four crossings where
-those ran through. With the earlier preset the vco part refused every band at both slow and cold
-crossings, with taps of 1.193 to 1.574 V at ``ss_cold`` and 1.329 to 1.625 V at
-``ss_cold_passives_low``. The least slope is the smallest magnitude over the twelve taps of the four
-bands.
+``vco`` bench with the preset of commit 166e042 and the pump of 7d30ec2, passed with ``-D``, on
+commit aedf4d5 in one run for ``ss_cold`` and ``ss_cold_passives_low`` and one for the others. The
+bands, the lock point and the tank do not depend on the preset, and match the runs with the earlier
+preset on commit dadd13d at the four crossings where those ran through. With the earlier preset the
+vco part refused every band at both slow and cold crossings, with taps of 1.193 to 1.574 V at
+``ss_cold`` and 1.329 to 1.625 V at ``ss_cold_passives_low``. The least slope is the smallest
+magnitude over the twelve taps of the four bands.
 
 .. list-table::
    :header-rows: 1
@@ -365,11 +363,10 @@ Divider
      - 0.542, 0.204, 0.355
      - 0.769, 0.224, 0.414
 
-The margin at ``ff_hot_low`` is from run folder
-``build/work/crossings/divider_margin_fast/spec/divider_margin/ff_hot_low``, commit c1e3cd0. Both
-crossings now run the drawn prescaler's extracted netlist, and the margin at ``ss_cold`` fell from
-3.235 GHz with the schematic prescaler to 2.810 GHz, 60 MHz above the row. Division by 3 sets it,
-as at the sign-off corners. At ``ff_hot_low`` every operating point of the divider's decks still
+The margin at ``ff_hot_low`` is from a separate run of the ``divider_margin`` bench, commit c1e3cd0.
+Both crossings now run the drawn prescaler's extracted netlist, and the margin at ``ss_cold`` fell
+from 3.235 GHz with the schematic prescaler to 2.810 GHz, 60 MHz above the row. Division by 3 sets
+it, as at the sign-off corners. At ``ff_hot_low`` every operating point of the divider's decks still
 fails gmin and source stepping and falls back to ngspice's transient operating point (note "Divider
 bench without an operating point at ff, 125 C and 1.71 V"). The margin search there took 2506 s of
 CPU against 355 s at ``ss_cold``, and the ratio runs of both crossings 377 s.
@@ -639,8 +636,8 @@ With the PFD's drivers loaded alike, the ``pump`` bench reads 15.6 ps at ``ff_ho
 and cold crossings from 4.4 and 6.4 ps to 14.9 and 13.1 ps in the ``pump`` bench, still inside the
 row.
 
-The preset's ceiling was checked at the sign-off corners with the same benches and pump (run
-folders ``build/work/crossings/attempt2/BENCH/spec/BENCH/CORNER``). The bench at the window's ends
+The preset's ceiling was checked at the sign-off corners with the same benches and pump (the runs
+of attempt 2 in note "Bands too narrow at slow process and -40 C"). The bench at the window's ends
 reads 18.8, 12.8 and 21.1 ps at tt, ``ss_hot`` and ``ff_cold``, against the worst of 21.08 ps in the
 CI run of 0e98450, and the step at release 1.61, 1.13 and 1.96 mV against 1.967 mV.
 

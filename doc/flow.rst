@@ -106,10 +106,9 @@ for the wire across the block's edge.
 Results
 -------
 
-From the routed layout with the flow's OpenRCX parasitics of commit ee3b6e4, in ``build/flow``, read
-by ``signoff sim signoff/pll.toml flow -j 1 --out build/work/rtl/flow2``. The earlier column is the
-run of commit 3add503 before the arithmetic was split (design note "Setup slack at the slow
-corner").
+From the routed layout with the flow's OpenRCX parasitics of commit ee3b6e4, read by the ``flow``
+bench in a working run outside CI. The earlier column is the run of commit 3add503 before the
+arithmetic was split (design note "Setup slack at the slow corner").
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +178,7 @@ corner").
 The worst setup path at the slow corner runs from ``reg_address`` to ``reg_read_data``, whose 5.0 ns
 input and 4.0 ns output delays leave 3.5 ns of the period. The worst path between registers ends on
 the confirm window's predicted count with 0.82 ns (OpenSTA session on the same layout and parasitics,
-run folder ``build/work/rtl/sta``).
+outside CI).
 
 The core is sized for 30% of the synthesised area, which is larger than in commit 3add503 (83,400
 against about 71,600 um²), mostly from the registers of the split arithmetic (1,169 flip-flops in the

@@ -151,11 +151,11 @@ schematic figures from ``signoff sim signoff/prescaler.toml prescaler --schemati
      - 5.200 GHz
      - 0.88
 
-The ratio is the row's figure, extracted over schematic. The division by 3 sets the figure at
-every corner, since only it uses the path through ``a_bar`` and ``b``, which cross the cell
-between the mirrored flip-flops and carry 7.3 and 6.0 fF of wire. The first drawing, with a
-minimum ``a_bar`` inverter and a lighter last stage in flip-flop b, divided by 3 only to 3.09 GHz at
-ss_hot (``doc/notes/prescaler-divide-by-three-wire.md``). Near 5 GHz at tt the converter's output
+The ratio is the row's figure, extracted over schematic. The division by 3 sets the figure at every
+corner, since only it uses the path through ``a_bar`` and ``b``, which cross the cell between the
+mirrored flip-flops and carry 7.3 and 6.0 fF of wire. The first drawing, with a minimum ``a_bar``
+inverter and a lighter last stage in flip-flop b, divided by 3 only to 3.09 GHz at ss_hot (note
+"Prescaler's division by 3 slowed by its drawn wire"). Near 5 GHz at tt the converter's output
 bottoms out at 0.4 to 0.5 V instead of ground in the schematic runs, so there the drive limits as
 much as the prescaler.
 

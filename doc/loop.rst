@@ -352,10 +352,10 @@ Results at the corners
 ----------------------
 
 Model figures from the blocks bench (``signoff sim signoff/pll.toml blocks --corner X -j 1``), on the
-schematic's block results at that corner, each from one run of the whole bench, on commit 48cdb22 at
-ss_hot and tt and on commit aedf4d5 at ff_cold (run folders ``build/work/model/ss_hot``, ``tt`` and
-``ff_cold``). The two commits differ in the logic's arithmetic and in the model's recalibrated case
-where no band is eligible, which occurs only at ff_cold.
+schematic's block results at that corner, each from one working run of the whole bench outside CI,
+on commit 48cdb22 at ss_hot and tt and on commit aedf4d5 at ff_cold. The two commits differ in the
+logic's arithmetic and in the model's recalibrated case where no band is eligible, which occurs only
+at ff_cold.
 
 .. list-table::
    :header-rows: 1

@@ -8,6 +8,6 @@ Two terms added up. The PFD's up and dn drivers then carried unequal gate loads,
 
 ## Fix
 
-The dummy gate loads of commit 9cff1f1 remove the first term. With them the same bench reads 24.9 ps at the low tap of 0.841 V and 5.3 ps at the high tap of 1.215 V, with 0.25 ps of drift, so the static phase error at the ends is 25.1 ps (pump_ends bench, ff_hot_low, schematic, commit dadd13d with the PFD of 9cff1f1 and the pump of 7d30ec2, run folder build/work/crossings/ends_first/spec/pump_ends/ff_hot_low). The pump is the same in both runs, so the PFD's loads alone moved the figure, and no attempt was needed.
+The dummy gate loads of commit 9cff1f1 remove the first term. With them the same bench reads 24.9 ps at the low tap of 0.841 V and 5.3 ps at the high tap of 1.215 V, with 0.25 ps of drift, so the static phase error at the ends is 25.1 ps (pump_ends bench, ff_hot_low, schematic, commit dadd13d with the PFD of 9cff1f1 and the pump of 7d30ec2). The pump is the same in both runs, so the PFD's loads alone moved the figure, and no attempt was needed.
 
 The spread of about 20 ps between the taps remains. It leaves 4.9 ps to the row at the low tap.

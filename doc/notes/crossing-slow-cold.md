@@ -2,7 +2,7 @@
 
 At the crossing of ss models with -40 C, 1.71 V and high passives the vco part stopped before it printed the bands (vco bench, ss_cold, schematic). Each band's high tap lay at 1.56 to 1.57 V, above the pump's compliance of vdd - 0.2 V (1.51 V), and the part refuses a band whose outer taps leave it. With low passives at the same process, supply and temperature it stopped with taps of 1.33 to 1.63 V (ss_cold_passives_low).
 
-Read back from the same runs past that check, the bands cover 2.175 to 2.540 GHz at ss_cold, with neighbours overlapping by 14.7% of the narrower span against the 30% of the specification. At ss_cold_passives_low they cover 2.419 to 2.787 GHz, so the lowest band no longer reaches 2.38 GHz and 2.40 GHz is out of reach, and neighbours overlap by 8.2% (vco bench, commit dadd13d, run folders build/work/crossings/vco/spec/vco/CROSSING).
+Read back from the same runs past that check, the bands cover 2.175 to 2.540 GHz at ss_cold, with neighbours overlapping by 14.7% of the narrower span against the 30% of the specification. At ss_cold_passives_low they cover 2.419 to 2.787 GHz, so the lowest band no longer reaches 2.38 GHz and 2.40 GHz is out of reach, and neighbours overlap by 8.2% (vco bench, commit dadd13d).
 
 ## Cause
 
@@ -18,8 +18,8 @@ Each attempt adds a ceiling to the tap generator. A second finger, of the replic
 
 | attempt | change | result |
 |---|---|---|
-| 1 | ceiling resistor 376.6 um (88 kOhm, 0.44 V below vdd) | ss_cold accepted, taps 1.090 to 1.502 V, least slope at a tap 133 MHz/V (vco bench, build/work/crossings/attempt1/vco). At ss_cold_passives_low the preset's DC sweep still gave 1.516 V at a common mode of 0.75 V (scratch ngspice run of the preset_common deck with the bench's models and settings), since the second finger's source sits about 18 mV above its diode's once it carries the current. The ss_hot and ff_cold runs were stopped for the second attempt. |
-| 2 | ceiling resistor 398 um (93 kOhm, 0.465 V below vdd) | both slow and cold crossings accepted, taps 1.072 to 1.484 V at ss_cold and 1.073 to 1.494 V at ss_cold_passives_low (vco bench, build/work/crossings/attempt2/vco), with the sign-off corners as below |
+| 1 | ceiling resistor 376.6 um (88 kOhm, 0.44 V below vdd) | ss_cold accepted, taps 1.090 to 1.502 V, least slope at a tap 133 MHz/V (vco bench). At ss_cold_passives_low the preset's DC sweep still gave 1.516 V at a common mode of 0.75 V (scratch ngspice run of the preset_common deck with the bench's models and settings), since the second finger's source sits about 18 mV above its diode's once it carries the current. The ss_hot and ff_cold runs were stopped for the second attempt. |
+| 2 | ceiling resistor 398 um (93 kOhm, 0.465 V below vdd) | both slow and cold crossings accepted, taps 1.072 to 1.484 V at ss_cold and 1.073 to 1.494 V at ss_cold_passives_low (vco bench), with the sign-off corners as below |
 
 With the second attempt the vco bench gives these taps and least slopes over the four bands, against the same runs' curves read at the taps of the unchanged preset (its DC sweep in the same scratch deck).
 

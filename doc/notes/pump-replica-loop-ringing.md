@@ -6,7 +6,7 @@ The bench at the window's ends (pump_ends, tt, schematic) settled in the nominal
 
 The replica loop is a two-stage loop. The amplifier drives bias_p, which carries the gates of every source leg and the replica source, about 2 pF, and the replica source drives the high-impedance replica node. The Miller capacitor of 0.45 pF between the two splits the poles, but with so much capacitance on the first stage's output the second pole sits near the replica source's transconductance over those 2 pF, about 10 MHz, while the unity gain lay at the amplifier's 70 uS over the Miller capacitor.
 
-The loop gain was read with the loop broken at the amplifier's replica input by a series source, the idle pump at code 40, tune held at the corner's taps from the nominal pump_ends runs, and the operating point closed through the source (runs in build/work/pump/ac, schematic, commit 9cff1f1).
+The loop gain was read with the loop broken at the amplifier's replica input by a series source, the idle pump at code 40, tune held at the corner's taps from the nominal pump_ends runs, and the operating point closed through the source (schematic, commit 9cff1f1).
 
 | corner | tap | unity gain | phase margin |
 |---|---|---|---|
@@ -34,6 +34,6 @@ The Miller capacitor is 22 um square, about 1 pF, and a res_high_po resistor of 
 
 At code 63, where every source leg loads bias_p, the margin is 63.7 to 73.8 degrees, and at code 1 80.8 to 91.0 degrees. Ten fixed-seed mismatch draws of the same deck at tt gave 72.0 to 75.1 degrees.
 
-With this fix, every one of the ten samples of the bench at the window's ends settled. The edge moved by at most 0.18 ps over the last five cycles, and the pump netted at most 0.015 fC in the last cycle (pump_ends, tt, build/work/pump/ends_a1, schematic). The samples then read 1.8 to 43.9 ps, and two were above 30 ps. That remaining static error under mismatch is the subject of the note on the static phase error at the window's ends.
+With this fix, every one of the ten samples of the bench at the window's ends settled. The edge moved by at most 0.18 ps over the last five cycles, and the pump netted at most 0.015 fC in the last cycle (pump_ends, tt, schematic, a working run outside CI). The samples then read 1.8 to 43.9 ps, and two were above 30 ps. That remaining static error under mismatch is the subject of the note on the static phase error at the window's ends.
 
-The later changes to the replica branch and the sink steering in that note keep the loop stable. With the replica at eight units the replica source's transconductance doubles, which raises the second pole, and the margin at the taps is 89 to 99 degrees with a gain margin of 16.8 to 20 dB at the three corners (loop-gain runs a2 in build/work/pump/ac). The width change of attempt 3 there lies in the dump follower, outside this loop.
+The later changes to the replica branch and the sink steering in that note keep the loop stable. With the replica at eight units the replica source's transconductance doubles, which raises the second pole, and the margin at the taps is 89 to 99 degrees with a gain margin of 16.8 to 20 dB at the three corners (loop-gain runs on the design of attempt 2 in that note, outside CI). The width change of attempt 3 there lies in the dump follower, outside this loop.

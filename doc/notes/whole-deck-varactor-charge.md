@@ -1,6 +1,6 @@
 # Whole deck at ss_hot held off lock by the solver's tolerance
 
-The whole-deck settling run at ss_hot on commit 0e98450 ended 26.2 ps from the reference against the lock test's 20 ps, while the loop bench's settling run with the stand-in oscillator and divider held 9.6 ps (make loop-settle, schematic, extracted prescaler). A rerun on commit dadd13d, whose blocks are those of 0e98450, gave the same figures to the time step (run build/work/wholedeck/base, 381,758 steps, 1567 s of CPU).
+The whole-deck settling run at ss_hot on commit 0e98450 ended 26.2 ps from the reference against the lock test's 20 ps, while the loop bench's settling run with the stand-in oscillator and divider held 9.6 ps (make loop-settle, schematic, extracted prescaler). A rerun on commit dadd13d, whose blocks are those of 0e98450, gave the same figures to the time step (a working run outside CI, 381,758 steps, 1567 s of CPU).
 
 ## Cause
 
@@ -20,11 +20,11 @@ The whole-deck settling run now sets reltol to 1e-4 (`WHOLE_RELTOL` in the loop 
 | pump bench copy, tank driven, 1 kOhm at the pump | 1e-3 | 25.9 ps | | 3.2 ps over 40 cycles | 287 s |
 | pump bench copy, tank driven | 1e-4 | 12.7 ps | | 3.6 ps over 40 cycles | 297 s |
 | pump bench copy, tank driven | 1e-5 | 8.8 ps | | 3.8 ps over 40 cycles | 309 s |
-| whole deck, build/work/wholedeck/base | 1e-3 | 26.2 ps | 25.7 ps | 0.75 ps | 1567 s |
-| whole deck, build/work/wholedeck/att1 | 1e-4 | 1.15 ps | -0.43 ps | 0.66 ps | 1442 s |
-| whole deck, build/work/wholedeck/att2 | 1e-5 | 30.3 ps | -23.2 ps | 6.59 ps | 3417 s |
+| whole deck | 1e-3 | 26.2 ps | 25.7 ps | 0.75 ps | 1567 s |
+| whole deck | 1e-4 | 1.15 ps | -0.43 ps | 0.66 ps | 1442 s |
+| whole deck | 1e-5 | 30.3 ps | -23.2 ps | 6.59 ps | 3417 s |
 
-The pump bench copies are 1.5 us closed-loop runs at ss_hot with a phase-domain oscillator (build/work/wholedeck/probe/ripple, schematic), and those with the driven tank were still moving at their end, so their last figure is not their final one. Both whole-deck runs are make loop-settle at ss_hot from the same loop bench run and preset (1.00985 V, code 23), with the extracted prescaler and the other blocks' schematics. At 1e-4 the deck locks, passing -20 ps near 0.7 us and creeping back to 0.1 ps at 3 us.
+The pump bench copies are 1.5 us closed-loop runs at ss_hot with a phase-domain oscillator (schematic, working runs outside CI), and those with the driven tank were still moving at their end, so their last figure is not their final one. Both whole-deck runs are make loop-settle at ss_hot from the same loop bench run and preset (1.00985 V, code 23), with the extracted prescaler and the other blocks' schematics. At 1e-4 the deck locks, passing -20 ps near 0.7 us and creeping back to 0.1 ps at 3 us.
 
 At 1e-5 the step control, not the 8 ps limit, sets the time step (961,986 steps against 384,040 at 1e-4, a median of 4.3 ps against 8 ps). The trapezoidal rule lengthens the tank's period by about (2 pi f h)^2 / 12, 0.13% at 8 ps, so the deck runs about 0.09% faster at 1e-5 than at the preset's tolerance. Its tune settled at 1.0173 V against 1.0100 V, 2.2 MHz off the preset at -300 MHz/V, and the phase error swung to -200 ps and was still closing at 3 us. That run does not test the lock, since its preset would have to be found at the same tolerance. At 1e-4 the steps and the tune of 1.0101 V match the default's, so the preset holds. The held-tune test at an 8 ps step still left 15 to 20 nA at 1e-5 and 1e-6, so the whole deck's figure at 1e-4 carries a few picoseconds of numerical error, and it sits 10 ps below the pump bench copy's 9.6 ps for a reason not isolated.
 
