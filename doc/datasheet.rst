@@ -22,10 +22,10 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices. The 
 in Magic and the benches of the loop simulate its extracted netlist. The coil is a pi model of ideal
 elements. Figures below name their run and say whether they come from the loop model, from
 transistor simulation of the schematics with estimated wire loads, from the extracted layout, or
-from logic simulation. Unless a section says otherwise, the run is the CI run of
-``signoff run signoff/pll.toml`` on commit 0e98450, whose run folder is copied to
-``build/runs/ci_0e98450_pll``, and the CI run of ``signoff/prescaler.toml`` on the same commit
-(``build/runs/ci_0e98450_prescaler``). The corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V,
+from logic simulation. Unless a section says otherwise, the run is the CI run of ``.ci/run`` on a
+fresh clone of commit 73e4ec7 with an empty HOME on two cores, whose ``make check`` ran
+``signoff run`` on ``signoff/pll.toml`` and ``signoff/prescaler.toml`` and left their run folders in
+``build/signoff/pll`` and ``build/signoff/prescaler``. The corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V,
 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low resistors and
 capacitors).
 
@@ -172,8 +172,8 @@ added. A cold start takes 101 072 reference cycles (1.263 ms) to the end of its 
 accesses and waits of the bring_up case of the logic bench, which locks at N = 31, reads the band,
 its pump code and its tap counts, and changes the channel to N = 30. The case runs ``pll_ctrl`` in
 Icarus around the cycle-stepped plant at the nominal tt parameters (logic simulation). Its run is
-``signoff sim signoff/pll.toml logic -j 1 --out build/work/datasheet/logic``, and the table is made
-from ``bring_up.txt`` in that run folder. A poll of STATUS that read one value several times is
+the logic bench of the CI run, and the table is made from ``bring_up.txt`` in its run folder
+``build/signoff/pll/spec/logic/tt``. A poll of STATUS that read one value several times is
 folded into one row.
 
 .. include:: datasheet/bring_up.rst
@@ -186,19 +186,19 @@ the blocks bench (schematic with estimated wire loads). The lines are the three 
 varactor model from the C-V sweeps of the same run (model). The solid line takes the fundamental of
 the varactor's charge current over a tank cycle with the tank's harmonics, the dashed line the step
 approximation and the dotted line the small-signal average. The bars mark the preset taps. Each
-figure comes from ``tuning.pickle`` in ``build/runs/ci_0e98450_pll/spec/blocks/<corner>``.
+figure comes from ``tuning.pickle`` in ``build/signoff/pll/spec/blocks/<corner>`` of the CI run.
 
 .. figure:: datasheet/tuning_tt.png
 
-   Tuning curves at tt, blocks bench, CI run of 0e98450.
+   Tuning curves at tt, blocks bench, CI run of 73e4ec7.
 
 .. figure:: datasheet/tuning_ss_hot.png
 
-   Tuning curves at ss_hot, blocks bench, CI run of 0e98450.
+   Tuning curves at ss_hot, blocks bench, CI run of 73e4ec7.
 
 .. figure:: datasheet/tuning_ff_cold.png
 
-   Tuning curves at ff_cold, blocks bench, CI run of 0e98450.
+   Tuning curves at ff_cold, blocks bench, CI run of 73e4ec7.
 
 Kvco is the slope of the simulated curve at each tap (VCO part of the blocks bench, schematic). The
 slope of the fundamental prediction at the same tap is in brackets (model).
@@ -221,37 +221,41 @@ Lock transient
 --------------
 
 The lock plots come from the whole transistor deck run from the preset to settling at each corner
-(``make loop-settle CORNER=<corner>``, schematic), made on commit b4e2c5b and drawn by
-``make lock-plots``. They give the cycle mean of ``tune`` and the up and dn pulse widths at half
-supply. Those runs hold the PFD before its up and dn drivers were loaded alike and the prescaler's
-schematic before its layout, and were not repeated after either change.
+(``make loop-settle CORNER=<corner>``, schematic with the extracted prescaler), at tt and ss_hot on
+commit a92a73e and at ff_cold on commit 0e98450, and are drawn by ``make lock-plots``. They give the
+cycle mean of ``tune`` and the up and dn pulse widths at half supply. The runs were not repeated
+after the dividers and the PFD got their initial state, nor after the pump benches' rework. In the
+CI run the loop bench's two-run form locked at every corner.
 
 .. figure:: lock_tt.png
 
-   Lock transient at tt, whole transistor deck (schematic), ``make loop-settle`` on commit b4e2c5b.
+   Lock transient at tt, whole transistor deck (schematic), ``make loop-settle`` on commit a92a73e.
 
 .. figure:: lock_ss_hot.png
 
-   Lock transient at ss_hot, the same run form.
+   Lock transient at ss_hot, the same run form on commit a92a73e.
 
 .. figure:: lock_ff_cold.png
 
-   Lock transient at ff_cold, the same run form.
+   Lock transient at ff_cold, the same run form on commit 0e98450.
 
 Phase noise and jitter
 ----------------------
 
 The jitter is an estimate from simulated sensitivities and device noise. The noise part of the
 blocks bench takes the oscillator's impulse sensitivity and the devices' noise from ``.noise`` runs
-of the schematic, and the model shapes each source by its loop transfer (Jitter estimate, section Sources). The plot
-is drawn by ``make phase-noise-plot`` from the blocks bench at ss_hot through the noise part, run
-folder ``build/work/noise/ss_hot``. The table is from the CI run at each corner, at the 2.48 GHz
-channel.
+of the schematic, and the model shapes each source by its loop transfer (Jitter estimate, section Sources).
+The oscillator's pushing is read across a step of its feed current within one run, and carries the
+flicker of the feed and of the bias into the estimate as its own line. The plot is drawn by
+``make phase-noise-plot`` from the blocks bench of the CI run at ss_hot, at its worse channel
+(2.40 GHz). The table gives every corner and channel of the same run, with the budget of each
+source from the architecture. The feed and bias line is over its budget at every corner, and sets
+the miss of the jitter row at ss_hot and 2.40 GHz, because the feed mirror's gate has no filter yet.
 
 .. figure:: phase_noise.png
 
-   Phase noise by source at ss_hot, an estimate from simulated sensitivities and device noise,
-   blocks bench run in ``build/work/noise/ss_hot``.
+   Phase noise by source at ss_hot and 2.40 GHz, an estimate from simulated sensitivities and device
+   noise, blocks bench of the CI run of 73e4ec7.
 
 .. include:: datasheet/jitter.rst
 
@@ -264,8 +268,10 @@ preset tap, the ends of the lock window. The mismatch samples are fixed-seed (sc
 
 .. include:: datasheet/static_phase_error.rst
 
-The mismatch samples at the ends of the lock window miss the 30 ps limit, because the pump's replica
-amplifier rings in most of them. The row stays open with its best figure.
+The pump benches servo the divided edge to the pump's charge balance and print a figure only once
+the edge has settled. One of the ten mismatch samples at the ends of the lock window misses the
+30 ps limit (30.003 ps, sample 5, at the low tap). The miss comes from the dump follower's offset
+and the PFD's smallest drivers, and the row stays open with its best figure.
 
 Reference spur
 --------------
@@ -300,9 +306,9 @@ Results
 -------
 
 Each row gives the worst figure of tt, ss_hot and ff_cold, or of the mismatch samples where the row
-has them. A row marked pending is on the project's list of open items with its best figure and
-reason. Where the signoff run recorded no figure, the table takes the figure that the bench printed
-at the corners where it printed one.
+has them. Each verdict and figure is the one that signoff's report of the CI run gives. A row marked
+pending is on the project's list of open items with its best figure and reason. A row that a bench
+left without a figure at a corner reads as not measured, as signoff judged it.
 
 .. include:: datasheet/results.rst
 
@@ -311,8 +317,8 @@ Repeating a run
 
 A run needs the tools and the model library below. ``make versions`` prints them and writes
 ``doc/datasheet/versions.txt``. ``make datasheet`` writes the tables and tuning plots under
-``doc/datasheet/`` from the run folders named above, with
-``python -m kazan.datasheet --runs build/runs/ci_0e98450_pll --prescaler build/runs/ci_0e98450_prescaler --out doc/datasheet``.
+``doc/datasheet/`` from the run folders that ``make check`` leaves, with
+``python -m kazan.datasheet --runs build/signoff/pll --prescaler build/signoff/prescaler --logic build/signoff/pll/spec/logic/tt --out doc/datasheet``.
 
 .. include:: datasheet/versions.txt
    :literal:

@@ -41,9 +41,24 @@ SOURCES = {
 BLOCK_CURRENTS = [("vco", "oscillator core"), ("output", "CML output buffer"), ("converter", "CML to CMOS converter"),
                   ("prescaler", "prescaler (extracted layout)"), ("counter", "program and swallow counters")]
 
-JITTER_SOURCES = [("jitter_vco_ps", "oscillator"), ("jitter_pump_ps", "pump and bias"),
-                  ("jitter_resistor_ps", "filter resistor"), ("jitter_divider_ps", "divider and PFD"),
-                  ("jitter_2g48_ps", "total at 2.48 GHz"), ("jitter_2g40_ps", "total at 2.40 GHz")]
+# the noise part names the 2.48 GHz sources without a prefix and both totals and pushings by their channel
+JITTER_CHANNELS = {"2.40 GHz": {"prefix": "2g40_", "tag": "2g40"}, "2.48 GHz": {"prefix": "", "tag": "2g48"}}
+VCO_DEVICES = ["core", "tank", "feed", "bias", "varactor", "loads"]
+
+
+def rss(read, names):
+    return math.sqrt(sum(read(name) ** 2 for name in names))
+
+
+JITTER_ROWS = [
+    ("oscillator devices", "0.3", lambda read: f"{rss(read, [f'jitter_{{prefix}}vco_{part}_ps' for part in VCO_DEVICES]):.3g}"),
+    ("feed and bias flicker through the pushing", "0.2", lambda read: f"{read('jitter_{prefix}vco_pushing_ps'):.3g}"),
+    ("pump and bias", "0.6", lambda read: f"{read('jitter_{prefix}pump_ps'):.3g}"),
+    ("filter resistor", "0.35", lambda read: f"{read('jitter_{prefix}resistor_ps'):.3g}"),
+    ("divider and PFD", "0.3", lambda read: f"{read('jitter_{prefix}divider_ps'):.3g}"),
+    ("total", "1.5", lambda read: f"{read('jitter_{tag}_ps'):.3g}"),
+    ("pushing (MHz/mA)", "", lambda read: f"{read('vco_pushing_{tag}_mhz_per_ma'):+.3g}"),
+]
 
 STATES = {0: "IDLE", 1: "BIAS", 2: "CAL_SETTLE", 3: "CAL_COUNT", 4: "PLAN", 5: "HOLD_SETTLE", 6: "CONFIRM",
           7: "RELEASE", 8: "TRACK", 9: "FAILED", 10: "STEP_CODE"}
@@ -282,19 +297,20 @@ def jitter_table(runs):
         saved[corner] = read_json(path)
         if "figures" not in saved[corner]:
             raise DatasheetError(f"{path} holds no figures")
+    columns = [(corner, channel) for corner in CORNERS for channel in JITTER_CHANNELS]
     rows = []
-    for name, label in JITTER_SOURCES + [("vco_phase_noise_1mhz_dbc", "oscillator phase noise at 1 MHz (dBc/Hz)")]:
-        row = [label]
-        for corner in CORNERS:
+    for label, budget, value in JITTER_ROWS:
+        row = [label, budget]
+        for corner, channel in columns:
             figures = saved[corner]["figures"]
-            row.append(f"{need(figures, name, f'phase_noise.json at {corner}'):.3g}" if name.startswith("jitter")
-                       else f"{need(figures, name, f'phase_noise.json at {corner}'):.1f}")
+            row.append(value(lambda name: need(figures, name.format(**JITTER_CHANNELS[channel]),
+                                               f"phase_noise.json at {corner}")))
         rows.append(row)
-    channels = {saved[corner]["carrier"] for corner in CORNERS}
-    carrier = ", ".join(f"{value / 1e9:.2f} GHz" for value in sorted(channels))
-    text += list_table(f"Integrated jitter in ps rms, 10 kHz to 40 MHz at {carrier}, an estimate from simulated "
-                       "sensitivities and device noise (noise part of the blocks bench, schematic shaped by the model)",
-                       ["source"] + CORNERS, rows, [40, 20, 20, 20])
+    text += list_table("Integrated jitter in ps rms from 10 kHz to 40 MHz by source, at each corner and channel, an "
+                       "estimate from simulated sensitivities and device noise (noise part of the blocks bench, "
+                       "schematic shaped by the model)",
+                       ["source", "budget"] + [f"{corner}, {channel}" for corner, channel in columns], rows,
+                       [22, 8] + [70 // len(columns)] * len(columns))
     return text
 
 

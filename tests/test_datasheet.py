@@ -1,3 +1,6 @@
+import json
+import math
+import re
 from pathlib import Path
 
 import pytest
@@ -197,3 +200,38 @@ def test_every_row_of_the_configurations_has_a_source():
     specs, _ = datasheet.load_specs("signoff/pll.toml")
     prescaler, _ = datasheet.load_specs("signoff/prescaler.toml")
     assert [spec["name"] for spec in specs + prescaler if spec["name"] not in datasheet.SOURCES] == []
+
+
+def noise_runs(folder, drop=None):
+    names = ["jitter_{prefix}pump_ps", "jitter_{prefix}resistor_ps", "jitter_{prefix}divider_ps",
+             "jitter_{prefix}vco_pushing_ps"] + [f"jitter_{{prefix}}vco_{part}_ps" for part in datasheet.VCO_DEVICES]
+    for number, corner in enumerate(datasheet.CORNERS):
+        figures = {}
+        for channel in datasheet.JITTER_CHANNELS.values():
+            figures |= {name.format(**channel): 0.1 * (number + 1) for name in names}
+            figures[f"jitter_{channel['tag']}_ps"] = 1.0 + number + (0.5 if channel["tag"] == "2g40" else 0.0)
+            figures[f"vco_pushing_{channel['tag']}_mhz_per_ma"] = -2.0 * (number + 1)
+        figures.pop(drop, None)
+        path = folder / "spec" / "blocks" / corner / "phase_noise.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps({"figures": figures}))
+    return folder
+
+
+def table_rows(text):
+    """Cells of each row of a generated list-table, the header included."""
+    return [[cell.strip() for cell in re.split(r"\n     -(?: |(?=\n)|$)", row)] for row in text.split("\n   * - ")[1:]]
+
+
+def test_jitter_table_gives_every_corner_and_channel_with_the_pushing(tmp_path):
+    rows = {row[0]: row[1:] for row in table_rows(datasheet.jitter_table(noise_runs(tmp_path)))}
+    assert rows["source"][1:] == [f"{corner}, {channel}" for corner in datasheet.CORNERS
+                                  for channel in ("2.40 GHz", "2.48 GHz")]
+    assert rows["total"] == ["1.5", "1.5", "1", "2.5", "2", "3.5", "3"]
+    assert rows["oscillator devices"][1] == f"{0.1 * math.sqrt(len(datasheet.VCO_DEVICES)):.3g}"
+    assert rows["pushing (MHz/mA)"][1:] == ["-2", "-2", "-4", "-4", "-6", "-6"]
+
+
+def test_jitter_table_without_a_channel_s_pushing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.jitter_table(noise_runs(tmp_path, drop="jitter_2g40_vco_pushing_ps"))
