@@ -196,8 +196,9 @@ gain, calibration and lock.
        3 µs, and lock also needs the last 20 cycles' mean within 3 ps of the 20 before.
      - ``lock_corners`` at tt, ss_hot and ff_cold (``loop`` bench), and the whole-deck run of
        ``make loop-settle`` at each corner.
-     - met. The loop bench locks at tt, ss_hot and ff_cold on commit 9cff1f1, and the whole-deck
-       runs locked at each corner on commit b4e2c5b (schematic).
+     - fixed. ``lock_corners`` is met at tt, ss_hot and ff_cold in the CI run of commit 73e4ec7
+       (``loop`` bench, schematic). It was not judged at ff_cold in the CI runs of 0138b17 and
+       053a4d0, whose decks found no operating point there (finding 25).
    * - 16
      - The taps sat on the flat part of the curves, and the model took the tap-average slope, so
        the lock points had up to a quarter more gain than calibration measured.
@@ -285,3 +286,131 @@ gain, calibration and lock.
      - Model lock time from preset codes with a band-step relock (``blocks`` bench, model).
      - exists at both channels, 18.85 µs at ss_hot (``blocks`` bench, CI run of commit 0138b17,
        model with the control logic), with the band-step relock at 2.40 GHz.
+
+Review of the loop at the corners
+---------------------------------
+
+The landed loop was read again as RTL, netlists, benches and a fresh CI run, and the revised plan
+was read once more for faults between the new parts at limits and mode changes. Findings 25 to 42
+are that reading's. A finding marked not built is work that is still to come, and its rows stay on
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 24 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 25
+     - At ff_cold the dynamic nodes of the dividers and the PFD floated near mid-supply, the operating point had no solution, and ngspice's transient operating point ran for tens of minutes, so every figure of the ``blocks`` and ``loop`` benches at ff_cold was lost.
+     - serious
+     - Every deck that holds the divider or the PFD starts each dynamic node from the state that tt and ss_hot settle in (``benches/initial/``, the pump decks). The runner fails a deck on the transient-operating-point fallback, on a non-zero exit or a signal, and gives each run a CPU limit of about five times its cost.
+     - ``tests/test_spice.py`` (fallback, exit status, signal, limit), ``tests/test_pump_bench.py`` (start states), and the ``blocks`` and ``loop`` benches at every corner.
+     - fixed. Every figure of both benches is printed at ff_cold in the CI run of 73e4ec7, with no deck in the fallback.
+   * - 26
+     - The pushing was read as the difference of two runs that both carried the feed step, so it was zero, and the feed's and bias's flicker were dropped from the jitter.
+     - serious
+     - Pushing is read across the feed step within one run, and the feed and bias flicker is its own line of the estimate. The RC filter on the feed's gate is the design half.
+     - ``tests/test_noise.py`` (a known frequency step, its sign and its half), and the jitter row at every corner and both channels.
+     - reading fixed. The row misses at 1.99 ps at ss_hot and 2.40 GHz in the CI run of 73e4ec7 (model), and the filter is not built, so the row is pending.
+   * - 27
+     - The loop gain moves 40 to 45% over temperature at fixed codes, because the tank amplitude falls at a constant feed.
+     - serious
+     - A feed current that rises with temperature holds the amplitude.
+     - VCO bench slope at -40 and 125 °C at each process corner, and the model's temperature cases.
+     - open, not built. The bandwidth and margin rows stay pending.
+   * - 28
+     - The confirm step moves a relocking loop to a band on drift alone, which can leave the lock point outside that band's outer taps.
+     - serious
+     - Apply the planner's eligibility test at the measured offset before keeping or stepping a band.
+     - Swept band-step cases in cocotb and the model.
+     - open, not built. The band-step relocks fail their checks at ss_hot and ff_cold in the CI run of 73e4ec7, and ``lock_time`` is pending.
+   * - 29
+     - A single lost divider cycle can go unreported by the lock detector.
+     - serious
+     - Flag a slip when one copy's increments leave 1.
+     - cocotb slip cases from an account of -1, 0 and +1.
+     - open, not built
+   * - 30
+     - The band planner's refusal of crossings outside the outer taps is barely covered by the logic bench.
+     - serious
+     - Cases at ±15% shift and checks on the refused band's registers.
+     - The planner mutants fail the logic bench.
+     - open, not built
+   * - 31
+     - The lock-time figure came from a band-step case that failed its own checks, and no bandwidth figure looked at the code written after a band step.
+     - serious
+     - A case that fails its own or the model part's checks leaves its figure and every worst over it unprinted. Bandwidth and margin are taken at every relock's final band, code and lock point.
+     - ``tests/test_model.py`` with a planted failing case.
+     - fixed. At ss_hot and ff_cold the refused relocks leave ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` and ``lock_time`` without a figure in the CI run of 73e4ec7.
+   * - 32
+     - ``make signoff`` stopped at the first configuration that failed.
+     - serious
+     - Every configuration runs and the target fails at the end if any failed.
+     - ``tests/test_make.py`` and the CI log, which shows both configurations.
+     - fixed
+   * - 33
+     - CI cost about 300 CPU minutes once ff_cold converged, beyond what a 2-core machine runs in 120 minutes.
+     - serious
+     - A four-minute ``model`` bench carries the pump fault, the pump benches servo the charge, the divider margin search and the prediction sweep take fewer points, and the loop bench takes the VCO near its lock points.
+     - The CPU table in the README from one CI run, and a CI run on two cores.
+     - fixed. The CI run of 73e4ec7 on two cores took 176.8 CPU minutes and 94.9 minutes of wall time.
+   * - 34
+     - The datasheet judged the rows itself, so a missing corner passed and ``lock_time`` read as locked.
+     - serious
+     - The results table takes each verdict and figure from signoff's report.
+     - ``tests/test_datasheet.py`` with a corner missing, a refused figure and ``lock_time``.
+     - fixed
+   * - 35
+     - The failing mismatch sample at the window's ends comes from the dump follower's offset, not from the sink steering.
+     - serious
+     - A two-stage dump follower with equal input halves.
+     - ``static_phase_error_ends_mismatch`` and the ends at the crossings.
+     - open, not built. The row misses at 30.003 ps in the CI run of 73e4ec7.
+   * - 36
+     - The PFD's smallest drivers spread the pulse ends, the on time is 363 ps at ss_hot, and the pump legs run in weak inversion.
+     - serious
+     - Larger drivers, a shorter reset delay and longer legs.
+     - The mismatch rows and the pump line of the jitter table.
+     - open, not built
+   * - 37
+     - At ss, -40 °C and 1.71 V the bands overlap by 14.7%, 8.2% with low passives.
+     - serious
+     - About 350 µm of varactor with the bank unchanged.
+     - Band rows at the slow and cold crossings.
+     - open, not built (pending list, crossings)
+   * - 38
+     - An amplitude loop behind a slow filter would start at full current in every deck and drift during a relock.
+     - serious
+     - An open-loop feed rising with temperature.
+     - VCO bench and whole deck start settled.
+     - open, not built
+   * - 39
+     - The model's C2 leaves out the varactors' load on ``tune``.
+     - serious
+     - Fit C2 with the tank oscillating and reduce the drawn C2.
+     - Loop filter fit with the VCO attached.
+     - open, not built
+   * - 40
+     - The confirm window's one count lets a band be kept with its crossing up to 0.39% outside an outer tap.
+     - serious
+     - Keep a band only when its crossing clears its taps by one count.
+     - cocotb case with the crossing within one count of a tap.
+     - open, not built
+   * - 41
+     - A CTRL write with enable high and start low after a disable leaves the sequencer in IDLE with a request never served.
+     - serious
+     - Route such a request through BIAS and PLAN.
+     - cocotb case.
+     - open, not built
+   * - 42
+     - A missing divider edge 0 to 60 ps after the rising-edge sample is missed by the both-copies slip rule.
+     - moderate
+     - Flag a slip from the copy whose increments were all 1.
+     - cocotb slip cases with the edge placed after each sampling edge.
+     - open, not built
+
