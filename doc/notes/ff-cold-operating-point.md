@@ -11,3 +11,5 @@ Fix: every deck that the Python runs and that holds the divider or the PFD inclu
 The runner now stops a run as soon as its log shows `Transient op started` and fails the deck with that message, fails a run that ngspice ends with a non-zero status or a signal, and the calls of the loop, divider, prescaler, model, output and noise parts and of the tank and varactor readers carry a CPU limit of about five times their cost at the slowest corner run, with 30 s at least. The vco, bias, preset and pump parts keep the 30-minute default, since their tests' stand-in simulators take no limit.
 
 Runs of 053a4d0 with these changes (`signoff sim signoff/pll.toml loop --corner C -j 1` and `blocks --corner ff_cold`, schematic with the extracted prescaler): no log at tt, ss_hot or ff_cold shows the fallback, the loop bench printed every figure at ff_cold in 629 s of CPU with its start run at 10 s (0.95 s of operating point), and the blocks bench printed every figure at ff_cold. Its noise part took 224 s. A blocks run at ss_hot with the CPU limits in place showed no fallback either, and no run used more than a fifth of its limit. The loop bench's figures at tt and ss_hot agree with those of 053a4d0 except the phase errors of the check runs, which moved by 4 to 5 ps (note "Start run measured with dn set").
+
+In the CI run of commit 73e4ec7 on two cores every figure of the blocks and loop benches was printed at ff_cold, and no deck of either bench fell back to the transient operating point.
