@@ -466,14 +466,19 @@ def spice_init(folder, saved):
     return str(Path(given).resolve())
 
 
-def whole_settle(folder, minutes=240):
-    """The whole transistor deck from the preset with a phase error until the slow model has locked."""
+def saved_run(folder):
+    """The run folder, the loop bench's saved state in it and its corner."""
     folder = Path(folder)
     source = folder / "loop.json"
     if not source.exists():
         raise SimulationError(f"{source} was not written: run the loop bench at this corner first")
     saved = json.loads(source.read_text())
-    corner = Corner(**saved["corner"])
+    return folder, saved, Corner(**saved["corner"])
+
+
+def whole_settle(folder, minutes=240):
+    """The whole transistor deck from the preset with a phase error until the slow model has locked."""
+    folder, saved, corner = saved_run(folder)
     os.environ[SPICE_INIT] = spice_init(folder, saved)
     sim = Simulator(folder, folder / "header.spice", folder / "cells.spice")
     found = saved["preset"]
@@ -562,12 +567,7 @@ def plot_bench(folder, path):
 
     from kazan.loop import Loop, Parameters
 
-    folder = Path(folder)
-    source = folder / "loop.json"
-    if not source.exists():
-        raise SimulationError(f"{source} was not written: run the loop bench at this corner first")
-    saved = json.loads(source.read_text())
-    corner = Corner(**saved["corner"])
+    folder, saved, corner = saved_run(folder)
     settle = read_table(folder / "settle" / "loop.dat")
     reference, divided, _ = edges(settle, corner)
     reference = reference[(reference > RELEASE) & (reference <= divided[-1])]
