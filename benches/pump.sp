@@ -50,8 +50,7 @@ xvaractor tank tank tune vdd varactor
 
 * the pfd armed and clear, the state in which tt and ss_hot rest between edges
 * without it the operating point balances each flip-flop's keeper at mid-supply, and the first edges then dump about 9 fC onto tune
-.ic v(xpfd.up_arm) = {vdd} v(xpfd.up_eval) = {vdd} v(xpfd.up_state) = 0
-.ic v(xpfd.dn_arm) = {vdd} v(xpfd.dn_eval) = {vdd} v(xpfd.dn_state) = 0
+.include $ROOT/benches/initial/pfd.sp
 .ic v(tune) = {tune_lock} v(xfilter.integrator) = {tune_lock}
 .option method=trap
 

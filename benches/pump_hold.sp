@@ -28,8 +28,7 @@ cw_dnb dnb 0 3f
 xpump vdd 0 up upb dn dnb hold ibias hi lo hi lo lo lo tune charge_pump
 * the pfd armed and clear, the state in which tt and ss_hot rest between edges
 * without it the operating point balances each flip-flop's keeper at mid-supply, and at tt dn then ran for most of each cycle before hold
-.ic v(xpfd.up_arm) = {vdd} v(xpfd.up_eval) = {vdd} v(xpfd.up_state) = 0
-.ic v(xpfd.dn_arm) = {vdd} v(xpfd.dn_eval) = {vdd} v(xpfd.dn_state) = 0
+.include $ROOT/benches/initial/pfd.sp
 * the preset buffer holds tune during hold, here an ideal source
 vtune tune 0 1.0
 

@@ -212,10 +212,11 @@ def test_failure_below_the_edge_found_is_caught(tmp_path, monkeypatch):
     monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
     found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, gap=(2.7e9, 2.8e9)), TT, {})
     assert found["divider_max_ghz"] == pytest.approx(2.615)
-    # with a wider bracket the steps can pass over a failure at the margin, which its outright run then catches
+    # the margin is run before any step, so a wider bracket cannot pass over a failure there
     monkeypatch.setattr(divider, "SEARCH_HIGH", 3.3e9)
+    monkeypatch.setattr(divider, "SEARCH_STEPS", 3)
     found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, gap=(2.7e9, 2.8e9)), TT, {})
-    assert found["divider_max_ghz"] == pytest.approx(2.48)
+    assert found["divider_max_ghz"] < divider.MARGIN / 1e9
 
 
 def test_ratios_of_a_good_divider_from_short_runs(tmp_path, monkeypatch):

@@ -115,8 +115,14 @@ BENCHES = Path(__file__).parent.parent / "benches"
 CLEAR = {"up_eval": "{vdd}", "up_state": "0", "dn_eval": "{vdd}", "dn_state": "0"}
 
 
+def included(text):
+    """The deck with each of the project's own included files in place of its line."""
+    return re.sub(r"(?im)^\.include \$ROOT/(\S+)\s*$", lambda line: (BENCHES.parent / line[1]).read_text(), text)
+
+
 def pfd_start_states(text):
     """Initial voltages given to each pfd instance's dynamic nodes, by instance."""
+    text = included(text)
     instances = re.findall(r"(?im)^(x\w+)\s.*\spfd\s*$", text)
     given = dict(re.findall(r"(?i)v\((x\w+\.\w+)\)\s*=\s*(\S+)", "\n".join(re.findall(r"(?im)^\.ic\s.*$", text))))
     states = {}
@@ -162,3 +168,10 @@ def test_servo_benches_print_their_row_only_when_settled():
         assert float(guarded[1]) <= 0.1
         assert f"print {figure}" in guarded[2] and figure not in guarded[3]
         assert len(re.findall(rf"(?m)^\s*print .*\b{figure}\b", text)) == 1
+
+
+def test_a_deck_without_its_included_start_state_is_found():
+    text = (BENCHES / "pump.sp").read_text()
+    assert missing_start_state(text) == []
+    cut = re.sub(r"(?m)^\.include \$ROOT/benches/initial/pfd\.sp\n", "", text)
+    assert missing_start_state(cut) == ["xpfd"]

@@ -16,11 +16,11 @@ SKIPPED = 1
 # every period after the first reload starts from the same state, so two show the count and that it repeats
 RATIO_INTERVALS = 2
 MARGIN = 2.75e9
-# the bracket is centred on the margin, so that the first step is the outright run at 2.75 GHz and the second
-# tries 2.885 GHz: the figure shows the margin and a little over it, not where the divider fails at a fast corner
+# the margin is run outright first, and one bisection step then tries half way to the bracket's end above it,
+# 2.885 GHz, or below it where the margin fails: the figure shows the margin, not where a fast corner fails
 SEARCH_LOW = 2.48e9
 SEARCH_HIGH = 2 * MARGIN - SEARCH_LOW
-SEARCH_STEPS = 2
+SEARCH_STEPS = 1
 SOURCE_RESISTANCE = 210
 WIRE = 8e-15
 INPUT_CYCLES = 20
@@ -172,19 +172,15 @@ def channel(sim, corner, swallow):
         raise SimulationError(f"divider gives {periods.tolist()} at {CHANNEL / 1e9:.2f} GHz "
                               f"with s = {swallow}, so it divides at no frequency of the search")
 
-    tried = {}
-
     def passes(frequency):
-        key = round(frequency)
-        if key not in tried:
-            tried[key] = divides(run(sim, corner, frequency, swallow)[2], expected)
-        return tried[key]
+        return divides(run(sim, corner, frequency, swallow)[2], expected)
 
-    # near its edge the divider can fail below a frequency that passed, so the specification's
-    # 2.75 GHz margin is also run outright
-    edge = highest(passes, SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
-    if edge > MARGIN and not passes(MARGIN):
-        edge = SEARCH_LOW
+    # near its edge the divider can fail below a frequency that passed, so the search starts from the
+    # specification's margin, run outright
+    if passes(MARGIN):
+        edge = highest(passes, MARGIN, SEARCH_HIGH, SEARCH_STEPS)
+    else:
+        edge = highest(passes, SEARCH_LOW, MARGIN, SEARCH_STEPS)
     return {f"divider_max_s{swallow}_ghz": edge / 1e9}, result, table
 
 
