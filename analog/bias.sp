@@ -1,5 +1,5 @@
 * beta multiplier bias with temperature compensation
-.subckt bias vdd vss pll_en ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv
+.subckt bias vdd vss pll_en ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv ibias_ptat
 
 * enable
 xenable_n enable_b pll_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,6 +37,9 @@ xsum_diode sum sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 
 * sunk output, 10 units
 xvco_out ibias_vco sum vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
+* sunk ptat output for the vco feed, 25 copies of the core current, about 140 uA at tt
+xptat_out ibias_ptat core_n vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+
 * sourced outputs from one pmos diode, units of w=16 l=2
 xsource_sink source_gate sum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource_diode source_gate source_gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -52,6 +55,7 @@ xoff_core_n core_n enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 xoff_ctat ctat_gate pll_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_sum sum enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_source source_gate pll_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_ptat ibias_ptat pll_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_vco ibias_vco pll_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_pump ibias_pump enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_tap ibias_tap enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -6,11 +6,12 @@
 + program3 program2 program1 program0 swallow
 
 * bias and reference currents
-xbias vdd vss pll_en ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv bias
+xbias vdd vss pll_en ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv ibias_vco_ptat bias
 * bias lines run 200 um to the far side of the coil
 cw_ibias_pump ibias_pump vss 8f
 cw_ibias_tap ibias_tap vss 8f
 cw_ibias_vco ibias_vco vss 20f
+cw_ibias_vco_ptat ibias_vco_ptat vss 20f
 cw_ibias_cml ibias_cml vss 20f
 cw_ibias_conv ibias_conv vss 20f
 
@@ -33,7 +34,7 @@ cw_tune_hold tune_hold vss 10f
 
 * oscillator
 xcoil tank_p tank_n ctap coil
-xvco vdd vss tank_p tank_n ctap ibias_vco vco
+xvco vdd vss tank_p tank_n ctap ibias_vco ibias_vco_ptat vco
 xvaractor tank_p tank_n tune vdd varactor
 xbank vdd vss tank_p tank_n band1 band0 cap_bank
 * 80 um of tank bus on each side between the core, the bank and the coil ports

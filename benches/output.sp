@@ -4,10 +4,11 @@ cml buffer swing into the adc clock pins
 
 vdd vdd 0 {vdd}
 vdd_buffer vdd_buffer 0 {vdd}
-xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv bias
+xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv ibias_vco_ptat bias
 vpump ibias_pump 0 0.6
 vtap ibias_tap 0 1.2
 vvco ibias_vco 0 {vdd-0.8}
+vvco_ptat ibias_vco_ptat 0 {vdd-0.8}
 vconv ibias_conv 0 0.65
 cw_ibias_cml ibias_cml 0 20f
 
@@ -23,10 +24,11 @@ xbuffer vdd_buffer 0 in_p in_n clk_out_p clk_out_n ibias_cml cml_buffer
 
 * copy with pll_en low, which must draw nothing
 vdd_off vdd_off 0 {vdd}
-xbias_off vdd 0 0 off_pump off_tap off_vco off_cml off_conv bias
+xbias_off vdd 0 0 off_pump off_tap off_vco off_cml off_conv off_vco_ptat bias
 rbias_off_pump off_pump 0 100k
 rbias_off_tap off_tap 0 100k
 rbias_off_vco off_vco vdd 10k
+rbias_off_vco_ptat off_vco_ptat vdd 10k
 rbias_off_conv off_conv 0 10k
 xbuffer_off vdd_off 0 source_p source_n off_out_p off_out_n off_cml cml_buffer
 

@@ -4,8 +4,9 @@ tune preset taps, settling into the filter, varactor and held pump, and released
 vdd vdd 0 {vdd}
 
 * settling case, bias copy feeding the string as in the loop
-xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv bias
+xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv ibias_vco_ptat bias
 vvco ibias_vco 0 {vdd-0.8}
+vvco_ptat ibias_vco_ptat 0 {vdd-0.8}
 vcml ibias_cml 0 0.65
 vconv ibias_conv 0 0.65
 cw_ibias_tap ibias_tap 0 8f
@@ -44,9 +45,10 @@ xdecode vdd 0 decode_tap ctap vdd 0 vdd decode_tune tune_preset
 cdecode decode_tune 0 10p
 
 * leakage case, released, tune held by an ideal source
-xbias_leak vdd 0 vdd leak_pump leak_tap leak_vco leak_cml leak_conv bias
+xbias_leak vdd 0 vdd leak_pump leak_tap leak_vco leak_cml leak_conv leak_vco_ptat bias
 vleak_pump leak_pump 0 0.6
 vleak_vco leak_vco 0 {vdd-0.8}
+vleak_vco_ptat leak_vco_ptat 0 {vdd-0.8}
 vleak_cml leak_cml 0 0.65
 vleak_conv leak_conv 0 0.65
 xleak vdd 0 leak_tap ctap 0 vdd 0 leak_tune tune_preset

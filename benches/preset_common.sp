@@ -5,9 +5,10 @@ preset taps against the tank's common mode, middle tap selected and held
 .csparam common_step={common_step}
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv bias
+xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv ibias_vco_ptat bias
 vpump ibias_pump 0 0.6
 vvco ibias_vco 0 {vdd-0.8}
+vvco_ptat ibias_vco_ptat 0 {vdd-0.8}
 vcml ibias_cml 0 0.65
 vconv ibias_conv 0 0.65
 cw_ibias_tap ibias_tap 0 8f

@@ -7,9 +7,10 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * bias block, its other outputs held at their consumers' input voltages
-xbias vdd 0 vdd ibias c_tap c_vco c_cml c_conv bias
+xbias vdd 0 vdd ibias c_tap c_vco c_cml c_conv c_vco_ptat bias
 vc_tap c_tap 0 1.2
 vc_vco c_vco 0 {vdd-0.8}
+vc_vco_ptat c_vco_ptat 0 {vdd-0.8}
 vc_cml c_cml 0 0.65
 vc_conv c_conv 0 0.65
 cw_ibias ibias 0 8f

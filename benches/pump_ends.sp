@@ -14,8 +14,9 @@ rhalf_top vdd half 100k
 rhalf_bottom half 0 100k
 
 * the taps at this corner, from the bias block and the preset's string on the tank's common mode
-xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv bias
+xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv ibias_vco_ptat bias
 vvco ibias_vco 0 {vdd-0.8}
+vvco_ptat ibias_vco_ptat 0 {vdd-0.8}
 vcml ibias_cml 0 0.65
 vconv ibias_conv 0 0.65
 vbias_pump ibias_pump 0 0.6

@@ -10,10 +10,11 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * the loop's own bias, its other outputs held at their consumers' input levels
-xbias vdd vss vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv bias
+xbias vdd vss vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv ibias_vco_ptat bias
 cw_ibias_pump ibias_pump vss 8f
 vtap_input ibias_tap vss 1.2
 vvco_input ibias_vco vss {vdd - 0.8}
+vvco_ptat_input ibias_vco_ptat vss {vdd - 0.8}
 vcml_input ibias_cml vss 0.65
 vconv_input ibias_conv vss 0.65
 

@@ -6,8 +6,9 @@ step on tune when tune_hold falls, at the low and the high preset tap
 .param release = 100n
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv bias
+xbias vdd 0 vdd ibias_pump ibias_tap ibias_vco ibias_cml ibias_conv ibias_vco_ptat bias
 vvco ibias_vco 0 {vdd-0.8}
+vvco_ptat ibias_vco_ptat 0 {vdd-0.8}
 vcml ibias_cml 0 0.65
 vconv ibias_conv 0 0.65
 cw_ibias_tap ibias_tap 0 8f

@@ -93,7 +93,8 @@ def test_common_mode_outside_the_sweep_fails():
 
 def bias_values():
     values = {name: 1.0 for name in bias.FIGURES}
-    values.update({"off_pump_na": 0.1, "off_tap_na": -0.4, "off_vco_na": 0.2, "off_cml_na": 0.3, "off_conv_na": 0.0})
+    values.update({"off_pump_na": 0.1, "off_tap_na": -0.4, "off_vco_na": 0.2, "off_cml_na": 0.3, "off_conv_na": 0.0,
+                   "off_ptat_na": 0.25})
     return values
 
 

@@ -20,8 +20,9 @@ bmiddle tank_n 0 v = 0.65
 .model settling_tank dac_bridge(out_low=0.2 out_high=1.1 t_rise=40p t_fall=40p)
 .ends varactor
 
-.subckt vco vdd vss tank_p tank_n ctap ibias
+.subckt vco vdd vss tank_p tank_n ctap ibias ibias_ptat
 rbias vdd ibias 8k
+rbias_ptat vdd ibias_ptat 5.6k
 rctap ctap vss 1k
 .ends vco
 
