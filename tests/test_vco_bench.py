@@ -271,3 +271,70 @@ def test_prediction_takes_every_third_point_with_both_ends():
     assert prediction.spread(2).tolist() == [0, 1]
     with pytest.raises(SimulationError, match="no span"):
         prediction.spread(1)
+
+
+class Heated(Tank):
+    """A Tank at another temperature, whose curve moves by a shift and takes another gain."""
+
+    def __init__(self, folder, kvco, shift, template="vco_settled.log"):
+        super().__init__(folder, kvco=kvco, template=template)
+        self.shift = shift
+
+    def frequency(self, band, tune):
+        return super().frequency(band, tune) + self.shift
+
+
+LOCK = {"band": 1, "tune": 1.2, "frequency": 2.58e9, "kvco": -200e6, "amplitude": 0.627, "current": 4.05e-3}
+
+
+def heated(tmp_path, gains):
+    made = {}
+
+    def elsewhere(sim, degrees):
+        folder = tmp_path / f"at{degrees:g}"
+        folder.mkdir(exist_ok=True)
+        kvco, shift = gains[degrees]
+        made[degrees] = Heated(folder, kvco, shift)
+        return made[degrees]
+    return elsewhere, made
+
+
+def test_kvco_drift_of_known_gains_refinds_the_tune_at_each_temperature(tmp_path):
+    elsewhere, made = heated(tmp_path, {-40.0: (-230e6, 20e6), 125.0: (-190e6, -15e6)})
+    points, spread = vco.drift(Tank(tmp_path), TT, LOCK, frequency=2.58e9, elsewhere=elsewhere)
+    assert spread == pytest.approx(100 * (230 / 190 - 1), rel=1e-3)
+    assert points[27]["kvco"] == -200e6
+    assert points[-40.0]["kvco"] == pytest.approx(-230e6, rel=1e-3)
+    # within the lock tolerance in frequency
+    assert points[-40.0]["tune"] == pytest.approx(1.2 + 20 / 230, abs=vco.LOCK_TOLERANCE * 2.58e9 / 230e6)
+    assert points[125.0]["tune"] == pytest.approx(1.2 - 15 / 190, abs=vco.LOCK_TOLERANCE * 2.58e9 / 190e6)
+    assert points[125.0]["amplitude"] == pytest.approx(0.627)
+    # a few runs a temperature, against the bench's CPU budget
+    assert all(len(tank.runs) <= vco.LOCK_ITERATIONS + 2 for tank in made.values())
+
+
+def test_kvco_drift_at_an_extreme_corner_runs_the_other_extreme_only(tmp_path):
+    elsewhere, made = heated(tmp_path, {-40.0: (-250e6, 0.0), 125.0: (-100e6, 0.0)})
+    hot = Corner("ss_hot", "ss", 1.71, 125)
+    points, spread = vco.drift(Tank(tmp_path), hot, LOCK, frequency=2.58e9, elsewhere=elsewhere)
+    assert list(made) == [-40.0]
+    assert spread == pytest.approx(25.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("gains, message", [
+    ({-40.0: (+200e6, 0.0), 125.0: (-200e6, 0.0)}, "not negative"),
+    ({-40.0: (-200e6, 0.0), 125.0: (-200e6, 900e6)}, "no tune within"),
+])
+def test_kvco_drift_with_a_rising_or_unreachable_curve_fails(tmp_path, gains, message):
+    elsewhere, _ = heated(tmp_path, gains)
+    with pytest.raises(SimulationError, match=message):
+        vco.drift(Tank(tmp_path), TT, LOCK, frequency=2.58e9, elsewhere=elsewhere)
+
+
+def test_feed_settling_is_read_and_a_missing_or_unsettled_one_fails():
+    assert vco.feed_settling(Logs(CASES / "vco_feed.log")) == {"feed_settle_us": pytest.approx(78.9),
+                                                                "feed_final_ma": pytest.approx(4.416365)}
+    with pytest.raises(SimulationError, match="no value 'feed_settle_us'"):
+        vco.feed_settling(Logs(CASES / "vco_missing.log"))
+    with pytest.raises(SimulationError, match="not a positive number"):
+        vco.feed_settling(Logs(CASES / "vco_feed_unsettled.log"))

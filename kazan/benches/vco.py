@@ -9,6 +9,7 @@ from kazan.tank import harmonics
 
 DECK = ROOT / "benches" / "vco.sp"
 OFF_DECK = ROOT / "benches" / "vco_off.sp"
+FEED_DECK = ROOT / "benches" / "vco_feed.sp"
 BANDS = (0, 1, 2, 3)
 COMPLIANCE = (0.3, 0.2)
 POINTS = 13
@@ -16,6 +17,7 @@ SETTLED = 0.02
 LOCK_TOLERANCE = 0.5e-3
 LOCK_ITERATIONS = 5
 KVCO_STEP = 0.02
+EXTREMES = (-40.0, 125.0)
 
 
 def compliance(corner):
@@ -178,35 +180,68 @@ def lock_band(curves, frequency, taps):
     return band, tune
 
 
+def gain(sim, band, tune):
+    """Kvco at one tune from runs either side, Hz/V, which must be negative."""
+    below = measure(sim, band, tune - KVCO_STEP)
+    above = measure(sim, band, tune + KVCO_STEP)
+    kvco = (above["frequency"] - below["frequency"]) / (2 * KVCO_STEP)
+    if kvco >= 0:
+        raise SimulationError(f"band {band}: Kvco at {tune:.3f} V is {kvco / 1e6:.4g} MHz/V, not negative")
+    return kvco
+
+
+def newton(sim, band, tune, kvco, frequency, low, high):
+    """Tune within the tolerance of the frequency by Newton steps on measured runs between low and high."""
+    for _ in range(LOCK_ITERATIONS):
+        run = measure(sim, band, tune)
+        error = run["frequency"] - frequency
+        if abs(error) <= LOCK_TOLERANCE * frequency:
+            return tune, run
+        tune = min(max(tune - error / kvco, low), high)
+    raise SimulationError(f"band {band}: no tune within {LOCK_TOLERANCE:.1%} of {frequency / 1e9:.4g} GHz "
+                          f"after {LOCK_ITERATIONS} runs")
+
+
 def lock_point(sim, corner, results, frequency=2.48e9):
     found = results.get("vco", {})
     curves = found.get("_curves") or sweep(sim, corner)
     taps = found.get("_taps") or band_taps(curves, preset.taps(sim))
     band, tune = lock_band(curves, frequency, taps)
     low, _, high = taps[band]
-
-    # newton steps on measured runs, inside the outer taps
-    below = measure(sim, band, tune - KVCO_STEP)
-    above = measure(sim, band, tune + KVCO_STEP)
-    kvco = (above["frequency"] - below["frequency"]) / (2 * KVCO_STEP)
-    if kvco >= 0:
-        raise SimulationError(f"band {band}: Kvco at {tune:.3f} V is {kvco / 1e6:.4g} MHz/V, not negative")
-    for _ in range(LOCK_ITERATIONS):
-        run = measure(sim, band, tune)
-        error = run["frequency"] - frequency
-        if abs(error) <= LOCK_TOLERANCE * frequency:
-            break
-        tune = min(max(tune - error / kvco, low), high)
-    else:
-        raise SimulationError(f"band {band}: no tune within {LOCK_TOLERANCE:.1%} of {frequency / 1e9:.4g} GHz "
-                              f"after {LOCK_ITERATIONS} runs")
-
-    # gain at the lock point
-    below = measure(sim, band, tune - KVCO_STEP)
-    above = measure(sim, band, tune + KVCO_STEP)
-    kvco = (above["frequency"] - below["frequency"]) / (2 * KVCO_STEP)
-    return {"band": band, "tune": tune, "frequency": run["frequency"], "kvco": kvco,
+    tune, run = newton(sim, band, tune, gain(sim, band, tune), frequency, low, high)
+    return {"band": band, "tune": tune, "frequency": run["frequency"], "kvco": gain(sim, band, tune),
             "amplitude": run["amplitude"], "common_mode": run["common_mode"], "current": run["current"]}
+
+
+def temperature_label(degrees):
+    return f"{'m' if degrees < 0 else ''}{abs(degrees):g}"
+
+
+def drift(sim, corner, lock, frequency=2.48e9, elsewhere=None):
+    """Kvco at the lock frequency in the lock band at the corner's own and the two extreme temperatures,
+    the tune found again at each by the same Newton steps, and the largest ratio of two of them in percent."""
+    if elsewhere is None:
+        from kazan.benches.model import temperature as elsewhere
+    low, high = compliance(corner)
+    points = {corner.temp: lock}
+    for degrees in EXTREMES:
+        if degrees in points:
+            continue
+        other = elsewhere(sim, degrees)
+        tune, run = newton(other, lock["band"], lock["tune"], lock["kvco"], frequency, low, high)
+        points[degrees] = {"tune": tune, "frequency": run["frequency"], "kvco": gain(other, lock["band"], tune),
+                           "amplitude": run["amplitude"], "current": run["current"]}
+    gains = [abs(point["kvco"]) for point in points.values()]
+    return points, 100 * (max(gains) / min(gains) - 1)
+
+
+def feed_settling(sim):
+    """Time from pll_en to the feed current within 1% of its final value, and that value, with the tank held."""
+    result = sim.run("vco_feed", FEED_DECK.read_text(), top=False, seconds=60)
+    values = {"feed_settle_us": result["feed_settle_us"], "feed_final_ma": result["feed_final_ma"]}
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise SimulationError(f"{result.log}: the feed's settling time or current is not a positive number")
+    return values
 
 
 def off_current(sim):
@@ -247,6 +282,17 @@ def figures(sim, corner, results):
         "tank_amplitude_v": lock["amplitude"],
         "tank_common_mode_v": lock["common_mode"],
         "vco_off_current_ua": off_current(sim) * 1e6,
+    }
+    # the lock band and codes held while the temperature moves
+    points, spread = drift(sim, corner, lock)
+    for degrees in EXTREMES:
+        label = temperature_label(degrees)
+        values |= {f"kvco_{label}_mhz_per_v": abs(points[degrees]["kvco"]) / 1e6,
+                   f"tank_amplitude_{label}_v": points[degrees]["amplitude"],
+                   f"vco_current_{label}_ma": points[degrees]["current"] * 1e3}
+    values |= {
+        "kvco_drift_pct": spread,
+        **feed_settling(sim),
         "_curves": curves,
         "_lock": lock,
         "_taps": taps,
