@@ -27,8 +27,8 @@ Sources
        Device noise from ``.noise`` with the tank nodes held at 16 points of the cycle
    * - feed and bias flicker
      - ``benches/vco_isf.sp``, ``benches/vco_noise.sp``
-     - flicker current of the feed mirror and the bias into both tank nodes, times the pushing read
-       across a 20 uA feed step within the unkicked transient
+     - slow noise current of the feed mirror, its filter and the bias into both tank nodes, times
+       the pushing read across a 20 uA feed step within the unkicked transient
    * - pump and bias
      - ``benches/pump_noise.sp``
      - ``.noise`` of the pump's current into ``tune`` with both sides on, at the written code, folded
@@ -54,9 +54,9 @@ At each of 16 angles ``benches/vco_noise.sp`` holds both tank nodes at the cycle
 folds down from all harmonics, so its weight is the mean over the cycle of the squared,
 sensitivity-weighted current, with the cross term from the sum. Its flicker part is slow and counts
 through the mean of the weighted amplitude. The sign of ``tank_n``'s share comes from the cross term,
-and each device's own sign is taken as fixed over the cycle. The flicker of the feed and the bias is
-weighted by the pushing instead, as the next section describes, and their thermal part stays with the
-devices.
+and each device's own sign is taken as fixed over the cycle. The flicker of the feed and the bias, and
+their thermal noise at the offsets, is weighted by the pushing instead, as the next section describes,
+and their thermal part at the carrier stays with the devices.
 
 Feed and bias flicker
 ---------------------
@@ -65,7 +65,9 @@ Flicker of the feed mirror and of the bias reaches the tank as feed current at `
 moves the frequency through the tank's amplitude, the varactors and the held cycle together, so it is
 weighted by the pushing, the change of frequency per unit of feed current. Its density is that of the
 current into both held tank nodes of ``benches/vco_noise.sp``, averaged over the 16 points of the
-cycle. The estimate keeps it as its own source (``jitter_vco_pushing_ps``), apart from the devices'
+cycle, flicker and thermal together, so that the thermal noise of the feed filter's resistor below
+its corner is counted. Above the filter's corner the density of the mirror diodes' and the bias's
+noise falls as the square of the offset, and the feed device's own noise is not filtered. The estimate keeps it as its own source (``jitter_vco_pushing_ps``), apart from the devices'
 share through the impulse sensitivity.
 
 ``benches/vco_isf.sp`` steps the feed by 20 uA into ``ctap`` eight cycles after the last kick, whose

@@ -31,14 +31,15 @@ SIDES = ("p", "n", "sum")
 # device paths of the vco deck, by the source that the estimate reports
 VCO_SOURCES = {
     "core": r"xvco\.xcross",
-    "feed": r"xvco\.x(feed|diode|decouple)",
+    "feed": r"xvco\.x(feed|diode|flat|filter)",
     "varactor": r"xvaractor\.",
     "bias": r"xbias\.",
     "tank": r"x(coil|bank)\.",
     "loads": r"x(buffer|converter)\.",
 }
 # these reach the tank through the feed current at ctap, whose slow part moves the frequency
-# through the amplitude and the varactors as well as through the held cycle
+# through the amplitude and the varactors as well as through the held cycle, thermal noise at the
+# offsets too, such as the feed filter's resistor below its corner
 FED = ("feed", "bias")
 DIVIDER_NODES = 24
 HOLD_FREQUENCY = 1e9
@@ -297,8 +298,9 @@ def vco_rates(spectra, isf, carrier, offsets, pushing):
     folds down from every harmonic, so the mean over the cycle of the square of the isf-weighted current
     counts. Its flicker part is slow and counts only through the mean of the weighted amplitude, with
     the sign of tank_n's share taken from the sum's cross term and each device's own sign assumed
-    fixed over the cycle. Flicker of the feed and the bias moves the frequency through the pushing read
-    across the feed step instead, and is kept apart under pushing."""
+    fixed over the cycle. The slow noise of the feed and the bias, flicker and thermal at the offsets,
+    moves the frequency through the pushing read across the feed step instead, and is kept apart under
+    pushing."""
     angles = 2 * math.pi * numpy.arange(ANGLES) / ANGLES
     weight_p, weight_n = isf(angles), isf.opposite(angles)
     grid = spectra["p", 0]["frequency"]
@@ -322,7 +324,8 @@ def vco_rates(spectra, isf, carrier, offsets, pushing):
 
         # flicker, slow
         if source in FED:
-            feed = numpy.mean([density("sum", step, "flicker", offsets) for step in range(ANGLES)], axis=0)
+            feed = numpy.mean([density("sum", step, "flicker", offsets) + density("sum", step, "thermal", offsets)
+                               for step in range(ANGLES)], axis=0)
             rates["pushing"] = rates.get("pushing", 0.0) + (2 * math.pi * pushing) ** 2 * feed
             slow = 0.0
         else:

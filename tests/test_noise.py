@@ -323,13 +323,13 @@ def feed_spectra(flicker, thermal, grid):
     return spectra
 
 
-def test_feed_flicker_reaches_the_rate_through_the_square_of_the_pushing():
+def test_feed_noise_at_the_offsets_reaches_the_rate_through_the_square_of_the_pushing():
     grid = numpy.geomspace(1e3, 1e10, 300)
     flicker, thermal = 1e-20 * 1e4 / grid, numpy.full(grid.shape, 1e-24)
     isf = noise.Isf(2 * math.pi * numpy.arange(24) / 24, numpy.full(24, 1e11))
     at = numpy.array([1e4, 1e5, 1e6])
     rates = noise.vco_rates(feed_spectra(flicker, thermal, grid), isf, CARRIER, at, 5e9)
-    assert rates["pushing"] == pytest.approx((2 * math.pi * 5e9) ** 2 * 1e-20 * 1e4 / at, rel=1e-3)
+    assert rates["pushing"] == pytest.approx((2 * math.pi * 5e9) ** 2 * (1e-20 * 1e4 / at + 1e-24), rel=1e-3)
     # the feed keeps its white part through the sensitivity, which the pushing does not touch
     assert rates["feed"] == pytest.approx(1e22 * 1e-24, rel=1e-3)
     doubled = noise.vco_rates(feed_spectra(flicker, thermal, grid), isf, CARRIER, at, -10e9)
