@@ -30,7 +30,7 @@ SOURCES = {
     "divider_margin": "schematic, extracted prescaler", "output_swing": "schematic", "logic_bench": "logic simulation",
     "logic_reset": "logic simulation", "flow_route": "flow", "flow_setup_slow": "flow", "flow_hold_slow": "flow",
     "flow_setup_fast": "flow", "flow_hold_fast": "flow", "bias_temperature_pump": "schematic",
-    "bias_temperature_vco": "schematic", "divide_ratio_30": "schematic, extracted prescaler",
+    "bias_temperature_vco": "schematic", "kvco_temperature_drift": "schematic", "divide_ratio_30": "schematic, extracted prescaler",
     "divide_ratio_31": "schematic, extracted prescaler", "hold_charge": "schematic",
     "static_phase_error_ends": "schematic", "static_phase_error_ends_mismatch": "schematic",
     "release_step": "schematic", "prescaler_max_input": "extracted layout",
