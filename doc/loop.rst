@@ -95,9 +95,13 @@ resistance, capacitance, ratio or reference that is not positive, and a negative
    * - ``up_current``, ``down_current``
      - A
      - pump deck at the code that the logic wrote and at the lock point's tune
-   * - ``resistance``, ``c1``, ``c2``
+   * - ``resistance``, ``c1``
      - Ω, F
      - filter deck at the corner, C2 across R in series with C1 fitted to the admittance from 1 kHz to 1 GHz
+   * - ``c2``
+     - F
+     - the filter's fitted C2 and the varactor's load on ``tune`` from the tune load deck at the 2.48 GHz
+       lock point, at the corner and at the temperature of each temperature case
    * - ``ratio``
      - 
      - 30 or 31
@@ -107,6 +111,21 @@ resistance, capacitance, ratio or reference that is not positive, and a negative
    * - ``delay``
      - s
      - the divider part's latency from the tank edge to ``div_clk``
+
+Tune load
+---------
+
+About 350 µm of varactor puts some 1.6 pF on ``tune`` beside the filter's drawn C2, so the model's
+C2 is the filter's fitted C2 plus the capacitance that ``tune`` sees at the varactor with the tank
+oscillating. The deck ``benches/tune_load.sp`` holds the tank, its loads and its bias as the VCO deck
+does, with the filter's drawn 3.6 pF on ``tune`` at the tank's second harmonic. A bench source
+steps ``tune`` through 200 Ω by 20 mV about its level and back. An ammeter on the varactor's
+``tune`` pin gives its charge, averaged over ten whole tank cycles at the end of each plateau. The
+varactor's mean charge drifts by a fraction of a fC a ns at a fixed tune, so the two low plateaus
+give a straight line through the time of the high one, and the load is the high plateau's charge
+above that line over the step in mean ``tune``.
+One run takes about 9 s of CPU, and the model part makes one at the 2.48 GHz lock point of the
+corner and one at each temperature case's extreme.
 
 Plant
 -----
@@ -247,6 +266,10 @@ constant K. It needs no simulator.
      - each case's lock time
    * - ``loop_filter_r_kohm``, ``loop_filter_c1_pf``, ``loop_filter_c2_pf``
      - the fitted filter
+   * - ``varactor_c2_pf``, ``model_c2_pf``
+     - the varactor's load on ``tune`` at the lock point, and the model's C2 with it
+   * - ``varactor_c2_m40c_pf``, ``varactor_c2_125c_pf``
+     - the same load at the temperature cases' extremes
    * - ``model_cpu_s``
      - CPU time of the part with its ngspice runs, without the Icarus runs of the logic cases
 
@@ -274,8 +297,8 @@ about four minutes a corner instead of the whole blocks bench.
    * - ``preset``
      - the blocks bench's preset part, for the taps at the common mode and the buffer's settling
    * - ``model``
-     - the model part at the corner's own temperature: the filter, the pump at code 37 and at each
-       case's code, and the five logic cases, without the temperature cases
+     - the model part at the corner's own temperature: the filter, the tune load at the lock point, the
+       pump at code 37 and at each case's code, and the five logic cases, without the temperature cases
 
 Closer runs would let the few ppm of error in each run's frequency bend the spline's slope. The runs
 beyond the outer taps keep the plant's curve from going flat where a lock transient or a band step
@@ -435,7 +458,7 @@ bench has been run since only at tt, where no case is refused.
 Design point
 ------------
 
-At |Kvco| = 200 MHz/V, N = 31, R = 13.4 kΩ, C1 = 72 pF, C2 = 5.2 pF and Icp = 0.93 × 50 µA the model
+At |Kvco| = 200 MHz/V, N = 31, R = 13.4 kΩ, C1 = 72 pF, C2 = 5.2 pF (the drawn 3.6 pF and the varactor's load) and Icp = 0.93 × 50 µA the model
 gives a 0.601 MHz crossover, 60.8° of margin, a 0.929 MHz bandwidth and 1.7 dB of peaking (model,
 no divider delay). The 564 ps of divider delay at tt costs 0.2°. The rows' limits of 0.7 and 1.3 MHz
 lie at 0.741 and 1.411 times this loop gain, whose geometric mean of 1.023 gives 0.950 MHz.

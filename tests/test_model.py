@@ -7,7 +7,9 @@ import numpy
 import pytest
 
 from kazan.benches import model
-from kazan.spice import Corner, SimulationError
+from kazan.spice import Corner, SimulationError, parse
+
+CASES = Path(__file__).parent / "cases"
 
 FREQUENCY = numpy.geomspace(1e3, 1e9, 61)
 
@@ -41,6 +43,36 @@ def test_filter_that_is_not_the_network_fails():
 def test_garbled_filter_table_fails(table):
     with pytest.raises(SimulationError):
         model.filter_elements(table)
+
+
+def test_tune_load_of_a_known_run():
+    result = parse(CASES / "tune_load_good.log", CASES, 0.0)
+    assert model.load_of(result.values, "tune load") == pytest.approx(1.707977e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("log, message", [("tune_load_garbled.log", "printed no"),
+                                          ("tune_load_unsettled.log", "had not settled")])
+def test_garbled_tune_load_fails(log, message):
+    result = parse(CASES / log, CASES, 0.0)
+    with pytest.raises(SimulationError, match=message):
+        model.load_of(result.values, log)
+
+
+@pytest.mark.parametrize("name, value, message", [("load_pf", math.nan, "not a number"),
+                                                  ("load_pf", 12.0, "outside"),
+                                                  ("amplitude_v", 0.0, "does not oscillate")])
+def test_tune_load_out_of_reason_fails(name, value, message):
+    values = parse(CASES / "tune_load_good.log", CASES, 0.0).values | {name: value}
+    with pytest.raises(SimulationError, match=message):
+        model.load_of(values, "tune load")
+
+
+def test_varactor_load_joins_c2():
+    elements = model.with_varactor({"resistance": 13.4e3, "c1": 72e-12, "c2": 3.6e-12}, 1.7e-12)
+    assert elements["c2"] == pytest.approx(5.3e-12)
+    assert elements["filter_c2"] == pytest.approx(3.6e-12)
+    assert elements["varactor_c2"] == pytest.approx(1.7e-12)
+    assert elements["c1"] == 72e-12
 
 
 def test_per_code_sums_the_legs():
@@ -292,6 +324,7 @@ def test_kept_inputs_round_trip_and_garbled_fail(tmp_path):
 
 OUTCOMES = Path(__file__).parent / "cases" / "model_outcomes.json"
 ELEMENTS = {"resistance": 13.4e3, "c1": 72e-12, "c2": 5.2e-12}
+VARACTOR_LOAD = 1.6e-12
 
 
 def middle_frequency(band):
@@ -338,7 +371,10 @@ def stand_ins(monkeypatch, tmp_path):
         return {"up": 1.25e-6 * code, "down": 1.25e-6 * code, "up_legs": legs, "down_legs": legs}
 
     monkeypatch.setattr(model, "buffer_settling", lambda sim, taps: 28e-9)
-    monkeypatch.setattr(model, "loop_filter", lambda sim, tune, name="loop_filter": dict(ELEMENTS))
+    # the drawn C2 and the varactor's load make the 5.2 pF of the elements that the cases were set for
+    drawn = dict(ELEMENTS) | {"c2": ELEMENTS["c2"] - VARACTOR_LOAD}
+    monkeypatch.setattr(model, "loop_filter", lambda sim, tune, name="loop_filter": dict(drawn))
+    monkeypatch.setattr(model, "tune_load", lambda sim, band, tune, name="tune_load": VARACTOR_LOAD)
     monkeypatch.setattr(model, "pump", pump)
 
     def run(changes=None):
@@ -364,6 +400,9 @@ def test_every_case_passing_gives_every_figure(stand_ins):
     assert found["lock_band_band_step_2g48"] == 2
     assert found["lock_tune_band_step_2g48_v"] == pytest.approx(1.1)
     assert found["lock_time_relock_band_step_us"] == pytest.approx(500 * 12.5e-3)
+    assert found["model_c2_pf"] == pytest.approx(5.2)
+    assert found["loop_filter_c2_pf"] == pytest.approx(3.6)
+    assert found["varactor_c2_pf"] == pytest.approx(1.6)
 
 
 def test_a_failed_band_step_leaves_its_figures_and_the_worsts_over_it_unprinted(stand_ins, capsys):

@@ -17,6 +17,7 @@ from kazan.spice import ROOT, SimulationError, Simulator, cpu_seconds, parse
 
 PUMP_DECK = ROOT / "benches" / "pump_code.sp"
 FILTER_DECK = ROOT / "benches" / "loop_filter.sp"
+LOAD_DECK = ROOT / "benches" / "tune_load.sp"
 REFERENCE = 80e6
 CHANNELS = {"2g40": 30, "2g48": 31}
 # each logic case around the corner's plant, with the divide ratio that it ends on
@@ -36,6 +37,10 @@ EXTREMES = (-40.0, 125.0)
 FIT_LIMIT = 0.02
 # the preset bench times settling to within 2 mV of the new tap
 SETTLED = 2e-3
+# the tune load deck's step, and the share of it that tune must reach on its plateaus
+LOAD_STEP = 0.02
+LOAD_REACH = 0.05
+LOAD_RANGE = (0.2e-12, 5e-12)
 
 
 def bits(code):
@@ -88,6 +93,37 @@ def filter_elements(table):
 def loop_filter(sim, tune, name="loop_filter"):
     result = sim.run(name, FILTER_DECK.read_text(), params={"tune_dc": f"{tune:.6g}"}, top=False, seconds=30)
     return filter_elements(result.table("loop_filter.txt"))
+
+
+def load_of(values, what):
+    """Capacitance in F that tune sees at the varactor, from the tune load deck's printed figures."""
+    names = ("load_pf", "tune_step_v", "frequency_ghz", "amplitude_v")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{what}: the tune load deck printed no {', '.join(missing)}")
+    values = finite({name: values[name] for name in names}, what)
+    if values["frequency_ghz"] <= 0 or values["amplitude_v"] <= 0:
+        raise SimulationError(f"{what}: the tank does not oscillate")
+    if abs(values["tune_step_v"] / LOAD_STEP - 1) > LOAD_REACH:
+        raise SimulationError(f"{what}: tune moved {values['tune_step_v'] * 1e3:.3g} mV for a step of "
+                              f"{LOAD_STEP * 1e3:.3g} mV, so it had not settled on its plateaus")
+    load = values["load_pf"] * 1e-12
+    if not LOAD_RANGE[0] <= load <= LOAD_RANGE[1]:
+        raise SimulationError(f"{what}: the varactor's load on tune is {load * 1e12:.4g} pF, outside "
+                              f"{LOAD_RANGE[0] * 1e12:g} to {LOAD_RANGE[1] * 1e12:g} pF")
+    return load
+
+
+def tune_load(sim, band, tune, name="tune_load"):
+    """Capacitance in F that tune sees at the varactor with the tank oscillating at the band and tune."""
+    result = sim.run(name, LOAD_DECK.read_text(), top=False, seconds=60,
+                     params={"band": band, "tune": f"{tune:.6g}", "step": f"{LOAD_STEP:g}"})
+    return load_of(result.values, str(result.log))
+
+
+def with_varactor(elements, load):
+    """The filter's elements with the varactor's load on tune added to C2."""
+    return elements | {"c2": elements["c2"] + load, "filter_c2": elements["c2"], "varactor_c2": load}
 
 
 def pump(sim, code, tune, name):
@@ -226,7 +262,9 @@ def extreme(sim, corner, degrees, nominal):
               for curve in swept}
     middle = float(numpy.mean([levels[1] for levels in taps.values()]))
     legs = pump(sim, 37, middle, "pump_legs")
-    found = {"taps": taps, "curves": curves, "elements": loop_filter(sim, middle),
+    band, tune = vco.lock_band(swept, vco.CHANNELS[1], taps)
+    elements = with_varactor(loop_filter(sim, middle), tune_load(sim, band, tune))
+    found = {"taps": taps, "curves": curves, "elements": elements,
              "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"])}
     keep(Path(sim.folder) / "extreme.json", found, degrees)
     return found
@@ -494,7 +532,8 @@ def figures(sim, corner, results, temperatures=True):
     started = cpu_seconds()
     curves, band_taps, lock, taps, delay = inputs(results, corner)
     settling = buffer_settling(sim, taps)
-    elements = loop_filter(sim, lock["tune"])
+    # C2 is the filter's own and the varactor's load on tune at the 2.48 GHz lock point
+    elements = with_varactor(loop_filter(sim, lock["tune"]), tune_load(sim, lock["band"], lock["tune"]))
     legs = pump(sim, 37, lock["tune"], "pump_legs")
     plant = corner_plant(curves, band_taps, settling, legs, elements, delay, corner)
     folder = Path(sim.folder) / "model"
@@ -589,7 +628,9 @@ def figures(sim, corner, results, temperatures=True):
     found |= {
         "loop_filter_r_kohm": elements["resistance"] / 1e3,
         "loop_filter_c1_pf": elements["c1"] * 1e12,
-        "loop_filter_c2_pf": elements["c2"] * 1e12,
+        "loop_filter_c2_pf": elements["filter_c2"] * 1e12,
+        "varactor_c2_pf": elements["varactor_c2"] * 1e12,
+        "model_c2_pf": elements["c2"] * 1e12,
         "preset_time_constant_us": settling * 1e6,
         "model_cases_refused": float(sum(bool(reason) for reason in refused.values())),
     }
@@ -609,6 +650,9 @@ def temperature_figures(sim, corner, nominal, delay, evaluated, own, held, probl
     except SimulationError as error:
         problems.append(f"temperature cases: {error}")
         return found
+    for degrees, found_here in extremes.items():
+        found[f"varactor_c2_{temperature_name(degrees).removeprefix('model_')}_pf"] = \
+            found_here["elements"]["varactor_c2"] * 1e12
     kept = [case for case in drift if "lost" not in case]
     lost = [case for case in drift if "lost" in case]
     found["drift_lock_lost"] = float(len(lost))
