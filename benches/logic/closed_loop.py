@@ -124,6 +124,8 @@ class ClosedLoop:
             self.dut._log.debug("state %s", STATES.get(state, state))
             if state == 3:
                 self.window_cycles.append(self.cycles)
+            if self.state == 1 and state != 1:
+                self.event("bias settled")
             if self.state == 3 and state == 4:
                 self.event("calibration done")
             elif state == 4 or (state == 5 and self.state in (7, 8, 9)):

@@ -6,14 +6,14 @@ import cocotb
 
 from closed_loop import (BAND, CAL, CAL_SELECT, COUNT, CTRL, ENABLE, ERROR, LOCK_LOST, OVERRIDE, PUMP0, RELOCK,
                          START, STATUS, STATES, ADDRESSES, ClosedLoop, drift)
-from kazan.logic import GAIN, REFERENCE, WINDOW, plan, plant_counts
+from kazan.logic import BIAS_WAIT, GAIN, REFERENCE, WINDOW, plan, plant_counts
 from kazan.plant import Plant
 
 FOLDER = Path(os.environ.get("LOGIC_FOLDER", "."))
 TIMEOUT = int(os.environ.get("LOGIC_CASE_CYCLES", "2000000")) * 12.5
 
-BIAS_CYCLES = 800
-COLD_START_CYCLES = 110_000
+BIAS_CYCLES = BIAS_WAIT
+COLD_START_CYCLES = 116_000
 RELOCK_CYCLES = 4_000
 LOCK_CYCLES = 6_000
 
