@@ -48,9 +48,9 @@ xc1_37 integrator vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 xc1_38 integrator vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 xc1_39 integrator vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
 
-* ripple capacitor, two of the integrating capacitor's plates, about 3.6 pF
-* the varactor adds about 1.55 pF on tune at the lock point, which brings C2 to about 5.15 pF and C1/C2 to 14
-xc2_0 tune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
-xc2_1 tune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.7
+* ripple capacitor, two plates of 1.7 pF, about 3.4 pF
+* the varactor adds about 1.7 pF on tune at the tt lock point, which brings C2 to about 5.1 pF and C1/C2 to 14
+xc2_0 tune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28.2
+xc2_1 tune vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28.2
 
 .ends loop_filter

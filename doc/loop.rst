@@ -118,7 +118,7 @@ Tune load
 About 350 µm of varactor puts some 1.6 pF on ``tune`` beside the filter's drawn C2, so the model's
 C2 is the filter's fitted C2 plus the capacitance that ``tune`` sees at the varactor with the tank
 oscillating. The deck ``benches/tune_load.sp`` holds the tank, its loads and its bias as the VCO deck
-does, with the filter's drawn 3.6 pF on ``tune`` at the tank's second harmonic. A bench source
+does, with the filter's drawn 3.4 pF on ``tune`` at the tank's second harmonic. A bench source
 steps ``tune`` through 200 Ω by 20 mV about its level and back. An ammeter on the varactor's
 ``tune`` pin gives its charge, averaged over ten whole tank cycles at the end of each plateau. The
 varactor's mean charge drifts by a fraction of a fC a ns at a fixed tune, so the two low plateaus
@@ -458,7 +458,7 @@ bench has been run since only at tt, where no case is refused.
 Design point
 ------------
 
-At |Kvco| = 200 MHz/V, N = 31, R = 13.4 kΩ, C1 = 72 pF, C2 = 5.2 pF (the drawn 3.6 pF and the varactor's load) and Icp = 0.93 × 50 µA the model
+At |Kvco| = 200 MHz/V, N = 31, R = 13.4 kΩ, C1 = 72 pF, C2 = 5.2 pF (the drawn 3.4 pF and the varactor's load) and Icp = 0.93 × 50 µA the model
 gives a 0.601 MHz crossover, 60.8° of margin, a 0.929 MHz bandwidth and 1.7 dB of peaking (model,
 no divider delay). The 564 ps of divider delay at tt costs 0.2°. The rows' limits of 0.7 and 1.3 MHz
 lie at 0.741 and 1.411 times this loop gain, whose geometric mean of 1.023 gives 0.950 MHz.
