@@ -8,7 +8,7 @@ vcore vdd vdd_core 0
 
 * tank as placed in the loop, with the varactor's tune pin behind an ammeter
 xcoil tank_p tank_n ctap coil
-xvco vdd_core vss tank_p tank_n ctap ibias vco
+xvco vdd_core vss tank_p tank_n ctap ibias ibias_ptat vco
 xvaractor tank_p tank_n tune_varactor vdd varactor
 vvaractor tune tune_varactor 0
 xbank vdd vss tank_p tank_n band1 band0 cap_bank
@@ -16,6 +16,7 @@ cw_tank_p tank_p vss 8f
 cw_tank_n tank_n vss 8f
 cw_ctap ctap vss 20f
 cw_ibias_vco ibias vss 20f
+cw_ibias_vco_ptat ibias_ptat vss 20f
 
 * next stages
 xbuffer vdd vss tank_p tank_n clk_out_p clk_out_n ibias_cml cml_buffer
@@ -29,7 +30,7 @@ cprescaler vco_clk vss 15f
 cw_ibias_conv ibias_conv vss 20f
 
 * the loop's own bias, its pump and tap outputs held at their consumers' input levels
-xbias vdd vss vdd ibias_pump ibias_tap ibias ibias_cml ibias_conv bias
+xbias vdd vss vdd ibias_pump ibias_tap ibias ibias_cml ibias_conv ibias_ptat bias
 vpump_input ibias_pump vss 0.6
 vtap_input ibias_tap vss 1.4
 
