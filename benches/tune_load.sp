@@ -71,8 +71,9 @@ meas tran tune_high avg v(tune) from=high_start to=high_stop
 meas tran tune_again avg v(tune) from=again_start to=again_stop
 meas tran peak max v(tank_p) from=high_start to=high_stop
 meas tran trough min v(tank_p) from=high_start to=high_stop
-* the varactor's mean charge drifts by a fraction of a fC a ns at a fixed tune, so the low plateaus
-* give a straight line through the high plateau's time and the step is read against it
+* the solver's false current into tune under the tank's swing (note "Whole deck at ss_hot held off lock by
+* the solver's tolerance") moves the mean charge steadily, so the step is read against the line through the
+* two low plateaus at the high plateau's time
 let time_low = (low_start + low_stop) / 2
 let time_high = (high_start + high_stop) / 2
 let time_again = (again_start + again_stop) / 2

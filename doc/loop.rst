@@ -120,10 +120,11 @@ C2 is the filter's fitted C2 plus the capacitance that ``tune`` sees at the vara
 oscillating. The deck ``benches/tune_load.sp`` holds the tank, its loads and its bias as the VCO deck
 does, with the filter's drawn 3.4 pF on ``tune`` at the tank's second harmonic. A bench source
 steps ``tune`` through 200 Ω by 20 mV about its level and back. An ammeter on the varactor's
-``tune`` pin gives its charge, averaged over ten whole tank cycles at the end of each plateau. The
-varactor's mean charge drifts by a fraction of a fC a ns at a fixed tune, so the two low plateaus
-give a straight line through the time of the high one, and the load is the high plateau's charge
-above that line over the step in mean ``tune``.
+``tune`` pin gives its charge, averaged over ten whole tank cycles at the end of each plateau. At
+ngspice's default tolerance the solver's false current into ``tune`` under the tank's swing (note
+"Whole deck at ss_hot held off lock by the solver's tolerance") moves the mean charge by a fraction
+of a fC a ns at a fixed tune, so the two low plateaus give a straight line through the time of the
+high one, and the load is the high plateau's charge above that line over the step in mean ``tune``.
 One run takes about 9 s of CPU, and the model part makes one at the 2.48 GHz lock point of the
 corner and one at each temperature case's extreme.
 
