@@ -126,7 +126,39 @@ ngspice's default tolerance the solver's false current into ``tune`` under the t
 of a fC a ns at a fixed tune, so the two low plateaus give a straight line through the time of the
 high one, and the load is the high plateau's charge above that line over the step in mean ``tune``.
 One run takes about 9 s of CPU, and the model part makes one at the 2.48 GHz lock point of the
-corner and one at each temperature case's extreme.
+corner and one at each temperature case's extreme. At a tolerance of 1e-4 the drift fell tenfold and
+the load moved by 0.01% (1.7383 against 1.7385 pF at the tt lock point, schematic, working runs
+outside CI on commit 4670de3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - lock point
+     - filter C2
+     - varactor load
+     - model C2
+     - C1/C2
+     - margin, worst case
+   * - tt
+     - band 0, 1.285 V
+     - 3.423 pF
+     - 1.738 pF
+     - 5.162 pF
+     - 13.95
+     - 60.80°
+   * - ff_cold
+     - band 2, 1.170 V
+     - 3.027 pF
+     - 1.492 pF
+     - 4.519 pF
+     - 14.09
+     - 59.81°
+
+The table is from the model bench at each corner on commit 13ee45d (model with the schematic's
+filter, varactor and tank), on a provisional varactor of 350 µm. At ss_hot that run stopped in its
+VCO part (note "Model bench at ss_hot stopped with the provisional varactor").
 
 Plant
 -----
