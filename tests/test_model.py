@@ -439,3 +439,28 @@ def test_the_part_refuses_a_case_that_passed_but_ends_wrong(stand_ins, capsys, c
     assert "bandwidth_band_step_2g48_mhz" not in found
     assert "lock_time_us" not in found
     assert reason in capsys.readouterr().err
+
+
+def test_temperature_extreme_adds_the_varactor_load_at_its_lock_point(monkeypatch, tmp_path):
+    tune = numpy.linspace(0.3, 1.5, 13)
+    swept = [{"band": band, "tune": tune, "frequency": 2.48e9 * 1.04 ** (1 - band) - 200e6 * (tune - 1.0)}
+             for band in range(4)]
+    loads = []
+
+    def tune_load(sim, band, level, name="tune_load"):
+        loads.append((band, level))
+        return 1.6e-12
+
+    legs = [1.25e-6 * 2 ** bit for bit in range(6)]
+    monkeypatch.setattr(model, "temperature", lambda sim, degrees: types.SimpleNamespace(folder=tmp_path))
+    monkeypatch.setattr(model.preset, "taps", lambda sim: None)
+    monkeypatch.setattr(model.vco, "sweep", lambda sim, corner: swept)
+    monkeypatch.setattr(model.vco, "band_taps", lambda curves, table: {band: (0.8, 1.0, 1.2) for band in range(4)})
+    monkeypatch.setattr(model, "pump", lambda sim, code, level, name: {"up_legs": legs, "down_legs": legs})
+    monkeypatch.setattr(model, "loop_filter", lambda sim, level, name="loop_filter": dict(ELEMENTS) | {"c2": 3.4e-12})
+    monkeypatch.setattr(model, "tune_load", tune_load)
+    found = model.extreme(None, Corner("tt", "tt", 1.8, 27.0), 125.0, None)
+    # 2.48 GHz crosses band 1 at its middle tap
+    assert loads == [(1, pytest.approx(1.0))]
+    assert found["elements"]["c2"] == pytest.approx(5.0e-12)
+    assert model.load_kept(tmp_path / "extreme.json")[1]["elements"]["c2"] == pytest.approx(5.0e-12)
