@@ -6,7 +6,8 @@ The sign-off corners pair slow devices with 125 °C and 1.71 V (``ss_hot``) and 
 ranges of process, supply, temperature and passives also allow their crossings. Each block's
 shortest bench is run once at six of them, outside CI, by ``make crossings``, which runs the
 configuration ``benches/crossings.toml`` with one ngspice thread. That configuration has no rows, so
-signoff judges nothing there. The tables set each figure beside the specification's limit or the
+signoff judges nothing there. The bands at the two slow and cold crossings are judged in CI as well,
+by the configuration ``signoff/crossings.toml`` (Bands at the slow and cold crossings). The tables set each figure beside the specification's limit or the
 project's own row of the same figure, and all are from the schematic with estimated wire loads, with
 the prescaler's extracted layout where the bench holds the divider.
 
@@ -112,7 +113,8 @@ Results
 
 Each table names its runs, all working runs of the configuration, and the commit is the one checked
 out when the run began. The runs were made on commits dadd13d to aedf4d5, none of which changed a
-block or the benches' scripts. The preset is the one with the window's ceiling (note "Bands too
+block or the benches' scripts, with the tank's 260 µm varactor and five 10.66 µm fixed squares. The
+bands at the slow and cold crossings with the tank of commit 5ca27af have their own section. The preset is the one with the window's ceiling (note "Bands too
 narrow at slow process and -40 C") and the pump that of commit 7d30ec2, passed with ``-D`` where the
 table says so. The PFD is that of 9cff1f1, with its drivers loaded alike. A dash marks a crossing
 that the bench did not reach.
@@ -244,6 +246,82 @@ magnitude over the twelve taps of the four bands.
      - 0.531
      - 0.672
      - 0.556
+
+Bands at the slow and cold crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tank of commit 5ca27af has a 400 µm varactor in 200 fingers of 2 µm and five 10.4 µm fixed
+squares (note "Varactor of 350 um leaves 2.48 GHz below band 0's taps at ss_hot"). The configuration
+``signoff/crossings.toml`` holds ``ss_cold`` and ``ss_cold_passives_low`` and one bench, ``bands``
+(``kazan.blocks --parts bands``), which runs each band at 0.3 V, vdd - 0.2 V and halfway, twelve VCO
+runs a crossing. Each curve falls monotonically in tune, so its ends are its edges, and the part
+fails a band whose middle run lies outside them. Three rows of the project's own judge the figures:
+``crossing_band_low`` at most 2.38 GHz, ``crossing_band_high`` at least 2.50 GHz and
+``crossing_band_overlap`` at least 30%.
+
+``signoff run`` of that configuration on commit 5ca27af ended in SIGNOFF PASS, with 125 s of CPU and
+131 s of wall time on one core. The other lines are from the ``vco`` part of working runs on the same
+commit, whose band figures agree with the ``bands`` bench to four digits. All are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - limit
+     - ``ss_cold``
+     - ``ss_cold_passives_low``
+   * - lowest frequency (GHz)
+     - at most 2.38
+     - 2.135
+     - 2.373
+   * - highest frequency (GHz)
+     - at least 2.50
+     - 2.553
+     - 2.790
+   * - smallest overlap of neighbours (%)
+     - at least 30
+     - 46.6
+     - 44.9
+   * - narrowest band (%)
+     -
+     - 6.64
+     - 5.89
+   * - tune of the steepest segment (V)
+     -
+     - 1.36
+     - 1.46
+   * - band 0 taps (V)
+     - within 0.30 V to vdd - 0.2 V
+     - 1.076, 1.279, 1.484
+     - 1.074, 1.284, 1.494
+   * - band 3 taps (V)
+     - within 0.30 V to vdd - 0.2 V
+     - 1.071, 1.273, 1.478
+     - 1.073, 1.282, 1.492
+   * - band and tune at 2.48 GHz (V)
+     -
+     - 0, 1.197
+     - 2, 1.401
+   * - Kvco at 2.48 GHz (MHz/V)
+     -
+     - 321
+     - 306
+   * - core current (mA)
+     -
+     - 3.80
+     - 5.00
+   * - tank amplitude (V)
+     -
+     - 0.681
+     - 0.820
+   * - tank common mode (V)
+     -
+     - 0.635
+     - 0.721
+
+The preset, spur and pump figures at these crossings below are of the 260 µm tank.
 
 Preset and spur
 ~~~~~~~~~~~~~~~
@@ -644,14 +722,11 @@ CI run of 0e98450, and the step at release 1.61, 1.13 and 1.96 mV against 1.967 
 Misses
 ------
 
-At ``ss_cold`` the bands cover 2.175 to 2.540 GHz, but neighbours overlap by 14.7% of the narrower
-span against the 30% of the specification. At ``ss_cold_passives_low`` they cover 2.419 to
-2.787 GHz, so 2.40 GHz is out of reach, and neighbours overlap by 8.2%. The vco part sweeps each band
-up to the pump's ceiling of vdd - 0.2 V (1.51 V), and at slow devices and -40 °C each curve is still
-at its steepest there (1.46 V). By the slopes at the ceiling, both need the ceiling at about
-1.61 V or the varactor's transition about 0.1 V lower in tune. The note "Bands too narrow at slow
-process and -40 C" keeps the cause, the two attempts on the preset that ended the refusals, and the
-fixes left.
+With the 260 µm varactor the bands at ``ss_cold`` overlapped by 14.7% of the narrower span, and at
+``ss_cold_passives_low`` the lowest band started at 2.419 GHz with an overlap of 8.2%. The 400 µm
+varactor of commit 5ca27af meets all three band rows at both crossings (Bands at the slow and cold
+crossings). The note "Bands too narrow at slow process and -40 C" keeps the cause and the attempts
+on the preset.
 
 At both slow and cold crossings the bench at the window's ends reads about -55 ps at the high tap of
 1.485 to 1.488 V, inside the ceiling by 22 to 25 mV, against -14 to -17 ps at the low tap of 1.07 V.

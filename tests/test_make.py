@@ -75,7 +75,7 @@ def test_signoff_runs_every_configuration_and_fails_at_the_end(tmp_path, fake_si
     tree = built(clean_tree(tmp_path / "tree"))
     ran = make(tree, "signoff", environment=environment | {"SIGNOFF_FAILS": "signoff/pll.toml"})
     assert ran.returncode != 0
-    assert log.read_text().splitlines() == ["run signoff/pll.toml", "run signoff/prescaler.toml"]
+    assert log.read_text().splitlines() == ["run signoff/crossings.toml", "run signoff/pll.toml", "run signoff/prescaler.toml"]
     assert "signoff failed: signoff/pll.toml" in ran.stdout
 
 

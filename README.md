@@ -221,6 +221,8 @@ The configuration `signoff/pll.toml` is of kind models. It includes the locked l
 
 The configuration `signoff/prescaler.toml` is of kind analog. It includes the locked limits `signoff/prescaler.limits.toml`, holds the prescaler as its one cell with its layout from `build/layout/` and its schematic, extracts capacitance only, and runs DRC in both decks, LVS and the bench `prescaler` (command, `python -m kazan.blocks --parts prescaler`). That bench clocks the prescaler from the converter `cml_to_cmos`, driven by the tank's sine through the coil's 210 ohm, loads it with both counters and their wire, and searches the highest input frequency at which it divides by exactly 2 with `mc` low and by exactly 3 with `mc` high. Its planted fault `layout_missing_via` leaves out one via in the layout script and is caught by LVS.
 
+The configuration `signoff/crossings.toml` is of kind models, with the same cells as `signoff/pll.toml` and only the crossings `ss_cold` and `ss_cold_passives_low` (ss, 1.71 V, -40 °C, high and low passives). Its one bench `bands` (command, `python -m kazan.blocks --parts bands`) runs each band at the ends of the pump's compliance and halfway, and its rows of the project's own `crossing_band_low`, `crossing_band_high` and `crossing_band_overlap` hold the bands there to the specification's band rows. It took 125 s of CPU on commit 5ca27af.
+
 The rows of the project's own beside the specification's are `bias_temperature_pump`, `bias_temperature_vco`, `kvco_temperature_drift`, `divide_ratio_30`, `divide_ratio_31`, `hold_charge`, `static_phase_error_ends`, `static_phase_error_ends_mismatch`, `release_step`, `bandwidth_channels_low` and `bandwidth_channels_high`. The planted faults of `signoff/pll.toml` are a swallow counter that ignores `swallow` (caught by `divide_ratio_30`), a pump input diode with the sizes of the 16-unit leg, which runs every mirror of the pump at about a quarter of its current (caught by `bandwidth_channels_low` of the model bench, 0.29 to 0.36 MHz against 0.7 MHz in the CI run of 73e4ec7), and a lock detector whose first synchroniser stage samples on the rising edge of `ref_clk` (caught by `logic_bench`). The layout fault of `signoff/prescaler.toml` is a missing via, caught by LVS.
 
 The control logic is described in Control logic, the loop model in Loop model, the jitter estimate in Jitter estimate, and the runs at the crossings of process, supply, temperature and passives in Crossings, all in the `doc` folder. Those crossings run outside CI with `make crossings`.

@@ -34,3 +34,5 @@ The band rows do not depend on the taps, and they stay as in the CI run of 0e984
 ## What remains
 
 The ceiling ends the refusals, but the overlap stays at 14.7% at ss_cold and 8.2% at ss_cold_passives_low, and the lowest band at ss_cold_passives_low stays at 2.419 GHz. By the slopes at 1.51 V both need the pump's ceiling at about 1.61 V (vdd - 0.1 V), or the varactor's transition about 0.1 V lower in tune at these crossings. The pump's compliance lies in the charge pump, and the varactor and the tank's common mode lie outside the preset and the bias, so no attempt was made on them here. A bank step 16% smaller would give the overlap, but by an estimate from the band spacing it lifts the lowest band at ss with 125 C and low passives from 2.350 to about 2.396 GHz, above 2.38 GHz.
+
+The 400 um varactor of commit 5ca27af, with five 10.4 um fixed squares, gives 46.6% overlap and 2.135 to 2.553 GHz at ss_cold and 44.9% and 2.373 to 2.790 GHz at ss_cold_passives_low (signoff run of signoff/crossings.toml, schematic), so both crossings now meet the band rows (note "Varactor of 350 um leaves 2.48 GHz below band 0's taps at ss_hot").
