@@ -52,7 +52,8 @@ ikick tank_n tank_p pulse(0 1m 0.1n 20p 20p 0.2n 1)
 .control
 set num_threads=1
 save v(tank_p) v(tank_n) v(ctap) i(vsupply) i(vcore)
-tran 4p 25n 0 4p
+* 12 ns after the settling wait hold 21 rising crossings down to 1.9 GHz, below band 3 at ss_hot
+tran 4p 27n 0 4p
 let difference = v(tank_p) - v(tank_n)
 meas tran start_early when difference=0 rise=1 td=10n
 meas tran stop_early when difference=0 rise=11 td=10n
