@@ -19,9 +19,10 @@ xdiode ibias_ptat ibias_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1
 xfeed ctap feed_gate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
 
 * feed filter, 14 kHz at tt
-* 0.77 Mohm of xhigh_po, which has no temperature coefficient in the kit, so that the feed settles within 1%
-* in 80 us at ss_hot from its gate at vdd, about 6.6 time constants
-* its 113 nV/rtHz, falling as 1/f above the corner, is worth about 0.03 ps through the pushing
+* 0.77 Mohm of xhigh_po so that the feed settles within 1% in 80 us at ss_hot from its gate at vdd,
+* about 6.6 time constants
+* the kit's xhigh_po body is a voltage-dependent resistor, whose temperature coefficient (-0.15%/K) and
+* thermal noise ngspice leaves out. By hand its 113 nV/rtHz adds about 0.03 ps through the pushing.
 * 2000 um^2 of lvt gate at 7.5 fF/um^2 gives 15 pF in a quarter of the area of mim, and holds the feed's gate
 * against the tank's second harmonic on its drain
 xfilter_r ibias_ptat feed_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=104
