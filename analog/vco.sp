@@ -13,18 +13,20 @@ xflat_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as
 xflat_copy ibias_ptat ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * feed mirror, 1 to 40
-* 4 um fingers at 0.5 um for output resistance and flicker, 0.44 V of saturation voltage at ss_hot
-* against 1.07 V across the feed while oscillating
-xdiode ibias_ptat ibias_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xfeed ctap feed_gate vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
+* 4 um fingers at 1 um, four times the area of 0.5 um at the same w/l, quarter the feed's own flicker,
+* which no filter reaches, and keep 0.44 V of saturation voltage at ss_hot against 1.07 V across the feed
+xdiode ibias_ptat ibias_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xfeed ctap feed_gate vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=1 nf=160 ad=92.8 as=93.96 pd=686.4 ps=694.98
 
-* feed filter, 14 kHz at tt
-* 0.77 Mohm of xhigh_po so that the feed settles within 1% in 80 us at ss_hot from its gate at vdd,
-* about 6.6 time constants
-* the kit's xhigh_po body is a voltage-dependent resistor, whose temperature coefficient (-0.15%/K) and
-* thermal noise ngspice leaves out. By hand its 113 nV/rtHz adds about 0.03 ps through the pushing.
-* 2000 um^2 of lvt gate at 7.5 fF/um^2 gives 15 pF in a quarter of the area of mim, and holds the feed's gate
-* against the tank's second harmonic on its drain
-xfilter_r ibias_ptat feed_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=104
-xfilter_c vdd feed_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=4 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+* feed filter, two sections, poles near 12 and 100 kHz at tt
+* a second section takes the bias core's noise, copied a thousandfold into the tank, down a further tenfold
+* at 1 MHz for the same settling of about 80 us at ss_hot from the gate at vdd
+* 0.5 Mohm a section of xhigh_po, whose temperature coefficient (-0.15%/K) and thermal noise ngspice
+* leaves out
+* 1000 um^2 of lvt gate at 7.5 fF/um^2 a section gives 7.5 pF in a quarter of the area of mim, and the
+* feed's own gate adds about 3.5 pF to the second, which holds it against the tank's second harmonic
+xfilter_r1 ibias_ptat feed_middle vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+xfilter_c1 vdd feed_middle vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=4 nf=25 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xfilter_r2 feed_middle feed_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=68
+xfilter_c2 vdd feed_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=4 nf=25 ad=34.8 as=37.7 pd=246.96 ps=267.54
 .ends vco
