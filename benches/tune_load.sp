@@ -40,7 +40,7 @@ vtune tune_source vss pwl(0 {tune - step / 2} 18.2n {tune - step / 2} 18.22n {tu
 + 32.6n {tune + step / 2} 32.62n {tune - step / 2})
 * 200 ohm into 3.4 pF and the varactor settles within 1.1 ns, so each plateau is over 10 time constants long at its window
 rtune tune_source tune 200
-cfilter tune vss 3.4p
+cfilter tune vss 6.8p
 cw_tune tune vss 30f
 
 * band code

@@ -39,7 +39,7 @@ vtap_input ibias_tap vss 1.4
 * tune through the loop filter's shunt capacitor
 vtune tune_source vss {tune}
 rtune tune_source tune 1k
-cfilter tune vss 3.4p
+cfilter tune vss 6.8p
 cw_tune tune vss 30f
 
 * band code

@@ -43,7 +43,7 @@ vtap_input ibias_tap vss 1.2
 vtune tune_source vss {tune}
 * the bench's tune source is the filter's, whose noise the loop model carries
 rtune tune_source tune 1k noisy=0
-cfilter tune vss 3.4p
+cfilter tune vss 6.8p
 cw_tune tune vss 30f
 
 * band code

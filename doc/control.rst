@@ -136,7 +136,7 @@ Sequencer
      - ``tune`` held at the middle tap, waits for a start
    * - 1
      - BIAS
-     - 6400 cycles (80 µs) for the bias and the low-pass on the oscillator feed to settle at ss_hot
+     - 8800 cycles (110 µs) for the bias and the two-section low-pass on the oscillator feed to settle, 90 µs at ss_hot
    * - 2
      - CAL_SETTLE
      - holds the band's next tap for 164 cycles
@@ -167,7 +167,7 @@ Sequencer
      - no band can be coded, ``tune`` held at the middle tap
 
 A cold start runs BIAS, then CAL_SETTLE and CAL_COUNT for the low, middle and high tap of bands 0
-to 3, then PLAN, HOLD_SETTLE, CONFIRM and RELEASE. It takes 106 672 cycles (1.333 ms) to the end of
+to 3, then PLAN, HOLD_SETTLE, CONFIRM and RELEASE. It takes 109 072 cycles (1.363 ms) to the end of
 the last window. With the override set, BIAS goes straight to HOLD_SETTLE and RELEASE with the
 override band and its PUMP code. A relock (a change of N or the relock bit) starts at PLAN from the
 stored counts, and is taken from TRACK, FAILED, HOLD_SETTLE, CONFIRM or RELEASE. A relock asked

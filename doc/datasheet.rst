@@ -168,7 +168,7 @@ Bring-up
 --------
 
 A cold start needs two CTRL writes, the first with enable and N and the second with the start bit
-added. A cold start takes 106 672 reference cycles (1.333 ms) to the end of its last window. The table gives the
+added. A cold start takes 109 072 reference cycles (1.363 ms) to the end of its last window. The table gives the
 accesses and waits of the bring_up case of the logic bench, which locks at N = 31, reads the band,
 its pump code and its tap counts, and changes the channel to N = 30. The case runs ``pll_ctrl`` in
 Icarus around the cycle-stepped plant at the nominal tt parameters (logic simulation). Its run is

@@ -15,9 +15,9 @@ SOURCES = ["rtl/div_counter.sv", "rtl/lock_detector.sv", "rtl/band_planner.sv", 
 HARNESS = "benches/logic/harness.sv"
 RESET_BENCH = "benches/logic/reset_check.sv"
 TEST_MODULE = "test_logic"
-GAIN = 4914
-# the sequencer's BIAS_WAIT in reference cycles, 80 us for the feed filter at ss_hot
-BIAS_WAIT = 6400
+GAIN = 8190
+# the sequencer's BIAS_WAIT in reference cycles, 110 us for the feed filter, 90 us at ss_hot
+BIAS_WAIT = 8800
 WINDOW = 8192
 REFERENCE = 80e6
 CODE_RANGE = (1, 63)

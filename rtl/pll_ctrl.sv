@@ -17,8 +17,8 @@ module pll_ctrl (
     output logic        lock_lost
 );
 
-    // 80 us, for the low-pass on the oscillator feed's gate to settle at ss_hot
-    localparam int BIAS_WAIT      = 6400;
+    // 110 us, for the two-section low-pass on the oscillator feed's gate, 90 us at ss_hot
+    localparam int BIAS_WAIT      = 8800;
     // tune_sel is registered and a count reaches the sequencer 2.5 cycles after its sample,
     // so four cycles are added to keep 2 us between a tap and the first sample of its window
     localparam int TAP_SETTLE     = 160 + 4;

@@ -1,6 +1,6 @@
 * behavioural loop filter of ideal elements
 .subckt loop_filter tune vss
-r1 tune integrator 13.4k
-c1 integrator vss 72p
-c2 tune vss 3.4p
+r1 tune integrator 8.04k
+c1 integrator vss 120.6p
+c2 tune vss 6.8p
 .ends loop_filter

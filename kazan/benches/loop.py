@@ -37,7 +37,7 @@ WHOLE_RELTOL = 1e-4
 # code rule of the control logic
 CALIBRATION_CYCLES = 8192
 CALIBRATION_RATIO = 31
-CODE_CONSTANT = 4914
+CODE_CONSTANT = 8190
 PUMP_CODES = 63
 
 # preset from open-loop runs of the whole deck

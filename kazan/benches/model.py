@@ -28,7 +28,7 @@ RELOCKS = {"relock_2g40_to_2g48": "relock", "relock_band_step": "band_step_2g48"
 # the lock criterion's frequency error, which a case's last period must meet
 LOCKED = 10e-6
 WINDOW = 8192
-CODE_CONSTANT = 4914
+CODE_CONSTANT = 8190
 BITS = 6
 COUNT_ERROR = 1.0
 CODE_ERROR = 0.5
