@@ -3,7 +3,7 @@ whole pll at 2.48 ghz from the lock voltage
 .param tune_start=1.0 ref_delay=20n clear_delay=1 release=30n stop=3u step=8p power_from=2u
 .csparam stop={stop} step={step} power_from={power_from}
 * the stand-in oscillator and divider, used only when the bench puts them ahead of the cells
-.param osc_f0=2.48g osc_v0=1.0 osc_kvco=-200meg divider_delay=10p tank_from=0
+.param osc_f0=2.48g osc_v0=1.0 osc_kvco=-200meg osc_load=1.7p divider_delay=10p tank_from=0
 .param preset_ron=100
 .param band1=0 band0=0 code5=1 code4=0 code3=1 code2=0 code1=0 code0=0 swallow=1
 

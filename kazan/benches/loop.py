@@ -268,10 +268,17 @@ def settle_verdict(table, corner):
     return measure.lock(reference, divided, tank, RATIO)
 
 
-def settling_run(sim, corner, base, found, parameters, delay):
+def stand_in_settings(found, parameters, load):
+    """The stand-in oscillator fitted at the lock point, with the varactor's load on tune that the deck carries."""
+    if not math.isfinite(load) or load <= 0:
+        raise SimulationError(f"a varactor load of {load!r} F gives the stand-in oscillator no capacitance on tune")
+    return {"osc_f0": f"{TARGET:.9g}", "osc_v0": f"{found['tune']:.6f}", "osc_kvco": f"{parameters.kvco:.6g}",
+            "osc_load": f"{load:.6g}", "divider_delay": f"{STAND_IN_DELAY:g}"}
+
+
+def settling_run(sim, corner, base, found, parameters, delay, load):
     """The loop with the stand-in oscillator and divider fitted at the lock point, for the model's settling time."""
-    stand_in = {"osc_f0": f"{TARGET:.9g}", "osc_v0": f"{found['tune']:.6f}", "osc_kvco": f"{parameters.kvco:.6g}",
-                "divider_delay": f"{STAND_IN_DELAY:g}"}
+    stand_in = stand_in_settings(found, parameters, load)
     before = [SETTLING_STAND_INS]
 
     # start state and the stand-ins' own delay
@@ -344,13 +351,13 @@ def check_run(sim, corner, base, found, parameters):
             "steps": stepped["run"].points + held["run"].points}
 
 
-def model_parameters(sim, kvco, tune, code, delay):
+def model_parameters(sim, kvco, tune, code, delay, load):
     """The loop model's parameters as the model part of the blocks bench measures them, with the pump's
-    currents at the code and the filter's elements at the lock point."""
+    currents at the code and the filter's elements at the lock point, the varactor's load joining C2."""
     from kazan.benches import model
 
     currents = model.pump(sim, code, tune, "pump")
-    elements = model.loop_filter(sim, tune)
+    elements = model.with_varactor(model.loop_filter(sim, tune), load)
     return model.parameters_at(kvco, currents["up"], currents["down"], elements, RATIO, delay)
 
 
@@ -387,16 +394,20 @@ def figures(sim, corner, results):
 
     found = preset(sim, corner, base, lock, vco.compliance(corner))
     delay = divider_delay(sim, corner)
-    parameters = model_parameters(sim, kvco, found["tune"], code, delay)
-    settled = settling_run(sim, corner, base, found, parameters, delay)
+    # one tune load run at the preset serves the model and the stand-in oscillator alike
+    load = model.tune_load(sim, lock["band"], found["tune"])
+    parameters = model_parameters(sim, kvco, found["tune"], code, delay, load)
+    settled = settling_run(sim, corner, base, found, parameters, delay, load)
     check = check_run(sim, corner, base, found, parameters)
     pulsed = pump_gain(sim, code, found["tune"])
 
     verdict = settled["verdict"]
     locked = verdict["locked"] and check["counted"] and check["turned"]
     whole_cycles = settling_cycles(parameters, frequency=found["error"] * TARGET)
-    save(sim.folder / "loop.json", corner, lock["band"], code, tap_step, found, parameters, whole_cycles)
+    save(sim.folder / "loop.json", corner, lock["band"], code, tap_step, found, parameters, whole_cycles, load)
     steps = found["steps"] + settled["steps"] + check["steps"] + pulsed["steps"]
+    print(f"c2: run 'tune_load' at band {lock['band']} and {found['tune']:.5f} V, varactor {load * 1e12:.4g} pF on tune "
+          f"beside the filter's {(parameters.c2 - load) * 1e12:.4g} pF, in the model and the stand-in oscillator")
     print(f"settle: run 'settle', stand-in oscillator and divider fitted at {corner.name}, transistor pfd, pump, "
           f"filter, preset and bias, {settled['cycles']} reference cycles after the release, last phase errors in ps "
           f"{numpy.round(verdict['errors'][-4:] * 1e12, 1).tolist()}")
@@ -423,6 +434,9 @@ def figures(sim, corner, results):
         "preset_cpu_s": found["cpu"],
         "preset_kvco_mhz_per_v": abs(found["kvco"]) / 1e6,
         "model_kvco_mhz_per_v": abs(parameters.kvco) / 1e6,
+        "model_c2_pf": parameters.c2 * 1e12,
+        "model_varactor_c2_pf": load * 1e12,
+        "model_filter_c2_pf": (parameters.c2 - load) * 1e12,
         "model_up_ua": parameters.up_current * 1e6,
         "model_down_ua": parameters.down_current * 1e6,
         "loop_pump_code": float(code),
@@ -448,9 +462,9 @@ def figures(sim, corner, results):
     }
 
 
-def save(path, corner, band, code, tap_step, found, parameters, whole_cycles):
+def save(path, corner, band, code, tap_step, found, parameters, whole_cycles, load):
     """What the whole-deck settling run needs, kept in the bench's run folder."""
-    saved = {"corner": dataclasses.asdict(corner), "band": band, "code": code, "tap_step": tap_step,
+    saved = {"corner": dataclasses.asdict(corner), "band": band, "code": code, "tap_step": tap_step, "varactor_c2": load,
              "preset": {name: found[name] for name in ("tune", "frequency", "error", "first", "clear", "kvco")},
              "parameters": dataclasses.asdict(parameters), "cycles": whole_cycles,
              "spice_init": os.environ.get(SPICE_INIT, "")}

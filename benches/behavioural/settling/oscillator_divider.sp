@@ -12,6 +12,8 @@ awindow [window_level] [window] settling_window
 agate [clock_b window] gated settling_gate
 atank [gated] [tank_p] settling_tank
 bmiddle tank_n 0 v = 0.65
+* the transistor varactor's load on tune with the tank oscillating, read by the tune load deck at the preset
+ctune tune 0 {osc_load}
 .model settling_osc d_osc(cntl_array=[-1 3] freq_array=[{osc_f0-osc_kvco*(osc_v0+1)} {osc_f0+osc_kvco*(3-osc_v0)}]
 + duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 .model settling_inverter d_inverter(rise_delay=1p fall_delay=1p)
