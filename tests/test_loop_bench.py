@@ -1,15 +1,20 @@
+import math
 import re
+import shutil
+import subprocess
 
 import numpy
 import pytest
 
-from kazan.benches import loop
-from kazan.loop import Parameters
-from kazan.spice import Corner, SimulationError, Simulator
+from kazan.benches import loop, model
+from kazan.loop import Loop, Parameters
+from kazan.spice import Corner, SimulationError, Simulator, parse
 
 NOMINAL = {"kvco": -200e6, "up_current": 46.25e-6, "down_current": 46.25e-6, "resistance": 13.4e3,
            "c1": 72e-12, "c2": 5.2e-12, "ratio": 31, "reference": 80e6, "delay": 0.0}
 TYPICAL = Corner("tt", "tt", 1.8, 27)
+CASES = loop.ROOT / "tests" / "cases"
+FILTER = {"resistance": 13.4e3, "c1": 72e-12, "c2": 3.4e-12, "fit_error": 0.001}
 
 
 def test_slope_counts_of_the_design_point():
@@ -254,3 +259,91 @@ def test_settling_run_drops_the_divider_state_and_the_check_keeps_it(tmp_path):
     assert "initial/pll_divider.sp" in sim.decks["check"]
     assert "initial/pll_divider.sp" not in sim.decks["settle"]
     assert "initial/pll_pfd.sp" in sim.decks["settle"]
+
+
+class TuneLoad:
+    """Stands in for the simulator: the tune load deck prints the figures of a kept log, and the pump its currents."""
+
+    def __init__(self, log):
+        self.log, self.runs = log, []
+
+    def run(self, name, text, params=None, top=True, seconds=None):
+        self.runs.append((name, params))
+        return parse(CASES / self.log, CASES, 0.0)
+
+
+def stubbed_blocks(monkeypatch):
+    monkeypatch.setattr(model, "loop_filter", lambda sim, tune, name="loop_filter": dict(FILTER))
+    monkeypatch.setattr(model, "pump", lambda sim, code, tune, name: {"up": 46e-6, "down": 47e-6})
+
+
+def test_model_c2_takes_the_varactor_load_of_a_known_run(monkeypatch):
+    stubbed_blocks(monkeypatch)
+    sim = TuneLoad("tune_load_good.log")
+    load = model.tune_load(sim, 0, 1.2851)
+    parameters = loop.model_parameters(sim, -250e6, 1.2851, 37, 20e-12, load)
+    assert parameters.c2 == pytest.approx(3.4e-12 + 1.707977e-12, rel=1e-6)
+    assert (parameters.c1, parameters.resistance) == (72e-12, 13.4e3)
+    assert (parameters.up_current, parameters.down_current, parameters.kvco) == (46e-6, 47e-6, -250e6)
+    assert sim.runs == [("tune_load", {"band": 0, "tune": "1.2851", "step": "0.02"})]
+    # the load lowers the margin a little from that of the filter's C2 alone
+    alone = loop.model_parameters(sim, -250e6, 1.2851, 37, 20e-12, 0.0)
+    assert Loop(parameters).phase_margin() < Loop(alone).phase_margin()
+
+
+def test_stand_in_takes_the_same_load_as_the_model():
+    found = {"tune": 1.2851}
+    parameters = Parameters(**(NOMINAL | {"c2": 5.107977e-12}))
+    stand_in = loop.stand_in_settings(found, parameters, 1.707977e-12)
+    assert stand_in["osc_load"] == "1.70798e-12"
+    assert stand_in["osc_v0"] == "1.285100"
+    assert float(stand_in["osc_kvco"]) == -200e6
+
+
+@pytest.mark.parametrize("load", [math.nan, 0.0, -1.7e-12])
+def test_stand_in_without_a_load_fails(load):
+    with pytest.raises(SimulationError, match="no capacitance"):
+        loop.stand_in_settings({"tune": 1.2851}, Parameters(**NOMINAL), load)
+
+
+def test_garbled_tune_load_stops_the_loop_bench_model(monkeypatch):
+    stubbed_blocks(monkeypatch)
+    with pytest.raises(SimulationError, match="printed no"):
+        model.tune_load(TuneLoad("tune_load_garbled.log"), 0, 1.2851)
+    with pytest.raises(SimulationError, match="had not settled"):
+        model.tune_load(TuneLoad("tune_load_unsettled.log"), 0, 1.2851)
+
+
+def stand_in_slope(folder, load):
+    """tune's rise under 1 uA into the stand-in oscillator's tune pin, over 16 ns."""
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    deck = folder / "stand_in_load.sp"
+    deck.write_text(f"""stand-in oscillator's load on tune
+.param osc_f0=2.48g osc_v0=1.0 osc_kvco=-200meg osc_load={load} tank_from=1
+.include {loop.SETTLING_STAND_INS}
+vdd vdd 0 1.8
+itune 0 tune 1u
+xvaractor tank_p tank_n tune vdd varactor
+.ic v(tune)=1.0
+.control
+set num_threads=1
+tran 10p 20n 0 10p uic
+meas tran tune_start find v(tune) at=2n
+meas tran tune_stop find v(tune) at=18n
+.endc
+.end
+""")
+    log = folder / "stand_in_load.log"
+    with open(log, "w") as stream:
+        completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, timeout=60, check=False)
+    if completed.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {completed.returncode}")
+    result = parse(log, folder, 0.0)
+    return result["tune_stop"] - result["tune_start"]
+
+
+def test_stand_in_oscillator_loads_tune_with_its_capacitor(tmp_path):
+    # 1 uA for 16 ns into 1.7 pF
+    assert stand_in_slope(tmp_path, "1.7p") == pytest.approx(1e-6 * 16e-9 / 1.7e-12, rel=0.01)
+    assert stand_in_slope(tmp_path, "3.4p") == pytest.approx(1e-6 * 16e-9 / 3.4e-12, rel=0.01)

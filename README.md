@@ -72,7 +72,7 @@ The bandwidth and margin rows miss in the cases of the model that are calibrated
 
 ### Lock on transistors at the corners
 
-The `loop` bench takes the specification's two-run form at every corner. It takes the VCO near its lock points, finds the preset from short open-loop runs of the whole deck with `tune` held, then runs the settling run `settle` (a stand-in oscillator and divider fitted at the corner, with the transistor PFD, pump, filter, preset and bias) and ten reference cycles of the whole transistor deck, `check` with a 100 ps phase step and `check_lock` without it. The model is compared with the difference of the two. Lock needs a phase error under 20 ps over the last 40 reference cycles, the mean of the last 20 within 3 ps of the 20 before, the right count in every cycle, and a run at least 3 µs long that lasts until the model with its gain 20% low passes the same test. Every deck that holds the dividers or the PFD starts their dynamic nodes from the state that tt and ss_hot settle in, and the simulation runner fails a deck that falls back to ngspice's transient operating point (note "Runs at ff_cold stopped in the transient operating point").
+The `loop` bench takes the specification's two-run form at every corner. It takes the VCO near its lock points, finds the preset from short open-loop runs of the whole deck with `tune` held, then runs the settling run `settle` (a stand-in oscillator and divider fitted at the corner, with the transistor PFD, pump, filter, preset and bias) and ten reference cycles of the whole transistor deck, `check` with a 100 ps phase step and `check_lock` without it. The model is compared with the difference of the two. The model's C2 is the filter's own plus the varactor's load on `tune`, read by one run of the tune load deck at the preset's band and `tune` with the tank oscillating, and the stand-in oscillator carries the same load as a capacitor on its `tune` pin, so that the settling run sees the C2 of the whole deck. Lock needs a phase error under 20 ps over the last 40 reference cycles, the mean of the last 20 within 3 ps of the 20 before, the right count in every cycle, and a run at least 3 µs long that lasts until the model with its gain 20% low passes the same test. Every deck that holds the dividers or the PFD starts their dynamic nodes from the state that tt and ss_hot settle in, and the simulation runner fails a deck that falls back to ngspice's transient operating point (note "Runs at ff_cold stopped in the transient operating point").
 
 | corner | settle, worst of the last 40 cycles | preset error | power | Kvco against the model | step against the model |
 |---|---|---|---|---|---|
