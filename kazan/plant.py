@@ -13,29 +13,28 @@ CODES = 64
 BANDS = 4
 TAPS = 3
 
-# tt curves in MHz, each band's taps, buffer time constant, divider delay and filter from the model part's
-# plant of one blocks run at tt on commit dadd13d (signoff sim signoff/pll.toml blocks --corner tt, schematic
-# with wire loads and the extracted prescaler): the vco part's curves over the pump's compliance and taps at
-# each band's common mode, the preset part's two tap-to-tap settling times (0.148 us for 0.394 V and
-# 0.121 us for 0.197 V to within 2 mV), the divider part's latency and the filter deck's fit
+# tt curves in MHz, each band's taps, buffer time constant and divider delay from the model part's
+# plant of one blocks run at tt with the 400 um varactor (signoff sim signoff/pll.toml blocks --corner tt,
+# schematic with wire loads and the extracted prescaler), and the filter as drawn with the varactor's load
+# on tune at the lock point
 NOMINAL_TUNE = [0.3 + 1.3 * step / 12 for step in range(13)]
 NOMINAL_FREQUENCY = {
-    0: [2681.447, 2681.310, 2680.811, 2679.065, 2673.736, 2661.510, 2640.661, 2613.081, 2581.904, 2549.287,
-        2516.097, 2484.571, 2459.867],
-    1: [2576.559, 2576.433, 2576.005, 2574.490, 2569.789, 2558.765, 2539.679, 2514.063, 2484.960, 2454.488,
-        2423.725, 2395.367, 2374.629],
-    2: [2484.034, 2483.929, 2483.565, 2482.264, 2478.143, 2468.176, 2450.473, 2426.286, 2398.637, 2369.592,
-        2340.775, 2315.278, 2298.235],
-    3: [2399.011, 2398.921, 2398.608, 2397.492, 2393.897, 2385.001, 2368.854, 2346.443, 2320.495, 2293.178,
-        2266.327, 2243.327, 2228.757],
+    0: [2697.534, 2697.254, 2696.254, 2692.816, 2682.792, 2661.213, 2626.444, 2582.721, 2535.278, 2487.210,
+        2440.030, 2396.817, 2365.624],
+    1: [2591.896, 2591.654, 2590.804, 2587.841, 2579.011, 2559.427, 2527.355, 2486.402, 2441.883, 2396.886,
+        2352.930, 2314.354, 2288.777],
+    2: [2497.431, 2497.228, 2496.508, 2493.977, 2486.242, 2468.548, 2438.885, 2400.470, 2358.224, 2315.662,
+        2274.821, 2240.409, 2219.352],
+    3: [2411.824, 2411.652, 2411.045, 2408.901, 2402.206, 2386.393, 2359.194, 2323.277, 2283.334, 2243.048,
+        2204.911, 2174.090, 2156.262],
 }
-NOMINAL_TAPS = [[1.0101, 1.2054, 1.4038], [1.0037, 1.1992, 1.3983],
-                [0.9978, 1.1935, 1.3933], [0.9956, 1.1914, 1.3914]]
-NOMINAL_SETTLING = 28.1e-9
+NOMINAL_TAPS = [[0.9953, 1.1915, 1.3901], [0.9887, 1.1853, 1.3850],
+                [0.9843, 1.1811, 1.3818], [0.9824, 1.1795, 1.3808]]
+NOMINAL_SETTLING = 27.0e-9
 NOMINAL_DELAY = 629e-12
-NOMINAL_RESISTANCE = 13.41e3
-NOMINAL_C1 = 72.0e-12
-NOMINAL_C2 = 5.21e-12
+NOMINAL_RESISTANCE = 8.04e3
+NOMINAL_C1 = 120.6e-12
+NOMINAL_C2 = 8.7e-12
 PUMP_STEP = 1.25e-6
 
 
