@@ -9,6 +9,8 @@ from kazan.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
+# counts a 0.2 V tap step at the tt lock point of the 400 um varactor, 430 MHz/V
+SLOPE = 430e6 * 0.2 * logic.WINDOW / (31 * logic.REFERENCE)
 
 
 def straight(centre, slope, offset=0.0):
@@ -20,43 +22,44 @@ def outside(centre=9000):
     return [centre + 100, centre, centre - 100]
 
 
-def test_design_point_gives_code_37():
-    chosen, bands = logic.plan([outside(), straight(8192, 132.1), outside(7000), outside(6000)], 31, 31)
+def test_design_point_gives_code_29():
+    chosen, bands = logic.plan([outside(), straight(8192, SLOPE), outside(7000), outside(6000)], 31, 31)
     assert chosen == 1
     assert bands[1]["crossing"] == pytest.approx(0.0, abs=1e-9)
-    assert bands[1]["slope"] == pytest.approx(132.1)
-    assert bands[1]["code"] == 37
+    assert bands[1]["slope"] == pytest.approx(SLOPE)
+    assert bands[1]["code"] == round(logic.GAIN / SLOPE) == 29
 
 
-def test_half_the_slope_is_refused_for_its_code():
-    chosen, bands = logic.plan([outside(), straight(8192, 66.0), outside(7000), outside(6000)], 31, 31)
-    assert bands[1]["code"] == 74
+def test_slope_of_a_code_above_the_range_is_refused_for_its_code():
+    above = logic.CODE_RANGE[1] + 1
+    chosen, bands = logic.plan([outside(), straight(8192, logic.GAIN / above), outside(7000), outside(6000)], 31, 31)
+    assert bands[1]["code"] == above
     assert chosen is None
 
 
 def test_slope_is_taken_at_the_crossing_not_over_the_taps():
-    counts = [8292 - 30 + 40, 8192 + 40, 8092 - 30 + 40]
+    counts = [8392 - 60 + 80, 8192 + 80, 7992 - 60 + 80]
     chosen, bands = logic.plan([counts, outside(7000), outside(6000), outside(5000)], 31, 31)
     crossing = bands[0]["crossing"]
-    assert 40 - 100 * crossing - 30 * crossing ** 2 == pytest.approx(0.0, abs=1e-6)
-    assert bands[0]["slope"] == pytest.approx(100 + 60 * crossing)
-    assert bands[0]["code"] == round(4914 / (100 + 60 * crossing))
+    assert 80 - 200 * crossing - 60 * crossing ** 2 == pytest.approx(0.0, abs=1e-6)
+    assert bands[0]["slope"] == pytest.approx(200 + 120 * crossing)
+    assert bands[0]["code"] == round(logic.GAIN / (200 + 120 * crossing))
 
 
 def test_rising_curve_is_refused():
-    rising = list(reversed(straight(8192, 132.1)))
+    rising = list(reversed(straight(8192, SLOPE)))
     chosen, _ = logic.plan([outside(), rising, outside(7000), outside(6000)], 31, 31)
     assert chosen is None
 
 
 def test_crossing_beyond_the_top_tap_is_refused():
-    chosen, bands = logic.plan([outside(), straight(8192, 132.1, offset=-1.1), outside(7000), outside(6000)], 31, 31)
+    chosen, bands = logic.plan([outside(), straight(8192, SLOPE, offset=-1.1), outside(7000), outside(6000)], 31, 31)
     assert bands[1]["crossing"] is None
     assert chosen is None
 
 
 def test_band_nearest_the_middle_tap_wins_in_either_order():
-    near, far = straight(8192, 132.1, offset=0.2), straight(8192, 132.1, offset=-0.6)
+    near, far = straight(8192, SLOPE, offset=0.2), straight(8192, SLOPE, offset=-0.6)
     chosen, bands = logic.plan([far, near, outside(7000), outside(6000)], 31, 31)
     assert chosen == 1
     chosen, bands = logic.plan([near, far, outside(7000), outside(6000)], 31, 31)
@@ -65,16 +68,16 @@ def test_band_nearest_the_middle_tap_wins_in_either_order():
 
 
 def test_counts_are_scaled_to_the_new_ratio():
-    counts = [outside(), straight(8192 * 30 / 31, 132.1), outside(7000), outside(6000)]
+    counts = [outside(), straight(8192 * 30 / 31, SLOPE), outside(7000), outside(6000)]
     chosen, bands = logic.plan(counts, 31, 30)
     assert chosen == 1
     assert bands[1]["crossing"] == pytest.approx(0.0, abs=1e-9)
-    assert bands[1]["code"] == round(4914 * 30 / (31 * 132.1))
+    assert bands[1]["code"] == round(logic.GAIN * 30 / (31 * SLOPE))
 
 
 def test_garbled_counts_fail():
     with pytest.raises(SimulationError):
-        logic.plan([straight(8192, 132.1)] * 3, 31, 31)
+        logic.plan([straight(8192, SLOPE)] * 3, 31, 31)
 
 
 def test_results_give_pass_and_failure():

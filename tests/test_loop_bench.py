@@ -15,6 +15,14 @@ NOMINAL = {"kvco": -200e6, "up_current": 46.25e-6, "down_current": 46.25e-6, "re
 TYPICAL = Corner("tt", "tt", 1.8, 27)
 CASES = loop.ROOT / "tests" / "cases"
 FILTER = {"resistance": 13.4e3, "c1": 72e-12, "c2": 3.4e-12, "fit_error": 0.001}
+# the tt lock point of the 400 um varactor
+DESIGN_KVCO = -430e6
+
+
+def kvco_of_code(code, tap_step=0.2):
+    """Kvco whose slope counts give this pump code exactly."""
+    slope = loop.CODE_CONSTANT / code
+    return -slope * loop.CALIBRATION_RATIO * loop.REFERENCE / (tap_step * loop.CALIBRATION_CYCLES)
 
 
 def test_slope_counts_of_the_design_point():
@@ -23,18 +31,20 @@ def test_slope_counts_of_the_design_point():
 
 
 def test_pump_code_holds_the_loop_gain_of_the_design():
-    assert loop.pump_code(-200e6, 0.2) == 37
-    assert loop.pump_code(200e6, 0.2) == 37
+    design = loop.CODE_CONSTANT * loop.CALIBRATION_RATIO * loop.REFERENCE / (
+        abs(DESIGN_KVCO) * 0.2 * loop.CALIBRATION_CYCLES)
+    assert loop.pump_code(DESIGN_KVCO, 0.2) == round(design) == 29
+    assert loop.pump_code(-DESIGN_KVCO, 0.2) == 29
     # a steeper curve or a wider tap step both lower the code
-    assert loop.pump_code(-277.8e6, 0.2) == 27
-    assert loop.pump_code(-200e6, 0.24) == 31
+    assert loop.pump_code(4 / 3 * DESIGN_KVCO, 0.2) == round(design * 3 / 4) == 22
+    assert loop.pump_code(DESIGN_KVCO, 0.24) == round(design / 1.2) == 24
     assert loop.pump_code(-1e12, 0.2) == 1
 
 
 def test_pump_code_refuses_a_lock_point_beyond_the_largest_code():
-    assert loop.pump_code(-118e6, 0.2) == 63
+    assert loop.pump_code(kvco_of_code(63), 0.2) == 63
     with pytest.raises(SimulationError, match="above 63"):
-        loop.pump_code(-100e6, 0.2)
+        loop.pump_code(kvco_of_code(64), 0.2)
     with pytest.raises(SimulationError):
         loop.pump_code(0.0, 0.2)
 

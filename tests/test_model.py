@@ -13,6 +13,12 @@ CASES = Path(__file__).parent / "cases"
 
 FREQUENCY = numpy.geomspace(1e3, 1e9, 61)
 
+# the tt lock point of the 400 um varactor, its counts a 0.2 V tap step and the filter with its load
+DESIGN_KVCO = -430e6
+TAP_STEP = 0.2
+DESIGN_SLOPE = abs(DESIGN_KVCO) * TAP_STEP * model.WINDOW / (31 * model.REFERENCE)
+DESIGN_FILTER = {"resistance": 8.04e3, "c1": 120.6e-12, "c2": 6.8e-12 + 1.8e-12}
+
 
 def admittance_table(resistance=13.4e3, c1=72e-12, c2=5.2e-12, parallel=None):
     omega = 2 * math.pi * FREQUENCY
@@ -83,19 +89,20 @@ def test_per_code_sums_the_legs():
     assert currents[63] == pytest.approx(sum(legs))
 
 
-def line_counts(slope=-132.1, middle=8192.0, bend=0.0):
+def line_counts(slope=-DESIGN_SLOPE, middle=8192.0, bend=0.0):
     return [middle - slope + bend, middle, middle + slope + bend]
 
 
 def test_code_rule_at_the_design_point():
+    design = model.CODE_CONSTANT / DESIGN_SLOPE
     code, crossing, slope = model.code_rule(line_counts(), 8192, 31, 31)
     assert crossing == pytest.approx(0)
-    assert slope == pytest.approx(-132.1)
-    assert code == pytest.approx(37.2, rel=1e-3)
+    assert slope == pytest.approx(-DESIGN_SLOPE)
+    assert code == pytest.approx(design, rel=1e-3)
     # scaled to the other channel after a calibration at 31
-    assert model.code_rule(line_counts(), 8192 * 30 / 31, 31, 30)[0] == pytest.approx(37.2 * 30 / 31, rel=1e-3)
+    assert model.code_rule(line_counts(), 8192 * 30 / 31, 31, 30)[0] == pytest.approx(design * 30 / 31, rel=1e-3)
     # a halved slope doubles the code
-    assert model.code_rule(line_counts(-66.05), 8192, 31, 31)[0] == pytest.approx(74.4, rel=1e-3)
+    assert model.code_rule(line_counts(-DESIGN_SLOPE / 2), 8192, 31, 31)[0] == pytest.approx(2 * design, rel=1e-3)
 
 
 def test_parabola_slope_at_the_crossing():
@@ -197,21 +204,21 @@ def test_temperature_rewrites_the_header(tmp_path):
         model.temperature(Simulator(folder=tmp_path, header=header, netlist=netlist), 125.0)
 
 
-def linear_found(slope=-200e6, middle_frequency=2.48e9, taps=(0.8, 1.0, 1.2)):
+def linear_found(slope=DESIGN_KVCO, middle_frequency=2.48e9, taps=(0.8, 1.0, 1.2)):
     tune = numpy.linspace(0.3, 1.5, 13)
     curve = model.Curve(tune, middle_frequency + slope * (tune - taps[1]), "band 1")
     return {"curves": {1: curve}, "taps": {1: taps}, "up": [code * 1.25e-6 for code in range(64)],
             "down": [code * 1.25e-6 for code in range(64)],
-            "elements": {"resistance": 13.4e3, "c1": 72e-12, "c2": 5.2e-12}}
+            "elements": dict(DESIGN_FILTER)}
 
 
 def test_drift_case_at_the_design_point():
     cases = model.drift_case(linear_found(), linear_found(), 1, 31, None, 0.0)
     assert len(cases) == 4
-    # 132.1 counts a tap step, one count off on each outer tap and the code half a step either way
+    # one count off on each outer tap and the code half a step either way
     codes = sorted(case["code"] for case in cases)
-    assert codes[0] == pytest.approx(4914 / 133.1 - 0.5, rel=1e-3)
-    assert codes[-1] == pytest.approx(4914 / 131.1 + 0.5, rel=1e-3)
+    assert codes[0] == pytest.approx(model.CODE_CONSTANT / (DESIGN_SLOPE + 1) - 0.5, rel=1e-3)
+    assert codes[-1] == pytest.approx(model.CODE_CONSTANT / (DESIGN_SLOPE - 1) + 0.5, rel=1e-3)
     assert all(case["place"] == pytest.approx(0, abs=1e-3) for case in cases)
     bandwidths = [case["bandwidth"] for case in cases]
     assert 0.9e6 < min(bandwidths) < max(bandwidths) < 1.0e6
@@ -223,13 +230,14 @@ def test_drift_case_at_a_crossing_off_the_middle():
     # weights of 1.35, 1.7 and 0.35 at 0.85 tap steps move the slope by 3.4 counts either way
     codes = sorted(case["code"] for case in cases)
     scale = cases[0]["scale"]
-    assert codes[-1] - codes[0] == pytest.approx(4914 / (132.1 * scale - 3.4) - 4914 / (132.1 * scale + 3.4) + 1,
-                                                 rel=0.01)
+    constant = model.CODE_CONSTANT
+    assert codes[-1] - codes[0] == pytest.approx(constant / (DESIGN_SLOPE * scale - 3.4)
+                                                 - constant / (DESIGN_SLOPE * scale + 3.4) + 1, rel=0.01)
 
 
 def test_drift_case_sees_the_gain_move_after_calibration():
     calibrated = model.drift_case(linear_found(), linear_found(), 1, 31, None, 0.0)
-    steeper = model.drift_case(linear_found(), linear_found(slope=-260e6), 1, 31, None, 0.0)
+    steeper = model.drift_case(linear_found(), linear_found(slope=1.3 * DESIGN_KVCO), 1, 31, None, 0.0)
     ratio = max(case["bandwidth"] for case in steeper) / max(case["bandwidth"] for case in calibrated)
     assert 1.2 < ratio < 1.35
     # a calibration on a flat curve asks for a code beyond the range
@@ -237,11 +245,15 @@ def test_drift_case_sees_the_gain_move_after_calibration():
         model.drift_case(linear_found(slope=-20e6), linear_found(), 1, 31, None, 0.0)
 
 
+BAND_STEP = 1.09
+
+
 def four_bands(offset=0.0):
-    """Four linear bands 4% apart, 2.48 GHz at band 1's middle tap, the curves moved along tune by offset."""
+    """Four linear bands 9% and so about 0.48 V of tune apart, 2.48 GHz at band 1's middle tap, the curves
+    moved along tune by offset."""
     tune = numpy.linspace(0.3, 1.5, 13)
     taps = (0.8, 1.0, 1.2)
-    curves = {band: model.Curve(tune, 2.48e9 * 1.04 ** (1 - band) - 200e6 * (tune - 1.0 - offset), f"band {band}")
+    curves = {band: model.Curve(tune, 2.48e9 * BAND_STEP ** (1 - band) + DESIGN_KVCO * (tune - 1.0 - offset), f"band {band}")
               for band in range(4)}
     found = linear_found()
     return found | {"curves": curves, "taps": {band: taps for band in range(4)}}
@@ -267,9 +279,10 @@ def test_temperature_cases_take_the_rule_s_band_and_report_a_lost_lock(monkeypat
 
 
 def test_recalibrated_case_reads_the_gain_at_the_run_temperature():
-    # calibrated on curves of 200 MHz/V and run on curves of 260 MHz/V through the same middle points
+    # calibrated on curves of the design's Kvco and run on curves 1.3 times as steep through the same middle points
     tune = numpy.linspace(0.3, 1.5, 13)
-    steeper = four_bands() | {"curves": {band: model.Curve(tune, 2.48e9 * 1.04 ** (1 - band) - 260e6 * (tune - 1.0),
+    steeper = four_bands() | {"curves": {band: model.Curve(tune, 2.48e9 * BAND_STEP ** (1 - band)
+                                                           + 1.3 * DESIGN_KVCO * (tune - 1.0),
                                                            f"band {band}") for band in range(4)}}
     calibrated = model.drift_case(four_bands(), four_bands(), 1, 31, None, 0.0)
     drifted = model.drift_case(four_bands(), steeper, 1, 31, None, 0.0)

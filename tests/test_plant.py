@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from kazan.loop import Loop, Parameters
-from kazan.plant import Plant
+from kazan.plant import NOMINAL_FREQUENCY, NOMINAL_TUNE, Plant
 from kazan.spice import SimulationError
 
 PERIOD = 12.5e-9
@@ -203,14 +203,15 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_nominal_plant_reads_the_typed_in_curves():
-    point = 0.3 + 1.3 * 8 / 12
+    point = NOMINAL_TUNE[8]
+    typed = NOMINAL_FREQUENCY[1][8] * 1e6
     plant = Plant.nominal()
     plant.set_controls(enabled=True, band=1, pump_code=27, hold=False, tap=1, ratio=31)
     plant.clamp(point)
-    assert plant.frequency == pytest.approx(2484.960e6)
+    assert plant.frequency == pytest.approx(typed)
     shifted = Plant.nominal(shift=0.01)
     shifted.set_controls(enabled=True, band=1, pump_code=27, hold=False, tap=1, ratio=31)
     shifted.clamp(point)
-    assert shifted.frequency == pytest.approx(2484.960e6 * 1.01)
+    assert shifted.frequency == pytest.approx(typed * 1.01)
     assert all(levels[0] < levels[1] < levels[2] for levels in plant.taps)
     assert plant.levels(0) != plant.levels(3)
