@@ -194,7 +194,7 @@ parabola and one for the additions. The code is
 
 .. math::
 
-   \mathrm{code} = \mathrm{round}\left(\frac{K\,N_{run}}{N_{cal}\,s}\right), \qquad K = 4914
+   \mathrm{code} = \mathrm{round}\left(\frac{K\,N_{run}}{N_{cal}\,s}\right), \qquad K = 8190
 
 which gives 37 at the design point (s = 132 at N = 31) with a rounding step of 2.7%. The division is
 restoring, seven bits, with the rounding added to the remainder, after a first step that refuses a

@@ -316,13 +316,13 @@ the pending list.
      - serious
      - Pushing is read across the feed step within one run, and the feed and bias flicker is its own line of the estimate. The RC filter on the feed's gate is the design half.
      - ``tests/test_noise.py`` (a known frequency step, its sign and its half), and the jitter row at every corner and both channels.
-     - reading fixed. The row misses at 1.99 ps at ss_hot and 2.40 GHz in the CI run of 73e4ec7 (model), and the filter is not built, so the row is pending.
+     - built. The feed's gate sits behind two RC sections of xhigh_po and lvt gate capacitance (poles near 12 and 100 kHz at tt), the feed mirror has four times the area, and the bias wait is 110 µs, against 89.8 µs of feed settling at ss_hot. The jitter row reads 0.61 ps at ff_cold (blocks bench, model, commit 6dd2191). The feed and bias line through the pushing stays over its 0.2 ps budget (note "Feed and bias line over its budget with the filter").
    * - 27
      - The loop gain moves 40 to 45% over temperature at fixed codes, because the tank amplitude falls at a constant feed.
      - serious
      - A feed current that rises with temperature holds the amplitude.
      - VCO bench slope at -40 and 125 °C at each process corner, and the model's temperature cases.
-     - open, not built. The bandwidth and margin rows stay pending.
+     - built. The feed is a PTAT output of the bias less a flat share. ``kvco_temperature_drift`` reads 6.0% at tt (commit e9fa21d) and 4.3% at ff_cold (commit 6dd2191), and misses at 16.8% at ss_hot, where the 2.48 GHz lock point at 125 °C lies near band 0's low tap (blocks bench, schematic), so the row is pending.
    * - 28
      - The confirm step moves a relocking loop to a band on drift alone, which can leave the lock point outside that band's outer taps.
      - serious
@@ -382,19 +382,19 @@ the pending list.
      - serious
      - About 350 µm of varactor with the bank unchanged.
      - Band rows at the slow and cold crossings.
-     - open, not built (pending list, crossings)
+     - built. The varactor is 400 µm a side with the fixed MIM trimmed, since 350 µm left 2.48 GHz below band 0's taps at ss_hot. ``signoff/crossings.toml`` holds the bands at ``ss_cold`` and ``ss_cold_passives_low`` (46.6% and 44.9% overlap, lowest band 2.373 GHz, commit 5ca27af). The filter was scaled by 0.6 in impedance to keep the pump code near 30 (note "Loop held off lock by the pump's residual charge at code 17").
    * - 38
      - An amplitude loop behind a slow filter would start at full current in every deck and drift during a relock.
      - serious
      - An open-loop feed rising with temperature.
      - VCO bench and whole deck start settled.
-     - open, not built
+     - built. The feed is open loop, and the feed filter's state is the operating point's.
    * - 39
      - The model's C2 leaves out the varactors' load on ``tune``.
      - serious
      - Fit C2 with the tank oscillating and reduce the drawn C2.
      - Loop filter fit with the VCO attached.
-     - open, not built
+     - built. A tune load deck reads the varactor's load on ``tune`` with the tank oscillating (1.99 pF at the tt lock point), the model and the loop bench add it to the filter's C2, and the drawn C2 is 6.8 pF. ``model_step`` misses at 30.1% at ff_cold with the new tank (note "Loop bench's step response faster than the model at ff_cold").
    * - 40
      - The confirm window's one count lets a band be kept with its crossing up to 0.39% outside an outer tap.
      - serious

@@ -491,7 +491,7 @@ bench has been run since only at tt, where no case is refused.
 Design point
 ------------
 
-At |Kvco| = 200 MHz/V, N = 31, R = 13.4 kΩ, C1 = 72 pF, C2 = 5.2 pF (the drawn 3.4 pF and the varactor's load) and Icp = 0.93 × 50 µA the model
+At |Kvco| = 333 MHz/V, N = 31, R = 8.04 kΩ, C1 = 120.6 pF, C2 = 8.67 pF (the drawn 6.8 pF and the varactor's load) and Icp = 0.93 × 50 µA the model
 gives a 0.601 MHz crossover, 60.8° of margin, a 0.929 MHz bandwidth and 1.7 dB of peaking (model,
 no divider delay). The 564 ps of divider delay at tt costs 0.2°. The rows' limits of 0.7 and 1.3 MHz
-lie at 0.741 and 1.411 times this loop gain, whose geometric mean of 1.023 gives 0.950 MHz.
+lie at 0.741 and 1.411 times this loop gain, whose geometric mean of 1.023 gives 0.950 MHz. The filter is the first one, of 13.4 kΩ, 72 pF and 5.2 pF at 200 MHz/V, scaled by 0.6 in impedance for the 400 µm varactor's Kvco, so the loop and these figures are unchanged.
