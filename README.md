@@ -68,7 +68,7 @@ Figures are from one CI run, `.ci/run` on a fresh clone of commit 73e4ec7 with a
 | bandwidth_channels_high | at most 1.3 MHz | 1.006 MHz | tt | model | model with the control logic | met |
 | prescaler_max_input (`signoff/prescaler.toml`) | at least 2.75 GHz | 3.225 GHz | ss_hot | prescaler | extracted layout | met |
 
-The bandwidth and margin rows miss in the cases of the model that are calibrated at one temperature extreme and run at the other, where the tank amplitude, and with it the varactors' large-signal slope, moves with temperature at a constant feed. At each corner's own temperature the two channels read 0.937 to 1.006 MHz (rows `bandwidth_channels_low` and `bandwidth_channels_high`). A logic case that fails its own checks leaves its figure and every worst over it unprinted, and the band-step relocks fail theirs at ss_hot and at ff_cold, where the confirm step moves the band on drift alone and leaves the lock point outside the new band's outer taps, so the bench printed no bandwidth, margin or lock time there. The jitter row misses since the oscillator's pushing is read across its feed step within one run, which carries the flicker of the bias into the estimate through the unfiltered feed mirror (Jitter estimate). Every open item is on the pending list `signoff/pending`, with its best figure and reason.
+With the feed that holds the tank amplitude, the bandwidth, margin and lock-time rows are met at tt and ff_cold, including the cases calibrated at one temperature extreme and run at the other. At ss_hot the band-step relock at 2.40 GHz fails its own checks, where the confirm step moves the band on drift alone and leaves the lock point below the new band's low tap, and a logic case that fails its checks leaves its figure and every worst over it unprinted, so the bench printed no bandwidth, margin or lock time there. Two temperature cases at ss_hot also lose lock, and `kvco_temperature_drift` misses there, because the 2.48 GHz lock point at 125 °C lies near band 0's low tap. `model_step` misses at ff_cold since the tank and filter changed (note "Loop bench's step response faster than the model at ff_cold"). Every open item is on the pending list `signoff/pending`, with its best figure and reason.
 
 ### Lock on transistors at the corners
 
