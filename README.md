@@ -23,50 +23,53 @@ Kvco is negative, because the varactor capacitance rises with tune. The PFD's `u
 
 ## Results
 
-Figures are from one CI run, `.ci/run` on a fresh clone of commit 73e4ec7 with an empty HOME on two cores (`taskset -c 0,1`), unless a row says otherwise. `signoff/pll.toml` ended in SIGNOFF OPEN, with 31 of 37 items passed and every failed item on the pending list, and its three planted faults caught. `signoff/prescaler.toml` ended in SIGNOFF PASS. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them, as signoff's report of that run gives it. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads, with the extracted prescaler wherever the bench holds the divider. Figures marked model come from the z-domain loop model with parameters from the blocks of the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise.
+Figures are from one CI run, `.ci/run` on a fresh clone of commit 1f9aa80 with an empty HOME on eight cores, unless a row says otherwise. `signoff/pll.toml` ended in SIGNOFF OPEN, with 31 of 38 items passed and every failed item on the pending list, and its three planted faults caught. `signoff/prescaler.toml` and `signoff/crossings.toml` ended in SIGNOFF PASS. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them, as signoff's report of that run gives it. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads, with the extracted prescaler wherever the bench holds the divider. Figures marked model come from the z-domain loop model with parameters from the blocks of the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise.
 
 | row | limit | worst figure | where | bench | from | status |
 |---|---|---|---|---|---|---|
-| band_low | at most 2.38 GHz | 2.328 GHz | ff_cold | blocks | schematic, extracted prescaler | met |
-| band_high | at least 2.5 GHz | 2.553 GHz | ss_hot | blocks | schematic, extracted prescaler | met |
-| band_overlap | at least 30% | 51.61% | ss_hot | blocks | schematic, extracted prescaler | met |
-| lock_tt | at least 1 | locked | tt | loop | schematic, extracted prescaler | met |
-| lock_corners | at least 1 | locked at every corner | tt, ss_hot, ff_cold | loop | schematic, extracted prescaler | met |
-| lock_2g40 | at least 1 | locked at every corner | tt, ss_hot, ff_cold | blocks | model with the control logic | met |
-| bandwidth_low | at least 0.7 MHz | 0.614 MHz at tt, no figure at ss_hot and ff_cold | tt | blocks | model | missed, pending |
-| bandwidth_high | at most 1.3 MHz | 1.442 MHz at tt, no figure at ss_hot and ff_cold | tt | blocks | model | missed, pending |
-| phase_margin | at least 55 deg | 58.07 deg at tt, no figure at ss_hot and ff_cold | ss_hot, ff_cold | blocks | model | not measured, pending |
-| jitter | at most 1.5 ps rms | 1.991 ps rms at 2.40 GHz | ss_hot | blocks | model | missed, pending |
-| jitter_stretch | at most 1.2 ps rms | 1.991 ps rms | ss_hot | blocks | model | stretch, printed, gates nothing |
-| lock_time | at most 20 us | 10.38 us at tt, no figure at ss_hot and ff_cold | ss_hot, ff_cold | blocks | model with the control logic | not measured, pending |
-| spur | at most -40 dBc | -84.97 dBc | ff_cold | blocks | schematic | met |
-| static_phase_error | at most 30 ps | 13.31 ps | ss_hot | pump | schematic | met |
-| static_phase_error_mismatch | at most 30 ps | 18.71 ps | tt, sample 1 of 10 | pump | schematic | met |
-| power | at most 36 mW | 15.38 mW | tt, where the specification sets it | loop | schematic, extracted prescaler | met |
-| model_kvco | at most 20% | 0.883% | ss_hot | loop | schematic, extracted prescaler, against the model | met |
-| model_step | at most 20% | 9.964% | ff_cold | loop | schematic, extracted prescaler, against the model | met |
-| kvco_prediction | at most 20% | 0.617% | ss_hot | blocks | schematic against the varactor model | met |
-| tuning_prediction | at most 1% | 0.0774% | tt | blocks | schematic against the varactor model | stretch, met |
-| divider_margin | at least 2.75 GHz | 2.885 GHz, the top of the search | every corner | blocks | schematic, extracted prescaler | met |
-| output_swing | at least 0.6 V | 0.9758 V | ss_hot | blocks | schematic | met |
-| logic_bench | at most 0 | 0 failures | no corner | logic | logic simulation | met |
-| logic_reset | at most 0 | 0 unknown outputs | no corner | logic | logic simulation | met |
-| flow_route | at most 0 | 0 | slow and fast | flow | routed layout | met |
-| flow_setup_slow | at least 0 ns | 0.2355 ns | slow | flow | routed layout, OpenRCX | met |
-| flow_hold_slow | at least 0 ns | 0.2332 ns | slow | flow | routed layout, OpenRCX | met |
-| flow_setup_fast | at least 0 ns | 2.3511 ns | fast | flow | routed layout, OpenRCX | met |
-| flow_hold_fast | at least 0 ns | 0.0775 ns | fast | flow | routed layout, OpenRCX | met |
-| bias_temperature_pump | at most 5% | 2.145% | ff_cold | blocks | schematic | met |
-| bias_temperature_vco | at most 5% | 1.771% | ss_hot | blocks | schematic | met |
-| divide_ratio_30 | exactly 30 | 30 | every corner | divider | schematic, extracted prescaler | met |
-| divide_ratio_31 | exactly 31 | 31 | every corner | divider | schematic, extracted prescaler | met |
-| hold_charge | within ±1 fC | 0.0412 fC | ss_hot | pump_hold | schematic | met |
-| static_phase_error_ends | at most 30 ps | 16.02 ps | ss_hot | pump_ends | schematic | met |
-| static_phase_error_ends_mismatch | at most 30 ps | 30.003 ps | tt, sample 5 of 10 | pump_ends | schematic | missed, pending |
-| release_step | at most 5 mV | 2.234 mV | ff_cold | pump_release | schematic | met |
-| bandwidth_channels_low | at least 0.7 MHz | 0.9371 MHz | ss_hot | model | model with the control logic | met |
-| bandwidth_channels_high | at most 1.3 MHz | 1.006 MHz | tt | model | model with the control logic | met |
-| prescaler_max_input (`signoff/prescaler.toml`) | at least 2.75 GHz | 3.225 GHz | ss_hot | prescaler | extracted layout | met |
+| band_low | at most 2.38 | 2.24006 GHz | ff_cold | blocks | schematic, extracted prescaler | met |
+| band_high | at least 2.5 | 2.5638 GHz | ss_hot | blocks | schematic, extracted prescaler | met |
+| band_overlap | at least 30 | 69.7696 % | ss_hot | blocks | schematic, extracted prescaler | met |
+| lock_tt | at least 1 | 1 | tt | loop | schematic, extracted prescaler | met |
+| lock_corners | at least 1 | 1 | tt | loop | schematic, extracted prescaler | met |
+| lock_2g40 | at least 1 | 1 | tt | blocks | model with the control logic | met |
+| bandwidth_low | at least 0.7 MHz | 1 of 3 runs gave no value: at ss_hot, no line 'bandwidth_min_mhz = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 178 more); see build/signoff/pll/spec/blocks/ss_hot/command.log |  | blocks | model | missed |
+| bandwidth_high | at most 1.3 MHz | 1 of 3 runs gave no value: at ss_hot, no line 'bandwidth_max_mhz = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 178 more); see build/signoff/pll/spec/blocks/ss_hot/command.log |  | blocks | model | missed |
+| phase_margin | at least 55 deg | 1 of 3 runs gave no value: at ss_hot, no line 'phase_margin_deg = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 178 more); see build/signoff/pll/spec/blocks/ss_hot/command.log |  | blocks | model | missed |
+| jitter | at most 1.5 | 0.989382 ps rms | ss_hot | blocks | model | met |
+| lock_time | at most 20 us | 1 of 3 runs gave no value: at ss_hot, no line 'lock_time_us = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 178 more); see build/signoff/pll/spec/blocks/ss_hot/command.log |  | blocks | model with the control logic | missed |
+| spur | at most -40 | -82.9474 dBc | tt | blocks | schematic | met |
+| static_phase_error | at most 30 | 13.35666 ps | ss_hot | pump | schematic | met |
+| static_phase_error_mismatch | at most 30 | 18.63543 ps | tt | pump | schematic | met |
+| power | at most 36 | 15.3663 mW | tt | loop | schematic, extracted prescaler | met |
+| model_kvco | at most 20 | 1.40734 % | ff_cold | loop | schematic, extracted prescaler, against the model | met |
+| model_step | at most 20 | 30.1285 % | ff_cold | loop | schematic, extracted prescaler, against the model | missed |
+| kvco_prediction | at most 20 | 0.776983 % | ss_hot | blocks | schematic against the varactor model | met |
+| divider_margin | at least 2.75 | 2.885 GHz | tt | blocks | schematic, extracted prescaler | met |
+| output_swing | at least 0.6 | 1.01626 V | ss_hot | blocks | schematic | met |
+| logic_bench | at most 0 | 0 | tt | logic | logic simulation | met |
+| logic_reset | at most 0 | 0 | tt | logic | logic simulation | met |
+| flow_route | at most 0 | 0 | tt | flow | routed layout | met |
+| flow_setup_slow | at least 0 | 0.035 ns | tt | flow | routed layout, OpenRCX | met |
+| flow_hold_slow | at least 0 | 0.303 ns | tt | flow | routed layout, OpenRCX | met |
+| flow_setup_fast | at least 0 | 2.2887 ns | tt | flow | routed layout, OpenRCX | met |
+| flow_hold_fast | at least 0 | 0.1082 ns | tt | flow | routed layout, OpenRCX | met |
+| bias_temperature_pump | at most 5 | 2.14498 % | ff_cold | blocks | schematic | met |
+| bias_temperature_vco | at most 5 | 1.77138 % | ss_hot | blocks | schematic | met |
+| kvco_temperature_drift | at most 10 | 16.9906 % | ss_hot | blocks | schematic | missed |
+| divide_ratio_30 | at least 30, at most 30 | 30 | tt | divider | schematic, extracted prescaler | met |
+| divide_ratio_31 | at least 31, at most 31 | 31 | tt | divider | schematic, extracted prescaler | met |
+| hold_charge | at least -1, at most 1 | 0.04120343 fC | ss_hot | pump_hold | schematic | met |
+| static_phase_error_ends | at most 30 | 16.01896 ps | ss_hot | pump_ends | schematic | met |
+| static_phase_error_ends_mismatch | at most 30 | 47.35869 ps | tt | pump_ends | schematic | missed |
+| release_step | at most 5 | 1.575 mV | ff_cold | pump_release | schematic | met |
+| bandwidth_channels_low | at least 0.7 | 0.865126 MHz | ss_hot | model | model with the control logic | met |
+| bandwidth_channels_high | at most 1.3 | 1.01327 MHz | ss_hot | model | model with the control logic | met |
+| prescaler_max_input (`signoff/prescaler.toml`) | at least 2.75 | 3.225 GHz | ss_hot | prescaler | extracted layout | met |
+| corners (`signoff/prescaler.toml`) |  | tt, ss_hot, ff_cold |  |  |  | met |
+| crossing_band_low (`signoff/crossings.toml`) | at most 2.38 | 2.35081 GHz | ss_cold_passives_low | bands | schematic, extracted prescaler | met |
+| crossing_band_high (`signoff/crossings.toml`) | at least 2.5 | 2.57619 GHz | ss_cold | bands | schematic, extracted prescaler | met |
+| crossing_band_overlap (`signoff/crossings.toml`) | at least 30 | 59.256 % | ss_cold_passives_low | bands | schematic, extracted prescaler | met |
 
 With the feed that holds the tank amplitude, the bandwidth, margin and lock-time rows are met at tt and ff_cold, including the cases calibrated at one temperature extreme and run at the other. At ss_hot the band-step relock at 2.40 GHz fails its own checks, where the confirm step moves the band on drift alone and leaves the lock point below the new band's low tap, and a logic case that fails its checks leaves its figure and every worst over it unprinted, so the bench printed no bandwidth, margin or lock time there. Two temperature cases at ss_hot also lose lock, and `kvco_temperature_drift` misses there, because the 2.48 GHz lock point at 125 °C lies near band 0's low tap. `model_step` misses at ff_cold since the tank and filter changed (note "Loop bench's step response faster than the model at ff_cold"). Every open item is on the pending list `signoff/pending`, with its best figure and reason.
 
@@ -153,6 +156,8 @@ The table gives `prescaler.max_input_ghz`, the lower of the highest frequencies 
 The worst slow path runs from `reg_address` to `reg_read_data`, inside the 3.5 ns that the port delays leave. The arithmetic of the band planner and the confirm window holds one wide operation in each reference cycle, and synthesis skips Yosys's own ABC pass before the flow's mapping (note "Setup slack at the slow corner").
 
 ### CI time
+
+The CI run of 1f9aa80 ran on eight cores with ../shared beside the clone: 2860 s of wall time (47.7 minutes) and 16,240 s of CPU (270.7 minutes) for the whole of `.ci/run`. That is over the 180 CPU minutes that a two-core machine can take within 120 minutes, so a landing on two cores would not finish in time. The CPU time of each bench was not sampled in that run. The table below is of the earlier two-core run of 73e4ec7.
 
 The CI run of 73e4ec7 ran on two cores (`taskset -c 0,1`) of an otherwise idle machine: 5691 s of wall time (94.9 minutes) and 10,607 s of CPU (176.8 minutes) for the whole of `.ci/run`, the virtual environment, pytest, the layout and both configurations included. `signoff/pll.toml` took 4694 s of wall time for its specification rows and 762 s for its three planted faults. The CPU time of each bench below was read from that run by sampling every process under the clone once a second, and that of the flow from the flow's own logs. Processes shorter than a second, the package installs, pytest and the layout are missing from it, and the table sums to 9 minutes less than the total.
 
