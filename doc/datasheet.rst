@@ -249,8 +249,8 @@ The oscillator's pushing is read across a step of its feed current within one ru
 flicker of the feed and of the bias into the estimate as its own line. The plot is drawn by
 ``make phase-noise-plot`` from the blocks bench of the CI run at ss_hot, at its worse channel
 (2.40 GHz). The table gives every corner and channel of the same run, with the budget of each
-source from the architecture. The feed and bias line is over its budget at every corner, and sets
-the miss of the jitter row at ss_hot and 2.40 GHz, because the feed mirror's gate has no filter yet.
+source from the architecture. The feed and bias line stays over its budget behind the feed's two-section filter, while the
+total meets the jitter row at every corner and channel in the CI run of 1f9aa80 (0.989 ps at ss_hot, model).
 
 .. figure:: phase_noise.png
 
