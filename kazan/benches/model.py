@@ -33,7 +33,7 @@ BITS = 6
 COUNT_ERROR = 1.0
 CODE_ERROR = 0.5
 CROSSING = 0.85
-EXTREMES = (-40.0, 125.0)
+EXTREMES = vco.EXTREMES
 FIT_LIMIT = 0.02
 # the preset bench times settling to within 2 mV of the new tap
 SETTLED = 2e-3
