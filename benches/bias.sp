@@ -1,5 +1,5 @@
 bias currents, temperature, start-up and enable
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 

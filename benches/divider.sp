@@ -4,7 +4,7 @@ divider from the tank to div_clk
 .param settle=5n intervals=5
 .param cycle={1/frequency}
 .param stop={settle + (intervals + 1.5)*31*cycle}
-.option method=trap
+.option method=trap klu
 
 * supplies, one a block
 vconverter vdd_converter 0 {vdd}

@@ -7,7 +7,7 @@ divider and pfd at 2.48 GHz, edges of every node on the paths from the tank and 
 .param stop={settle + periods / reference}
 .csparam cycle={cycle}
 .csparam stop={stop}
-.option method=trap
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

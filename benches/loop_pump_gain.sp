@@ -49,7 +49,7 @@ cw_tune tune 0 30f
 * start state of the pfd's dynamic nodes, which have no dc solution at ff_cold
 .include $ROOT/benches/initial/pfd.sp
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 tran 2p $&stop 0 10p

@@ -1,5 +1,5 @@
 cml buffer swing into the adc clock pins
-.option method=trap
+.option method=trap klu
 .param amplitude=0.5 common_mode=0.65 source_resistance=210
 
 vdd vdd 0 {vdd}

@@ -5,7 +5,7 @@ prescaler alone, clocked by the converter from the tank, loaded by both counters
 .param stop={settle + (periods + 1)*3*cycle}
 .csparam cycle={cycle}
 .csparam stop={stop}
-.option method=trap
+.option method=trap klu
 
 * the driver and the loads are schematics, since this configuration draws the prescaler alone
 .include $ROOT/analog/cml_to_cmos.sp

@@ -1,5 +1,5 @@
 tune preset taps, settling into the filter, varactor and held pump, and released leakage
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 

@@ -52,7 +52,7 @@ xvaractor tank tank tune vdd varactor
 * without it the operating point balances each flip-flop's keeper at mid-supply, and the first edges then dump about 9 fC onto tune
 .include $ROOT/benches/initial/pfd.sp
 .ic v(tune) = {tune_lock} v(xfilter.integrator) = {tune_lock}
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -74,7 +74,7 @@ vtune_high tune_high tune_high_source 0
 .ic v(xpfd_low.dn_arm) = {vdd} v(xpfd_low.dn_eval) = {vdd} v(xpfd_low.dn_state) = 0
 .ic v(xpfd_high.up_arm) = {vdd} v(xpfd_high.up_eval) = {vdd} v(xpfd_high.up_state) = 0
 .ic v(xpfd_high.dn_arm) = {vdd} v(xpfd_high.dn_eval) = {vdd} v(xpfd_high.dn_state) = 0
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ vtune tune 0 1.0
 * a second pump with no bias current, as with pll_en low, up on and tune at mid-rail
 xunbiased vdd 0 hi lo lo hi lo lo hi lo hi lo lo lo tune_unbiased charge_pump
 vunbiased tune_unbiased 0 0.9
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ vtank tank 0 {common}
 xvaractor tank tank tune vdd varactor
 cw_tune tune 0 30f
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 * the operating point is the state after a long hold, with the integrating capacitor at the tap

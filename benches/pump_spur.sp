@@ -49,7 +49,7 @@ xvaractor tank tank tune vdd varactor
 * without it the operating point balances each flip-flop's keeper at mid-supply
 .include $ROOT/benches/initial/pfd.sp
 .ic v(tune) = {tune_lock} v(xfilter.integrator) = {tune_lock}
-.option method=trap
+.option method=trap klu
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ tank without its varactor, driven at its own large-signal waveform
 .csparam settle={settle}
 .csparam cycles={cycles}
 .csparam steps={steps}
-.option method=trap
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

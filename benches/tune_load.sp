@@ -1,6 +1,6 @@
 capacitance that tune sees at the varactor with the tank oscillating, from the charge of a small tune step
 .param band=0 tune=1.0 step=0.02
-.option method=trap
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -1,5 +1,5 @@
 vco feed current from pll_en with the tank held at its common mode, for the feed filter's settling
-.option method=trap
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

@@ -1,5 +1,5 @@
 vco core current with no bias current
-.option method=trap
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

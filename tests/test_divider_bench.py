@@ -186,12 +186,12 @@ def test_figures_of_a_good_divider(tmp_path, monkeypatch):
     bench = Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow)
     found = divider.figures(bench, TT, {})
     assert "divide_ratio_s0" not in found and "divide_ratio_s1" not in found
-    # the search stops at the bracket's top step, a frequency that was run
-    assert found["divider_max_ghz"] == pytest.approx(2.885)
+    # a divider that passes the margin reads the margin, with no search above it
+    assert found["divider_max_ghz"] == pytest.approx(2.75)
     assert found["converter_current_ma"] == pytest.approx(0.7)
-    # each swallow count: the run at 2.48 GHz, the margin outright and one step above it
+    # each swallow count: the run at 2.48 GHz and the margin outright
     assert sorted(bench.names) == sorted(f"divider_s{swallow}_{megahertz}mhz" for swallow in (0, 1)
-                                         for megahertz in (2480, 2750, 2885))
+                                         for megahertz in (2480, 2750))
 
 
 def test_divider_failing_at_the_margin_reads_below_it(tmp_path, monkeypatch):
@@ -212,8 +212,7 @@ def test_failure_below_the_edge_found_is_caught(tmp_path, monkeypatch):
     monkeypatch.setattr(divider, "stop_time", lambda frequency, intervals=0: 0.0)
     found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, gap=(2.7e9, 2.8e9)), TT, {})
     assert found["divider_max_ghz"] == pytest.approx(2.615)
-    # the margin is run before any step, so a wider bracket cannot pass over a failure there
-    monkeypatch.setattr(divider, "SEARCH_HIGH", 3.3e9)
+    # more steps below the margin still never read above a failure there
     monkeypatch.setattr(divider, "SEARCH_STEPS", 3)
     found = divider.figures(Divider(tmp_path, 3.3e9, lambda swallow: 30 + swallow, gap=(2.7e9, 2.8e9)), TT, {})
     assert found["divider_max_ghz"] < divider.MARGIN / 1e9

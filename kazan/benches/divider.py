@@ -16,10 +16,9 @@ SKIPPED = 1
 # every period after the first reload starts from the same state, so two show the count and that it repeats
 RATIO_INTERVALS = 2
 MARGIN = 2.75e9
-# the margin is run outright first, and one bisection step then tries half way to the bracket's end above it,
-# 2.885 GHz, or below it where the margin fails: the figure shows the margin, not where a fast corner fails
+# the margin is run outright, and only where it fails does one bisection step try half way down to 2.48 GHz:
+# the figure shows the margin, not where a fast corner fails
 SEARCH_LOW = 2.48e9
-SEARCH_HIGH = 2 * MARGIN - SEARCH_LOW
 SEARCH_STEPS = 1
 SOURCE_RESISTANCE = 210
 WIRE = 8e-15
@@ -177,10 +176,7 @@ def channel(sim, corner, swallow):
 
     # near its edge the divider can fail below a frequency that passed, so the search starts from the
     # specification's margin, run outright
-    if passes(MARGIN):
-        edge = highest(passes, MARGIN, SEARCH_HIGH, SEARCH_STEPS)
-    else:
-        edge = highest(passes, SEARCH_LOW, MARGIN, SEARCH_STEPS)
+    edge = MARGIN if passes(MARGIN) else highest(passes, SEARCH_LOW, MARGIN, SEARCH_STEPS)
     return {f"divider_max_s{swallow}_ghz": edge / 1e9}, result, table
 
 
