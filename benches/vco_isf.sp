@@ -22,7 +22,7 @@ vco tank at the lock point, charge kicks into tank_p at successive phases and a 
 .csparam step_before={step_before}
 .csparam step_after={step_after}
 .csparam feed_step={feed_step}
-.option method=trap
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

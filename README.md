@@ -135,7 +135,7 @@ The prescaler is drawn by `layout/prescaler.tcl` (`make layout`), and the plot a
 | ss_hot | 3.225 GHz | 4.388 GHz | 0.73 |
 | ff_cold | 4.575 GHz | 5.200 GHz | 0.88 |
 
-The table gives `prescaler.max_input_ghz`, the lower of the highest frequencies at which the prescaler divides by 2 and by 3. The division by 3 sets it at every corner, because its path crosses the cell twice (note "Prescaler's division by 3 slowed by its drawn wire"). The blocks bench's divider margin search runs 2.75 GHz outright and then 2.885 GHz for each swallow count, so `divider_margin` reads 2.885 GHz wherever the divider divides there. It no longer shows how far above that the divider works (3.612 GHz at ss_hot on the prescaler's schematic and 2.905 GHz on its extracted layout, blocks bench, CI runs of 6ce42b0 and 0e98450).
+The table gives `prescaler.max_input_ghz`, the lower of the highest frequencies at which the prescaler divides by 2 and by 3. The division by 3 sets it at every corner, because its path crosses the cell twice (note "Prescaler's division by 3 slowed by its drawn wire"). The blocks bench's divider margin runs 2.75 GHz outright for each swallow count and searches no higher, so `divider_margin` reads 2.75 GHz wherever the divider divides there, and one bisection step toward 2.48 GHz where it does not. It does not show how far above that the divider works (3.612 GHz at ss_hot on the prescaler's schematic and 2.905 GHz on its extracted layout, blocks bench, CI runs of 6ce42b0 and 0e98450).
 
 ### Control logic flow
 
