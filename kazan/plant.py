@@ -13,28 +13,28 @@ CODES = 64
 BANDS = 4
 TAPS = 3
 
-# tt curves in MHz, each band's taps, buffer time constant and divider delay from the model part's
-# plant of one blocks run at tt with the 400 um varactor (signoff sim signoff/pll.toml blocks --corner tt,
-# schematic with wire loads and the extracted prescaler), and the filter as drawn with the varactor's load
-# on tune at the lock point
+# tt curves in MHz, each band's taps, buffer time constant, divider delay and filter with the varactor's load
+# on tune at the lock point, from the model part's plant of one run at tt on commit ae4de20 (the vco, preset,
+# divider and model parts of the blocks bench, python -m kazan.blocks --parts vco,preset,divider,model, schematic
+# with wire loads and the extracted prescaler)
 NOMINAL_TUNE = [0.3 + 1.3 * step / 12 for step in range(13)]
 NOMINAL_FREQUENCY = {
-    0: [2697.534, 2697.254, 2696.254, 2692.816, 2682.792, 2661.213, 2626.444, 2582.721, 2535.278, 2487.210,
-        2440.030, 2396.817, 2365.624],
-    1: [2591.896, 2591.654, 2590.804, 2587.841, 2579.011, 2559.427, 2527.355, 2486.402, 2441.883, 2396.886,
-        2352.930, 2314.354, 2288.777],
-    2: [2497.431, 2497.228, 2496.508, 2493.977, 2486.242, 2468.548, 2438.885, 2400.470, 2358.224, 2315.662,
-        2274.821, 2240.409, 2219.352],
-    3: [2411.824, 2411.652, 2411.045, 2408.901, 2402.206, 2386.393, 2359.194, 2323.277, 2283.334, 2243.048,
-        2204.911, 2174.090, 2156.262],
+    0: [2789.303, 2788.980, 2787.837, 2783.879, 2772.433, 2748.332, 2710.475, 2663.981, 2614.020, 2563.514,
+        2513.317, 2466.328, 2430.113],
+    1: [2645.520, 2645.254, 2644.320, 2641.042, 2631.250, 2609.831, 2575.584, 2532.816, 2486.715, 2440.274,
+        2394.903, 2354.055, 2325.990],
+    2: [2521.149, 2520.933, 2520.177, 2517.490, 2509.206, 2490.316, 2459.271, 2419.778, 2376.943, 2333.769,
+        2292.232, 2257.066, 2235.069],
+    3: [2411.838, 2411.664, 2411.056, 2408.887, 2401.998, 2385.604, 2357.718, 2321.500, 2281.472, 2241.228,
+        2203.257, 2172.515, 2154.676],
 }
-NOMINAL_TAPS = [[0.9953, 1.1915, 1.3901], [0.9887, 1.1853, 1.3850],
-                [0.9843, 1.1811, 1.3818], [0.9824, 1.1795, 1.3808]]
-NOMINAL_SETTLING = 27.0e-9
+NOMINAL_TAPS = [[0.9985, 1.1940, 1.3932], [0.9887, 1.1846, 1.3852],
+                [0.9829, 1.1790, 1.3806], [0.9808, 1.1773, 1.3794]]
+NOMINAL_SETTLING = 30.4e-9
 NOMINAL_DELAY = 629e-12
 NOMINAL_RESISTANCE = 8.06e3
 NOMINAL_C1 = 120.6e-12
-NOMINAL_C2 = 8.83e-12
+NOMINAL_C2 = 8.66e-12
 PUMP_STEP = 1.25e-6
 
 
