@@ -322,7 +322,7 @@ the pending list.
      - serious
      - A feed current that rises with temperature holds the amplitude.
      - VCO bench slope at -40 and 125 °C at each process corner, and the model's temperature cases.
-     - built. The feed is a PTAT output of the bias less a flat share. ``kvco_temperature_drift`` reads 6.0% at tt (commit e9fa21d) and 4.3% at ff_cold (commit 6dd2191), and misses at 16.8% at ss_hot, where the 2.48 GHz lock point at 125 °C lies near band 0's low tap (blocks bench, schematic), so the row is pending.
+     - built. The feed is a PTAT output of the bias less a flat share, and the tank is re-centred so that 2.48 GHz crosses band 0 at its middle tap at ss_hot. ``kvco_temperature_drift`` reads 1.65% at tt, 1.12% at ss_hot and 6.96% at ff_cold (vco part of the blocks bench, schematic, commit ae4de20). At ss_hot two temperature cases calibrated at 125 °C still lose lock (note "Kvco drift at ss_hot from a lock point on band 0's shoulder").
    * - 28
      - The confirm step moves a relocking loop to a band on drift alone, which can leave the lock point outside that band's outer taps.
      - serious
