@@ -33,6 +33,8 @@ class Parameters:
     ratio: float
     reference: float = 80e6
     delay: float = 0.0
+    # charge a cycle per second of phase error over the DC current, which short pulses raise
+    pulse_gain: float = 1.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -40,7 +42,7 @@ class Parameters:
         # the pump's up pulse sinks, so the loop is negative feedback only for a falling curve
         if self.kvco >= 0:
             raise SimulationError(f"loop parameter kvco is {self.kvco:.4g} Hz/V, not negative")
-        for name in ("up_current", "down_current", "resistance", "c1", "c2", "ratio", "reference"):
+        for name in ("up_current", "down_current", "resistance", "c1", "c2", "ratio", "reference", "pulse_gain"):
             if getattr(self, name) <= 0:
                 raise SimulationError(f"loop parameter {name} is {getattr(self, name):.4g}, not positive")
         if self.delay < 0:
@@ -56,6 +58,10 @@ class Parameters:
     @property
     def pump_current(self):
         return 0.5 * (self.up_current + self.down_current)
+
+    @property
+    def pulse_current(self):
+        return self.pump_current * self.pulse_gain
 
     @property
     def period(self):
@@ -91,7 +97,7 @@ class Loop:
         self.first = period - max(p.delay - self.whole * period, 0.0)
 
         # charge per rad of phase error at the pfd, negative because up sinks
-        self.gain = -p.pump_current / (2 * math.pi * p.reference) * 2 * math.pi * p.kvco / p.ratio
+        self.gain = -p.pulse_current / (2 * math.pi * p.reference) * 2 * math.pi * p.kvco / p.ratio
 
         # the same over the common denominator (z - 1)^2 (z - pole) z^whole
         decayed = math.exp(-self.first / self.settling)
@@ -197,7 +203,7 @@ class Loop:
         total = p.c1 + p.c2
         impedance = (1 + s * p.resistance * p.c1) / (s * total * (1 + s * p.resistance * p.c1 * p.c2 / total))
         oscillator = 2 * math.pi * p.kvco / s
-        forward = -p.pump_current / (2 * math.pi) * impedance * oscillator
+        forward = -p.pulse_current / (2 * math.pi) * impedance * oscillator
         loop = 1 + self.open_loop(frequency)
         vco = 1 - forward * numpy.exp(-s * p.delay) / (p.ratio * loop)
         reference = forward / loop

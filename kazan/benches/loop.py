@@ -16,7 +16,6 @@ BEHAVIOURAL = ROOT / "benches" / "behavioural"
 SETTLING_STAND_INS = BEHAVIOURAL / "settling" / "oscillator_divider.sp"
 # the start state of the transistor divider, whose nodes the stand-ins lack
 DIVIDER_STATE = ".include $ROOT/benches/initial/pll_divider.sp"
-PUMP_GAIN_DECK = ROOT / "benches" / "loop_pump_gain.sp"
 REFERENCE = 80e6
 PERIOD = 1 / REFERENCE
 RATIO = 31
@@ -49,7 +48,6 @@ PRESET_PERIODS = 4
 KVCO_STEP = 0.02
 
 CHECK_CYCLES = 10
-PULSE_ERRORS = (0.0, 50e-12, 100e-12)
 # the stand-in oscillator shows its cycles over the lock reader's 40 cycles and a few before
 COUNTED_CYCLES = 44
 GAIN_MARGIN = 0.8
@@ -62,7 +60,6 @@ OPEN_LOOP_SECONDS = 180
 SETTLE_START_SECONDS = 60
 SETTLE_SECONDS = 600
 CHECK_SECONDS = 360
-PUMP_GAIN_SECONDS = 90
 
 
 def slope_counts(kvco, tap_step, ratio=CALIBRATION_RATIO):
@@ -353,25 +350,14 @@ def check_run(sim, corner, base, found, parameters):
 
 def model_parameters(sim, kvco, tune, code, delay, load):
     """The loop model's parameters as the model part of the blocks bench measures them, with the pump's
-    currents at the code and the filter's elements at the lock point, the varactor's load joining C2."""
+    currents and pulse gain at the code and the filter's elements at the lock point, the varactor's load
+    joining C2. Returns them with the pulse deck's reading."""
     from kazan.benches import model
 
     currents = model.pump(sim, code, tune, "pump")
+    pulsed = model.pulse_gain(sim, code, tune, 0.5 * (currents["up"] + currents["down"]))
     elements = model.with_varactor(model.loop_filter(sim, tune), load)
-    return model.parameters_at(kvco, currents["up"], currents["down"], elements, RATIO, delay)
-
-
-def pump_gain(sim, code, tune):
-    """Charge that the pfd and pump deliver a reference cycle, against the phase error, over a phase step's range."""
-    charges, seconds, steps = [], 0.0, 0
-    for error in PULSE_ERRORS:
-        params = {"tune_dc": f"{tune:.6f}", "error": f"{error:.4e}"} | {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
-        run = sim.run(f"pump_gain_{error * 1e12:.0f}ps", PUMP_GAIN_DECK.read_text(), params, top=False,
-                      seconds=PUMP_GAIN_SECONDS)
-        charges.append(run["charge_fc"] * 1e-15)
-        seconds, steps = seconds + run.seconds, steps + run.points
-    slope = numpy.polyfit(PULSE_ERRORS, charges, 1)[0]
-    return {"current": abs(slope), "seconds": seconds, "steps": steps}
+    return model.parameters_at(kvco, currents["up"], currents["down"], elements, RATIO, delay, pulsed["gain"]), pulsed
 
 
 def cpu_seconds():
@@ -396,10 +382,9 @@ def figures(sim, corner, results):
     delay = divider_delay(sim, corner)
     # one tune load run at the preset serves the model and the stand-in oscillator alike
     load = model.tune_load(sim, lock["band"], found["tune"])
-    parameters = model_parameters(sim, kvco, found["tune"], code, delay, load)
+    parameters, pulsed = model_parameters(sim, kvco, found["tune"], code, delay, load)
     settled = settling_run(sim, corner, base, found, parameters, delay, load)
     check = check_run(sim, corner, base, found, parameters)
-    pulsed = pump_gain(sim, code, found["tune"])
 
     verdict = settled["verdict"]
     locked = verdict["locked"] and check["counted"] and check["turned"]
@@ -451,7 +436,8 @@ def figures(sim, corner, results):
         "check_time_steps": float(check["steps"]),
         "check_cpu_s": check["seconds"],
         "pulse_current_ua": pulsed["current"] * 1e6,
-        "pulse_current_ratio": pulsed["current"] / parameters.pump_current,
+        "pulse_current_ratio": parameters.pulse_gain,
+        "pulse_lock_error_ps": pulsed["lock"] * 1e12,
         "pulse_cpu_s": pulsed["seconds"],
         "power_mw": check["power"],
         "kvco_error_pct": 100 * abs(parameters.kvco - found["kvco"]) / abs(found["kvco"]),

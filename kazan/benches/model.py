@@ -18,6 +18,7 @@ from kazan.spice import ROOT, SimulationError, Simulator, cpu_seconds, parse
 PUMP_DECK = ROOT / "benches" / "pump_code.sp"
 FILTER_DECK = ROOT / "benches" / "loop_filter.sp"
 LOAD_DECK = ROOT / "benches" / "tune_load.sp"
+PULSE_DECK = ROOT / "benches" / "loop_pump_gain.sp"
 REFERENCE = 80e6
 CHANNELS = {"2g40": 30, "2g48": 31}
 # each logic case around the corner's plant, with the divide ratio that it ends on
@@ -41,6 +42,12 @@ SETTLED = 2e-3
 LOAD_STEP = 0.02
 LOAD_REACH = 0.05
 LOAD_RANGE = (0.2e-12, 5e-12)
+# the loop bench's phase step, over which the pulse deck reads the pump's gain from the lock point
+PULSE_STEP = 100e-12
+# three cycles after two give the charge within 1 aC of eight after four at ff_cold, in half the time
+PULSE_CYCLES = {"cycles": 5, "settle": 2}
+PULSE_SECONDS = 60
+LEGS_CODE = 37
 
 
 def bits(code):
@@ -138,6 +145,41 @@ def pump(sim, code, tune, name):
     return {"up": values["sink_ua"] * 1e-6, "down": values["source_ua"] * 1e-6,
             "up_legs": [values[f"sink_bit{bit}"] * 1e-6 for bit in range(BITS)],
             "down_legs": [values[f"source_bit{bit}"] * 1e-6 for bit in range(BITS)]}
+
+
+def pulse_charge(sim, code, tune, error, name):
+    if code not in range(1, CODES):
+        raise SimulationError(f"pump code {code} is out of range")
+    params = {"tune_dc": f"{tune:.6f}", "error": f"{error:.4e}"} | {f"code{bit}": (code >> bit) & 1 for bit in range(BITS)}
+    run = sim.run(name, PULSE_DECK.read_text(), params | PULSE_CYCLES, top=False, seconds=PULSE_SECONDS)
+    charge = run["charge_fc"]
+    if not math.isfinite(charge):
+        raise SimulationError(f"{name}: the pulse deck's charge is {charge!r}")
+    return charge * 1e-15, run
+
+
+def pulse_gain(sim, code, tune, current, name="pulse"):
+    """Charge a reference cycle that the pfd and pump deliver against the phase error, from the lock point to a
+    phase step beyond it, over the DC current at the code.
+
+    The lock point, where the net charge is zero, is found by a secant from zero error."""
+    if not math.isfinite(current) or current <= 0:
+        raise SimulationError(f"a DC pump current of {current!r} A gives the pulse deck no first step")
+    zero, first = pulse_charge(sim, code, tune, 0.0, f"{name}_zero")
+    # up sinks, so the charge falls as the phase error grows
+    guess = zero / current
+    near, second = pulse_charge(sim, code, tune, guess, f"{name}_lock")
+    if near == zero:
+        raise SimulationError(f"{name}: the charge is {zero * 1e15:.4g} fC at 0 and {guess * 1e12:.4g} ps of phase error")
+    lock = guess - near * guess / (near - zero)
+    stepped, third = pulse_charge(sim, code, tune, lock + PULSE_STEP, f"{name}_step")
+    delivered = -stepped / PULSE_STEP
+    if delivered <= 0:
+        raise SimulationError(f"{name}: the charge a cycle does not fall from the lock point at "
+                              f"{lock * 1e12:.4g} ps to {PULSE_STEP * 1e12:.4g} ps past it")
+    runs = (first, second, third)
+    return {"gain": delivered / current, "current": delivered, "lock": lock,
+            "seconds": sum(run.seconds for run in runs), "steps": sum(run.points for run in runs)}
 
 
 def buffer_settling(sim, taps):
@@ -239,9 +281,10 @@ def code_rule(counts, target, calibration_ratio, ratio, crossing=None, constant=
     return constant * ratio / (calibration_ratio * abs(slope)), crossing, slope
 
 
-def parameters_at(kvco, up, down, elements, ratio, delay):
+def parameters_at(kvco, up, down, elements, ratio, delay, gain):
     return Parameters(kvco=kvco, up_current=up, down_current=down, resistance=elements["resistance"],
-                      c1=elements["c1"], c2=elements["c2"], ratio=ratio, reference=REFERENCE, delay=delay)
+                      c1=elements["c1"], c2=elements["c2"], ratio=ratio, reference=REFERENCE, delay=delay,
+                      pulse_gain=gain)
 
 
 def dynamics(parameters):
@@ -261,10 +304,11 @@ def extreme(sim, corner, degrees, nominal):
     curves = {curve["band"]: Curve(curve["tune"], curve["frequency"], f"band {curve['band']} at {degrees:g} C")
               for curve in swept}
     middle = float(numpy.mean([levels[1] for levels in taps.values()]))
-    legs = pump(sim, 37, middle, "pump_legs")
+    legs = pump(sim, LEGS_CODE, middle, "pump_legs")
+    pulsed = pulse_gain(sim, LEGS_CODE, middle, 0.5 * (legs["up"] + legs["down"]))
     band, tune = vco.lock_band(swept, vco.CHANNELS[1], taps)
     elements = with_varactor(loop_filter(sim, middle), tune_load(sim, band, tune))
-    found = {"taps": taps, "curves": curves, "elements": elements,
+    found = {"taps": taps, "curves": curves, "elements": elements, "gain": pulsed["gain"],
              "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"])}
     keep(Path(sim.folder) / "extreme.json", found, degrees)
     return found
@@ -275,7 +319,7 @@ def keep(path, found, degrees):
     saved = {"degrees": degrees, "taps": {str(band): list(levels) for band, levels in found["taps"].items()},
              "curves": {str(band): {"tune": curve.tune.tolist(), "frequency": curve.measured.tolist()}
                         for band, curve in found["curves"].items()},
-             "elements": found["elements"], "up": found["up"], "down": found["down"]}
+             "elements": found["elements"], "gain": found["gain"], "up": found["up"], "down": found["down"]}
     Path(path).write_text(json.dumps(saved, indent=1) + "\n")
 
 
@@ -307,7 +351,7 @@ def coded_cases(counts, after, band, ratio, place, kvco, tune, delay, constant=C
                                       "is out of range")
             up = float(numpy.interp(code + rounding, range(CODES), after["up"]))
             down = float(numpy.interp(code + rounding, range(CODES), after["down"]))
-            cases.append(dynamics(parameters_at(kvco, up, down, after["elements"], ratio, delay))
+            cases.append(dynamics(parameters_at(kvco, up, down, after["elements"], ratio, delay, after["gain"]))
                          | {"place": crossing, "code": code + rounding, "kvco": kvco, "tune": tune})
     return cases
 
@@ -424,7 +468,7 @@ def inputs(results, corner):
     return curves, band_taps, lock, taps, delay
 
 
-def corner_plant(curves, band_taps, settling, legs, elements, delay, corner):
+def corner_plant(curves, band_taps, settling, legs, elements, delay, corner, gain):
     given = [{"band": curve["band"], "tune": [float(value) for value in curve["tune"]],
               "frequency": [float(value) for value in curve["frequency"]]}
              for curve in sorted(curves, key=lambda curve: curve["band"])]
@@ -432,7 +476,9 @@ def corner_plant(curves, band_taps, settling, legs, elements, delay, corner):
     if missing:
         raise SimulationError(f"the vco part gave no taps for band {missing[0]}")
     taps = [[float(level) for level in band_taps[band]] for band in range(BANDS)]
-    return Plant(given, taps, settling, per_code(legs["up_legs"]), per_code(legs["down_legs"]),
+    # the plant's currents carry the pulse gain, since it steps the charge of each comparison
+    up, down = ([gain * current for current in per_code(legs[side])] for side in ("up_legs", "down_legs"))
+    return Plant(given, taps, settling, up, down,
                  elements["resistance"], elements["c1"], elements["c2"], delay, reference=REFERENCE, vdd=corner.vdd,
                  corner=corner.name, source="blocks bench at the corner")
 
@@ -534,8 +580,10 @@ def figures(sim, corner, results, temperatures=True):
     settling = buffer_settling(sim, taps)
     # C2 is the filter's own and the varactor's load on tune at the 2.48 GHz lock point
     elements = with_varactor(loop_filter(sim, lock["tune"]), tune_load(sim, lock["band"], lock["tune"]))
-    legs = pump(sim, 37, lock["tune"], "pump_legs")
-    plant = corner_plant(curves, band_taps, settling, legs, elements, delay, corner)
+    legs = pump(sim, LEGS_CODE, lock["tune"], "pump_legs")
+    pulsed = pulse_gain(sim, LEGS_CODE, lock["tune"], 0.5 * (legs["up"] + legs["down"]))
+    gain = pulsed["gain"]
+    plant = corner_plant(curves, band_taps, settling, legs, elements, delay, corner, gain)
     folder = Path(sim.folder) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     plant.to_json(folder / "plant.json")
@@ -567,7 +615,7 @@ def figures(sim, corner, results, temperatures=True):
                 raise
             continue
         currents = pump(sim, code, tune, f"pump_{label}")
-        parameters[label] = parameters_at(kvco, currents["up"], currents["down"], elements, ratio, delay)
+        parameters[label] = parameters_at(kvco, currents["up"], currents["down"], elements, ratio, delay, gain)
         chosen[label] = {"band": band, "code": code, "tune": tune, "kvco": kvco, "currents": currents}
         if refused[case]:
             continue
@@ -590,7 +638,8 @@ def figures(sim, corner, results, temperatures=True):
         if refused[case]:
             continue
         currents = pump(sim, end["code"], end["tune"], f"pump_{label}")
-        relock = dynamics(parameters_at(end["kvco"], currents["up"], currents["down"], elements, end["ratio"], delay))
+        relock = dynamics(parameters_at(end["kvco"], currents["up"], currents["down"], elements, end["ratio"], delay,
+                                        gain))
         evaluated.append(relock)
         found |= {f"bandwidth_{label}_mhz": relock["bandwidth"] / 1e6, f"phase_margin_{label}_deg": relock["margin"],
                   f"pump_code_{label}": float(end["code"]), f"lock_band_{label}": float(end["band"]),
@@ -599,7 +648,7 @@ def figures(sim, corner, results, temperatures=True):
 
     # a temperature change after calibration, with worst-sign counts, codes and crossings
     # a case that cannot be judged leaves its rows unprinted, so that they fail as not measured
-    nominal = {"elements": elements, "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"]),
+    nominal = {"elements": elements, "gain": gain, "up": per_code(legs["up_legs"]), "down": per_code(legs["down_legs"]),
                "curves": {band: curve_of(curves, band) for band in range(BANDS)}, "taps": band_taps}
     own = list(evaluated)
     keep(folder / "nominal.json", nominal, corner.temp)
@@ -633,6 +682,9 @@ def figures(sim, corner, results, temperatures=True):
         "model_c2_pf": elements["c2"] * 1e12,
         "preset_time_constant_us": settling * 1e6,
         "model_cases_refused": float(sum(bool(reason) for reason in refused.values())),
+        "pulse_gain": gain,
+        "pulse_lock_error_ps": pulsed["lock"] * 1e12,
+        "pulse_cpu_s": pulsed["seconds"],
     }
     found["model_cpu_s"] = cpu_seconds() - started
     # for the noise part
@@ -651,8 +703,9 @@ def temperature_figures(sim, corner, nominal, delay, evaluated, own, held, probl
         problems.append(f"temperature cases: {error}")
         return found
     for degrees, found_here in extremes.items():
-        found[f"varactor_c2_{temperature_name(degrees).removeprefix('model_')}_pf"] = \
-            found_here["elements"]["varactor_c2"] * 1e12
+        suffix = temperature_name(degrees).removeprefix("model_")
+        found[f"varactor_c2_{suffix}_pf"] = found_here["elements"]["varactor_c2"] * 1e12
+        found[f"pulse_gain_{suffix}"] = found_here["gain"]
     kept = [case for case in drift if "lost" not in case]
     lost = [case for case in drift if "lost" in case]
     found["drift_lock_lost"] = float(len(lost))
@@ -699,7 +752,7 @@ def load_kept(path):
         curves = {int(band): Curve(curve["tune"], curve["frequency"], f"band {band} at {degrees:g} C")
                   for band, curve in saved["curves"].items()}
         taps = {int(band): tuple(float(level) for level in levels) for band, levels in saved["taps"].items()}
-        found = {"curves": curves, "taps": taps, "up": [float(value) for value in saved["up"]],
+        found = {"curves": curves, "taps": taps, "gain": float(saved["gain"]), "up": [float(value) for value in saved["up"]],
                  "down": [float(value) for value in saved["down"]],
                  "elements": {name: float(saved["elements"][name]) for name in ("resistance", "c1", "c2")}}
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
@@ -723,7 +776,8 @@ def channel_cases(nominal, delay, constant=CODE_CONSTANT):
         code = min(max(math.floor(code + 0.5), 1), CODES - 1)
         tune, kvco = nominal["curves"][band].lock(ratio * REFERENCE)
         cases.append(dynamics(parameters_at(kvco, nominal["up"][code], nominal["down"][code], nominal["elements"],
-                                            ratio, delay)) | {"band": band, "code": code, "tune": tune, "kvco": kvco})
+                                            ratio, delay, nominal["gain"]))
+                     | {"band": band, "code": code, "tune": tune, "kvco": kvco})
     return cases
 
 
