@@ -8,7 +8,7 @@ from kazan.loop import Loop, Parameters, settle_time
 from kazan.spice import SimulationError
 
 DESIGN = {"kvco": -200e6, "up_current": 0.93 * 50e-6, "down_current": 0.93 * 50e-6, "resistance": 13.4e3,
-          "c1": 72e-12, "c2": 5.2e-12, "ratio": 31, "reference": 80e6, "delay": 0.0}
+          "c1": 72e-12, "c2": 5.2e-12, "ratio": 31, "reference": 80e6, "delay": 0.0, "pulse_gain": 1.0}
 
 
 def design(**changes):
@@ -164,7 +164,19 @@ def test_loop_needs_its_parameters():
         Parameters.from_figures({key.upper(): value for key, value in DESIGN.items()})
 
 
-@pytest.mark.parametrize("name,value", [("kvco", 200e6), ("c1", 0.0), ("up_current", -1e-6), ("delay", -1e-9)])
+def test_pulse_gain_acts_as_the_pump_current_but_leaves_the_static_error():
+    raised = design(pulse_gain=1.2)
+    stronger = design(up_current=1.2 * DESIGN["up_current"], down_current=1.2 * DESIGN["down_current"])
+    assert raised.bandwidth() == pytest.approx(stronger.bandwidth(), rel=1e-9)
+    assert raised.phase_margin() == pytest.approx(stronger.phase_margin(), rel=1e-9)
+    assert numpy.allclose(raised.phase_step(100e-12, 11), stronger.phase_step(100e-12, 11), rtol=1e-9, atol=1e-18)
+    assert abs(raised.transfers([1e5])["vco"][0]) == pytest.approx(abs(stronger.transfers([1e5])["vco"][0]), rel=1e-9)
+    mismatched = design(up_current=0.9 * DESIGN["up_current"], pulse_gain=1.2)
+    assert mismatched.static_error(50e-12) == pytest.approx(design(up_current=0.9 * DESIGN["up_current"]).static_error(50e-12))
+
+
+@pytest.mark.parametrize("name,value", [("kvco", 200e6), ("c1", 0.0), ("up_current", -1e-6), ("delay", -1e-9),
+                                        ("pulse_gain", 0.0)])
 def test_impossible_parameter_fails(name, value):
     with pytest.raises(SimulationError, match=name):
         Parameters(**(DESIGN | {name: value}))

@@ -174,39 +174,18 @@ def test_settling_run_finds_the_bench_start_up_folder(tmp_path):
         loop.spice_init(folder, {"spice_init": str(other)})
 
 
-class Charge:
-    seconds, points = 1.0, 10
+def test_model_parameters_carry_the_pulse_gain_at_the_code_and_tune(monkeypatch):
+    stubbed_blocks(monkeypatch)
+    read = []
 
-    def __init__(self, charge_fc):
-        self.charge_fc = charge_fc
-
-    def __getitem__(self, name):
-        assert name == "charge_fc"
-        return self.charge_fc
-
-
-class PulsedPump:
-    """Stands in for the simulator: the charge a cycle that a pump of this current gives at each phase error."""
-
-    def __init__(self, current, offset=-1.4e-15):
-        self.current, self.offset, self.decks = current, offset, []
-
-    def run(self, name, text, params, top=True, seconds=None):
-        self.decks.append((name, params, top))
-        return Charge((self.offset - self.current * float(params["error"])) * 1e15)
-
-
-def test_pump_gain_is_the_slope_of_charge_against_phase_error():
-    sim = PulsedPump(40e-6)
-    pulsed = loop.pump_gain(sim, 27, 1.17)
-    assert pulsed["current"] == pytest.approx(40e-6, rel=1e-6)
-    assert pulsed["seconds"] == pytest.approx(3.0)
-    names, params, tops = zip(*sim.decks)
-    assert len(set(names)) == 3 and not any(tops)
-    assert [params[0][f"code{bit}"] for bit in range(6)] == [1, 1, 0, 1, 1, 0]
-    # a pump of half the current, or of the other sign, gives half the gain either way
-    assert loop.pump_gain(PulsedPump(20e-6), 27, 1.17)["current"] == pytest.approx(20e-6, rel=1e-6)
-    assert loop.pump_gain(PulsedPump(-20e-6), 27, 1.17)["current"] == pytest.approx(20e-6, rel=1e-6)
+    def pulse_gain(sim, code, tune, current, name="pulse"):
+        read.append((code, tune, current))
+        return {"gain": 1.21, "current": 1.21 * current, "lock": -35e-12, "seconds": 21.0, "steps": 0}
+    monkeypatch.setattr(model, "pulse_gain", pulse_gain)
+    parameters, pulsed = loop.model_parameters(None, -250e6, 1.2851, 29, 20e-12, 1.6e-12)
+    assert read == [(29, 1.2851, pytest.approx(46.5e-6))]
+    assert parameters.pulse_gain == pulsed["gain"] == 1.21
+    assert (parameters.up_current, parameters.down_current) == (46e-6, 47e-6)
 
 
 class Closed:
@@ -285,19 +264,21 @@ class TuneLoad:
 def stubbed_blocks(monkeypatch):
     monkeypatch.setattr(model, "loop_filter", lambda sim, tune, name="loop_filter": dict(FILTER))
     monkeypatch.setattr(model, "pump", lambda sim, code, tune, name: {"up": 46e-6, "down": 47e-6})
+    monkeypatch.setattr(model, "pulse_gain", lambda sim, code, tune, current, name="pulse":
+                        {"gain": 1.0, "current": current, "lock": -35e-12, "seconds": 21.0, "steps": 0})
 
 
 def test_model_c2_takes_the_varactor_load_of_a_known_run(monkeypatch):
     stubbed_blocks(monkeypatch)
     sim = TuneLoad("tune_load_good.log")
     load = model.tune_load(sim, 0, 1.2851)
-    parameters = loop.model_parameters(sim, -250e6, 1.2851, 37, 20e-12, load)
+    parameters, _ = loop.model_parameters(sim, -250e6, 1.2851, 37, 20e-12, load)
     assert parameters.c2 == pytest.approx(3.4e-12 + 1.707977e-12, rel=1e-6)
     assert (parameters.c1, parameters.resistance) == (72e-12, 13.4e3)
     assert (parameters.up_current, parameters.down_current, parameters.kvco) == (46e-6, 47e-6, -250e6)
     assert sim.runs == [("tune_load", {"band": 0, "tune": "1.2851", "step": "0.02"})]
     # the load lowers the margin a little from that of the filter's C2 alone
-    alone = loop.model_parameters(sim, -250e6, 1.2851, 37, 20e-12, 0.0)
+    alone, _ = loop.model_parameters(sim, -250e6, 1.2851, 37, 20e-12, 0.0)
     assert Loop(parameters).phase_margin() < Loop(alone).phase_margin()
 
 

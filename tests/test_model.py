@@ -209,7 +209,7 @@ def linear_found(slope=DESIGN_KVCO, middle_frequency=2.48e9, taps=(0.8, 1.0, 1.2
     curve = model.Curve(tune, middle_frequency + slope * (tune - taps[1]), "band 1")
     return {"curves": {1: curve}, "taps": {1: taps}, "up": [code * 1.25e-6 for code in range(64)],
             "down": [code * 1.25e-6 for code in range(64)],
-            "elements": dict(DESIGN_FILTER)}
+            "elements": dict(DESIGN_FILTER), "gain": 1.0}
 
 
 def test_drift_case_at_the_design_point():
@@ -233,6 +233,57 @@ def test_drift_case_at_a_crossing_off_the_middle():
     constant = model.CODE_CONSTANT
     assert codes[-1] - codes[0] == pytest.approx(constant / (DESIGN_SLOPE * scale - 3.4)
                                                  - constant / (DESIGN_SLOPE * scale + 3.4) + 1, rel=0.01)
+
+
+def test_drift_case_takes_the_pulse_gain_at_the_run_temperature():
+    calibrated = model.drift_case(linear_found(), linear_found(), 1, 31, None, 0.0)
+    pulsed = model.drift_case(linear_found(), linear_found() | {"gain": 1.2}, 1, 31, None, 0.0)
+    ratio = max(case["bandwidth"] for case in pulsed) / max(case["bandwidth"] for case in calibrated)
+    assert 1.1 < ratio < 1.25
+    assert [case["code"] for case in pulsed] == [case["code"] for case in calibrated]
+
+
+class Charged(dict):
+    seconds, points = 7.0, 0
+
+
+class PulseDeck:
+    """Stands in for the simulator: the pulse deck's charge a cycle for a pump of this current against the phase
+    error, with its gain falling by bend over each 100 ps past the lock point."""
+
+    def __init__(self, current, lock=-35e-12, bend=0.0):
+        self.current, self.lock, self.bend, self.runs = current, lock, bend, []
+
+    def run(self, name, text, params, top=True, seconds=None):
+        assert "charge_fc" in text and not top
+        self.runs.append((name, params))
+        error = float(params["error"]) - self.lock
+        return Charged(charge_fc=-self.current * error * (1 - self.bend * error / 100e-12) * 1e15)
+
+
+def test_pulse_gain_reads_the_charge_from_the_lock_point_over_the_step():
+    # a pump that gives 1.2 times its DC current of 40 uA to short pulses
+    deck = PulseDeck(48e-6)
+    pulsed = model.pulse_gain(deck, 29, 1.17, 40e-6)
+    assert pulsed["gain"] == pytest.approx(1.2, rel=1e-6)
+    assert pulsed["lock"] == pytest.approx(-35e-12, rel=1e-6)
+    assert pulsed["seconds"] == pytest.approx(21.0)
+    names, params = zip(*deck.runs)
+    assert len(set(names)) == 3
+    assert [params[0][f"code{bit}"] for bit in range(6)] == [1, 0, 1, 1, 1, 0]
+    assert (params[0]["cycles"], params[0]["settle"]) == (5, 2)
+    assert float(params[2]["error"]) == pytest.approx(-35e-12 + model.PULSE_STEP, rel=1e-6)
+    # a gain that falls with the pulse's width is read as its secant over the step from the lock point
+    bent = model.pulse_gain(PulseDeck(48e-6, bend=0.1), 29, 1.17, 40e-6)
+    assert bent["lock"] == pytest.approx(-35e-12, abs=0.5e-12)
+    assert bent["gain"] == pytest.approx(1.2 * 0.9, rel=0.01)
+
+
+def test_pulse_gain_of_a_pump_that_sources_for_a_late_divider_fails():
+    with pytest.raises(SimulationError, match="does not fall"):
+        model.pulse_gain(PulseDeck(-48e-6), 29, 1.17, 40e-6)
+    with pytest.raises(SimulationError, match="DC pump current"):
+        model.pulse_gain(PulseDeck(48e-6), 29, 1.17, 0.0)
 
 
 def test_drift_case_sees_the_gain_move_after_calibration():
@@ -390,9 +441,11 @@ def stand_ins(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "tune_load", lambda sim, band, tune, name="tune_load": VARACTOR_LOAD)
     monkeypatch.setattr(model, "pump", pump)
 
-    def run(changes=None):
+    def run(changes=None, gain=1.0):
         outcomes = outcomes_from_cases(tmp_path, changes)
         monkeypatch.setattr(model, "logic_outcomes", lambda plant, folder: outcomes)
+        monkeypatch.setattr(model, "pulse_gain", lambda sim, code, tune, current, name="pulse":
+                            {"gain": gain, "current": gain * current, "lock": -35e-12, "seconds": 21.0, "steps": 0})
         sim = types.SimpleNamespace(folder=tmp_path)
         return model.figures(sim, Corner("tt", "tt", 1.8, 27.0), corner_results(), temperatures=False)
     return run
@@ -416,6 +469,19 @@ def test_every_case_passing_gives_every_figure(stand_ins):
     assert found["model_c2_pf"] == pytest.approx(5.2)
     assert found["loop_filter_c2_pf"] == pytest.approx(3.6)
     assert found["varactor_c2_pf"] == pytest.approx(1.6)
+
+
+def test_the_pulse_gain_raises_every_case_and_the_plant_s_currents(stand_ins, tmp_path):
+    plain = stand_ins()
+    plant = json.loads((tmp_path / "model" / "plant.json").read_text())
+    pulsed = stand_ins(gain=1.2)
+    raised = json.loads((tmp_path / "model" / "plant.json").read_text())
+    assert pulsed["pulse_gain"] == 1.2 and plain["pulse_gain"] == 1.0
+    for label in ("2g48", "2g40", "relock", "band_step_2g48", "band_step_2g40"):
+        assert 1.1 < pulsed[f"bandwidth_{label}_mhz"] / plain[f"bandwidth_{label}_mhz"] < 1.25
+    assert numpy.allclose(raised["up_currents"], 1.2 * numpy.array(plant["up_currents"]))
+    assert numpy.allclose(raised["down_currents"], 1.2 * numpy.array(plant["down_currents"]))
+    assert pulsed["_parameters"]["2g48"].pulse_gain == 1.2
 
 
 def test_a_failed_band_step_leaves_its_figures_and_the_worsts_over_it_unprinted(stand_ins, capsys):
@@ -469,7 +535,10 @@ def test_temperature_extreme_adds_the_varactor_load_at_its_lock_point(monkeypatc
     monkeypatch.setattr(model.preset, "taps", lambda sim: None)
     monkeypatch.setattr(model.vco, "sweep", lambda sim, corner: swept)
     monkeypatch.setattr(model.vco, "band_taps", lambda curves, table: {band: (0.8, 1.0, 1.2) for band in range(4)})
-    monkeypatch.setattr(model, "pump", lambda sim, code, level, name: {"up_legs": legs, "down_legs": legs})
+    monkeypatch.setattr(model, "pump", lambda sim, code, level, name: {"up": 46e-6, "down": 46e-6,
+                                                                        "up_legs": legs, "down_legs": legs})
+    monkeypatch.setattr(model, "pulse_gain", lambda sim, code, level, current, name="pulse":
+                        {"gain": 1.2, "current": 1.2 * current, "lock": -35e-12, "seconds": 21.0, "steps": 0})
     monkeypatch.setattr(model, "loop_filter", lambda sim, level, name="loop_filter": dict(ELEMENTS) | {"c2": 3.4e-12})
     monkeypatch.setattr(model, "tune_load", tune_load)
     found = model.extreme(None, Corner("tt", "tt", 1.8, 27.0), 125.0, None)
@@ -477,3 +546,4 @@ def test_temperature_extreme_adds_the_varactor_load_at_its_lock_point(monkeypatc
     assert loads == [(1, pytest.approx(1.0))]
     assert found["elements"]["c2"] == pytest.approx(5.0e-12)
     assert model.load_kept(tmp_path / "extreme.json")[1]["elements"]["c2"] == pytest.approx(5.0e-12)
+    assert found["gain"] == model.load_kept(tmp_path / "extreme.json")[1]["gain"] == 1.2
