@@ -4,8 +4,32 @@ With the 400 um varactor and the scaled filter the whole deck at ff_cold correct
 
 ## Cause
 
-Not settled. The same runs' pulse deck, which reads the charge that the PFD and pump deliver a cycle against the phase error, gives 1.10, 1.14 and 1.15 times the DC leg current that the model takes at the code (codes 29, 32 and 34), so the model's pump gain is low by that much at every corner. With the model's currents raised by the pulse deck's ratio, the model's correction at ff_cold comes to 36.2 ps, 12.6% from the deck, and 4% at tt and 0.1% at ss_hot (the model's response recomputed from the run's saved parameters, not a bench run). The model's C2 works the other way: 2 pF more of it lowers the correction by about 10%. What else moved between the two tanks was not measured.
+The model took the pump's DC leg current at the code as its gain, while the PFD and pump deliver more charge a cycle for each picosecond of phase error than that current gives. The pulse deck's charge a cycle against the phase error bends. The table gives its slope between neighbouring errors over the DC current at code 29 and 1.173 V of tune, the model bench's lock point at ff_cold (pulse deck run by hand at 12 cycles, schematic, commit e83409f). The net charge is zero at -35.6 ps, where the loop locks.
+
+| phase error (ps) | -80 to -60 | -60 to -40 | -40 to -20 | -20 to 0 | 0 to 20 | 20 to 40 | 40 to 60 | 60 to 80 | 80 to 100 | 100 to 150 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slope over DC current | 1.18 | 1.23 | 1.26 | 1.31 | 1.26 | 1.16 | 1.12 | 1.10 | 1.05 | 1.02 |
+
+The excess is a property of the short pulses near lock, where both pulses are close to their reset width, and it fades as one pulse widens, so the DC current is right for long pulses and low for the ones that the loop runs on. Over the phase step from the lock point the charge comes to 1.214 times the DC current at code 29 and 1.211 times at code 37 (same runs), so the excess scales with the current and the model can carry it as a gain on the pump. The earlier reading of 1.10 to 1.15 fitted the errors 0, 50 and 100 ps from the deck's zero, which lies 35 ps past the lock point where the gain has already fallen.
 
 ## Fix
 
-Open. The model is to take the pump's gain from the pulse deck in the model bench and the blocks bench as well as in the loop bench, so that the bandwidth rows and the step comparison use one pump gain. The row stays on the pending list until then.
+The model's loop parameters carry a pulse gain beside the pump's DC currents, which keep the static error. One function of the model bench reads it from the pulse deck in three runs of five cycles. The first is at zero error, the second at the lock point that the DC current predicts from it, and a secant through the two gives the lock point. The third run is 100 ps past the lock point, and the gain is the charge there over the step and the DC current. The loop bench reads it at its own code and preset tune. The model bench and the blocks bench's model part read it at code 37 and the 2.48 GHz lock point for every case at the corner's temperature, and at each temperature extreme for that extreme's cases. The corner's plant, which times the logic's lock, carries the same gain on every code's current.
+
+One gain serves the bandwidth rows and the step. The slope at the lock point itself is about 1.25, so the small-signal gain of the bandwidth rows is about 3% below the deck's.
+
+| run | pulse gain | deck correction | model correction | `model_step` |
+|---|---|---|---|---|
+| loop bench at ff_cold, commit 6dd2191 | none | 41.4 ps | 31.8 ps | 30.1% |
+| loop bench at ff_cold, commit 8a84204 | 1.218 | 41.1 ps | 38.0 ps | 8.10% |
+
+Both rows are from the whole deck against the model (schematic, extracted prescaler). The run of 8a84204 locked at pump code 34 and gave 1.51% for `model_kvco`, and its pulse deck put the lock point at -35.3 ps and its three runs took 24.7 s of CPU, against 43 to 48 s for three runs of twelve cycles (by hand at ff_cold, commit e83409f). The model's C2, the other suspect, was not changed.
+
+The model bench at ff_cold gives these channel bandwidths (model with the control logic).
+
+| run | pulse gain | `bandwidth_channels_min_mhz` | `bandwidth_channels_max_mhz` |
+|---|---|---|---|
+| model bench at ff_cold, commit e83409f | none | 0.965 | 0.967 |
+| model bench at ff_cold, commit 912f44b | 1.211 | 1.156 | 1.158 |
+
+The gain raises every bandwidth of the model by about a fifth, and the band step at 2.48 GHz comes to 1.216 MHz in the run of 912f44b. The three pulse runs there took 19.2 s of CPU. The blocks bench's temperature cases, whose highest bandwidth was 1.078 MHz at ff_cold against the 1.3 MHz of `bandwidth_high` (commit 6dd2191), and the loop bench at tt and ss_hot have not run with the gain.
