@@ -45,4 +45,4 @@ The blocks bench reads the gain at each temperature extreme as well, and it fall
 
 Every row of the blocks bench is met at ff_cold in the run of e51cc16. Its six pulse runs took 41.5 s of CPU.
 
-At tt the gain is 1.173 at 27 °C, 1.193 at -40 °C and 1.164 at 125 °C, and every row of the blocks bench is met, with `bandwidth_low` at 0.904 MHz, `bandwidth_high` at 1.207 MHz, `phase_margin` at 59.96° and `lock_time` at 16.56 us (blocks bench at tt, schematic, commit e51cc16). Its nine pulse runs took 69.0 s of CPU.
+At tt the gain is 1.173 at 27 °C, 1.193 at -40 °C and 1.164 at 125 °C, and every row of the blocks bench is met, with `bandwidth_low` at 0.904 MHz, `bandwidth_high` at 1.207 MHz, `phase_margin` at 59.96° and `lock_time` at 16.56 us (blocks bench at tt, schematic, commit e51cc16). Its nine pulse runs took 68.0 s of CPU.
