@@ -1,5 +1,5 @@
 pfd and pump charge per reference cycle at one phase error, into tune held at the lock voltage
-* defaults for a run by hand, the loop part sets each of them
+* defaults for a run by hand, the benches set each of them
 .param tune_dc=1.0 error=0 first_edge=2n cycles=12 settle=4
 .param code5=1 code4=0 code3=0 code2=1 code1=0 code0=1
 .param period=12.5n

@@ -22,8 +22,10 @@ One gain serves the bandwidth rows and the step. The slope at the lock point its
 |---|---|---|---|---|
 | loop bench at ff_cold, commit 6dd2191 | none | 41.4 ps | 31.8 ps | 30.1% |
 | loop bench at ff_cold, commit 8a84204 | 1.218 | 41.1 ps | 38.0 ps | 8.10% |
+| loop bench at tt, commit 7ccaa6a | 1.177 | 30.2 ps | 32.5 ps | 7.06% |
+| loop bench at ss_hot, commit 7ccaa6a | 1.159 | 28.5 ps | 28.3 ps | 0.69% |
 
-Both rows are from the whole deck against the model (schematic, extracted prescaler). The run of 8a84204 locked at pump code 34 and gave 1.51% for `model_kvco`, and its pulse deck put the lock point at -35.3 ps and its three runs took 24.7 s of CPU, against 43 to 48 s for three runs of twelve cycles (by hand at ff_cold, commit e83409f). The model's C2, the other suspect, was not changed.
+Every row is from the whole deck against the model (schematic, extracted prescaler), and `model_step` is met at the three corners. At tt the model now corrects more than the deck. The run of 8a84204 locked at pump code 34 and gave 1.51% for `model_kvco`, and its pulse deck put the lock point at -35.3 ps and its three runs took 24.7 s of CPU, against 43 to 48 s for three runs of twelve cycles (by hand at ff_cold, commit e83409f). The model's C2, the other suspect, was not changed.
 
 The model bench at ff_cold gives these channel bandwidths (model with the control logic).
 
