@@ -1,0 +1,23 @@
+# CI over its CPU budget
+
+The CI run of 1f9aa80 took 16,240 s of CPU (270.7 minutes) on eight cores, against the 180 minutes that a two-core machine can take within 120 minutes of wall time. The two-core CI run of 73e4ec7 had taken 176.8 minutes, and the tank issue then added the crossings configuration, the Kvco drift runs at both temperature extremes, the tune load runs, a VCO window of 27 ns in place of 20 ns and a filter of 67 C1 plates in every deck that holds it.
+
+## Cause
+
+The VCO deck ran at a 4 ps step, 100 steps a cycle at 2.5 GHz, twice what a frequency needs, and it runs about 170 times a corner in the blocks bench, 30 times in the model and loop benches, and again in the planted fault that reruns the model bench. Device evaluation takes three quarters of a VCO run (`rusage` at tt, band 1, 1.058 V: 2.49 s of load in 3.39 s of analysis, 6770 time steps). Every deck but the loop's used the sparse solver. The divider margin ran a bisection step above 2.75 GHz that no row reads, two extracted-prescaler runs a corner.
+
+The eight-core run also inflated each run's CPU time. A VCO run took 7.1 s on average in it and 5.6 s alone, and an impulse-sensitivity run 60 to 83 s against 41 s alone. So the eight-core figure overstates what two cores spend.
+
+## Fix
+
+| change | run alone, before | after |
+|---|---|---|
+| VCO deck at 6 ps with KLU | 5.61 s, 2.500803 GHz | 2.81 s, 2.499759 GHz |
+| KLU in the pump_ends deck, first 30 ns | 15.2 s | 12.9 s |
+| KLU in the preset deck, first 5 us | 11.7 s | 10.8 s |
+| KLU in the impulse-sensitivity deck | 40.9 s | 38.5 s |
+| divider margin without the step above 2.75 GHz | six runs a corner | four |
+
+The runs alone are single ngspice runs on this machine, of the CI run's decks of 1f9aa80 at tt (the VCO at band 1 and 1.058 V) with nothing else running, and of the impulse-sensitivity deck of a blocks run at ff_cold on e83409f while other benches ran. The 6 ps step reads 0.04% lower in frequency than 4 ps, 50 steps a cycle at 3.3 GHz. KLU gave the same frequency and amplitude to seven digits and the same impulse-sensitivity waveform within 10 nV. The pump, pump_ends, pump_hold and pump_release benches at ff_cold with KLU gave the same nominal figures as the CI run of 1f9aa80, so the .ic lines of those decks converge with it there.
+
+The blocks bench at ff_cold then took 1014 s of CPU on commit e83409f, with other runs on the machine, and the loop bench at tt 717 s on commit 3076ad5.
