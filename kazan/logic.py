@@ -23,35 +23,41 @@ REFERENCE = 80e6
 CODE_RANGE = (1, 63)
 
 # every case of the logic bench, in the order it runs
+CONFIRM_WINDOW = 256
+# the band-step drift after calibration, in band steps, that the swept relock cases apply
+BAND_STEPS = {"0p40": 0.4, "0p50": 0.5, "0p60": 0.6, "0p75": 0.75}
+BAND_STEP_CASES = [f"relock_band_step{channel}{'' if label == '0p75' else '_' + label}"
+                   for channel in ("", "_2g40") for label in BAND_STEPS]
 CASES = [
     "cold_start", "shift_plus_2p5", "shift_minus_2p5", "shift_plus_4p5", "shift_minus_4p5", "tap_settling",
-    "railed_and_slip", "sampling_edge_steps", "jitter_skew_sweep", "calibration_fails", "crossing_above_top_tap",
-    "illegal_ratio", "channel_change", "enable_dropped", "bring_up",
-    "cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step", "relock_band_step_2g40",
-]
-BLOCKS_CASES = ["cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48", "relock_band_step",
-                "relock_band_step_2g40"]
+    "railed_and_slip", "sampling_edge_steps", "jitter_skew_sweep", "calibration_fails", "shift_minus_15",
+    "crossing_above_top_tap", "illegal_ratio", "channel_change", "enable_dropped", "enable_without_start",
+    "bring_up", "slip_account_minus_1", "slip_account_0", "slip_account_plus_1", "confirm_near_tap",
+    "cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48",
+] + BAND_STEP_CASES
+BLOCKS_CASES = ["cold_start_2g48", "cold_start_2g40", "relock_2g40_to_2g48"] + BAND_STEP_CASES
 
 # simulated time of one case in reference cycles, beyond which the simulation is taken as hung
 CASE_CYCLES = 2_000_000
 
 
-def plan(counts, calibration_ratio, run_ratio):
+def plan(counts, calibration_ratio, run_ratio, drift=0.0, margin=0.0):
     """The band choice and pump code that pll_ctrl must reach from its stored tap counts, in floating point.
 
     Returns the chosen band (None when no band is eligible) and one entry a band with its crossing in tap
     steps from the middle tap, the slope there in counts a tap step, the code and whether it is eligible.
+    Drift moves the curves up and margin narrows the outer taps, both in counts of a calibration window.
     """
     if len(counts) != 4 or any(len(row) != 3 for row in counts):
         raise SimulationError(f"tap counts must be four bands of three taps, not {counts!r}")
-    target = WINDOW * run_ratio / calibration_ratio
+    target = WINDOW * run_ratio / calibration_ratio - drift
     bands = []
     for band, (low, middle, high) in enumerate(counts):
         linear = (high - low) / 2
         square = (high + low) / 2 - middle
         entry = {"band": band, "crossing": None, "slope": None, "code": None, "eligible": False}
         bands.append(entry)
-        if not low >= target >= high:
+        if not low - margin >= target >= high + margin:
             continue
         bottom, top = -1.0, 1.0
         for _ in range(60):
@@ -71,6 +77,29 @@ def plan(counts, calibration_ratio, run_ratio):
     eligible = [entry for entry in bands if entry["eligible"]]
     chosen = min(eligible, key=lambda entry: (abs(entry["crossing"]), entry["band"]))["band"] if eligible else None
     return chosen, bands
+
+
+def confirm(counts, calibration_ratio, run_ratio, band, tap, window):
+    """What the confirm step does after a 256-cycle window count at the band and tap: the action (keep,
+    step or recalibrate), the band, its code (None when a kept band keeps its code) and the tap."""
+    drift = (window * (WINDOW // CONFIRM_WINDOW) * run_ratio - counts[band][tap] * calibration_ratio) \
+        / calibration_ratio
+    margin = (WINDOW // CONFIRM_WINDOW) * run_ratio / calibration_ratio
+    _, bands = plan(counts, calibration_ratio, run_ratio, drift, margin)
+
+    def nearest(entry):
+        return 0 if entry["crossing"] < -0.5 else 2 if entry["crossing"] > 0.5 else 1
+
+    if bands[band]["eligible"]:
+        return {"action": "keep", "band": band, "code": bands[band]["code"] if abs(drift) > margin else None,
+                "tap": tap, "drift": drift}
+    lower = band + 1 if band < 3 and bands[band + 1]["eligible"] else None
+    higher = band - 1 if band > 0 and bands[band - 1]["eligible"] else None
+    chosen = lower if lower is not None and (drift >= 0 or higher is None) else higher
+    if chosen is None:
+        return {"action": "recalibrate", "band": None, "code": None, "tap": None, "drift": drift}
+    return {"action": "step", "band": chosen, "code": bands[chosen]["code"], "tap": nearest(bands[chosen]),
+            "drift": drift}
 
 
 def plant_counts(plant, ratio):

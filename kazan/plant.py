@@ -36,6 +36,8 @@ NOMINAL_RESISTANCE = 8.06e3
 NOMINAL_C1 = 120.6e-12
 NOMINAL_C2 = 8.83e-12
 PUMP_STEP = 1.25e-6
+COMPLIANCE_LOW = 0.3
+COMPLIANCE_HEADROOM = 0.2
 
 
 def _number(name, value, positive=False):
@@ -95,7 +97,7 @@ class Plant:
     """
 
     def __init__(self, curves, taps, settling, up_currents, down_currents, resistance, c1, c2, delay,
-                 reference=80e6, vdd=1.8, overlap=0.0, shift=0.0, corner="", source=""):
+                 reference=80e6, vdd=1.8, overlap=0.0, shift=0.0, corner="", source="", compliance=None):
         if not isinstance(curves, (list, tuple)) or len(curves) != BANDS:
             raise SimulationError(f"the plant needs {BANDS} tuning curves")
         self.curves_given = []
@@ -126,6 +128,13 @@ class Plant:
         self.shift = _number("shift", shift)
         if self.delay < 0 or self.overlap < 0:
             raise SimulationError("plant delay and overlap must not be negative")
+        # the pump's compliance, 0.3 V to VDD-0.2 V unless given
+        given = (COMPLIANCE_LOW, self.vdd - COMPLIANCE_HEADROOM) if compliance is None else compliance
+        self.compliance = tuple(_numbers("compliance", given, 2))
+        if not 0.0 <= self.compliance[0] < self.compliance[1] <= self.vdd:
+            raise SimulationError(f"plant compliance {self.compliance} does not lie inside the supply")
+        self.railed = 0
+        self.railed_at = None
         self.corner, self.source = str(corner), str(source)
         self.curves = [Curve(curve["tune"], numpy.asarray(curve["frequency"]) * (1 + self.shift))
                        for curve in self.curves_given]
@@ -164,7 +173,7 @@ class Plant:
                 "up_currents": self.up_currents, "down_currents": self.down_currents,
                 "resistance": self.resistance, "c1": self.c1, "c2": self.c2, "delay": self.delay,
                 "reference": self.reference, "vdd": self.vdd, "overlap": self.overlap, "shift": self.shift,
-                "corner": self.corner, "source": self.source}
+                "compliance": list(self.compliance), "corner": self.corner, "source": self.source}
 
     def to_json(self, path):
         Path(path).write_text(json.dumps(self.parameters(), indent=1) + "\n")
@@ -182,7 +191,7 @@ class Plant:
         missing = [name for name in names if name not in given]
         if missing:
             raise SimulationError(f"{path}: plant parameters {', '.join(missing)} are missing")
-        unknown = sorted(set(given) - set(names) - {"corner", "source"})
+        unknown = sorted(set(given) - set(names) - {"corner", "source", "compliance"})
         if unknown:
             raise SimulationError(f"{path}: unknown plant parameters {', '.join(unknown)}")
         return cls(**given)
@@ -290,8 +299,14 @@ class Plant:
         return elapsed, remaining, True
 
     def _rail(self):
-        if self._clamp is None and not 0.0 <= self.tune <= self.vdd:
-            self.tune = min(max(self.tune, 0.0), self.vdd)
+        low, high = self.compliance
+        if self._clamp is None and not low <= self.tune <= high:
+            # the pump holds tune at its compliance, and a closed loop that runs into it is counted
+            if self.enabled and not self.hold:
+                self.railed += 1
+                if self.railed_at is None:
+                    self.railed_at = self.time
+            self.tune = min(max(self.tune, low), high)
 
     def _compare(self, now, reference):
         if self.hold or not self.enabled:

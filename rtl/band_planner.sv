@@ -8,6 +8,7 @@ module band_planner #(
     input  logic         calibration_swallow,
     input  logic         run_swallow,
     input  logic signed [20:0] drift,
+    input  logic         confirm,
     output logic         done,
     output logic         found,
     output logic [1:0]   best_band,
@@ -15,7 +16,8 @@ module band_planner #(
     output logic [5:0]   best_code,
     output logic         code_write,
     output logic [1:0]   code_band,
-    output logic [5:0]   code_value
+    output logic [5:0]   code_value,
+    output logic [1:0]   code_tap
 );
 
     localparam int FRACTION = 8;
@@ -39,6 +41,8 @@ module band_planner #(
     logic [1:0]         band;
     logic [3:0]         step;
     logic signed [20:0] goal;
+    logic signed [20:0] goal_above;
+    logic signed [20:0] goal_below;
     logic [18:0]        scaled_low;
     logic [18:0]        scaled_middle;
     logic [18:0]        scaled_high;
@@ -65,6 +69,8 @@ module band_planner #(
     logic [13:0]        count_middle;
     logic [13:0]        count_high;
     logic [18:0]        target;
+    logic [9:0]         margin;
+    logic [1:0]         tap_nearest;
     logic signed [20:0] curve_linear;
     logic signed [21:0] curve_square;
     logic [41:0]        sign_mask;
@@ -87,6 +93,9 @@ module band_planner #(
     assign count_middle  = counts[14 * (3 * band + 1) +: 14];
     assign count_high    = counts[14 * (3 * band + 2) +: 14];
     assign target        = run_swallow ? 19'(31 * 8192) : 19'(30 * 8192);
+    // one count of the 256-cycle confirm window, in counts of 8192 cycles times N
+    assign margin        = !confirm ? 10'd0 : run_swallow ? 10'(32 * 31) : 10'(32 * 30);
+    assign tap_nearest   = low < -10'(SPAN / 2) ? 2'd0 : (low > 10'(SPAN / 2) ? 2'd2 : 2'd1);
 
     assign curve_linear  = 21'(scaled_high) - 21'(scaled_low);
     assign curve_square  = 22'(outer_sum) - 22'({scaled_middle, 1'b0});
@@ -116,6 +125,8 @@ module band_planner #(
             band            <= '0;
             step            <= '0;
             goal            <= '0;
+            goal_above      <= '0;
+            goal_below      <= '0;
             scaled_low      <= '0;
             scaled_middle   <= '0;
             scaled_high     <= '0;
@@ -145,19 +156,23 @@ module band_planner #(
             code_write      <= 1'b0;
             code_band       <= '0;
             code_value      <= '0;
+            code_tap        <= 2'd1;
         end else begin
             done       <= 1'b0;
             code_write <= 1'b0;
             case (state)
                 // After a band step the curves have moved by the drift that the confirm window
                 // measured, so the crossing is sought where the stored curve reads the target less
-                // that drift.
+                // that drift. After a confirm window the crossing must also clear both outer taps by
+                // one count of that window.
                 IDLE:
                     if (start) begin
                         band          <= '0;
                         found         <= 1'b0;
                         best_distance <= 9'(SPAN + 1);
                         goal          <= $signed({2'b00, target}) - drift;
+                        goal_above    <= $signed({2'b00, target}) - drift + $signed({11'b0, margin});
+                        goal_below    <= $signed({2'b00, target}) - drift - $signed({11'b0, margin});
                         state         <= LOAD;
                     end
 
@@ -181,7 +196,7 @@ module band_planner #(
                     step_term       <= 40'(curve_linear) <<< (2 * FRACTION - 1);
                     outer_sum       <= 20'(scaled_high) + 20'(scaled_low);
                     // frequency falls as tune rises, so the low tap must count at or above the target
-                    if ($signed({2'b00, scaled_low}) >= goal && $signed({2'b00, scaled_high}) <= goal)
+                    if ($signed({2'b00, scaled_low}) >= goal_above && $signed({2'b00, scaled_high}) <= goal_below)
                         state <= SQUARE;
                     else
                         state <= RESULT;
@@ -260,12 +275,13 @@ module band_planner #(
                         code_write <= 1'b1;
                         code_band  <= band;
                         code_value <= quotient[5:0];
+                        code_tap   <= tap_nearest;
                         if (distance < best_distance) begin
                             best_distance <= distance;
                             found         <= 1'b1;
                             best_band     <= band;
                             best_code     <= quotient[5:0];
-                            best_tap      <= low < -10'(SPAN / 2) ? 2'd0 : (low > 10'(SPAN / 2) ? 2'd2 : 2'd1);
+                            best_tap      <= tap_nearest;
                         end
                     end
                     if (band == 2'd3) begin

@@ -24,6 +24,16 @@ module lock_detector (
     logic               judge;
     logic signed [19:0] account_next;
     logic               slipped;
+    logic [2:0]         previous_fall;
+    logic [2:0]         previous_rise;
+    logic [2:0]         increment_fall;
+    logic [2:0]         increment_rise;
+    logic               primed;
+    logic               ones_fall;
+    logic               ones_rise;
+    logic               steady_fall;
+    logic               steady_rise;
+    logic               sudden;
 
     // The account holds the phase moved since the reference window, in half periods of div_clk.
     // Sampling on one edge can be off by one count, so one half period is tolerated and two
@@ -33,6 +43,14 @@ module lock_detector (
     assign step_rise    = count_rise - last_rise;
     assign account_next = 20'(account) + 20'(step_fall_held) + 20'(step_rise_held) - 20'(2 * WINDOW);
     assign slipped      = (account_next > 20'sd1) || (account_next < -20'sd1);
+
+    // A copy whose one-cycle increments were all 1 over the last window samples away from the edges,
+    // so an increment of 0 or 2 there is a lost or an extra cycle, flagged without waiting for the
+    // window's end. A copy beside the edges alternates 0 and 2 under jitter and is never steady.
+    assign increment_fall = count_fall[2:0] - previous_fall;
+    assign increment_rise = count_rise[2:0] - previous_rise;
+    assign sudden         = primed && ((steady_fall && increment_fall != 3'd1)
+                                       || (steady_rise && increment_rise != 3'd1));
 
     always_ff @(posedge ref_clk or negedge ref_reset_n)
         if (!ref_reset_n) begin
@@ -47,18 +65,32 @@ module lock_detector (
             clean          <= '0;
             locked         <= 1'b0;
             slip           <= 1'b0;
+            previous_fall  <= '0;
+            previous_rise  <= '0;
+            primed         <= 1'b0;
+            ones_fall      <= 1'b0;
+            ones_rise      <= 1'b0;
+            steady_fall    <= 1'b0;
+            steady_rise    <= 1'b0;
         end else if (!enable) begin
-            cycle   <= '0;
-            running <= 1'b0;
-            judge   <= 1'b0;
-            account <= '0;
-            clean   <= '0;
-            locked  <= 1'b0;
-            slip    <= 1'b0;
+            cycle       <= '0;
+            running     <= 1'b0;
+            judge       <= 1'b0;
+            account     <= '0;
+            clean       <= '0;
+            locked      <= 1'b0;
+            slip        <= 1'b0;
+            primed      <= 1'b0;
+            steady_fall <= 1'b0;
+            steady_rise <= 1'b0;
         end else begin
-            slip  <= 1'b0;
-            judge <= 1'b0;
-            cycle <= cycle + 6'd1;
+            slip          <= 1'b0;
+            judge         <= 1'b0;
+            cycle         <= cycle + 6'd1;
+            previous_fall <= count_fall[2:0];
+            previous_rise <= count_rise[2:0];
+            primed        <= 1'b1;
+            // increments of 1 so far in this window, and over the whole last one
             if (cycle == '0) begin
                 last_fall      <= count_fall;
                 last_rise      <= count_rise;
@@ -66,6 +98,13 @@ module lock_detector (
                 step_rise_held <= step_rise;
                 running        <= 1'b1;
                 judge          <= running;
+                steady_fall    <= running && ones_fall && increment_fall == 3'd1;
+                steady_rise    <= running && ones_rise && increment_rise == 3'd1;
+                ones_fall      <= 1'b1;
+                ones_rise      <= 1'b1;
+            end else begin
+                ones_fall <= ones_fall && increment_fall == 3'd1;
+                ones_rise <= ones_rise && increment_rise == 3'd1;
             end
             if (judge) begin
                 if (slipped) begin
@@ -80,6 +119,16 @@ module lock_detector (
                     else
                         clean <= clean + 4'd1;
                 end
+            end
+            // the window that holds a sudden slip is not judged, and the account restarts after it
+            if (sudden) begin
+                account     <= '0;
+                clean       <= '0;
+                locked      <= 1'b0;
+                slip        <= locked;
+                running     <= 1'b0;
+                steady_fall <= 1'b0;
+                steady_rise <= 1'b0;
             end
         end
 

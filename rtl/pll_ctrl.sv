@@ -46,7 +46,7 @@ module pll_ctrl (
         RELEASE      = 4'd7,
         TRACK        = 4'd8,
         FAILED       = 4'd9,
-        STEP_CODE    = 4'd10
+        CONFIRM_PLAN = 4'd10
     } state_t;
 
     state_t        state;
@@ -76,7 +76,19 @@ module pll_ctrl (
     logic          stepped;
     logic          relock_pending;
     logic          plan_start;
+    logic          plan_confirm;
     logic signed [20:0] drift;
+    logic          resume;
+    logic          recalibrating;
+    logic          drift_large;
+    logic          keep_seen;
+    logic          lower_seen;
+    logic          higher_seen;
+    logic [5:0]    keep_code;
+    logic [5:0]    lower_code;
+    logic [5:0]    higher_code;
+    logic [1:0]    lower_tap;
+    logic [1:0]    higher_tap;
 
     logic [15:0]   count_fall;
     logic [15:0]   count_rise;
@@ -90,12 +102,14 @@ module pll_ctrl (
     logic          code_write;
     logic [1:0]    code_band;
     logic [5:0]    code_value;
+    logic [1:0]    code_tap;
 
     logic          write_ctrl;
     logic [5:0]    write_ratio;
     logic          ratio_legal;
     logic          start_request;
     logic          relock_request;
+    logic          resume_request;
     logic [15:0]   window_count;
     logic          in_calibration;
     logic          relock_ready;
@@ -137,6 +151,7 @@ module pll_ctrl (
         .calibration_swallow (calibration_swallow),
         .run_swallow         (plan_swallow),
         .drift               (drift),
+        .confirm             (plan_confirm),
         .done                (plan_done),
         .found               (plan_found),
         .best_band           (plan_band),
@@ -144,7 +159,8 @@ module pll_ctrl (
         .best_code           (plan_code),
         .code_write          (code_write),
         .code_band           (code_band),
-        .code_value          (code_value)
+        .code_value          (code_value),
+        .code_tap            (code_tap)
     );
 
     // register writes
@@ -154,6 +170,8 @@ module pll_ctrl (
     assign start_request  = write_ctrl && ratio_legal && reg_write_data[0] && reg_write_data[1];
     assign relock_request = write_ctrl && ratio_legal && reg_write_data[0] && !reg_write_data[1]
                             && (reg_write_data[2] || write_ratio[0] != run_swallow);
+    // enable without start after a disable, which plans from the stored counts once the bias has settled
+    assign resume_request = write_ctrl && ratio_legal && reg_write_data[0] && !reg_write_data[1] && !enable;
 
     assign window_count   = count_fall - window_start;
     assign in_calibration = state == CAL_SETTLE || state == CAL_COUNT;
@@ -171,59 +189,46 @@ module pll_ctrl (
     endfunction
 
     logic [18:0]        predicted;
-    logic signed [14:0] middle_lower;
-    logic signed [14:0] middle_higher;
-    logic signed [27:0] lower_wide;
-    logic signed [27:0] higher_wide;
-    logic signed [27:0] scaled_lower;
-    logic signed [27:0] scaled_higher;
-    logic signed [27:0] gap_lower;
-    logic signed [27:0] gap_higher;
-    logic signed [28:0] bound_lower;
-    logic signed [28:0] bound_higher;
     logic signed [27:0] measured;
     logic signed [27:0] offset;
-    logic               step_lower;
-    logic               step_higher;
     logic signed [20:0] offset_limited;
+    logic [9:0]         confirm_count;
+    logic               keep_now;
+    logic               lower_now;
+    logic               higher_now;
+    logic [5:0]         keep_code_now;
+    logic [5:0]         lower_code_now;
+    logic [5:0]         higher_code_now;
+    logic [1:0]         lower_tap_now;
+    logic [1:0]         higher_tap_now;
 
-    // The stored side of the comparison depends only on the band, tap and counts, which hold for
-    // the whole wait and window, so it is registered in stages ahead of the window's end.
+    // The stored count depends only on the band, tap and counts, which hold for the whole wait and
+    // window, so it is registered ahead of the window's end.
     always_ff @(posedge ref_clk or negedge ref_reset_n)
         if (!ref_reset_n) begin
-            predicted     <= '0;
-            middle_lower  <= '0;
-            middle_higher <= '0;
-            gap_lower     <= '0;
-            gap_higher    <= '0;
-            bound_lower   <= '0;
-            bound_higher  <= '0;
-            measured      <= '0;
+            predicted <= '0;
+            measured  <= '0;
         end else begin
-            predicted     <= scale(stored(counts, band, tap), calibration_swallow);
-            middle_lower  <= 15'(stored(counts, band, 2'd1)) - 15'(stored(counts, band + 2'd1, 2'd1));
-            middle_higher <= 15'(stored(counts, band - 2'd1, 2'd1)) - 15'(stored(counts, band, 2'd1));
-            gap_lower     <= band == 2'd3 ? 28'sd0 : scaled_lower >> 1;
-            gap_higher    <= band == 2'd0 ? 28'sd0 : scaled_higher >> 1;
-            bound_lower   <= $signed(29'(predicted)) + 29'(gap_lower);
-            bound_higher  <= $signed(29'(predicted)) - 29'(gap_higher);
-            measured      <= 28'({scale(last_count, run_swallow), 5'b0});
+            predicted <= scale(stored(counts, band, tap), calibration_swallow);
+            measured  <= 28'({scale(last_count, run_swallow), 5'b0});
         end
 
-    // Each gap halves its 28-bit difference as an unsigned number, so a negative gap reads as
-    // very large and never gives a step.
-    assign lower_wide    = middle_lower;
-    assign higher_wide   = middle_higher;
-    assign scaled_lower  = (lower_wide <<< 5) - (calibration_swallow ? lower_wide : lower_wide <<< 1);
-    assign scaled_higher = (higher_wide <<< 5) - (calibration_swallow ? higher_wide : higher_wide <<< 1);
-
-    // A band step is about twice a tap step, so the neighbour is only tried when the window
-    // reads more than half the stored gap between the two bands' middle counts off its prediction.
-    assign offset      = measured - 28'(predicted);
-    assign step_lower  = band != 2'd3 && gap_lower > 0 && measured > bound_lower;
-    assign step_higher = band != 2'd0 && gap_higher > 0 && measured < bound_higher;
+    assign offset         = measured - 28'(predicted);
     assign offset_limited = offset > 28'sd262143 ? 21'sd262143 :
                             offset < -28'sd262143 ? -21'sd262143 : 21'(offset);
+    // one count of the confirm window, in counts of 8192 cycles times N
+    assign confirm_count  = run_swallow ? 10'(32 * 31) : 10'(32 * 30);
+
+    // The planner writes a code only for a band whose moved crossing clears both outer taps by one
+    // confirm count. Band 3's code comes in the cycle that ends the plan, so it is taken as it comes.
+    assign keep_now        = keep_seen || (code_write && code_band == band);
+    assign lower_now       = lower_seen || (code_write && band != 2'd3 && code_band == band + 2'd1);
+    assign higher_now      = higher_seen || (code_write && band != 2'd0 && code_band == band - 2'd1);
+    assign keep_code_now   = code_write && code_band == band ? code_value : keep_code;
+    assign lower_code_now  = code_write && code_band == band + 2'd1 ? code_value : lower_code;
+    assign higher_code_now = code_write && code_band == band - 2'd1 ? code_value : higher_code;
+    assign lower_tap_now   = code_write && code_band == band + 2'd1 ? code_tap : lower_tap;
+    assign higher_tap_now  = code_write && code_band == band - 2'd1 ? code_tap : higher_tap;
 
     // sequencer and registers
     always_ff @(posedge ref_clk or negedge ref_reset_n)
@@ -254,7 +259,19 @@ module pll_ctrl (
             stepped             <= 1'b0;
             relock_pending      <= 1'b0;
             plan_start          <= 1'b0;
+            plan_confirm        <= 1'b0;
             drift               <= '0;
+            resume              <= 1'b0;
+            recalibrating       <= 1'b0;
+            drift_large         <= 1'b0;
+            keep_seen           <= 1'b0;
+            lower_seen          <= 1'b0;
+            higher_seen         <= 1'b0;
+            keep_code           <= '0;
+            lower_code          <= '0;
+            higher_code         <= '0;
+            lower_tap           <= 2'd1;
+            higher_tap          <= 2'd1;
             lock_lost           <= 1'b0;
         end else begin
             plan_start <= 1'b0;
@@ -284,7 +301,7 @@ module pll_ctrl (
             end
             if (reg_write && reg_address[3:2] == ADDRESS_PUMP0[3:2])
                 pump[reg_address[1:0]] <= reg_write_data[5:0];
-            if (code_write && (state == PLAN || (state == STEP_CODE && code_band == band)))
+            if (code_write && state == PLAN)
                 pump[code_band] <= code_value;
             if (reg_write && reg_address == ADDRESS_CAL_SELECT) begin
                 select_tap  <= reg_write_data[1:0];
@@ -302,9 +319,11 @@ module pll_ctrl (
                 state     <= IDLE;
                 tune_hold <= 1'b1;
                 tap       <= 2'd1;
-                if (in_calibration || state == PLAN || state == BIAS)
+                if (in_calibration)
                     calibrated <= 1'b0;
                 relock_pending <= 1'b0;
+                resume         <= 1'b0;
+                recalibrating  <= 1'b0;
             end else if (start_request) begin
                 state              <= BIAS;
                 timer              <= '0;
@@ -315,9 +334,21 @@ module pll_ctrl (
                 lock_lost          <= 1'b0;
                 stepped            <= 1'b0;
                 relock_pending     <= 1'b0;
+                resume             <= 1'b0;
+                recalibrating      <= 1'b0;
+            end else if (resume_request && (calibrated || override)) begin
+                state          <= BIAS;
+                timer          <= '0;
+                tune_hold      <= 1'b1;
+                tap            <= 2'd1;
+                stepped        <= 1'b0;
+                relock_pending <= 1'b0;
+                resume         <= 1'b1;
+                recalibrating  <= 1'b0;
             end else if (relock_request && relock_ready && (calibrated || override)) begin
-                tune_hold <= 1'b1;
-                stepped   <= 1'b0;
+                tune_hold     <= 1'b1;
+                stepped       <= 1'b0;
+                recalibrating <= 1'b0;
                 if (override) begin
                     band  <= override_band;
                     tap   <= 2'd1;
@@ -339,11 +370,18 @@ module pll_ctrl (
                     BIAS:
                         if (timer == 14'(BIAS_WAIT - 1)) begin
                             timer <= '0;
+                            resume <= 1'b0;
                             if (override) begin
                                 band           <= override_band;
                                 tap            <= 2'd1;
                                 relock_pending <= 1'b0;
                                 state          <= HOLD_SETTLE;
+                            end else if (resume) begin
+                                plan_swallow   <= run_swallow;
+                                drift          <= '0;
+                                plan_start     <= 1'b1;
+                                relock_pending <= 1'b0;
+                                state          <= PLAN;
                             end else begin
                                 calibration_swallow <= run_swallow;
                                 cal_band <= '0;
@@ -419,35 +457,73 @@ module pll_ctrl (
                                 state <= CONFIRM;
                         end
 
-                    // the window's count is scaled and compared in the two cycles after it ends
+                    // the window's count is scaled in the two cycles after it ends
                     CONFIRM:
                         if (timer == 14'(CONFIRM_WINDOW - 1))
                             last_count <= window_count[13:0];
                         else if (timer == 14'(CONFIRM_WINDOW + 1)) begin
-                            timer      <= '0;
-                            state      <= RELEASE;
-                            if (step_lower || step_higher) begin
-                                band       <= step_lower ? band + 2'd1 : band - 2'd1;
-                                tap        <= 2'd1;
-                                stepped    <= 1'b1;
-                                drift      <= offset_limited;
-                                plan_start <= 1'b1;
-                                state      <= STEP_CODE;
-                            end
+                            timer        <= '0;
+                            drift        <= offset_limited;
+                            drift_large  <= offset > 28'(confirm_count) || offset < -28'(confirm_count);
+                            keep_seen    <= 1'b0;
+                            lower_seen   <= 1'b0;
+                            higher_seen  <= 1'b0;
+                            plan_start   <= 1'b1;
+                            plan_confirm <= 1'b1;
+                            state        <= CONFIRM_PLAN;
                         end
 
-                    // the neighbour's code at its crossing, moved by the measured drift
-                    STEP_CODE:
+                    // keep the band, step to a neighbour or calibrate again, on the crossings moved by the drift
+                    CONFIRM_PLAN: begin
+                        keep_seen   <= keep_now;
+                        lower_seen  <= lower_now;
+                        higher_seen <= higher_now;
+                        keep_code   <= keep_code_now;
+                        lower_code  <= lower_code_now;
+                        higher_code <= higher_code_now;
+                        lower_tap   <= lower_tap_now;
+                        higher_tap  <= higher_tap_now;
                         if (plan_done) begin
-                            drift <= '0;
+                            drift        <= '0;
+                            plan_confirm <= 1'b0;
                             if (relock_pending) begin
                                 relock_pending <= 1'b0;
                                 plan_swallow   <= run_swallow;
                                 plan_start     <= 1'b1;
                                 state          <= PLAN;
-                            end else
+                            end else if (keep_now) begin
+                                if (drift_large)
+                                    pump[band] <= keep_code_now;
                                 state <= RELEASE;
+                            end else if (lower_now && (!drift[20] || !higher_now)) begin
+                                band             <= band + 2'd1;
+                                tap              <= lower_tap_now;
+                                pump[band + 2'd1] <= lower_code_now;
+                                stepped          <= 1'b1;
+                                state            <= RELEASE;
+                            end else if (higher_now) begin
+                                band             <= band - 2'd1;
+                                tap              <= higher_tap_now;
+                                pump[band - 2'd1] <= higher_code_now;
+                                stepped          <= 1'b1;
+                                state            <= RELEASE;
+                            end else if (recalibrating) begin
+                                calibration_failed <= 1'b1;
+                                tap                <= 2'd1;
+                                state              <= FAILED;
+                            end else begin
+                                // neither band nor neighbour clears its taps: all four bands again
+                                recalibrating       <= 1'b1;
+                                timer               <= '0;
+                                calibration_swallow <= run_swallow;
+                                cal_band            <= '0;
+                                cal_tap             <= '0;
+                                band                <= '0;
+                                tap                 <= '0;
+                                state               <= CAL_SETTLE;
+                            end
                         end
+                    end
 
                     // C1 follows tune through R, so the loop is released only after five R*C1
                     RELEASE:

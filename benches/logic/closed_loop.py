@@ -17,7 +17,7 @@ OVERRIDE = 0x10
 LOCK_LOST, ERROR = 0x2, 0x8
 
 STATES = {0: "idle", 1: "bias", 2: "cal_settle", 3: "cal_count", 4: "plan", 5: "hold_settle",
-          6: "confirm", 7: "release", 8: "track", 9: "failed", 10: "step_code"}
+          6: "confirm", 7: "release", 8: "track", 9: "failed", 10: "confirm_plan"}
 ADDRESSES = {CTRL: "CTRL", BAND: "BAND", STATUS: "STATUS", COUNT: "COUNT", PUMP0: "PUMP0", PUMP0 + 1: "PUMP1",
              PUMP0 + 2: "PUMP2", PUMP0 + 3: "PUMP3", CAL_SELECT: "CAL_SELECT", CAL: "CAL"}
 
@@ -222,6 +222,11 @@ class ClosedLoop:
         return passed
 
     def finish(self, name, registers):
+        plant = self.plant
+        low, high = plant.compliance
+        at = "" if plant.railed_at is None else f", first at {plant.railed_at * 1e6:.2f} us"
+        self.check(plant.railed == 0, f"tune inside the pump's compliance {low:.3f} to {high:.3f} V while the loop "
+                                      f"was closed ({plant.railed} periods at it{at})")
         trace = self.folder / "trace.npy"
         numpy.save(trace, numpy.asarray(self.plant.trace, dtype=float).reshape(-1, 4))
         outcome = {"name": name, "passed": not self.failed, "registers": registers, "events": self.events,

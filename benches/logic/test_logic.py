@@ -6,7 +6,7 @@ import cocotb
 
 from closed_loop import (BAND, CAL, CAL_SELECT, COUNT, CTRL, ENABLE, ERROR, LOCK_LOST, OVERRIDE, PUMP0, RELOCK,
                          START, STATUS, STATES, ADDRESSES, ClosedLoop, drift)
-from kazan.logic import BIAS_WAIT, GAIN, REFERENCE, WINDOW, plan, plant_counts
+from kazan.logic import BAND_STEPS, BIAS_WAIT, GAIN, REFERENCE, WINDOW, confirm, plan, plant_counts
 from kazan.plant import Plant
 
 FOLDER = Path(os.environ.get("LOGIC_FOLDER", "."))
@@ -16,6 +16,11 @@ BIAS_CYCLES = BIAS_WAIT
 COLD_START_CYCLES = 116_000
 RELOCK_CYCLES = 4_000
 LOCK_CYCLES = 6_000
+PERIOD = 12_500_000
+# a PUMP code that no plan writes at the nominal plant, set before a start so that a refused band shows
+SENTINEL = 50
+# one count of the confirm window in counts of a calibration window at the same N
+CONFIRM_COUNT = 32
 
 
 def case(function):
@@ -95,6 +100,26 @@ def check_choice(loop, registers, calibration_ratio, run_ratio, what):
     return exact
 
 
+async def preset_codes(loop, value=SENTINEL):
+    for band in range(4):
+        await loop.write(PUMP0 + band, value)
+    return [value] * 4
+
+
+def check_refused_codes(loop, registers, before, calibration_ratio, run_ratio, what):
+    """Every band that the rule refuses on the stored counts keeps the PUMP code it had before the plan."""
+    _, bands = plan(registers["CAL"], calibration_ratio, run_ratio)
+    final = registers["BAND"] & 0x3
+    refused = [band for band in range(4) if not bands[band]["eligible"] and band != final]
+    codes = [registers[f"PUMP{band}"] for band in refused]
+    loop.check(codes == [before[band] for band in refused],
+               f"{what}: refused bands {refused} keep PUMP codes {[before[band] for band in refused]}, read {codes}")
+
+
+def pump_codes(registers):
+    return [registers[f"PUMP{band}"] for band in range(4)]
+
+
 async def start_and_lock(loop, ratio, what):
     await loop.cold_start(ratio)
     done = await loop.run_until(lambda: loop.state == 8, COLD_START_CYCLES)
@@ -171,6 +196,7 @@ async def relock_case(loop, ratio, what, calibration_ratio):
 async def shifted_case(dut, name, shift):
     plant = make_plant(shift)
     loop = await start_loop(dut, name, plant)
+    before = await preset_codes(loop)
     for ratio in (30, 31):
         what = f"bands shifted {shift * 100:+.1f}% at N {ratio}"
         chosen, _ = expected_choice(plant, ratio)
@@ -188,12 +214,16 @@ async def shifted_case(dut, name, shift):
             await loop.run(LOCK_CYCLES)
             status = await loop.read(STATUS)
             loop.check(status & 0x4 and not loop.locked, f"{what}: calibration failed reported, no lock")
+            registers = await loop.registers()
+            loop.check(pump_codes(registers) == before, f"{what}: every PUMP code kept, {pump_codes(registers)}")
             continue
         locked = await wait_lock(loop)
         loop.check(locked, f"{what}: lock reported")
         await loop.run(2_000)
         registers = await loop.registers()
         check_choice(loop, registers, 30, ratio, what)
+        check_refused_codes(loop, registers, before, 30, ratio, what)
+        before = pump_codes(registers)
         if locked:
             settled_frequency(loop, ratio, what)
             check_lock_point(loop, what)
@@ -353,20 +383,38 @@ async def jitter_skew_sweep(dut):
     loop.finish("jitter_skew_sweep", await loop.registers())
 
 
-@case
-async def calibration_fails(dut):
-    plant = make_plant(0.15)
-    loop = await start_loop(dut, "calibration_fails", plant)
+async def failing_shift_case(dut, name, shift):
+    plant = make_plant(shift)
+    loop = await start_loop(dut, name, plant)
+    what = f"bands {abs(shift) * 100:.0f}% {'high' if shift > 0 else 'low'}"
+    crossing = {ratio: bands_crossing(plant, ratio * plant.reference) for ratio in (30, 31)}
+    loop.check(not crossing[30] and not crossing[31], f"{what}: no band crosses either channel between its outer "
+                                                      f"taps on the plant's curves, bands crossing {crossing}")
+    before = await preset_codes(loop)
     await loop.cold_start(31)
     await loop.run_until(lambda: loop.state in (8, 9), COLD_START_CYCLES)
     status = await loop.read(STATUS)
-    loop.check(status & 0x4, f"bands 15% high: STATUS reports calibration failed ({status:#06x})")
+    loop.check(status & 0x4, f"{what}: STATUS reports calibration failed ({status:#06x})")
+    registers = await loop.registers()
+    loop.check(pump_codes(registers) == before, f"{what}: every PUMP code kept, {pump_codes(registers)}")
     await loop.change_channel(30)
     await loop.run(LOCK_CYCLES)
     status = await loop.read(STATUS)
     loop.check(status & 0x4, f"at N 30 too: calibration failed ({status:#06x})")
     loop.check(not loop.lock_seen, "lock never reported")
-    loop.finish("calibration_fails", await loop.registers())
+    registers = await loop.registers()
+    loop.check(pump_codes(registers) == before, f"at N 30: every PUMP code kept, {pump_codes(registers)}")
+    loop.finish(name, registers)
+
+
+@case
+async def calibration_fails(dut):
+    await failing_shift_case(dut, "calibration_fails", 0.15)
+
+
+@case
+async def shift_minus_15(dut):
+    await failing_shift_case(dut, "shift_minus_15", -0.15)
 
 
 def crossing_outside(counts, band, target):
@@ -405,11 +453,14 @@ async def crossing_above_top_tap(dut):
                f"bands shifted {shift * 100:+.2f}%: band {above} crosses at {crossing:+.3f} tap, "
                f"the plant's curve at {position:+.3f} tap")
     chosen, _ = expected_choice(loop.plant, ratio)
+    before = await preset_codes(loop)
     await loop.cold_start(ratio)
     await loop.run_until(lambda: loop.state in (8, 9), COLD_START_CYCLES)
     await loop.run(LOCK_CYCLES)
     registers = await loop.registers()
     band = registers["BAND"] & 0x3
+    loop.check(registers[f"PUMP{above}"] == before[above],
+               f"band {above} refused: its PUMP code stays {before[above]}, reads {registers[f'PUMP{above}']}")
     if chosen is None:
         loop.check(registers["STATUS"] & 0x4 and not loop.lock_seen,
                    "no other band crosses between the taps: calibration failed, no lock")
@@ -468,26 +519,171 @@ async def channel_change(dut):
     await channel_change_case(dut, "channel_change")
 
 
+def drift_towards_neighbour(plant, band, steps):
+    """Drift every band by steps of the band step towards the lower-frequency neighbour (the higher one for
+    band 3); returns the neighbour and the factor."""
+    middles = [plant.curves[index](plant.taps[index][1])[0] for index in range(4)]
+    neighbour = band + 1 if band < 3 else band - 1
+    factor = 1 + steps * (middles[band] / middles[neighbour] - 1)
+    drift(plant, factor)
+    return neighbour, factor
+
+
 @case
 async def enable_dropped(dut):
-    loop = await start_loop(dut, "enable_dropped", make_plant())
-    await loop.cold_start(31)
-    await loop.run_until(lambda: len(loop.window_cycles) >= 5, COLD_START_CYCLES)
+    plant = make_plant()
+    loop = await start_loop(dut, "enable_dropped", plant)
+    ratio = 31
+    await start_and_lock(loop, ratio, "cold start at N 31")
+    status = await loop.read(STATUS)
+    loop.check(status & 0x10, f"calibrated set after the cold start ({status:#06x})")
+
+    # bands drifted so far that neither the band nor its neighbour clears its taps, so the relock calibrates
+    band = await loop.read(BAND) & 0x3
+    drift_towards_neighbour(plant, band, 1.5)
+    windows = len(loop.window_cycles)
+    await loop.relock(ratio)
+    again = await loop.run_until(lambda: len(loop.window_cycles) >= windows + 5, RELOCK_CYCLES + 50_000)
     await loop.run(3_000)
-    await loop.write(CTRL, 31 << 8)
+    status = await loop.read(STATUS)
+    loop.check(again and status >> 8 & 0xF in (2, 3) and status & 0x10,
+               f"drift of 1.5 band steps: the relock calibrates again, in its fifth window with calibrated still "
+               f"set ({status:#06x})")
+    await loop.write(CTRL, ratio << 8)
     await loop.run(2)
     status = await loop.read(STATUS)
     loop.check(status >> 8 & 0xF == 0, f"enable dropped in calibration: sequencer idle ({status:#06x})")
-    loop.check(not status & 0x10, "calibration marked void")
+    loop.check(not status & 0x10, f"calibration marked void, calibrated cleared ({status:#06x})")
     loop.check(dut.pll_en.value == 0 and dut.tune_hold.value == 1 and dut.tune_sel.value == 1,
                "pll_en low, tune held at the middle tap")
     await loop.run(2_000)
-    loop.check(loop.state == 0 and not loop.lock_seen, "stays idle, no lock")
-    await loop.cold_start(31)
+    loop.check(loop.state == 0, "stays idle")
+
+    # with the counts void an enable alone has nothing to plan from
+    locks = sum(1 for _, what in loop.events if what == "lock")
+    await loop.write(CTRL, ratio << 8 | ENABLE)
+    await loop.run(BIAS_CYCLES + 200)
+    loop.check(loop.state == 0 and sum(1 for _, what in loop.events if what == "lock") == locks,
+               f"enable without start on void counts: stays idle, no lock (state {loop.state})")
+    await loop.write(CTRL, ratio << 8)
+    await loop.cold_start(ratio)
     await loop.run(BIAS_CYCLES + 200)
     loop.check(loop.state == 3 and dut.band.value == 0 and dut.tune_sel.value == 0,
                "a new start calibrates again from band 0 at the low tap")
     loop.finish("enable_dropped", await loop.registers())
+
+
+@case
+async def enable_without_start(dut):
+    plant = make_plant()
+    loop = await start_loop(dut, "enable_without_start", plant)
+    ratio = 31
+    await start_and_lock(loop, ratio, "cold start at N 31")
+    windows = len(loop.window_cycles)
+    await loop.write(CTRL, ratio << 8)
+    await loop.run(2_000)
+    loop.check(loop.state == 0 and dut.pll_en.value == 0, f"disabled: idle with pll_en low (state {loop.state})")
+    written = loop.cycles
+    await loop.write(CTRL, ratio << 8 | ENABLE)
+    await loop.run(4)
+    loop.check(loop.state == 1 and dut.pll_en.value == 1, f"enable without start: BIAS with pll_en high "
+                                                           f"(state {loop.state})")
+    planned = await loop.run_until(lambda: loop.state == 4, BIAS_CYCLES + 100)
+    waited = loop.cycles - written
+    loop.check(planned and waited >= BIAS_CYCLES, f"PLAN after {waited} cycles of bias wait, {BIAS_CYCLES} or more")
+    locked = await wait_lock(loop, RELOCK_CYCLES + LOCK_CYCLES)
+    loop.check(locked, "lock reported")
+    loop.check(len(loop.window_cycles) == windows, "no calibration window, the stored counts serve")
+    await loop.run(2_000)
+    registers = await loop.registers()
+    check_choice(loop, registers, ratio, ratio, "enable without start")
+    if locked:
+        settled_frequency(loop, ratio, "enable without start")
+        check_lock_point(loop, "enable without start")
+    loop.finish("enable_without_start", registers)
+
+
+# edges this far after each sampling edge, in ps
+SLIP_EDGES = [2, 20, 40, 60]
+
+
+async def slip_case(dut, name, account):
+    plant = make_plant()
+    loop = await start_loop(dut, name, plant)
+    ratio = 31
+    band, bands = expected_choice(plant, ratio)
+    await loop.preset_start(ratio, band, bands[band]["code"])
+    await loop.run_until(lambda: loop.locked, BIAS_CYCLES + RELOCK_CYCLES + LOCK_CYCLES)
+    detector = dut.dut.detector
+    unlocked, unset, missed, latencies, false_losses = [], [], [], [], []
+    for base, sample in ((0, "rising"), (PERIOD // 2, "falling")):
+        for after in SLIP_EDGES:
+            # An extra cycle would put two edges inside one reference period, closer than the harness's 4 ns
+            # pulses, which merge, so the cases take lost cycles.
+            for cycles, kind in ((-ratio, "lost"),):
+                where = f"{kind} cycle {after} ps after the {sample} sample"
+                loop.skew = base + after * 1000
+                await loop.relock(ratio)
+                if not await loop.run_until(lambda: loop.locked, RELOCK_CYCLES + LOCK_CYCLES):
+                    unlocked.append(where)
+                    continue
+                # a loss of lock before the slip is false, and the slip waits for lock again
+                await loop.write(STATUS, LOCK_LOST)
+                await loop.run(20 * 64)
+                if loop.lock_lost or not loop.locked:
+                    false_losses.append(where)
+                    await loop.write(STATUS, LOCK_LOST)
+                    if not await loop.run_until(lambda: loop.locked, LOCK_CYCLES):
+                        unlocked.append(where)
+                        continue
+                    await loop.run(20 * 64)
+                await loop.write(STATUS, LOCK_LOST)
+                # the account is set just after a window's judgment and holds until the next one
+                await loop.run_until(lambda: detector.judge.value == 1, 2 * 64)
+                await loop.cycle()
+                detector.account.value = account & 0x3
+                await loop.cycle()
+                if detector.account.value.to_signed() != account or not loop.locked or loop.lock_lost:
+                    unset.append(f"{where} (account {detector.account.value.to_signed():+d}, "
+                                 f"{'locked' if loop.locked else 'not locked'}, "
+                                 f"{'lost' if loop.lock_lost else 'no loss'})")
+                    continue
+                plant.slip(cycles)
+                flagged = None
+                for cycle in range(64):
+                    await loop.cycle()
+                    if loop.lock_lost:
+                        flagged = cycle + 1
+                        break
+                if flagged is None:
+                    missed.append(where)
+                else:
+                    latencies.append(flagged)
+    total = 2 * len(SLIP_EDGES)
+    loop.check(not unlocked, f"lock before each of {total} slips, unlocked for {unlocked}")
+    loop.check(not false_losses, f"no loss of lock over the 20 windows after the lock report, lost before the "
+                                 f"{', '.join(false_losses) or 'slips'}")
+    loop.check(not unset, f"account {account:+d} set in the detector while locked, not set for {unset}")
+    loop.check(not missed and len(latencies) == total,
+               f"from an account of {account:+d} every slip flagged within the window, missed {missed}")
+    loop.check(latencies and max(latencies) <= 12,
+               f"flagged at once, {min(latencies, default=0)} to {max(latencies, default=0)} cycles after the slip")
+    loop.finish(name, await loop.registers())
+
+
+@case
+async def slip_account_minus_1(dut):
+    await slip_case(dut, "slip_account_minus_1", -1)
+
+
+@case
+async def slip_account_0(dut):
+    await slip_case(dut, "slip_account_0", 0)
+
+
+@case
+async def slip_account_plus_1(dut):
+    await slip_case(dut, "slip_account_plus_1", 1)
 
 
 @case
@@ -555,44 +751,90 @@ async def relock_2g40_to_2g48(dut):
     await channel_change_case(dut, "relock_2g40_to_2g48")
 
 
-async def band_step_case(dut, name, ratio):
+def nearest_tap(entry):
+    return 0 if entry["crossing"] < -0.5 else 2 if entry["crossing"] > 0.5 else 1
+
+
+async def confirm_relock(loop, ratio, what):
+    """Relock after a drift, then check the confirm step against the rule on the stored counts and the
+    window's count, the lock point and the code at the final band."""
+    windows = len(loop.window_cycles)
+    await loop.relock(ratio)
+    released = await loop.run_until(lambda: loop.state == 8, RELOCK_CYCLES + 120_000)
+    loop.check(released, f"{what}: relock released")
+    locked = await wait_lock(loop)
+    loop.check(locked, f"{what}: lock reported")
+    await loop.run(2_000)
+    registers = await loop.registers()
+    if len(loop.window_cycles) > windows:
+        # a relock that calibrated again confirms on fresh counts, which the rule's first plan gives
+        check_choice(loop, registers, ratio, ratio, f"{what}, calibrated again")
+        decision = {"action": "recalibrate"}
+    else:
+        chosen, bands = plan(registers["CAL"], ratio, ratio)
+        decision = confirm(registers["CAL"], ratio, ratio, chosen, nearest_tap(bands[chosen]), registers["COUNT"])
+        band = registers["BAND"] & 0x3
+        code = registers[f"PUMP{band}"]
+        loop.check(decision["action"] != "recalibrate" and band == decision["band"],
+                   f"{what}: {decision['action']} band {decision['band']} by the rule at a drift of "
+                   f"{decision['drift']:+.1f} counts from band {chosen}, band {band} in use")
+        if decision["code"] is not None and band == decision["band"]:
+            loop.check(abs(code - decision["code"]) <= 1, f"{what}: code {code}, rule {decision['code']}")
+        loop.check(bool(registers["STATUS"] & 0x20) == (decision["action"] == "step"),
+                   f"{what}: STATUS stepped bit {registers['STATUS'] >> 5 & 1}")
+    if locked:
+        settled_frequency(loop, ratio, what)
+        check_lock_point(loop, what)
+        check_code_slope(loop, registers, ratio, ratio, what)
+    return registers, decision
+
+
+async def band_step_case(dut, name, ratio, steps):
     plant = make_plant()
     loop = await start_loop(dut, name, plant)
     await start_and_lock(loop, ratio, f"cold start at N {ratio}")
     registers = await loop.registers()
     band = registers["BAND"] & 0x3
     middles = [plant.curves[index](plant.taps[index][1])[0] for index in range(4)]
-    # the bands drift by three quarters of a band step after calibration, towards the neighbour
-    neighbour = band + 1 if band < 3 else band - 1
-    factor = 1 + 0.75 * (middles[band] / middles[neighbour] - 1)
-    drift(plant, factor)
+    # the bands drift by a share of a band step after calibration, towards the neighbour
+    _, factor = drift_towards_neighbour(plant, band, steps)
     drifted = [plant.curves[index](plant.taps[index][1])[0] / middles[index] for index in range(4)]
     worst = max(abs(scale - factor) for scale in drifted)
     loop.check(registers["STATUS"] & 0x10 and worst < 1e-9,
-               f"bands drifted {(factor - 1) * 100:+.2f}% after calibration on band {band}, "
-               f"{(min(drifted) - 1) * 100:+.2f} to {(max(drifted) - 1) * 100:+.2f}% at the middle taps, "
+               f"bands drifted {(factor - 1) * 100:+.2f}% ({steps:.2f} of a band step) after calibration on band "
+               f"{band}, {(min(drifted) - 1) * 100:+.2f} to {(max(drifted) - 1) * 100:+.2f}% at the middle taps, "
                f"STATUS {registers['STATUS']:#06x}")
-    await loop.relock(ratio)
-    released = await loop.run_until(lambda: loop.state == 8, RELOCK_CYCLES)
-    loop.check(released, "relock released")
-    locked = await wait_lock(loop)
-    loop.check(locked, "lock reported after the band step")
-    await loop.run(2_000)
-    registers = await loop.registers()
-    loop.check(registers["BAND"] & 0x3 == neighbour and registers["STATUS"] & 0x20,
-               f"stepped to band {registers['BAND'] & 0x3}, neighbour {neighbour}")
-    if locked:
-        settled_frequency(loop, ratio, "after the band step")
-        check_lock_point(loop, "after the band step")
-        check_code_slope(loop, registers, ratio, ratio, "after the band step")
+    registers, _ = await confirm_relock(loop, ratio, f"drift of {steps:.2f} band step at N {ratio}")
     loop.finish(name, registers)
 
 
-@case
-async def relock_band_step(dut):
-    await band_step_case(dut, "relock_band_step", 31)
+def band_step(name, ratio, steps):
+    async def run(dut):
+        await band_step_case(dut, name, ratio, steps)
+    run.__name__ = run.__qualname__ = name
+    return case(run)
+
+
+for label, steps in BAND_STEPS.items():
+    for channel, ratio in (("", 31), ("_2g40", 30)):
+        name = f"relock_band_step{channel}{'' if label == '0p75' else '_' + label}"
+        globals()[name] = band_step(name, ratio, steps)
 
 
 @case
-async def relock_band_step_2g40(dut):
-    await band_step_case(dut, "relock_band_step_2g40", 30)
+async def confirm_near_tap(dut):
+    plant = make_plant()
+    loop = await start_loop(dut, "confirm_near_tap", plant)
+    ratio = 31
+    await start_and_lock(loop, ratio, "cold start at N 31")
+    registers = await loop.registers()
+    band = registers["BAND"] & 0x3
+    high = plant_counts(plant, ratio)[band][2]
+    # the crossing half a confirm count beyond the high tap, then half a count inside it
+    for counts, where in ((CONFIRM_COUNT / 2, "beyond"), (-CONFIRM_COUNT / 2, "inside")):
+        drift(plant, (WINDOW + counts) / high)
+        what = f"band {band}'s crossing half a confirm count {where} its high tap"
+        _, decision = await confirm_relock(loop, ratio, what)
+        if where == "beyond":
+            loop.check(decision["action"] == "step", f"{what}: the band is not kept")
+    loop.finish("confirm_near_tap", await loop.registers())

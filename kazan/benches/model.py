@@ -10,7 +10,7 @@ from scipy import optimize
 from scipy.interpolate import CubicSpline
 
 from kazan.benches import preset, vco
-from kazan.logic import plan
+from kazan.logic import BAND_STEP_CASES, plan
 from kazan.loop import Loop, Parameters, settle_time
 from kazan.plant import BANDS, CODES, Plant
 from kazan.spice import ROOT, SimulationError, Simulator, cpu_seconds, parse
@@ -20,11 +20,19 @@ FILTER_DECK = ROOT / "benches" / "loop_filter.sp"
 LOAD_DECK = ROOT / "benches" / "tune_load.sp"
 REFERENCE = 80e6
 CHANNELS = {"2g40": 30, "2g48": 31}
+
+
+def band_step_label(case):
+    """Figure label of a swept band-step case, band_step_2g48 and band_step_2g40 at three quarters of a step."""
+    channel = "2g40" if "_2g40" in case else "2g48"
+    share = case.removeprefix("relock_band_step").removeprefix("_2g40").removeprefix("_")
+    return f"band_step_{channel}" + (f"_{share}" if share else "")
+
+
 # each logic case around the corner's plant, with the divide ratio that it ends on
-CASES = {"cold_start_2g48": 31, "cold_start_2g40": 30, "relock_2g40_to_2g48": 31, "relock_band_step": 31,
-         "relock_band_step_2g40": 30}
-RELOCKS = {"relock_2g40_to_2g48": "relock", "relock_band_step": "band_step_2g48",
-           "relock_band_step_2g40": "band_step_2g40"}
+CASES = {"cold_start_2g48": 31, "cold_start_2g40": 30, "relock_2g40_to_2g48": 31} | \
+    {case: 30 if "_2g40" in case else 31 for case in BAND_STEP_CASES}
+RELOCKS = {"relock_2g40_to_2g48": "relock"} | {case: band_step_label(case) for case in BAND_STEP_CASES}
 # the lock criterion's frequency error, which a case's last period must meet
 LOCKED = 10e-6
 WINDOW = 8192
