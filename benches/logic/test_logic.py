@@ -101,8 +101,12 @@ def check_choice(loop, registers, calibration_ratio, run_ratio, what):
 
 
 async def preset_codes(loop, value=SENTINEL):
+    # the register port takes writes two cycles after reset, once its synchroniser has released
+    await loop.run(4)
     for band in range(4):
         await loop.write(PUMP0 + band, value)
+    codes = [await loop.read(PUMP0 + band) for band in range(4)]
+    loop.check(codes == [value] * 4, f"PUMP codes set to {value} before the start, read {codes}")
     return [value] * 4
 
 
@@ -624,6 +628,8 @@ async def slip_case(dut, name, account):
                 where = f"{kind} cycle {after} ps after the {sample} sample"
                 loop.skew = base + after * 1000
                 await loop.relock(ratio)
+                # locked falls a cycle after the sequencer leaves TRACK
+                await loop.run_until(lambda: not loop.locked, 8)
                 if not await loop.run_until(lambda: loop.locked, RELOCK_CYCLES + LOCK_CYCLES):
                     unlocked.append(where)
                     continue
