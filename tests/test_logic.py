@@ -137,3 +137,44 @@ def test_reset_check_reads_zero_and_catches_an_output_left_unreset(tmp_path):
 def test_unknown_case_fails(tmp_path):
     with pytest.raises(SimulationError):
         logic.run_case("cold_start_2g44", tmp_path / "plant.json", tmp_path)
+
+
+def drifted(counts, drift):
+    return [[count + drift for count in row] for row in counts]
+
+
+# bands a tap window and a half apart, so that neighbouring windows overlap
+STORED = [straight(8192 + 1.5 * SLOPE, SLOPE), straight(8192, SLOPE), straight(8192 - 1.5 * SLOPE, SLOPE),
+          straight(8192 - 3 * SLOPE, SLOPE)]
+
+
+def test_confirm_keeps_a_band_that_clears_its_taps_after_the_drift():
+    window = round(8192 / 32)
+    decision = logic.confirm(STORED, 31, 31, 1, 1, window)
+    assert decision["action"] == "keep" and decision["band"] == 1 and decision["code"] is None
+    # a drift beyond one confirm count codes the kept band at its moved crossing
+    window = round((8192 + 0.5 * SLOPE) / 32)
+    decision = logic.confirm(STORED, 31, 31, 1, 1, window)
+    _, bands = logic.plan(STORED, 31, 31, decision["drift"], 1.0)
+    assert decision["action"] == "keep" and decision["code"] == bands[1]["code"]
+
+
+def test_confirm_steps_when_the_crossing_is_within_one_count_of_the_high_tap():
+    # the window reads the band's high tap half a confirm count above the target
+    window = (8192 + SLOPE + 16) / 32
+    decision = logic.confirm(STORED, 31, 31, 1, 1, window)
+    assert decision["action"] == "step" and decision["band"] == 2
+    _, bands = logic.plan(STORED, 31, 31)
+    assert bands[1]["eligible"] and not logic.plan(drifted(STORED, decision["drift"]), 31, 31, 0.0, 1.0)[1][1]["eligible"]
+
+
+def test_confirm_steps_up_on_a_downward_drift():
+    decision = logic.confirm(STORED, 31, 31, 1, 1, (8192 - 1.5 * SLOPE) / 32)
+    assert decision["action"] == "step" and decision["band"] == 0
+
+
+def test_confirm_calibrates_again_when_neither_neighbour_clears_its_taps():
+    far = [straight(8192 + 6 * SLOPE, SLOPE), straight(8192, SLOPE), straight(8192 - 6 * SLOPE, SLOPE),
+           straight(8192 - 12 * SLOPE, SLOPE)]
+    decision = logic.confirm(far, 31, 31, 1, 1, (8192 + 3 * SLOPE) / 32)
+    assert decision["action"] == "recalibrate" and decision["band"] is None

@@ -215,3 +215,28 @@ def test_nominal_plant_reads_the_typed_in_curves():
     assert shifted.frequency == pytest.approx(typed * 1.01)
     assert all(levels[0] < levels[1] < levels[2] for levels in plant.taps)
     assert plant.levels(0) != plant.levels(3)
+
+
+def test_closed_loop_is_held_at_the_pump_compliance_and_counted():
+    plant = locked()
+    assert plant.compliance == pytest.approx((0.3, 1.6))
+    assert plant.railed == 0
+    # a channel far above band 1's reach drives tune down into the compliance
+    plant.set_controls(enabled=True, band=1, pump_code=37, hold=False, tap=1, ratio=40)
+    for _ in range(20000):
+        plant.advance()
+    assert plant.tune == pytest.approx(0.3)
+    assert plant.railed > 0 and plant.railed_at is not None
+
+
+def test_held_tune_at_the_compliance_is_not_counted():
+    plant = Plant(**given(taps=[[0.3, 0.75, 0.95]] * 4))
+    plant.set_controls(enabled=True, band=1, pump_code=37, hold=True, tap=0, ratio=31)
+    for _ in range(400):
+        plant.advance()
+    assert plant.railed == 0
+
+
+def test_compliance_outside_the_supply_fails():
+    with pytest.raises(SimulationError):
+        Plant(**given(compliance=[0.3, 1.9]))

@@ -26,7 +26,7 @@ def band_step_label(case):
     """Figure label of a swept band-step case, band_step_2g48 and band_step_2g40 at three quarters of a step."""
     channel = "2g40" if "_2g40" in case else "2g48"
     share = case.removeprefix("relock_band_step").removeprefix("_2g40").removeprefix("_")
-    return f"band_step_{channel}" + (f"_{share}" if share else "")
+    return f"band_step_{share}_{channel}" if share else f"band_step_{channel}"
 
 
 # each logic case around the corner's plant, with the divide ratio that it ends on
