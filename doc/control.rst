@@ -21,7 +21,8 @@ whose samples are the only signals that cross between the two clocks.
      - parabola through each band's three tap counts, its crossing of the target, the slope there
        and the pump code, one band after another, with adders and no multiplier
    * - ``lock_detector``
-     - gapless 64-cycle windows of both copies, lock after 16 clean windows, a slip pulse on loss
+     - gapless 64-cycle windows of both copies, lock after 16 clean windows, a single lost or extra
+       cycle flagged at once from a steady copy, a slip pulse on loss
 
 Yosys reads the four files with ``read_slang`` and synthesises ``pll_ctrl`` with no latch and no
 multiple driver inferred (``tests/test_logic_synthesis.py``).
@@ -93,7 +94,8 @@ Registers
    * - CTRL
      - 0x0
      - bit 0 enable, bits 13:8 N. Written bit 1 starts a cold start and bit 2 a relock at the same N.
-       A relock also follows any write that changes N while enabled.
+       A relock also follows any write that changes N while enabled. A write with enable high and
+       bit 1 low while disabled resumes from the stored counts.
    * - BAND
      - 0x1
      - written bits 1:0 the override band and bit 4 the override, which skips calibration, band
@@ -151,11 +153,11 @@ Sequencer
      - holds the chosen band at the tap nearest its crossing for 164 cycles
    * - 6
      - CONFIRM
-     - counts 256 cycles, compares the count in the two cycles after, and steps once to a
-       neighbour band if needed
+     - counts 256 cycles and scales the count in the two cycles after
    * - 10
-     - STEP_CODE
-     - after a step, codes the new band at its crossing moved by the measured drift
+     - CONFIRM_PLAN
+     - plans the four bands at the drift that the window measured, then keeps the band, steps to a
+       neighbour or calibrates all bands again
    * - 7
      - RELEASE
      - waits until ``tune`` has been still for 480 cycles, then drops ``tune_hold``
@@ -164,16 +166,25 @@ Sequencer
      - loop closed, lock detector running
    * - 9
      - FAILED
-     - no band can be coded, ``tune`` held at the middle tap
+     - no band can be coded, or no band clears its taps after a relock that calibrated again,
+       ``tune`` held at the middle tap
 
 A cold start runs BIAS, then CAL_SETTLE and CAL_COUNT for the low, middle and high tap of bands 0
 to 3, then PLAN, HOLD_SETTLE, CONFIRM and RELEASE. It takes 109 072 cycles (1.363 ms) to the end of
 the last window. With the override set, BIAS goes straight to HOLD_SETTLE and RELEASE with the
 override band and its PUMP code. A relock (a change of N or the relock bit) starts at PLAN from the
 stored counts, and is taken from TRACK, FAILED, HOLD_SETTLE, CONFIRM or RELEASE. A relock asked
-during BIAS, calibration, PLAN or STEP_CODE is kept and planned when that state ends, at the
+during BIAS, calibration, PLAN or CONFIRM_PLAN is kept and planned when that state ends, at the
 latest N.
-Dropping enable voids an unfinished calibration.
+
+A CTRL write with enable high and start low while the loop is disabled turns the bias on again,
+so it goes through BIAS, whose wait covers the feed filter, and then to PLAN with the stored counts
+at the N written (HOLD_SETTLE with the override set). Without stored counts, after reset or a void
+calibration, it leaves the sequencer in IDLE with ``pll_en`` high until a start.
+
+Dropping enable voids an unfinished calibration, including the one that a relock starts when no
+band clears its taps. That calibration keeps STATUS bit 4 set while it runs, since the counts that
+it has not yet replaced still hold.
 
 The tap wait is 2 µs between the tap reaching ``tune_sel`` and the first sample of the window. The
 164 cycles hold the 160 of 2 µs plus the output flop of ``tune_sel`` and the 2.5 cycles by which a
@@ -213,16 +224,39 @@ Band choice and confirm
 Among the eligible bands the planner takes the one whose crossing lies nearest the middle tap, the
 lower band index on a tie, and holds ``tune`` at the tap nearest that crossing (the middle tap within
 half a tap step). After the 2 µs wait one 256-cycle window is counted at N\ :sub:`run`, scaled to an
-8192-cycle window and compared with the stored count of that band and tap. When the window reads
-more than half the gap between the middle counts of the band and its neighbour above the stored
-count, the bands have drifted up since calibration and the loop steps once to the lower-frequency
-neighbour, and likewise downwards. After a step the planner runs again with the target moved by the
-measured drift and writes the new band's code at that crossing. A new band whose moved crossing
-still lies outside the outer taps keeps its last code.
+8192-cycle window and compared with the stored count of that band and tap. The difference is the
+drift of the curves since calibration.
 
-The stored side of the comparison (the predicted count and the two half gaps) depends only on the
-band, the tap and the counts, so it is registered ahead of the window's end. The window's count is
-scaled in the cycle after the window and compared in the next, so CONFIRM lasts 258 cycles.
+The planner then runs once more over the four bands with its own eligibility test at the moved
+target (the target less the drift) and with each outer tap moved inwards by one count of the
+confirm window, 0.39%, which is that window's own count error. So a band passes only when its
+moved crossing lies at least one count inside both outer taps and its code lies in 1 to 63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - outcome of the confirm plan
+     - action
+   * - the band passes
+     - keeps the band and its tap. When the drift exceeds one confirm count the band gets the code
+       at its moved crossing, and otherwise keeps the code that PLAN wrote.
+   * - a neighbour passes
+     - steps to it, the lower-frequency one when both pass and the drift is upward, writes its code
+       at its moved crossing and holds ``tune`` at the tap nearest that crossing. STATUS bit 5 is set.
+   * - neither passes
+     - calibrates all four bands again at N\ :sub:`run` without BIAS, then plans and confirms as after
+       a cold start
+   * - neither passes after that calibration
+     - FAILED, with calibration failed in STATUS
+
+Only the band in use gets a code in CONFIRM_PLAN, so a band that the plan refuses keeps its PUMP
+register. Neighbouring tap windows overlap by 0.67% or more, so a drift that moves the crossing out
+of one band's taps normally leaves it inside a neighbour's. In the logic bench a drift of 1.5 band
+steps is the one that calibrates again.
+
+The stored count is registered ahead of the window's end, and the window's count is scaled in the
+two cycles after it, so CONFIRM lasts 258 cycles. CONFIRM_PLAN takes one plan, at most 125 cycles.
 
 Release wait
 ------------
@@ -265,6 +299,19 @@ first window on. A sample next to a ``div_clk`` edge moves one copy by at most o
 which the account tolerates. A whole cycle of phase moves both copies and reaches two, which is a
 slip. The detector registers each window's increments at its end and judges them one cycle later.
 It asserts lock after 16 windows without a slip and clears the account at each slip.
+
+A single lost or extra cycle is also flagged at once. For each copy the detector keeps whether all
+its one-cycle increments were 1 over the last window. A steady copy samples away from the edges, so
+an increment of 0 or 2 there is a slip, which is reported without waiting for the window's end and
+leaves that window unjudged. A copy beside the edges alternates 0 and 2 under jitter and is never
+steady. The window account alone misses a lost cycle from an account of +1, which reads -1, and
+after a lost edge 0 to 60 ps behind the rising-edge sample the next edge comes about 60 ps early,
+so that copy reads 1 throughout and only the falling copy shows the loss. Both are caught by the
+steady copy. In the bench the slip reaches ``lock_lost`` 8 to 9 cycles after the lost edge.
+
+A copy beside the edges with no jitter is steady too, so a phase that moves slowly by a few ps
+across its sample would read as a slip. The plant's phase in lock is still, so the bench cannot show
+this, and the transistor loop's wander next to the rising-edge sample has not been measured.
 A slip while locked sets ``lock_lost``, which holds until STATUS bit 1 is written or a cold start
 begins. The detector runs only in TRACK. A loop 0.3% off moves by a cycle in about five windows and
 never reaches 16 clean ones, while one below about 0.1% can report lock before its first slip.
@@ -357,11 +404,14 @@ Each case prints its checks and its pass or failure. The bench prints ``failures
 failed cases) and, from a separate Icarus run, ``reset_unknown_outputs``. The bring_up case writes the
 register bring-up sequence to ``bring_up.txt`` in the run folder, and the bench prints it.
 
-The results below are from a working run of the bench outside CI on commit 48cdb22, whose nominal
-plant gives each band its own taps (1.00 to 1.40 V at tt) and the current VCO's curves:
-``failures = 0`` of 20 cases and ``reset_unknown_outputs = 0``, with 293 s of cocotb run time. The
-same bench on commit dadd13d, whose plant held one set of taps (0.79 to 1.19 V) and the curves of an
-earlier VCO, also passed every case.
+The cases that set PUMP codes before a start write 50 to all four, a code that no plan writes at
+the nominal plant, so that a band the plan refuses shows by its unchanged register. The plant holds
+``tune`` inside the pump's compliance (0.3 V to VDD-0.2 V) and counts the reference periods that a
+closed loop spends at it, and every case fails when that count is not zero.
+
+The results below are from a working run of the bench outside CI on commit f0f72a1, whose nominal
+plant locks 2.48 GHz in band 0 at +0.51 of a tap step and 2.40 GHz in band 1: ``failures = 0`` of
+32 cases and ``reset_unknown_outputs = 0``, with 363 s of cocotb run time.
 
 .. list-table::
    :header-rows: 1
@@ -374,57 +424,142 @@ earlier VCO, also passed every case.
      - calibration of all four bands at N 31, counts within 2 of the plant's, band and code by the
        rule, lock at the target between the band's outer taps, code against the plant's own slope at
        the lock point within 11%
-     - pass, band 1, code 28 against 27.1 (+3.4%), counts within 0.77
+     - pass, band 0, code 28 against 28.5 (-1.7%), counts within 0.63
    * - shift_plus_2p5, shift_minus_2p5, shift_plus_4p5, shift_minus_4p5
-     - bands shifted ±2.5% and ±4.5%, cold start at N 30 and relock at N 31, each band chosen in
-       turn, kept band, code and lock point
-     - pass, bands 3 and 2 (+2.5%), 1 and 0 (-2.5%), 3 and 2 (+4.5%), 1 and 0 (-4.5%), codes within
-       2.4% of the plant's slope
+     - bands shifted ±2.5% and ±4.5%, cold start at N 30 and relock at N 31, kept band, code, lock
+       point, and the PUMP registers of the bands that each plan refuses
+     - pass, bands 2 and 1 (+2.5%), 1 and 0 (-2.5%), 3 and 2 (+4.5%), 0 and 0 (-4.5%), codes within
+       3.6% of the plant's slope, refused bands' codes unchanged
    * - tap_settling
      - the preset buffer settling with a 0.2 µs time constant, each window 2 µs after its tap
      - pass, 160.5 cycles, ``tune`` within 0.016 mV of its tap
    * - railed_and_slip
      - ``tune`` clamped 0.3% off while locked and through a relock, then one divider cycle slipped
-     - pass, loss reported after 190 cycles, no lock in 100 windows, loss on the slip
+     - pass, loss reported after 7 cycles, no lock in 100 windows, loss on the slip
    * - sampling_edge_steps
      - ``div_clk`` stepped by up to 0.3 ns each cycle across the sampling edges in calibration
      - pass, counts within 1 of the edges delivered and of the plant
    * - jitter_skew_sweep
      - 40 skews of ``div_clk`` over the reference period, next to both edges, with 30 ps of jitter
      - pass, lock at every skew, no loss over 32 windows
-   * - calibration_fails
-     - bands 15% high, no band crosses either channel
-     - pass, calibration failed in STATUS, lock never reported
+   * - calibration_fails, shift_minus_15
+     - bands 15% high and 15% low, no band crosses either channel between its outer taps
+     - pass, calibration failed in STATUS at N 31 and N 30, lock never reported, every PUMP code
+       still 50
    * - crossing_above_top_tap
-     - bands shifted until a band crosses just above its top tap, +2.55% here, where band 1 crosses
-       at +1.021 tap steps
-     - pass, band 1 refused, band 2 chosen by the rule
+     - bands shifted until a band crosses just above its top tap, +1.85% here, where band 0 crosses
+       at +1.025 tap steps
+     - pass, band 0 refused with its PUMP code still 50, band 1 chosen by the rule
    * - illegal_ratio
      - N 29 and 32 refused with ERR, a start at N 32 refused, CTRL written 0 turns the loop off
      - pass
    * - channel_change
      - cold start at N 30, lock, change to N 31 from the stored counts
-     - pass, band 1, code 28
+     - pass
    * - enable_dropped
-     - ``pll_en`` dropped in the fifth calibration window, then a new start
-     - pass, idle and held, calibration void, restarts at band 0
+     - bands drifted 1.5 band steps after a cold start, so the relock calibrates again with STATUS
+       bit 4 set, ``pll_en`` dropped in its fifth window, an enable without start, then a new start
+     - pass, idle and held, bit 4 cleared, the enable alone stays idle, restarts at band 0
+   * - enable_without_start
+     - lock, disable, then CTRL written with enable high and start low
+     - pass, BIAS for 8802 cycles, PLAN from the stored counts without a window, band 0, code 28,
+       lock at 1.2913 V
    * - bring_up
      - the register sequence from reset to lock at N 31 and the change to N 30
      - pass, sequence in ``bring_up.txt``
+   * - slip_account_minus_1, slip_account_0, slip_account_plus_1
+     - the account set to -1, 0 or +1 in the detector while locked, then one divider cycle lost with
+       ``div_clk`` 2, 20, 40 and 60 ps after the rising and after the falling sampling edge
+     - pass, all 24 slips flagged, 8 to 9 cycles after the lost edge
+   * - confirm_near_tap
+     - bands drifted until band 0's crossing lies half a confirm count beyond its high tap, then
+       half a count inside it
+     - pass, steps to band 1 and locks at 1.1895 V, then keeps band 0 at 1.3789 V (high tap
+       1.3901 V) with code 28 at the moved crossing
    * - cold_start_2g48, cold_start_2g40, relock_2g40_to_2g48
      - the cases that the blocks bench runs at each corner, here on the nominal plant
-     - pass, codes 28, 29 and 28
-   * - relock_band_step
-     - bands drifted +2.65% after calibration, relock steps to the neighbour and codes it
-     - pass, band 2, code 31 against 28.9 (+7.2%)
-   * - relock_band_step_2g40
-     - the same at N 30, bands drifted +2.50% after calibration on band 2
-     - pass, band 3, code 31 against 30.4 (+1.8%)
+     - pass
+   * - relock_band_step, relock_band_step_2g40 and their 0p40, 0p50 and 0p60 variants
+     - bands drifted 0.4, 0.5, 0.6 and 0.75 of a band step after calibration, towards the
+       lower-frequency neighbour, relock at the same N, the confirm step against the rule, lock point
+       and code at the final band
+     - pass, see the table below
 
-With each band's own taps at 1.00 to 1.40 V both channels cross near the middle tap at tt (band 1 at
-2.48 GHz and band 2 at 2.40 GHz, both within 0.2 of a tap step). At ±4.5% some band still crosses
-each channel between its outer taps, so shift_plus_4p5 no longer checks a refusal at N 30. The refusal
-of a crossing outside the outer taps is checked by calibration_fails and crossing_above_top_tap.
+The extra cycle that the single-slip rule also catches is not among the slip cases, because two
+edges inside one reference period come closer than the harness's 4 ns pulses, which merge.
+
+.. list-table:: Band-step relocks on the nominal plant (logic bench, commit f0f72a1)
+   :header-rows: 1
+   :widths: 12 10 16 12 14 18 18
+
+   * - drift
+     - N
+     - measured drift
+     - action
+     - final band
+     - code, against slope
+     - lock point
+   * - 0.40
+     - 31
+     - +142 counts
+     - step
+     - 1
+     - 31, +4.5%
+     - 1.1620 V
+   * - 0.50
+     - 31
+     - +142 counts
+     - step
+     - 1
+     - 31, +4.9%
+     - 1.1834 V
+   * - 0.60
+     - 31
+     - +174 counts
+     - step
+     - 1
+     - 31, +5.3%
+     - 1.2046 V
+   * - 0.75
+     - 31
+     - +238 counts
+     - step
+     - 1
+     - 30, +2.3%
+     - 1.2361 V
+   * - 0.40
+     - 30
+     - +140 counts
+     - step
+     - 2
+     - 32, +6.0%
+     - 1.1441 V
+   * - 0.50
+     - 30
+     - +140 counts
+     - step
+     - 2
+     - 32, +6.5%
+     - 1.1645 V
+   * - 0.60
+     - 30
+     - +172 counts
+     - step
+     - 2
+     - 32, +6.8%
+     - 1.1848 V
+   * - 0.75
+     - 30
+     - +236 counts
+     - step
+     - 2
+     - 31, +3.7%
+     - 1.2151 V
+
+At tt both channels cross in the upper half of their band (2.48 GHz at +0.51 of a tap step in band
+0), so even 0.4 of a band step moves the crossing beyond the high tap less one count, and every
+swept drift steps. The measured drift moves in steps of one confirm count, 32 counts of a
+calibration window. The keep path is shown by confirm_near_tap.
 
 Planted fault
 -------------
@@ -434,3 +569,30 @@ Planted fault
 ``logic_bench`` row to fail. In a working run outside CI on a copy of commit 276d78c with the patch
 applied, the bench printed ``failures = 1``: jitter_skew_sweep found no lock at skews of 0 and 15 ps
 and a loss of lock at -15 ps, and the other 18 cases passed.
+
+Planner mutants
+---------------
+
+Two mutants of ``band_planner`` were run once against the logic bench of commit f0f72a1, each as a
+change of the eligibility test in a copy of the sources outside the repository. Neither is part of
+the product or of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 45
+
+   * - mutant
+     - change
+     - logic bench
+   * - refusal deleted
+     - every band with a positive slope and a code in range is eligible, wherever its crossing lies
+     - ``failures = 16``. Every shifted case, calibration_fails, shift_minus_15 and
+       crossing_above_top_tap fail on the refused bands' PUMP codes or on a calibration that does
+       not fail, and the band-step cases, confirm_near_tap and enable_dropped keep a band whose
+       moved crossing has left its taps.
+   * - low-tap half deleted
+     - a band is eligible when its high tap counts at or below the target, whatever its low tap
+       counts
+     - ``failures = 5``. shift_plus_2p5, shift_minus_2p5, shift_plus_4p5 and shift_minus_4p5 fail
+       on the PUMP codes of bands whose crossing lies below their low tap, and shift_minus_15 on a
+       calibration that does not fail.

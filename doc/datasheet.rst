@@ -161,7 +161,7 @@ Registers
 N must be 30 or 31. A CTRL write with any other N is refused and sets ERR. A CTRL write with enable
 low turns the loop off. After reset N is 31, the loop is off, band 0 is selected, every pump code is
 37 and ``tune`` is held at the middle tap. The sequencer states are IDLE 0, BIAS 1, CAL_SETTLE 2,
-CAL_COUNT 3, PLAN 4, HOLD_SETTLE 5, CONFIRM 6, RELEASE 7, TRACK 8, FAILED 9 and STEP_CODE 10 (Control
+CAL_COUNT 3, PLAN 4, HOLD_SETTLE 5, CONFIRM 6, RELEASE 7, TRACK 8, FAILED 9 and CONFIRM_PLAN 10 (Control
 logic, section Sequencer).
 
 Bring-up

@@ -61,7 +61,7 @@ JITTER_ROWS = [
 ]
 
 STATES = {0: "IDLE", 1: "BIAS", 2: "CAL_SETTLE", 3: "CAL_COUNT", 4: "PLAN", 5: "HOLD_SETTLE", 6: "CONFIRM",
-          7: "RELEASE", 8: "TRACK", 9: "FAILED", 10: "STEP_CODE"}
+          7: "RELEASE", 8: "TRACK", 9: "FAILED", 10: "CONFIRM_PLAN"}
 
 
 class DatasheetError(RuntimeError):

@@ -369,7 +369,7 @@ module pll_ctrl (
 
                     BIAS:
                         if (timer == 14'(BIAS_WAIT - 1)) begin
-                            timer <= '0;
+                            timer  <= '0;
                             resume <= 1'b0;
                             if (override) begin
                                 band           <= override_band;
@@ -496,17 +496,17 @@ module pll_ctrl (
                                     pump[band] <= keep_code_now;
                                 state <= RELEASE;
                             end else if (lower_now && (!drift[20] || !higher_now)) begin
-                                band             <= band + 2'd1;
-                                tap              <= lower_tap_now;
+                                band              <= band + 2'd1;
+                                tap               <= lower_tap_now;
                                 pump[band + 2'd1] <= lower_code_now;
-                                stepped          <= 1'b1;
-                                state            <= RELEASE;
+                                stepped           <= 1'b1;
+                                state             <= RELEASE;
                             end else if (higher_now) begin
-                                band             <= band - 2'd1;
-                                tap              <= higher_tap_now;
+                                band              <= band - 2'd1;
+                                tap               <= higher_tap_now;
                                 pump[band - 2'd1] <= higher_code_now;
-                                stepped          <= 1'b1;
-                                state            <= RELEASE;
+                                stepped           <= 1'b1;
+                                state             <= RELEASE;
                             end else if (recalibrating) begin
                                 calibration_failed <= 1'b1;
                                 tap                <= 2'd1;
