@@ -25,15 +25,13 @@ module lock_detector (
     logic signed [19:0] account_next;
     logic               slipped;
     logic [2:0]         previous_fall;
-    logic [2:0]         previous_rise;
     logic [2:0]         increment_fall;
-    logic [2:0]         increment_rise;
     logic               primed;
     logic               ones_fall;
-    logic               ones_rise;
     logic               steady_fall;
-    logic               steady_rise;
     logic               sudden;
+    logic               seen_low;
+    logic               seen_high;
 
     // The account holds the phase moved since the reference window, in half periods of div_clk.
     // Sampling on one edge can be off by one count, so one half period is tolerated and two
@@ -42,15 +40,19 @@ module lock_detector (
     assign step_fall    = count_fall - last_fall;
     assign step_rise    = count_rise - last_rise;
     assign account_next = 20'(account) + 20'(step_fall_held) + 20'(step_rise_held) - 20'(2 * WINDOW);
-    assign slipped      = (account_next > 20'sd1) || (account_next < -20'sd1);
+    // A phase that stays within half a period holds the account to two neighbouring values, so a
+    // window that leaves the pair it has held since the account restarted is a slip, whichever
+    // of the two it started from.
+    assign slipped      = (account_next > 20'sd1) || (account_next < -20'sd1)
+                          || (account_next == -20'sd1 && seen_high) || (account_next == 20'sd1 && seen_low);
 
-    // A copy whose one-cycle increments were all 1 over the last window samples away from the edges,
-    // so an increment of 0 or 2 there is a lost or an extra cycle, flagged without waiting for the
-    // window's end. A copy beside the edges alternates 0 and 2 under jitter and is never steady.
+    // In lock div_clk rises next to the rising edge of ref_clk, so the falling copy samples half a
+    // period from the edges. When its one-cycle increments were all 1 over the last window, an
+    // increment of 0 or 2 there is a lost or an extra cycle, flagged without waiting for the
+    // window's end. The rising copy is left out, because a copy beside the edges with no jitter is
+    // steady too, and a phase that settles across its sample would read as a slip.
     assign increment_fall = count_fall[2:0] - previous_fall;
-    assign increment_rise = count_rise[2:0] - previous_rise;
-    assign sudden         = primed && ((steady_fall && increment_fall != 3'd1)
-                                       || (steady_rise && increment_rise != 3'd1));
+    assign sudden         = primed && steady_fall && increment_fall != 3'd1;
 
     always_ff @(posedge ref_clk or negedge ref_reset_n)
         if (!ref_reset_n) begin
@@ -66,12 +68,11 @@ module lock_detector (
             locked         <= 1'b0;
             slip           <= 1'b0;
             previous_fall  <= '0;
-            previous_rise  <= '0;
             primed         <= 1'b0;
             ones_fall      <= 1'b0;
-            ones_rise      <= 1'b0;
             steady_fall    <= 1'b0;
-            steady_rise    <= 1'b0;
+            seen_low       <= 1'b0;
+            seen_high      <= 1'b0;
         end else if (!enable) begin
             cycle       <= '0;
             running     <= 1'b0;
@@ -82,13 +83,13 @@ module lock_detector (
             slip        <= 1'b0;
             primed      <= 1'b0;
             steady_fall <= 1'b0;
-            steady_rise <= 1'b0;
+            seen_low    <= 1'b0;
+            seen_high   <= 1'b0;
         end else begin
             slip          <= 1'b0;
             judge         <= 1'b0;
             cycle         <= cycle + 6'd1;
             previous_fall <= count_fall[2:0];
-            previous_rise <= count_rise[2:0];
             primed        <= 1'b1;
             // increments of 1 so far in this window, and over the whole last one
             if (cycle == '0) begin
@@ -99,21 +100,21 @@ module lock_detector (
                 running        <= 1'b1;
                 judge          <= running;
                 steady_fall    <= running && ones_fall && increment_fall == 3'd1;
-                steady_rise    <= running && ones_rise && increment_rise == 3'd1;
                 ones_fall      <= 1'b1;
-                ones_rise      <= 1'b1;
-            end else begin
+            end else
                 ones_fall <= ones_fall && increment_fall == 3'd1;
-                ones_rise <= ones_rise && increment_rise == 3'd1;
-            end
             if (judge) begin
                 if (slipped) begin
-                    account <= '0;
-                    clean   <= '0;
-                    locked  <= 1'b0;
-                    slip    <= locked;
+                    account   <= '0;
+                    clean     <= '0;
+                    locked    <= 1'b0;
+                    slip      <= locked;
+                    seen_low  <= 1'b0;
+                    seen_high <= 1'b0;
                 end else begin
-                    account <= account_next[1:0];
+                    account   <= account_next[1:0];
+                    seen_low  <= seen_low || account_next == -20'sd1;
+                    seen_high <= seen_high || account_next == 20'sd1;
                     if (clean == 4'(CLEAN_WINDOWS - 1))
                         locked <= 1'b1;
                     else
@@ -128,7 +129,8 @@ module lock_detector (
                 slip        <= locked;
                 running     <= 1'b0;
                 steady_fall <= 1'b0;
-                steady_rise <= 1'b0;
+                seen_low    <= 1'b0;
+                seen_high   <= 1'b0;
             end
         end
 

@@ -609,6 +609,8 @@ async def enable_without_start(dut):
 
 # edges this far after each sampling edge, in ps
 SLIP_EDGES = [2, 20, 40, 60]
+# windows within which a slip that the falling copy cannot see must reach the account
+SLIP_WINDOWS = 40
 
 
 async def slip_case(dut, name, account):
@@ -619,7 +621,8 @@ async def slip_case(dut, name, account):
     await loop.preset_start(ratio, band, bands[band]["code"])
     await loop.run_until(lambda: loop.locked, BIAS_CYCLES + RELOCK_CYCLES + LOCK_CYCLES)
     detector = dut.dut.detector
-    unlocked, unset, missed, latencies, false_losses = [], [], [], [], []
+    unlocked, unset, missed, false_losses = [], [], [], []
+    latencies = {"rising": [], "falling": []}
     for base, sample in ((0, "rising"), (PERIOD // 2, "falling")):
         for after in SLIP_EDGES:
             # An extra cycle would put two edges inside one reference period, closer than the harness's 4 ns
@@ -648,6 +651,8 @@ async def slip_case(dut, name, account):
                 await loop.run_until(lambda: detector.judge.value == 1, 2 * 64)
                 await loop.cycle()
                 detector.account.value = account & 0x3
+                detector.seen_low.value = int(account == -1)
+                detector.seen_high.value = int(account == 1)
                 await loop.cycle()
                 if detector.account.value.to_signed() != account or not loop.locked or loop.lock_lost:
                     unset.append(f"{where} (account {detector.account.value.to_signed():+d}, "
@@ -656,7 +661,7 @@ async def slip_case(dut, name, account):
                     continue
                 plant.slip(cycles)
                 flagged = None
-                for cycle in range(64):
+                for cycle in range(SLIP_WINDOWS * 64):
                     await loop.cycle()
                     if loop.lock_lost:
                         flagged = cycle + 1
@@ -664,16 +669,21 @@ async def slip_case(dut, name, account):
                 if flagged is None:
                     missed.append(where)
                 else:
-                    latencies.append(flagged)
+                    latencies[sample].append(flagged)
     total = 2 * len(SLIP_EDGES)
     loop.check(not unlocked, f"lock before each of {total} slips, unlocked for {unlocked}")
     loop.check(not false_losses, f"no loss of lock over the 20 windows after the lock report, lost before the "
                                  f"{', '.join(false_losses) or 'slips'}")
     loop.check(not unset, f"account {account:+d} set in the detector while locked, not set for {unset}")
-    loop.check(not missed and len(latencies) == total,
-               f"from an account of {account:+d} every slip flagged within the window, missed {missed}")
-    loop.check(latencies and max(latencies) <= 12,
-               f"flagged at once, {min(latencies, default=0)} to {max(latencies, default=0)} cycles after the slip")
+    loop.check(not missed and sum(map(len, latencies.values())) == total,
+               f"from an account of {account:+d} every slip flagged within {SLIP_WINDOWS} windows, missed {missed}")
+    rising, falling = latencies["rising"], latencies["falling"]
+    loop.check(len(rising) == len(SLIP_EDGES) and max(rising) <= 12,
+               f"edges after the rising sample: flagged at once by the falling copy, {min(rising, default=0)} to "
+               f"{max(rising, default=0)} cycles after the slip")
+    loop.check(len(falling) == len(SLIP_EDGES),
+               f"edges after the falling sample: flagged by the account {min(falling, default=0)} to "
+               f"{max(falling, default=0)} cycles after the slip")
     loop.finish(name, await loop.registers())
 
 
