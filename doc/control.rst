@@ -22,7 +22,7 @@ whose samples are the only signals that cross between the two clocks.
        and the pump code, one band after another, with adders and no multiplier
    * - ``lock_detector``
      - gapless 64-cycle windows of both copies, lock after 16 clean windows, a single lost or extra
-       cycle flagged at once from a steady copy, a slip pulse on loss
+       cycle flagged at once from the falling copy, a slip pulse on loss
 
 Yosys reads the four files with ``read_slang`` and synthesises ``pll_ctrl`` with no latch and no
 multiple driver inferred (``tests/test_logic_synthesis.py``).
@@ -300,18 +300,26 @@ which the account tolerates. A whole cycle of phase moves both copies and reache
 slip. The detector registers each window's increments at its end and judges them one cycle later.
 It asserts lock after 16 windows without a slip and clears the account at each slip.
 
-A single lost or extra cycle is also flagged at once. For each copy the detector keeps whether all
-its one-cycle increments were 1 over the last window. A steady copy samples away from the edges, so
-an increment of 0 or 2 there is a slip, which is reported without waiting for the window's end and
-leaves that window unjudged. A copy beside the edges alternates 0 and 2 under jitter and is never
-steady. The window account alone misses a lost cycle from an account of +1, which reads -1, and
-after a lost edge 0 to 60 ps behind the rising-edge sample the next edge comes about 60 ps early,
-so that copy reads 1 throughout and only the falling copy shows the loss. Both are caught by the
-steady copy. In the bench the slip reaches ``lock_lost`` 8 to 9 cycles after the lost edge.
+The account is also judged against the pair of neighbouring values that it has held since it last
+restarted. A phase that stays within half a period of ``div_clk`` holds it to such a pair, so a
+window that reaches -1 after +1, or +1 after -1, is a slip. The plain ±1 tolerance let a lost cycle
+from an account of +1 read -1 and pass.
 
-A copy beside the edges with no jitter is steady too, so a phase that moves slowly by a few ps
-across its sample would read as a slip. The plant's phase in lock is still, so the bench cannot show
-this, and the transistor loop's wander next to the rising-edge sample has not been measured.
+A single lost or extra cycle is flagged at once as well. The detector keeps whether all the falling
+copy's one-cycle increments were 1 over the last window, and when they were, an increment of 0 or 2
+there is a slip. It is reported without waiting for the window's end, and that window is not
+judged. In lock ``div_clk`` rises next to the rising edge of ``ref_clk``, so the falling copy
+samples half a period from the edges, where neither jitter nor the loop's settling reaches. After a
+lost edge 0 to 60 ps behind the rising-edge sample the next edge comes about 60 ps early, so the
+rising copy reads 1 throughout and only the falling copy shows the loss. In the bench the slip
+reaches ``lock_lost`` 8 cycles after the lost edge.
+
+The rising copy takes no part in this rule. A copy beside the edges with no jitter reads 1 every
+cycle like a steady one, and a phase that settles across its sample then reads as a slip: with both
+copies in the rule the model part's cold starts at ss_hot, whose ``div_clk`` settles onto the
+rising-edge sample, lost lock 2 to 3 µs after reporting it (model bench, commit f23fecc). Where a
+layout put ``div_clk`` next to the falling edge instead, a lost cycle would show first in the
+rising copy and reach ``lock_lost`` through the account, at the window's end.
 A slip while locked sets ``lock_lost``, which holds until STATUS bit 1 is written or a cold start
 begins. The detector runs only in TRACK. A loop 0.3% off moves by a cycle in about five windows and
 never reaches 16 clean ones, while one below about 0.1% can report lock before its first slip.
@@ -409,9 +417,9 @@ the nominal plant, so that a band the plan refuses shows by its unchanged regist
 ``tune`` inside the pump's compliance (0.3 V to VDD-0.2 V) and counts the reference periods that a
 closed loop spends at it, and every case fails when that count is not zero.
 
-The results below are from a working run of the bench outside CI on commit f0f72a1, whose nominal
+The results below are from a working run of the bench outside CI on commit 5c092e7, whose nominal
 plant locks 2.48 GHz in band 0 at +0.51 of a tap step and 2.40 GHz in band 1: ``failures = 0`` of
-32 cases and ``reset_unknown_outputs = 0``, with 363 s of cocotb run time.
+32 cases and ``reset_unknown_outputs = 0``, with 376 s of cocotb run time.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +443,7 @@ plant locks 2.48 GHz in band 0 at +0.51 of a tap step and 2.40 GHz in band 1: ``
      - pass, 160.5 cycles, ``tune`` within 0.016 mV of its tap
    * - railed_and_slip
      - ``tune`` clamped 0.3% off while locked and through a relock, then one divider cycle slipped
-     - pass, loss reported after 7 cycles, no lock in 100 windows, loss on the slip
+     - pass, loss reported after 173 cycles, no lock in 100 windows, loss on the slip
    * - sampling_edge_steps
      - ``div_clk`` stepped by up to 0.3 ns each cycle across the sampling edges in calibration
      - pass, counts within 1 of the edges delivered and of the plant
@@ -468,9 +476,11 @@ plant locks 2.48 GHz in band 0 at +0.51 of a tap step and 2.40 GHz in band 1: ``
      - the register sequence from reset to lock at N 31 and the change to N 30
      - pass, sequence in ``bring_up.txt``
    * - slip_account_minus_1, slip_account_0, slip_account_plus_1
-     - the account set to -1, 0 or +1 in the detector while locked, then one divider cycle lost with
-       ``div_clk`` 2, 20, 40 and 60 ps after the rising and after the falling sampling edge
-     - pass, all 24 slips flagged, 8 to 9 cycles after the lost edge
+     - the account and its pair set to -1, 0 or +1 in the detector while locked, then one divider
+       cycle lost with ``div_clk`` 2, 20, 40 and 60 ps after the rising and after the falling
+       sampling edge
+     - pass, all 24 slips flagged, 8 cycles after the lost edge after the rising sample and 37 to
+       38 cycles (at the window's end) after the falling sample
    * - confirm_near_tap
      - bands drifted until band 0's crossing lies half a confirm count beyond its high tap, then
        half a count inside it
@@ -488,7 +498,7 @@ plant locks 2.48 GHz in band 0 at +0.51 of a tap step and 2.40 GHz in band 1: ``
 The extra cycle that the single-slip rule also catches is not among the slip cases, because two
 edges inside one reference period come closer than the harness's 4 ns pulses, which merge.
 
-.. list-table:: Band-step relocks on the nominal plant (logic bench, commit f0f72a1)
+.. list-table:: Band-step relocks on the nominal plant (logic bench, commit 5c092e7)
    :header-rows: 1
    :widths: 12 10 16 12 14 18 18
 

@@ -328,19 +328,19 @@ the pending list.
      - serious
      - Apply the planner's eligibility test at the measured offset before keeping or stepping a band.
      - Swept band-step cases in cocotb and the model.
-     - built. After the confirm window the planner runs with its own eligibility test at the measured drift, and the sequencer keeps the band, steps to a neighbour or calibrates again (Control logic, Band choice and confirm). The plant holds the pump's compliance. The eight swept band-step cases pass in the logic bench (commit f0f72a1), and the model part runs them at each corner. MODEL_SS_HOT
+     - built. After the confirm window the planner runs with its own eligibility test at the measured drift, and the sequencer keeps the band, steps to a neighbour or calibrates again (Control logic, Band choice and confirm). The plant holds the pump's compliance. The eight swept band-step cases pass in the logic bench (commit 5c092e7), and the model part runs them at each corner. MODEL_SS_HOT
    * - 29
      - A single lost divider cycle can go unreported by the lock detector.
      - serious
      - Flag a slip when one copy's increments leave 1.
      - cocotb slip cases from an account of -1, 0 and +1.
-     - built. A copy whose one-cycle increments were all 1 over the last window flags a slip at once when it reads 0 or 2. The cases slip_account_minus_1, slip_account_0 and slip_account_plus_1 flag all 24 lost cycles 8 to 9 cycles after the lost edge (logic bench, commit f0f72a1).
+     - built. The window account is judged against the pair of neighbouring values it has held, so a lost cycle from +1 that reads -1 is a slip, and the falling copy flags a single lost or extra cycle at once. The cases slip_account_minus_1, slip_account_0 and slip_account_plus_1 flag all 24 lost cycles (logic bench, commit 5c092e7).
    * - 30
      - The band planner's refusal of crossings outside the outer taps is barely covered by the logic bench.
      - serious
      - Cases at ±15% shift and checks on the refused band's registers.
      - The planner mutants fail the logic bench.
-     - built. calibration_fails and shift_minus_15 cover ±15%, the shifted cases and crossing_above_top_tap check that each refused band keeps its PUMP code, and enable_dropped voids a STATUS bit that was set before the drop. The two planner mutants fail the bench (Control logic, Planner mutants). MUTANTS
+     - built. calibration_fails and shift_minus_15 cover ±15%, the shifted cases and crossing_above_top_tap check that each refused band keeps its PUMP code, and enable_dropped voids a STATUS bit that was set before the drop. The two planner mutants fail the bench with 16 and 5 failed cases (logic bench, commit f0f72a1, Control logic, Planner mutants).
    * - 31
      - The lock-time figure came from a band-step case that failed its own checks, and no bandwidth figure looked at the code written after a band step.
      - serious
@@ -400,17 +400,17 @@ the pending list.
      - serious
      - Keep a band only when its crossing clears its taps by one count.
      - cocotb case with the crossing within one count of a tap.
-     - built. The confirm step's eligibility test moves each outer tap inwards by one confirm count. confirm_near_tap steps away from a crossing half a count beyond the high tap and keeps one half a count inside it, both locking between the outer taps (logic bench, commit f0f72a1).
+     - built. The confirm step's eligibility test moves each outer tap inwards by one confirm count. confirm_near_tap steps away from a crossing half a count beyond the high tap and keeps one half a count inside it, both locking between the outer taps (logic bench, commit 5c092e7).
    * - 41
      - A CTRL write with enable high and start low after a disable leaves the sequencer in IDLE with a request never served.
      - serious
      - Route such a request through BIAS and PLAN.
      - cocotb case.
-     - built. Such a write goes through BIAS (8800 cycles) and then to PLAN with the stored counts. enable_without_start locks after 8802 cycles of bias wait without a calibration window (logic bench, commit f0f72a1).
+     - built. Such a write goes through BIAS (8800 cycles) and then to PLAN with the stored counts. enable_without_start locks after 8802 cycles of bias wait without a calibration window (logic bench, commit 5c092e7).
    * - 42
      - A missing divider edge 0 to 60 ps after the rising-edge sample is missed by the both-copies slip rule.
      - moderate
      - Flag a slip from the copy whose increments were all 1.
      - cocotb slip cases with the edge placed after each sampling edge.
-     - built, with the slip cases of finding 29 at 2, 20, 40 and 60 ps after each sampling edge. A copy beside the edges with no jitter is steady too, so a slow phase wander across its sample would read as a slip, which the plant cannot show (Control logic, Lock detector and clock-domain crossing).
+     - built for the falling copy, which samples half a period from the edges in lock: a lost edge 0 to 60 ps after the rising-edge sample reaches ``lock_lost`` 8 cycles later. The rising copy is left out of the rule, since with both copies the model part's cold starts at ss_hot lost lock while ``div_clk`` settled onto the rising-edge sample (model bench, commit f23fecc). A lost edge next to the falling-edge sample, which a layout with ``div_clk`` beside the falling edge would give, is flagged by the account at the window's end (Control logic, Lock detector and clock-domain crossing).
 
