@@ -571,6 +571,72 @@ At tt both channels cross in the upper half of their band (2.48 GHz at +0.51 of 
 swept drift steps. The measured drift moves in steps of one confirm count, 32 counts of a
 calibration window. The keep path is shown by confirm_near_tap.
 
+At ss_hot the model part runs the same eight cases around that corner's plant. Both channels lock in
+band 0 there, near its low tap at 2.48 GHz, so every swept drift keeps band 0 and moves the lock
+point up inside its taps.
+
+.. list-table:: Band-step relocks at ss_hot (model bench, model with the control logic, commit 5c092e7)
+   :header-rows: 1
+   :widths: 16 14 18 18 16 18
+
+   * - drift
+     - N
+     - code
+     - lock point
+     - bandwidth
+     - margin
+   * - 0.40
+     - 31
+     - 29
+     - 1.0580 V
+     - 0.993 MHz
+     - 60.9°
+   * - 0.50
+     - 31
+     - 29
+     - 1.0802 V
+     - 1.012 MHz
+     - 60.8°
+   * - 0.60
+     - 31
+     - 29
+     - 1.1019 V
+     - 1.027 MHz
+     - 60.7°
+   * - 0.75
+     - 31
+     - 29
+     - 1.1338 V
+     - 1.041 MHz
+     - 60.6°
+   * - 0.40
+     - 30
+     - 28
+     - 1.2415 V
+     - 1.000 MHz
+     - 60.8°
+   * - 0.50
+     - 30
+     - 27
+     - 1.2632 V
+     - 0.950 MHz
+     - 61.1°
+   * - 0.60
+     - 30
+     - 27
+     - 1.2851 V
+     - 0.931 MHz
+     - 61.2°
+   * - 0.75
+     - 30
+     - 27
+     - 1.3189 V
+     - 0.890 MHz
+     - 61.4°
+
+Band 0's taps there are 0.9374, 1.1473 and 1.3594 V. Every case of the run passes its checks, and
+the longest lock time is 13.85 µs, the relock at N 30 after three quarters of a band step.
+
 Planted fault
 -------------
 

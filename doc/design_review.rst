@@ -328,7 +328,7 @@ the pending list.
      - serious
      - Apply the planner's eligibility test at the measured offset before keeping or stepping a band.
      - Swept band-step cases in cocotb and the model.
-     - built. After the confirm window the planner runs with its own eligibility test at the measured drift, and the sequencer keeps the band, steps to a neighbour or calibrates again (Control logic, Band choice and confirm). The plant holds the pump's compliance. The eight swept band-step cases pass in the logic bench (commit 5c092e7), and the model part runs them at each corner. MODEL_SS_HOT
+     - built. After the confirm window the planner runs with its own eligibility test at the measured drift, and the sequencer keeps the band, steps to a neighbour or calibrates again (Control logic, Band choice and confirm). The plant holds the pump's compliance. The eight swept band-step cases pass in the logic bench (commit 5c092e7), and the model part runs them at each corner. At ss_hot every relock case passes, the band-step relocks keep band 0 and lock at 1.058 to 1.319 V inside its taps with 0.89 to 1.04 MHz of bandwidth and at least 60.6° of margin, and ``lock_time_us`` reads 13.85 µs (model bench, model with the control logic, commit 5c092e7).
    * - 29
      - A single lost divider cycle can go unreported by the lock detector.
      - serious
