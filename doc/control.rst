@@ -644,7 +644,10 @@ Planted fault
 ``ref_clk``, so both copies sample at the same instant. The ``[[fault]]`` entry expects the
 ``logic_bench`` row to fail. In a working run outside CI on a copy of commit 276d78c with the patch
 applied, the bench printed ``failures = 1``: jitter_skew_sweep found no lock at skews of 0 and 15 ps
-and a loss of lock at -15 ps, and the other 18 cases passed.
+and a loss of lock at -15 ps, and the other 18 cases passed. On a copy of commit 5c092e7 with the
+patch applied the bench printed ``failures = 4``: jitter_skew_sweep found no lock at skews of 0 and
+15 ps and a loss of lock at -15 ps, and the three slip cases flagged the lost edges after the rising
+sample only at the window's end, since the moved copy no longer samples away from the edges.
 
 Planner mutants
 ---------------
