@@ -175,6 +175,45 @@ arithmetic was split (design note "Setup slack at the slow corner").
      - 3,830 s
      -
 
+The logic of commit 5c092e7, with the confirm step on the planner's eligibility test, the
+single-slip rule and the enable without start (Control logic), went through the same flow once in a
+working run of the ``flow`` bench outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - 5c092e7
+     - row
+   * - router violations
+     - 0
+     - met
+   * - worst setup slack, slow
+     - 0.21 ns
+     - met
+   * - worst hold slack, slow
+     - 0.28 ns
+     - met
+   * - worst setup slack, fast
+     - 2.31 ns
+     - met
+   * - worst hold slack, fast
+     - 0.10 ns
+     - met
+   * - cells, tap cells included
+     - 12,575
+     -
+   * - cell area
+     - 87,582 um²
+     -
+   * - core area
+     - 256,460 um²
+     -
+   * - utilisation
+     - 34.2%
+     -
+
 The worst setup path at the slow corner runs from ``reg_address`` to ``reg_read_data``, whose 5.0 ns
 input and 4.0 ns output delays leave 3.5 ns of the period. The worst path between registers ends on
 the confirm window's predicted count with 0.82 ns (OpenSTA session on the same layout and parasitics,
