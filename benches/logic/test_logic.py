@@ -543,15 +543,16 @@ async def enable_dropped(dut):
     loop.check(status & 0x10, f"calibrated set after the cold start ({status:#06x})")
 
     # bands drifted so far that neither the band nor its neighbour clears its taps, so the relock calibrates
+    # two band steps leave the neighbour a whole step off, since the taps span less than two steps of any band
     band = await loop.read(BAND) & 0x3
-    drift_towards_neighbour(plant, band, 1.5)
+    drift_towards_neighbour(plant, band, 2.0)
     windows = len(loop.window_cycles)
     await loop.relock(ratio)
     again = await loop.run_until(lambda: len(loop.window_cycles) >= windows + 5, RELOCK_CYCLES + 50_000)
     await loop.run(3_000)
     status = await loop.read(STATUS)
     loop.check(again and status >> 8 & 0xF in (2, 3) and status & 0x10,
-               f"drift of 1.5 band steps: the relock calibrates again, in its fifth window with calibrated still "
+               f"drift of two band steps: the relock calibrates again, in its fifth window with calibrated still "
                f"set ({status:#06x})")
     await loop.write(CTRL, ratio << 8)
     await loop.run(2)
