@@ -89,7 +89,7 @@ check: test
 # the divider's cells hold no resistor or capacitor of the kit, so at crossings of the passives alone it is at a sign-off corner
 DIVIDER_CROSSINGS := ss_cold,ff_hot_low
 CROSSINGS := $(DIVIDER_CROSSINGS),ss_hot_passives_low,ff_cold_passives_high,ss_cold_passives_low,ff_hot_low_passives_high
-CROSSING_BENCHES := vco output bias pump pump_ends pump_release
+CROSSING_BENCHES := vco output bias pump pump_ends pump_hold pump_release
 DIVIDER_CROSSING_BENCHES := divider divider_margin
 CROSSING_RUNS ?= build/crossings
 

@@ -35,18 +35,17 @@ xup_p1 up_state up_eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.
 * up and upb with matched delay
 * the always-on transmission gate stands in for one inverter of the true path
 * strong pull-up and weak pull-down, so that up and upb cross high and both NMOS steering switches conduct at the crossing
+* the weak devices set the pulse ends that the steering sees, so they are four times the width and length of a minimum device for matching
+* the pass gate shows the final drivers' gates to the state node, and with the weak devices this large the two sides' gate areas
+* differ by 0.32 um2, as much as the former gate loads left them, so neither side carries a load device
 xup_n2 up_middle up_state vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xup_p2 up_middle up_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xup_n3 up up_middle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup_n3 up up_middle vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xup_p3 up up_middle vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xup_tn up_pass vdd up_state vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xup_tp up_pass vss up_state vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xup_n4 upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup_n4 upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xup_p4 upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* gate loads that match the dn drivers' strong NMOS, so that both state nodes switch at the same time
-* the pass gate shows the final driver's gate to the state node, and the unequal loads alone made dn steer about 20 ps early
-xup_load_middle vss up_middle vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
-xup_load_pass vss up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 
 * dn flip-flop, a copy of the up flip-flop with its drivers skewed the other way for the PMOS steering switches
 xdn_pa1 dn_arm_s reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -62,22 +61,20 @@ xdn_p1 dn_state dn_eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.
 xdn_n2 dn_middle dn_state vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn_p2 dn_middle dn_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdn_n3 dn dn_middle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_p3 dn dn_middle vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdn_p3 dn dn_middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xdn_tn dn_pass vdd dn_state vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn_tp dn_pass vss dn_state vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdn_n4 dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_p4 dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* gate loads that match the up drivers' strong PMOS, at 0.6 of the width difference, where the static error is centred over the corners
-xdn_load_middle vdd dn_middle vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=5.02 ps=10.04
-xdn_load_pass vdd dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=2 ad=0.638 as=1.276 pd=5.02 ps=10.04
+xdn_p4 dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * reset when both are set or while held
 xboth_n1 both up_state both_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xboth_n2 both_s dn_state vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xboth_p1 both up_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xboth_p2 both dn_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* 3.6 fF on the slow pull-down of both lengthens the overlap past the pump's switching time at ff_cold
-xdelay both vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+* 2 fF on the slow pull-down of both is the shortest delay at which dn still crosses half supply at ff_cold, for 26 ps,
+* and so turns the source's dump switch off in each pulse
+xdelay both vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xreset_n1 reset both reset_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xreset_n2 reset_s hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xreset_p1 reset both vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

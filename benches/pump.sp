@@ -53,6 +53,8 @@ xvaractor tank tank tune vdd varactor
 .include $ROOT/benches/initial/pfd.sp
 .ic v(tune) = {tune_lock} v(xfilter.integrator) = {tune_lock}
 .option method=trap klu
+.save all @m.xpump.xsink_top.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump.xsink_dump_top.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xpump.xsource_dn.msky130_fd_pr__pfet_01v8[id] @m.xpump.xsource_dump.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -83,6 +85,29 @@ let latest_rise = (up_rise + dn_rise + abs(up_rise - dn_rise)) / 2
 let earliest_fall = (up_fall + dn_fall - abs(up_fall - dn_fall)) / 2
 let overlap_ps = (earliest_fall - latest_rise) * 1e12
 print offset_ps drift_ps residual_fc overlap_ps
+
+* on time of each side, the charge of its last pulse onto tune over the current that it steers into the dump node between pulses
+* its peak against that current shows whether the pulse is long enough for the steering to switch fully
+let pulse_start = ref_edge
+let pulse_end = ref_edge + 3e-9
+let idle_start = ref_edge - 3e-9
+let idle_end = ref_edge - 0.5e-9
+let sink_tune = @m.xpump.xsink_top.msky130_fd_pr__nfet_01v8_lvt[id]
+let sink_dump = @m.xpump.xsink_dump_top.msky130_fd_pr__nfet_01v8_lvt[id]
+let source_tune = abs(@m.xpump.xsource_dn.msky130_fd_pr__pfet_01v8[id])
+let source_dump = abs(@m.xpump.xsource_dump.msky130_fd_pr__pfet_01v8[id])
+meas tran sink_charge integ sink_tune from=$&pulse_start to=$&pulse_end
+meas tran sink_peak max sink_tune from=$&pulse_start to=$&pulse_end
+meas tran sink_idle avg sink_dump from=$&idle_start to=$&idle_end
+meas tran source_charge integ source_tune from=$&pulse_start to=$&pulse_end
+meas tran source_peak max source_tune from=$&pulse_start to=$&pulse_end
+meas tran source_idle avg source_dump from=$&idle_start to=$&idle_end
+let sink_on_ps = sink_charge / sink_idle * 1e12
+let source_on_ps = source_charge / source_idle * 1e12
+let on_time_ps = (sink_on_ps + source_on_ps + abs(sink_on_ps - source_on_ps)) / 2
+let sink_peak_pct = 100 * sink_peak / sink_idle
+let source_peak_pct = 100 * source_peak / source_idle
+print sink_on_ps source_on_ps on_time_ps sink_peak_pct source_peak_pct
 * an edge still moving by 0.05 ps over the last five cycles prints no static phase error, so that its row fails
 if drift_ps lt 0.05
   let static_phase_error_ps = abs(offset) * 1e12 + drift_ps
