@@ -35,16 +35,18 @@ xup_p1 up_state up_eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.
 * up and upb with matched delay
 * the always-on transmission gate stands in for one inverter of the true path
 * strong pull-up and weak pull-down, so that up and upb cross high and both NMOS steering switches conduct at the crossing
-* the weak devices set the pulse ends that the steering sees, so they are four times the width and length of a minimum device for matching
+* the weak devices set the pulse ends that the steering sees, so they are four times the minimum length and large for matching
+* at l = 0.6 they drive less than at l = 0.15 with the same width over length, and at four times the width dn crossed half supply
+* for only 10 ps at ff, 125 C and 1.71 V, so they are six times as wide
 * the pass gate shows the final drivers' gates to the state node, and with the weak devices this large the two sides' gate areas
-* differ by 0.32 um2, as much as the former gate loads left them, so neither side carries a load device
+* differ by 0.1 um2, less than the 0.3 um2 that the former gate loads left, so neither side carries a load device
 xup_n2 up_middle up_state vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xup_p2 up_middle up_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xup_n3 up up_middle vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xup_n3 up up_middle vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.6 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xup_p3 up up_middle vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xup_tn up_pass vdd up_state vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xup_tp up_pass vss up_state vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xup_n4 upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xup_n4 upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.6 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xup_p4 upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * dn flip-flop, a copy of the up flip-flop with its drivers skewed the other way for the PMOS steering switches
@@ -61,11 +63,11 @@ xdn_p1 dn_state dn_eval vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.
 xdn_n2 dn_middle dn_state vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn_p2 dn_middle dn_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdn_n3 dn dn_middle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_p3 dn dn_middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xdn_p3 dn dn_middle vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xdn_tn dn_pass vdd dn_state vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn_tp dn_pass vss dn_state vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdn_n4 dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdn_p4 dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xdn_p4 dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * reset when both are set or while held
 xboth_n1 both up_state both_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
