@@ -21,6 +21,7 @@ xhold_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436
 * bias input
 * four units of 2.5 uA receive the 10 uA, each unit w=2 l=4, long for output resistance at low tune
 * and out of weak inversion, where units of w=4 l=2 at the same area left sink and source 0.93% (sigma) apart at code 40
+* against 0.72% now
 * every mirror unit sits on its own code switch, so the diode has an always-on one too
 xbias_diode ibias ibias bias_s vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xbias_switch bias_s vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
@@ -121,13 +122,13 @@ xdump_in_p dump_mirror dump dump_tail vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 
 xdump_in_n dump_stage tune dump_tail vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xdump_load_d dump_mirror dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xdump_load dump_stage dump_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* the loads set most of the random offset, 1.8 mV (sigma) at 8 um by 1 um and 0.9 mV at this size
+* the loads set most of the random offset, 1.9 mV (sigma) at 8 um by 1 um and 0.9 mV at this size
 * the output stage runs at six times a load's current and width over length, so its gate sits where the diode half's drain does,
 * and at l = 1 its gate's capacitance stays off the second pole
 * its 60 uA absorb the random difference of the main sink and source
 xdump_drive dump dump_stage vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 xdump_sink dump ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
-* miller capacitor and nulling resistor for 58 to 81 degrees of margin over the corners and taps,
+* miller capacitor and nulling resistor for 56 to 84 degrees of margin at the taps of the corners and crossings,
 * with the 1 pF below and the steering stacks on the output
 xdump_miller dump_stage dump_null sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xdump_null dump_null dump vss sky130_fd_pr__res_high_po w=0.35 l=6

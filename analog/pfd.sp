@@ -74,8 +74,8 @@ xboth_n1 both up_state both_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=
 xboth_n2 both_s dn_state vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xboth_p1 both up_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xboth_p2 both dn_state vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* 2 fF on the slow pull-down of both is the shortest delay at which dn still crosses half supply at ff_cold, for 26 ps,
-* and so turns the source's dump switch off in each pulse
+* 2 fF on the slow pull-down of both, against 3.6 fF before, keeps up and dn overlapping by 67 ps at half supply at ff_cold,
+* above the pump's 39 ps switching time there
 xdelay both vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xreset_n1 reset both reset_s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xreset_n2 reset_s hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

@@ -6,8 +6,9 @@ The sign-off corners pair slow devices with 125 °C and 1.71 V (``ss_hot``) and 
 ranges of process, supply, temperature and passives also allow their crossings. Each block's
 shortest bench is run once at six of them, outside CI, by ``make crossings``, which runs the
 configuration ``benches/crossings.toml`` with one ngspice thread. That configuration has no rows, so
-signoff judges nothing there. The bands at the two slow and cold crossings are judged in CI as well,
-by the configuration ``signoff/crossings.toml`` (Bands at the slow and cold crossings). The tables set each figure beside the specification's limit or the
+signoff judges nothing there. The bands and the static phase error at the window's ends at the two
+slow and cold crossings are judged in CI as well, by the configuration ``signoff/crossings.toml``
+(Bands at the slow and cold crossings, Phase detector and pump). The tables set each figure beside the specification's limit or the
 project's own row of the same figure, and all are from the schematic with estimated wire loads, with
 the prescaler's extracted layout where the bench holds the divider.
 
@@ -560,13 +561,13 @@ the rows.
 Phase detector and pump
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``pump`` bench with the pump of commit 7d30ec2 passed with ``-D`` and the PFD of 9cff1f1, commit
-9b83766, 1235 s of CPU for the six crossings. The ``pump_ends`` and ``pump_release`` benches add the
-preset of commit 166e042, both passed with ``-D`` on commit aedf4d5 (745 and 128 s of CPU). The
-``pump`` bench holds ``tune`` at 1.0 V with a Kvco of -200 MHz/V at every crossing, while
-``pump_ends`` holds it at the outer taps that the bias and preset give at the crossing, with the
-tank's common mode at 0.65 V. At the time of these runs the pump's file held uncommitted changes of
-other work, which these runs did not use.
+``pump``, ``pump_ends``, ``pump_hold`` and ``pump_release`` benches with the PFD and pump of commit
+a58e7c7, whose dump follower has two stages, in one run of 6.5 minutes on two cores. The ``pump``
+bench holds ``tune`` at 1.0 V with a Kvco of -200 MHz/V at every crossing, while ``pump_ends`` holds
+it at the outer taps that the bias and preset give at the crossing, with the tank's common mode at
+0.65 V. Every operating point converged without the transient fallback. The on time of each side is
+the charge of its last pulse onto ``tune`` over the current that it steers into the dump node
+between pulses, and the overlap of up and dn is read at half supply.
 
 .. list-table::
    :header-rows: 1
@@ -582,28 +583,36 @@ other work, which these runs did not use.
      - ``ff_cold_passives_high``
    * - static phase error (ps)
      - at most 30
-     - 14.9
-     - 13.1
-     - 15.6
-     - 15.5
-     - 3.3
-     - 1.9
+     - 0.5
+     - 1.5
+     - 14.0
+     - 12.9
+     - 12.7
+     - 5.3
    * - overlap of up and dn (ps)
      -
-     - 191
-     - 171
-     - 129
-     - 143
-     - 184
-     - 125
-   * - drift over 40 cycles (ps)
+     - 144
+     - 128
+     - 58
+     - 76
+     - 132
+     - 79
+   * - sink on time (ps)
      -
-     - 0.98
-     - 2.20
-     - -0.03
-     - 0.59
-     - 0.96
-     - 0.30
+     - 312
+     - 296
+     - 269
+     - 283
+     - 340
+     - 255
+   * - source on time (ps)
+     -
+     - 308
+     - 292
+     - 222
+     - 236
+     - 310
+     - 182
 
 At the ends of the lock window, ``pump_ends`` bench:
 
@@ -637,36 +646,59 @@ At the ends of the lock window, ``pump_ends`` bench:
      - 1.405
    * - error at the low tap (ps)
      -
-     - -16.5
-     - -14.2
-     - 25.0
-     - 26.1
-     - 7.3
-     - -5.2
+     - -4.0
+     - -2.6
+     - 23.7
+     - 24.7
+     - 14.1
+     - 1.1
    * - error at the high tap (ps)
      -
-     - -55.8
-     - -54.3
-     - 5.4
-     - 7.4
-     - -11.2
-     - -21.7
-   * - drift (ps)
-     -
-     - 0.13
-     - 0.12
-     - 0.26
-     - 0.66
-     - 1.57
-     - 0.01
+     - -6.1
+     - -5.8
+     - 0.9
+     - 3.0
+     - 15.3
+     - -17.4
    * - static phase error at the ends (ps)
      - at most 30
-     - 56.0
-     - 54.4
-     - 25.3
-     - 26.7
-     - 12.7
-     - 21.7
+     - 6.1
+     - 5.8
+     - 23.7
+     - 24.7
+     - 15.3
+     - 17.4
+
+While ``tune_hold`` is high, ``pump_hold`` bench, against the project's own row of ±1 fC:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 11 11 11 11 11 11
+
+   * - figure
+     - limit
+     - ``ss_cold``
+     - ``ss_cold_passives_low``
+     - ``ff_hot_low``
+     - ``ff_hot_low_passives_high``
+     - ``ss_hot_passives_low``
+     - ``ff_cold_passives_high``
+   * - charge while held (fC)
+     - -1 to 1
+     - 0.087
+     - 0.047
+     - 0.174
+     - 0.174
+     - 0.110
+     - 0.198
+   * - switching time (ps)
+     -
+     - 107
+     - 107
+     - 62
+     - 62
+     - 67
+     - 39
 
 At the release of ``tune_hold``, ``pump_release`` bench, against the project's own row of at most
 5 mV:
@@ -685,39 +717,38 @@ At the release of ``tune_hold``, ``pump_release`` bench, against the project's o
      - ``ff_cold_passives_high``
    * - step at the low tap (mV)
      -
-     - 0.48
-     - 1.18
-     - 1.67
-     - 1.12
-     - 1.25
-     - 1.05
+     - 0.53
+     - 0.90
+     - 1.37
+     - 0.88
+     - 1.19
+     - 0.91
    * - step at the high tap (mV)
      -
-     - 0.85
-     - 0.94
-     - 2.00
-     - 1.45
-     - 1.67
-     - 1.58
+     - 1.23
+     - 1.63
+     - 1.49
+     - 1.03
+     - 1.83
+     - 1.23
    * - step at release (mV)
      - at most 5
-     - 0.85
-     - 1.18
-     - 2.00
-     - 1.45
-     - 1.67
-     - 1.58
+     - 1.23
+     - 1.63
+     - 1.49
+     - 1.03
+     - 1.83
+     - 1.23
 
-With the PFD's drivers loaded alike, the ``pump`` bench reads 15.6 ps at ``ff_hot_low`` against
-28.6 ps with the PFD of 7d30ec2, and the bench at the window's ends 25.3 ps there against 39.0 ps
-(note "Static phase error at the low tap at ff, 125 C and 1.71 V"). The same change moves the slow
-and cold crossings from 4.4 and 6.4 ps to 14.9 and 13.1 ps in the ``pump`` bench, still inside the
-row.
-
-The preset's ceiling was checked at the sign-off corners with the same benches and pump (the runs
-of attempt 2 in note "Bands too narrow at slow process and -40 C"). The bench at the window's ends
-reads 18.8, 12.8 and 21.1 ps at tt, ``ss_hot`` and ``ff_cold``, against the worst of 21.08 ps in the
-CI run of 0e98450, and the step at release 1.61, 1.13 and 1.96 mV against 1.967 mV.
+With the pump and PFD of 7d30ec2 and 9cff1f1 (commit aedf4d5) the bench at the window's ends read
+56.0 and 54.4 ps at the slow and cold crossings, from about -55 ps at the high tap, and 25.3 and
+26.7 ps at ``ff_hot_low`` and its crossing with high passives. The one-stage follower's offset fell
+with ``tune``, and the source stack, in triode at the high tap, carried it onto ``tune`` (note
+"Static phase error at the window's ends under mismatch"). The pump's up and down currents match
+within 0.3% up to VDD-0.2 V at ss and -40 °C, 0.24% in the pump of e83409f and 0.27% in that of
+a58e7c7 (``benches/pump_dc.sp``, working runs). The PFD's weak
+drivers at four times the minimum width, in commit d18ffe5, read 34.8 ps at the low tap at
+``ff_hot_low``, where dn crossed half supply for only 10 ps, and at six times they read 23.7 ps.
 
 Misses
 ------
@@ -728,14 +759,9 @@ varactor of commit 5ca27af meets all three band rows at both crossings (Bands at
 crossings). The note "Bands too narrow at slow process and -40 C" keeps the cause and the attempts
 on the preset.
 
-At both slow and cold crossings the bench at the window's ends reads about -55 ps at the high tap of
-1.485 to 1.488 V, inside the ceiling by 22 to 25 mV, against -14 to -17 ps at the low tap of 1.07 V.
-The pump's source loses its match to the sink near its ceiling at ss and -40 °C. The ceiling is the
-pump's, and no attempt was made on it here.
-
 Not run
 -------
 
-Every bench of the configuration ran at each of its crossings. The mismatch samples of the pump's
-benches were not run at the crossings.
-
+The pump's benches ran at each crossing with the pump and PFD of a58e7c7, and the other benches
+on the designs named in their sections. The mismatch samples of the pump's benches were not run at
+the crossings.
