@@ -567,7 +567,9 @@ bench holds ``tune`` at 1.0 V with a Kvco of -200 MHz/V at every crossing, while
 it at the outer taps that the bias and preset give at the crossing, with the tank's common mode at
 0.65 V. Every operating point converged without the transient fallback. The on time of each side is
 the charge of its last pulse onto ``tune`` over the current that it steers into the dump node
-between pulses, and the overlap of up and dn is read at half supply.
+between pulses, and the overlap of up and dn is read at half supply. The configuration ``signoff/crossings.toml``
+holds the bench at the window's ends at the two slow and cold crossings as the row
+``crossing_ss_cold_ends`` (at most 30 ps), met at 6.14 ps in a run of it on a58e7c7.
 
 .. list-table::
    :header-rows: 1

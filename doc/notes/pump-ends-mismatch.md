@@ -155,6 +155,8 @@ The longer legs move the currents that set the loop gain, which the model reads 
 
 Over 20 draws at tt, code 40 and tune at 1.0 V, the source and sink currents now differ by 0.72% (sigma), against 0.93% with the legs of e83409f (benches/pump_code.sp with the bias block, fixed seeds 1 to 20, working runs). Each current alone spreads by 3.4 to 3.6% there, mostly from the bias block's current, which both sides share.
 
+The replica loop keeps 68 to 90 degrees of margin at the taps with the new source legs, against 82 to 101 degrees before (AC runs of the idle pump with the replica amplifier's feedback input opened, schematic, working runs on e83409f and a58e7c7).
+
 ## Open
 
 The worst of the ten samples at tt is 29.14 ps against 30, so the row is met with little margin. Source legs at l = 4 would give more, but lose their match near the compliance's ceiling at ss, -40 C. The model's rows were not rerun with the currents 1.3 to 2.1% lower.
