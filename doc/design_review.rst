@@ -370,13 +370,13 @@ the pending list.
      - serious
      - A two-stage dump follower with equal input halves.
      - ``static_phase_error_ends_mismatch`` and the ends at the crossings.
-     - open, not built. The row misses at 30.003 ps in the CI run of 73e4ec7.
+     - built. The dump follower has a second stage with equal input halves of 48/2 µm and a Miller capacitor with a nulling resistor. It holds dump within 0.44 mV of ``tune`` at the taps of the three corners and six crossings with 56 to 84° of margin, the ends at ss_cold read 6.1 ps, and the ten samples at tt at most 29.14 ps (pump benches, schematic, commit a58e7c7).
    * - 36
      - The PFD's smallest drivers spread the pulse ends, the on time is 363 ps at ss_hot, and the pump legs run in weak inversion.
      - serious
      - Larger drivers, a shorter reset delay and longer legs.
      - The mismatch rows and the pump line of the jitter table.
-     - open, not built
+     - built. The PFD's weak drivers are six times the minimum width at four times its length, the reset delay's capacitor is 2 fF, and the pump legs are longer at the same area, with the up and down currents 0.72% σ apart over 20 seeds. At ss_hot the sink is on for 360 ps and the source for 331 ps, with 156 ps of overlap, so the source stays above the planned 250 ps (note "Pump on time above the plan at ss_hot"). The pump line of the jitter estimate is 0.35 ps at 2.48 GHz and 0.41 ps at 2.40 GHz at ss_hot (noise part of the blocks bench, model, commit a58e7c7).
    * - 37
      - At ss, -40 °C and 1.71 V the bands overlap by 14.7%, 8.2% with low passives.
      - serious
@@ -394,7 +394,7 @@ the pending list.
      - serious
      - Fit C2 with the tank oscillating and reduce the drawn C2.
      - Loop filter fit with the VCO attached.
-     - built. A tune load deck reads the varactor's load on ``tune`` with the tank oscillating (1.99 pF at the tt lock point), the model and the loop bench add it to the filter's C2, and the drawn C2 is 6.8 pF. ``model_step`` misses at 30.1% at ff_cold with the new tank (note "Loop bench's step response faster than the model at ff_cold").
+     - built. A tune load deck reads the varactor's load on ``tune`` with the tank oscillating (1.99 pF at the tt lock point), the model and the loop bench add it to the filter's C2, and the drawn C2 is 6.8 pF. ``model_step`` missed at 30.1% at ff_cold with the new tank, and is met since the model takes the pump's gain from the pulse deck (note "Loop bench's step response faster than the model at ff_cold").
    * - 40
      - The confirm window's one count lets a band be kept with its crossing up to 0.39% outside an outer tap.
      - serious
