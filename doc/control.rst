@@ -205,9 +205,11 @@ parabola and one for the additions. The code is
 
 .. math::
 
-   \mathrm{code} = \mathrm{round}\left(\frac{K\,N_{run}}{N_{cal}\,s}\right), \qquad K = 8190
+   \mathrm{code} = \mathrm{round}\left(\frac{K\,N_{run}}{N_{cal}\,s}\right), \qquad K = 6880
 
-which gives 37 at the design point (s = 132 at N = 31) with a rounding step of 2.7%. The division is
+which gives 24 at the tt lock point (s = 284 at N = 31, 430 MHz/V) with a rounding step of 4%. K is
+centred for the pump's pulse gain, 1.27 to 1.40 times its DC current over the corners and temperature
+extremes (note "Loop bandwidth above its limit with the pulse gain"). The division is
 restoring, seven bits, with the rounding added to the remainder, after a first step that refuses a
 slope that is not positive or a code above 127. A plan of the four bands takes at most 125 cycles
 (1.56 µs) from its start to its last code, against 113 with the multiplier of commit 3add503.

@@ -15,7 +15,7 @@ SOURCES = ["rtl/div_counter.sv", "rtl/lock_detector.sv", "rtl/band_planner.sv", 
 HARNESS = "benches/logic/harness.sv"
 RESET_BENCH = "benches/logic/reset_check.sv"
 TEST_MODULE = "test_logic"
-GAIN = 8190
+GAIN = 6880
 # the sequencer's BIAS_WAIT in reference cycles, 110 us for the feed filter, 90 us at ss_hot
 BIAS_WAIT = 8800
 WINDOW = 8192

@@ -1,5 +1,5 @@
 module band_planner #(
-    parameter int GAIN = 8190
+    parameter int GAIN = 6880
 ) (
     input  logic         ref_clk,
     input  logic         ref_reset_n,

@@ -27,7 +27,7 @@ def test_design_point_gives_code_29():
     assert chosen == 1
     assert bands[1]["crossing"] == pytest.approx(0.0, abs=1e-9)
     assert bands[1]["slope"] == pytest.approx(SLOPE)
-    assert bands[1]["code"] == round(logic.GAIN / SLOPE) == 29
+    assert bands[1]["code"] == round(logic.GAIN / SLOPE) == 24
 
 
 def test_slope_of_a_code_above_the_range_is_refused_for_its_code():

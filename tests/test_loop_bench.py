@@ -33,11 +33,11 @@ def test_slope_counts_of_the_design_point():
 def test_pump_code_holds_the_loop_gain_of_the_design():
     design = loop.CODE_CONSTANT * loop.CALIBRATION_RATIO * loop.REFERENCE / (
         abs(DESIGN_KVCO) * 0.2 * loop.CALIBRATION_CYCLES)
-    assert loop.pump_code(DESIGN_KVCO, 0.2) == round(design) == 29
-    assert loop.pump_code(-DESIGN_KVCO, 0.2) == 29
+    assert loop.pump_code(DESIGN_KVCO, 0.2) == round(design) == 24
+    assert loop.pump_code(-DESIGN_KVCO, 0.2) == 24
     # a steeper curve or a wider tap step both lower the code
-    assert loop.pump_code(4 / 3 * DESIGN_KVCO, 0.2) == round(design * 3 / 4) == 22
-    assert loop.pump_code(DESIGN_KVCO, 0.24) == round(design / 1.2) == 24
+    assert loop.pump_code(4 / 3 * DESIGN_KVCO, 0.2) == round(design * 3 / 4) == 18
+    assert loop.pump_code(DESIGN_KVCO, 0.24) == round(design / 1.2) == 20
     assert loop.pump_code(-1e12, 0.2) == 1
 
 

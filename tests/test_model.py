@@ -213,7 +213,8 @@ def linear_found(slope=DESIGN_KVCO, middle_frequency=2.48e9, taps=(0.8, 1.0, 1.2
 
 
 def test_drift_case_at_the_design_point():
-    cases = model.drift_case(linear_found(), linear_found(), 1, 31, None, 0.0)
+    # a pulse gain of 1.25, near the low end of the 1.27 to 1.40 that the pulse deck reads over the corners
+    cases = model.drift_case(linear_found(), linear_found() | {"gain": 1.25}, 1, 31, None, 0.0)
     assert len(cases) == 4
     # one count off on each outer tap and the code half a step either way
     codes = sorted(case["code"] for case in cases)

@@ -36,7 +36,7 @@ WHOLE_RELTOL = 1e-4
 # code rule of the control logic
 CALIBRATION_CYCLES = 8192
 CALIBRATION_RATIO = 31
-CODE_CONSTANT = 8190
+CODE_CONSTANT = 6880
 PUMP_CODES = 63
 
 # preset from open-loop runs of the whole deck

@@ -37,7 +37,7 @@ RELOCKS = {"relock_2g40_to_2g48": "relock"} | {case: band_step_label(case) for c
 # the lock criterion's frequency error, which a case's last period must meet
 LOCKED = 10e-6
 WINDOW = 8192
-CODE_CONSTANT = 8190
+CODE_CONSTANT = 6880
 BITS = 6
 COUNT_ERROR = 1.0
 CODE_ERROR = 0.5
