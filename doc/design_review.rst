@@ -358,7 +358,7 @@ the pending list.
      - serious
      - A four-minute ``model`` bench carries the pump fault, the pump benches servo the charge, the divider margin search and the prediction sweep take fewer points, and the loop bench takes the VCO near its lock points.
      - The CPU table in the README from one CI run, and a CI run on two cores.
-     - fixed. The CI run of 73e4ec7 on two cores took 176.8 CPU minutes and 94.9 minutes of wall time.
+     - open. The CI run of 73e4ec7 on two cores took 176.8 CPU minutes and 94.9 minutes of wall time, and the CI run of ae36a48 on eight cores 254 CPU minutes and 46.4 minutes of wall time after the cuts of the note "CI over its CPU budget".
    * - 34
      - The datasheet judged the rows itself, so a missing corner passed and ``lock_time`` read as locked.
      - serious
@@ -382,7 +382,7 @@ the pending list.
      - serious
      - About 350 µm of varactor with the bank unchanged.
      - Band rows at the slow and cold crossings.
-     - built. The varactor is 400 µm a side with the fixed MIM trimmed, since 350 µm left 2.48 GHz below band 0's taps at ss_hot. ``signoff/crossings.toml`` holds the bands at ``ss_cold`` and ``ss_cold_passives_low`` (46.6% and 44.9% overlap, lowest band 2.373 GHz, commit 5ca27af). The filter was scaled by 0.6 in impedance to keep the pump code near 30 (note "Loop held off lock by the pump's residual charge at code 17").
+     - built. The varactor is 400 µm a side with the fixed MIM trimmed, since 350 µm left 2.48 GHz below band 0's taps at ss_hot. ``signoff/crossings.toml`` holds the bands at ``ss_cold`` and ``ss_cold_passives_low`` (48.9% and 47.4% overlap, lowest band 2.349 GHz, on the re-centred bank in the CI run of 1503c46). The filter was scaled by 0.6 in impedance to keep the pump code near 30 (note "Loop held off lock by the pump's residual charge at code 17").
    * - 38
      - An amplitude loop behind a slow filter would start at full current in every deck and drift during a relock.
      - serious

@@ -23,55 +23,53 @@ Kvco is negative, because the varactor capacitance rises with tune. The PFD's `u
 
 ## Results
 
-Figures are from one CI run, `.ci/run` on a fresh clone of commit 1f9aa80 with an empty HOME on eight cores, unless a row says otherwise. `signoff/pll.toml` ended in SIGNOFF OPEN, with 31 of 38 items passed and every failed item on the pending list, and its three planted faults caught. `signoff/prescaler.toml` and `signoff/crossings.toml` ended in SIGNOFF PASS. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them, as signoff's report of that run gives it. Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads, with the extracted prescaler wherever the bench holds the divider. Figures marked model come from the z-domain loop model with parameters from the blocks of the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise.
+Figures are from one CI run, `.ci/run` on a fresh clone of commit ae36a48 with an empty HOME on eight cores, unless a row says otherwise. `signoff/pll.toml` ended in SIGNOFF OPEN, with 35 of 38 items passed and every failed item on the pending list, and its three planted faults caught. `signoff/prescaler.toml` and `signoff/crossings.toml` ended in SIGNOFF PASS. Each row gives the worst of tt, ss_hot and ff_cold, or of the mismatch samples where the row has them, as signoff's report of that run gives it (`make datasheet` writes the same table to the datasheet). Figures marked schematic come from transistor simulation of the blocks' schematics with estimated wire loads, with the extracted prescaler wherever the bench holds the divider. Figures marked model come from the z-domain loop model with parameters from the blocks of the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise.
 
-| row | limit | worst figure | where | bench | from | status |
-|---|---|---|---|---|---|---|
-| band_low | at most 2.38 | 2.24006 GHz | ff_cold | blocks | schematic, extracted prescaler | met |
-| band_high | at least 2.5 | 2.5638 GHz | ss_hot | blocks | schematic, extracted prescaler | met |
-| band_overlap | at least 30 | 69.7696 % | ss_hot | blocks | schematic, extracted prescaler | met |
-| lock_tt | at least 1 | 1 | tt | loop | schematic, extracted prescaler | met |
-| lock_corners | at least 1 | 1 | tt | loop | schematic, extracted prescaler | met |
-| lock_2g40 | at least 1 | 1 | tt | blocks | model with the control logic | met |
-| bandwidth_low | at least 0.7 MHz | 1 of 3 runs gave no value: at ss_hot, no line 'bandwidth_min_mhz = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 178 more); see build/signoff/pll/spec/blocks/ss_hot/command.log |  | blocks | model | missed |
-| bandwidth_high | at most 1.3 MHz | 1 of 3 runs gave no value: at ss_hot, no line 'bandwidth_max_mhz = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 178 more); see build/signoff/pll/spec/blocks/ss_hot/command.log |  | blocks | model | missed |
-| phase_margin | at least 55 deg | 1 of 3 runs gave no value: at ss_hot, no line 'phase_margin_deg = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 178 more); see build/signoff/pll/spec/blocks/ss_hot/command.log |  | blocks | model | missed |
-| jitter | at most 1.5 | 0.989382 ps rms | ss_hot | blocks | model | met |
-| lock_time | at most 20 us | 1 of 3 runs gave no value: at ss_hot, no line 'lock_time_us = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 178 more); see build/signoff/pll/spec/blocks/ss_hot/command.log |  | blocks | model with the control logic | missed |
-| spur | at most -40 | -82.9474 dBc | tt | blocks | schematic | met |
-| static_phase_error | at most 30 | 13.35666 ps | ss_hot | pump | schematic | met |
-| static_phase_error_mismatch | at most 30 | 18.63543 ps | tt | pump | schematic | met |
-| power | at most 36 | 15.3663 mW | tt | loop | schematic, extracted prescaler | met |
-| model_kvco | at most 20 | 1.40734 % | ff_cold | loop | schematic, extracted prescaler, against the model | met |
-| model_step | at most 20 | 30.1285 % | ff_cold | loop | schematic, extracted prescaler, against the model | missed |
-| kvco_prediction | at most 20 | 0.776983 % | ss_hot | blocks | schematic against the varactor model | met |
-| divider_margin | at least 2.75 | 2.885 GHz | tt | blocks | schematic, extracted prescaler | met |
-| output_swing | at least 0.6 | 1.01626 V | ss_hot | blocks | schematic | met |
-| logic_bench | at most 0 | 0 | tt | logic | logic simulation | met |
-| logic_reset | at most 0 | 0 | tt | logic | logic simulation | met |
-| flow_route | at most 0 | 0 | tt | flow | routed layout | met |
-| flow_setup_slow | at least 0 | 0.035 ns | tt | flow | routed layout, OpenRCX | met |
-| flow_hold_slow | at least 0 | 0.303 ns | tt | flow | routed layout, OpenRCX | met |
-| flow_setup_fast | at least 0 | 2.2887 ns | tt | flow | routed layout, OpenRCX | met |
-| flow_hold_fast | at least 0 | 0.1082 ns | tt | flow | routed layout, OpenRCX | met |
-| bias_temperature_pump | at most 5 | 2.14498 % | ff_cold | blocks | schematic | met |
-| bias_temperature_vco | at most 5 | 1.77138 % | ss_hot | blocks | schematic | met |
-| kvco_temperature_drift | at most 10 | 16.9906 % | ss_hot | blocks | schematic | missed |
-| divide_ratio_30 | at least 30, at most 30 | 30 | tt | divider | schematic, extracted prescaler | met |
-| divide_ratio_31 | at least 31, at most 31 | 31 | tt | divider | schematic, extracted prescaler | met |
-| hold_charge | at least -1, at most 1 | 0.04120343 fC | ss_hot | pump_hold | schematic | met |
-| static_phase_error_ends | at most 30 | 16.01896 ps | ss_hot | pump_ends | schematic | met |
-| static_phase_error_ends_mismatch | at most 30 | 47.35869 ps | tt | pump_ends | schematic | missed |
-| release_step | at most 5 | 1.575 mV | ff_cold | pump_release | schematic | met |
-| bandwidth_channels_low | at least 0.7 | 0.865126 MHz | ss_hot | model | model with the control logic | met |
-| bandwidth_channels_high | at most 1.3 | 1.01327 MHz | ss_hot | model | model with the control logic | met |
-| prescaler_max_input (`signoff/prescaler.toml`) | at least 2.75 | 3.225 GHz | ss_hot | prescaler | extracted layout | met |
-| corners (`signoff/prescaler.toml`) |  | tt, ss_hot, ff_cold |  |  |  | met |
-| crossing_band_low (`signoff/crossings.toml`) | at most 2.38 | 2.35081 GHz | ss_cold_passives_low | bands | schematic, extracted prescaler | met |
-| crossing_band_high (`signoff/crossings.toml`) | at least 2.5 | 2.57619 GHz | ss_cold | bands | schematic, extracted prescaler | met |
-| crossing_band_overlap (`signoff/crossings.toml`) | at least 30 | 59.256 % | ss_cold_passives_low | bands | schematic, extracted prescaler | met |
+| row | limit | worst figure | where | from | status |
+|---|---|---|---|---|---|
+| band_low | at most 2.38 GHz | 2.239 GHz | ff_cold | schematic, extracted prescaler | met |
+| band_high | at least 2.5 GHz | 2.655 GHz | ss_hot | schematic, extracted prescaler | met |
+| band_overlap | at least 30% | 61.47% | ss_hot | schematic, extracted prescaler | met |
+| lock_tt | at least 1 | locked | tt | schematic, extracted prescaler | met |
+| lock_corners | at least 1 | locked | tt | schematic, extracted prescaler | met |
+| lock_2g40 | at least 1 | locked | tt | model with the control logic | met |
+| bandwidth_low | at least 0.7 MHz | not measured: 1 of 3 runs gave no value: at ss_hot, no line 'bandwidth_min_mhz = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 236 more) | model | not measured, pending |
+| bandwidth_high | at most 1.3 MHz | not measured: 1 of 3 runs gave no value: at ss_hot, no line 'bandwidth_max_mhz = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 236 more) | model | not measured, pending |
+| phase_margin | at least 55 deg | not measured: 1 of 3 runs gave no value: at ss_hot, no line 'phase_margin_deg = number' was printed (only: band_low_ghz, band_high_ghz, band_overlap_pct, band_span_min_pct, steepest_tune_low_v, steepest_tune_high_v, tap_band0_low_v, tap_band0_middle_v and 236 more) | model | not measured, pending |
+| jitter | at most 1.5 ps rms | 0.8117 ps rms | ss_hot | model | met |
+| jitter_stretch | at most 1.2 ps rms | 0.8117 ps rms | ss_hot | model | met on the schematic, stretch |
+| lock_time | at most 20 µs | 14.04 µs | ss_hot | model with the control logic | met |
+| spur | at most -40 dBc | -97.28 dBc | ss_hot | schematic | met |
+| static_phase_error | at most 30 ps | 9.916 ps | ss_hot | schematic | met |
+| static_phase_error_mismatch | at most 30 ps | 14.24 ps | tt sample 7 | schematic | met |
+| power | at most 36 mW | 15.36 mW | tt | schematic, extracted prescaler | met |
+| model_kvco | at most 20% | 1.37% | tt | schematic, extracted prescaler | met |
+| model_step | at most 20% | 6.139% | tt | schematic, extracted prescaler | met |
+| kvco_prediction | at most 20% | 0.8823% | ss_hot | schematic, extracted prescaler | met |
+| tuning_prediction | at most 1% | 0.1721% | tt | schematic, extracted prescaler | met on the schematic, stretch |
+| divider_margin | at least 2.75 GHz | 2.75 GHz | tt | schematic, extracted prescaler | met |
+| output_swing | at least 0.6 V | 1.022 V | ss_hot | schematic | met |
+| logic_bench | at most 0 | 0 | tt | logic simulation | met |
+| logic_reset | at most 0 | 0 | tt | logic simulation | met |
+| flow_route | at most 0 | 0 | tt | flow | met |
+| flow_setup_slow | at least 0 ns | 0.2005 ns | tt | flow | met |
+| flow_hold_slow | at least 0 ns | 0.2921 ns | tt | flow | met |
+| flow_setup_fast | at least 0 ns | 2.307 ns | tt | flow | met |
+| flow_hold_fast | at least 0 ns | 0.105 ns | tt | flow | met |
+| bias_temperature_pump | at most 5% | 2.145% | ff_cold | schematic | met |
+| bias_temperature_vco | at most 5% | 1.771% | ss_hot | schematic | met |
+| kvco_temperature_drift | at most 10% | 6.959% | ff_cold | schematic | met |
+| divide_ratio_30 | exactly 30 | 30 | tt | schematic, extracted prescaler | met |
+| divide_ratio_31 | exactly 31 | 31 | tt | schematic, extracted prescaler | met |
+| hold_charge | within -1 and 1 fC | 0.1453 fC | tt | schematic | met |
+| static_phase_error_ends | at most 30 ps | 17.63 ps | ff_cold | schematic | met |
+| static_phase_error_ends_mismatch | at most 30 ps | 29.14 ps | tt sample 8 | schematic | met |
+| release_step | at most 5 mV | 1.565 mV | ff_cold | schematic | met |
+| bandwidth_channels_low | at least 0.7 MHz | 1.015 MHz | ff_cold | model with the control logic | met |
+| bandwidth_channels_high | at most 1.3 MHz | 1.145 MHz | ss_hot | model with the control logic | met |
+| prescaler_max_input | at least 2.75 GHz | 3.225 GHz | ss_hot | extracted layout | met |
 
-With the feed that holds the tank amplitude, the bandwidth, margin and lock-time rows are met at tt and ff_cold, including the cases calibrated at one temperature extreme and run at the other. At ss_hot the band-step relock at 2.40 GHz fails its own checks, where the confirm step moves the band on drift alone and leaves the lock point below the new band's low tap, and a logic case that fails its checks leaves its figure and every worst over it unprinted, so the bench printed no bandwidth, margin or lock time there. Two temperature cases at ss_hot also lose lock, and `kvco_temperature_drift` misses there, because the 2.48 GHz lock point at 125 °C lies near band 0's low tap. `model_step` misses at ff_cold since the tank and filter changed (note "Loop bench's step response faster than the model at ff_cold"). Every open item is on the pending list `signoff/pending`, with its best figure and reason.
+The feed that holds the tank amplitude and the re-centred tank meet `kvco_temperature_drift` at every corner, and with the confirm step on the planner's eligibility test every band-step relock passes, at ss_hot too. At ss_hot two temperature cases calibrated at 125 °C at +0.85 of a tap step lose lock at -40 °C, where the channel needs about 1.53 V of `tune` against the pump's ceiling of 1.51 V, so the blocks bench prints no `bandwidth_min_mhz`, `bandwidth_max_mhz` or `phase_margin_deg` there and those three rows stay open (note "Kvco drift at ss_hot from a lock point on band 0's shoulder"). The model takes the pump's gain from the pulse deck, which reads 1.27 to 1.40 times the DC current with the reworked PFD, and the code constant of 6880 is centred for it (note "Loop bandwidth above its limit with the pulse gain"). Every open item is on the pending list `signoff/pending`, with its best figure and reason, the lines of the jitter budget that are over their share among them.
 
 ### Lock on transistors at the corners
 
@@ -109,19 +107,8 @@ The lock plots are written by `make lock-plots` from the whole-deck runs above, 
 
 ![phase noise by source at ss_hot](doc/phase_noise.png)
 
-`make plots` writes the tuning plot from the typical-corner run of the blocks bench that `make` leaves, and `make phase-noise-plot` the phase noise by source from the blocks bench at ss_hot that `make check` leaves. The plot above is from the CI run of 73e4ec7 at its worse channel, 2.40 GHz. The jitter by source at every corner and channel, against the budget, is in the datasheet (section Phase noise and jitter).
+`make plots` writes the tuning plot from the typical-corner run of the blocks bench that `make` leaves, and `make phase-noise-plot` the phase noise by source from the blocks bench at ss_hot that `make check` leaves. Both plots above are from the CI run of ae36a48, the tuning curves at tt and the phase noise at ss_hot, written by `python -m kazan.plots` and `python -m kazan.benches.noise --plot` from that run's folders. The jitter by source at every corner and channel, against the budget, is in the datasheet (section Phase noise and jitter), from the same run. At ss_hot and 2.48 GHz it gives 0.365 ps for the oscillator devices, 0.338 ps for the feed and bias flicker, 0.370 ps for the pump and 0.601 ps for the filter resistor, an estimate from simulated sensitivities and device noise, so three lines are over their share of the budget while the total of 0.812 ps meets the row.
 
-| source, ps rms | budget | tt, 2.40 | tt, 2.48 | ss_hot, 2.40 | ss_hot, 2.48 | ff_cold, 2.40 | ff_cold, 2.48 |
-|---|---|---|---|---|---|---|---|
-| oscillator devices | 0.3 | 0.095 | 0.093 | 0.164 | 0.154 | 0.070 | 0.069 |
-| feed and bias flicker through the pushing | 0.2 | 0.962 | 1.147 | 1.741 | 0.379 | 1.113 | 1.096 |
-| pump and bias | 0.6 | 0.479 | 0.492 | 0.747 | 0.728 | 0.345 | 0.349 |
-| filter resistor | 0.35 | 0.392 | 0.404 | 0.571 | 0.570 | 0.290 | 0.295 |
-| divider and PFD | 0.3 | 0.106 | 0.102 | 0.149 | 0.149 | 0.100 | 0.094 |
-| total | 1.5 | 1.153 | 1.320 | 1.991 | 1.022 | 1.207 | 1.193 |
-| pushing, MHz/mA | | +6.08 | +7.42 | +12.03 | +2.70 | +5.98 | +6.22 |
-
-The table is an estimate from simulated sensitivities and device noise (blocks bench, CI run of 73e4ec7, schematic shaped by the model).
 
 ### Prescaler layout
 
@@ -157,7 +144,7 @@ The worst slow path runs from `reg_address` to `reg_read_data`, inside the 3.5 n
 
 ### CI time
 
-The CI run of 1f9aa80 ran on eight cores with ../shared beside the clone: 2860 s of wall time (47.7 minutes) and 16,240 s of CPU (270.7 minutes) for the whole of `.ci/run`. That is over the 180 CPU minutes that a two-core machine can take within 120 minutes, so a landing on two cores would not finish in time. The CPU time of each bench was not sampled in that run. The table below is of the earlier two-core run of 73e4ec7.
+The CI run of ae36a48 ran on eight cores with ../shared beside the clone: 2784 s of wall time (46.4 minutes) and 15,250 s of CPU (254 minutes) for the whole of `.ci/run`. The CI run of 1503c46, with the same benches, took 37.3 minutes and 202 CPU minutes there. Both are over the 180 CPU minutes that a two-core machine can take within 120 minutes, although runs on eight cores at once take more CPU each than runs alone (note "CI over its CPU budget"). The VCO deck's step, the KLU solver and the divider margin cut each run (same note), and no two-core run was made. The table below is of the earlier two-core run of 73e4ec7.
 
 The CI run of 73e4ec7 ran on two cores (`taskset -c 0,1`) of an otherwise idle machine: 5691 s of wall time (94.9 minutes) and 10,607 s of CPU (176.8 minutes) for the whole of `.ci/run`, the virtual environment, pytest, the layout and both configurations included. `signoff/pll.toml` took 4694 s of wall time for its specification rows and 762 s for its three planted faults. The CPU time of each bench below was read from that run by sampling every process under the clone once a second, and that of the flow from the flow's own logs. Processes shorter than a second, the package installs, pytest and the layout are missing from it, and the table sums to 9 minutes less than the total.
 
@@ -226,7 +213,7 @@ The configuration `signoff/pll.toml` is of kind models. It includes the locked l
 
 The configuration `signoff/prescaler.toml` is of kind analog. It includes the locked limits `signoff/prescaler.limits.toml`, holds the prescaler as its one cell with its layout from `build/layout/` and its schematic, extracts capacitance only, and runs DRC in both decks, LVS and the bench `prescaler` (command, `python -m kazan.blocks --parts prescaler`). That bench clocks the prescaler from the converter `cml_to_cmos`, driven by the tank's sine through the coil's 210 ohm, loads it with both counters and their wire, and searches the highest input frequency at which it divides by exactly 2 with `mc` low and by exactly 3 with `mc` high. Its planted fault `layout_missing_via` leaves out one via in the layout script and is caught by LVS.
 
-The configuration `signoff/crossings.toml` is of kind models, with the same cells as `signoff/pll.toml` and only the crossings `ss_cold` and `ss_cold_passives_low` (ss, 1.71 V, -40 °C, high and low passives). Its one bench `bands` (command, `python -m kazan.blocks --parts bands`) runs each band at the ends of the pump's compliance and halfway, and its rows of the project's own `crossing_band_low`, `crossing_band_high` and `crossing_band_overlap` hold the bands there to the specification's band rows. It took 125 s of CPU on commit 5ca27af.
+The configuration `signoff/crossings.toml` is of kind models, with the same cells as `signoff/pll.toml` and only the crossings `ss_cold` and `ss_cold_passives_low` (ss, 1.71 V, -40 °C, high and low passives). Its bench `bands` (command, `python -m kazan.blocks --parts bands`) runs each band at the ends of the pump's compliance and halfway, and its rows of the project's own `crossing_band_low`, `crossing_band_high` and `crossing_band_overlap` hold the bands there to the specification's band rows. Its deck bench `pump_ends` holds the static phase error at the window's ends there to 30 ps in the row `crossing_ss_cold_ends`.
 
 The rows of the project's own beside the specification's are `bias_temperature_pump`, `bias_temperature_vco`, `kvco_temperature_drift`, `divide_ratio_30`, `divide_ratio_31`, `hold_charge`, `static_phase_error_ends`, `static_phase_error_ends_mismatch`, `release_step`, `bandwidth_channels_low` and `bandwidth_channels_high`. The planted faults of `signoff/pll.toml` are a swallow counter that ignores `swallow` (caught by `divide_ratio_30`), a pump input diode with the sizes of the 16-unit leg, which runs every mirror of the pump at about a quarter of its current (caught by `bandwidth_channels_low` of the model bench, 0.29 to 0.36 MHz against 0.7 MHz in the CI run of 73e4ec7), and a lock detector whose first synchroniser stage samples on the rising edge of `ref_clk` (caught by `logic_bench`). The layout fault of `signoff/prescaler.toml` is a missing via, caught by LVS.
 

@@ -21,3 +21,5 @@ The eight-core run also inflated each run's CPU time. A VCO run took 7.1 s on av
 The runs alone are single ngspice runs on this machine, of the CI run's decks of 1f9aa80 at tt (the VCO at band 1 and 1.058 V) with nothing else running, and of the impulse-sensitivity deck of a blocks run at ff_cold on e83409f while other benches ran. The 6 ps step reads 0.04% lower in frequency than 4 ps, 50 steps a cycle at 3.3 GHz. KLU gave the same frequency and amplitude to seven digits and the same impulse-sensitivity waveform within 10 nV. The pump, pump_ends, pump_hold and pump_release benches at ff_cold with KLU gave the same nominal figures as the CI run of 1f9aa80, so the .ic lines of those decks converge with it there.
 
 The blocks bench at ff_cold then took 1014 s of CPU on commit e83409f, with other runs on the machine, and the loop bench at tt 717 s on commit 3076ad5.
+
+The CI run of 1503c46 then took 202 CPU minutes and 37.3 minutes of wall time on eight cores, and that of ae36a48 254 CPU minutes and 46.4 minutes, with the same benches. Both stay over 180 CPU minutes there. No two-core run was made, so whether a two-core landing fits in 120 minutes is not known. The item stays open.
