@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from kazan import measure
+from kazan.logic import GAIN
 from kazan.spice import ROOT, Corner, SimulationError, Simulator, read_table
 
 DECK = ROOT / "benches" / "loop.sp"
@@ -36,7 +37,7 @@ WHOLE_RELTOL = 1e-4
 # code rule of the control logic
 CALIBRATION_CYCLES = 8192
 CALIBRATION_RATIO = 31
-CODE_CONSTANT = 6880
+CODE_CONSTANT = GAIN
 PUMP_CODES = 63
 
 # preset from open-loop runs of the whole deck

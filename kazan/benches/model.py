@@ -10,7 +10,7 @@ from scipy import optimize
 from scipy.interpolate import CubicSpline
 
 from kazan.benches import preset, vco
-from kazan.logic import BAND_STEP_CASES, plan
+from kazan.logic import BAND_STEP_CASES, GAIN, plan
 from kazan.loop import Loop, Parameters, settle_time
 from kazan.plant import BANDS, CODES, Plant
 from kazan.spice import ROOT, SimulationError, Simulator, cpu_seconds, parse
@@ -37,7 +37,8 @@ RELOCKS = {"relock_2g40_to_2g48": "relock"} | {case: band_step_label(case) for c
 # the lock criterion's frequency error, which a case's last period must meet
 LOCKED = 10e-6
 WINDOW = 8192
-CODE_CONSTANT = 6880
+# the logic's code rule constant, which band_planner holds as its GAIN parameter
+CODE_CONSTANT = GAIN
 BITS = 6
 COUNT_ERROR = 1.0
 CODE_ERROR = 0.5
