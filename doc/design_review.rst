@@ -382,7 +382,7 @@ the pending list.
      - serious
      - About 350 µm of varactor with the bank unchanged.
      - Band rows at the slow and cold crossings.
-     - built. The varactor is 400 µm a side with the fixed MIM trimmed, since 350 µm left 2.48 GHz below band 0's taps at ss_hot. ``signoff/crossings.toml`` holds the bands at ``ss_cold`` and ``ss_cold_passives_low`` (48.9% and 47.4% overlap, lowest band 2.349 GHz, on the re-centred bank in the CI run of 1503c46). The filter was scaled by 0.6 in impedance to keep the pump code near 30 (note "Loop held off lock by the pump's residual charge at code 17").
+     - built. The varactor is 400 µm a side with the fixed MIM trimmed, since 350 µm left 2.48 GHz below band 0's taps at ss_hot. ``signoff/crossings.toml`` holds the bands at ``ss_cold`` and ``ss_cold_passives_low`` (48.9% and 47.4% overlap, lowest band 2.349 GHz, on the re-centred bank, schematic, CI run of 1503c46). The filter was scaled by 0.6 in impedance to keep the pump code near 30 (note "Loop held off lock by the pump's residual charge at code 17").
    * - 38
      - An amplitude loop behind a slow filter would start at full current in every deck and drift during a relock.
      - serious

@@ -107,7 +107,7 @@ The lock plots are written by `make lock-plots` from the whole-deck runs above, 
 
 ![phase noise by source at ss_hot](doc/phase_noise.png)
 
-`make plots` writes the tuning plot from the typical-corner run of the blocks bench that `make` leaves, and `make phase-noise-plot` the phase noise by source from the blocks bench at ss_hot that `make check` leaves. Both plots above are from the CI run of ae36a48, the tuning curves at tt and the phase noise at ss_hot, written by `python -m kazan.plots` and `python -m kazan.benches.noise --plot` from that run's folders. The jitter by source at every corner and channel, against the budget, is in the datasheet (section Phase noise and jitter), from the same run. At ss_hot and 2.48 GHz it gives 0.365 ps for the oscillator devices, 0.338 ps for the feed and bias flicker, 0.370 ps for the pump and 0.601 ps for the filter resistor, an estimate from simulated sensitivities and device noise, so three lines are over their share of the budget while the total of 0.812 ps meets the row.
+`make plots` writes the tuning plot from the typical-corner run of the blocks bench that `make` leaves, and `make phase-noise-plot` the phase noise by source from the blocks bench at ss_hot that `make check` leaves. Both plots above are from the CI run of ae36a48, the tuning curves at tt and the phase noise at ss_hot, written by `python -m kazan.plots` and `python -m kazan.benches.noise --plot` from that run's folders. The jitter by source at every corner and channel, against the budget, is in the datasheet (section Phase noise and jitter), from the same run. At ss_hot and 2.48 GHz it gives 0.365 ps for the oscillator devices, 0.338 ps for the feed and bias flicker, 0.370 ps for the pump and 0.601 ps for the filter resistor, an estimate from simulated sensitivities and device noise (noise part of the blocks bench, model on the schematic), so three lines are over their share of the budget while the total of 0.812 ps meets the row.
 
 
 ### Prescaler layout
