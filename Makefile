@@ -55,8 +55,17 @@ lock-plots: venv
 # prescaler layout from the kit's device generators in Magic
 layout: build/layout/prescaler.gds
 
-build/layout/prescaler.gds: layout/prescaler.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/prescaler.tcl < /dev/null
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# magic -dnull exits 0 when its script fails, so a layout counts as built only if Magic wrote a new GDS
+build/layout/%.gds: layout/%.tcl
+	@[ -n "$(PDK_ROOT)" ] && [ -f "$(MAGIC_RC)" ] || { echo "layout: the kit's Magic rc file $(MAGIC_RC) is missing; set PDK_ROOT to the folder that holds sky130A" >&2; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $@
+	@status=0; magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(@:.gds=.log) 2>&1 || status=$$?; \
+	if [ $$status -ne 0 ] || [ ! -s $@ ]; then \
+		echo "layout: Magic exited with $$status and wrote no $@ from $<; from $(@:.gds=.log):" >&2; \
+		grep -i -m 3 "error\|invalid command" $(@:.gds=.log) >&2 || tail -n 5 $(@:.gds=.log) >&2; rm -f $@; exit 1; fi
 
 layout-plot: build/layout/prescaler.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/prescaler.gds doc/prescaler_layout.png
