@@ -3,6 +3,7 @@ import random
 from pathlib import Path
 
 import numpy
+from cocotb.handle import Immediate
 from cocotb.triggers import RisingEdge
 from cocotb.utils import get_sim_time
 
@@ -35,6 +36,10 @@ class ClosedLoop:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.edge = RisingEdge(dut.ref_clk)
+        # cocotb's LogicArray costs more than the rest of a cycle, and the raw bits give the same integer
+        # and fail on x or z alike
+        self.monitor_bits = dut.monitor._handle.get_signal_val_binstr
+        self.edges = dut.edges
         self.random = random.Random(seed)
         self.skew = 0.0
         self.jitter = 0.0
@@ -70,6 +75,7 @@ class ClosedLoop:
         dut.reg_write.value = 0
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
+        dut.edges.value = 0
         for _ in range(4):
             await self.edge
         dut.reset_n.value = 1
@@ -81,7 +87,7 @@ class ClosedLoop:
     async def cycle(self):
         await self.edge
         self.cycles += 1
-        word = self.dut.monitor.value.to_unsigned()
+        word = int(self.monitor_bits(), 2)
         if word != self.monitor:
             self._observe(word)
         plant = self.plant
@@ -104,7 +110,13 @@ class ClosedLoop:
                 value = (self.toggle << 94) | (len(due) << 92)
                 for index, time in enumerate(due):
                     value |= max(time - now, 0) << (30 * index)
-                self.dut.edges.value = value
+                # The word only schedules div_clk edges ahead of now, which fall at the same times whether it
+                # is written now or in this step's ReadWrite phase, and written now it saves cocotb a second
+                # callback each cycle. An edge due at this very step keeps the scheduled write.
+                if due[0] > now:
+                    self.edges.value = Immediate(value)
+                else:
+                    self.edges.value = value
 
     def _observe(self, word):
         self.monitor = word
