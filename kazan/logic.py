@@ -181,19 +181,30 @@ def read_results(path, names):
 
 def run_case(name, plant_json_path, folder):
     """Run one named case of the logic bench around the plant in plant_json_path, in folder."""
-    if name not in CASES:
-        raise SimulationError(f"no logic case named {name}")
+    return run_outcomes([name], plant_json_path, folder)[name]
+
+
+def run_outcomes(names, plant_json_path, folder):
+    """Run the named cases of the logic bench in one simulation around the plant in plant_json_path, in
+    folder; returns name -> outcome."""
+    unknown = [name for name in names if name not in CASES]
+    if unknown:
+        raise SimulationError(f"no logic case named {unknown[0]}")
     folder = Path(folder)
-    passed, message = run_cases([name], folder, plant_json=plant_json_path)[name]
-    outcome_path = folder / name / "outcome.json"
-    try:
-        outcome = json.loads(outcome_path.read_text())
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"case {name} left no outcome ({error})") from None
-    outcome["passed"] = passed and outcome.get("passed", False)
-    outcome["message"] = message
-    outcome["events"] = [tuple(event) for event in outcome["events"]]
-    return outcome
+    results = run_cases(names, folder, plant_json=plant_json_path)
+    outcomes = {}
+    for name in names:
+        passed, message = results[name]
+        outcome_path = folder / name / "outcome.json"
+        try:
+            outcome = json.loads(outcome_path.read_text())
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"case {name} left no outcome ({error})") from None
+        outcome["passed"] = passed and outcome.get("passed", False)
+        outcome["message"] = message
+        outcome["events"] = [tuple(event) for event in outcome["events"]]
+        outcomes[name] = outcome
+    return outcomes
 
 
 def reset_check(folder, root=ROOT):

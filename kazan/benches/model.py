@@ -494,16 +494,14 @@ def corner_plant(curves, band_taps, settling, legs, elements, delay, corner, gai
 
 def logic_outcomes(plant_path, folder):
     try:
-        from kazan.logic import run_case
+        from kazan.logic import run_outcomes
     except ImportError as error:
         raise SimulationError(f"the control logic's runner is missing ({error})") from None
-    outcomes = {}
-    for name in CASES:
-        outcome = run_case(name, str(plant_path), str(Path(folder) / name))
+    outcomes = run_outcomes(list(CASES), str(plant_path), str(folder))
+    for name, outcome in outcomes.items():
         for key in ("registers", "passed", "trace", "events"):
             if key not in outcome:
                 raise SimulationError(f"logic case {name} gave no {key}")
-        outcomes[name] = outcome
     return outcomes
 
 
