@@ -10,7 +10,7 @@ from kazan.spice import Corner, SimulationError, Simulator
 PARTS = ["vco", "prediction", "divider", "output", "preset", "bias", "pump", "model", "noise"]
 
 # the model bench's parts, each a function of a part's module, under the names that later parts read
-MODEL_PARTS = {"vco": ("vco", "near_figures"), "divider": ("model", "divider_delay"), "preset": ("preset", "figures"),
+MODEL_PARTS = {"vco": ("vco", "near_figures"), "divider": ("divider", "delay_figures"), "preset": ("preset", "figures"),
                "model": ("model", "corner_figures")}
 
 

@@ -222,3 +222,19 @@ def read_table(path):
     if not numpy.all(numpy.isfinite(data)):
         raise SimulationError(f"{path} is garbled: a value is not a number")
     return data.reshape(len(lines), width)
+
+
+def temperature_name(degrees):
+    return f"model_{'m' if degrees < 0 else ''}{abs(degrees):g}c"
+
+
+def temperature(sim, degrees):
+    """A simulator whose header sets another temperature, with its own run folder."""
+    text = Path(sim.header).read_text()
+    if not re.search(r"(?im)^\.temp\s+\S+", text):
+        raise SimulationError(f"{sim.header} sets no temperature")
+    folder = Path(sim.folder) / temperature_name(degrees)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(re.sub(r"(?im)^\.temp\s+\S+", f".temp {degrees:g}", text))
+    return Simulator(folder=folder, header=header, netlist=sim.netlist)

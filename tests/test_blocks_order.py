@@ -58,7 +58,7 @@ def test_a_part_without_its_need_requested_still_runs(monkeypatch):
 def test_model_bench_runs_its_own_functions_under_the_part_names(monkeypatch):
     seen = []
     calls = {}
-    for module_name in ("vco", "model", "preset"):
+    for module_name in ("vco", "divider", "model", "preset"):
         module = types.ModuleType(f"kazan.benches.{module_name}")
         for _, (owner, function) in blocks.MODEL_PARTS.items():
             if owner == module_name:

@@ -6,7 +6,7 @@ import subprocess
 import numpy
 import pytest
 
-from kazan.benches import loop, model
+from kazan.benches import loop, loop_elements
 from kazan.loop import Loop, Parameters
 from kazan.spice import Corner, SimulationError, Simulator, parse
 
@@ -181,7 +181,7 @@ def test_model_parameters_carry_the_pulse_gain_at_the_code_and_tune(monkeypatch)
     def pulse_gain(sim, code, tune, current, name="pulse"):
         read.append((code, tune, current))
         return {"gain": 1.21, "current": 1.21 * current, "lock": -35e-12, "seconds": 21.0, "steps": 0}
-    monkeypatch.setattr(model, "pulse_gain", pulse_gain)
+    monkeypatch.setattr(loop_elements, "pulse_gain", pulse_gain)
     parameters, pulsed = loop.model_parameters(None, -250e6, 1.2851, 29, 20e-12, 1.6e-12)
     assert read == [(29, 1.2851, pytest.approx(46.5e-6))]
     assert parameters.pulse_gain == pulsed["gain"] == 1.21
@@ -262,16 +262,16 @@ class TuneLoad:
 
 
 def stubbed_blocks(monkeypatch):
-    monkeypatch.setattr(model, "loop_filter", lambda sim, tune, name="loop_filter": dict(FILTER))
-    monkeypatch.setattr(model, "pump", lambda sim, code, tune, name: {"up": 46e-6, "down": 47e-6})
-    monkeypatch.setattr(model, "pulse_gain", lambda sim, code, tune, current, name="pulse":
+    monkeypatch.setattr(loop_elements, "loop_filter", lambda sim, tune, name="loop_filter": dict(FILTER))
+    monkeypatch.setattr(loop_elements, "pump", lambda sim, code, tune, name: {"up": 46e-6, "down": 47e-6})
+    monkeypatch.setattr(loop_elements, "pulse_gain", lambda sim, code, tune, current, name="pulse":
                         {"gain": 1.0, "current": current, "lock": -35e-12, "seconds": 21.0, "steps": 0})
 
 
 def test_model_c2_takes_the_varactor_load_of_a_known_run(monkeypatch):
     stubbed_blocks(monkeypatch)
     sim = TuneLoad("tune_load_good.log")
-    load = model.tune_load(sim, 0, 1.2851)
+    load = loop_elements.tune_load(sim, 0, 1.2851)
     parameters, _ = loop.model_parameters(sim, -250e6, 1.2851, 37, 20e-12, load)
     assert parameters.c2 == pytest.approx(3.4e-12 + 1.707977e-12, rel=1e-6)
     assert (parameters.c1, parameters.resistance) == (72e-12, 13.4e3)
@@ -300,9 +300,9 @@ def test_stand_in_without_a_load_fails(load):
 def test_garbled_tune_load_stops_the_loop_bench_model(monkeypatch):
     stubbed_blocks(monkeypatch)
     with pytest.raises(SimulationError, match="printed no"):
-        model.tune_load(TuneLoad("tune_load_garbled.log"), 0, 1.2851)
+        loop_elements.tune_load(TuneLoad("tune_load_garbled.log"), 0, 1.2851)
     with pytest.raises(SimulationError, match="had not settled"):
-        model.tune_load(TuneLoad("tune_load_unsettled.log"), 0, 1.2851)
+        loop_elements.tune_load(TuneLoad("tune_load_unsettled.log"), 0, 1.2851)
 
 
 def stand_in_slope(folder, load):

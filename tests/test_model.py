@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from kazan.benches import model
-from kazan.spice import Corner, SimulationError, parse
+from kazan.benches import loop_elements, model, vco
+from kazan.spice import Corner, SimulationError, parse, temperature
 
 CASES = Path(__file__).parent / "cases"
 
@@ -29,31 +29,31 @@ def admittance_table(resistance=13.4e3, c1=72e-12, c2=5.2e-12, parallel=None):
 
 
 def test_filter_elements_of_a_known_network():
-    elements = model.filter_elements(admittance_table())
+    elements = loop_elements.filter_elements(admittance_table())
     assert elements["resistance"] == pytest.approx(13.4e3, rel=1e-6)
     assert elements["c1"] == pytest.approx(72e-12, rel=1e-6)
     assert elements["c2"] == pytest.approx(5.2e-12, rel=1e-6)
     # capacitors swapped in size are told apart
-    swapped = model.filter_elements(admittance_table(c1=5.2e-12, c2=72e-12))
+    swapped = loop_elements.filter_elements(admittance_table(c1=5.2e-12, c2=72e-12))
     assert swapped["c2"] == pytest.approx(72e-12, rel=1e-4)
-    halved = model.filter_elements(admittance_table(resistance=6.7e3))
+    halved = loop_elements.filter_elements(admittance_table(resistance=6.7e3))
     assert halved["resistance"] == pytest.approx(6.7e3, rel=1e-6)
 
 
 def test_filter_that_is_not_the_network_fails():
     with pytest.raises(SimulationError, match="does not fit"):
-        model.filter_elements(admittance_table(parallel=1e6))
+        loop_elements.filter_elements(admittance_table(parallel=1e6))
 
 
 @pytest.mark.parametrize("table", [numpy.zeros((5, 3)), numpy.zeros((61, 2)), admittance_table() * numpy.nan])
 def test_garbled_filter_table_fails(table):
     with pytest.raises(SimulationError):
-        model.filter_elements(table)
+        loop_elements.filter_elements(table)
 
 
 def test_tune_load_of_a_known_run():
     result = parse(CASES / "tune_load_good.log", CASES, 0.0)
-    assert model.load_of(result.values, "tune load") == pytest.approx(1.707977e-12, rel=1e-6)
+    assert loop_elements.load_of(result.values, "tune load") == pytest.approx(1.707977e-12, rel=1e-6)
 
 
 @pytest.mark.parametrize("log, message", [("tune_load_garbled.log", "printed no"),
@@ -61,7 +61,7 @@ def test_tune_load_of_a_known_run():
 def test_garbled_tune_load_fails(log, message):
     result = parse(CASES / log, CASES, 0.0)
     with pytest.raises(SimulationError, match=message):
-        model.load_of(result.values, log)
+        loop_elements.load_of(result.values, log)
 
 
 @pytest.mark.parametrize("name, value, message", [("load_pf", math.nan, "not a number"),
@@ -70,11 +70,11 @@ def test_garbled_tune_load_fails(log, message):
 def test_tune_load_out_of_reason_fails(name, value, message):
     values = parse(CASES / "tune_load_good.log", CASES, 0.0).values | {name: value}
     with pytest.raises(SimulationError, match=message):
-        model.load_of(values, "tune load")
+        loop_elements.load_of(values, "tune load")
 
 
 def test_varactor_load_joins_c2():
-    elements = model.with_varactor({"resistance": 13.4e3, "c1": 72e-12, "c2": 3.6e-12}, 1.7e-12)
+    elements = loop_elements.with_varactor({"resistance": 13.4e3, "c1": 72e-12, "c2": 3.6e-12}, 1.7e-12)
     assert elements["c2"] == pytest.approx(5.3e-12)
     assert elements["filter_c2"] == pytest.approx(3.6e-12)
     assert elements["varactor_c2"] == pytest.approx(1.7e-12)
@@ -83,7 +83,7 @@ def test_varactor_load_joins_c2():
 
 def test_per_code_sums_the_legs():
     legs = [1.1, 2.4, 5.2, 10.3, 20.6, 41.0]
-    currents = model.per_code(legs)
+    currents = loop_elements.per_code(legs)
     assert currents[0] == 0
     assert currents[37] == pytest.approx(41.0 + 5.2 + 1.1)
     assert currents[63] == pytest.approx(sum(legs))
@@ -122,7 +122,7 @@ def test_parabola_slope_at_the_crossing():
 def test_curve_lock_point_and_slope():
     tune = numpy.linspace(0.3, 1.5, 13)
     frequency = 2.6e9 - 100e6 * (tune - 0.3) - 50e6 * (tune - 0.3) ** 2
-    curve = model.Curve(tune, frequency, "band 1")
+    curve = vco.Curve(tune, frequency, "band 1")
     target = 2.6e9 - 100e6 * 0.8 - 50e6 * 0.64
     found, slope = curve.lock(target)
     assert found == pytest.approx(1.1, abs=1e-6)
@@ -195,18 +195,18 @@ def test_temperature_rewrites_the_header(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n.include models.spice\n.temp 27\n.param vdd=1.8\n")
     netlist.write_text("* cells\n")
-    cold = model.temperature(Simulator(folder=tmp_path, header=header, netlist=netlist), -40.0)
+    cold = temperature(Simulator(folder=tmp_path, header=header, netlist=netlist), -40.0)
     assert ".temp -40\n" in cold.header.read_text()
     assert ".temp 27" not in cold.header.read_text()
     assert cold.folder != tmp_path
     header.write_text("* tt\n.param vdd=1.8\n")
     with pytest.raises(SimulationError, match="no temperature"):
-        model.temperature(Simulator(folder=tmp_path, header=header, netlist=netlist), 125.0)
+        temperature(Simulator(folder=tmp_path, header=header, netlist=netlist), 125.0)
 
 
 def linear_found(slope=DESIGN_KVCO, middle_frequency=2.48e9, taps=(0.8, 1.0, 1.2)):
     tune = numpy.linspace(0.3, 1.5, 13)
-    curve = model.Curve(tune, middle_frequency + slope * (tune - taps[1]), "band 1")
+    curve = vco.Curve(tune, middle_frequency + slope * (tune - taps[1]), "band 1")
     return {"curves": {1: curve}, "taps": {1: taps}, "up": [code * 1.25e-6 for code in range(64)],
             "down": [code * 1.25e-6 for code in range(64)],
             "elements": dict(DESIGN_FILTER), "gain": 1.0}
@@ -265,7 +265,7 @@ class PulseDeck:
 def test_pulse_gain_reads_the_charge_from_the_lock_point_over_the_step():
     # a pump that gives 1.2 times its DC current of 40 uA to short pulses
     deck = PulseDeck(48e-6)
-    pulsed = model.pulse_gain(deck, 29, 1.17, 40e-6)
+    pulsed = loop_elements.pulse_gain(deck, 29, 1.17, 40e-6)
     assert pulsed["gain"] == pytest.approx(1.2, rel=1e-6)
     assert pulsed["lock"] == pytest.approx(-35e-12, rel=1e-6)
     assert pulsed["seconds"] == pytest.approx(21.0)
@@ -273,18 +273,18 @@ def test_pulse_gain_reads_the_charge_from_the_lock_point_over_the_step():
     assert len(set(names)) == 3
     assert [params[0][f"code{bit}"] for bit in range(6)] == [1, 0, 1, 1, 1, 0]
     assert (params[0]["cycles"], params[0]["settle"]) == (5, 2)
-    assert float(params[2]["error"]) == pytest.approx(-35e-12 + model.PULSE_STEP, rel=1e-6)
+    assert float(params[2]["error"]) == pytest.approx(-35e-12 + loop_elements.PULSE_STEP, rel=1e-6)
     # a gain that falls with the pulse's width is read as its secant over the step from the lock point
-    bent = model.pulse_gain(PulseDeck(48e-6, bend=0.1), 29, 1.17, 40e-6)
+    bent = loop_elements.pulse_gain(PulseDeck(48e-6, bend=0.1), 29, 1.17, 40e-6)
     assert bent["lock"] == pytest.approx(-35e-12, abs=0.5e-12)
     assert bent["gain"] == pytest.approx(1.2 * 0.9, rel=0.01)
 
 
 def test_pulse_gain_of_a_pump_that_sources_for_a_late_divider_fails():
     with pytest.raises(SimulationError, match="does not fall"):
-        model.pulse_gain(PulseDeck(-48e-6), 29, 1.17, 40e-6)
+        loop_elements.pulse_gain(PulseDeck(-48e-6), 29, 1.17, 40e-6)
     with pytest.raises(SimulationError, match="DC pump current"):
-        model.pulse_gain(PulseDeck(48e-6), 29, 1.17, 0.0)
+        loop_elements.pulse_gain(PulseDeck(48e-6), 29, 1.17, 0.0)
 
 
 def test_drift_case_sees_the_gain_move_after_calibration():
@@ -305,7 +305,7 @@ def four_bands(offset=0.0):
     moved along tune by offset."""
     tune = numpy.linspace(0.3, 1.5, 13)
     taps = (0.8, 1.0, 1.2)
-    curves = {band: model.Curve(tune, 2.48e9 * BAND_STEP ** (1 - band) + DESIGN_KVCO * (tune - 1.0 - offset), f"band {band}")
+    curves = {band: vco.Curve(tune, 2.48e9 * BAND_STEP ** (1 - band) + DESIGN_KVCO * (tune - 1.0 - offset), f"band {band}")
               for band in range(4)}
     found = linear_found()
     return found | {"curves": curves, "taps": {band: taps for band in range(4)}}
@@ -333,7 +333,7 @@ def test_temperature_cases_take_the_rule_s_band_and_report_a_lost_lock(monkeypat
 def test_recalibrated_case_reads_the_gain_at_the_run_temperature():
     # calibrated on curves of the design's Kvco and run on curves 1.3 times as steep through the same middle points
     tune = numpy.linspace(0.3, 1.5, 13)
-    steeper = four_bands() | {"curves": {band: model.Curve(tune, 2.48e9 * BAND_STEP ** (1 - band)
+    steeper = four_bands() | {"curves": {band: vco.Curve(tune, 2.48e9 * BAND_STEP ** (1 - band)
                                                            + 1.3 * DESIGN_KVCO * (tune - 1.0),
                                                            f"band {band}") for band in range(4)}}
     calibrated = model.drift_case(four_bands(), four_bands(), 1, 31, None, 0.0)

@@ -194,3 +194,14 @@ def figures(sim, corner, results):
     sides = input_capacitance(table, CHANNEL, stop_time(CHANNEL))
     found["converter_input_p_ff"], found["converter_input_n_ff"] = (1e15 * side for side in sides)
     return found
+
+
+def delay(sim, corner):
+    """Mean delay from the tank edge to the div_clk edge it gives, divider bench at 2.48 GHz with s = 1."""
+    _, table, _ = run(sim, corner, CHANNEL, 1)
+    return latency(table, corner.vdd, stop_time(CHANNEL))
+
+
+def delay_figures(sim, corner, results):
+    """The divider part of the model bench, one divider run for the delay."""
+    return {"divider_delay_ps": delay(sim, corner) * 1e12}

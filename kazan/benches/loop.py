@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 from kazan import measure
+from kazan.benches.divider import delay as divider_delay
 from kazan.logic import GAIN
 from kazan.spice import ROOT, Corner, SimulationError, Simulator, read_table
 
@@ -193,14 +194,6 @@ def preset(sim, corner, base, lock, compliance):
                     "steps": start["points"] + sum(point["points"] for point in points)}
 
 
-def divider_delay(sim, corner):
-    """Mean delay from the tank edge to the div_clk edge it gives, divider bench at 2.48 GHz with s = 1."""
-    from kazan.benches import divider
-
-    _, table, _ = divider.run(sim, corner, divider.CHANNEL, 1)
-    return divider.latency(table, corner.vdd, divider.stop_time(divider.CHANNEL))
-
-
 def stand_in_latency(table, corner):
     """The same delay read off a settling run's own tank and div_clk."""
     time = table[:, 0]
@@ -353,12 +346,12 @@ def model_parameters(sim, kvco, tune, code, delay, load):
     """The loop model's parameters as the model part of the blocks bench measures them, with the pump's
     currents and pulse gain at the code and the filter's elements at the lock point, the varactor's load
     joining C2. Returns them with the pulse deck's reading."""
-    from kazan.benches import model
+    from kazan.benches import loop_elements
 
-    currents = model.pump(sim, code, tune, "pump")
-    pulsed = model.pulse_gain(sim, code, tune, 0.5 * (currents["up"] + currents["down"]))
-    elements = model.with_varactor(model.loop_filter(sim, tune), load)
-    return model.parameters_at(kvco, currents["up"], currents["down"], elements, RATIO, delay, pulsed["gain"]), pulsed
+    currents = loop_elements.pump(sim, code, tune, "pump")
+    pulsed = loop_elements.pulse_gain(sim, code, tune, 0.5 * (currents["up"] + currents["down"]))
+    elements = loop_elements.with_varactor(loop_elements.loop_filter(sim, tune), load)
+    return loop_elements.parameters_at(kvco, currents["up"], currents["down"], elements, RATIO, delay, pulsed["gain"]), pulsed
 
 
 def cpu_seconds():
@@ -367,7 +360,7 @@ def cpu_seconds():
 
 
 def figures(sim, corner, results):
-    from kazan.benches import model, vco
+    from kazan.benches import loop_elements, vco
 
     blocks = results.get("vco", {})
     lock, curves, taps = blocks.get("_lock"), blocks.get("_curves"), blocks.get("_taps")
@@ -375,14 +368,14 @@ def figures(sim, corner, results):
         raise SimulationError("the loop needs the vco part's curves, taps and lock point")
     low, _, high = taps[lock["band"]]
     tap_step = (high - low) / 2
-    _, kvco = model.curve_of(curves, lock["band"]).lock(TARGET)
+    _, kvco = vco.curve_of(curves, lock["band"]).lock(TARGET)
     code = pump_code(kvco, tap_step)
     base = settings(lock["band"], code, lock["tune"])
 
     found = preset(sim, corner, base, lock, vco.compliance(corner))
     delay = divider_delay(sim, corner)
     # one tune load run at the preset serves the model and the stand-in oscillator alike
-    load = model.tune_load(sim, lock["band"], found["tune"])
+    load = loop_elements.tune_load(sim, lock["band"], found["tune"])
     parameters, pulsed = model_parameters(sim, kvco, found["tune"], code, delay, load)
     settled = settling_run(sim, corner, base, found, parameters, delay, load)
     check = check_run(sim, corner, base, found, parameters)

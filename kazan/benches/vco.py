@@ -1,10 +1,11 @@
 import math
 
 import numpy
+from scipy import optimize
 from scipy.interpolate import CubicSpline
 
 from kazan.benches import preset
-from kazan.spice import ROOT, SimulationError
+from kazan.spice import ROOT, SimulationError, temperature
 from kazan.tank import harmonics
 
 DECK = ROOT / "benches" / "vco.sp"
@@ -220,8 +221,7 @@ def temperature_label(degrees):
 def drift(sim, corner, lock, frequency=2.48e9, elsewhere=None):
     """Kvco at the lock frequency in the lock band at the corner's own and the two extreme temperatures,
     the tune found again at each by the same Newton steps, and the largest ratio of two of them in percent."""
-    if elsewhere is None:
-        from kazan.benches.model import temperature as elsewhere
+    elsewhere = elsewhere or temperature
     low, high = compliance(corner)
     points = {corner.temp: lock}
     for degrees in EXTREMES:
@@ -381,3 +381,42 @@ def near_figures(sim, corner, results):
                "_common_mode": float(numpy.mean([numpy.interp(taps[curve["band"]][1], curve["tune"],
                                                               curve["common_mode"]) for curve in curves]))}
     return values
+
+
+class Curve:
+    """A tuning curve through measured points, for the tune and slope at a frequency."""
+
+    def __init__(self, tune, frequency, what):
+        order = numpy.argsort(tune)
+        self.tune = numpy.asarray(tune, float)[order]
+        self.measured = numpy.asarray(frequency, float)[order]
+        if self.tune.size < 4 or numpy.any(numpy.diff(self.tune) <= 0):
+            raise SimulationError(f"{what}: a curve needs four or more runs at distinct tunes")
+        self.spline = CubicSpline(self.tune, self.measured)
+        self.what = what
+
+    def frequency(self, tune):
+        return float(self.spline(tune))
+
+    def lock(self, frequency, reach=0.0):
+        """Tune at which the curve passes the frequency, and the slope there in Hz/V."""
+        low, high = self.tune[0] - reach, self.tune[-1] + reach
+        grid = numpy.linspace(low, high, 400)
+        values = self.spline(grid) - frequency
+        change = numpy.flatnonzero(numpy.sign(values[:-1]) != numpy.sign(values[1:]))
+        if change.size == 0:
+            raise SimulationError(f"{self.what}: {frequency / 1e9:.5g} GHz lies outside "
+                                  f"{low:.3f} to {high:.3f} V of tune")
+        # the crossing nearest the middle of the runs
+        middle = 0.5 * (self.tune[0] + self.tune[-1])
+        index = min(change, key=lambda place: abs(grid[place] - middle))
+        tune = optimize.brentq(lambda value: float(self.spline(value)) - frequency, grid[index], grid[index + 1])
+        return tune, float(self.spline(tune, 1))
+
+
+def curve_of(curves, band):
+    chosen = [curve for curve in curves if curve.get("band") == band]
+    if len(chosen) != 1:
+        raise SimulationError(f"the vco part gave {len(chosen)} curves of band {band}")
+    tune, frequency = checked(chosen[0])
+    return Curve(tune, frequency, f"band {band}")
