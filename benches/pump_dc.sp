@@ -52,5 +52,10 @@ let sink_top_pct = 100 * sink_top / sink_1v0
 let mismatch_size = abs(mismatch_pct)
 meas dc mismatch_worst_pct max mismatch_size from=0.3 to=$top
 print compliance_low_v compliance_high_v sink_top_pct source_top_pct mismatch_worst_pct
+
+* each side at 1.0 V against the code's 40 steps of 1.25 uA
+let code_current_ua = 40 * 1.25
+let current_error_pct = 100 * max(abs(sink_1v0 - code_current_ua), abs(source_1v0 - code_current_ua)) / code_current_ua
+print current_error_pct
 .endc
 .end

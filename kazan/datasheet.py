@@ -33,7 +33,7 @@ SOURCES = {
     "bias_temperature_vco": "schematic", "kvco_temperature_drift": "schematic", "divide_ratio_30": "schematic, extracted prescaler",
     "divide_ratio_31": "schematic, extracted prescaler", "hold_charge": "schematic",
     "static_phase_error_ends": "schematic", "static_phase_error_ends_mismatch": "schematic",
-    "release_step": "schematic", "prescaler_max_input": "extracted layout",
+    "release_step": "schematic", "pump_current": "schematic", "prescaler_max_input": "extracted layout",
     "bandwidth_channels_low": "model with the control logic", "bandwidth_channels_high": "model with the control logic",
 }
 
