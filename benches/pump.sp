@@ -59,7 +59,8 @@ xvaractor tank tank tune vdd varactor
 .control
 set num_threads=1
 * a 20 ps step misreads the pump's charge by up to 1 fC a cycle, which moved the balance by up to 28 ps
-tran 5p 250n 0 5p
+* the edge comes within 0.01 ps of its balance in eight cycles, and the run stops 3.5 ns after the fourteenth edge, once its pulses are read
+tran 5p 168n 0 5p
 
 * edges of the last whole cycle, as differences, because meas rounds absolute times to 1 ps
 meas tran halfway avg v(half) from=0 to=1n
