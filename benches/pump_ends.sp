@@ -5,7 +5,9 @@ pfd and pump held at lock at the low and high preset taps, the ends of the lock 
 .param reference = 80e6
 .param first_edge = 2.1e-9
 * the divided clock's edge crosses about 31 ps ahead of the reference's through the pad, so a delay of 32 ps starts it near the nominal balance
-.param start_ps = 32
+* at the low tap, and the high tap balances about 12 ps earlier at tt and over the ten samples
+.param start_low_ps = 32
+.param start_high_ps = 20
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
@@ -35,7 +37,7 @@ cw_ref ref 0 20f
 * which takes out about 0.85 of a cycle's net charge at the 0.06 fC/ps that the pump gives at code 40
 bdelay_low 0 delay_low i = i(vtune_low)
 cdelay_low delay_low 0 0.07f
-.ic v(delay_low) = {start_ps}
+.ic v(delay_low) = {start_low_ps}
 bdivider_low divider_low_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * {reference} * (time - {first_edge} - v(delay_low) * 1e-12))))
 rdivider_low divider_low_source div_low 1k
 cw_div_low div_low 0 15f
@@ -53,7 +55,7 @@ vtune_low tune_low tune_low_source 0
 * high tap
 bdelay_high 0 delay_high i = i(vtune_high)
 cdelay_high delay_high 0 0.07f
-.ic v(delay_high) = {start_ps}
+.ic v(delay_high) = {start_high_ps}
 bdivider_high divider_high_source 0 v = {vdd} / 2 * (1 + tanh(40 * sin(2 * pi * {reference} * (time - {first_edge} - v(delay_high) * 1e-12))))
 rdivider_high divider_high_source div_high 1k
 cw_div_high div_high 0 15f
@@ -79,7 +81,8 @@ vtune_high tune_high tune_high_source 0
 .control
 set num_threads=1
 * a 20 ps step misreads the pump's charge by up to 1 fC a cycle, which moves the balance by 20 ps
-tran 5p 150n 0 5p
+* the high tap's edge still sits up to 0.13 ps off its balance at the fourth edge, so the five cycles of drift run from the fifth edge to the tenth, where the run stops
+tran 5p 116n 0 5p
 
 * the last whole cycle and the one five cycles before it
 meas tran halfway avg v(half) from=0 to=1n
