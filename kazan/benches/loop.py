@@ -45,12 +45,14 @@ PRESET_TOLERANCE = 2e-4
 PRESET_TARGET = 2e-5
 PRESET_RUNS = 6
 PRESET_SETTLE = 20e-9
-PRESET_PERIODS = 4
+PRESET_PERIODS = 3
 KVCO_STEP = 0.02
 
 CHECK_CYCLES = 10
+# past the last reference edge, room for its divided edge at the largest phase error of the check runs
+CHECK_TAIL = 1.25e-9
 # the stand-in oscillator shows its cycles over the lock reader's 40 cycles and a few before
-COUNTED_CYCLES = 44
+COUNTED_CYCLES = 42
 GAIN_MARGIN = 0.8
 STAND_IN_DELAY = 10e-12
 SPICE_INIT = "SPICE_USERINIT_DIR"
@@ -124,11 +126,17 @@ def start_state(sim, corner, base, tune):
             "points": run.points}
 
 
+def preset_edge(first):
+    """Index of the first div_clk edge at or after PRESET_SETTLE, the edges a reference period apart from the first."""
+    return max(0, math.ceil((PRESET_SETTLE - first) / PERIOD))
+
+
 def open_loop(sim, corner, base, start, tune, name):
     """The whole deck with tune held at one voltage, the reference in phase with div_clk: its frequency.
 
     With the reference held low dn stays up, and the pump's current through the hold switch would move tune."""
-    stop = PRESET_SETTLE + (PRESET_PERIODS + 1.05) * PERIOD
+    first = preset_edge(start["first"])
+    stop = start["first"] + (first + PRESET_PERIODS + 0.25) * PERIOD
     params = base | {"tune_start": f"{tune:.6f}", "ref_delay": f"{start['first'] - 50e-12:.6e}", "release": "1",
                      "stop": f"{stop:.6g}", "step": f"{STEP:g}", "power_from": f"{PRESET_SETTLE:g}"}
     if start["clear"]:
@@ -136,9 +144,9 @@ def open_loop(sim, corner, base, start, tune, name):
     run = sim.run(name, deck_text(), params, seconds=OPEN_LOOP_SECONDS)
     table = run.table("loop.dat")
     _, divided, tank = edges(table, corner)
-    settled = divided[divided >= PRESET_SETTLE]
-    if settled.size < PRESET_PERIODS + 1:
-        raise SimulationError(f"{run.log}: {settled.size} div_clk edges after {PRESET_SETTLE * 1e9:.3g} ns, "
+    settled = divided[first:first + PRESET_PERIODS + 1]
+    if settled.size < PRESET_PERIODS + 1 or settled[0] < PRESET_SETTLE - PERIOD / 4:
+        raise SimulationError(f"{run.log}: {settled.size} div_clk edges from {PRESET_SETTLE * 1e9:.3g} ns, "
                               f"fewer than {PRESET_PERIODS + 1}")
     counts = measure.cycle_counts(tank, settled)
     if not numpy.all(counts == RATIO):
@@ -243,10 +251,10 @@ def reference_edges(first, stop, phase=PHASE_STEP):
 
 
 def closed_loop(sim, corner, base, tune, start, cycles, name, before=(), step=STEP, seconds=CHECK_SECONDS, extra=None,
-                phase=PHASE_STEP, reltol=None):
+                phase=PHASE_STEP, reltol=None, tail=PERIOD / 2):
     """The loop from the preset with a phase error, held until RELEASE, for that many reference cycles after it."""
     delay, released = reference_edges(start["first"], RELEASE, phase)
-    stop = released + (cycles - 1) * PERIOD + PERIOD / 2
+    stop = released + (cycles - 1) * PERIOD + tail
     params = base | {"tune_start": f"{tune:.6f}", "release": f"{RELEASE:g}", "ref_delay": f"{delay:.6e}",
                      "stop": f"{stop:.6e}", "step": f"{step:g}", "power_from": f"{stop - CHECK_CYCLES * PERIOD:.6e}"}
     if start["clear"]:
@@ -307,7 +315,8 @@ def settling_run(sim, corner, base, found, parameters, delay, load):
 
 def check_cycles(sim, corner, base, found, name, phase):
     """Phase errors and counts over ten reference cycles of the whole deck from the preset."""
-    run, table, released = closed_loop(sim, corner, base, found["tune"], found, CHECK_CYCLES + 1, name, phase=phase)
+    run, table, released = closed_loop(sim, corner, base, found["tune"], found, CHECK_CYCLES + 1, name, phase=phase,
+                                       tail=CHECK_TAIL)
     reference, divided, tank = edges(table, corner)
     reference = reference[(reference >= released - PERIOD / 4) & (reference <= divided[-1] + PERIOD / 2)]
     if reference.size < CHECK_CYCLES + 1:
