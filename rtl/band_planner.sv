@@ -37,30 +37,29 @@ module band_planner #(
         RESULT
     } state_t;
 
+    // Widths hold every 14-bit count at N 30 or 31 and a drift within the confirm window's clamp:
+    // the scaled counts below 2^19, the goal within -16383 to 516095 and k within -256 to 256.
     state_t             state;
     logic [1:0]         band;
     logic [3:0]         step;
-    logic signed [20:0] goal;
-    logic signed [20:0] goal_above;
-    logic signed [20:0] goal_below;
-    logic [18:0]        scaled_low;
-    logic [18:0]        scaled_middle;
-    logic [18:0]        scaled_high;
-    logic [19:0]        outer_sum;
     logic               above;
     logic signed [9:0]  low;
     logic signed [9:0]  high;
     logic signed [9:0]  middle;
-    logic signed [41:0] curve_value;
-    logic signed [39:0] step_term;
-    logic signed [35:0] square_term;
-    logic signed [31:0] derivative;
-    logic signed [29:0] derivative_step;
-    logic signed [31:0] low_derivative;
-    logic signed [31:0] slope;
-    logic [31:0]        remainder;
-    logic [38:0]        shifted_divisor;
-    logic [6:0]         quotient;
+    // 2^17 (M - goal) + 2^8 c1 k + c2 k^2 stays below 2.46 * 2^36
+    logic signed [38:0] curve_value;
+    // the derivative below times a step of at most 128
+    logic signed [37:0] step_term;
+    // c2 times 4^7 at most, |c2| below 2^20
+    logic signed [34:0] square_term;
+    // 2^8 c1 + 2 c2 k stays below 0.61 * 2^30
+    logic signed [30:0] derivative;
+    // c2 times 2^8 at most
+    logic signed [28:0] derivative_step;
+    // the derivative at the low end, negated into the slope once the bisection ends
+    logic signed [30:0] low_derivative;
+    // partial remainder below twice the divisor, then the dividend's low bits and the quotient
+    logic [37:0]        remainder;
     logic [2:0]         bit_index;
     logic               eligible;
     logic [8:0]         best_distance;
@@ -68,20 +67,29 @@ module band_planner #(
     logic [13:0]        count_low;
     logic [13:0]        count_middle;
     logic [13:0]        count_high;
+    logic [18:0]        scaled_low;
+    logic [18:0]        scaled_middle;
+    logic [18:0]        scaled_high;
     logic [18:0]        target;
     logic [9:0]         margin;
+    logic signed [20:0] goal;
+    logic signed [20:0] goal_above;
+    logic signed [20:0] goal_below;
     logic [1:0]         tap_nearest;
-    logic signed [20:0] curve_linear;
-    logic signed [21:0] curve_square;
-    logic [41:0]        sign_mask;
-    logic [41:0]        value_step;
-    logic [41:0]        value_square;
-    logic [39:0]        term_square;
-    logic [39:0]        step_half;
-    logic [31:0]        derivative_change;
-    logic signed [31:0] slope_next;
-    logic [31:0]        numerator;
-    logic [39:0]        difference;
+    logic signed [19:0] curve_linear;
+    logic signed [20:0] curve_square;
+    logic [38:0]        sign_mask;
+    logic [38:0]        value_step;
+    logic [38:0]        value_square;
+    logic [37:0]        term_square;
+    logic [37:0]        step_half;
+    logic [30:0]        derivative_change;
+    logic [28:0]        numerator;
+    logic [29:0]        dividend;
+    logic [28:0]        divisor;
+    logic               divisor_large;
+    logic [29:0]        partial;
+    logic [29:0]        difference;
     logic               fits;
     logic [8:0]         distance;
 
@@ -89,30 +97,42 @@ module band_planner #(
         return swallow ? ({count, 5'b0} - 19'(count)) : ({count, 5'b0} - {count, 1'b0});
     endfunction
 
+    // counts, drift, ratios and confirm hold for the whole run, so the band's operands are not stored
     assign count_low     = counts[14 * (3 * band + 0) +: 14];
     assign count_middle  = counts[14 * (3 * band + 1) +: 14];
     assign count_high    = counts[14 * (3 * band + 2) +: 14];
+    assign scaled_low    = scale(count_low, calibration_swallow);
+    assign scaled_middle = scale(count_middle, calibration_swallow);
+    assign scaled_high   = scale(count_high, calibration_swallow);
     assign target        = run_swallow ? 19'(31 * 8192) : 19'(30 * 8192);
     // one count of the 256-cycle confirm window, in counts of 8192 cycles times N
     assign margin        = !confirm ? 10'd0 : run_swallow ? 10'(32 * 31) : 10'(32 * 30);
+    assign goal          = $signed({2'b00, target}) - drift;
+    assign goal_above    = goal + $signed({11'b0, margin});
+    assign goal_below    = goal - $signed({11'b0, margin});
     assign tap_nearest   = low < -10'(SPAN / 2) ? 2'd0 : (low > 10'(SPAN / 2) ? 2'd2 : 2'd1);
 
-    assign curve_linear  = 21'(scaled_high) - 21'(scaled_low);
-    assign curve_square  = 22'(outer_sum) - 22'({scaled_middle, 1'b0});
+    assign curve_linear  = 20'(scaled_high) - 20'(scaled_low);
+    assign curve_square  = 21'(scaled_high) + 21'(scaled_low) - 21'({scaled_middle, 1'b0});
     assign sign_mask     = above ? '0 : '1;
 
     // sign-extended terms of a bisection step
     always_comb begin
-        value_step        = 42'(step_term);
-        value_square      = 42'(square_term);
-        term_square       = 40'(square_term);
+        value_step        = 39'(step_term);
+        value_square      = 39'(square_term);
+        term_square       = 38'(square_term);
         step_half         = step_term >>> 1;
-        derivative_change = 32'(derivative_step);
+        derivative_change = 31'(derivative_step);
     end
-    assign slope_next    = -low_derivative;
-    assign numerator     = run_swallow ? 32'(2 * GAIN * 31 * 2 * SPAN) : 32'(2 * GAIN * 30 * 2 * SPAN);
-    assign difference    = 40'(remainder) - 40'(shifted_divisor);
-    assign fits          = !difference[39];
+    // GAIN * N * 2^10 stays below 2^29 for a GAIN up to 16912
+    assign numerator     = run_swallow ? 29'(2 * GAIN * 31 * 2 * SPAN) : 29'(2 * GAIN * 30 * 2 * SPAN);
+    // A slope of 2^29 or more exceeds the numerator and rounds to code 0, so it never divides.
+    assign dividend      = numerator - low_derivative[29:0];
+    assign divisor       = low_derivative[28:0];
+    assign divisor_large = low_derivative[29];
+    assign partial       = remainder[37:8];
+    assign difference    = partial - 30'(divisor);
+    assign fits          = !difference[29] && !divisor_large;
     assign distance      = low[9] ? 9'(-low) : 9'(low);
 
     // The parabola is evaluated at each bisection point from the last one, as its value and
@@ -124,13 +144,6 @@ module band_planner #(
             state           <= IDLE;
             band            <= '0;
             step            <= '0;
-            goal            <= '0;
-            goal_above      <= '0;
-            goal_below      <= '0;
-            scaled_low      <= '0;
-            scaled_middle   <= '0;
-            scaled_high     <= '0;
-            outer_sum       <= '0;
             above           <= 1'b0;
             low             <= '0;
             high            <= '0;
@@ -141,10 +154,7 @@ module band_planner #(
             derivative      <= '0;
             derivative_step <= '0;
             low_derivative  <= '0;
-            slope           <= '0;
             remainder       <= '0;
-            shifted_divisor <= '0;
-            quotient        <= '0;
             bit_index       <= '0;
             eligible        <= 1'b0;
             best_distance   <= '0;
@@ -170,31 +180,23 @@ module band_planner #(
                         band          <= '0;
                         found         <= 1'b0;
                         best_distance <= 9'(SPAN + 1);
-                        goal          <= $signed({2'b00, target}) - drift;
-                        goal_above    <= $signed({2'b00, target}) - drift + $signed({11'b0, margin});
-                        goal_below    <= $signed({2'b00, target}) - drift - $signed({11'b0, margin});
                         state         <= LOAD;
                     end
 
-                // tap counts times the calibration ratio
                 LOAD: begin
-                    scaled_low    <= scale(count_low, calibration_swallow);
-                    scaled_middle <= scale(count_middle, calibration_swallow);
-                    scaled_high   <= scale(count_high, calibration_swallow);
-                    low           <= 10'(-SPAN);
-                    high          <= 10'(SPAN);
-                    middle        <= '0;
-                    step          <= '0;
-                    eligible      <= 1'b0;
-                    state         <= FIT;
+                    low      <= 10'(-SPAN);
+                    high     <= 10'(SPAN);
+                    middle   <= '0;
+                    step     <= '0;
+                    eligible <= 1'b0;
+                    state    <= FIT;
                 end
 
                 // parabola through the taps at the middle tap, times 2 * SPAN^2
                 FIT: begin
-                    curve_value     <= (42'($signed({1'b0, scaled_middle})) - 42'(goal)) <<< (2 * FRACTION + 1);
-                    derivative      <= 32'(curve_linear) <<< FRACTION;
-                    step_term       <= 40'(curve_linear) <<< (2 * FRACTION - 1);
-                    outer_sum       <= 20'(scaled_high) + 20'(scaled_low);
+                    curve_value <= (39'($signed({1'b0, scaled_middle})) - 39'(goal)) <<< (2 * FRACTION + 1);
+                    derivative  <= 31'(curve_linear) <<< FRACTION;
+                    step_term   <= 38'(curve_linear) <<< (2 * FRACTION - 1);
                     // frequency falls as tune rises, so the low tap must count at or above the target
                     if ($signed({2'b00, scaled_low}) >= goal_above && $signed({2'b00, scaled_high}) <= goal_below)
                         state <= SQUARE;
@@ -204,8 +206,8 @@ module band_planner #(
 
                 // square coefficient and its step terms
                 SQUARE: begin
-                    square_term     <= 36'(curve_square) <<< (2 * FRACTION - 2);
-                    derivative_step <= 30'(curve_square) <<< FRACTION;
+                    square_term     <= 35'(curve_square) <<< (2 * FRACTION - 2);
+                    derivative_step <= 29'(curve_square) <<< FRACTION;
                     state           <= JUDGE;
                 end
 
@@ -223,7 +225,7 @@ module band_planner #(
                     end else begin
                         high <= middle;
                         if (step == '0)
-                            low_derivative <= derivative - 32'(derivative_step <<< 1);
+                            low_derivative <= derivative - (31'(derivative_step) <<< 1);
                     end
                     step <= step + 4'd1;
                     // a step down adds the inverted term and a carry
@@ -233,54 +235,47 @@ module band_planner #(
                         state       <= JUDGE;
                         middle      <= above ? 10'((11'(middle) + 11'(high)) >>> 1)
                                              : 10'((11'(low) + 11'(middle)) >>> 1);
-                        curve_value <= curve_value + (value_step ^ sign_mask) + value_square + 42'(!above);
-                        step_term   <= step_half + (term_square ^ sign_mask[39:0]) + 40'(!above);
-                        derivative  <= derivative + (derivative_change ^ sign_mask[31:0]) + 32'(!above);
+                        curve_value <= curve_value + (value_step ^ sign_mask) + value_square + 39'(!above);
+                        step_term   <= step_half + (term_square ^ sign_mask[37:0]) + 38'(!above);
+                        derivative  <= derivative + (derivative_change ^ sign_mask[30:0]) + 31'(!above);
                     end
                     square_term     <= square_term >>> 2;
                     derivative_step <= derivative_step >>> 1;
                 end
 
-                // slope at the crossing and the code's division, rounded
+                // slope at the crossing and the code's division, rounded, the slope kept in low_derivative
                 SLOPE: begin
-                    slope           <= slope_next;
-                    remainder       <= numerator - 32'(low_derivative);
-                    shifted_divisor <= 39'(slope_next) << (QUOTIENT_BITS + 1);
-                    quotient        <= '0;
-                    bit_index       <= 3'(QUOTIENT_BITS);
-                    state           <= DIVIDE;
+                    low_derivative <= -low_derivative;
+                    remainder      <= {8'b0, dividend};
+                    bit_index      <= 3'(QUOTIENT_BITS);
+                    state          <= DIVIDE;
                 end
 
-                // the first step only refuses a slope that is not positive or a code above 127
+                // One quotient bit a cycle shifts in below the dividend's remaining bits. The first
+                // step only refuses a slope that is not positive or a code above 127.
                 DIVIDE: begin
-                    shifted_divisor <= shifted_divisor >> 1;
-                    bit_index       <= bit_index - 3'd1;
+                    remainder <= {fits ? difference[28:0] : partial[28:0], remainder[7:0], fits};
+                    bit_index <= bit_index - 3'd1;
                     if (bit_index == 3'(QUOTIENT_BITS)) begin
-                        if (slope <= 0 || fits)
+                        if (low_derivative <= 0 || fits)
                             state <= RESULT;
-                    end else begin
-                        if (fits) begin
-                            remainder           <= difference[31:0];
-                            quotient[bit_index] <= 1'b1;
-                        end
-                        if (bit_index == '0) begin
-                            eligible <= 1'b1;
-                            state    <= RESULT;
-                        end
+                    end else if (bit_index == '0) begin
+                        eligible <= 1'b1;
+                        state    <= RESULT;
                     end
                 end
 
                 RESULT: begin
-                    if (eligible && quotient >= 7'd1 && quotient <= 7'd63) begin
+                    if (eligible && remainder[6:0] >= 7'd1 && remainder[6:0] <= 7'd63) begin
                         code_write <= 1'b1;
                         code_band  <= band;
-                        code_value <= quotient[5:0];
+                        code_value <= remainder[5:0];
                         code_tap   <= tap_nearest;
                         if (distance < best_distance) begin
                             best_distance <= distance;
                             found         <= 1'b1;
                             best_band     <= band;
-                            best_code     <= quotient[5:0];
+                            best_code     <= remainder[5:0];
                             best_tap      <= tap_nearest;
                         end
                     end

@@ -3,24 +3,24 @@ module div_counter (
     input  logic        ref_clk,
     input  logic        ref_reset_n,
     input  logic        div_clk,
-    output logic [15:0] count_fall,
-    output logic [15:0] count_rise
+    output logic [13:0] count_fall,
+    output logic [13:0] count_rise
 );
 
     logic [1:0]  div_reset_sync;
     logic        div_reset_n;
-    logic [15:0] binary;
-    logic [15:0] binary_next;
-    logic [15:0] gray;
-    logic [15:0] fall_first;
-    logic [15:0] fall_second;
-    logic [15:0] rise_first;
-    logic [15:0] rise_second;
+    logic [13:0] binary;
+    logic [13:0] binary_next;
+    logic [13:0] gray;
+    logic [13:0] fall_first;
+    logic [13:0] fall_second;
+    logic [13:0] rise_first;
+    logic [13:0] rise_second;
 
-    function automatic logic [15:0] gray_to_binary(input logic [15:0] code);
-        logic [15:0] value;
-        value[15] = code[15];
-        for (int i = 14; i >= 0; i--)
+    function automatic logic [13:0] gray_to_binary(input logic [13:0] code);
+        logic [13:0] value;
+        value[13] = code[13];
+        for (int i = 12; i >= 0; i--)
             value[i] = value[i + 1] ^ code[i];
         return value;
     endfunction
@@ -33,9 +33,10 @@ module div_counter (
             div_reset_sync <= {div_reset_sync[0], 1'b1};
 
     assign div_reset_n = div_reset_sync[1];
-    assign binary_next = binary + 16'd1;
+    assign binary_next = binary + 14'd1;
 
-    // free-running gray counter
+    // A calibration window counts below 2^14 at the top band's 95 MHz, and every count is a
+    // difference, so 14 bits suffice.
     always_ff @(posedge div_clk or negedge div_reset_n)
         if (!div_reset_n) begin
             binary <= '0;

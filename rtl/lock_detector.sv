@@ -2,8 +2,8 @@ module lock_detector (
     input  logic        ref_clk,
     input  logic        ref_reset_n,
     input  logic        enable,
-    input  logic [15:0] count_fall,
-    input  logic [15:0] count_rise,
+    input  logic [13:0] count_fall,
+    input  logic [13:0] count_rise,
     output logic        locked,
     output logic        slip
 );
@@ -13,14 +13,14 @@ module lock_detector (
 
     logic [5:0]         cycle;
     logic               running;
-    logic [15:0]        last_fall;
-    logic [15:0]        last_rise;
+    logic [13:0]        last_fall;
+    logic [13:0]        last_rise;
     logic signed [1:0]  account;
     logic [3:0]         clean;
-    logic [15:0]        step_fall;
-    logic [15:0]        step_rise;
-    logic [15:0]        step_fall_held;
-    logic [15:0]        step_rise_held;
+    logic [7:0]         step_fall;
+    logic [7:0]         step_rise;
+    logic [7:0]         step_fall_held;
+    logic [7:0]         step_rise_held;
     logic               judge;
     logic signed [19:0] account_next;
     logic               slipped;
@@ -37,8 +37,9 @@ module lock_detector (
     // Sampling on one edge can be off by one count, so one half period is tolerated and two
     // (a whole cycle) is a slip. Each window's increments are registered at its end and judged
     // in the next cycle.
-    assign step_fall    = count_fall - last_fall;
-    assign step_rise    = count_rise - last_rise;
+    // a window counts at most 76 edges of a 95 MHz div_clk, so 8 bits hold its increment
+    assign step_fall    = 8'(count_fall - last_fall);
+    assign step_rise    = 8'(count_rise - last_rise);
     assign account_next = 20'(account) + 20'(step_fall_held) + 20'(step_rise_held) - 20'(2 * WINDOW);
     // A phase that stays within half a period holds the account to two neighbouring values, so a
     // window that leaves the pair it has held since the account restarted is a slip, whichever

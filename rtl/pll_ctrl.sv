@@ -66,7 +66,7 @@ module pll_ctrl (
     logic [1:0]    cal_tap;
     logic [1:0]    select_band;
     logic [1:0]    select_tap;
-    logic [15:0]   window_start;
+    logic [13:0]   window_start;
     logic [1:0]    tap;
     logic [1:0]    tap_previous;
     logic [9:0]    since_tap;
@@ -90,8 +90,8 @@ module pll_ctrl (
     logic [1:0]    lower_tap;
     logic [1:0]    higher_tap;
 
-    logic [15:0]   count_fall;
-    logic [15:0]   count_rise;
+    logic [13:0]   count_fall;
+    logic [13:0]   count_rise;
     logic          detector_locked;
     logic          slip;
     logic          plan_done;
@@ -110,7 +110,7 @@ module pll_ctrl (
     logic          start_request;
     logic          relock_request;
     logic          resume_request;
-    logic [15:0]   window_count;
+    logic [13:0]   window_count;
     logic          in_calibration;
     logic          relock_ready;
     logic [5:0]    pump_read;
