@@ -23,8 +23,8 @@ export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.65
 
 # timing repair
 export TNS_END_PERCENT = 100
