@@ -149,16 +149,21 @@ def read_corner_slacks(path):
 
 
 def read_design(path):
-    """Cell count, core area and utilisation of the finished block."""
+    """Cell and flip-flop counts, cell and core area and utilisation of the finished block."""
     metrics = read_metrics(path)
     keys = {"cells": "finish__design__instance__count__stdcell",
+            "flip_flops": "finish__design__instance__count__class:sequential_cell",
             "core_area_um2": "finish__design__core__area",
             "cell_area_um2": "finish__design__instance__area__stdcell",
             "utilisation": "finish__design__instance__utilization"}
     missing = [key for key in keys.values() if key not in metrics]
     if missing:
         raise SimulationError(f"{path}: no {', '.join(missing)}")
-    return {name: _number(metrics[key], f"{path} {key}") for name, key in keys.items()}
+    design = {name: _number(metrics[key], f"{path} {key}") for name, key in keys.items()}
+    for name in ("cells", "flip_flops"):
+        if design[name] < 0 or design[name] != int(design[name]):
+            raise SimulationError(f"{path}: {keys[name]} is {metrics[keys[name]]!r}, not a count")
+    return design
 
 
 def figures(folder):
@@ -167,6 +172,7 @@ def figures(folder):
     result.update(read_corner_slacks(files["corners"]))
     design = read_design(files["final"])
     result["cells"] = int(design["cells"])
+    result["flip_flops"] = int(design["flip_flops"])
     result["cell_area_um2"] = design["cell_area_um2"]
     result["core_area_um2"] = design["core_area_um2"]
     result["utilisation_pct"] = 100 * design["utilisation"]

@@ -43,9 +43,19 @@ def test_route_violations_are_read_as_a_count():
 def test_design_figures_need_every_key():
     design = flow.read_design(CASES / "flow_final_good.json")
     assert design["cells"] == 21480
+    assert design["flip_flops"] == 1118
     assert design["utilisation"] == pytest.approx(0.3402)
     with pytest.raises(SimulationError, match="finish__design__instance__area__stdcell"):
         flow.read_design(CASES / "flow_final_missing.json")
+
+
+def test_flip_flops_are_read_as_a_count():
+    with pytest.raises(SimulationError, match="sequential_cell"):
+        flow.read_design(CASES / "flow_final_no_flops.json")
+    with pytest.raises(SimulationError, match="not a number"):
+        flow.read_design(CASES / "flow_final_garbled.json")
+    with pytest.raises(SimulationError, match="not a count"):
+        flow.read_design(CASES / "flow_final_fraction.json")
 
 
 def place(folder, corners, route, final):
@@ -60,12 +70,17 @@ def test_bench_prints_figures_from_a_given_folder(tmp_path, capsys):
     assert flow.main(["--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     for line in ("route_violations = 0", "setup_slack_slow_ns = 0.412", "hold_slack_fast_ns = -0.0472",
-                 "utilisation_pct = 34.02"):
+                 "utilisation_pct = 34.02", "cells = 21480", "flip_flops = 1118", "cell_area_um2 = 212000",
+                 "core_area_um2 = 240000"):
         assert line in printed.splitlines()
 
 
 def test_bench_fails_on_a_garbled_or_missing_report(tmp_path, capsys):
     place(tmp_path, "flow_corners_good.rpt", "flow_route_garbled.json", "flow_final_good.json")
+    assert flow.main(["--folder", str(tmp_path)]) != 0
+    place(tmp_path, "flow_corners_good.rpt", "flow_route_good.json", "flow_final_garbled.json")
+    assert flow.main(["--folder", str(tmp_path)]) != 0
+    place(tmp_path, "flow_corners_good.rpt", "flow_route_good.json", "flow_final_no_flops.json")
     assert flow.main(["--folder", str(tmp_path)]) != 0
     assert flow.main(["--folder", str(tmp_path / "none")]) != 0
     assert "=" not in capsys.readouterr().out
