@@ -43,6 +43,14 @@ module band_planner #(
     logic [1:0]         band;
     logic [3:0]         step;
     logic               above;
+    // the band's operands, registered so that no sum starts at the count multiplexer
+    logic signed [20:0] goal;
+    logic signed [20:0] goal_above;
+    logic signed [20:0] goal_below;
+    logic [18:0]        scaled_low;
+    logic [18:0]        scaled_middle;
+    logic [18:0]        scaled_high;
+    logic [19:0]        outer_sum;
     logic signed [9:0]  low;
     logic signed [9:0]  high;
     logic signed [9:0]  middle;
@@ -67,14 +75,8 @@ module band_planner #(
     logic [13:0]        count_low;
     logic [13:0]        count_middle;
     logic [13:0]        count_high;
-    logic [18:0]        scaled_low;
-    logic [18:0]        scaled_middle;
-    logic [18:0]        scaled_high;
     logic [18:0]        target;
     logic [9:0]         margin;
-    logic signed [20:0] goal;
-    logic signed [20:0] goal_above;
-    logic signed [20:0] goal_below;
     logic [1:0]         tap_nearest;
     logic signed [19:0] curve_linear;
     logic signed [20:0] curve_square;
@@ -97,23 +99,16 @@ module band_planner #(
         return swallow ? ({count, 5'b0} - 19'(count)) : ({count, 5'b0} - {count, 1'b0});
     endfunction
 
-    // counts, drift, ratios and confirm hold for the whole run, so the band's operands are not stored
     assign count_low     = counts[14 * (3 * band + 0) +: 14];
     assign count_middle  = counts[14 * (3 * band + 1) +: 14];
     assign count_high    = counts[14 * (3 * band + 2) +: 14];
-    assign scaled_low    = scale(count_low, calibration_swallow);
-    assign scaled_middle = scale(count_middle, calibration_swallow);
-    assign scaled_high   = scale(count_high, calibration_swallow);
     assign target        = run_swallow ? 19'(31 * 8192) : 19'(30 * 8192);
     // one count of the 256-cycle confirm window, in counts of 8192 cycles times N
     assign margin        = !confirm ? 10'd0 : run_swallow ? 10'(32 * 31) : 10'(32 * 30);
-    assign goal          = $signed({2'b00, target}) - drift;
-    assign goal_above    = goal + $signed({11'b0, margin});
-    assign goal_below    = goal - $signed({11'b0, margin});
     assign tap_nearest   = low < -10'(SPAN / 2) ? 2'd0 : (low > 10'(SPAN / 2) ? 2'd2 : 2'd1);
 
     assign curve_linear  = 20'(scaled_high) - 20'(scaled_low);
-    assign curve_square  = 21'(scaled_high) + 21'(scaled_low) - 21'({scaled_middle, 1'b0});
+    assign curve_square  = 21'(outer_sum) - 21'({scaled_middle, 1'b0});
     assign sign_mask     = above ? '0 : '1;
 
     // sign-extended terms of a bisection step
@@ -145,6 +140,13 @@ module band_planner #(
             band            <= '0;
             step            <= '0;
             above           <= 1'b0;
+            goal            <= '0;
+            goal_above      <= '0;
+            goal_below      <= '0;
+            scaled_low      <= '0;
+            scaled_middle   <= '0;
+            scaled_high     <= '0;
+            outer_sum       <= '0;
             low             <= '0;
             high            <= '0;
             middle          <= '0;
@@ -180,16 +182,23 @@ module band_planner #(
                         band          <= '0;
                         found         <= 1'b0;
                         best_distance <= 9'(SPAN + 1);
+                        goal          <= $signed({2'b00, target}) - drift;
+                        goal_above    <= $signed({2'b00, target}) - drift + $signed({11'b0, margin});
+                        goal_below    <= $signed({2'b00, target}) - drift - $signed({11'b0, margin});
                         state         <= LOAD;
                     end
 
+                // tap counts times the calibration ratio
                 LOAD: begin
-                    low      <= 10'(-SPAN);
-                    high     <= 10'(SPAN);
-                    middle   <= '0;
-                    step     <= '0;
-                    eligible <= 1'b0;
-                    state    <= FIT;
+                    scaled_low    <= scale(count_low, calibration_swallow);
+                    scaled_middle <= scale(count_middle, calibration_swallow);
+                    scaled_high   <= scale(count_high, calibration_swallow);
+                    low           <= 10'(-SPAN);
+                    high          <= 10'(SPAN);
+                    middle        <= '0;
+                    step          <= '0;
+                    eligible      <= 1'b0;
+                    state         <= FIT;
                 end
 
                 // parabola through the taps at the middle tap, times 2 * SPAN^2
@@ -197,6 +206,7 @@ module band_planner #(
                     curve_value <= (39'($signed({1'b0, scaled_middle})) - 39'(goal)) <<< (2 * FRACTION + 1);
                     derivative  <= 31'(curve_linear) <<< FRACTION;
                     step_term   <= 38'(curve_linear) <<< (2 * FRACTION - 1);
+                    outer_sum   <= 20'(scaled_high) + 20'(scaled_low);
                     // frequency falls as tune rises, so the low tap must count at or above the target
                     if ($signed({2'b00, scaled_low}) >= goal_above && $signed({2'b00, scaled_high}) <= goal_below)
                         state <= SQUARE;
