@@ -16,7 +16,7 @@ whose samples are the only signals that cross between the two clocks.
    * - ``pll_ctrl``
      - register block, start-up sequencer, confirm window and outputs to the analog blocks
    * - ``div_counter``
-     - 16-bit Gray counter on ``div_clk`` and its two synchronised copies in the ``ref_clk`` domain
+     - 14-bit Gray counter on ``div_clk`` and its two synchronised copies in the ``ref_clk`` domain
    * - ``band_planner``
      - parabola through each band's three tap counts, its crossing of the target, the slope there
        and the pump code, one band after another, with adders and no multiplier
@@ -213,6 +213,50 @@ extremes (note "Loop bandwidth above its limit with the pulse gain"). The divisi
 restoring, seven bits, with the rounding added to the remainder, after a first step that refuses a
 slope that is not positive or a code above 127. A plan of the four bands takes at most 125 cycles
 (1.56 µs) from its start to its last code, against 113 with the multiplier of commit 3add503.
+
+The planner registers each band's scaled counts, the goal, the outer taps' bounds and the outer sum,
+so that no sum starts at the count multiplexer (design note "Setup miss with the planner's operands
+unregistered"). The slope shares the register of the derivative at the low end, and the quotient
+shares the remainder's. The widths below hold every 14-bit count at N 30 or 31 and
+a drift within the confirm window's clamp of ±262 143, with c1 = H - L and c2 = H + L - 2M of the
+scaled counts and k the bisection point in 1/256 of a tap step.
+
+.. list-table:: Planner registers
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - register
+     - bits
+     - range that sets the width
+   * - ``curve_value``
+     - 39
+     - 2\ :sup:`17` (M - goal) + 2\ :sup:`8` c1 k + c2 k\ :sup:`2`, below 2.46 · 2\ :sup:`36` for \|k\| up to 256
+   * - ``step_term``
+     - 38
+     - the derivative below times a step of at most 128
+   * - ``square_term``
+     - 35
+     - c2 times 4\ :sup:`7`, \|c2\| below 2\ :sup:`20`
+   * - ``derivative``, ``low_derivative``
+     - 31
+     - 2\ :sup:`8` c1 + 2 c2 k, below 0.61 · 2\ :sup:`30`. ``low_derivative`` holds the slope once the bisection ends
+   * - ``derivative_step``
+     - 29
+     - c2 times 2\ :sup:`8` at most
+   * - ``remainder``
+     - 38
+     - a partial remainder below twice the divisor (30 bits) over the dividend's last 8 bits, into
+       which the quotient shifts
+   * - ``low``, ``middle``, ``high``
+     - 10
+     - -256 to 256
+
+The numerator K·N·2\ :sup:`10` stays below 2\ :sup:`29` for a K up to 16 912, twice the code
+constant that the analog blocks are expected to need. A slope of 2\ :sup:`29` or more rounds to code
+0, so it is refused without dividing. The run takes the same cycles as before, 31 a band. Over
+20 000 random runs (tap counts on the tuning curve's shape and at random over 14 bits, drifts up to
+the clamp, both N and both confirm settings) the planner wrote the same codes and chose the same
+band in the same cycles as that of commit 964cab1 (Icarus, outside CI).
 
 A band is eligible only when its low tap counts at or above the target and its high tap at or below
 it (the frequency falls as ``tune`` rises), so a crossing outside the outer taps is refused, and only

@@ -31,7 +31,8 @@ Settings
    * - repair margins
      - 0.05 ns for setup and 0.10 ns for hold, every violating endpoint repaired
    * - floorplan
-     - 30% core utilisation, placement density 0.60
+     - 50% core utilisation, placement density 0.65, since 30% left most of the core empty and
+       lengthened the routing
    * - tie cells
      - ``conb_1`` keeps one free site on each side at every legalisation (``flow/padding.tcl``)
    * - corner report
