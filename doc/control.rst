@@ -688,7 +688,10 @@ Planted fault
 
 ``tests/faults/lock_sample_rising.patch`` moves the falling copy's first stage to the rising edge of
 ``ref_clk``, so both copies sample at the same instant. The ``[[fault]]`` entry expects the
-``logic_bench`` row to fail. In a working run outside CI on a copy of commit 276d78c with the patch
+``lock_slip`` row to fail, whose ``slip`` bench runs the three slip cases of the logic bench alone in
+about half a minute. On a copy of commit 47fc854 with the patch applied, the three slip cases flagged
+the lost edges after the rising sample only at the window's end, 39 cycles after the slip, and
+jitter_skew_sweep found no lock at a skew of 0 and losses at 15 ps (working runs outside CI). In a working run outside CI on a copy of commit 276d78c with the patch
 applied, the bench printed ``failures = 1``: jitter_skew_sweep found no lock at skews of 0 and 15 ps
 and a loss of lock at -15 ps, and the other 18 cases passed. On a copy of commit 5c092e7 with the
 patch applied the bench printed ``failures = 4``: jitter_skew_sweep found no lock at skews of 0 and
