@@ -17,11 +17,13 @@ module div_counter (
     logic [13:0] rise_first;
     logic [13:0] rise_second;
 
+    // the same prefix XOR as a bit loop, in four shifts, which Icarus evaluates in half the time
     function automatic logic [13:0] gray_to_binary(input logic [13:0] code);
         logic [13:0] value;
-        value[13] = code[13];
-        for (int i = 12; i >= 0; i--)
-            value[i] = value[i + 1] ^ code[i];
+        value = code ^ (code >> 1);
+        value = value ^ (value >> 2);
+        value = value ^ (value >> 4);
+        value = value ^ (value >> 8);
         return value;
     endfunction
 
