@@ -28,7 +28,7 @@ SOURCES = {
     "model_kvco": "schematic, extracted prescaler", "model_step": "schematic, extracted prescaler",
     "kvco_prediction": "schematic, extracted prescaler", "tuning_prediction": "schematic, extracted prescaler",
     "divider_margin": "schematic, extracted prescaler", "output_swing": "schematic", "logic_bench": "logic simulation",
-    "logic_reset": "logic simulation", "flow_route": "flow", "flow_setup_slow": "flow", "flow_hold_slow": "flow",
+    "logic_reset": "logic simulation", "lock_slip": "logic simulation", "flow_route": "flow", "flow_setup_slow": "flow", "flow_hold_slow": "flow",
     "flow_setup_fast": "flow", "flow_hold_fast": "flow", "bias_temperature_pump": "schematic",
     "bias_temperature_vco": "schematic", "kvco_temperature_drift": "schematic", "divide_ratio_30": "schematic, extracted prescaler",
     "divide_ratio_31": "schematic, extracted prescaler", "hold_charge": "schematic",
