@@ -149,7 +149,9 @@ shortest bench that shows it where the part exists.
      - The Gray counter is sampled on the falling edge of ``ref_clk``, half a period from its
        transitions in lock (see the control logic's description in ``doc/control.rst``).
      - The cocotb case ``jitter_skew_sweep`` of the ``logic`` bench, and the planted fault
-       ``lock_sample_rising`` that samples on the rising edge and fails it.
+       ``lock_sample_rising`` that samples on the rising edge and fails it. The fault is aimed at
+       the row ``lock_slip`` of the ``slip`` bench, the logic bench's three slip cases run alone,
+       which it also fails.
      - exists, the case passes
    * - 13
      - With N = 30 the prescaler must never divide by 3. A swallow counter that lets one

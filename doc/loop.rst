@@ -341,7 +341,9 @@ The bench carries two rows of the project's own on the figures ``bandwidth_chann
 ``bandwidth_channels_max_mhz``: the closed-loop bandwidth of the cold starts at 2.40 and 2.48 GHz with
 the band and code that the logic writes, at the corner's own temperature, against the
 specification's 0.7 and 1.3 MHz. The planted fault ``pump_diode_wide``, a pump input diode at the
-16-unit leg's sizes, is aimed at ``bandwidth_channels_low``.
+16-unit leg's sizes, was aimed at ``bandwidth_channels_low`` until commit ce10536, and is now aimed at
+the row ``pump_current`` of the shorter ``pump_dc`` bench (note "Planted pump fault not caught by a met row"). The
+table's fault line is from the earlier aim.
 
 Model bench runs (``signoff sim signoff/pll.toml model --corner X -j 1``) on a clean copy of commit
 38f419a, model with the control logic on the schematic's block results, and with the fault's patch on
