@@ -416,3 +416,33 @@ the pending list.
      - cocotb slip cases with the edge placed after each sampling edge.
      - built for the falling copy, which samples half a period from the edges in lock: a lost edge 0 to 60 ps after the rising-edge sample reaches ``lock_lost`` 8 cycles later. The rising copy is left out of the rule, since with both copies the model part's cold starts at ss_hot lost lock while ``div_clk`` settled onto the rising-edge sample (model bench, commit f23fecc). A lost edge next to the falling-edge sample, which a layout with ``div_clk`` beside the falling edge would give, is flagged by the account at the window's end (Control logic, Lock detector and clock-domain crossing).
 
+   * - 51
+     - ``make layout`` passed when Magic failed, since ``magic -dnull`` exits 0 when its script
+       stops: with the kit missing Magic wrote no GDS, and with an argument dropped from a ``pin``
+       line it left the old GDS in place.
+     - serious
+     - The layout rule checks the kit's Magic rc file, removes its GDS before Magic starts, and
+       fails unless Magic exited 0 and wrote a new GDS, printing Magic's first error lines. Every
+       later layout script gets the same rule by its name.
+     - ``tests/test_layout_target.py``: the target with the kit, with ``PDK_ROOT`` at an empty
+       folder named nokit, with ``PDK_ROOT`` unset, and with the script broken by a deliberate test
+       patch over an older GDS.
+     - built. The three failing cases exit non-zero with the reason and leave no GDS (pytest,
+       commit 748d3d9).
+   * - 61
+     - The controller's size came from the band planner's wide registers left by splitting its
+       arithmetic over cycles, 1,121 flip-flops and 87,582 um² of cells in the routed block.
+     - moderate
+     - Narrow each register to its operands' range, share registers between the planner and the
+       confirm window, keep the planner's cycles per run, and size the code path above the new
+       code constant.
+     - The flow's cells, flip-flops, cell area and core area as figures, and the lock time at every
+       corner with the same analog commit.
+     - open. The planner's registers are narrowed with their reasons beside them, its division
+       shifts the quotient into the remainder's low bits, the numerator has room for a code constant
+       up to 16,912, and ``div_counter`` counts on 14 bits. Yosys's count with the hierarchy kept
+       falls from 1,121 to 992 flip-flops and from 7,753 to 7,375 cells. The flow of commit 496b3f9
+       gives 10,176 cells, 983 flip-flops and 77,183 um² of cells against 12,651, 1,118 and 88,156
+       um² at commit 964cab1, 12% less, not the half that the fix asks for, since most of the area
+       is the adders and not the registers. No register is shared with the confirm window yet. The
+       model bench at tt gives every lock time of commit 964cab1 to the digit.
