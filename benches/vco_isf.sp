@@ -8,8 +8,10 @@ vco tank at the lock point, charge kicks into tank_p at successive phases and a 
 .param double_start={settle + phases * kick_spacing}
 .param double_count={phases / 3}
 .param step_start={double_start + double_count * double_spacing}
-* a period past the last window, since ngspice may end the run a fraction of a step early
-.param stop={step_start + step_settle + step_after + period}
+* the unkicked run reads the pushing and ends a period past its last window, since ngspice may end a run a
+* fraction of a step early, and the kicked run ends two periods after the feed step, which its readings stop at
+.param pushing=1
+.param stop={pushing * (step_start + step_settle + step_after + period) + (1 - pushing) * (step_start + 2 * period)}
 .csparam period={period}
 .csparam stop={stop}
 .csparam settle={settle}
@@ -86,7 +88,7 @@ save v(tank_p) v(tank_n)
 * 200 steps a cycle
 let step_time = period / 200
 tran $&step_time $&stop 0 $&step_time
-print settle kick_spacing double_start double_spacing step_start kick_rise step_before step_settle step_after feed_step stop
+print period settle kick_spacing double_start double_spacing step_start kick_rise step_before step_settle step_after feed_step stop
 let difference = v(tank_p) - v(tank_n)
 let tank = v(tank_p)
 set wr_singlescale

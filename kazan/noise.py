@@ -206,8 +206,10 @@ def isf_run(sim, band, tune, period, step, name="vco_isf"):
     """The kicked and unkicked transients of the vco at one band and tune, both with the feed step."""
     params = {"band": band, "tune": f"{tune:.6g}", "period": f"{period:.6g}", "feed_step": f"{step:.6g}"}
     runs = {}
-    for label, kick in (("kicked", KICK), ("unkicked", 0.0)):
-        result = sim.run(f"{name}_{label}", ISF_DECK.read_text(), params=params | {"kick": f"{kick:.6g}"}, top=False, seconds=180)
+    # only the unkicked run runs on through the feed step's windows
+    for label, kick, pushing in (("kicked", KICK, 0), ("unkicked", 0.0, 1)):
+        result = sim.run(f"{name}_{label}", ISF_DECK.read_text(),
+                         params=params | {"kick": f"{kick:.6g}", "pushing": pushing}, top=False, seconds=180)
         table = result.table("isf.txt")
         if table.shape[1] != 3:
             raise SimulationError(f"{result.folder / 'isf.txt'} holds {table.shape[1]} columns, not time, difference and tank_p")
@@ -217,16 +219,23 @@ def isf_run(sim, band, tune, period, step, name="vco_isf"):
 
 def isf_of(runs, step):
     (kicked, wave), (unkicked, still) = runs["kicked"], runs["unkicked"]
-    if wave.shape != still.shape or numpy.any(wave[:, 0] != still[:, 0]):
-        raise SimulationError("the kicked and unkicked runs took different time steps")
     timing = {key: unkicked[key] for key in ("settle", "kick_spacing", "double_start", "double_spacing", "step_start",
-                                              "kick_rise", "stop", "step_before", "step_settle", "step_after", "feed_step")}
+                                              "kick_rise", "stop", "step_before", "step_settle", "step_after", "feed_step",
+                                              "period")}
+    # the kicked run ends shortly after the feed step, and its last steps may bend towards its own end
+    span = min(wave.shape[0], still.shape[0])
+    shared = numpy.flatnonzero(wave[:span, 0] != still[:span, 0])
+    shared = shared[0] if shared.size else span
+    if shared < 2 or wave[shared - 1, 0] < timing["step_start"] + timing["period"]:
+        raise SimulationError("the kicked and unkicked runs took different time steps before the feed step "
+                              "and a period past it")
+    wave = wave[:shared]
     if not math.isclose(timing["feed_step"], step, rel_tol=1e-6):
         raise SimulationError(f"{unkicked.log}: the deck's feed step is {timing['feed_step']:.6g} A, not {step:.6g} A")
     singles = timing["settle"] + timing["kick_rise"] + numpy.arange(PHASES) * timing["kick_spacing"]
     doubles = timing["double_start"] + timing["kick_rise"] + numpy.arange(PHASES // 3) * timing["double_spacing"]
     time = wave[:, 0]
-    angles, shifts = kick_shifts(time, wave[:, 1], still[:, 1], numpy.concatenate([singles, doubles]),
+    angles, shifts = kick_shifts(time, wave[:, 1], still[:shared, 1], numpy.concatenate([singles, doubles]),
                                  end=timing["step_start"])
     isf = Isf(angles[:PHASES], shifts[:PHASES] / KICK)
 
@@ -237,6 +246,7 @@ def isf_of(runs, step):
         raise SimulationError(f"double kicks stray {linearity:.1%} of the rms sensitivity from twice the single")
 
     # feed step within the unkicked run
+    time = still[:, 0]
     feed = feed_pushing(time, still[:, 1], timing["step_start"], timing["step_before"], timing["step_settle"],
                         timing["step_after"], step)
     held = feed["before"]

@@ -276,10 +276,12 @@ class Printed(dict):
     log = Path("vco_isf.log")
 
 
-def isf_runs(shift, truth, frequency=CARRIER, points=200):
-    """Kicked and unkicked runs on the deck's timing, both with the feed step, and the kick's phases from truth."""
+def isf_runs(shift, truth, frequency=CARRIER, points=200, kicked_stop=None):
+    """Kicked and unkicked runs on the deck's timing, both with the feed step, and the kick's phases from truth.
+
+    The kicked run ends at kicked_stop after the feed step, where given, with its last step bent to that end."""
     period = 1 / frequency
-    timing = {"settle": 12e-9, "kick_spacing": 8 * period + period / 24, "double_spacing": 8 * period + 3 * period / 24,
+    timing = {"period": period, "settle": 12e-9, "kick_spacing": 8 * period + period / 24, "double_spacing": 8 * period + 3 * period / 24,
               "kick_rise": 4e-12, "step_before": 24e-9, "step_settle": 20e-9, "step_after": 8e-9, "feed_step": STEP}
     timing["double_start"] = timing["settle"] + 24 * timing["kick_spacing"]
     timing["step_start"] = timing["double_start"] + 8 * timing["double_spacing"]
@@ -294,6 +296,9 @@ def isf_runs(shift, truth, frequency=CARRIER, points=200):
     for moment, charge in zip(kicks, charges):
         moved += numpy.where(time >= moment, charge * truth(2 * math.pi * (frequency * moment % 1.0)), 0.0)
     tables = [numpy.stack([time, 0.8 * numpy.sin(phase), 0.6 + 0.4 * numpy.sin(phase)], axis=1) for phase in (moved, held)]
+    if kicked_stop is not None:
+        tables[0] = tables[0][time <= timing["step_start"] + kicked_stop].copy()
+        tables[0][-1, 0] -= 0.3 * period / points
     return {"kicked": (Printed(timing), tables[0]), "unkicked": (Printed(timing), tables[1])}
 
 
@@ -310,6 +315,30 @@ def test_isf_of_reads_the_pushing_across_the_step_within_the_unkicked_run():
     assert found["frequency"] == pytest.approx(CARRIER, rel=1e-6)
     with pytest.raises(SimulationError, match="feed step"):
         noise.isf_of(isf_runs(100e3, truth), 2 * STEP)
+
+
+def test_isf_of_reads_a_kicked_run_that_ends_after_the_feed_step_as_one_that_runs_on():
+    def truth(angle):
+        return 1e11 + 4e11 * numpy.cos(angle - 1.0)
+
+    period = 1 / CARRIER
+    whole = noise.isf_of(isf_runs(100e3, truth), STEP)
+    short = noise.isf_of(isf_runs(100e3, truth, kicked_stop=2 * period), STEP)
+    assert numpy.array_equal(short["shifts"], whole["shifts"])
+    assert short["pushing"] == whole["pushing"]
+    # the readings need the shared steps a period past the feed step
+    with pytest.raises(SimulationError, match="different time steps"):
+        noise.isf_of(isf_runs(100e3, truth, kicked_stop=0.5 * period), STEP)
+
+
+def test_isf_of_refuses_kicked_and_unkicked_runs_whose_steps_part_before_the_feed_step():
+    def truth(angle):
+        return 1e11 + 4e11 * numpy.cos(angle - 1.0)
+
+    runs = isf_runs(100e3, truth)
+    runs["kicked"][1][1000, 0] += 1e-15
+    with pytest.raises(SimulationError, match="different time steps"):
+        noise.isf_of(runs, STEP)
 
 
 def feed_spectra(flicker, thermal, grid):

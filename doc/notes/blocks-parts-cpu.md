@@ -1,0 +1,31 @@
+# Impulse-sensitivity and divider runs of the blocks bench
+
+The blocks bench at tt on commit 964cab1 spent 144 s in its four impulse-sensitivity runs, 102 s in the prediction's 20 tank rest runs, 75 s in the divider margin's four runs, 68 s in the divider noise and edge runs at both channels and 42 s in the pump spur. The bench must come to 12 CPU minutes a corner. This note takes each of those decks in turn.
+
+## Cause
+
+The kicked impulse-sensitivity run ran on through the feed step and its windows, 28 ns of its 144 ns, though its readings stop at the feed step. Only the unkicked run reads the pushing. The feed step stays in the kicked run so that both runs take the same time steps up to it.
+
+## Fix
+
+The kicked run ends two periods after the feed step (deck parameter `pushing` set to 0). The reading checks that both runs took the same time steps up to a period past the feed step, and compares them over the steps they share. Only the feed step's reading and the cycle before the first kick take the unkicked run's whole length.
+
+## Comparison
+
+The decks ran alone on core 7 with the header and cells of the blocks run at tt (schematic, commit f8a9942 before and the commit of this note after), at band 0, tune 1.0 V and a period of 403.2 ps. The figures are the same to the last digit, since the two decks take the same time steps up to where their readings end.
+
+| figure | before | after |
+|---|---|---|
+| rms sensitivity (rad/C) | 2.27808115e11 | 2.27808115e11 |
+| double-kick linearity | 2.3086% | 2.3086% |
+| pushing (Hz/A) | 3.89211101e8 | 3.89211101e8 |
+| frequency (Hz) | 2.70640334e9 | 2.70640334e9 |
+| common mode (V) | 0.612166 | 0.612166 |
+| 32 kick shifts | | the same |
+
+| run | before | after |
+|---|---|---|
+| kicked impulse sensitivity | 42.1 s | 34.6 s |
+| unkicked impulse sensitivity | 48.4 s | 46.1 s |
+
+The unkicked deck did not change, so its 2.3 s is the spread of the machine. The bench runs the pair at both channels, so the cut saves about 15 s a corner.
