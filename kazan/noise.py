@@ -430,8 +430,11 @@ def divider_jitter(sim, params, vdd, name="divider"):
         return table[:, 0], {column: table[:, index + 1] for index, column in enumerate(DIVIDER_COLUMNS)}
 
     # a second run puts the reference's edge on the divided edge, as in lock, for the pump's on time
-    time, column = edges_run("edges", params)
+    # the first run needs only its first divided edge, which comes within a divided period of the settling
+    time, column = edges_run("edges", params | {"periods": 1})
     divided = crossings(time, column["div_clk"], vdd / 2)
+    if divided.size == 0:
+        raise SimulationError(f"div_clk gave no edge within {time[-1] * 1e9:.4g} ns to place the reference's edge on")
     period = 1 / float(params["reference"])
     delay = (divided[0] - REFERENCE_RISE / 2) % period
     time, column = edges_run("edges_locked", params | {"reference_delay": f"{delay:.6g}"})

@@ -1,4 +1,4 @@
-# Impulse-sensitivity and divider runs of the blocks bench
+# Impulse-sensitivity, divider and spur runs of the blocks bench
 
 The blocks bench at tt on commit 964cab1 spent 144 s in its four impulse-sensitivity runs, 102 s in the prediction's 20 tank rest runs, 75 s in the divider margin's four runs, 68 s in the divider noise and edge runs at both channels and 42 s in the pump spur. The bench must come to 12 CPU minutes a corner. This note takes each of those decks in turn.
 
@@ -6,9 +6,13 @@ The blocks bench at tt on commit 964cab1 spent 144 s in its four impulse-sensiti
 
 The kicked impulse-sensitivity run ran on through the feed step and its windows, 28 ns of its 144 ns, though its readings stop at the feed step. Only the unkicked run reads the pushing. The feed step stays in the kicked run so that both runs take the same time steps up to it.
 
+The first divider edge run placed the reference's edge on the divided edge and read nothing but its first divided edge, yet it ran the two reference periods of the locked run, 30 ns in all.
+
 ## Fix
 
 The kicked run ends two periods after the feed step (deck parameter `pushing` set to 0). The reading checks that both runs took the same time steps up to a period past the feed step, and compares them over the steps they share. Only the feed step's reading and the cycle before the first kick take the unkicked run's whole length.
+
+The first divider edge run runs one reference period past its settling, 17.5 ns, and fails where it shows no divided edge.
 
 ## Comparison
 
@@ -29,3 +33,12 @@ The decks ran alone on core 7 with the header and cells of the blocks run at tt 
 | unkicked impulse sensitivity | 48.4 s | 46.1 s |
 
 The unkicked deck did not change, so its 2.3 s is the spread of the machine. The bench runs the pair at both channels, so the cut saves about 15 s a corner.
+
+The first divider edge run ran alone the same way, at the deck's own lock point of 2.48 GHz with s = 1. Its one divided edge, at 11.3105 ns, and so the reference delay of the locked run, 11.2105 ns, are the same to the last digit. It stops 6.2 ns past that edge.
+
+| run | stop | points | CPU |
+|---|---|---|---|
+| first divider edge run, before | 30 ns | 3752 | 13.9 s |
+| first divider edge run, after | 17.5 ns | 2190 | 8.4 s |
+
+It runs once at each channel, so the cut saves about 11 s a corner.
