@@ -3,7 +3,8 @@ divider and pfd held with every node on the edge paths at half supply, noise cur
 .param reference=80e6 reference_delay=7n
 .param bit5=1 bit4=0 bit3=0 bit2=1 bit1=0 bit0=1
 .param swallow_level=1
-.param low=1k high=10g points=5
+* the reading takes each node's current at 1 GHz and its admittance at 10 GHz, both points of the grid
+.param low=1g high=10g points=5
 .csparam low={low}
 .csparam high={high}
 .csparam points={points}

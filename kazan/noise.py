@@ -42,6 +42,7 @@ VCO_SOURCES = {
 # offsets too, such as the feed filter's resistor below its corner
 FED = ("feed", "bias")
 DIVIDER_NODES = 24
+# a point of the divider noise deck's grid, which starts there
 HOLD_FREQUENCY = 1e9
 # the edges deck's reference source rises in 200 ps
 REFERENCE_RISE = 200e-12

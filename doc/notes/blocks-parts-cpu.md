@@ -42,3 +42,14 @@ The first divider edge run ran alone the same way, at the deck's own lock point 
 | first divider edge run, after | 17.5 ns | 2190 | 8.4 s |
 
 It runs once at each channel, so the cut saves about 11 s a corner.
+
+## Divider noise sweep
+
+The divider noise deck swept each of its 24 held nodes from 1 kHz to 10 GHz at five points a decade, 36 points, and the reading took only the noise current at 1 GHz and the admittance at 10 GHz. It now sweeps from 1 GHz, six points, of which both read points are part as before. Alone at the deck's own lock point, with the same header and cells, the capacitance and the noise current of each of the 24 nodes are the same to the last digit.
+
+| run | points a node | CPU |
+|---|---|---|
+| divider noise, before | 36 | 22.0 s |
+| divider noise, after | 6 | 13.6 s |
+
+It runs once at each channel, so the cut saves about 17 s a corner.
