@@ -2,7 +2,7 @@ tank without its varactor, driven at its own large-signal waveform
 .param band=0 frequency=2.45g common_mode=0.65 amplitude=0.6
 .param harmonic2=0 phase2=0 harmonic3=0 phase3=0 harmonic4=0 phase4=0 harmonic5=0 phase5=0
 * the off switches of the bank settle through their bias resistors, about 10 ns at ff_cold
-.param settle=15n cycles=10 steps=200
+.param settle=15n cycles=4 steps=200
 .csparam frequency={frequency}
 .csparam settle={settle}
 .csparam cycles={cycles}

@@ -10,7 +10,8 @@ DECK = ROOT / "benches" / "tank_fixed.sp"
 ADMITTANCE = "admittance.txt"
 REST = ROOT / "benches" / "tank_rest.sp"
 DRIVE = "drive.txt"
-CYCLES = 10
+# the drive is periodic and the bank has settled, so four cycles read the fundamental as ten do
+CYCLES = 4
 STEPS = 200
 VARACTOR = ROOT / "analog" / "varactor.sp"
 VCO_BENCH = ROOT / "benches" / "vco.sp"

@@ -53,3 +53,14 @@ The divider noise deck swept each of its 24 held nodes from 1 kHz to 10 GHz at f
 | divider noise, after | 6 | 13.6 s |
 
 It runs once at each channel, so the cut saves about 17 s a corner.
+
+## Tank rest cycles
+
+The prediction's tank rest runs drive the tank at its own waveform for 15 ns, which the bank needs to settle (see the note on the rest of the tank measured before the bank settled), and then read the fundamental of the drive current over ten cycles. The drive is periodic and the bank has settled by then, so four cycles read the same susceptance. Alone at tt, band 0, 2.45 GHz, 0.6 V, with the same header and cells, the rest of the tank reads -458.36789 fF over ten cycles and -458.36707 fF over the first four, 6 ppm or 0.8 aF apart. The first and last single cycles of the ten differ by 23 ppm. Runs of 12 ns and 24 ns of settling agreed within 0.01 fF before, so the change lies far inside the bench's own settling error.
+
+| run | cycles read | CPU |
+|---|---|---|
+| tank rest, before | 10 | 5.29 s |
+| tank rest, after | 4 | 4.92 s |
+
+The prediction makes 20 such runs at each corner, so the cut saves about 7 s a corner.
