@@ -12,11 +12,11 @@ The pump spur deck runs the pfd, pump and filter at lock for 2.5 us and reads th
 | 2.4 us | 6.80 uV | 7.4% |
 | 2.5 us | 6.33 uV | 0 |
 
-The mean of tune has settled to within 10 uV of the lock voltage by 1 us, but the ripple falls by about 0.47 uV each 100 ns to the end. So the spur figure reads a transient and depends on the run's length, and the run cannot be shortened. The figure overstates the settled ripple, by an amount this run does not show.
+The mean of tune stays within 30 uV of the lock voltage from 1 us on, but the ripple falls by about 0.47 uV each 100 ns to the end. So the spur figure reads a transient and depends on the run's length, and the run cannot be shortened. The figure overstates the settled ripple, by an amount this run does not show.
 
 ## Cause
 
-Not found yet. The run starts with tune and the integrator at the lock voltage, and the ripple's slow fall suggests that the pump's on time at lock still relaxes, through a slower state than the mean of tune.
+Not found yet. The run starts with tune and the filter's integrator at the lock voltage, and the ripple falls for longer than the mean of tune takes to settle.
 
 ## Fix
 
