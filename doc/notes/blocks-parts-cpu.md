@@ -1,6 +1,6 @@
-# Impulse-sensitivity, divider and spur runs of the blocks bench
+# Impulse-sensitivity, divider and tank rest runs of the blocks bench
 
-The blocks bench at tt on commit 964cab1 spent 144 s in its four impulse-sensitivity runs, 102 s in the prediction's 20 tank rest runs, 75 s in the divider margin's four runs, 68 s in the divider noise and edge runs at both channels and 42 s in the pump spur. The bench must come to 12 CPU minutes a corner. This note takes each of those decks in turn.
+The blocks bench at tt on commit 964cab1 spent 144 s in its four impulse-sensitivity runs, 102 s in the prediction's 20 tank rest runs, 75 s in the divider margin's four runs, 68 s in the divider noise and edge runs at both channels and 42 s in the pump spur. The bench must come to 12 CPU minutes a corner. This note takes each of those decks in turn. The pump spur cannot be shortened, since its ripple has not settled by the end of its run (see the note on the pump spur read before the ripple settles).
 
 ## Cause
 
@@ -16,7 +16,7 @@ The first divider edge run runs one reference period past its settling, 17.5 ns,
 
 ## Comparison
 
-The decks ran alone on core 7 with the header and cells of the blocks run at tt (schematic, commit f8a9942 before and the commit of this note after), at band 0, tune 1.0 V and a period of 403.2 ps. The figures are the same to the last digit, since the two decks take the same time steps up to where their readings end.
+The decks ran alone on core 7 with the header and cells of the blocks run at tt (schematic, commit f8a9942 before and 9bf06ba after), at band 0, tune 1.0 V and a period of 403.2 ps. The figures are the same to the last digit, since the two decks take the same time steps up to where their readings end.
 
 | figure | before | after |
 |---|---|---|
@@ -34,7 +34,7 @@ The decks ran alone on core 7 with the header and cells of the blocks run at tt 
 
 The unkicked deck did not change, so its 2.3 s is the spread of the machine. The bench runs the pair at both channels, so the cut saves about 15 s a corner.
 
-The first divider edge run ran alone the same way, at the deck's own lock point of 2.48 GHz with s = 1. Its one divided edge, at 11.3105 ns, and so the reference delay of the locked run, 11.2105 ns, are the same to the last digit. It stops 6.2 ns past that edge.
+The first divider edge run ran alone the same way (commit f8a9942 before and 8876b0b after), at the deck's own lock point of 2.48 GHz with s = 1. Its one divided edge, at 11.3105 ns, and so the reference delay of the locked run, 11.2105 ns, are the same to the last digit. It stops 6.2 ns past that edge.
 
 | run | stop | points | CPU |
 |---|---|---|---|
@@ -45,7 +45,7 @@ It runs once at each channel, so the cut saves about 11 s a corner.
 
 ## Divider noise sweep
 
-The divider noise deck swept each of its 24 held nodes from 1 kHz to 10 GHz at five points a decade, 36 points, and the reading took only the noise current at 1 GHz and the admittance at 10 GHz. It now sweeps from 1 GHz, six points, of which both read points are part as before. Alone at the deck's own lock point, with the same header and cells, the capacitance and the noise current of each of the 24 nodes are the same to the last digit.
+The divider noise deck swept each of its 24 held nodes from 1 kHz to 10 GHz at five points a decade, 36 points, and the reading took only the noise current at 1 GHz and the admittance at 10 GHz. It now sweeps from 1 GHz, six points, of which both read points are part as before. Alone at the deck's own lock point, with the same header and cells (commit 8876b0b before and 3d20a18 after), the capacitance and the noise current of each of the 24 nodes are the same to the last digit.
 
 | run | points a node | CPU |
 |---|---|---|
@@ -56,7 +56,7 @@ It runs once at each channel, so the cut saves about 17 s a corner.
 
 ## Tank rest cycles
 
-The prediction's tank rest runs drive the tank at its own waveform for 15 ns, which the bank needs to settle (see the note on the rest of the tank measured before the bank settled), and then read the fundamental of the drive current over ten cycles. The drive is periodic and the bank has settled by then, so four cycles read the same susceptance. Alone at tt, band 0, 2.45 GHz, 0.6 V, with the same header and cells, the rest of the tank reads -458.36789 fF over ten cycles and -458.36707 fF over the first four, 6 ppm or 0.8 aF apart. The first and last single cycles of the ten differ by 23 ppm. Runs of 12 ns and 24 ns of settling agreed within 0.01 fF before, so the change lies far inside the bench's own settling error.
+The prediction's tank rest runs drive the tank at its own waveform for 15 ns, which the bank needs to settle (see the note on the rest of the tank measured before the bank settled), and then read the fundamental of the drive current over ten cycles. The drive is periodic and the bank has settled by then, so four cycles read the same susceptance. Alone at tt, band 0, 2.45 GHz, 0.6 V, with the same header and cells (commit 3d20a18 before and 99d3fa4 after), the rest of the tank reads -458.36789 fF over ten cycles and -458.36707 fF over the first four, 6 ppm or 0.8 aF apart. The first and last single cycles of the ten differ by 23 ppm. Runs of 12 ns and 24 ns of settling agreed within 0.01 fF before, so the change lies far inside the bench's own settling error.
 
 | run | cycles read | CPU |
 |---|---|---|
