@@ -64,3 +64,7 @@ The prediction's tank rest runs drive the tank at its own waveform for 15 ns, wh
 | tank rest, after | 4 | 4.92 s |
 
 The prediction makes 20 such runs at each corner, so the cut saves about 7 s a corner.
+
+## Divider margin
+
+The divider margin's four runs stay as they are. Each reads all it runs. The runs at 2.48 GHz give the precondition of the search, and the one with s = 1 the currents, the delay and the input capacitance as well. The runs at 2.75 GHz count four periods after one that start-up may disturb, and the half period past the last needed edge allows for where the first divided edge falls, 11.3 ns after the start at tt. A run that shared its start with another would have to change its tank source's frequency within the run, which changes what the input capacitance reads.
