@@ -68,3 +68,18 @@ The prediction makes 20 such runs at each corner, so the cut saves about 7 s a c
 ## Divider margin
 
 The divider margin's four runs stay as they are. Each reads all it runs. The runs at 2.48 GHz give the precondition of the search, and the one with s = 1 the currents, the delay and the input capacitance as well. The runs at 2.75 GHz count four periods after one that start-up may disturb, and the half period past the last needed edge allows for where the first divided edge falls, 11.3 ns after the start at tt. A run that shared its start with another would have to change its tank source's frequency within the run, which changes what the input capacitance reads.
+
+## Whole bench
+
+The blocks bench ran at tt on commit 99d3fa4 (schematic, core 7 alone) and its rows were compared with the run of commit 0b8d1e3 at tt (schematic), which had none of these cuts. Every row is the same to the printed digit, the jitter and jitter_stretch rows among them, but for the two prediction rows, which move by the tank rest cycles.
+
+| figure | 0b8d1e3 | 99d3fa4 | move |
+|---|---|---|---|
+| kvco_prediction_error_pct | 0.816348 | 0.816261 | 0.011% |
+| tuning_prediction_error_pct | 0.172063 | 0.172406 | 0.2% |
+| kvco_prediction_error_average_pct | 7.77063 | 7.77091 | 0.004% |
+| kvco_prediction_error_step_pct | 11.9639 | 11.9635 | 0.003% |
+| tuning_prediction_error_average_pct | 2.14619 | 2.14655 | 0.017% |
+| tuning_prediction_error_step_pct | 1.10189 | 1.10205 | 0.015% |
+
+The tuning error of 0.172% moves by 0.0003 points, 3 ppm of frequency, as the 6 ppm of the rest susceptance gives. The bench's own CPU before and after could not be told apart on this machine, since the run before shared its core with the decks run alone. The saving is the sum of the runs alone, about 50 s a corner.
