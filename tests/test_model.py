@@ -316,7 +316,7 @@ def test_temperature_cases_take_the_rule_s_band_and_report_a_lost_lock(monkeypat
         temp = 27.0
 
     found = {-40.0: four_bands(), 125.0: four_bands()}
-    monkeypatch.setattr(model, "extreme", lambda sim, corner, degrees, nominal: found[degrees])
+    monkeypatch.setattr(model, "temperature_found", lambda sim, corner, nominal, delay: found)
     cases = model.temperature_cases(None, Corner(), 0.0, None)
     # both ways, two channels, three crossings, four cases each
     assert len(cases) == 2 * 2 * 3 * 4
@@ -523,8 +523,10 @@ def test_the_part_refuses_a_case_that_passed_but_ends_wrong(stand_ins, capsys, c
 
 def test_temperature_extreme_adds_the_varactor_load_at_its_lock_point(monkeypatch, tmp_path):
     tune = numpy.linspace(0.3, 1.5, 13)
-    swept = [{"band": band, "tune": tune, "frequency": 2.48e9 * 1.04 ** (1 - band) - 200e6 * (tune - 1.0)}
-             for band in range(4)]
+    runs = {band: [(level, {"frequency": 2.48e9 * 1.04 ** (1 - band) - 200e6 * (level - 1.0), "amplitude": 0.6,
+                            "common_mode": 0.63, "current": 4e-3, "waveform": None}) for level in tune]
+            for band in range(4)}
+    near = {"sim": types.SimpleNamespace(folder=tmp_path), "table": None, "runs": runs}
     loads = []
 
     def tune_load(sim, band, level, name="tune_load"):
@@ -532,9 +534,6 @@ def test_temperature_extreme_adds_the_varactor_load_at_its_lock_point(monkeypatc
         return 1.6e-12
 
     legs = [1.25e-6 * 2 ** bit for bit in range(6)]
-    monkeypatch.setattr(model, "temperature", lambda sim, degrees: types.SimpleNamespace(folder=tmp_path))
-    monkeypatch.setattr(model.preset, "taps", lambda sim: None)
-    monkeypatch.setattr(model.vco, "sweep", lambda sim, corner: swept)
     monkeypatch.setattr(model.vco, "band_taps", lambda curves, table: {band: (0.8, 1.0, 1.2) for band in range(4)})
     monkeypatch.setattr(model, "pump", lambda sim, code, level, name: {"up": 46e-6, "down": 46e-6,
                                                                         "up_legs": legs, "down_legs": legs})
@@ -542,7 +541,7 @@ def test_temperature_extreme_adds_the_varactor_load_at_its_lock_point(monkeypatc
                         {"gain": 1.2, "current": 1.2 * current, "lock": -35e-12, "seconds": 21.0, "steps": 0})
     monkeypatch.setattr(model, "loop_filter", lambda sim, level, name="loop_filter": dict(ELEMENTS) | {"c2": 3.4e-12})
     monkeypatch.setattr(model, "tune_load", tune_load)
-    found = model.extreme(None, Corner("tt", "tt", 1.8, 27.0), 125.0, None)
+    found = model.extreme(Corner("tt", "tt", 1.8, 27.0), 125.0, None, near)
     # 2.48 GHz crosses band 1 at its middle tap
     assert loads == [(1, pytest.approx(1.0))]
     assert found["elements"]["c2"] == pytest.approx(5.0e-12)

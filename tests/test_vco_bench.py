@@ -338,3 +338,17 @@ def test_feed_settling_is_read_and_a_missing_or_unsettled_one_fails():
         vco.feed_settling(Logs(CASES / "vco_missing.log"))
     with pytest.raises(SimulationError, match="not a positive number"):
         vco.feed_settling(Logs(CASES / "vco_feed_unsettled.log"))
+
+
+def test_reach_runs_the_compliance_edges_then_either_side_of_the_crossing(tmp_path):
+    tank = Tank(tmp_path)
+    runs = {1: [(tune, vco.measure(tank, 1, tune)) for tune in (1.0, 1.1, 1.2, 1.3)]}
+    # 2.50 GHz lies at 1.6 V, beyond the runs and inside the compliance of 0.3 to 1.6 V
+    frequency = tank.frequency(1, 1.6)
+    assert vco.reach(tank, TT, runs, 1, frequency)
+    assert [tune for tune, _ in runs[1][-2:]] == pytest.approx([0.3, 1.6])
+    assert vco.reach(tank, TT, runs, 1, tank.frequency(1, 1.45))
+    assert [tune for tune, _ in runs[1][-2:]] == pytest.approx([1.43, 1.47])
+    # a frequency beyond the compliance runs nothing more, and the case then loses lock
+    assert not vco.reach(tank, TT, runs, 1, tank.frequency(1, 1.7))
+    assert not vco.reach(tank, TT, runs, 1, tank.frequency(1, 1.45))

@@ -40,6 +40,8 @@ EXTREMES = vco.EXTREMES
 # the preset bench times settling to within 2 mV of the new tap
 SETTLED = 2e-3
 LEGS_CODE = 37
+# passes of runs at the crossings that the temperature cases ask for, two where none leaves the runs
+REACH_PASSES = 4
 
 
 def buffer_settling(sim, taps):
@@ -91,17 +93,71 @@ def dynamics(parameters):
     return {"bandwidth": loop.bandwidth(), "margin": loop.phase_margin(), "crossover": loop.crossover()}
 
 
-def extreme(sim, corner, degrees, nominal):
+def near_extreme(sim, corner, degrees):
+    """The bands' runs near their taps and the channels at one temperature, with its simulator and tap table."""
+    sim = temperature(sim, degrees)
+    table = preset.taps(sim)
+    return {"sim": sim, "table": table, "runs": vco.near_runs(sim, corner, table)}
+
+
+def near_curves(near, degrees):
+    """Tuning curves of the four bands through one temperature's runs, their taps and their splines."""
+    curves = [vco.curve_of_runs(band, near["runs"][band]) for band in vco.BANDS]
+    taps = vco.band_taps(curves, near["table"])
+    splines = {curve["band"]: vco.Curve(curve["tune"], curve["frequency"], f"band {curve['band']} at {degrees:g} C")
+               for curve in curves}
+    return curves, taps, splines
+
+
+class Asked:
+    """A curve that notes each frequency asked of its lock and answers none, so that the temperature cases
+    name the crossings they need before the elements at that temperature are known."""
+
+    def __init__(self, curve, degrees, band, asked):
+        self.curve, self.degrees, self.band, self.asked = curve, degrees, band, asked
+
+    def frequency(self, tune):
+        return self.curve.frequency(tune)
+
+    def lock(self, frequency, reach=0.0):
+        self.asked.append((self.degrees, self.band, frequency))
+        raise SimulationError("asked")
+
+
+def asked_locks(found, delay):
+    """Temperature, band and frequency of each lock that the temperature cases and the recalibrated cases take."""
+    asked = []
+    noted = {degrees: found_here | {"curves": {band: Asked(curve, degrees, band, asked)
+                                               for band, curve in found_here["curves"].items()}}
+             for degrees, found_here in found.items()}
+    drift_cases(noted, delay)
+    drift_cases(noted, delay, recalibrated_case)
+    return asked
+
+
+def temperature_found(sim, corner, nominal, delay):
+    """Each extreme's curves from runs near the taps and the channels, then either side of each crossing
+    that a case calibrated at the other extreme locks at, out to the pump's compliance, and the elements."""
+    near = {degrees: near_extreme(sim, corner, degrees) for degrees in EXTREMES if degrees != corner.temp}
+    for _ in range(REACH_PASSES):
+        found = {degrees: nominal if degrees not in near else
+                 dict(zip(("taps", "curves"), near_curves(near[degrees], degrees)[1:])) for degrees in EXTREMES}
+        added = [vco.reach(near[degrees]["sim"], corner, near[degrees]["runs"], band, frequency)
+                 for degrees, band, frequency in asked_locks(found, delay) if degrees in near]
+        if not any(added):
+            break
+    else:
+        raise SimulationError(f"the crossings of the temperature cases still moved after {REACH_PASSES} passes of runs")
+    return {degrees: extreme(corner, degrees, nominal, near.get(degrees)) for degrees in EXTREMES}
+
+
+def extreme(corner, degrees, nominal, near):
     """Tuning curves and taps of the four bands, the filter and the pump legs at one temperature of the corner."""
     if degrees == corner.temp:
         # the corner is itself at this extreme, so its own parts serve
         return nominal
-    sim = temperature(sim, degrees)
-    table = preset.taps(sim)
-    swept = vco.sweep(sim, corner)
-    taps = vco.band_taps(swept, table)
-    curves = {curve["band"]: vco.Curve(curve["tune"], curve["frequency"], f"band {curve['band']} at {degrees:g} C")
-              for curve in swept}
+    sim = near["sim"]
+    swept, taps, curves = near_curves(near, degrees)
     middle = float(numpy.mean([levels[1] for levels in taps.values()]))
     legs = pump(sim, LEGS_CODE, middle, "pump_legs")
     pulsed = pulse_gain(sim, LEGS_CODE, middle, 0.5 * (legs["up"] + legs["down"]))
@@ -200,16 +256,12 @@ def recalibrated_case(before, after, band, ratio, place, delay, constant=CODE_CO
     return [case | {"scale": scale, "relocked": relocked, "kept": kept, "run_band": band} for case in cases]
 
 
-def temperature_found(sim, corner, nominal):
-    return {degrees: extreme(sim, corner, degrees, nominal) for degrees in EXTREMES}
-
-
 def temperature_cases(sim, corner, delay, nominal):
     """Calibrated at one temperature extreme and run at the other, both ways. At each channel the band is
     the one that the logic's rule picks from the counts at the calibration temperature, with the channel
     crossing where it does and at 0.85 of a tap step either side of the middle tap, the counts one count
     off in the worst directions and the code half a step off."""
-    return drift_cases(temperature_found(sim, corner, nominal), delay)
+    return drift_cases(temperature_found(sim, corner, nominal, delay), delay)
 
 
 def drift_cases(found, delay, case=drift_case, constant=CODE_CONSTANT):
@@ -494,7 +546,7 @@ def temperature_figures(sim, corner, nominal, delay, evaluated, own, held, probl
     """Figures of the temperature cases, and the worst over them and the cases at the corner's own temperature."""
     found = {}
     try:
-        extremes = temperature_found(sim, corner, nominal)
+        extremes = temperature_found(sim, corner, nominal, delay)
         drift = drift_cases(extremes, delay)
     except SimulationError as error:
         problems.append(f"temperature cases: {error}")

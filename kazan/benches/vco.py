@@ -329,35 +329,57 @@ def spline_crossings(curve, frequency, low, high):
     return [float(root) for root in spline.solve(frequency, extrapolate=False) if low <= root <= high]
 
 
-def near_lock(sim, corner, table, channels=CHANNELS):
-    """Each band's curve from runs at its three taps, one tap step beyond the outer taps and either side
-    of each channel's crossing between the outer taps, with its taps at the band's own common mode."""
+def placed(sim, corner, runs, band, tune):
+    """Runs the band at the tune, held inside the pump's compliance, unless a run lies within the spacing.
+    True when it ran."""
     low, high = compliance(corner)
+    tune = min(max(tune, low), high)
+    if any(abs(tune - done) < SPACING for done, _ in runs[band]):
+        return False
+    runs[band].append((tune, measure(sim, band, tune)))
+    return True
+
+
+def near_runs(sim, corner, table, channels=CHANNELS):
+    """Each band's runs at its three taps, one tap step beyond the outer taps and either side of each
+    channel's crossing between the outer taps, with its taps at the band's own common mode."""
     runs = {band: [] for band in BANDS}
-
-    def add(band, tune):
-        tune = min(max(tune, low), high)
-        if all(abs(tune - done) >= SPACING for done, _ in runs[band]):
-            runs[band].append((tune, measure(sim, band, tune)))
-
     # one run gives the common mode that places the first taps
     first = table.at(float(numpy.mean(table.common)))[1]
-    add(BANDS[0], first)
+    placed(sim, corner, runs, BANDS[0], first)
     common_mode = runs[BANDS[0]][0][1]["common_mode"]
     for band in BANDS:
         for tune in table.at(common_mode):
-            add(band, tune)
+            placed(sim, corner, runs, band, tune)
         levels = table.band(*(curve_of_runs(band, runs[band])[key] for key in ("tune", "common_mode")))
         step = (levels[2] - levels[0]) / 2
         for tune in (*levels, levels[0] - step, levels[2] + step):
-            add(band, tune)
+            placed(sim, corner, runs, band, tune)
         curve = curve_of_runs(band, runs[band])
         for frequency in channels:
             for tune in spline_crossings(curve, frequency, levels[0], levels[2]):
-                add(band, tune - KVCO_STEP)
-                add(band, tune + KVCO_STEP)
+                placed(sim, corner, runs, band, tune - KVCO_STEP)
+                placed(sim, corner, runs, band, tune + KVCO_STEP)
+    return runs
+
+
+def near_lock(sim, corner, table, channels=CHANNELS):
+    """Each band's curve from its near runs, with its taps at the band's own common mode."""
+    runs = near_runs(sim, corner, table, channels)
     curves = [curve_of_runs(band, runs[band]) for band in BANDS]
     return curves, band_taps(curves, table)
+
+
+def reach(sim, corner, runs, band, frequency):
+    """Runs either side of the band's crossing of the frequency, or at both ends of the pump's compliance
+    while the runs do not reach it. True when one ran."""
+    tune = numpy.array([level for level, _ in runs[band]])
+    try:
+        level, _ = Curve(tune, [run["frequency"] for _, run in runs[band]], f"band {band}").lock(frequency)
+    except SimulationError:
+        low, high = compliance(corner)
+        return placed(sim, corner, runs, band, low) | placed(sim, corner, runs, band, high)
+    return placed(sim, corner, runs, band, level - KVCO_STEP) | placed(sim, corner, runs, band, level + KVCO_STEP)
 
 
 def near_figures(sim, corner, results):
