@@ -47,3 +47,11 @@ No row or document reads a preset figure. The release step of 0.116 mV moves by 
 | model | 394 s | 365 s |
 
 Both runs after the change ran at once on the same two cores, which raised the CPU of every run in them. The prediction took 118 s in place of 106 s, and the impulse-sensitivity runs 1 to 3% more. So the blocks figure after does not show the 29 s that its preset run saved. Both benches stay over budget. The blocks bench must lose about 570 s more, and most of it lies in the sweeps at the temperature extremes, the impulse-sensitivity runs and the prediction. Cuts there move figures and need their own comparison. The model bench at 4 minutes needs the logic's cases made cheaper as well, since they alone take 131 s.
+
+## Runs at the temperature extremes
+
+The temperature cases read from each extreme's curves the counts at the bands' taps, the tune and slope where a drifted or recalibrated case crosses its channel, and the lock band's crossing of 2.48 GHz for the tune load. None reads the rest of the 52-point sweep. Where a drifted case needs tune beyond the high tap, the sweep alone told whether the band still reached the channel inside the pump's compliance.
+
+Each extreme now runs its bands as the model bench does at the corner's own temperature, at the three taps, a tap step beyond the outer taps and either side of each channel's crossing. The cases are then asked, with no element yet known, which band and frequency each of them locks at. A crossing that lies inside the runs gets a run 20 mV either side of it. A frequency that the runs do not reach gets runs at both ends of the compliance, so that a case loses lock only where the band misses the channel at a measured edge, as with the sweep. This repeats until a pass adds no run, at most four passes (commit 5d49fa0).
+
+The comparison of the blocks bench's vco, preset, divider and model parts at tt and ss_hot, run from f8a9942 and from 5d49fa0 on cores 2 and 3, had not ended when this was written, so no figure of it is given here.
