@@ -54,4 +54,24 @@ The temperature cases read from each extreme's curves the counts at the bands' t
 
 Each extreme now runs its bands as the model bench does at the corner's own temperature, at the three taps, a tap step beyond the outer taps and either side of each channel's crossing. The cases are then asked, with no element yet known, which band and frequency each of them locks at. A crossing that lies inside the runs gets a run 20 mV either side of it. A frequency that the runs do not reach gets runs at both ends of the compliance, so that a case loses lock only where the band misses the channel at a measured edge, as with the sweep. This repeats until a pass adds no run, at most four passes (commit 5d49fa0).
 
-The comparison of the blocks bench's vco, preset, divider and model parts at tt and ss_hot, run from f8a9942 and from 5d49fa0 on cores 2 and 3, had not ended when this was written, so no figure of it is given here.
+The blocks bench's vco, preset, divider and model parts ran at tt and at ss_hot from f8a9942 and from 5d49fa0, the two commits side by side on cores 2 and 3 (model with the control logic on the schematic's block results). Every figure of the corner's own temperature, the taps, Kvco drift and the pulse gains is the same to the printed digit. The temperature cases moved as below, and at ss_hot the same two forced cases lose lock in both runs, at the same 2.287 and 2.4022 GHz outside 0.300 to 1.510 V of tune.
+
+| figure | corner | before | after | move |
+|---|---|---|---|---|
+| bandwidth_drift_max_mhz and bandwidth_max_mhz | tt | 1.18741 | 1.18043 | -0.59% |
+| bandwidth_drift_min_mhz and bandwidth_min_mhz | tt | 0.872912 | 0.871946 | -0.11% |
+| phase_margin_drift_deg and phase_margin_deg | tt | 60.254 | 60.292 | +0.06% |
+| bandwidth_recalibrated_min_mhz | tt | 0.98608 | 0.98833 | +0.23% |
+| varactor_c2_125c_pf | tt | 1.77295 | 1.76781 | -0.29% |
+| bandwidth_drift_max_mhz | ss_hot | 1.13629 | 1.13753 | +0.11% |
+| bandwidth_drift_min_mhz | ss_hot | 0.768788 | 0.768874 | +0.01% |
+| varactor_c2_m40c_pf | ss_hot | 1.94033 | 1.93083 | -0.49% |
+
+The slope at a drifted crossing is now read from runs 20 mV either side of it, where the sweep's spline passed through points 101 mV apart, and the tune load at each extreme is taken at a crossing found on those runs. The largest move, 7 kHz of bandwidth at tt, is 6% of that row's margin to 1.3 MHz.
+
+| parts vco, preset, divider and model | before | after |
+|---|---|---|
+| tt, CPU of the whole command | 1032 s | 927 s |
+| tt, runs at -40 and 125 C | 63 and 64, 250 and 205 s | 45 and 47, 185 and 170 s |
+| ss_hot, CPU of the whole command | 676 s | 611 s |
+| ss_hot, runs at -40 C | 64, 222 s | 44, 161 s |
