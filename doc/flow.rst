@@ -65,7 +65,7 @@ Crossing
 
 The only paths between the clocks run from the Gray count of ``div_counter`` on ``div_clk`` to its
 two first synchroniser stages on ``ref_clk``, ``fall_first`` on the falling edge and
-``rise_first`` on the rising edge. Each of the 32 paths has a bound of 10 ns, less than one
+``rise_first`` on the rising edge. Each of the 28 paths, 14 Gray bits to each stage, has a bound of 10 ns, less than one
 ``div_clk`` period, set with ``set_max_delay -ignore_clock_latency`` (OpenSTA's form of a
 data-path-only delay), and no hold check. The bound keeps the skew between Gray bits below one
 count, so that a sample reads at most one bit in transition.
