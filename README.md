@@ -188,7 +188,7 @@ The project needs ngspice, Icarus Verilog, Yosys with `read_slang`, Magic and Ne
 ```
 make          # the layout, the typical-corner benches (blocks, divider, pump, loop) and the tuning and lock plots from them
 make check    # the test command: pytest, then the layout and signoff run on every configuration in signoff/, failing at the end if any failed
-make layout   # build/layout/prescaler.gds from layout/prescaler.tcl
+make layout   # build/layout/prescaler.gds from layout/prescaler.tcl, failing unless the kit's Magic rc file is there and Magic writes a new GDS
 make layout-plot  # doc/prescaler_layout.png from that GDS, by layout/plot.py
 ```
 
@@ -207,15 +207,17 @@ The configuration `signoff/pll.toml` is of kind models. It includes the locked l
 | pump | deck, `benches/pump.sp` | PFD, pump and filter at the lock point, the divided edge servoed to the pump's charge balance, with ten fixed-seed mismatch samples at tt |
 | pump_ends | deck, `benches/pump_ends.sp` | the same at the low and the high preset tap, the ends of the lock window |
 | pump_hold | deck, `benches/pump_hold.sp` | charge on `tune` while `tune_hold` is high |
+| pump_dc | deck, `benches/pump_dc.sp` | the pump's DC source and sink currents at code 40 against 40 steps of 1.25 µA |
 | pump_release | deck, `benches/pump_release.sp` | the step of `tune` when `tune_hold` falls, at the low and the high tap |
 | logic | command, `python -m kazan.logic` | the cocotb cases of `pll_ctrl` in Icarus around the plant, and the reset check |
-| flow | command, `python -m kazan.flow` | `pll_ctrl` through the stock OpenROAD flow on sky130hd (`flow/run.sh`), read from the flow's own reports: router violations and the worst setup and hold slack at the slow and fast corners (Control logic flow) |
+| slip | command, `python -m kazan.logic --case ...` | the logic bench's three slip cases alone, one divider cycle lost while locked |
+| flow | command, `python -m kazan.flow` | `pll_ctrl` through the stock OpenROAD flow on sky130hd (`flow/run.sh`), read from the flow's own reports: router violations, the worst setup and hold slack at the slow and fast corners, cells, flip-flops, cell area and core area (Control logic flow) |
 
 The configuration `signoff/prescaler.toml` is of kind analog. It includes the locked limits `signoff/prescaler.limits.toml`, holds the prescaler as its one cell with its layout from `build/layout/` and its schematic, extracts capacitance only, and runs DRC in both decks, LVS and the bench `prescaler` (command, `python -m kazan.blocks --parts prescaler`). That bench clocks the prescaler from the converter `cml_to_cmos`, driven by the tank's sine through the coil's 210 ohm, loads it with both counters and their wire, and searches the highest input frequency at which it divides by exactly 2 with `mc` low and by exactly 3 with `mc` high. Its planted fault `layout_missing_via` leaves out one via in the layout script and is caught by LVS.
 
 The configuration `signoff/crossings.toml` is of kind models, with the same cells as `signoff/pll.toml` and only the crossings `ss_cold` and `ss_cold_passives_low` (ss, 1.71 V, -40 °C, high and low passives). Its bench `bands` (command, `python -m kazan.blocks --parts bands`) runs each band at the ends of the pump's compliance and halfway, and its rows of the project's own `crossing_band_low`, `crossing_band_high` and `crossing_band_overlap` hold the bands there to the specification's band rows. Its deck bench `pump_ends` holds the static phase error at the window's ends there to 30 ps in the row `crossing_ss_cold_ends`.
 
-The rows of the project's own beside the specification's are `bias_temperature_pump`, `bias_temperature_vco`, `kvco_temperature_drift`, `divide_ratio_30`, `divide_ratio_31`, `hold_charge`, `static_phase_error_ends`, `static_phase_error_ends_mismatch`, `release_step`, `bandwidth_channels_low` and `bandwidth_channels_high`. The planted faults of `signoff/pll.toml` are a swallow counter that ignores `swallow` (caught by `divide_ratio_30`), a pump input diode with the sizes of the 16-unit leg, which runs every mirror of the pump at about a quarter of its current (caught by `bandwidth_channels_low` of the model bench, 0.29 to 0.36 MHz against 0.7 MHz in the CI run of 73e4ec7), and a lock detector whose first synchroniser stage samples on the rising edge of `ref_clk` (caught by `logic_bench`). The layout fault of `signoff/prescaler.toml` is a missing via, caught by LVS.
+The rows of the project's own beside the specification's are `bias_temperature_pump`, `bias_temperature_vco`, `kvco_temperature_drift`, `divide_ratio_30`, `divide_ratio_31`, `hold_charge`, `static_phase_error_ends`, `static_phase_error_ends_mismatch`, `release_step`, `pump_current`, `bandwidth_channels_low`, `bandwidth_channels_high` and `lock_slip`. The planted faults of `signoff/pll.toml` are a swallow counter that ignores `swallow` (caught by `divide_ratio_30`), a pump input diode with the sizes of the 16-unit leg, which runs every mirror of the pump at about a quarter of its current (caught by `pump_current` of the pump_dc bench, 73.7 to 73.8% against 5%, schematic, runs of commit ce10536 on a patched copy), and a lock detector whose first synchroniser stage samples on the rising edge of `ref_clk` (caught by `lock_slip` of the slip bench, whose three cases it fails, and also by the logic bench's `jitter_skew_sweep`). The layout fault of `signoff/prescaler.toml` is a missing via, caught by LVS.
 
 The control logic is described in Control logic, the loop model in Loop model, the jitter estimate in Jitter estimate, and the runs at the crossings of process, supply, temperature and passives in Crossings, all in the `doc` folder. Those crossings run outside CI with `make crossings`.
 
