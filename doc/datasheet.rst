@@ -23,7 +23,7 @@ in Magic and the benches of the loop simulate its extracted netlist. The coil is
 elements. Figures below name their run and say whether they come from the loop model, from
 transistor simulation of the schematics with estimated wire loads, from the extracted layout, or
 from logic simulation. Unless a section says otherwise, the run is the CI run of ``.ci/run`` on a
-fresh clone of commit 73e4ec7 with an empty HOME on two cores, whose ``make check`` ran
+fresh clone of commit a95d6ab with an empty HOME on two cores (``taskset -c 0,1``), whose ``make check`` ran
 ``signoff run`` on ``signoff/pll.toml`` and ``signoff/prescaler.toml`` and left their run folders in
 ``build/signoff/pll`` and ``build/signoff/prescaler``. The corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V,
 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low resistors and
@@ -190,15 +190,15 @@ figure comes from ``tuning.pickle`` in ``build/signoff/pll/spec/blocks/<corner>`
 
 .. figure:: datasheet/tuning_tt.png
 
-   Tuning curves at tt, blocks bench, CI run of 73e4ec7.
+   Tuning curves at tt, blocks bench, CI run of a95d6ab.
 
 .. figure:: datasheet/tuning_ss_hot.png
 
-   Tuning curves at ss_hot, blocks bench, CI run of 73e4ec7.
+   Tuning curves at ss_hot, blocks bench, CI run of a95d6ab.
 
 .. figure:: datasheet/tuning_ff_cold.png
 
-   Tuning curves at ff_cold, blocks bench, CI run of 73e4ec7.
+   Tuning curves at ff_cold, blocks bench, CI run of a95d6ab.
 
 Kvco is the slope of the simulated curve at each tap (VCO part of the blocks bench, schematic). The
 slope of the fundamental prediction at the same tap is in brackets (model).
