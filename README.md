@@ -126,45 +126,46 @@ The table gives `prescaler.max_input_ghz`, the lower of the highest frequencies 
 
 ### Control logic flow
 
-`pll_ctrl` goes through the stock OpenROAD-flow-scripts on sky130hd with `flow/run.sh`, its `flow/config.mk` and `flow/constraint.sdc`, at a slow corner (ss, 1.60 V, 100 °C) and a fast corner (ff, 1.95 V, -40 °C) with a 5% derate (Control logic flow). The bench `flow` read these figures from the flow's reports in the CI run of commit 73e4ec7.
+`pll_ctrl` goes through the stock OpenROAD-flow-scripts on sky130hd with `flow/run.sh`, its `flow/config.mk` and `flow/constraint.sdc`, at a slow corner (ss, 1.60 V, 100 °C) and a fast corner (ff, 1.95 V, -40 °C) with a 5% derate (Control logic flow). The bench `flow` read these figures from the flow's reports in the two-core CI run of commit a95d6ab. The earlier column is the flow of commit 964cab1, before the planner's registers were narrowed, run by the same bench outside CI.
 
-| figure | value |
-|---|---|
-| router violations | 0 |
-| worst setup slack, slow | 0.2355 ns |
-| worst hold slack, slow | 0.2332 ns |
-| worst setup slack, fast | 2.3511 ns |
-| worst hold slack, fast | 0.0775 ns |
-| cells, tap cells included | 13,640 |
-| cell area | 93,963 um² |
-| core area | 276,496 um² |
-| utilisation | 34.0% |
+| figure | a95d6ab | 964cab1 |
+|---|---|---|
+| router violations | 0 | 0 |
+| worst setup slack, slow | 0.3388 ns | 0.2005 ns |
+| worst hold slack, slow | 0.2421 ns | 0.2921 ns |
+| worst setup slack, fast | 2.3611 ns | 2.3073 ns |
+| worst hold slack, fast | 0.1091 ns | 0.105 ns |
+| cells, tap cells excluded | 10,224 | 12,651 |
+| flip-flops | 983 | 1,118 |
+| cell area | 77,300 um² | 88,156 um² |
+| core area | 138,173 um² | 257,159 um² |
+| utilisation | 55.9% | 34.3% |
+| CPU time of the flow's steps | 1,748 s | 2,047 s |
 
-The worst slow path runs from `reg_address` to `reg_read_data`, inside the 3.5 ns that the port delays leave. The arithmetic of the band planner and the confirm window holds one wide operation in each reference cycle, and synthesis skips Yosys's own ABC pass before the flow's mapping (note "Setup slack at the slow corner").
+The cell area is 12% under that of 964cab1, where finding 61 of the design review asks for at most half. Most of it is the planner's adders rather than its registers, and this stays on the pending list as `controller_area`. The core is sized for 50% utilisation in place of 30%. Detailed routing takes 1,217 s of the flow's CPU and global routing with its timing repair 268 s.
 
 ### CI time
 
-The CI run of ae36a48 ran on eight cores with ../shared beside the clone: 2784 s of wall time (46.4 minutes) and 15,250 s of CPU (254 minutes) for the whole of `.ci/run`. The CI run of 1503c46, with the same benches, took 37.3 minutes and 202 CPU minutes there. Both are over the 180 CPU minutes that a two-core machine can take within 120 minutes, although runs on eight cores at once take more CPU each than runs alone (note "CI over its CPU budget"). The VCO deck's step, the KLU solver and the divider margin cut each run (same note), and no two-core run was made. The table below is of the earlier two-core run of 73e4ec7.
+The CI run of a95d6ab ran on a fresh clone with an empty HOME and ../shared beside it, pinned to two cores (`taskset -c 0,1`) of a machine whose other cores were idle, under `../shared/tools/cpu-by-bench`: 77.4 minutes of wall time and 150.7 CPU minutes for the whole of `.ci/run`, against 80 minutes and 150 CPU minutes. The table gives the CPU of each bench, sampled every 2 s from each process's working folder, 136.1 of the 150.7 minutes. The flow's processes work in the flow's own folder, so its row is that folder's.
 
-The CI run of 73e4ec7 ran on two cores (`taskset -c 0,1`) of an otherwise idle machine: 5691 s of wall time (94.9 minutes) and 10,607 s of CPU (176.8 minutes) for the whole of `.ci/run`, the virtual environment, pytest, the layout and both configurations included. `signoff/pll.toml` took 4694 s of wall time for its specification rows and 762 s for its three planted faults. The CPU time of each bench below was read from that run by sampling every process under the clone once a second, and that of the flow from the flow's own logs. Processes shorter than a second, the package installs, pytest and the layout are missing from it, and the table sums to 9 minutes less than the total.
+| bench | corners and samples | CPU | budget |
+|---|---|---|---|
+| blocks | tt, ss_hot, ff_cold | 14.7, 12.8 and 13.4 min | 12 a corner |
+| loop | tt, ss_hot, ff_cold | 8.0, 7.5 and 8.4 min | 7 a corner |
+| model | tt, ss_hot, ff_cold | 3.7, 3.3 and 3.7 min | 4 a corner |
+| flow | slow and fast, `NUM_CORES` 2 | 28.8 min | 15 |
+| pump_ends | three corners and ten samples at tt | 9.7 min | 10 |
+| pump | three corners and ten samples at tt | 4.8 min | |
+| logic | all cases and the reset check | 3.1 min | |
+| faults | `swallow_from_tc`, `pump_diode_wide`, `lock_sample_rising` | 1.2, 0.6 and 0.1 min | 9 together |
+| prescaler (`signoff/prescaler.toml`) | tt, ss_hot, ff_cold | 4.7 min | |
+| crossings (`signoff/crossings.toml`) | bands and pump_ends at two crossings | 2.4 min | |
+| divider, pump_dc, pump_hold, pump_release, slip | three corners, slip once | 1.4, 0.7, 0.4, 1.0 and 0.1 min | |
+| pytest, the environment and the layout | | 1.6 min | 15 |
 
-| bench | corners and samples | CPU |
-|---|---|---|
-| blocks | tt, ss_hot, ff_cold | 16.7, 14.3 and 14.8 min |
-| loop | tt, ss_hot, ff_cold | 8.0, 8.6 and 8.7 min |
-| model | tt, ss_hot, ff_cold | 3.7, 4.1 and 4.2 min |
-| pump | three corners and ten samples at tt | 1.7 min and 5.5 min |
-| pump_ends | three corners and ten samples at tt | 3.1 min and 10.2 min |
-| pump_hold, pump_release | three corners each | 0.4 and 1.0 min |
-| divider | tt, ss_hot, ff_cold | 1.4 min |
-| logic | all cases and the reset check | 3.2 min |
-| flow | slow and fast, `NUM_CORES` 2 | 35.4 min |
-| fault `pump_diode_wide` | the model bench at three corners | 11.8 min |
-| fault `lock_sample_rising` | the logic bench | 3.3 min |
-| fault `swallow_from_tc` | the divider bench at three corners | 1.4 min |
-| prescaler (`signoff/prescaler.toml`) | tt, ss_hot, ff_cold | 5.3 min |
+The blocks, loop and flow benches are over their budgets, and the whole is 0.7 CPU minutes over 150 (pending row `ci_cpu_budget`). The cuts of this run are in the notes "Blocks and model benches over their CPU budgets", "Blocks bench parts' CPU", "Loop bench over its CPU budget", "Pump benches' CPU time", "Logic cases' CPU" and "CI over its CPU budget".
 
-The whole-deck settling runs of `make loop-settle` take 1500 to 2300 s of CPU a corner (table above). `make` on a fresh clone of commit 7690894 built the layout, ran the blocks, divider, pump and loop benches at tt in turn, each with two cores, and drew the tuning and lock plots in 47.4 minutes of wall time and 78.8 minutes of CPU on this machine, and then exited with an error, because the blocks bench missed `bandwidth_low` and `bandwidth_high` at tt. Its benches have changed since that run.
+The whole-deck settling runs of `make loop-settle` take 1500 to 2300 s of CPU a corner (Loop model). `make` on a fresh clone of commit 7690894 built the layout, ran the blocks, divider, pump and loop benches at tt in turn, each with two cores, and drew the tuning and lock plots in 47.4 minutes of wall time and 78.8 minutes of CPU on this machine, and then exited with an error, because the blocks bench missed `bandwidth_low` and `bandwidth_high` at tt. Its benches have changed since that run.
 
 ## Ports
 
