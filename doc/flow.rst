@@ -215,6 +215,15 @@ working run of the ``flow`` bench outside CI.
      - 34.2%
      -
 
+The logic with the planner's registers narrowed (Control logic) went through the flow in the
+two-core CI run of commit a95d6ab, with the core sized for 50% utilisation and a placement density
+of 0.65 (``CORE_UTILIZATION`` and ``PLACE_DENSITY`` in ``flow/config.mk``). The ``flow`` bench read
+0 router violations, setup slack 0.3388 ns slow and 2.3611 ns fast, hold slack 0.2421 ns slow and
+0.1091 ns fast, 10,224 cells without tap cells, 983 flip-flops, 77,300 um² of cells in a core of
+138,173 um² (55.9%). The flow's steps took 1,748 s of CPU, 1,217 s of it detailed routing, against
+2,047 s for commit 964cab1 run by the same bench outside CI (12,651 cells, 1,118 flip-flops,
+88,156 um² of cells, 257,159 um² of core).
+
 The worst setup path at the slow corner runs from ``reg_address`` to ``reg_read_data``, whose 5.0 ns
 input and 4.0 ns output delays leave 3.5 ns of the period. The worst path between registers ends on
 the confirm window's predicted count with 0.82 ns (OpenSTA session on the same layout and parasitics,

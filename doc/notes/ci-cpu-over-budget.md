@@ -23,3 +23,21 @@ The runs alone are single ngspice runs on this machine, of the CI run's decks of
 The blocks bench at ff_cold then took 1014 s of CPU on commit e83409f, with other runs on the machine, and the loop bench at tt 717 s on commit 3076ad5.
 
 The CI run of 1503c46 then took 202 CPU minutes and 37.3 minutes of wall time on eight cores, and that of ae36a48 254 CPU minutes and 46.4 minutes, with the same benches. Both stay over 180 CPU minutes there. No two-core run was made, so whether a two-core landing fits in 120 minutes is not known. The item stays open.
+
+## Two-core run of a95d6ab
+
+The review's two-core run of 7056acb took 121.3 minutes of wall time and 227 CPU minutes, past the 120 minutes after which a run does not land. The cuts since then:
+
+| change | commits |
+|---|---|
+| the pump's fault on the pump_dc bench in place of the model bench, and the logic fault on the three slip cases in place of the logic bench | ce10536, caa1544 |
+| the model part's logic cases in one simulation with one build, and the closed loop's monitor and edge words read and written once a cycle | ed2a791, 57d46bf |
+| the Gray count converted with four shifts | this issue's RTL merge |
+| the preset deck at a largest step of 5 ns | 0b8d1e3 |
+| the temperature extremes run near their taps and the cases' crossings in place of a 52-point sweep | 5d49fa0 |
+| the kicked impulse-sensitivity run, the first divider edge run, the divider noise sweep and the tank rest runs shortened | 9bf06ba, 8876b0b, 3d20a18, 99d3fa4 |
+| the pump and pump_ends decks stopped once their edge has settled | 6481687, e45d17a |
+| the loop bench's open-loop and check runs ended after their last read edge | b9af0d5 |
+| the controller's planner narrowed and its core sized for 50% utilisation | 98d038d, 47fc854, 496b3f9 |
+
+The CI run of a95d6ab on a fresh clone with an empty HOME, pinned to two cores with `taskset -c 0,1` under `../shared/tools/cpu-by-bench`, took 77.4 minutes of wall time and 150.7 CPU minutes. The blocks bench took 40.9 CPU minutes over three corners (57.8 in the review's run), the loop bench 23.8 (28.3), the model bench 10.7 (16.9), the flow 28.8 (41.6), pump_ends with its samples 9.7 (14.9) and the three faults 1.9 (about 21). The wall time is under the 80 minutes of the plan. The CPU is 0.7 minutes over its 150, and the blocks, loop and flow benches stay over their budgets, so the item stays open.
