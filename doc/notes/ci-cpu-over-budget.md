@@ -32,7 +32,7 @@ The review's two-core run of 7056acb took 121.3 minutes of wall time and 227 CPU
 |---|---|
 | the pump's fault on the pump_dc bench in place of the model bench, and the logic fault on the three slip cases in place of the logic bench | ce10536, caa1544 |
 | the model part's logic cases in one simulation with one build, and the closed loop's monitor and edge words read and written once a cycle | ed2a791, 57d46bf |
-| the Gray count converted with four shifts | this issue's RTL merge |
+| the Gray count converted with four shifts | 2b3abf1 |
 | the preset deck at a largest step of 5 ns | 0b8d1e3 |
 | the temperature extremes run near their taps and the cases' crossings in place of a 52-point sweep | 5d49fa0 |
 | the kicked impulse-sensitivity run, the first divider edge run, the divider noise sweep and the tank rest runs shortened | 9bf06ba, 8876b0b, 3d20a18, 99d3fa4 |
