@@ -571,7 +571,9 @@ between pulses, and the overlap of up and dn is read at half supply. The configu
 holds the bench at the window's ends at the two slow and cold crossings as the row
 ``crossing_ss_cold_ends`` (at most 30 ps), met at 6.14 ps in a run of it on a58e7c7.
 
-.. list-table::
+.. list-table:: Static phase error at the crossings, ``pump`` bench with ``tune`` held at about 1.0 V,
+   pump code 40 from an ideal 10 µA reference, ``ref_in`` from a 50 Ω source with 200 ps edges
+   into 1 pF of pad and ESD (schematic)
    :header-rows: 1
    :widths: 22 12 11 11 11 11 11 11
 
@@ -618,7 +620,9 @@ holds the bench at the window's ends at the two slow and cold crossings as the r
 
 At the ends of the lock window, ``pump_ends`` bench:
 
-.. list-table::
+.. list-table:: Static phase error at the crossings, ``pump_ends`` bench with ``tune`` held at the
+   low and the high tap, pump code 40 from an ideal 10 µA reference, ``ref_in`` from the same pad
+   source (schematic)
    :header-rows: 1
    :widths: 22 12 11 11 11 11 11 11
 

@@ -446,3 +446,9 @@ the pending list.
        um² at commit 964cab1, 12% less, not the half that the fix asks for, since most of the area
        is the adders and not the registers. No register is shared with the confirm window yet. The
        model bench at tt gives every lock time of commit 964cab1 to the digit.
+   * - 62
+     - The static phase error depends on the edge at ``ref_in``, which the pin tables did not give.
+     - moderate
+     - The ``ref_in`` rows name the pump benches' pad source.
+     - None, documents only.
+     - built

@@ -256,15 +256,19 @@ def static_phase_error_table(runs, values):
     for corner in CORNERS:
         rows.append([corner, figure_at(values, "static_phase_error", corner),
                      figure_at(values, "static_phase_error_ends", corner)])
-    text += list_table("Static phase error magnitude in ps before any trim (pump and pump_ends benches, schematic)",
-                       ["corner", "at the lock point", "at the worse end of the lock window"], rows, [20, 40, 40])
+    conditions = ("pump code 40 from an ideal 10 µA reference, ``ref_in`` from the pad source (pump bench with "
+                  "``tune`` held at about 1.0 V, pump_ends bench with ``tune`` held at the low and the high tap, "
+                  "schematic)")
+    columns = ["``tune`` at about 1.0 V", "at the worse outer tap"]
+    text += list_table(f"Static phase error magnitude in ps before any trim, {conditions}",
+                       ["corner", *columns], rows, [20, 40, 40])
     samples = []
     for index in range(1, 11):
         where = f"tt sample {index}"
         samples.append([str(index), figure_at(values, "static_phase_error_mismatch", where),
                         figure_at(values, "static_phase_error_ends_mismatch", where)])
-    text += list_table("Static phase error magnitude in ps at tt with fixed-seed device mismatch (schematic)",
-                       ["sample", "at the lock point", "at the worse end of the lock window"], samples, [20, 40, 40])
+    text += list_table(f"Static phase error magnitude in ps at tt with fixed-seed device mismatch, {conditions}",
+                       ["sample", *columns], samples, [20, 40, 40])
     return text
 
 
