@@ -65,9 +65,9 @@ Pins
    * - ``ref_in``
      - in
      - 80 MHz reference at CMOS levels from a pad, driven from 50 Ω with 200 ps edges into about
-       1 pF of pad and ESD. The static phase error is given for this source. With a faster edge
-       at ``ref_in``, such as an on-chip buffer's, it misses 30 ps at the high tap of the lock
-       window.
+       1 pF of pad and ESD. The static phase error is given for this source. In schematic runs
+       outside the project's benches, a faster edge at ``ref_in``, such as an on-chip buffer's,
+       missed 30 ps at the high tap of the lock window.
    * - ``clk_out_p``, ``clk_out_n``
      - out
      - CML sampling clock to the ADC, at least 0.6 V peak to peak differential into 250 fF a side
@@ -277,7 +277,7 @@ mismatch samples are fixed-seed (schematic).
 
 The pump benches servo the divided edge to the pump's charge balance and print a figure only once
 the edge has settled. The worst of the ten mismatch samples is 29.13 ps, sample 8 at the worse
-outer tap, within the 30 ps limit.
+outer tap, within the 30 ps limit (pump_ends bench, CI run of a95d6ab, schematic).
 
 Reference spur
 --------------

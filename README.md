@@ -172,7 +172,7 @@ The whole-deck settling runs of `make loop-settle` take 1500 to 2300 s of CPU a 
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V ±5% |
-| ref_in | in | 80 MHz reference at CMOS levels from a pad, driven from 50 Ω with 200 ps edges into about 1 pF of pad and ESD. The static phase error is given for this source. With a faster edge at `ref_in`, such as an on-chip buffer's, it misses 30 ps at the high tap of the lock window |
+| ref_in | in | 80 MHz reference at CMOS levels from a pad, driven from 50 Ω with 200 ps edges into about 1 pF of pad and ESD. The static phase error is given for this source. In schematic runs outside the project's benches, a faster edge at `ref_in`, such as an on-chip buffer's, missed 30 ps at the high tap of the lock window |
 | clk_out_p, clk_out_n | out | CML sampling clock to the ADC |
 | div_clk | out | divided clock to the control logic |
 | pll_en | in | enables the bias, and through it the VCO, buffers and dividers |
